@@ -1,0 +1,116 @@
+# estray-canary: the one spec. Every script (Tcl, Python via tools/spec_json.tcl, Make via
+# tools/spec_get.tcl) reads its values from here; nothing below is repeated elsewhere.
+# Units: um, ns, pF, V, C unless a name says otherwise.
+
+namespace eval spec {
+    variable S
+    array set S {}
+
+    # ---- kit -------------------------------------------------------------------------------
+    set S(kit)            sky130A          ;# the embedded default kit; the only one accepted
+    set S(kits_known)     {sky130A}
+    set S(stdlib_ref)     sky130_fd_sc_hd  ;# the kit's own cells we compare with (XOR, area, CK-Q)
+    set S(ref_ff)         sky130_fd_sc_hd__dfxtp_1
+    set S(devices)        {sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8_hvt}
+
+    # ---- site and pitch --------------------------------------------------------------------
+    # Row height 3.40 = 10 x 0.34 um li1/met1 tracks: routes best (toolchain notes) and leaves
+    # li1 room for a flip-flop without internal met1.
+    set S(site)           ecsite
+    set S(site_w)         0.46
+    set S(site_h)         3.40
+    set S(pitch_y)        3.40             ;# bit pitch in y = row height
+    set S(pitch_x)        10.12            ;# bit pitch in x = ret_msff width (22 sites)
+    set S(rail_w)         0.48             ;# met1 rail width, centred on y=0 and y=site_h
+    set S(track_pitch)    0.34
+
+    # ---- layer use -------------------------------------------------------------------------
+    set S(layer_cell)     li1              ;# wiring inside cells (and poly)
+    set S(layer_power)    met1             ;# power straps / rails
+    set S(layer_bitline)  met2
+    set S(layer_wordline) met3
+    set S(layer_vret)     met4             ;# the retention supply's own track
+    set S(vret_pin)       VPWR             ;# ret_msff: the whole cell sits on the retention supply
+
+    # ---- cells of this release (issue 2) ---------------------------------------------------
+    set S(cells)          {ret_msff tap_slice fill_slice}
+    set S(cells_row)      {ret_msff tap_slice fill_slice}
+    set S(cells_planned)  {canary0_c2 canary0_c3 canary0_c4 canary0_c5 canary0_c6
+                           canary1_c2 canary1_c3 canary1_c4 canary1_c5 canary1_c6
+                           puf_xc ro_stg tie_hi tie_lo decap_slice}
+
+    # ---- operating points ------------------------------------------------------------------
+    set S(vdd)            1.80
+    set S(corners)        {tt ss ff sf fs}
+    set S(temps)          {-40 27 125}
+    set S(ci_corners)     {tt ss}
+    set S(ci_temp)        27
+    set S(lib_name)       estray_canary
+    # Liberty corner names: <process>_<temp>C_<v>v<mv>; the committed one is the tt 27 C 1.8 V view.
+    set S(lib_corners)    {tt_027C_1v80 ss_027C_1v80 ff_027C_1v80 sf_027C_1v80 fs_027C_1v80}
+    set S(lib_corner_ci)  tt_027C_1v80
+
+    # ---- characterisation grid -------------------------------------------------------------
+    set S(char_slews)     {0.01 0.05 0.1 0.2 0.5 1.0 1.5}     ;# input transition, ns (10-90 %)
+    set S(char_loads)     {0.0005 0.002 0.005 0.01 0.02 0.05 0.1} ;# output load, pF
+    set S(slew_lo)        0.1             ;# slew thresholds, fraction of vdd
+    set S(slew_hi)        0.9
+    set S(delay_th)       0.5
+    set S(report_slew)    0.05            ;# figure for the closing note
+    set S(report_load)    0.002
+
+    # ---- retention -------------------------------------------------------------------------
+    set S(ret_balance_mv) 20.0            ;# |DRV1-DRV0| allowed, mV, each CI corner
+    set S(ret_res_mv)     5.0             ;# required resolution of the supply sweep, mV (or finer)
+    set S(ret_agree_mv)   10.0            ;# DC sweep vs transient bisection agreement, mV
+
+    # ---- consistency gates -----------------------------------------------------------------
+    set S(lib_tol_rel)    0.01            ;# committed vs regenerated Liberty: 1 % ...
+    set S(lib_tol_abs_ns) 0.0005          ;# ... or 0.5 ps
+    set S(resim_tol_rel)  0.05            ;# separate bench re-simulation: 5 % ...
+    set S(resim_tol_abs_ns) 0.002         ;# ... or 2 ps, whichever is larger
+
+    # ---- block: SDC, derates, limits -------------------------------------------------------
+    set S(blk_name)       sreg16
+    set S(blk_bits)       16
+    set S(sdc_clock_port) CK
+    set S(sdc_period)     10.0
+    set S(sdc_in_delay)   2.0
+    set S(sdc_out_delay)  2.0
+    set S(sdc_load)       0.005
+    set S(sdc_in_tran)    0.1
+    set S(sdc_clk_tran)   0.1
+    set S(derate_early)   0.95
+    set S(derate_late)    1.05
+    set S(max_transition) 1.5
+    set S(max_capacitance) 0.1
+    set S(max_fanout)     16
+
+    # ---- RC corners: process corner -> extraction RC corner, with the kit's li1/met1 sheet
+    # resistance (ohm/sq) from libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__<rc>.tlef and
+    # the OpenRCX rules libs.tech/openlane/rules.openrcx.sky130A.<rc>.calibre.
+    set S(rc_pairs)       {tt nom ss max ff min sf nom fs nom}
+    set S(rc_li1_rpsq)    {min 9.2 nom 12.8 max 17.0}
+    set S(rc_met1_rpsq)   {min 0.105 nom 0.125 max 0.145}
+}
+
+# Refuse any kit other than the embedded default, before any tool starts.
+proc spec::check_kit {{kit ""}} {
+    variable S
+    if {$kit eq ""} {
+        set kit [expr {[info exists ::env(PDK)] && $::env(PDK) ne "" ? $::env(PDK) : $S(kit)}]
+    }
+    if {[lsearch -exact $S(kits_known) $kit] < 0} {
+        error "nokit: kit '$kit' is not supported (this library is drawn for $S(kit) only)"
+    }
+    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_ROOT) $kit]]} {
+        error "nokit: kit '$kit' not found under PDK_ROOT=[expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : {(unset)}}]"
+    }
+    return $kit
+}
+
+proc spec::get {key} {
+    variable S
+    if {![info exists S($key)]} { error "spec: no key '$key'" }
+    return $S($key)
+}
