@@ -1,0 +1,82 @@
+# tap_slice: well tap, one site (spec site_w x site_h). Magic Tcl generator, drawn from the rules.
+# Run: tools/magic.sh cells/tap_slice/tap_slice_lay.tcl OUTDIR [nwell_ylo=UM]
+# Writes OUTDIR/tap_slice.mag, byte-reproducible (timestamp 0).
+#   met1 rails 0.48 wide centred on y=0 (VGND) and y=site_h (VPWR), li1 under them (0.17 wide),
+#   mcon joining li1 and met1; nwell from nwell_ylo to site_h+0.19, 0.19 past both sides (diff/tap.10:
+#   0.18 around the n-tap, which sits 0.145 from the side edges);
+#   n-tap (nsubdiff, 2 contacts) in the nwell, li1 up to VPWR; p-tap (psubdiff, 2 contacts) in the
+#   pwell, li1 down to VGND. So VPB is VPWR and VNB is VGND inside this cell.
+#   Implants (NSDM/PSDM) are written by Magic 0.125 around the taps; the taps keep 0.19 + 0.125
+#   from the top and bottom edges so flipped rows leave 0.38 (nsdm.2/psdm.2) between implants.
+source $::REPO/spec.tcl
+spec::check_kit
+set cell   tap_slice
+set outdir [lindex $::margs 0]
+if {$outdir eq ""} { error "usage: tap_slice_lay.tcl OUTDIR \[key=value...\]" }
+set W [spec::get site_w]
+set H [spec::get site_h]
+set R [expr {[spec::get rail_w] / 2.0}]
+set P(nwell_ylo) [expr {[info exists spec::S(nwell_ylo)] ? [spec::get nwell_ylo] : 1.75}]
+foreach kv [lrange $::margs 1 end] {
+    lassign [split $kv =] k v
+    if {![info exists P($k)]} { error "tap_slice_lay: unknown key '$k'" }
+    set P($k) $v
+}
+proc um {x} { return [format %.3fum $x] }
+proc rect {layer x0 y0 x1 y1} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+proc pin {name layer idx use x0 y0 x1 y1} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    label $name c $layer
+    port make $idx
+    port use $use
+    port class bidirectional
+    port shape abutment
+}
+
+file mkdir $outdir
+load __gen_$cell
+set Hn [expr {$H + 0.19}]
+# wells
+rect nwell  -0.19 $P(nwell_ylo) [expr {$W + 0.19}] $Hn
+rect pwell  0 0 $W [expr {$P(nwell_ylo)}]
+# rails: met1, li1 under, one mcon each at the centre
+set xc [expr {$W / 2.0}]
+foreach y [list 0 $H] {
+    rect metal1 0 [expr {$y - $R}] $W [expr {$y + $R}]
+    rect locali 0 [expr {$y - 0.085}] $W [expr {$y + 0.085}]
+    rect viali [expr {$xc - 0.085}] [expr {$y - 0.085}] [expr {$xc + 0.085}] [expr {$y + 0.085}]
+}
+# p-tap: tap 0.17 x 0.75 (licon.7: 0.12 past the contacts in y), two contacts
+set t0 0.32
+rect psubdiff [expr {$xc - 0.085}] $t0 [expr {$xc + 0.085}] [expr {$t0 + 0.75}]
+foreach cy {0.44 0.78} {
+    rect psubdiffcont [expr {$xc - 0.085}] $cy [expr {$xc + 0.085}] [expr {$cy + 0.17}]
+}
+rect locali [expr {$xc - 0.145}] 0 [expr {$xc + 0.145}] [expr {$t0 + 0.75}]
+# n-tap: top at site_h - 0.19 - 0.125 - 0.005
+set t1 [expr {$H - 0.32 - 0.75}]
+rect nsubdiff [expr {$xc - 0.085}] $t1 [expr {$xc + 0.085}] [expr {$t1 + 0.75}]
+foreach d {0.12 0.46} {
+    set cy [expr {$t1 + $d}]
+    rect nsubdiffcont [expr {$xc - 0.085}] $cy [expr {$xc + 0.085}] [expr {$cy + 0.17}]
+}
+rect locali [expr {$xc - 0.145}] $t1 [expr {$xc + 0.145}] $H
+# pins (CDL order: VGND VNB VPB VPWR)
+pin VGND metal1 1 ground 0 [expr {-$R}] $W $R
+pin VNB  pwell  2 ground [expr {$xc - 0.085}] 0.10 [expr {$xc + 0.085}] 0.27
+pin VPB  nwell  3 power  [expr {$xc - 0.085}] [expr {$P(nwell_ylo) + 0.10}] [expr {$xc + 0.085}] [expr {$P(nwell_ylo) + 0.27}]
+pin VPWR metal1 4 power  0 [expr {$H - $R}] $W [expr {$H + $R}]
+# properties
+property FIXED_BBOX "0 0 [um $W] [um $H]"
+property LEFclass "CORE WELLTAP"
+property LEFsite [spec::get site]
+property LEFsymmetry "X Y"
+select clear
+cellname timestamp __gen_$cell 0
+save $outdir/$cell
+set nm [cellname list self]; puts "saved as cell $nm"; cellname timestamp $nm 0
+save $outdir/$cell
+puts "tap_slice_lay: wrote $outdir/$cell.mag"
