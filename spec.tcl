@@ -92,6 +92,22 @@ namespace eval spec {
     set S(rc_pairs)       {tt nom ss max ff min sf nom fs nom}
     set S(rc_li1_rpsq)    {min 9.2 nom 12.8 max 17.0}
     set S(rc_met1_rpsq)   {min 0.105 nom 0.125 max 0.145}
+
+    # ---- lib (characterisation) ------------------------------------------------------------
+    set S(char_cons_slews) {0.01 0.5 1.5}  ;# D and CK slews of setup/hold/min_pulse_width tables, ns
+    set S(char_cons_load)  0.002           ;# Q load while bisecting constraints, pF
+    set S(char_degrade)    0.10            ;# constraint criterion: CK->Q pushed out by 10 % (or wrong Q)
+    set S(char_cons_res_ns) 0.0001         ;# bisection stops below this bracket, ns
+
+    # ---- retention (circuit: scripts/retention.tcl) ------------------------------------------
+    # Datasheet retention supply: worst DRV over states and CI corners + 100 mV, rounded up to 50 mV.
+    set S(vret)           0.30            ;# V; leakage is reported at 1.8 V and at vret
+
+    # ---- layout (ret_msff) -------------------------------------------------------------------
+    # nwell lower edge of every cell in the row (tap_slice, fill_slice, ret_msff read it). 1.485 fits
+    # p-diffusion up to 1.50 (I1P canaries: top 3.165, bottom >= nwell + 0.18) and n up to 0.91;
+    # ret_msff raises its own nwell locally (a notch >= 1.27 wide at its I1 end) for I1N > 0.91.
+    set S(nwell_ylo)      1.485
 }
 
 # Refuse any kit other than the embedded default, before any tool starts.

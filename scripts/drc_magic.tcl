@@ -36,7 +36,6 @@ drc catchup
 set n [drc list count total]
 if {$n eq ""} { set n 0 }
 set why [drc listall why]
-puts "WHY: $why"
 if {$rpt ne ""} {
     file mkdir [file dirname $rpt]
     set f [open $rpt w]
@@ -46,6 +45,7 @@ if {$rpt ne ""} {
 }
 puts "DRC_MAGIC $top = $n"
 if {$n != 0} {
+    puts "drc listall why: $why"
     foreach {rule boxes} $why {
         puts "  $rule ([llength $boxes]): [lrange $boxes 0 2]"
     }

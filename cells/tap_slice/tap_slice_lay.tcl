@@ -5,7 +5,7 @@
 #   mcon joining li1 and met1; nwell from nwell_ylo to site_h+0.19, 0.19 past both sides (diff/tap.10:
 #   0.18 around the n-tap, which sits 0.145 from the side edges);
 #   n-tap (nsubdiff, 2 contacts) in the nwell, li1 up to VPWR; p-tap (psubdiff, 2 contacts) in the
-#   pwell, li1 down to VGND. So VPB is VPWR and VNB is VGND inside this cell.
+#   pwell, li1 down to VGND. The wells are tied here: no VPB/VNB pins (kit tapvpwrvgnd_1 style).
 #   Implants (NSDM/PSDM) are written by Magic 0.125 around the taps; the taps keep 0.19 + 0.125
 #   from the top and bottom edges so flipped rows leave 0.38 (nsdm.2/psdm.2) between implants.
 source $::REPO/spec.tcl
@@ -64,11 +64,11 @@ foreach d {0.12 0.46} {
     rect nsubdiffcont [expr {$xc - 0.085}] $cy [expr {$xc + 0.085}] [expr {$cy + 0.17}]
 }
 rect locali [expr {$xc - 0.145}] $t1 [expr {$xc + 0.145}] $H
-# pins (CDL order: VGND VNB VPB VPWR)
+# pins (CDL order: VGND VPWR). As the kit's tapvpwrvgnd_1: the wells are tied inside the cell and
+# are not pins (with VPB/VNB ports joined to VPWR/VGND, `lef write` assigns the rails to the
+# wrong pin names, and netgen does not compare element-free cells anyway).
 pin VGND metal1 1 ground 0 [expr {-$R}] $W $R
-pin VNB  pwell  2 ground [expr {$xc - 0.085}] 0.10 [expr {$xc + 0.085}] 0.27
-pin VPB  nwell  3 power  [expr {$xc - 0.085}] [expr {$P(nwell_ylo) + 0.10}] [expr {$xc + 0.085}] [expr {$P(nwell_ylo) + 0.27}]
-pin VPWR metal1 4 power  0 [expr {$H - $R}] $W [expr {$H + $R}]
+pin VPWR metal1 2 power  0 [expr {$H - $R}] $W [expr {$H + $R}]
 # properties
 property FIXED_BBOX "0 0 [um $W] [um $H]"
 property LEFclass "CORE WELLTAP"

@@ -1,0 +1,172 @@
+# The functional vector set of ret_msff, and the two benches made from it: an ngspice deck
+# (transistor level, any netlist) and an Icarus testbench (the Verilog model). Both are made from
+# the one list below, so they play the same sequence; tests/04_function.tcl compares them.
+#
+# Timing (ns): rising CK edge k (k = 0..N-1) at t = T0 + k*PER (50 % crossing), falling edge at
+# + PER/2. CK and D ramps 0-100 % in RAMP. Each cycle lists D events as {fraction value}: the
+# time is (rising edge of that cycle) + fraction*PER. Fractions in [0.15,0.35] fall while CK is
+# high (the master holds, D must not reach Q), in [0.65,0.85] while CK is low (the master follows
+# D, the slave holds Q). The value at the next rising edge is the last one set.
+# Samples: before each falling edge (t_rise + 0.45*PER: Q held while CK high) and before the
+# next rising edge (t_rise + 0.95*PER: Q held while CK low). Expected: Q = D at the last rising edge.
+#
+# Usage as a script: tclsh scripts/func_vectors.tcl  -> prints the vector table (kit check first).
+if {![info exists ::REPO]} { set ::REPO [file dirname [file dirname [file normalize [info script]]]] }
+source [file join $::REPO spec.tcl]
+if {[catch {spec::check_kit} err]} { puts stderr $err; puts $err; exit 2 }
+
+namespace eval fv {
+    variable PER  5.0     ;# clock period, ns
+    variable T0   3.0     ;# first rising edge, ns
+    variable RAMP 0.125   ;# 0-100 % ramp of CK and D, ns (100 ps 10-90 %)
+    variable D0   0       ;# D before the first edge
+    # one row per cycle (after rising edge k): D events {fraction value}
+    variable CYC {
+        {{0.25 1}}                          {{0.20 0} {0.30 1}}
+        {{0.70 0}}                          {}
+        {{0.70 1} {0.80 0}}                 {{0.25 1}}
+        {{0.75 0}}                          {{0.70 1}}
+        {{0.20 0} {0.80 1}}                 {{0.70 0} {0.75 1} {0.80 0}}
+        {{0.30 1}}                          {{0.65 0}}
+        {{0.20 1} {0.30 0} {0.70 1}}        {}
+        {{0.75 0}}                          {{0.25 1} {0.35 0} {0.65 1}}
+        {}
+    }
+}
+
+proc fv::ncyc {} { variable CYC; llength $CYC }
+proc fv::edge {k} { variable T0; variable PER; expr {$T0 + $k*$PER} }
+proc fv::tstop {} { variable PER; expr {[fv::edge [fv::ncyc]] - 0.5*$PER + 0.5*$PER} }
+
+# D value at each rising edge k, and the timed D event list {t value}
+proc fv::d_events {} {
+    variable CYC; variable PER; variable D0
+    set ev {}
+    set k 0
+    foreach c $CYC {
+        foreach e $c {
+            lassign $e fr v
+            if {!(($fr >= 0.15 && $fr <= 0.35) || ($fr >= 0.65 && $fr <= 0.85))} { error "event $e too close to an edge" }
+            lappend ev [list [expr {[fv::edge $k] + $fr*$PER}] $v]
+        }
+        incr k
+    }
+    return $ev
+}
+proc fv::d_at_edges {} {
+    variable CYC; variable D0
+    set d $D0
+    set out {}
+    foreach c $CYC {
+        lappend out $d           ;# captured at this cycle's rising edge
+        foreach e $c { set d [lindex $e 1] }
+    }
+    return $out
+}
+# samples: list of {name t expected_Q what}
+proc fv::samples {} {
+    variable PER
+    set s {}
+    set k 0
+    foreach d [fv::d_at_edges] {
+        lappend s [list h$k [expr {[fv::edge $k] + 0.45*$PER}] $d "edge $k +0.45 PER (CK high)"]
+        lappend s [list l$k [expr {[fv::edge $k] + 0.95*$PER}] $d "edge $k +0.95 PER (CK low, before edge [expr {$k+1}])"]
+        incr k
+    }
+    return $s
+}
+
+proc fv::table {} {
+    variable CYC
+    set out [format "%-5s %-9s %-34s %-6s" cycle edge_ns "D events (ns:value)" "Q exp"]
+    set k 0
+    set dd [fv::d_at_edges]
+    foreach c $CYC {
+        set evs {}
+        foreach e $c { lappend evs [format "%.2f:%s" [expr {[fv::edge $k] + [lindex $e 0]*$fv::PER}] [lindex $e 1]] }
+        append out \n [format "%-5d %-9.3f %-34s %-6s" $k [fv::edge $k] [join $evs " "] [lindex $dd $k]]
+        incr k
+    }
+    return $out
+}
+
+# PWL text (ns) for a signal: initial value v0, list of {t_mid value} (50 % crossing at t_mid)
+proc fv::pwl {v0 evs vdd} {
+    variable RAMP
+    set p [list 0 [expr {$v0*$vdd}]]
+    set cur $v0
+    foreach e $evs {
+        lassign $e t v
+        if {$v == $cur} continue
+        lappend p [format %.4fn [expr {$t - $RAMP/2}]] [expr {$cur*$vdd}]
+        lappend p [format %.4fn [expr {$t + $RAMP/2}]] [expr {$v*$vdd}]
+        set cur $v
+    }
+    return $p
+}
+proc fv::ck_events {} {
+    variable PER
+    set ev {}
+    for {set k 0} {$k < [fv::ncyc]} {incr k} {
+        lappend ev [list [fv::edge $k] 1] [list [expr {[fv::edge $k] + 0.5*$PER}] 0]
+    }
+    return $ev
+}
+
+# ngspice deck: corner section of build/models, netlist path, load (pF) on Q
+proc fv::spice_deck {corner netlist {cload 0.005}} {
+    set vdd [spec::get vdd]
+    set temp [spec::get ci_temp]
+    set m [file join $::REPO build models $corner.spice]
+    set ck [fv::pwl 0 [fv::ck_events] $vdd]
+    set d [fv::pwl $fv::D0 [fv::d_events] $vdd]
+    set txt "* ret_msff functional vectors, corner $corner, $temp C, $vdd V (scripts/func_vectors.tcl)\n"
+    append txt ".include \"$m\"\n.include \"$netlist\"\n.temp $temp\n"
+    append txt ".option reltol=1e-4 trtol=1\n"
+    append txt "VPWR vpwr 0 $vdd\nVGND vgnd 0 0\n"
+    append txt "VCK ck 0 PWL([join $ck { }])\n"
+    append txt "VD d 0 PWL([join $d { }])\n"
+    append txt "XDUT ck d q vgnd vgnd vpwr vpwr ret_msff\n"
+    append txt "CQ q 0 [expr {$cload*1e3}]f\n"
+    append txt ".tran 5p [format %.3f [fv::tstop]]n 0 10p\n"
+    foreach s [fv::samples] {
+        lassign $s name t
+        append txt ".meas tran q_$name FIND v(q) AT=[format %.4f $t]n\n"
+    }
+    append txt ".end\n"
+    return $txt
+}
+
+# Icarus testbench: same events; prints "SAMPLE name t Q" lines. mod = module name of the model,
+# pwr = list of supply ports the module has (connected to 1/0).
+proc fv::verilog_tb {mod pwr} {
+    set ev {}
+    foreach e [fv::ck_events] { lappend ev [list [lindex $e 0] ck [lindex $e 1]] }
+    foreach e [fv::d_events] { lappend ev [list [lindex $e 0] d [lindex $e 1]] }
+    foreach s [fv::samples] { lappend ev [list [lindex $s 1] sample [lindex $s 0]] }
+    set ev [lsort -real -index 0 $ev]
+    set conn ".CK(ck), .D(d), .Q(q)"
+    foreach p $pwr {
+        append conn ", .${p}([expr {$p in {VPWR VPB} ? "vhi" : "vlo"}])"
+    }
+    set t "`timescale 1ns/1ps\n// generated by scripts/func_vectors.tcl: same vectors as the ngspice deck\n"
+    append t "module tb;\n  supply1 vhi;\n  supply0 vlo;\n  reg ck = 1'b0;\n  reg d = 1'b$fv::D0;\n  wire q;\n  $mod dut ($conn);\n"
+    append t "  always @(q) \$display(\"QCHG %0.4f %b\", \$realtime, q);\n"
+    append t "  initial begin\n"
+    set now 0.0
+    foreach e $ev {
+        lassign $e tt what v
+        set dt [expr {$tt - $now}]
+        if {$dt > 0} { append t [format "    #%.4f;\n" $dt]; set now $tt }
+        if {$what eq "sample"} {
+            append t "    \$display(\"SAMPLE $v %0.4f %b\", \$realtime, q);\n"
+        } else { append t "    $what = 1'b$v;\n" }
+    }
+    append t "    \$finish;\n  end\nendmodule\n"
+    return $t
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    puts [fv::table]
+    puts "samples: [llength [fv::samples]], rising edges: [fv::ncyc]"
+}

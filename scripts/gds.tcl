@@ -1,0 +1,31 @@
+# GDS of one layout: tools/magic.sh scripts/gds.tcl CELL.mag [OUT.gds]
+# The .mag is the one generated into build/ (mk/views.mk runs the cell's generator, or copies a
+# committed .mag). Default output: <cell>.gds next to the .mag. Subcells (arrays) are found in
+# build/cells/*. Refuses a missing file (`load` would make an empty cell) and a .mag that carries
+# GDS_FILE/GDS_START (then `gds write` copies foreign bytes instead of our geometry).
+source $::REPO/spec.tcl
+spec::check_kit
+set mag [lindex $::margs 0]
+if {$mag eq "" || ![file isfile $mag]} { error "gds: no layout file '$mag'" }
+set mag [file normalize $mag]
+set top [file rootname [file tail $mag]]
+set out [lindex $::margs 1]
+if {$out eq ""} { set out [file rootname $mag].gds }
+set out [file normalize $out]
+foreach d [lsort [glob -nocomplain -type d $::REPO/build/cells/*]] { addpath $d }
+addpath [file dirname $mag]
+load [file rootname $mag] -dereference
+select top cell
+set bb [box values]
+if {[lindex $bb 2] <= [lindex $bb 0]} { error "gds: '$top' is empty" }
+foreach c [concat [list [cellname list self]] [cellname list allcells]] {
+    foreach p {GDS_FILE GDS_START GDS_END} {
+        if {![catch {cellname property $c $p} v] && $v ne ""} { error "gds: cell $c has property $p" }
+    }
+}
+file mkdir [file dirname $out]
+file delete -force $out
+gds datestamp 0
+gds write $out
+if {![file isfile $out] || [file size $out] < 200} { error "gds: no output $out" }
+puts "GDS_DONE $top -> $out"

@@ -1,0 +1,25 @@
+# LEF of one cell: tools/magic.sh scripts/lef.tcl CELL.mag [OUT.lef]
+# `lef write -toplayer` (the kit's style: met1 power pins SHAPE ABUTMENT, li1 as OBS, CLASS/SITE/
+# SYMMETRY from LEFclass/LEFsite/LEFsymmetry, SIZE from FIXED_BBOX). Default output <cell>.lef next
+# to the .mag. No timestamp in the output: byte-identical on re-runs.
+source $::REPO/spec.tcl
+spec::check_kit
+set mag [lindex $::margs 0]
+if {$mag eq "" || ![file isfile $mag]} { error "lef: no layout file '$mag'" }
+set mag [file normalize $mag]
+set top [file rootname [file tail $mag]]
+set out [lindex $::margs 1]
+if {$out eq ""} { set out [file rootname $mag].lef }
+set out [file normalize $out]
+load [file rootname $mag] -dereference
+select top cell
+set bb [box values]
+if {[lindex $bb 2] <= [lindex $bb 0]} { error "lef: '$top' is empty" }
+foreach p {FIXED_BBOX LEFclass LEFsite LEFsymmetry} {
+    if {[catch {cellname property [cellname list self] $p} v] || $v eq ""} { error "lef: $top has no property $p" }
+}
+file mkdir [file dirname $out]
+file delete -force $out
+lef write $out -toplayer
+if {![file isfile $out]} { error "lef: no output $out" }
+puts "LEF_DONE $top -> $out"

@@ -1,0 +1,292 @@
+#!/usr/bin/env tclsh
+# Retention gate of ret_msff: DRV0/DRV1 at the CI corners by two independent methods, and leakage.
+#   method 1: loop-cut stability (I1's gate cut), supply swept down (10 mV, then 1 mV) in ONE ngspice
+#             session for all CI corners and both states (scripts/ret_lib.tcl ret::dc_drv)
+#   method 2: transient write / droop / hold / restore / read, bisection per corner (both states in
+#             one deck per step), then a hold-time check: the kept point held HOLD_LONG must stay kept
+#   leakage : supply current (VPWR+VPB) per state at 1.8 V and at spec vret, tt and ss
+# Usage: tclsh scripts/retention.tcl ?-netlist PATH? ?-out DIR? ?-report? ?-hold S? ?-holdlong S?
+#   default netlist: build/cells/ret_msff/ret_msff.pex.spice (env RET_NETLIST overrides; a netlist
+#   without AD/AS gets junction areas added, see ret_lib.tcl)
+#   -report also writes reports/retention.md (committed) and runs the hold/step study
+# Output: DIR/results.tcl (Tcl dict) and DIR/results.json (default DIR build/retention/run)
+# Internal: tclsh scripts/retention.tcl job m2 CORNER ... (worker processes, 2 at a time)
+set HERE [file dirname [file normalize [info script]]]
+source [file join $HERE ret_lib.tcl]
+set REPO $ret::REPO
+
+# fixed counts (CI run time): method 2 bisection 9 steps on [0, 0.40] V -> 0.78 mV
+set P [dict create hold 10.0 holdlong 100.0 lo 0.0 hi 0.40 nstep 9 holdlong_dv 0.001 \
+           vtop 0.40 vbot 0.02 coarse 0.010 fine 0.001 nx 100 leak_hold18 1.0 leak_holdret 10.0]
+
+proc default_netlist {} {
+    global REPO
+    if {[info exists ::env(RET_NETLIST)] && $::env(RET_NETLIST) ne ""} { return [file normalize $::env(RET_NETLIST)] }
+    return [file join $REPO build cells ret_msff ret_msff.pex.spice]
+}
+
+# ---------------------------------------------------------------- leakage deck
+# write s at 1.8 V, hold H18 at 1.8 V (current averaged over the last 10 %), ramp to vret, hold HR,
+# current averaged over the last 10 %. Cell current = VPWR+VPB supply (CK and D are other cells' load).
+proc leak_run {nl corner temp dir vret h18 hr} {
+    set v [ret::variant $nl lk_c {cut 0 probes 1}]
+    set d "* ret leakage $corner $temp C\n.include \"[ret::models $corner]\"\n[dict get $v text]\n.temp $temp\n$ret::OPTS\n"
+    set tr 10e-6
+    set t1 [expr {10e-9 + $h18}]
+    set pts [list 0 1.8 $t1 1.8]
+    for {set k 1} {$k <= 50} {incr k} { lappend pts [expr {$t1 + $k*$tr/50}] [expr {1.8 + ($vret-1.8)*$k/50.0}] }
+    set t2 [expr {$t1 + $tr + $hr}]
+    lappend pts $t2 $vret
+    foreach s {0 1} {
+        set ck [list 0 0 2e-9 0 2.1e-9 1.8]; foreach {t x} $pts { if {$t > 2.1e-9} { lappend ck $t $x } }
+        append d "VP$s vp$s 0 PWL([ret::_pwl_fmt $pts])\nVC$s ck$s 0 PWL([ret::_pwl_fmt $ck])\n"
+        if {$s == 1} { append d "VD$s d$s 0 PWL(0 1.8 4e-9 1.8 4.1e-9 0)\n" } else {
+            set dd [list 0 0 4e-9 0 4.1e-9 1.8]; foreach {t x} $pts { if {$t > 4.1e-9} { lappend dd $t $x } }
+            append d "VD$s d$s 0 PWL([ret::_pwl_fmt $dd])\n"
+        }
+        append d "[ret::inst X$s lk_c [dict get $v ports] [dict create CK ck$s D d$s Q q$s VGND 0 VNB 0 VPB vp$s VPWR vp$s PN1 n1_$s PN2 n2_$s]]\n"
+    }
+    append d ".control\nset noaskquit\ntran 1n [format %.9g $t2] 0 1m\n"
+    foreach s {0 1} {
+        append d "meas tran i18_$s avg i(vp$s) from=[format %.9g [expr {$t1-0.1*$h18}]] to=[format %.9g $t1]\n"
+        append d "meas tran iret_$s avg i(vp$s) from=[format %.9g [expr {$t2-0.1*$hr}]] to=[format %.9g $t2]\n"
+        append d "meas tran q_$s find v(q$s) at=[format %.9g $t2]\n"
+        append d "echo LEAK $s \$&i18_$s \$&iret_$s \$&q_$s\n"
+    }
+    append d "quit\n.endc\n.end\n"
+    set fn [file join $dir leak_$corner.cir]
+    set f [open $fn w]; puts -nonewline $f $d; close $f
+    set log [ret::ngspice $dir $fn]
+    set out [dict create]
+    foreach s {0 1} {
+        if {![regexp -line "^LEAK $s (\\S+) (\\S+) (\\S+)" $log -> i18 iret q]} { error "leakage: no result ($dir/leak_$corner.log)" }
+        set ok [expr {$s ? $q > 0.5*$vret : $q < 0.5*$vret}]
+        dict set out $s [dict create i18_A [expr {-$i18}] iret_A [expr {-$iret}] \
+            p18_W [expr {-$i18*1.8}] pret_W [expr {-$iret*$vret}] state_ok $ok]
+    }
+    return $out
+}
+
+# ---------------------------------------------------------------- worker: method 2 for one corner
+proc job_m2 {nlpath corner temp dir outfile vret {hold ""} {tmax ""} {extra 1}} {
+    global P
+    if {$hold ne ""} { dict set P hold $hold }
+    if {$tmax ne ""} { set ret::TMAX $tmax }
+    set nl [ret::load_netlist $nlpath]
+    file mkdir $dir
+    set t0 [clock milliseconds]
+    set r [ret::tran_drv $nl $corner $temp $dir [dict get $P hold] [dict get $P lo] [dict get $P hi] [dict get $P nstep] m2]
+    set res [dict create corner $corner hold_s [dict get $P hold] tmax_s $ret::TMAX ramp_s $ret::TR nstep [dict get $P nstep]]
+    foreach s {0 1} { dict set res drv$s [dict get $r $s drv]; dict set res fail$s [dict get $r $s fail]; dict set res steps$s [dict get $r $s steps] }
+    if {!$extra} {
+        dict set res secs_m2 [expr {([clock milliseconds]-$t0)/1000.0}]
+        set f [open $outfile w]; puts $f $res; close $f
+        return
+    }
+    # hold check: 1 mV above the lowest kept supply, a HOLDLONG (10x) hold must still keep the state,
+    # i.e. a longer hold moves the answer by less than 1 mV
+    set vs [dict create]
+    foreach s {0 1} { if {[dict get $r $s drv] ne ""} { dict set vs $s [expr {[dict get $r $s drv] + [dict get $P holdlong_dv]}] } }
+    if {[dict size $vs]} {
+        set h [ret::tran_run $nl $corner $temp $dir m2_${corner}_holdlong $vs [dict get $P holdlong]]
+        dict for {s v} $vs { dict set res holdlong_kept$s [dict get $h $s kept] }
+    }
+    dict set res secs_m2 [expr {([clock milliseconds]-$t0)/1000.0}]
+    if {$vret ne ""} {
+        set t0 [clock milliseconds]
+        dict set res leak [leak_run $nl $corner $temp $dir $vret [dict get $P leak_hold18] [dict get $P leak_holdret]]
+        dict set res secs_leak [expr {([clock milliseconds]-$t0)/1000.0}]
+    }
+    set f [open $outfile w]; puts $f $res; close $f
+}
+proc job_m1 {nlpath corners temp dir outfile} {
+    global P
+    set nl [ret::load_netlist $nlpath]
+    set t0 [clock milliseconds]
+    set r [ret::dc_drv $nl $corners $temp $dir m1 {*}[dict values [dict filter $P key vtop vbot coarse fine nx]]]
+    set res [dict create secs_m1 [expr {([clock milliseconds]-$t0)/1000.0}] results $r]
+    set f [open $outfile w]; puts $f $res; close $f
+}
+
+# run jobs (lists of args to this script) 2 at a time; returns when all are done
+proc run_jobs {jobs} {
+    set running {}
+    set failed {}
+    while {[llength $jobs] || [llength $running]} {
+        while {[llength $running] < 2 && [llength $jobs]} {
+            set j [lindex $jobs 0]; set jobs [lrange $jobs 1 end]
+            lappend running [list [open "|tclsh [info script] job $j 2>@1"] $j]
+        }
+        lassign [lindex $running 0] ch j; set running [lrange $running 1 end]
+        set txt [read $ch]
+        if {[catch {close $ch} e]} { lappend failed "[lindex $j 0]: $txt $e" }
+    }
+    return $failed
+}
+
+proc readdict {fn} { set f [open $fn]; set d [read $f]; close $f; return $d }
+
+# ---------------------------------------------------------------- report (reports/retention.md)
+proc mv {v} { expr {$v eq "" ? "n/a" : [format %.1f [expr {$v*1000}]]} }
+proc write_report {res out} {
+    global REPO P argv
+    set bal [spec::get ret_balance_mv]; set agr [spec::get ret_agree_mv]
+    set j [ret::judge [ret::figs_of $res]]
+    set nlrel [string map [list $REPO/ {}] [dict get $res netlist]]
+    set md "# ret_msff retention (DRV0 / DRV1) and leakage\n\n"
+    append md "Netlist: `$nlrel`[expr {[dict get $res junctions_in_netlist] ? "" : " (no junction areas in it: AD/AS = W x 0.29 um, PD/PS = 2 (W + 0.29 um) added)"}].\n"
+    append md "Widths found by topology (um): [dict get $res widths].\n"
+    append md "Conditions: [join [dict get $res corners] {, }] at [dict get $res temp] C; hold-0 = Q (N1) stores 0, hold-1 = stores 1;\n"
+    append md "D opposite to the stored state (D follows VPWR when high), CK at its hold level (CK = VPWR), VPB = VPWR, VNB = VGND = 0;\n"
+    append md "`.option gmin=1e-18 abstol=1e-18 chgtol=1e-18 reltol=1e-4`. DRV = lowest supply at which the state is kept.\n\n"
+    append md "Command: `make retention_report` = `tclsh scripts/retention.tcl -netlist $nlrel -out build/retention/report -report`\n"
+    append md "(the CI gate: `tclsh tests/08_retention.tcl` runs `make retention`, same methods without the study).\n\n"
+    append md "## DRV by two methods\n\n"
+    append md "Method 1 (m1): the master loop N1 -> I1 -> N2 -> I3 -> N5 -> T2 -> N1 is cut at I1's gate; at each supply the cut input is\n"
+    append md "swept 0..V ([dict get $P nx] points) and the state is kept while a stable point (map crossing the diagonal downward) lies on\n"
+    append md "its side (N1 > N2 for 1). Supply swept down from [dict get $P vtop] V in [expr {[dict get $P coarse]*1000}] mV steps, then [expr {[dict get $P fine]*1000}] mV below the last kept\n"
+    append md "point; one ngspice session for all corners and both states. Resolution [expr {[dict get $P fine]*1000}] mV.\n"
+    append md "Method 2 (m2): transient: write at 1.8 V, D goes opposite, supply ramps to V in 10 us, holds [dict get $P hold] s (max step 1 ms),\n"
+    append md "ramps back in 10 us, Q read 1 us later; [dict get $P nstep]-step bisection on \[[dict get $P lo], [dict get $P hi]\] V (resolution [format %.2f [expr {([dict get $P hi]-[dict get $P lo])/pow(2,[dict get $P nstep])*1000}]] mV).\n"
+    append md "Figures below: m1 = lowest kept supply (fails 1 mV lower); m2 = lowest kept supply of the bisection.\n\n"
+    append md "| corner | m1 DRV0 | m1 DRV1 | m1 imb | m2 DRV0 | m2 DRV1 | m2 imb | agree DRV0 | agree DRV1 |\n| --- | --- | --- | --- | --- | --- | --- | --- | --- |\n"
+    foreach c [dict get $res corners] {
+        set a0 [dict get $res $c m1 drv0]; set a1 [dict get $res $c m1 drv1]
+        set b0 [dict get $res $c m2 drv0]; set b1 [dict get $res $c m2 drv1]
+        append md "| $c | [mv $a0] | [mv $a1] | [format %.1f [expr {abs($a1-$a0)*1000}]] | [mv $b0] | [mv $b1] | [format %.1f [expr {abs($b1-$b0)*1000}]] | [format %.1f [expr {abs($a0-$b0)*1000}]] | [format %.1f [expr {abs($a1-$b1)*1000}]] |\n"
+    }
+    append md "\nAll in mV. Limits: imbalance <= $bal mV (ret_balance_mv), agreement <= $agr mV (ret_agree_mv), resolution <= [spec::get ret_res_mv] mV.\n"
+    append md "Judge: [expr {[dict get $j ok] ? "PASS" : "FAIL: [join [dict get $j why] {; }]"}].\n\n"
+    if {[dict exists $res study]} {
+        append md "## Hold time and step (method 2)\n\n| corner | hold s | max step s | DRV0 mV | DRV1 mV | run s |\n| --- | --- | --- | --- | --- | --- |\n"
+        foreach r [dict get $res study] {
+            lassign $r c h tm d0 d1 secs
+            append md "| $c | $h | $tm | [mv $d0] | [mv $d1] | [format %.0f $secs] |\n"
+        }
+        append md "\nThe gate also holds [dict get $P holdlong] s at DRV + [expr {[dict get $P holdlong_dv]*1000}] mV per state and corner: "
+        set hl {}
+        foreach c [dict get $res corners] { foreach s {0 1} { lappend hl "$c hold-$s [expr {[dict exists $res $c m2 holdlong_kept$s] && [dict get $res $c m2 holdlong_kept$s] ? "kept" : "LOST"}]" } }
+        append md "[join $hl {, }].\n\n"
+    }
+    append md "## Leakage (VPWR + VPB current, state written at 1.8 V, D opposite, CK = VPWR)\n\n"
+    append md "Averaged over the last 10 % of a [dict get $P leak_hold18] s hold at 1.8 V and of a [dict get $P leak_holdret] s hold at vret = [dict get $res vret] V (spec key `vret`).\n\n"
+    append md "| corner | state | I at 1.8 V pA | P at 1.8 V pW | I at vret pA | P at vret pW | state at vret |\n| --- | --- | --- | --- | --- | --- | --- |\n"
+    foreach c [dict get $res corners] {
+        if {![dict exists $res $c leak]} continue
+        foreach s {0 1} {
+            set L [dict get $res $c leak $s]
+            append md "| $c | $s | [format %.3g [expr {[dict get $L i18_A]*1e12}]] | [format %.3g [expr {[dict get $L p18_W]*1e12}]] | [format %.3g [expr {[dict get $L iret_A]*1e12}]] | [format %.3g [expr {[dict get $L pret_W]*1e12}]] | [expr {[dict get $L state_ok] ? "kept" : "LOST"}] |\n"
+        }
+    }
+    append md "\nvret = worst DRV over states, corners and methods + 100 mV, rounded up to 50 mV.\n"
+    append md "Run time of this report: [format %.0f [dict get $res secs_total]] s (2 ngspice processes).\n"
+    set f [open [file join $REPO reports retention.md] w]; puts -nonewline $f $md; close $f
+    puts "retention: reports/retention.md written"
+}
+
+# ---------------------------------------------------------------- main
+if {[lindex $argv 0] eq "job"} {
+    set a [lrange $argv 1 end]
+    if {[lindex $a 0] eq "m2"} { job_m2 {*}[lrange $a 1 end] } else { job_m1 {*}[lrange $a 1 end] }
+    exit 0
+}
+set netlist [default_netlist]
+set out [file join $REPO build retention run]
+set report 0
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    switch -- [lindex $argv $i] {
+        -netlist  { set netlist [file normalize [lindex $argv [incr i]]] }
+        -out      { set out [file normalize [lindex $argv [incr i]]] }
+        -report   { set report 1 }
+        -hold     { dict set P hold [lindex $argv [incr i]] }
+        -holdlong { dict set P holdlong [lindex $argv [incr i]] }
+        default   { puts stderr "retention: unknown option [lindex $argv $i]"; exit 2 }
+    }
+}
+if {[catch {spec::check_kit} err]} { puts stderr $err; exit 2 }
+if {![file exists $netlist]} { puts stderr "retention: netlist $netlist not found (make ext, or RET_NETLIST=...)"; exit 1 }
+set corners [spec::get ci_corners]
+set temp [spec::get ci_temp]
+set vret [expr {[info exists spec::S(vret)] ? [spec::get vret] : ""}]
+file mkdir $out
+ret::spiceinit $out
+foreach c $corners { ret::models $c }
+# identify the cell first (fails early on a netlist that is not this flip-flop)
+set nl [ret::load_netlist $netlist]
+set id [ret::identify $nl]
+set widths [ret::widths $nl]
+set hasj [regexp -nocase {\mad=} [join [dict get $nl body] \n]]
+set t0 [clock milliseconds]
+set jobs {}
+foreach c $corners {
+    file delete [file join $out m2_$c.res]
+    lappend jobs [list m2 $netlist $c $temp [file join $out m2_$c] [file join $out m2_$c.res] $vret]
+}
+file delete [file join $out m1.res]
+lappend jobs [list m1 $netlist $corners $temp [file join $out m1] [file join $out m1.res]]
+# report mode: hold-time and step study (method 2 bisections at other holds / max steps)
+set study {hold 1.0 tmax 1e-3 hold 100.0 tmax 1e-3 hold 10.0 tmax 1e-4}
+if {$report} {
+    foreach c $corners {
+        foreach {- h - tm} $study {
+            set tagx m2_${c}_h${h}_t$tm
+            if {$h == [dict get $P hold] && $tm == $ret::TMAX} continue
+            file delete [file join $out $tagx.res]
+            lappend jobs [list m2 $netlist $c $temp [file join $out $tagx] [file join $out $tagx.res] {} $h $tm 0]
+        }
+    }
+}
+set failed [run_jobs $jobs]
+if {[llength $failed]} { puts stderr "retention: job failed:\n[join $failed \n]"; exit 1 }
+set m1 [readdict [file join $out m1.res]]
+set res [dict create netlist $netlist junctions_in_netlist $hasj widths $widths corners $corners temp $temp \
+             vret $vret params $P secs_total [expr {([clock milliseconds]-$t0)/1000.0}] secs_m1 [dict get $m1 secs_m1]]
+foreach c $corners {
+    set m2 [readdict [file join $out m2_$c.res]]
+    foreach s {0 1} {
+        dict set res $c m1 drv$s [dict get $m1 results $c drv$s]
+        dict set res $c m1 fail$s [dict get $m1 results $c fail$s]
+        dict set res $c m1 trace$s [dict get $m1 results $c trace$s]
+        dict set res $c m2 drv$s [dict get $m2 drv$s]
+        dict set res $c m2 fail$s [dict get $m2 fail$s]
+        dict set res $c m2 steps$s [dict get $m2 steps$s]
+        if {[dict exists $m2 holdlong_kept$s]} { dict set res $c m2 holdlong_kept$s [dict get $m2 holdlong_kept$s] }
+    }
+    if {[dict exists $m2 leak]} { dict set res $c leak [dict get $m2 leak] }
+    dict set res $c secs_m2 [dict get $m2 secs_m2]
+}
+set f [open [file join $out results.tcl] w]; puts $f $res; close $f
+# JSON (flat figures)
+set js {}
+foreach c $corners {
+    foreach m {m1 m2} { foreach s {0 1} {
+        set v [dict get $res $c $m drv$s]
+        lappend js "\"${c}_${m}_drv$s\": [expr {$v eq "" ? "null" : $v}]"
+    } }
+    if {[dict exists $res $c leak]} {
+        foreach s {0 1} { foreach k {i18_A iret_A} { lappend js "\"${c}_leak${s}_$k\": [dict get $res $c leak $s $k]" } }
+    }
+}
+set f [open [file join $out results.json] w]
+puts $f "{\"netlist\": \"$netlist\", \"vret\": [expr {$vret eq "" ? "null" : $vret}],\n [join $js ",\n "]\n}"
+close $f
+puts "retention: results in $out/results.tcl ([format %.0f [dict get $res secs_total]] s)"
+foreach c $corners {
+    puts [format "  %s  method1 DRV0 %s DRV1 %s   method2 DRV0 %s DRV1 %s" $c \
+        [dict get $res $c m1 drv0] [dict get $res $c m1 drv1] [dict get $res $c m2 drv0] [dict get $res $c m2 drv1]]
+}
+if {$report} {
+    set st {}
+    foreach c $corners {
+        lappend st [list $c [dict get $P hold] $ret::TMAX [dict get $res $c m2 drv0] [dict get $res $c m2 drv1] [dict get $res $c secs_m2]]
+        foreach {- h - tm} $study {
+            set fn [file join $out m2_${c}_h${h}_t$tm.res]
+            if {![file exists $fn]} continue
+            set d [readdict $fn]
+            lappend st [list $c $h $tm [dict get $d drv0] [dict get $d drv1] [dict get $d secs_m2]]
+        }
+    }
+    dict set res study $st
+    set f [open [file join $out results.tcl] w]; puts $f $res; close $f
+    write_report $res $out
+}

@@ -1,0 +1,50 @@
+# Gate 02 DRC: every cell in context and the abutment array are clean in Magic drc(full) AND in
+# the kit's KLayout deck (feol beol offgrid). Layouts from `make arrays` (scripts/arrays.tcl):
+# ctx_<cell> = tap_slice | cell | tap_slice, arr_abut = 3 rows, the middle one flipped, with
+# the flip-flop upright, mirrored, flipped and rotated next to taps and fills.
+# Also: every cell's nwell starts at the same height (one continuous nwell when abutted), and
+# arr_abut really holds flipped and mirrored flip-flops.
+# Run: tclsh tests/02_drc.tcl
+source [file join [file dirname [info script]] views_lib.tcl]
+make_targets arrays
+set fails {}
+set arrays {}
+foreach c $::CELLS { lappend arrays [expr {$c eq "ret_msff" ? "ctx_ret_msff" : "ctx_$c"}] }
+lappend arrays arr_abut
+foreach a $arrays {
+    set mag $::REPO/build/arrays/$a.mag; set gds $::REPO/build/arrays/$a.gds
+    lassign [magic $::REPO/scripts/drc_magic.tcl $mag $::REPO/build/arrays/$a.drc_magic.txt] rc out
+    set n [tagged $out DRC_MAGIC $a]
+    if {$n eq ""} { set n "none"; lappend fails "Magic DRC of $a did not run" } elseif {$n != 0 || $rc} { lappend fails "Magic DRC $a = $n" }
+    figure drc_magic_$a $n errors "= 0"
+    if {$n ne "none" && $n != 0} { puts [join [lsearch -all -inline -regexp [split $out \n] {^  }] \n] }
+    lassign [run $::REPO/scripts/drc_klayout.sh $gds] rc out
+    set k [tagged $out DRC_KLAYOUT $a]
+    if {$k eq ""} { set k "none"; lappend fails "KLayout DRC of $a did not run"; puts $out } elseif {$k != 0 || $rc} { lappend fails "KLayout DRC $a = $k"; puts $out }
+    figure drc_klayout_$a $k errors "= 0"
+}
+# nwell bottom edge of every cell (same height in all, so abutting nwells are one)
+set ylo {}
+foreach c $::CELLS {
+    set f [open $::REPO/build/cells/$c/$c.mag]; set t [read $f]; close $f
+    set a 1; set b 1; regexp {magscale (\d+) (\d+)} $t -> a b
+    set u [expr {0.01 * $a / $b}]
+    if {![regexp {<< nwell >>\n((?:rect[^\n]*\n)+)} $t -> rs]} { lappend fails "$c has no nwell"; continue }
+    set m 1e9
+    foreach {- x0 y0 x1 y1} [regexp -all -inline {rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $rs] { set m [expr {min($m, $y0)}] }
+    set y [format %.3f [expr {$m * $u}]]
+    figure nwell_ylo_$c $y um "same in all cells"
+    lappend ylo $y
+}
+if {[llength [lsort -unique $ylo]] != 1} { lappend fails "nwell bottom edges differ: $ylo" }
+# arr_abut content: flip-flops upright, mirrored left-right, upside down
+set f [open $::REPO/build/arrays/arr_abut.mag]; set t [read $f]; close $f
+set ori {}
+foreach {- c tr} [regexp -all -inline {use (\S+)\s+\S+[^\n]*\n(?:timestamp[^\n]*\n)?transform ([^\n]*)} $t] {
+    if {$c eq "ret_msff"} { lappend ori "[lindex $tr 0] [lindex $tr 4]" }
+}
+set kinds [lsort -unique $ori]
+figure arr_abut_ff_orientations [llength $kinds] kinds ">= 4 (N FN FS S)"
+if {[llength $kinds] < 4} { lappend fails "arr_abut holds ret_msff in orientations {$kinds} only" }
+if {[llength $fails]} { puts "FAIL: [join $fails {; }]"; exit 1 }
+puts PASS

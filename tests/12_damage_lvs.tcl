@@ -1,0 +1,181 @@
+# Damage cases for gate 03 (LVS), on copies of the flip-flop layout in build/damage/lvs/:
+#   untouched   an unchanged copy                                   must PASS
+#   nocontact   the only poly contact of a gate net removed (the one on CK's li1 if CK has a
+#               single one; contact erased, poly and li1 kept)      must FAIL
+#   swap        the D and CK labels (ports) swapped                 must FAIL
+#   cut         an inner node's li1 cut (an unlabelled li1 net split into two parts that each
+#               reach a contact)                                    must FAIL
+# Each copy goes through scripts/ext.tcl and scripts/lvs.tcl, exactly as `make ext lvs`.
+# Run: tclsh tests/12_damage_lvs.tcl [CELL MAG CDL PIN_A PIN_B]   (default ret_msff, D, CK)
+source [file join [file dirname [info script]] views_lib.tcl]
+lassign $argv cell mag cdl pa pb
+if {$cell eq ""} {
+    set cell ret_msff; set pa D; set pb CK
+    make_targets $::REPO/build/cells/$cell/$cell.mag
+    set mag $::REPO/build/cells/$cell/$cell.mag; set cdl $::REPO/cells/$cell/$cell.cdl
+}
+set mag [file normalize $mag]; set cdl [file normalize $cdl]
+# own run folder (tests may run concurrently); removed again when the test passes
+set D $::REPO/build/damage/lvs/run_[pid]
+file delete -force $D; file mkdir $D
+set f [open $mag]; set T [read $f]; close $f
+if {[regexp {\nuse } $T]} { puts "FAIL: $mag is hierarchical (the damage finder reads flat cells)"; exit 1 }
+set a 1; set b 1; regexp {magscale (\d+) (\d+)} $T -> a b
+set unit [expr {0.01 * $a / $b}]
+
+# ---- parse: rects by type, labels ----
+set sec ""; set rects {}; set labels {}
+foreach line [split $T \n] {
+    if {[regexp {^<< (\S+) >>} $line -> sec]} { continue }
+    if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} { lappend rects [list $sec $x0 $y0 $x1 $y1] }
+    if {$sec eq "labels" && [regexp {^[rf]label (\S+) (.*)$} $line -> ly rest]} {
+        set toks $rest; if {[lindex $toks 0] eq "s"} { set toks [lrange $toks 1 end] }
+        lassign $toks x0 y0 x1 y1
+        lappend labels [list $ly $x0 $y0 [expr {max($x1, $x0 + 1)}] [expr {max($y1, $y0 + 1)}] [lindex $toks end]]
+    }
+}
+set LICON {polycont ndiffc pdiffc nsubdiffcont psubdiffcont}
+set POLY  {poly polycont nfet pfet pfethvt nfetlvt scnfet scpfet pfetlvt pfetmvt}
+proc touch {p q} {
+    lassign $p - ax0 ay0 ax1 ay1; lassign $q - bx0 by0 bx1 by1
+    expr {$ax0 <= $bx1 && $bx0 <= $ax1 && $ay0 <= $by1 && $by0 <= $ay1 &&
+          (($ax0 < $bx1 && $bx0 < $ax1) || ($ay0 < $by1 && $by0 < $ay1))}
+}
+proc overlap {p q} {
+    lassign $p - ax0 ay0 ax1 ay1; lassign $q - bx0 by0 bx1 by1
+    expr {$ax0 < $bx1 && $bx0 < $ax1 && $ay0 < $by1 && $by0 < $ay1}
+}
+# components of a shape list (indices), skipping index $skip
+proc comps {shapes {skip -1}} {
+    set n [llength $shapes]; set seen {}; set out {}
+    for {set i 0} {$i < $n} {incr i} {
+        if {$i == $skip || [dict exists $seen $i]} { continue }
+        set todo [list $i]; dict set seen $i 1; set c {}
+        while {[llength $todo]} {
+            set k [lindex $todo end]; set todo [lrange $todo 0 end-1]; lappend c $k
+            foreach j [dict get $::ADJ $k] {
+                if {$j != $skip && ![dict exists $seen $j]} { dict set seen $j 1; lappend todo $j }
+            }
+        }
+        lappend out $c
+    }
+    return $out
+}
+proc adjacency {shapes} {
+    set n [llength $shapes]; set ::ADJ [dict create]
+    for {set i 0} {$i < $n} {incr i} { dict set ::ADJ $i {} }
+    for {set i 0} {$i < $n} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            if {[touch [lindex $shapes $i] [lindex $shapes $j]]} { dict lappend ::ADJ $i $j; dict lappend ::ADJ $j $i }
+        }
+    }
+}
+proc um {v} { format %.3fum [expr {$v * $::unit}] }
+
+# ---- 1. the only contact of a gate net: a polycont alone on its poly group ----
+set poly {}
+foreach r $rects { if {[lindex $r 0] in $POLY} { lappend poly $r } }
+adjacency $poly
+set cands {}
+foreach c [comps $poly] {
+    set pcs {}
+    foreach k $c { if {[lindex $poly $k 0] eq "polycont"} { lappend pcs [lindex $poly $k] } }
+    if {[llength $pcs] == 1} { lappend cands [lindex $pcs 0] }
+}
+# prefer the contact under pin B's li1 (CK): li1 group of the B label
+set li {}
+foreach r $rects { if {[lindex $r 0] in [concat locali viali $LICON]} { lappend li $r } }
+adjacency $li
+set pick ""
+foreach c [comps $li] {
+    set hasB 0
+    foreach l $labels { if {[lindex $l end] eq $pb && [lindex $l 0] eq "locali"} {
+        foreach k $c { if {[overlap [lindex $li $k] [lrange $l 0 4]]} { set hasB 1 } } } }
+    if {!$hasB} { continue }
+    foreach k $c { set r [lindex $li $k]; if {[lindex $r 0] eq "polycont" && $r in $cands} { set pick $r } }
+}
+if {$pick eq "" && [llength $cands]} { set pick [lindex [lsort $cands] 0] }
+# ---- 2. an inner li1 net cut: unlabelled li1 group, a locali strip whose removal splits it into
+#         parts that each keep a licon ----
+set cut ""
+set nli [llength $li]
+foreach c [comps $li] {
+    if {$cut ne ""} { break }
+    set lab 0; set hasmcon 0
+    foreach k $c {
+        set r [lindex $li $k]
+        if {[lindex $r 0] eq "viali"} { set hasmcon 1 }
+        foreach l $labels { if {[lindex $l 0] eq "locali" && [overlap $r [lrange $l 0 4]]} { set lab 1 } }
+    }
+    if {$lab || $hasmcon} { continue }
+    foreach k [lsort -integer $c] {
+        if {[lindex $li $k 0] ne "locali"} { continue }
+        set parts 0
+        foreach cc [comps $li $k] {
+            if {[lsearch -exact $c [lindex $cc 0]] < 0} { continue }
+            set hl 0; foreach m $cc { if {[lindex $li $m 0] in $LICON} { set hl 1 } }
+            incr parts $hl
+        }
+        if {$parts >= 2} { set cut [lindex $li $k]; break }
+    }
+}
+puts "damage: contact [expr {$pick eq "" ? "none" : $pick}]; cut [expr {$cut eq "" ? "none" : $cut}]"
+
+# ---- write the copies ----
+set cases {}
+proc copy {name text} {
+    file mkdir $::D/$name
+    set f [open $::D/$name/$::cell.mag w]; puts -nonewline $f $text; close $f
+    lappend ::cases $name
+}
+copy untouched $T
+# swap: label texts pa <-> pb (the port records follow their labels)
+set out {}
+foreach line [split $T \n] {
+    if {[regexp {^[rf]label } $line]} {
+        set w [split $line " "]
+        set t [lindex $w end]
+        if {$t eq $pa} { set w [lreplace $w end end $pb] } elseif {$t eq $pb} { set w [lreplace $w end end $pa] }
+        set line [join $w " "]
+    }
+    lappend out $line
+}
+copy swap [join $out \n]
+set s ""
+if {$pick ne ""} {
+    copy nocontact $T
+    lassign $pick - x0 y0 x1 y1
+    append s "load $D/nocontact/$cell\nbox [um $x0] [um $y0] [um $x1] [um $y1]\nerase polycont\npaint poly\npaint locali\nselect clear\nsave $D/nocontact/$cell\n"
+}
+if {$cut ne ""} {
+    copy cut $T
+    lassign $cut - x0 y0 x1 y1
+    append s "load $D/cut/$cell\nbox [um $x0] [um $y0] [um $x1] [um $y1]\nerase locali\nselect clear\nsave $D/cut/$cell\n"
+}
+if {$s ne ""} {
+    set f [open $D/make_damage.tcl w]; puts $f $s; close $f
+    lassign [magic $D/make_damage.tcl] rc out
+    if {$rc} { puts $out; puts "FAIL: could not damage the copies"; exit 1 }
+}
+set fails {}
+if {$pick eq ""} { lappend fails "no gate net with a single poly contact found" }
+if {$cut eq ""} { lappend fails "no inner li1 net to cut found" }
+foreach c $cases {
+    lassign [magic $::REPO/scripts/ext.tcl $D/$c/$cell.mag $cdl] rc out
+    if {$rc} {
+        set v "FAIL (extraction refused: [lindex [lsearch -all -inline [split $out \n] *MAGIC_FAIL*] 0])"
+    } else {
+        lassign [run tclsh $::REPO/scripts/lvs.tcl $cell $D/$c/$cell.lvs.spice $cdl] rc out
+        regexp -line "^LVS $cell = (.*)\$" $out -> v
+        if {![info exists v]} { set v "FAIL (no verdict)" }
+    }
+    set pass [string match PASS* $v]
+    puts "  $c: $v"
+    figure lvs_damage_${c}_passes $pass bool [expr {$c eq "untouched" ? "= 1" : "= 0"}]
+    if {$c eq "untouched" && !$pass} { lappend fails "the untouched copy fails LVS" }
+    if {$c ne "untouched" && $pass} { lappend fails "damage '$c' not caught by LVS" }
+    unset -nocomplain v
+}
+if {[llength $fails]} { puts "FAIL: [join $fails {; }]"; exit 1 }
+file delete -force $D
+puts PASS
