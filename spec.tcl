@@ -20,7 +20,7 @@ namespace eval spec {
     set S(site_w)         0.46
     set S(site_h)         3.40
     set S(pitch_y)        3.40             ;# bit pitch in y = row height
-    set S(pitch_x)        10.12            ;# bit pitch in x = ret_msff width (22 sites)
+    set S(pitch_x)        9.66             ;# bit pitch in x = ret_msff width (21 sites, the smallest clean)
     set S(rail_w)         0.48             ;# met1 rail width, centred on y=0 and y=site_h
     set S(track_pitch)    0.34
 

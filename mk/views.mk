@@ -11,7 +11,7 @@ all: gds ext lef lvs drc
 
 VIEWS_MAGIC  := $(REPO)/tools/magic.sh
 VIEWS_ARRAYS := $(patsubst %,ctx_%,$(CELLS)) arr_abut
-VIEWS_COMMIT_MAG := tap_slice fill_slice
+VIEWS_COMMIT_MAG := $(CELLS)
 AB := $(BUILD)/arrays
 
 define views_cell

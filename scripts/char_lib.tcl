@@ -101,6 +101,31 @@ if {$jobs > 2} { puts stderr "char_lib: at most 2 parallel processes (TEAM.md)";
 set vdd [spec::get vdd]
 if {abs($vdd - 1.8) > 1e-9} { error "library name assumes 1v80" }
 set libname [file rootname [file tail $out]]
+
+# One characterisation per corner at a time: two runs (e.g. a gate's `make lib` while another
+# `make lib` runs) would share the run folders and double the process count. Wait for the lock;
+# a lock whose process is gone is taken over. After waiting, skip if the output became up to date.
+file mkdir [file join $REPO build char]
+set lock [file join $REPO build char $tag.lock]
+set waited 0
+while {[catch {open $lock {WRONLY CREAT EXCL}} lf]} {
+    set owner ""
+    catch { set h [open $lock]; set owner [string trim [read $h]]; close $h }
+    if {$owner ne "" && ![file exists /proc/$owner]} { file delete -force $lock; continue }
+    if {!$waited} { puts "char_lib: $lock held by process $owner; waiting" }
+    set waited 1
+    after 5000
+}
+puts $lf [pid]; close $lf
+proc unlock {} { catch { file delete -force $::lock } }
+if {$waited && [file exists $out]} {
+    set newest 0
+    foreach d [list $netlist [file join $REPO scripts char_lib.tcl] [file join $REPO scripts char_bench.tcl] \
+                   [file join $REPO spec.tcl] [file join $REPO build models $corner.spice]] {
+        if {[file exists $d] && [file mtime $d] > $newest} { set newest [file mtime $d] }
+    }
+    if {[file mtime $out] >= $newest} { puts "char_lib: $out is up to date (made while waiting)"; unlock; exit 0 }
+}
 set t_start [clock milliseconds]
 cb::init $REPO $netlist $corner $temp $rundir
 
@@ -157,7 +182,7 @@ while {[llength $queue] || $::running} {
 }
 if {[llength $::failed]} {
     foreach f $::failed { puts stderr "char_lib: task [lindex $f 0] failed: [lindex $f 1] [lindex $f 2]" }
-    exit 1
+    unlock; exit 1
 }
 
 # ---------------------------------------------------------------------------------------------
@@ -368,3 +393,4 @@ set raw [dict create netlist $relnet corner $corner temp $temp seconds $secs \
     cons_runs [lmap t $tasks { if {[lindex $t 0] ne "cons" && [lindex $t 0] ne "mpw"} continue; list $t $R($t) }]]
 set f [open $out.char.tcl w]; puts $f $raw; close $f
 puts "char_lib: wrote $out ([format %.1f $secs] s, netlist $relnet)"
+unlock

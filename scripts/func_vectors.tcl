@@ -133,6 +133,17 @@ proc fv::spice_deck {corner netlist {cload 0.005}} {
         lassign $s name t
         append txt ".meas tran q_$name FIND v(q) AT=[format %.4f $t]n\n"
     }
+    # CK->Q (50 %-50 %) at the first edge where Q rises and the first where it falls
+    set dd [fv::d_at_edges]
+    foreach {tag want} {r 1 f 0} {
+        for {set k 1} {$k < [llength $dd]} {incr k} {
+            if {[lindex $dd $k] == $want && [lindex $dd [expr {$k-1}]] != $want} {
+                set td [format %.4fn [expr {[fv::edge $k] - 0.5}]]
+                append txt ".meas tran ckq_$tag TRIG v(ck) VAL=[expr {$vdd/2}] TD=$td RISE=1 TARG v(q) VAL=[expr {$vdd/2}] TD=$td [expr {$want ? "RISE" : "FALL"}]=1\n"
+                break
+            }
+        }
+    }
     append txt ".end\n"
     return $txt
 }

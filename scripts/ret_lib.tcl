@@ -362,17 +362,30 @@ proc ret::dc_drv {nl corners temp dir {tag ret_msff} {vtop 0.40} {vbot 0.02} {co
 # PWL corners every TR/50 on the ramps; max step TMAX (<= 1 ms) in the hold.
 namespace eval ret { variable TR 10e-6 }
 namespace eval ret { variable TMAX 1e-3 }
+# Supply profile: 1.8 V -> V+VQ in TR (fast), V+VQ -> V in TQ (slow: in the weak-latch range the
+# ramp's displacement currents C dV/dt must stay below the leakage currents, or the ramp itself writes
+# the latch: with a 10 us restore the extracted cell read its power-up preference after any droop),
+# hold TH at V, V -> V+VQ in TQ, -> 1.8 V in TR, read 1 us later. PWL corners every segment/50.
+# returns {pwl-points t_end t_hold_end}
+namespace eval ret { variable TQ 5.0; variable VQ 0.2 }
 proc ret::_pwl_supply {v th} {
-    variable TR
-    set tdn 10e-9
-    set pts [list 0 1.8 $tdn 1.8]
-    for {set k 1} {$k <= 50} {incr k} { lappend pts [expr {$tdn + $k*$TR/50}] [expr {1.8 + ($v-1.8)*$k/50.0}] }
-    set tup [expr {$tdn + $TR + $th}]
-    lappend pts $tup $v
-    for {set k 1} {$k <= 50} {incr k} { lappend pts [expr {$tup + $k*$TR/50}] [expr {$v + (1.8-$v)*$k/50.0}] }
-    set tend [expr {$tup + $TR + 1e-6}]
-    lappend pts $tend 1.8
-    return [list $pts $tend]
+    variable TR; variable TQ; variable VQ
+    set vq [expr {min($v + $VQ, 1.8)}]
+    set t 10e-9
+    set pts [list 0 1.8 $t 1.8]
+    set segs [list [list $TR $vq] [list $TQ $v] [list $th $v] [list $TQ $vq] [list $TR 1.8] [list 1e-6 1.8]]
+    set cur 1.8
+    set thend 0
+    foreach sg $segs {
+        lassign $sg dt vt
+        if {$dt <= 0} continue
+        set n [expr {$vt == $cur ? 1 : 50}]
+        for {set k 1} {$k <= $n} {incr k} { lappend pts [expr {$t + $k*$dt/$n}] [expr {$cur + ($vt-$cur)*$k/double($n)}] }
+        set t [expr {$t + $dt}]
+        set cur $vt
+        if {$sg eq [lindex $segs 2]} { set thend $t }
+    }
+    return [list $pts $t $thend]
 }
 proc ret::_pwl_fmt {pts} {
     set o {}
@@ -387,7 +400,7 @@ proc ret::tran_deck {nl corner temp dir name vs th} {
     append d ".temp $temp\n$OPTS\n"
     set tend 0
     dict for {s vv} $vs {
-        lassign [_pwl_supply $vv $th] sup te
+        lassign [_pwl_supply $vv $th] sup te thend($s)
         set tend [expr {max($tend,$te)}]
         # CK: low, rises at 2 ns, then follows the supply (hold level)
         set ck [list 0 0 2e-9 0 2.1e-9 1.8]
@@ -407,8 +420,7 @@ proc ret::tran_deck {nl corner temp dir name vs th} {
     dict for {s vv} $vs {
         append d "let qend$s = v(q$s)\[length(v(q$s))-1\]\necho QEND $s \$&qend$s\n"
         # node values at the end of the hold (just before the ramp up)
-        set thend [expr {10e-9 + [set ::ret::TR] + $th}]
-        append d "meas tran n1h$s find v(n1_$s) at=[format %.9g $thend]\nmeas tran n2h$s find v(n2_$s) at=[format %.9g $thend]\n"
+        append d "meas tran n1h$s find v(n1_$s) at=[format %.9g $thend($s)]\nmeas tran n2h$s find v(n2_$s) at=[format %.9g $thend($s)]\n"
         append d "echo HOLDNODES $s \$&n1h$s \$&n2h$s\n"
     }
     append d "quit\n.endc\n.end\n"

@@ -12,6 +12,12 @@ source [file join $HERE ret_lib.tcl]
 set REPO $ret::REPO
 set CDL [file join $REPO cells ret_msff ret_msff.cdl]
 set OUT [file join $REPO build sizing]
+# RET_SIZE_BASE=<netlist>: sweep widths on another base netlist (e.g. the extracted one, whose
+# devices get w overridden and ad/as/pd/ps scaled), results under build/sizing/<tag>/
+if {[info exists ::env(RET_SIZE_BASE)] && $::env(RET_SIZE_BASE) ne ""} {
+    set CDL [file normalize $::env(RET_SIZE_BASE)]
+    set OUT [file join $OUT [file rootname [file tail $CDL]]]
+}
 set TEMP [spec::get ci_temp]
 set CORNERS [spec::get ci_corners]
 # method-1 settings for the sweep (fixed counts): supply 0.40 V down to 0.02 V in 10 mV, then 1 mV
@@ -33,7 +39,7 @@ proc run_point {w outfile} {
     file mkdir $dir
     set v [ret::variant $nl ret_msff [dict create junctions 1 probes 0 cut 0 widths $w]]
     set fn [file join $dir ret_msff_sized.spice]
-    set f [open $fn w]; puts -nonewline $f [dict get $v text]; close $f
+    set f [open $fn w]; puts -nonewline $f ".subckt ret_msff [join [dict get $nl ports]]\n[join [lrange [split [dict get $v text] \n] 1 end] \n]"; close $f
     set nl2 [ret::load_netlist $fn]
     set t0 [clock milliseconds]
     set r [ret::dc_drv $nl2 $CORNERS $TEMP $dir sz {*}[dict values $SWEEP]]
@@ -93,6 +99,7 @@ if {$mode eq "point"} {
 }
 file mkdir $OUT
 ret::spiceinit $OUT
+puts "base netlist: $CDL"
 set hdr "| I1P | I1N | I3P | I3N | I2P | I2N |"
 foreach c $CORNERS { append hdr " $c DRV0 mV | $c DRV1 mV | $c imb mV |" }
 if {$mode eq "grid"} {

@@ -16,8 +16,11 @@ source [file join $HERE ret_lib.tcl]
 set REPO $ret::REPO
 
 # fixed counts (CI run time): method 2 bisection 9 steps on [0, 0.40] V -> 0.78 mV
-set P [dict create hold 10.0 holdlong 100.0 lo 0.0 hi 0.40 nstep 9 holdlong_dv 0.001 \
+# method 2: hold 10 s at V, slow ramps (TQ) between V and V+0.2 V, fast (TR) above, max step 1 ms;
+# hold check at DRV + 1 mV with HOLDLONG (CI 30 s; the report also runs 100 s)
+set P [dict create hold 10.0 holdlong 30.0 lo 0.0 hi 0.40 nstep 9 holdlong_dv 0.001 tq 2.0 tr 10e-6 tmax 1e-3 \
            vtop 0.40 vbot 0.02 coarse 0.010 fine 0.001 nx 100 leak_hold18 1.0 leak_holdret 10.0]
+set ret::TQ [dict get $P tq]; set ret::TR [dict get $P tr]; set ret::TMAX [dict get $P tmax]
 
 proc default_netlist {} {
     global REPO
@@ -68,35 +71,49 @@ proc leak_run {nl corner temp dir vret h18 hr} {
 }
 
 # ---------------------------------------------------------------- worker: method 2 for one corner
-proc job_m2 {nlpath corner temp dir outfile vret {hold ""} {tmax ""} {extra 1}} {
+proc apply_overrides {ov} {
     global P
-    if {$hold ne ""} { dict set P hold $hold }
-    if {$tmax ne ""} { set ret::TMAX $tmax }
+    set P [dict merge $P $ov]
+    set ret::TMAX [dict get $P tmax]
+    set ret::TQ [dict get $P tq]
+    set ret::TR [dict get $P tr]
+}
+proc job_m2 {nlpath corner temp dir outfile vret {ov {}} {extra 1}} {
+    global P
+    apply_overrides $ov
     set nl [ret::load_netlist $nlpath]
     file mkdir $dir
     set t0 [clock milliseconds]
     set r [ret::tran_drv $nl $corner $temp $dir [dict get $P hold] [dict get $P lo] [dict get $P hi] [dict get $P nstep] m2]
-    set res [dict create corner $corner hold_s [dict get $P hold] tmax_s $ret::TMAX ramp_s $ret::TR nstep [dict get $P nstep]]
+    set res [dict create corner $corner hold_s [dict get $P hold] tmax_s $ret::TMAX tq_s $ret::TQ nstep [dict get $P nstep]]
     foreach s {0 1} { dict set res drv$s [dict get $r $s drv]; dict set res fail$s [dict get $r $s fail]; dict set res steps$s [dict get $r $s steps] }
-    if {!$extra} {
-        dict set res secs_m2 [expr {([clock milliseconds]-$t0)/1000.0}]
-        set f [open $outfile w]; puts $f $res; close $f
-        return
-    }
-    # hold check: 1 mV above the lowest kept supply, a HOLDLONG (10x) hold must still keep the state,
-    # i.e. a longer hold moves the answer by less than 1 mV
-    set vs [dict create]
-    foreach s {0 1} { if {[dict get $r $s drv] ne ""} { dict set vs $s [expr {[dict get $r $s drv] + [dict get $P holdlong_dv]}] } }
-    if {[dict size $vs]} {
-        set h [ret::tran_run $nl $corner $temp $dir m2_${corner}_holdlong $vs [dict get $P holdlong]]
-        dict for {s v} $vs { dict set res holdlong_kept$s [dict get $h $s kept] }
+    if {$extra} {
+        # hold check: 1 mV above the lowest kept supply, a HOLDLONG hold must still keep the state,
+        # i.e. a longer hold moves the answer by less than 1 mV
+        set vs [dict create]
+        foreach s {0 1} { if {[dict get $r $s drv] ne ""} { dict set vs $s [expr {[dict get $r $s drv] + [dict get $P holdlong_dv]}] } }
+        if {[dict size $vs]} {
+            set h [ret::tran_run $nl $corner $temp $dir m2_${corner}_holdlong $vs [dict get $P holdlong]]
+            dict for {s v} $vs { dict set res holdlong_kept$s [dict get $h $s kept] }
+        }
     }
     dict set res secs_m2 [expr {([clock milliseconds]-$t0)/1000.0}]
-    if {$vret ne ""} {
+    if {$extra && $vret ne ""} {
         set t0 [clock milliseconds]
         dict set res leak [leak_run $nl $corner $temp $dir $vret [dict get $P leak_hold18] [dict get $P leak_holdret]]
         dict set res secs_leak [expr {([clock milliseconds]-$t0)/1000.0}]
     }
+    set f [open $outfile w]; puts $f $res; close $f
+}
+# one transient point (both states, own supplies v0 v1) with overrides: for the report's study
+proc job_pt {nlpath corner temp dir outfile ov v0 v1} {
+    global P
+    apply_overrides $ov
+    set nl [ret::load_netlist $nlpath]
+    file mkdir $dir
+    set t0 [clock milliseconds]
+    set r [ret::tran_run $nl $corner $temp $dir pt_[file rootname [file tail $outfile]] [dict create 0 $v0 1 $v1] [dict get $P hold]]
+    set res [dict create kept0 [dict get $r 0 kept] kept1 [dict get $r 1 kept] secs [expr {([clock milliseconds]-$t0)/1000.0}]]
     set f [open $outfile w]; puts $f $res; close $f
 }
 proc job_m1 {nlpath corners temp dir outfile} {
@@ -158,10 +175,13 @@ proc write_report {res out} {
     append md "\nAll in mV. Limits: imbalance <= $bal mV (ret_balance_mv), agreement <= $agr mV (ret_agree_mv), resolution <= [spec::get ret_res_mv] mV.\n"
     append md "Judge: [expr {[dict get $j ok] ? "PASS" : "FAIL: [join [dict get $j why] {; }]"}].\n\n"
     if {[dict exists $res study]} {
-        append md "## Hold time and step (method 2)\n\n| corner | hold s | max step s | DRV0 mV | DRV1 mV | run s |\n| --- | --- | --- | --- | --- | --- |\n"
+        append md "## Hold time, ramp and step (method 2)\n\n"
+        append md "Defaults: hold [dict get $P hold] s, slow ramps [dict get $P tq] s between V and V+0.2 V, [expr {[dict get $P tr]*1e6}] us above, max step [dict get $P tmax] s.\n"
+        append md "Point checks use the bisection's DRV (lowest kept supply) +- 1 mV: kept at +1 mV and lost at -1 mV means the answer did not move.\n\n"
+        append md "| corner | run | hold-0 (DRV0 mV or state) | hold-1 (DRV1 mV or state) | run s |\n| --- | --- | --- | --- | --- |\n"
         foreach r [dict get $res study] {
-            lassign $r c h tm d0 d1 secs
-            append md "| $c | $h | $tm | [mv $d0] | [mv $d1] | [format %.0f $secs] |\n"
+            lassign $r c lab d0 d1 secs
+            append md "| $c | $lab | $d0 | $d1 | $secs |\n"
         }
         append md "\nThe gate also holds [dict get $P holdlong] s at DRV + [expr {[dict get $P holdlong_dv]*1000}] mV per state and corner: "
         set hl {}
@@ -187,7 +207,7 @@ proc write_report {res out} {
 # ---------------------------------------------------------------- main
 if {[lindex $argv 0] eq "job"} {
     set a [lrange $argv 1 end]
-    if {[lindex $a 0] eq "m2"} { job_m2 {*}[lrange $a 1 end] } else { job_m1 {*}[lrange $a 1 end] }
+    switch -- [lindex $a 0] { m2 { job_m2 {*}[lrange $a 1 end] } m1 { job_m1 {*}[lrange $a 1 end] } pt { job_pt {*}[lrange $a 1 end] } }
     exit 0
 }
 set netlist [default_netlist]
@@ -220,24 +240,39 @@ set t0 [clock milliseconds]
 set jobs {}
 foreach c $corners {
     file delete [file join $out m2_$c.res]
-    lappend jobs [list m2 $netlist $c $temp [file join $out m2_$c] [file join $out m2_$c.res] $vret]
+    lappend jobs [list m2 $netlist $c $temp [file join $out m2_$c] [file join $out m2_$c.res] $vret [dict filter $P key hold holdlong]]
 }
 file delete [file join $out m1.res]
 lappend jobs [list m1 $netlist $corners $temp [file join $out m1] [file join $out m1.res]]
-# report mode: hold-time and step study (method 2 bisections at other holds / max steps)
-set study {hold 1.0 tmax 1e-3 hold 100.0 tmax 1e-3 hold 10.0 tmax 1e-4}
+# report mode: a 1 s hold bisection (does a shorter hold move the answer?)
 if {$report} {
     foreach c $corners {
-        foreach {- h - tm} $study {
-            set tagx m2_${c}_h${h}_t$tm
-            if {$h == [dict get $P hold] && $tm == $ret::TMAX} continue
-            file delete [file join $out $tagx.res]
-            lappend jobs [list m2 $netlist $c $temp [file join $out $tagx] [file join $out $tagx.res] {} $h $tm 0]
-        }
+        file delete [file join $out m2_${c}_h1.res]
+        lappend jobs [list m2 $netlist $c $temp [file join $out m2_${c}_h1] [file join $out m2_${c}_h1.res] {} {hold 1.0} 0]
     }
 }
 set failed [run_jobs $jobs]
 if {[llength $failed]} { puts stderr "retention: job failed:\n[join $failed \n]"; exit 1 }
+# report mode, second round: point checks around each DRV found by method 2 (both states per deck)
+#   hold 100 s at DRV+1 mV (kept?); ramp TQ 10 s at DRV+1 mV (kept?) and DRV-1 mV (lost?);
+#   max step 0.1 ms at DRV+1 mV and DRV-1 mV
+set study {hold100 {hold 100.0} {1} tq10 {tq 10.0} {1 -1} tmax1e-4 {tmax 1e-4} {1 -1}}
+if {$report} {
+    set jobs2 {}
+    foreach c $corners {
+        set m2 [readdict [file join $out m2_$c.res]]
+        foreach {nm ov sides} $study {
+            foreach sd $sides {
+                set v0 [expr {[dict get $m2 drv0] + $sd*0.001}]; set v1 [expr {[dict get $m2 drv1] + $sd*0.001}]
+                set fn [file join $out pt_${c}_${nm}_$sd.res]
+                file delete $fn
+                lappend jobs2 [list pt $netlist $c $temp [file join $out pt_$c] $fn $ov $v0 $v1]
+            }
+        }
+    }
+    set failed [run_jobs $jobs2]
+    if {[llength $failed]} { puts stderr "retention: study job failed:\n[join $failed \n]"; exit 1 }
+}
 set m1 [readdict [file join $out m1.res]]
 set res [dict create netlist $netlist junctions_in_netlist $hasj widths $widths corners $corners temp $temp \
              vret $vret params $P secs_total [expr {([clock milliseconds]-$t0)/1000.0}] secs_m1 [dict get $m1 secs_m1]]
@@ -278,12 +313,15 @@ foreach c $corners {
 if {$report} {
     set st {}
     foreach c $corners {
-        lappend st [list $c [dict get $P hold] $ret::TMAX [dict get $res $c m2 drv0] [dict get $res $c m2 drv1] [dict get $res $c secs_m2]]
-        foreach {- h - tm} $study {
-            set fn [file join $out m2_${c}_h${h}_t$tm.res]
-            if {![file exists $fn]} continue
-            set d [readdict $fn]
-            lappend st [list $c $h $tm [dict get $d drv0] [dict get $d drv1] [dict get $d secs_m2]]
+        set h1 [readdict [file join $out m2_${c}_h1.res]]
+        lappend st [list $c "bisection, hold 1 s" [mv [dict get $h1 drv0]] [mv [dict get $h1 drv1]] [format %.0f [dict get $h1 secs_m2]]]
+        lappend st [list $c "bisection, hold [dict get $P hold] s (the gate)" [mv [dict get $res $c m2 drv0]] [mv [dict get $res $c m2 drv1]] [format %.0f [dict get $res $c secs_m2]]]
+        foreach {nm ov sides} $study {
+            foreach sd $sides {
+                set d [readdict [file join $out pt_${c}_${nm}_$sd.res]]
+                set lab "$ov at DRV[expr {$sd > 0 ? "+" : "-"}]1 mV"
+                lappend st [list $c $lab [expr {[dict get $d kept0] ? "kept" : "lost"}] [expr {[dict get $d kept1] ? "kept" : "lost"}] [format %.0f [dict get $d secs]]]
+            }
         }
     }
     dict set res study $st

@@ -2,43 +2,49 @@
 # Shares no code with the Liberty bench (scripts/char_lib.tcl / char_bench.tcl): own decks, own
 # sources, own measurements, and where possible another METHOD:
 #
-#   delay/transition  deck delay.spice, one DUT instance per scenario, each with its own supply:
-#     R1  report point (CK slew report_slew, load report_load), ideal ramp, cap load:  the issue's
-#         "one arc re-simulated by a separate bench": |sim - table| <= max(resim_tol_rel*table,
-#         resim_tol_abs_ns), for CK->Q rise and fall (and the transitions, same tolerance).
-#     R2  table corner slew 1.5 ns / load 0.1 pF;  R3 table corner 0.01 ns / 0.5 fF (ideal ramps).
-#     B1  CK shaped by two inverters (sharp source), Q loaded by 4 inverters (n 0.64 / p 1.0 um);
-#     B2  CK from a weak inverter with 30 fF on its net (slow, non-ramp edge), Q loaded by 16
-#         inverters. For B1/B2 the table is looked up at the CK slew MEASURED at the pin (10-90 %)
-#         and the load MEASURED as the charge into the load over the Q transition / vdd.
-#     Tolerance: R1 5 %/2 ps (spec); R2/R3 10 % delay, 15 % transition; B1/B2 15 % delay, 20 %
-#     transition (the edge shape and the non-linear load differ from the table's ramp + C). A
-#     halved or doubled entry is off by 50 %/100 %: caught. Rise/fall swap: at R2 the table's rise
-#     and fall differ by ~40 % (delay) and ~60 % (transition), so a swap breaks the 10/15 % bands;
-#     in addition the measured order (rise > fall or not) must match the table's order wherever
-#     the two differ by more than the tolerance.
-#   energy (internal power)  same deck: E = vdd x integral of the DUT supply current over each event
-#     window (the supply feeds only the DUT), minus the load energy vdd x (charge into the load,
-#     measured) for a Q rise. Compared with the Liberty sums: Q rise: Q.rise_power + CK.rise_power,
-#     Q fall: Q.fall_power + CK.rise_power (the Liberty header says Q power excludes the CK pin
-#     part), CK rise/fall with Q unchanged: CK.rise/fall_power, D edge with CK low: D.rise/fall_power.
-#     Tolerance 15 % or 0.5 fJ (0.0005 pJ): a factor 2 is caught for every entry above 1 fJ.
-#   capacitance  deck cap.spice: the pin is driven by a step through R = 50 kohm; C = (t90 - t10) /
-#     (R ln 9) (an RC time, not a charge integral as in the Liberty bench). A 2 fF capacitor in the
-#     same deck calibrates the method (must read 2 fF within 1 %). CK with D = Q (Q still), D with
-#     CK low (transparent master; CK high printed for min/max). Tolerance 20 %: factor 2 caught,
-#     and the D value must be the larger (CK-low) one, not the CK-high one.
-#   leakage  decks leak_tran.spice + leak_op.spice: each of the 8 states (CK, D, IQ) is written by
-#     a clocked sequence (transient), then a DC operating point (.op) is solved with every node
-#     .nodeset to the end of the transient; the state of the op is checked (Q and every node within
-#     50 mV of the transient) and the power of all sources is summed. Tolerance 20 % or 1e-4 nW per
-#     state; a factor 2 is caught; states whose leakage differs by more than 40 % from their
-#     IQ-swapped partner catch an IQ swap.
-#   setup/hold  decks sh_<type>.spice: a scan of the D offset around the Liberty value (steps of
-#     2-10 ps) with the Q-correct criterion (not the CK->Q push-out criterion of the Liberty
-#     bench): the Liberty setup/hold must lie in the passing region, and the first failing offset
-#     must be no more than sh_margin (30 ps) inside it: a value halved or doubled by more than
-#     30 ps, or a setup/hold or rise/fall swap where the two differ by more than 30 ps, is caught.
+#   delay/transition  decks delay_<s>.spice (gear integration; one DUT and its own supply each):
+#     r1  report point (CK slew report_slew, load report_load), ideal ramp, capacitor load: the
+#         issue's "one arc re-simulated by a separate bench": |sim - table| <= max(resim_tol_rel *
+#         table, resim_tol_abs_ns) (5 % / 2 ps) for CK->Q rise and fall and both transitions.
+#     r2  table corner CK slew 1.5 ns / load 0.1 pF;  r3 table corner 0.01 ns / 0.5 fF (ideal ramps):
+#         8 % delay, 10 % transition.
+#     b1  CK shaped by three inverters from a sharp source, Q loaded by 4 inverters (n 0.64/p 1.0)
+#     b2  CK from one weak inverter with 30 fF on its net (slow, non-ramp edge), Q loaded by 16
+#         inverters. b1/b2: the table is looked up at the CK slew MEASURED at the pin (10-90 %) and
+#         the load MEASURED as the charge into the load (0 V ammeter) / vdd; 15 % delay, 20 %
+#         transition (edge shape and non-linear load differ from the table's ramp + capacitor).
+#     A halved or doubled entry is 50 %/100 % off: caught at every point. Rise/fall swap: the
+#     table's rise and fall differ by 14-16 % at r1/r3 and 35-60 % at r2, so a swap leaves the
+#     5 %/8 %/10 % bands; in addition the measured order (rise > fall or not) must match the
+#     table's wherever the two differ by more than 10 % (delay) / 15 % (transition).
+#   energy (internal power)  same decks: E = vdd x integral of the DUT's own supply current over
+#     each event window, minus the load energy vdd x (charge into the load, measured) for a Q rise.
+#     Compared with the Liberty sums (the Liberty header: Q power excludes the CK pin part):
+#     Q rise: Q.rise_power + CK.rise_power; Q fall: Q.fall_power + CK.rise_power; CK rise / fall
+#     with Q still: CK.rise/fall_power (mean of D = Q = 0 and 1); D edge with CK low:
+#     D.rise/fall_power. 10 % or 0.5 fJ: a factor 2 is caught for every entry above 1 fJ; CK and D
+#     rise/fall swaps are caught (they differ by > 40 %); the Q rise/fall sums differ by only ~10 %.
+#   capacitance  decks cap_<pin>.spice: the pin is driven by a 1 ps step through R = 50 kohm.
+#     C = charge through R (0 V ammeter) / vdd (10 %), and the RC-time equivalent
+#     (t90 - t10) / (R ln 9) (30 %: it weights the non-linear pin capacitance differently). A 2 fF
+#     capacitor calibrates both methods (1 %). CK with D = Q = 0 (Q still), D with CK low
+#     (transparent master); D with CK high is printed, and the Liberty D value must be nearer the
+#     larger CK-low value (max, not min).
+#   leakage  leak_tran.spice + leak_op.spice: each of the 8 states (CK, D, IQ) is written by a
+#     clocked sequence (transient), then a DC operating point (.op, gmin 1e-15, abstol 1e-18) is
+#     solved with every node .nodeset to the end of the transient; Q and every node of the op must
+#     be within 50 mV of the transient (else the op found another state), and the power of all
+#     sources is summed. 10 % or 1e-4 nW per state and for cell_leakage_power (mean of the 8): a
+#     factor 2 is caught; an IQ or D swap is caught where the two states differ by > 20 %.
+#   setup/hold  decks sh<p>_<type>.spice: a SCAN of the D offset (13 offsets from -60 to +60 ps
+#     around the Liberty value, plus a reference with D 1.5 ns away), at two table points (D slew
+#     0.5 / CK 0.01 and D 1.5 / CK 0.5). (1) Q-correct criterion: the Liberty value and every larger
+#     offset must capture correctly; (2) own push-out curve: the offset where CK->Q exceeds the
+#     reference by 10 % (interpolated) must lie within 15 ps of the Liberty value. Every Liberty
+#     value here is > 40 ps in size or > 15 ps from its rise/fall partner, so halving, doubling or a
+#     rise/fall or setup/hold swap moves it out of the band; a value off by more than 60 ps makes
+#     the push-out point leave the scan and fails.
+#   arc kinds / edges  Q rising_edge from CK, D setup_rising/hold_rising, ff clocked_on CK.
 #
 # Use: source after scripts/verif_util.tcl and scripts/libread.tcl; xc::run LIB NETLIST OUTDIR FAMILIES
 # Run alone: tclsh scripts/xcheck.tcl [-lib L] [-families {delay cap leak energy sh}]
@@ -50,7 +56,7 @@ if {[info commands lr::parse] eq ""} { source [file join $::REPO scripts libread
 
 namespace eval xc {
     variable tol [dict create \
-        resim_rel 0.05 resim_abs 0.002 \
+        resim_rel [spec::get resim_tol_rel] resim_abs [spec::get resim_tol_abs_ns] \
         corner_delay 0.08 corner_tran 0.10 shaped_delay 0.15 shaped_tran 0.20 \
         energy_rel 0.10 energy_abs 0.0005 cap_rel 0.10 cap_rc_rel 0.30 leak_rel 0.10 leak_abs 0.0001 \
         sh_tol 0.015]
@@ -653,6 +659,10 @@ proc xc::evaluate {lib M families} {
     }
 }
 proc xc::run {lib netlist out families {corner tt}} {
+    # snapshot: a Liberty rewritten by a concurrent `make lib` cannot change under the run
+    file mkdir $out
+    file copy -force $lib [file join $out checked.lib]
+    set lib [file join $out checked.lib]
     set M [xc::simulate $lib $netlist $out $families $corner]
     xc::evaluate $lib $M $families
     return $M
@@ -661,7 +671,7 @@ proc xc::run {lib netlist out families {corner tt}} {
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     set lib [file join $::REPO build lib [spec::get lib_name]__[spec::get lib_corner_ci].lib]
     set fams {delay energy cap leak sh}
-    foreach {k v} $::argv { switch -- $k { -lib { set lib $v } -families { set fams $v } } }
+    foreach {k v} $::argv { switch -- $k { -lib { set lib [file normalize $v] } -families { set fams $v } } }
     set nl [vu::netlist ret_msff]
     xc::run $lib $nl [file join $::REPO build xcheck manual] $fams
     finish

@@ -55,7 +55,7 @@ dict for {c t} $cases {
     if {$c ne "good"} { check [expr {$t ne $txt}] "damaged copy $c differs from the Liberty" }
 }
 # simulate once (delay benches do not depend on the Liberty), then judge each copy
-set M [xc::simulate $lib $netlist $out/sim {delay}]
+set M [xc::simulate $out/good.lib $netlist $out/sim {delay}]
 set base [llength $::T_FAILS]
 dict for {c t} $cases {
     set n0 [llength $::T_FAILS]

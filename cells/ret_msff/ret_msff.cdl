@@ -21,7 +21,7 @@ XIC1N CKP CKN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XIC1P CKP CKN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XT1N D CKN N1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XT1P D CKP N1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XI1N N2 N1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.425 l=0.15
+XI1N N2 N1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.44 l=0.15
 XI1P N2 N1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XI3N N5 N2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XI3P N5 N2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15

@@ -3,322 +3,322 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << nwell >>
-rect 0 297 2024 718
+rect -38 297 2062 718
 << pwell >>
 rect 0 0 2024 297
 << nmos >>
-rect 231 47 261 132
-rect 363 47 393 131
-rect 633 119 663 203
-rect 719 119 749 203
-rect 982 119 1012 203
-rect 1068 119 1098 203
-rect 1397 47 1427 131
-rect 1483 47 1513 131
-rect 1663 47 1693 131
-rect 1795 47 1825 175
+rect 230 47 260 135
+rect 362 47 392 131
+rect 632 119 662 203
+rect 718 119 748 203
+rect 981 119 1011 203
+rect 1067 119 1097 203
+rect 1396 47 1426 131
+rect 1482 47 1512 131
+rect 1662 47 1692 131
+rect 1794 47 1824 175
 << pmoshvt >>
-rect 231 549 261 633
-rect 363 549 393 633
-rect 633 549 663 633
-rect 719 549 749 633
-rect 982 505 1012 633
-rect 1068 505 1098 633
-rect 1397 549 1427 633
-rect 1483 549 1513 633
-rect 1663 549 1693 633
-rect 1795 433 1825 633
+rect 230 549 260 633
+rect 362 549 392 633
+rect 632 549 662 633
+rect 718 549 748 633
+rect 981 505 1011 633
+rect 1067 505 1097 633
+rect 1396 549 1426 633
+rect 1482 549 1512 633
+rect 1662 549 1692 633
+rect 1794 433 1824 633
 << ndiff >>
-rect 132 105 231 132
-rect 132 71 144 105
-rect 178 71 231 105
-rect 132 47 231 71
-rect 261 131 313 132
-rect 261 93 363 131
-rect 261 59 295 93
-rect 329 59 363 93
-rect 261 47 363 59
-rect 393 105 450 131
-rect 393 71 404 105
-rect 438 71 450 105
-rect 393 47 450 71
-rect 510 165 633 203
-rect 510 131 547 165
-rect 581 131 633 165
-rect 510 119 633 131
-rect 663 165 719 203
-rect 663 131 674 165
-rect 708 131 719 165
-rect 663 119 719 131
-rect 749 165 806 203
-rect 749 131 760 165
-rect 794 131 806 165
-rect 749 119 806 131
-rect 925 165 982 203
-rect 925 131 937 165
-rect 971 131 982 165
-rect 925 119 982 131
-rect 1012 165 1068 203
-rect 1012 131 1023 165
-rect 1057 131 1068 165
-rect 1012 119 1068 131
-rect 1098 165 1212 203
-rect 1098 131 1166 165
-rect 1200 131 1212 165
-rect 1743 131 1795 175
-rect 1098 119 1212 131
-rect 1340 105 1397 131
-rect 1340 71 1352 105
-rect 1386 71 1397 105
-rect 1340 47 1397 71
-rect 1427 105 1483 131
-rect 1427 71 1438 105
-rect 1472 71 1483 105
-rect 1427 47 1483 71
-rect 1513 105 1663 131
-rect 1513 71 1524 105
-rect 1558 71 1663 105
-rect 1513 47 1663 71
-rect 1693 93 1795 131
-rect 1693 59 1727 93
-rect 1761 59 1795 93
-rect 1693 47 1795 59
-rect 1825 105 1923 175
-rect 1825 71 1877 105
-rect 1911 71 1923 105
-rect 1825 47 1923 71
+rect 131 105 230 135
+rect 131 71 143 105
+rect 177 71 230 105
+rect 131 47 230 71
+rect 260 131 312 135
+rect 260 93 362 131
+rect 260 59 294 93
+rect 328 59 362 93
+rect 260 47 362 59
+rect 392 105 449 131
+rect 392 71 403 105
+rect 437 71 449 105
+rect 392 47 449 71
+rect 509 165 632 203
+rect 509 131 546 165
+rect 580 131 632 165
+rect 509 119 632 131
+rect 662 165 718 203
+rect 662 131 673 165
+rect 707 131 718 165
+rect 662 119 718 131
+rect 748 165 805 203
+rect 748 131 759 165
+rect 793 131 805 165
+rect 748 119 805 131
+rect 924 165 981 203
+rect 924 131 936 165
+rect 970 131 981 165
+rect 924 119 981 131
+rect 1011 165 1067 203
+rect 1011 131 1022 165
+rect 1056 131 1067 165
+rect 1011 119 1067 131
+rect 1097 165 1211 203
+rect 1097 131 1165 165
+rect 1199 131 1211 165
+rect 1742 131 1794 175
+rect 1097 119 1211 131
+rect 1339 105 1396 131
+rect 1339 71 1351 105
+rect 1385 71 1396 105
+rect 1339 47 1396 71
+rect 1426 105 1482 131
+rect 1426 71 1437 105
+rect 1471 71 1482 105
+rect 1426 47 1482 71
+rect 1512 105 1662 131
+rect 1512 71 1523 105
+rect 1557 71 1662 105
+rect 1512 47 1662 71
+rect 1692 93 1794 131
+rect 1692 59 1726 93
+rect 1760 59 1794 93
+rect 1692 47 1794 59
+rect 1824 105 1902 175
+rect 1824 71 1860 105
+rect 1894 71 1902 105
+rect 1824 47 1902 71
 << pdiff >>
-rect 132 609 231 633
-rect 132 575 144 609
-rect 178 575 231 609
-rect 132 549 231 575
-rect 261 621 363 633
-rect 261 587 295 621
-rect 329 587 363 621
-rect 261 549 363 587
-rect 393 609 633 633
-rect 393 575 547 609
-rect 581 575 633 609
-rect 393 549 633 575
-rect 663 609 719 633
-rect 663 575 674 609
-rect 708 575 719 609
-rect 663 549 719 575
-rect 749 609 806 633
-rect 749 575 760 609
-rect 794 575 806 609
-rect 749 549 806 575
-rect 925 609 982 633
-rect 925 575 937 609
-rect 971 575 982 609
-rect 925 505 982 575
-rect 1012 621 1068 633
-rect 1012 587 1023 621
-rect 1057 587 1068 621
-rect 1012 505 1068 587
-rect 1098 609 1212 633
-rect 1098 575 1166 609
-rect 1200 575 1212 609
-rect 1098 505 1212 575
-rect 1340 609 1397 633
-rect 1340 575 1352 609
-rect 1386 575 1397 609
-rect 1340 549 1397 575
-rect 1427 609 1483 633
-rect 1427 575 1438 609
-rect 1472 575 1483 609
-rect 1427 549 1483 575
-rect 1513 609 1663 633
-rect 1513 575 1524 609
-rect 1558 575 1663 609
-rect 1513 549 1663 575
-rect 1693 621 1795 633
-rect 1693 587 1727 621
-rect 1761 587 1795 621
-rect 1693 549 1795 587
-rect 1743 433 1795 549
-rect 1825 609 1923 633
-rect 1825 575 1877 609
-rect 1911 575 1923 609
-rect 1825 433 1923 575
+rect 131 609 230 633
+rect 131 575 143 609
+rect 177 575 230 609
+rect 131 549 230 575
+rect 260 621 362 633
+rect 260 587 294 621
+rect 328 587 362 621
+rect 260 549 362 587
+rect 392 609 632 633
+rect 392 575 546 609
+rect 580 575 632 609
+rect 392 549 632 575
+rect 662 609 718 633
+rect 662 575 673 609
+rect 707 575 718 609
+rect 662 549 718 575
+rect 748 609 805 633
+rect 748 575 759 609
+rect 793 575 805 609
+rect 748 549 805 575
+rect 924 609 981 633
+rect 924 575 936 609
+rect 970 575 981 609
+rect 924 505 981 575
+rect 1011 621 1067 633
+rect 1011 587 1022 621
+rect 1056 587 1067 621
+rect 1011 505 1067 587
+rect 1097 609 1211 633
+rect 1097 575 1165 609
+rect 1199 575 1211 609
+rect 1097 505 1211 575
+rect 1339 609 1396 633
+rect 1339 575 1351 609
+rect 1385 575 1396 609
+rect 1339 549 1396 575
+rect 1426 609 1482 633
+rect 1426 575 1437 609
+rect 1471 575 1482 609
+rect 1426 549 1482 575
+rect 1512 609 1662 633
+rect 1512 575 1523 609
+rect 1557 575 1662 609
+rect 1512 549 1662 575
+rect 1692 621 1794 633
+rect 1692 587 1726 621
+rect 1760 587 1794 621
+rect 1692 549 1794 587
+rect 1742 433 1794 549
+rect 1824 609 1902 633
+rect 1824 575 1860 609
+rect 1894 575 1902 609
+rect 1824 433 1902 575
 << ndiffc >>
-rect 144 71 178 105
-rect 295 59 329 93
-rect 404 71 438 105
-rect 547 131 581 165
-rect 674 131 708 165
-rect 760 131 794 165
-rect 937 131 971 165
-rect 1023 131 1057 165
-rect 1166 131 1200 165
-rect 1352 71 1386 105
-rect 1438 71 1472 105
-rect 1524 71 1558 105
-rect 1727 59 1761 93
-rect 1877 71 1911 105
+rect 143 71 177 105
+rect 294 59 328 93
+rect 403 71 437 105
+rect 546 131 580 165
+rect 673 131 707 165
+rect 759 131 793 165
+rect 936 131 970 165
+rect 1022 131 1056 165
+rect 1165 131 1199 165
+rect 1351 71 1385 105
+rect 1437 71 1471 105
+rect 1523 71 1557 105
+rect 1726 59 1760 93
+rect 1860 71 1894 105
 << pdiffc >>
-rect 144 575 178 609
-rect 295 587 329 621
-rect 547 575 581 609
-rect 674 575 708 609
-rect 760 575 794 609
-rect 937 575 971 609
-rect 1023 587 1057 621
-rect 1166 575 1200 609
-rect 1352 575 1386 609
-rect 1438 575 1472 609
-rect 1524 575 1558 609
-rect 1727 587 1761 621
-rect 1877 575 1911 609
+rect 143 575 177 609
+rect 294 587 328 621
+rect 546 575 580 609
+rect 673 575 707 609
+rect 759 575 793 609
+rect 936 575 970 609
+rect 1022 587 1056 621
+rect 1165 575 1199 609
+rect 1351 575 1385 609
+rect 1437 575 1471 609
+rect 1523 575 1557 609
+rect 1726 587 1760 621
+rect 1860 575 1894 609
 << poly >>
-rect 231 633 261 659
-rect 363 633 393 659
-rect 633 633 663 659
-rect 719 633 749 659
-rect 982 633 1012 659
-rect 1068 633 1098 659
-rect 1397 633 1427 659
-rect 1483 633 1513 659
-rect 1663 633 1693 659
-rect 1795 633 1825 659
-rect 231 391 261 549
-rect 219 375 273 391
-rect 219 341 229 375
-rect 263 341 273 375
-rect 219 325 273 341
-rect 231 132 261 325
-rect 363 323 393 549
-rect 537 477 591 493
-rect 537 443 547 477
-rect 581 443 591 477
-rect 537 427 591 443
-rect 351 307 405 323
-rect 351 273 361 307
-rect 395 273 405 307
-rect 549 291 579 427
-rect 633 416 663 549
-rect 719 500 749 549
-rect 828 502 894 512
-rect 828 500 844 502
-rect 719 470 844 500
-rect 828 468 844 470
-rect 878 468 894 502
-rect 828 458 894 468
-rect 982 416 1012 505
-rect 1068 427 1098 505
-rect 1156 458 1210 474
-rect 633 386 1012 416
-rect 828 334 894 344
-rect 828 332 844 334
-rect 633 302 844 332
-rect 351 257 405 273
-rect 537 275 591 291
-rect 363 176 393 257
-rect 537 241 547 275
-rect 581 241 591 275
-rect 537 225 591 241
-rect 633 203 663 302
-rect 828 300 844 302
-rect 878 300 894 334
-rect 828 290 894 300
-rect 982 291 1012 386
-rect 1056 411 1110 427
-rect 1056 377 1066 411
-rect 1100 377 1110 411
-rect 1156 424 1166 458
-rect 1200 448 1210 458
-rect 1397 448 1427 549
-rect 1200 424 1427 448
-rect 1156 418 1427 424
-rect 1156 408 1210 418
-rect 1056 361 1110 377
-rect 970 275 1024 291
-rect 970 248 980 275
-rect 719 241 980 248
-rect 1014 241 1024 275
-rect 719 225 1024 241
-rect 719 218 1012 225
-rect 719 203 749 218
-rect 982 203 1012 218
-rect 1068 203 1098 361
-rect 1168 291 1198 408
-rect 1252 366 1318 376
-rect 1252 332 1268 366
-rect 1302 364 1318 366
-rect 1483 364 1513 549
-rect 1555 477 1609 493
-rect 1555 443 1565 477
-rect 1599 443 1609 477
-rect 1555 427 1609 443
-rect 1302 334 1513 364
-rect 1302 332 1318 334
-rect 1252 322 1318 332
-rect 1156 280 1210 291
-rect 1156 275 1513 280
-rect 1156 241 1166 275
-rect 1200 250 1513 275
-rect 1200 241 1210 250
-rect 1156 225 1210 241
-rect 363 146 495 176
-rect 363 131 393 146
-rect 465 51 495 146
-rect 1252 198 1318 208
-rect 1252 164 1268 198
-rect 1302 196 1318 198
-rect 1302 166 1427 196
-rect 1302 164 1318 166
-rect 1252 154 1318 164
-rect 1397 131 1427 166
-rect 1483 131 1513 250
-rect 1567 219 1597 427
-rect 1663 291 1693 549
-rect 1795 359 1825 433
-rect 1783 343 1837 359
-rect 1783 309 1793 343
-rect 1827 309 1837 343
-rect 1783 293 1837 309
-rect 1651 275 1705 291
-rect 1651 241 1661 275
-rect 1695 241 1705 275
-rect 1651 225 1705 241
-rect 1555 203 1609 219
-rect 1555 169 1565 203
-rect 1599 169 1609 203
-rect 1555 153 1609 169
-rect 1663 131 1693 225
-rect 1795 175 1825 293
-rect 633 93 663 119
-rect 719 93 749 119
-rect 982 93 1012 119
-rect 1068 93 1098 119
-rect 1258 85 1312 101
-rect 1258 51 1268 85
-rect 1302 51 1312 85
-rect 231 21 261 47
-rect 363 21 393 47
-rect 465 21 1312 51
-rect 1397 21 1427 47
-rect 1483 21 1513 47
-rect 1663 21 1693 47
-rect 1795 21 1825 47
+rect 230 633 260 659
+rect 362 633 392 659
+rect 632 633 662 659
+rect 718 633 748 659
+rect 981 633 1011 659
+rect 1067 633 1097 659
+rect 1396 633 1426 659
+rect 1482 633 1512 659
+rect 1662 633 1692 659
+rect 1794 633 1824 659
+rect 230 391 260 549
+rect 218 375 272 391
+rect 218 341 228 375
+rect 262 341 272 375
+rect 218 325 272 341
+rect 230 135 260 325
+rect 362 323 392 549
+rect 536 477 590 493
+rect 536 443 546 477
+rect 580 443 590 477
+rect 536 427 590 443
+rect 350 307 404 323
+rect 350 273 360 307
+rect 394 273 404 307
+rect 548 291 578 427
+rect 632 416 662 549
+rect 718 500 748 549
+rect 827 502 893 512
+rect 827 500 843 502
+rect 718 470 843 500
+rect 827 468 843 470
+rect 877 468 893 502
+rect 827 458 893 468
+rect 981 416 1011 505
+rect 1067 427 1097 505
+rect 1155 458 1209 474
+rect 632 386 1011 416
+rect 827 334 893 344
+rect 827 332 843 334
+rect 632 302 843 332
+rect 350 257 404 273
+rect 536 275 590 291
+rect 362 176 392 257
+rect 536 241 546 275
+rect 580 241 590 275
+rect 536 225 590 241
+rect 632 203 662 302
+rect 827 300 843 302
+rect 877 300 893 334
+rect 827 290 893 300
+rect 981 291 1011 386
+rect 1055 411 1109 427
+rect 1055 377 1065 411
+rect 1099 377 1109 411
+rect 1155 424 1165 458
+rect 1199 448 1209 458
+rect 1396 448 1426 549
+rect 1199 424 1426 448
+rect 1155 418 1426 424
+rect 1155 408 1209 418
+rect 1055 361 1109 377
+rect 969 275 1023 291
+rect 969 248 979 275
+rect 718 241 979 248
+rect 1013 241 1023 275
+rect 718 225 1023 241
+rect 718 218 1011 225
+rect 718 203 748 218
+rect 981 203 1011 218
+rect 1067 203 1097 361
+rect 1167 291 1197 408
+rect 1251 366 1317 376
+rect 1251 332 1267 366
+rect 1301 364 1317 366
+rect 1482 364 1512 549
+rect 1554 477 1608 493
+rect 1554 443 1564 477
+rect 1598 443 1608 477
+rect 1554 427 1608 443
+rect 1301 334 1512 364
+rect 1301 332 1317 334
+rect 1251 322 1317 332
+rect 1155 280 1209 291
+rect 1155 275 1512 280
+rect 1155 241 1165 275
+rect 1199 250 1512 275
+rect 1199 241 1209 250
+rect 1155 225 1209 241
+rect 362 146 494 176
+rect 362 131 392 146
+rect 464 51 494 146
+rect 1251 198 1317 208
+rect 1251 164 1267 198
+rect 1301 196 1317 198
+rect 1301 166 1426 196
+rect 1301 164 1317 166
+rect 1251 154 1317 164
+rect 1396 131 1426 166
+rect 1482 131 1512 250
+rect 1566 219 1596 427
+rect 1662 275 1692 549
+rect 1794 359 1824 433
+rect 1782 343 1836 359
+rect 1782 309 1792 343
+rect 1826 309 1836 343
+rect 1782 293 1836 309
+rect 1650 259 1704 275
+rect 1650 225 1660 259
+rect 1694 225 1704 259
+rect 1554 203 1608 219
+rect 1650 209 1704 225
+rect 1554 169 1564 203
+rect 1598 169 1608 203
+rect 1554 153 1608 169
+rect 1662 131 1692 209
+rect 1794 175 1824 293
+rect 632 93 662 119
+rect 718 93 748 119
+rect 981 93 1011 119
+rect 1067 93 1097 119
+rect 1257 85 1311 101
+rect 1257 51 1267 85
+rect 1301 51 1311 85
+rect 230 21 260 47
+rect 362 21 392 47
+rect 464 21 1311 51
+rect 1396 21 1426 47
+rect 1482 21 1512 47
+rect 1662 21 1692 47
+rect 1794 21 1824 47
 << polycont >>
-rect 229 341 263 375
-rect 547 443 581 477
-rect 361 273 395 307
-rect 844 468 878 502
-rect 547 241 581 275
-rect 844 300 878 334
-rect 1066 377 1100 411
-rect 1166 424 1200 458
-rect 980 241 1014 275
-rect 1268 332 1302 366
-rect 1565 443 1599 477
-rect 1166 241 1200 275
-rect 1268 164 1302 198
-rect 1793 309 1827 343
-rect 1661 241 1695 275
-rect 1565 169 1599 203
-rect 1268 51 1302 85
+rect 228 341 262 375
+rect 546 443 580 477
+rect 360 273 394 307
+rect 843 468 877 502
+rect 546 241 580 275
+rect 843 300 877 334
+rect 1065 377 1099 411
+rect 1165 424 1199 458
+rect 979 241 1013 275
+rect 1267 332 1301 366
+rect 1564 443 1598 477
+rect 1165 241 1199 275
+rect 1267 164 1301 198
+rect 1792 309 1826 343
+rect 1660 225 1694 259
+rect 1564 169 1598 203
+rect 1267 51 1301 85
 << locali >>
 rect 0 663 29 697
 rect 63 663 121 697
@@ -343,102 +343,102 @@ rect 1719 663 1777 697
 rect 1811 663 1869 697
 rect 1903 663 1961 697
 rect 1995 663 2024 697
-rect 144 609 178 625
-rect 144 307 178 575
-rect 295 621 329 663
-rect 295 571 329 587
-rect 547 609 581 625
-rect 547 477 581 575
-rect 674 609 708 625
-rect 531 443 547 477
-rect 581 443 597 477
-rect 674 375 708 575
-rect 213 341 229 375
-rect 263 341 708 375
-rect 144 273 361 307
-rect 395 273 411 307
-rect 144 105 178 273
-rect 531 241 547 275
-rect 581 241 597 275
-rect 547 165 581 241
-rect 144 55 178 71
-rect 295 93 329 109
-rect 547 105 581 131
-rect 674 165 708 341
-rect 674 115 708 131
-rect 760 609 794 625
-rect 760 165 794 575
-rect 844 609 878 625
-rect 1023 621 1057 663
-rect 844 575 937 609
-rect 971 575 987 609
-rect 844 502 878 575
-rect 1023 571 1057 587
-rect 1166 609 1200 625
-rect 828 468 844 502
-rect 878 468 894 502
-rect 844 343 878 468
-rect 1166 458 1200 575
-rect 1352 609 1386 625
-rect 1150 424 1166 458
-rect 1200 424 1216 458
-rect 1050 377 1066 411
-rect 1100 377 1116 411
-rect 1252 343 1268 366
-rect 844 334 1268 343
-rect 828 300 844 334
-rect 878 332 1268 334
-rect 1302 332 1318 366
-rect 878 309 1302 332
-rect 878 300 894 309
-rect 844 165 878 300
-rect 964 241 980 275
-rect 1014 241 1166 275
-rect 1200 241 1216 275
-rect 1023 165 1057 181
-rect 844 131 937 165
-rect 971 131 987 165
-rect 760 115 794 131
-rect 388 71 404 105
-rect 438 71 581 105
-rect 295 17 329 59
-rect 1023 17 1057 131
-rect 1166 165 1200 241
-rect 1268 198 1302 309
-rect 1252 164 1268 198
-rect 1302 164 1318 198
-rect 1166 115 1200 131
-rect 1352 105 1386 575
-rect 1252 51 1268 85
-rect 1302 71 1352 85
-rect 1302 51 1386 71
-rect 1438 609 1472 625
-rect 1565 609 1599 625
-rect 1508 575 1524 609
-rect 1558 575 1599 609
-rect 1438 343 1472 575
-rect 1565 477 1599 575
-rect 1727 621 1761 663
-rect 1727 571 1761 587
-rect 1877 609 1911 625
-rect 1549 443 1565 477
-rect 1599 443 1615 477
-rect 1438 309 1793 343
-rect 1827 309 1843 343
-rect 1438 105 1472 309
-rect 1877 275 1911 575
-rect 1645 241 1661 275
-rect 1695 241 1911 275
-rect 1549 169 1565 203
-rect 1599 169 1615 203
-rect 1565 105 1599 169
-rect 1508 71 1524 105
-rect 1558 71 1599 105
-rect 1727 93 1761 109
-rect 1438 55 1472 71
-rect 1727 17 1761 59
-rect 1877 105 1911 241
-rect 1877 55 1911 71
+rect 143 609 177 625
+rect 143 307 177 575
+rect 294 621 328 663
+rect 294 571 328 587
+rect 546 609 580 625
+rect 546 477 580 575
+rect 673 609 707 625
+rect 530 443 546 477
+rect 580 443 596 477
+rect 673 375 707 575
+rect 212 341 228 375
+rect 262 341 707 375
+rect 143 273 360 307
+rect 394 273 410 307
+rect 143 105 177 273
+rect 530 241 546 275
+rect 580 241 596 275
+rect 546 165 580 241
+rect 143 55 177 71
+rect 294 93 328 109
+rect 546 105 580 131
+rect 673 165 707 341
+rect 673 115 707 131
+rect 759 609 793 625
+rect 759 165 793 575
+rect 843 609 877 625
+rect 1022 621 1056 663
+rect 843 575 936 609
+rect 970 575 986 609
+rect 843 502 877 575
+rect 1022 571 1056 587
+rect 1165 609 1199 625
+rect 827 468 843 502
+rect 877 468 893 502
+rect 843 343 877 468
+rect 1165 458 1199 575
+rect 1351 609 1385 625
+rect 1149 424 1165 458
+rect 1199 424 1215 458
+rect 1049 377 1065 411
+rect 1099 377 1115 411
+rect 1251 343 1267 366
+rect 843 334 1267 343
+rect 827 300 843 334
+rect 877 332 1267 334
+rect 1301 332 1317 366
+rect 877 309 1301 332
+rect 877 300 893 309
+rect 843 165 877 300
+rect 963 241 979 275
+rect 1013 241 1165 275
+rect 1199 241 1215 275
+rect 1022 165 1056 181
+rect 843 131 936 165
+rect 970 131 986 165
+rect 759 115 793 131
+rect 387 71 403 105
+rect 437 71 580 105
+rect 294 17 328 59
+rect 1022 17 1056 131
+rect 1165 165 1199 241
+rect 1267 198 1301 309
+rect 1251 164 1267 198
+rect 1301 164 1317 198
+rect 1165 115 1199 131
+rect 1351 105 1385 575
+rect 1251 51 1267 85
+rect 1301 71 1351 85
+rect 1301 51 1385 71
+rect 1437 609 1471 625
+rect 1564 609 1598 625
+rect 1507 575 1523 609
+rect 1557 575 1598 609
+rect 1437 343 1471 575
+rect 1564 477 1598 575
+rect 1726 621 1760 663
+rect 1726 571 1760 587
+rect 1860 609 1894 625
+rect 1548 443 1564 477
+rect 1598 443 1614 477
+rect 1792 343 1826 359
+rect 1437 309 1792 343
+rect 1437 105 1471 309
+rect 1792 293 1826 309
+rect 1860 259 1894 575
+rect 1644 225 1660 259
+rect 1694 225 1894 259
+rect 1564 203 1598 219
+rect 1564 105 1598 169
+rect 1507 71 1523 105
+rect 1557 71 1598 105
+rect 1726 93 1760 109
+rect 1437 55 1471 71
+rect 1726 17 1760 59
+rect 1860 105 1894 225
+rect 1860 55 1894 71
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -559,11 +559,11 @@ rect 1903 -17 1961 17
 rect 1995 -17 2024 17
 rect 0 -48 2024 -17
 << labels >>
-rlabel locali 1050 377 1116 411 0 CK
+rlabel locali 1049 377 1115 411 0 CK
 port 1 nsew signal input
-rlabel locali 760 260 794 294 0 D
+rlabel locali 759 260 793 294 0 D
 port 2 nsew signal input
-rlabel locali 1877 380 1911 414 0 Q
+rlabel locali 1860 380 1894 414 0 Q
 port 3 nsew signal output
 rlabel metal1 0 -48 2024 48 0 VGND
 port 4 nsew ground bidirectional abutment

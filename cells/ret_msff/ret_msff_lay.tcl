@@ -1,6 +1,7 @@
 # ret_msff: transmission-gate master-slave flip-flop, 20 transistors, flat Magic layout generator.
 # Run: tools/magic.sh cells/ret_msff/ret_msff_lay.tcl OUTDIR [key=value ...]
 #   keys: name=CELL (default ret_msff), cdl=PATH (default cells/ret_msff/ret_msff.cdl),
+#         width=UM (default spec pitch_x; at least the drawn minimum, 9.66 = 21 sites),
 #         <dev>=W for any CDL device without its X (I1N=0.55 I1P=1.2 ...): width override, um.
 # Writes OUTDIR/<name>.mag, byte-reproducible (timestamp 0). Floor plan and checks: LAYOUT.md.
 # Device widths come from the CDL (w= of each X line); lengths are 0.15.
@@ -11,12 +12,13 @@ set outdir [lindex $::margs 0]
 if {$outdir eq ""} { error "usage: ret_msff_lay.tcl OUTDIR \[key=value...\]" }
 set P(name) ret_msff
 set P(cdl)  $::REPO/cells/ret_msff/ret_msff.cdl
+set P(width) [spec::get pitch_x]
 set ovr {}
 foreach kv [lrange $::margs 1 end] {
     set i [string first = $kv]
     if {$i < 1} { error "ret_msff_lay: bad argument '$kv'" }
     set k [string range $kv 0 [expr {$i - 1}]]; set v [string range $kv [expr {$i + 1}] end]
-    if {$k in {name cdl}} { set P($k) $v } else { lappend ovr $k $v }
+    if {$k in {name cdl width}} { set P($k) $v } else { lappend ovr $k $v }
 }
 # ---- widths from the CDL --------------------------------------------------------------------
 set f [open $P(cdl)]; set txt [read $f]; close $f
@@ -62,14 +64,18 @@ proc R {layer x0 y0 x1 y1} {
 proc C {type cx y0} { R $type [expr {$cx - 0.085}] $y0 [expr {$cx + 0.085}] [expr {$y0 + 0.17}] }
 # poly contact on poly at (cx, y0): poly pad 0.27 x 0.33 (vertical pad) or 0.33 x 0.27 (horizontal),
 # li1 0.33 x 0.17 (li.5 0.08 in x)
-proc PC {cx y0 {pad v}} {
+proc PC {cx y0 {pad v} {lipad h}} {
     if {$pad eq "v"} {
         R poly [expr {$cx - 0.135}] [expr {$y0 - 0.08}] [expr {$cx + 0.135}] [expr {$y0 + 0.25}]
     } else {
         R poly [expr {$cx - 0.165}] [expr {$y0 - 0.05}] [expr {$cx + 0.165}] [expr {$y0 + 0.22}]
     }
     C polycont $cx $y0
-    R locali [expr {$cx - 0.165}] $y0 [expr {$cx + 0.165}] [expr {$y0 + 0.17}]
+    if {$lipad eq "h"} {
+        R locali [expr {$cx - 0.165}] $y0 [expr {$cx + 0.165}] [expr {$y0 + 0.17}]
+    } else {
+        R locali [expr {$cx - 0.085}] [expr {$y0 - 0.08}] [expr {$cx + 0.085}] [expr {$y0 + 0.25}]
+    }
 }
 
 # ---- vertical plan (um) ---------------------------------------------------------------------
@@ -133,12 +139,12 @@ if {$ya eq ""} { error "ret_msff_lay: no gate contact levels for I1/I3 (ranges $
 # slave: y_c = N3 contact on I2 (and the N3 li1 level), y_q = Q contact on I4
 set yc [sn [expr {min(1.545, $hi2)}]]
 if {$yc < $lo2} { error "ret_msff_lay: no gate contact level on I2 ($lo2..$hi2)" }
-set yq [sn [expr {$yc - 0.34}]]
+set yq [sn [expr {$yc - 0.42}]]
 if {$yq < $lo4 || $yq > $hi4} { error "ret_msff_lay: Q contact level $yq outside $lo4..$hi4" }
 set yN2 [sn [expr {$NB + $I3N + 0.075}]]   ;# N2 poly from I3 to the drop
 
 # ---- horizontal plan (um) -------------------------------------------------------------------
-set X0   0.66                               ;# left diffusion edge (N2a): with a notched nwell, 0.34
+set X0   0.655                              ;# left diffusion edge (N2a): with a notched nwell, 0.34
                                             ;# from the 0.42 nwell strip kept at the cell edge
 set xa   [expr {$X0 + 0.145}]               ;# N2a contact centre
 set g1   [expr {$X0 + 0.57}]                ;# I1
@@ -173,10 +179,13 @@ set xv4  [expr {$gt4 + 0.42}]               ;# N4 poly post
 set gi4  [expr {$xv4 + 0.48}]               ;# I4
 set gi2  [expr {$gi4 + 0.66}]               ;# I2
 set xgs  [expr {$gi4 + 0.33}]
-set xq   [expr {$gi2 + 0.42}]
-set xqR  [expr {$xq + 0.145}]
+set xq   [expr {$gi2 + 0.34}]
+set xqR  [expr {$xq + 0.125}]
 set SW   [spec::get site_w]
-set WC   [sn [expr {ceil(($xqR + 0.135) / $SW - 1e-9) * $SW}]]
+set WMIN [sn [expr {ceil(($xqR + 0.135) / $SW - 1e-9) * $SW}]]
+set WC   [sn $P(width)]
+if {abs($WC / $SW - round($WC / $SW)) > 1e-6} { error "ret_msff_lay: width $WC is not a multiple of the site width $SW" }
+if {$WC < $WMIN - 1e-9} { error "ret_msff_lay: width $WC below the drawn minimum $WMIN" }
 
 # shared diffusion between gates gA < gB (centres 0.50 apart) with heights wA, wB, bottom- (n) or
 # top- (p) aligned at base: the taller part keeps 0.26 past its own gate and 0.09 from the other gate
@@ -217,14 +226,14 @@ drc off
 # overhang lands on it), raised to NWR on [0.42, xr] (>= 1.27 wide, nwell.2a), NWY beyond
 set xr [sn [expr {max(0.42 + 1.27, $g1 + 0.675)}]]
 if {$NOTCH} {
-    R nwell 0 $NWY 0.42 [expr {$H + 0.19}]
+    R nwell -0.19 $NWY 0.42 [expr {$H + 0.19}]
     R nwell 0.42 $NWR $xr [expr {$H + 0.19}]
-    R nwell $xr $NWY $WC [expr {$H + 0.19}]
+    R nwell $xr $NWY [expr {$WC + 0.19}] [expr {$H + 0.19}]
     R pwell 0 0 0.42 $NWY
     R pwell 0.42 0 $xr $NWR
     R pwell $xr 0 $WC $NWY
 } else {
-    R nwell 0 $NWY $WC [expr {$H + 0.19}]
+    R nwell -0.19 $NWY [expr {$WC + 0.19}] [expr {$H + 0.19}]
     R pwell 0 0 $WC $NWY
 }
 foreach y [list 0 $H] {
@@ -385,11 +394,11 @@ li [expr {$xn4 - 0.165}] [expr {$PT - 0.29}] [expr {$xv4 + 0.085}] [expr {$PT - 
 lv $xv4 [expr {$NB + 0.12}] [expr {$yV4l + 0.17}]
 lv $xv4 $yV4u [expr {$PT - 0.04}]
 vpoly $xv4 [expr {$yV4l - 0.08}] [expr {$yV4u + 0.25}]
-PC $xv4 $yV4l v
+PC $xv4 $yV4l v v
 PC $xv4 $yV4u v
 # N3: li1 right from the N3 strip to the contact on I2; Q: li1 left to the contact on I4
-li [expr {$xn3 - 0.085}] $yc [expr {$gi2 + 0.165}] [expr {$yc + 0.17}]
-PC $gi2 $yc v
+li [expr {$xn3 - 0.085}] $yc [expr {$gi2 + 0.085}] [expr {$yc + 0.17}]
+PC $gi2 $yc v v
 li [expr {$gi4 - 0.165}] $yq [expr {$xq + 0.085}] [expr {$yq + 0.17}]
 PC $gi4 $yq v
 
@@ -419,4 +428,4 @@ cellname timestamp __gen_$cell 0
 save $outdir/$cell
 set nm [cellname list self]; cellname timestamp $nm 0
 save $outdir/$cell
-puts "ret_msff_lay: wrote $outdir/$cell.mag width $WC ya=$ya yb=$yb yc=$yc yq=$yq"
+puts "ret_msff_lay: wrote $outdir/$cell.mag width $WC (min $WMIN) ya=$ya yb=$yb yc=$yc yq=$yq"

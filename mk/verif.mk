@@ -1,0 +1,14 @@
+# Verification gates of the function / Liberty cross-check / XOR area (tests/04, 07, 09 and their
+# damage cases tests/12_damage_xcheck, tests/12_damage_xor). Each test builds what it needs
+# through the other areas' targets (models ext lib gds); run folders build/func, build/xcheck,
+# build/xor.
+#   make verif         the three gates
+#   make verif_damage  their damage cases
+.PHONY: verif verif_damage
+verif: | kit
+	tclsh $(REPO)/tests/04_function.tcl
+	tclsh $(REPO)/tests/07_crosscheck.tcl
+	tclsh $(REPO)/tests/09_xor.tcl
+verif_damage: | kit
+	tclsh $(REPO)/tests/12_damage_xcheck.tcl
+	tclsh $(REPO)/tests/12_damage_xor.tcl
