@@ -18,7 +18,7 @@ $(RET_OUT)/results.tcl: $(RET_NETLIST) $(RET_DEPS) | models
 	@test -s $@
 
 retention_report: $(RET_NETLIST) $(RET_DEPS) | models
-	tclsh $(REPO)/scripts/retention.tcl -netlist $(RET_NETLIST) -out $(BUILD)/retention/report -report
+	tclsh $(REPO)/scripts/retention.tcl -netlist $(RET_NETLIST) -out $(BUILD)/retention/report -report -snapshot
 
 sizing: $(REPO)/scripts/ret_sizing.tcl $(REPO)/scripts/ret_lib.tcl | models
 	tclsh $(REPO)/scripts/ret_sizing.tcl

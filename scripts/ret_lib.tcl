@@ -9,6 +9,8 @@
 #  ret::leakage ...                supply current per state at 1.8 V and at the retention supply
 #  ret::judge ...                  pass/fail of balance and agreement against the spec
 source [file join [file dirname [file normalize [info script]]] .. spec.tcl]
+# refuse any kit but the embedded default before any tool starts (also when run directly)
+if {[catch {spec::check_kit} err]} { puts stderr $err; exit 2 }
 
 namespace eval ret {
     variable REPO [file normalize [file join [file dirname [file normalize [info script]]] ..]]
@@ -254,6 +256,16 @@ proc ret::models {corner} {
     return $m
 }
 
+# run a deck; if the log lacks `must` (a regexp), run it again once with `.option method=gear`
+# (a "Timestep too small" abort at an edge); the second log is returned either way
+proc ret::ngspice_retry {dir deck must} {
+    set log [ngspice $dir $deck]
+    if {[regexp -line $must $log]} { return $log }
+    set f [open $deck]; set d [read $f]; close $f
+    regsub {\n\.temp } $d "\n.option method=gear\n.temp " d
+    set f [open $deck w]; puts -nonewline $f $d; close $f
+    return [ngspice $dir $deck]
+}
 proc ret::ngspice {dir deck} {
     set dir [file normalize $dir]
     set log [file rootname [file tail $deck]].log
@@ -340,6 +352,7 @@ proc ret::dc_drv {nl corners temp dir {tag ret_msff} {vtop 0.40} {vbot 0.02} {co
     set fn [file join $dir dc_ctl.sp]
     set f [open $fn w]; puts -nonewline $f $ctl; close $f
     set log [ngspice $dir $fn]
+    if {[regexp -line {^.*(Error|aborted|no such vector).*$} $log m]} { error "method 1: ngspice reported `$m` (see $dir/dc_ctl.log)" }
     set res [dict create]
     foreach c $corners {
         foreach s {0 1} {
@@ -371,7 +384,7 @@ namespace eval ret { variable TQ 5.0; variable VQ 0.2 }
 proc ret::_pwl_supply {v th} {
     variable TR; variable TQ; variable VQ
     set vq [expr {min($v + $VQ, 1.8)}]
-    set t 10e-9
+    set t 20e-9
     set pts [list 0 1.8 $t 1.8]
     set segs [list [list $TR $vq] [list $TQ $v] [list $th $v] [list $TQ $vq] [list $TR 1.8] [list 1e-6 1.8]]
     set cur 1.8
@@ -403,20 +416,22 @@ proc ret::tran_deck {nl corner temp dir name vs th} {
         lassign [_pwl_supply $vv $th] sup te thend($s)
         set tend [expr {max($tend,$te)}]
         # CK: low, rises at 2 ns, then follows the supply (hold level)
-        set ck [list 0 0 2e-9 0 2.1e-9 1.8]
-        foreach {t x} $sup { if {$t > 2.1e-9} { lappend ck $t $x } }
+        set ck [list 0 0 5e-9 0 6e-9 1.8]
+        foreach {t x} $sup { if {$t > 6e-9} { lappend ck $t $x } }
         append d "VP$s vp$s 0 PWL([_pwl_fmt $sup])\n"
         append d "VC$s ck$s 0 PWL([_pwl_fmt $ck])\n"
         if {$s == 1} {
-            append d "VD$s d$s 0 PWL(0 1.8 4e-9 1.8 4.1e-9 0)\n"
+            append d "VD$s d$s 0 PWL(0 1.8 10e-9 1.8 11e-9 0)\n"
         } else {
-            set dd [list 0 0 4e-9 0 4.1e-9 1.8]
-            foreach {t x} $sup { if {$t > 4.1e-9} { lappend dd $t $x } }
+            set dd [list 0 0 10e-9 0 11e-9 1.8]
+            foreach {t x} $sup { if {$t > 11e-9} { lappend dd $t $x } }
             append d "VD$s d$s 0 PWL([_pwl_fmt $dd])\n"
         }
         append d "[inst X$s ${name}_c [dict get $v ports] [dict create CK ck$s D d$s Q q$s VGND 0 VNB 0 VPB vp$s VPWR vp$s PN1 n1_$s PN2 n2_$s]]\n"
     }
     append d ".control\nset noaskquit\ntran 1n [format %.9g $tend] 0 [format %g $TMAX]\n"
+    # the run must reach its end (an aborted run leaves partial vectors that would read as a result)
+    append d "let tlast = time\[length(time)-1\]\nif tlast ge [format %.12g [expr {$tend - 1e-7}]]\n echo SIMOK\nend\n"
     dict for {s vv} $vs {
         append d "let qend$s = v(q$s)\[length(v(q$s))-1\]\necho QEND $s \$&qend$s\n"
         # node values at the end of the hold (just before the ramp up)
@@ -431,7 +446,8 @@ proc ret::tran_deck {nl corner temp dir name vs th} {
 # run one transient deck: returns dict state -> {q qend kept 0|1 n1 n2}
 proc ret::tran_run {nl corner temp dir name vs th} {
     set fn [tran_deck $nl $corner $temp $dir $name $vs $th]
-    set log [ngspice $dir $fn]
+    set log [ngspice_retry $dir $fn {^SIMOK}]
+    if {![regexp -line {^SIMOK} $log]} { error "method 2: transient did not complete ([file rootname $fn].log)" }
     set out [dict create]
     dict for {s vv} $vs {
         if {![regexp -line "^QEND $s (\\S+)" $log -> q]} { error "method 2: no result for state $s in [file rootname $fn].log" }

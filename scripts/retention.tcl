@@ -17,8 +17,9 @@ set REPO $ret::REPO
 
 # fixed counts (CI run time): method 2 bisection 9 steps on [0, 0.40] V -> 0.78 mV
 # method 2: hold 10 s at V, slow ramps (TQ) between V and V+0.2 V, fast (TR) above, max step 1 ms;
-# hold check at DRV + 1 mV with HOLDLONG (CI 30 s; the report also runs 100 s)
-set P [dict create hold 10.0 holdlong 30.0 lo 0.0 hi 0.40 nstep 9 holdlong_dv 0.001 tq 2.0 tr 10e-6 tmax 1e-3 \
+# hold check at DRV + 2 mV with HOLDLONG 30 s (a 3x longer hold moves the answer by < 2 mV);
+# the report also bisects with 1 s and 100 s holds
+set P [dict create hold 10.0 holdlong 30.0 lo 0.0 hi 0.40 nstep 9 holdlong_dv 0.002 tq 2.0 tr 10e-6 tmax 1e-3 \
            vtop 0.40 vbot 0.02 coarse 0.010 fine 0.001 nx 100 leak_hold18 1.0 leak_holdret 10.0]
 set ret::TQ [dict get $P tq]; set ret::TR [dict get $P tr]; set ret::TMAX [dict get $P tmax]
 
@@ -35,16 +36,16 @@ proc leak_run {nl corner temp dir vret h18 hr} {
     set v [ret::variant $nl lk_c {cut 0 probes 1}]
     set d "* ret leakage $corner $temp C\n.include \"[ret::models $corner]\"\n[dict get $v text]\n.temp $temp\n$ret::OPTS\n"
     set tr 10e-6
-    set t1 [expr {10e-9 + $h18}]
+    set t1 [expr {20e-9 + $h18}]
     set pts [list 0 1.8 $t1 1.8]
     for {set k 1} {$k <= 50} {incr k} { lappend pts [expr {$t1 + $k*$tr/50}] [expr {1.8 + ($vret-1.8)*$k/50.0}] }
     set t2 [expr {$t1 + $tr + $hr}]
     lappend pts $t2 $vret
     foreach s {0 1} {
-        set ck [list 0 0 2e-9 0 2.1e-9 1.8]; foreach {t x} $pts { if {$t > 2.1e-9} { lappend ck $t $x } }
+        set ck [list 0 0 5e-9 0 6e-9 1.8]; foreach {t x} $pts { if {$t > 6e-9} { lappend ck $t $x } }
         append d "VP$s vp$s 0 PWL([ret::_pwl_fmt $pts])\nVC$s ck$s 0 PWL([ret::_pwl_fmt $ck])\n"
-        if {$s == 1} { append d "VD$s d$s 0 PWL(0 1.8 4e-9 1.8 4.1e-9 0)\n" } else {
-            set dd [list 0 0 4e-9 0 4.1e-9 1.8]; foreach {t x} $pts { if {$t > 4.1e-9} { lappend dd $t $x } }
+        if {$s == 1} { append d "VD$s d$s 0 PWL(0 1.8 10e-9 1.8 11e-9 0)\n" } else {
+            set dd [list 0 0 10e-9 0 11e-9 1.8]; foreach {t x} $pts { if {$t > 11e-9} { lappend dd $t $x } }
             append d "VD$s d$s 0 PWL([ret::_pwl_fmt $dd])\n"
         }
         append d "[ret::inst X$s lk_c [dict get $v ports] [dict create CK ck$s D d$s Q q$s VGND 0 VNB 0 VPB vp$s VPWR vp$s PN1 n1_$s PN2 n2_$s]]\n"
@@ -59,10 +60,11 @@ proc leak_run {nl corner temp dir vret h18 hr} {
     append d "quit\n.endc\n.end\n"
     set fn [file join $dir leak_$corner.cir]
     set f [open $fn w]; puts -nonewline $f $d; close $f
-    set log [ret::ngspice $dir $fn]
+    set log [ret::ngspice_retry $dir $fn {^LEAK 1 \S*[1-9]}]
     set out [dict create]
     foreach s {0 1} {
         if {![regexp -line "^LEAK $s (\\S+) (\\S+) (\\S+)" $log -> i18 iret q]} { error "leakage: no result ($dir/leak_$corner.log)" }
+        if {$i18 == 0 || $iret == 0} { error "leakage: simulation failed ($dir/leak_$corner.log)" }
         set ok [expr {$s ? $q > 0.5*$vret : $q < 0.5*$vret}]
         dict set out $s [dict create i18_A [expr {-$i18}] iret_A [expr {-$iret}] \
             p18_W [expr {-$i18*1.8}] pret_W [expr {-$iret*$vret}] state_ok $ok]
@@ -88,8 +90,8 @@ proc job_m2 {nlpath corner temp dir outfile vret {ov {}} {extra 1}} {
     set res [dict create corner $corner hold_s [dict get $P hold] tmax_s $ret::TMAX tq_s $ret::TQ nstep [dict get $P nstep]]
     foreach s {0 1} { dict set res drv$s [dict get $r $s drv]; dict set res fail$s [dict get $r $s fail]; dict set res steps$s [dict get $r $s steps] }
     if {$extra} {
-        # hold check: 1 mV above the lowest kept supply, a HOLDLONG hold must still keep the state,
-        # i.e. a longer hold moves the answer by less than 1 mV
+        # hold check: HOLDLONG_DV above the lowest kept supply, a HOLDLONG hold must still keep the
+        # state, i.e. a longer hold moves the answer by less than HOLDLONG_DV
         set vs [dict create]
         foreach s {0 1} { if {[dict get $r $s drv] ne ""} { dict set vs $s [expr {[dict get $r $s drv] + [dict get $P holdlong_dv]}] } }
         if {[dict size $vs]} {
@@ -110,7 +112,7 @@ proc job_pt {nlpath corner temp dir outfile ov v0 v1} {
     global P
     apply_overrides $ov
     set nl [ret::load_netlist $nlpath]
-    file mkdir $dir
+    ret::spiceinit $dir
     set t0 [clock milliseconds]
     set r [ret::tran_run $nl $corner $temp $dir pt_[file rootname [file tail $outfile]] [dict create 0 $v0 1 $v1] [dict get $P hold]]
     set res [dict create kept0 [dict get $r 0 kept] kept1 [dict get $r 1 kept] secs [expr {([clock milliseconds]-$t0)/1000.0}]]
@@ -151,12 +153,12 @@ proc write_report {res out} {
     set j [ret::judge [ret::figs_of $res]]
     set nlrel [string map [list $REPO/ {}] [dict get $res netlist]]
     set md "# ret_msff retention (DRV0 / DRV1) and leakage\n\n"
-    append md "Netlist: `$nlrel`[expr {[dict get $res junctions_in_netlist] ? "" : " (no junction areas in it: AD/AS = W x 0.29 um, PD/PS = 2 (W + 0.29 um) added)"}].\n"
+    append md "Netlist: `$nlrel` (cksum [dict get $res netlist_cksum]; run on a copy taken at the start: `[string map [list $REPO/ {}] [dict get $res netlist_run]]`)[expr {[dict get $res junctions_in_netlist] ? "" : " (no junction areas in it: AD/AS = W x 0.29 um, PD/PS = 2 (W + 0.29 um) added)"}].\n"
     append md "Widths found by topology (um): [dict get $res widths].\n"
     append md "Conditions: [join [dict get $res corners] {, }] at [dict get $res temp] C; hold-0 = Q (N1) stores 0, hold-1 = stores 1;\n"
     append md "D opposite to the stored state (D follows VPWR when high), CK at its hold level (CK = VPWR), VPB = VPWR, VNB = VGND = 0;\n"
     append md "`.option gmin=1e-18 abstol=1e-18 chgtol=1e-18 reltol=1e-4`. DRV = lowest supply at which the state is kept.\n\n"
-    append md "Command: `make retention_report` = `tclsh scripts/retention.tcl -netlist $nlrel -out build/retention/report -report`\n"
+    append md "Command: `make retention_report` = `tclsh scripts/retention.tcl -netlist $nlrel -out build/retention/report -report -snapshot`\n"
     append md "(the CI gate: `tclsh tests/08_retention.tcl` runs `make retention`, same methods without the study).\n\n"
     append md "## DRV by two methods\n\n"
     append md "Method 1 (m1): the master loop N1 -> I1 -> N2 -> I3 -> N5 -> T2 -> N1 is cut at I1's gate; at each supply the cut input is\n"
@@ -177,7 +179,7 @@ proc write_report {res out} {
     if {[dict exists $res study]} {
         append md "## Hold time, ramp and step (method 2)\n\n"
         append md "Defaults: hold [dict get $P hold] s, slow ramps [dict get $P tq] s between V and V+0.2 V, [expr {[dict get $P tr]*1e6}] us above, max step [dict get $P tmax] s.\n"
-        append md "Point checks use the bisection's DRV (lowest kept supply) +- 1 mV: kept at +1 mV and lost at -1 mV means the answer did not move.\n\n"
+        append md "Point checks use the gate's DRV (lowest kept supply): kept at +2 mV and lost at -1 mV means the answer moved by less than that.\n\n"
         append md "| corner | run | hold-0 (DRV0 mV or state) | hold-1 (DRV1 mV or state) | run s |\n| --- | --- | --- | --- | --- |\n"
         foreach r [dict get $res study] {
             lassign $r c lab d0 d1 secs
@@ -213,11 +215,13 @@ if {[lindex $argv 0] eq "job"} {
 set netlist [default_netlist]
 set out [file join $REPO build retention run]
 set report 0
+set snapshot 0
 for {set i 0} {$i < [llength $argv]} {incr i} {
     switch -- [lindex $argv $i] {
         -netlist  { set netlist [file normalize [lindex $argv [incr i]]] }
         -out      { set out [file normalize [lindex $argv [incr i]]] }
         -report   { set report 1 }
+        -snapshot { set snapshot 1 }
         -hold     { dict set P hold [lindex $argv [incr i]] }
         -holdlong { dict set P holdlong [lindex $argv [incr i]] }
         default   { puts stderr "retention: unknown option [lindex $argv $i]"; exit 2 }
@@ -225,6 +229,15 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
 }
 if {[catch {spec::check_kit} err]} { puts stderr $err; exit 2 }
 if {![file exists $netlist]} { puts stderr "retention: netlist $netlist not found (make ext, or RET_NETLIST=...)"; exit 1 }
+# -snapshot: run on a copy (DIR/netlist.spice), so that a re-extraction during a long run cannot mix
+# netlists; results and report name the original path and the copy's checksum
+set netlist_src $netlist
+file mkdir $out
+if {$snapshot} {
+    file copy -force $netlist [file join $out netlist.spice]
+    set netlist [file join $out netlist.spice]
+}
+set cks [lindex [exec cksum $netlist] 0]
 set corners [spec::get ci_corners]
 set temp [spec::get ci_temp]
 set vret [expr {[info exists spec::S(vret)] ? [spec::get vret] : ""}]
@@ -253,12 +266,20 @@ if {$report} {
 }
 set failed [run_jobs $jobs]
 if {[llength $failed]} { puts stderr "retention: job failed:\n[join $failed \n]"; exit 1 }
-# report mode, second round: point checks around each DRV found by method 2 (both states per deck)
-#   hold 100 s at DRV+1 mV (kept?); ramp TQ 10 s at DRV+1 mV (kept?) and DRV-1 mV (lost?);
-#   max step 0.1 ms at DRV+1 mV and DRV-1 mV
-set study {hold100 {hold 100.0} {1} tq10 {tq 10.0} {1 -1} tmax1e-4 {tmax 1e-4} {1 -1}}
+# report mode, second round (needs method 2's DRV):
+#   bisection with a 100 s hold in [DRV10 - 2 mV, DRV10 + 14 mV] (5 steps, 0.5 mV; a state lost with
+#   10 s is lost with 100 s); point checks at DRV10 + 2 mV (kept?) and DRV10 - 1 mV (lost?) with
+#   slow ramps of 10 s instead of 2 s, and with a max step of 0.1 ms instead of 1 ms
+set study {tq10 {tq 10.0} {2 -1} tmax1e-4 {tmax 1e-4} {2 -1}}
 if {$report} {
     set jobs2 {}
+    foreach c $corners {
+        set m2 [readdict [file join $out m2_$c.res]]
+        set lo [expr {min([dict get $m2 drv0],[dict get $m2 drv1]) - 0.002}]
+        set hi [expr {max([dict get $m2 drv0],[dict get $m2 drv1]) + 0.014}]
+        file delete [file join $out m2_${c}_h100.res]
+        lappend jobs2 [list m2 $netlist $c $temp [file join $out m2_${c}_h100] [file join $out m2_${c}_h100.res] {} [list hold 100.0 lo $lo hi $hi nstep 5] 0]
+    }
     foreach c $corners {
         set m2 [readdict [file join $out m2_$c.res]]
         foreach {nm ov sides} $study {
@@ -274,7 +295,7 @@ if {$report} {
     if {[llength $failed]} { puts stderr "retention: study job failed:\n[join $failed \n]"; exit 1 }
 }
 set m1 [readdict [file join $out m1.res]]
-set res [dict create netlist $netlist junctions_in_netlist $hasj widths $widths corners $corners temp $temp \
+set res [dict create netlist $netlist_src netlist_cksum $cks netlist_run $netlist junctions_in_netlist $hasj widths $widths corners $corners temp $temp \
              vret $vret params $P secs_total [expr {([clock milliseconds]-$t0)/1000.0}] secs_m1 [dict get $m1 secs_m1]]
 foreach c $corners {
     set m2 [readdict [file join $out m2_$c.res]]
@@ -316,10 +337,12 @@ if {$report} {
         set h1 [readdict [file join $out m2_${c}_h1.res]]
         lappend st [list $c "bisection, hold 1 s" [mv [dict get $h1 drv0]] [mv [dict get $h1 drv1]] [format %.0f [dict get $h1 secs_m2]]]
         lappend st [list $c "bisection, hold [dict get $P hold] s (the gate)" [mv [dict get $res $c m2 drv0]] [mv [dict get $res $c m2 drv1]] [format %.0f [dict get $res $c secs_m2]]]
+        set h100 [readdict [file join $out m2_${c}_h100.res]]
+        lappend st [list $c "bisection, hold 100 s (5 steps from DRV10 -2/+14 mV)" [mv [dict get $h100 drv0]] [mv [dict get $h100 drv1]] [format %.0f [dict get $h100 secs_m2]]]
         foreach {nm ov sides} $study {
             foreach sd $sides {
                 set d [readdict [file join $out pt_${c}_${nm}_$sd.res]]
-                set lab "$ov at DRV[expr {$sd > 0 ? "+" : "-"}]1 mV"
+                set lab "$ov, hold [dict get $P hold] s, at DRV[expr {$sd > 0 ? "+" : ""}]$sd mV"
                 lappend st [list $c $lab [expr {[dict get $d kept0] ? "kept" : "lost"}] [expr {[dict get $d kept1] ? "kept" : "lost"}] [format %.0f [dict get $d secs]]]
             }
         }

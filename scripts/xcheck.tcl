@@ -13,10 +13,11 @@
 #         inverters. b1/b2: the table is looked up at the CK slew MEASURED at the pin (10-90 %) and
 #         the load MEASURED as the charge into the load (0 V ammeter) / vdd; 15 % delay, 20 %
 #         transition (edge shape and non-linear load differ from the table's ramp + capacitor).
-#     A halved or doubled entry is 50 %/100 % off: caught at every point. Rise/fall swap: the
-#     table's rise and fall differ by 14-16 % at r1/r3 and 35-60 % at r2, so a swap leaves the
-#     5 %/8 %/10 % bands; in addition the measured order (rise > fall or not) must match the
-#     table's wherever the two differ by more than 10 % (delay) / 15 % (transition).
+#     A halved or doubled entry is 50 %/100 % off: caught at every point. Rise/fall swap: caught
+#     where the table's rise and fall differ by more than the band (on the extraction: delays at
+#     r2 (1.33 vs 0.90 ns) and b2, transitions at r1, r2, r3, b1, b2; at r1/r3 the two delays are
+#     within 1-2 % of each other, so there a swap is invisible by nature); in addition the measured order
+#     (rise > fall or not) must match the table's wherever the two differ by more than 10 % (delay) / 15 % (transition).
 #   energy (internal power)  same decks: E = vdd x integral of the DUT's own supply current over
 #     each event window, minus the load energy vdd x (charge into the load, measured) for a Q rise.
 #     Compared with the Liberty sums (the Liberty header: Q power excludes the CK pin part):

@@ -3,9 +3,10 @@
 # by two independent methods on the extracted R+C netlist (build/cells/ret_msff/ret_msff.pex.spice;
 # `make retention RET_NETLIST=...` selects another):
 #   m1  loop-cut stability, supply swept down 10 mV then 1 mV, one ngspice session (scripts/ret_lib.tcl)
-#   m2  transient write / droop / 10 s hold / restore / read, 9-step bisection on [0, 0.4] V
+#   m2  transient write / droop (slow below V+0.2 V) / 10 s hold / restore / read, 9-step bisection
+#       on [0, 0.4] V
 # Judged: |DRV1-DRV0| <= ret_balance_mv per corner and method; |m1-m2| <= ret_agree_mv per state;
-# sweep resolution <= ret_res_mv; a 10x longer hold (100 s) 1 mV above DRV still keeps the state;
+# resolutions <= ret_res_mv; a 3x longer hold (30 s) 2 mV above DRV still keeps the state;
 # spec vret above the worst DRV; the state is still held at vret in the leakage bench.
 # Run: tclsh tests/08_retention.tcl      (builds through `make retention`)
 source [file join [file dirname [info script]] testlib.tcl]

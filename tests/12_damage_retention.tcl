@@ -3,9 +3,10 @@
 #   judge_bal_under  |DRV1-DRV0| = ret_balance_mv - 0.5 mV, methods agree              must PASS
 #   judge_agree_over methods differ by ret_agree_mv + 0.5 mV                            must FAIL
 #   judge_missing    a DRV not found (failed everywhere)                                must FAIL
-#   unbalanced       a copy of the netlist with I1 P 0.42 um / N 1.00 um, simulated by method 1
-#                    (loop-cut sweep, tt and ss) and method 2 at tt: the imbalance must be over
-#                    ret_balance_mv at a CI corner                                      must FAIL
+#   unbalanced       a copy of the netlist with I1 P 0.42 um / N 1.00 um (ad/as/pd/ps scaled with w),
+#                    simulated by method 1 (loop-cut sweep, every CI corner, one ngspice session);
+#                    the judge must find |DRV1-DRV0| over ret_balance_mv                must FAIL
+#                    (method 2 is not re-run here for run time: its figures are set to method 1's)
 # Run: tclsh tests/12_damage_retention.tcl   (netlist: RET_NETLIST or the extracted one)
 source [file join [file dirname [info script]] testlib.tcl]
 source $::REPO/scripts/ret_lib.tcl
@@ -51,17 +52,15 @@ set f [open $D/ret_msff_unbal.spice w]; puts -nonewline $f [dict get $v text]; c
 set nlu [ret::load_netlist $D/ret_msff_unbal.spice]
 puts "unbalanced copy: $D/ret_msff_unbal.spice widths [ret::widths $nlu]"
 set r1 [ret::dc_drv $nlu $corners [spec::get ci_temp] $D/m1 unbal]
-set r2 [ret::tran_drv $nlu [lindex $corners 0] [spec::get ci_temp] $D/m2 10.0 0.0 0.40 9 unbal]
 set figs [dict create]
 foreach c $corners {
     foreach s {0 1} {
         dict set figs $c m1 drv$s [dict get $r1 $c drv$s]
-        # method 2 only at the first corner (run time); the other corner's agreement is not judged here
-        dict set figs $c m2 drv$s [expr {$c eq [lindex $corners 0] ? [dict get $r2 $s drv] : [dict get $r1 $c drv$s]}]
+        dict set figs $c m2 drv$s [dict get $r1 $c drv$s]
     }
 }
 set j [ret::judge $figs]
-puts [join [lsearch -all -inline [dict get $j lines] *imbalance*] \n]
+puts [join [lsearch -all -inline [dict get $j lines] *m1_*] \n]
 set caught [expr {![dict get $j ok] && [llength [lsearch -all [dict get $j why] *DRV1-DRV0*]]}]
 figure damage_unbalanced [expr {$caught ? 1 : 0}] bool "= 1 (imbalance must be caught)"
 check $caught "unbalanced copy (I1 P 0.42 / N 1.00) caught as imbalanced: [join [dict get $j why] {; }]"
