@@ -1,11 +1,12 @@
 # Views of every cell in $(CELLS) and the DRC-in-context arrays (owner: library/CAD views).
 #   make gds ext lef lvs drc arrays     all cells; incremental on file dates
 #   make lef_commit                     copy build/cells/<c>/<c>.lef to cells/<c>/<c>.lef
-#   make mag_commit                     copy generated tap_slice/fill_slice .mag to cells/<c>/
+#   make mag_commit                     copy every generated .mag (ret_msff, tap_slice, fill_slice) to cells/<c>/
 # Per cell (build/cells/<c>/): <c>.mag from cells/<c>/<c>_lay.tcl (generator) or a committed
 # cells/<c>/<c>.mag; <c>.gds (+ pin-on-drawing check); <c>.lvs.spice <c>.pex.spice; <c>.lef;
-# <c>.lvs.ok (netgen verdict). Arrays (build/arrays/): ctx_<c> and arr_abut .mag/.gds, each
-# judged by Magic drc(full) and the kit's KLayout deck (<a>.drc.ok).
+# <c>.lvs.ok (netgen verdict). Arrays (build/arrays/): ctx_<c> and arr_abut .mag (Magic, judged by
+# drc(full)) and .gds (assembled by KLayout from the cells' own GDS, scripts/arrays_gds.py, judged
+# by the kit's KLayout deck); both verdicts in <a>.drc.ok.
 .PHONY: gds ext lef lef_commit mag_commit lvs drc arrays mag
 all: gds ext lef lvs drc
 
@@ -59,9 +60,13 @@ $(AB)/.arrays.stamp: $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(c).mag $(BUILD)/
 	@touch $@
 $(AB)/%.mag: $(AB)/.arrays.stamp
 	@test -s $@ || { echo "views: $@ not written by arrays.tcl" >&2; exit 1; }
-$(AB)/%.gds: $(AB)/%.mag $(REPO)/scripts/gds.tcl
-	@$(VIEWS_MAGIC) $(REPO)/scripts/gds.tcl $< > $(AB)/$*.gds.log 2>&1 || { tail -20 $(AB)/$*.gds.log; rm -f $@; exit 1; }
-	@grep '^GDS_DONE' $(AB)/$*.gds.log
+# array GDS for the KLayout deck: assembled by KLayout from the plain cell GDS (as the block merge
+# places them), with the placements of the Magic array .mag; never written by Magic (its
+# hierarchical writer adds patch shapes in the array's top cell that hide abutment errors)
+VIEWS_PY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+$(AB)/%.gds: $(AB)/%.mag $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(c).gds) $(REPO)/scripts/arrays_gds.py
+	@$(VIEWS_PY) $(REPO)/scripts/arrays_gds.py $< $@ > $(AB)/$*.gds.log 2>&1 || { tail -20 $(AB)/$*.gds.log; rm -f $@; exit 1; }
+	@grep '^ARRAY_GDS' $(AB)/$*.gds.log
 $(AB)/%.drc.ok: $(AB)/%.mag $(AB)/%.gds $(REPO)/scripts/drc_magic.tcl $(REPO)/scripts/drc_klayout.sh
 	@rm -f $@
 	@$(VIEWS_MAGIC) $(REPO)/scripts/drc_magic.tcl $< $(AB)/$*.drc_magic.txt > $(AB)/$*.drc_magic.log 2>&1 \

@@ -10,6 +10,10 @@
 #   sta.log            OpenSTA: Liberty + spec SDC + SPEF
 #   summary.tsv        key <tab> value, read by tests/10_block.tcl
 # Exit 1 if any check fails or any view was a stand-in.
+# Judge only (no tool run, build/block untouched), for damaged copies (tests/12_damage_block.tcl):
+#   tclsh scripts/block_signoff.tcl -judge klayout REPORT.lyrdb | magic MAGIC.log MAGIC_DRC.txt |
+#                                          lvs LVS.txt | sta STA.log
+#   prints the same SIGNOFF lines as the full run for that check; exit 1 if the check fails.
 set repo [file normalize [file join [file dirname [info script]] ..]]
 source $repo/spec.tcl
 set kit [spec::check_kit]
@@ -18,8 +22,94 @@ set blk [spec::get blk_name]
 set B $repo/build/block
 set O $B/signoff
 set R $B/run/results/estray_canary/$blk/base
-file mkdir $O
 proc rd {p} { set fh [open $p r]; set t [read $fh]; close $fh; return $t }
+set summary {}
+set fails {}
+proc put {k v} { upvar #0 summary s; lappend s $k $v; puts "SIGNOFF $k = $v" }
+proc fail {why} { upvar #0 fails f; lappend f $why; puts "SIGNOFF FAIL: $why" }
+# ---- the verdicts (one proc per check; the full run and -judge use the same code)
+proc judge_klayout {rep} {
+    if {[file exists $rep]} {
+        set kt [rd $rep]
+        set kn [regexp -all {<item>} $kt]
+        put klayout_drc_items $kn
+        array set kr {}
+        foreach {- c} [regexp -all -inline {<item>\s*<tags\s*/?>(?:[^<]*</tags>)?\s*<category>'?([^<']*)'?</category>} $kt] { incr kr($c) }
+        if {$kn} { put klayout_drc_rules [join [lmap c [lsort [array names kr]] { set _ "$c:$kr($c)" }] ,] }
+        if {$kn != 0} { fail "KLayout DRC: $kn items" }
+    } else { put klayout_drc_items none; fail "KLayout DRC wrote no report" }
+}
+proc judge_magic {log drctxt} {
+    if {[regexp {MAGIC_DRC_COUNT (\d+)} $log -> mn] && [regexp {MAGIC_EXT_DONE} $log]} {
+        put magic_drc_count $mn
+        if {$mn} { put magic_drc_rules [join [lrange [split [string trim [rd $drctxt]] \n] 1 end] {; }] }
+        if {$mn != 0} { fail "Magic drc(full): $mn errors" }
+    } else { put magic_drc_count none; fail "Magic step incomplete" }
+}
+proc judge_lvs {rep blk} {
+    set verdict fail
+    if {[file exists $rep]} {
+        set t [rd $rep]
+        set final ""
+        regexp {Final result:\s*([^\n]*)} [string range $t [string last "Final result" $t] end] -> final
+        set bad {}
+        foreach pat {{Property errors} {do not match} {failed pin matching} {**Mismatch**} {Not checked} {no elements}
+                     {(no matching pin)} {(no matching net)} {altered to match} {no matching instance}} {
+            if {[string first $pat $t] >= 0} { lappend bad $pat }
+        }
+        # pin table of the top cell (the last one in the report): every row the same name both sides,
+        # and exactly the block's ports
+        set pins {}; set pinbad 0
+        set k [string last "Circuit 1: $blk " $t]
+        if {$k >= 0} {
+            foreach line [lrange [split [string range $t $k end] \n] 2 end] {
+                if {[string match ---* $line]} break
+                set parts [split $line |]
+                set a [string trim [lindex $parts 0]]; set b [string trim [lindex $parts 1]]
+                if {$a ne $b} { incr pinbad }
+                lappend pins $a
+            }
+        }
+        set want [lsort [list [spec::get sdc_clock_port] D Q VGND VPWR]]
+        put lvs_pins [join $pins ,]
+        if {$pinbad || [lsort $pins] ne $want} { lappend bad "pin table" }
+        if {[string first "Cell pin lists are equivalent." [string range $t $k end]] < 0} { lappend bad "pin lists" }
+        if {[regexp {(Circuits|Netlists) match uniquely} $final] && $bad eq {}} { set verdict match }
+        put lvs_final [string trim $final]
+        if {$bad ne {}} { put lvs_flags [join $bad ,] }
+    }
+    put lvs $verdict
+    if {$verdict ne "match"} { fail "LVS: $verdict" }
+}
+proc judge_sta {log} {
+    upvar #0 summary summary
+    if {[regexp {STA_DONE} $log]} {
+        foreach k {SETUP_WNS HOLD_WNS SLEW_VIOL CAP_VIOL FANOUT_VIOL PATHS} {
+            regexp "STA_$k (\\S+)" $log -> v; put sta_[string tolower $k] $v
+        }
+        array set s $summary
+        if {$s(sta_setup_wns) < 0} { fail "setup violation: $s(sta_setup_wns) ns" }
+        if {$s(sta_hold_wns) < 0} { fail "hold violation: $s(sta_hold_wns) ns" }
+        foreach k {slew cap fanout} { if {$s(sta_${k}_viol) != 0} { fail "max $k violations: $s(sta_${k}_viol)" } }
+        set want [expr {[spec::get blk_bits] + 1}]
+        if {$s(sta_paths) != $want} { fail "timed end points $s(sta_paths), expected $want" }
+        set warns [regexp -all -line {^Warning.*$} $log]
+        put sta_warnings $warns
+        if {$warns} { fail "OpenSTA warnings: [join [regexp -all -inline -line {^Warning.*$} $log] {; }]" }
+    } else { fail "STA incomplete" }
+}
+if {[lindex $argv 0] eq "-judge"} {
+    set args [lrange $argv 2 end]
+    switch -- [lindex $argv 1] {
+        klayout { judge_klayout [lindex $args 0] }
+        magic   { judge_magic [rd [lindex $args 0]] [lindex $args 1] }
+        lvs     { judge_lvs [lindex $args 0] $blk }
+        sta     { judge_sta [rd [lindex $args 0]] }
+        default { puts "usage: block_signoff.tcl -judge klayout|magic|lvs|sta FILE..."; exit 2 }
+    }
+    exit [expr {$fails eq {} ? 0 : 1}]
+}
+file mkdir $O
 # incremental: the same inputs give the same sign-off; reprint the summary then
 set ins [lsort [concat [list $R/6_final.gds $R/6_final.odb $repo/spec.tcl $repo/tools/magic.sh] \
     [glob -nocomplain $B/src/* $B/platform/lib/* $repo/scripts/block_*] \
@@ -35,10 +125,6 @@ if {[file exists $O/inputs.md5] && [file exists $O/summary.tsv] && [rd $O/inputs
 foreach f [glob -nocomplain -directory $O *] { file delete -force $f }
 set ::T0 [clock milliseconds]
 set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
-set summary {}
-set fails {}
-proc put {k v} { upvar #0 summary s; lappend s $k $v; puts "SIGNOFF $k = $v" }
-proc fail {why} { upvar #0 fails f; lappend f $why; puts "SIGNOFF FAIL: $why" }
 proc step {name args} {
     global O
     set t0 [clock milliseconds]
@@ -81,23 +167,11 @@ step gds $py $repo/scripts/block_gds.py $R/6_final.gds $O/$blk.gds $blk
 set thr [expr {[info exists ::env(NUM_CORES)] ? $::env(NUM_CORES) : 2}]
 step klayout klayout -b -r $pdk/libs.tech/klayout/drc/${kit}_mr.drc -rd input=$O/$blk.gds \
     -rd top_cell=$blk -rd report=$O/klayout_drc.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=$thr
-if {[file exists $O/klayout_drc.lyrdb]} {
-    set kt [rd $O/klayout_drc.lyrdb]
-    set kn [regexp -all {<item>} $kt]
-    put klayout_drc_items $kn
-    array set kr {}
-    foreach {- c} [regexp -all -inline {<item>\s*<tags\s*/?>(?:[^<]*</tags>)?\s*<category>'?([^<']*)'?</category>} $kt] { incr kr($c) }
-    if {$kn} { put klayout_drc_rules [join [lmap c [lsort [array names kr]] { set _ "$c:$kr($c)" }] ,] }
-    if {$kn != 0} { fail "KLayout DRC: $kn items" }
-} else { put klayout_drc_items none; fail "KLayout DRC wrote no report" }
+judge_klayout $O/klayout_drc.lyrdb
 
 # ---- Magic drc(full) and extraction
 set log [step magic bash $repo/tools/magic.sh $repo/scripts/block_magic.tcl $O/$blk.gds $blk $O]
-if {[regexp {MAGIC_DRC_COUNT (\d+)} $log -> mn] && [regexp {MAGIC_EXT_DONE} $log]} {
-    put magic_drc_count $mn
-    if {$mn} { put magic_drc_rules [join [lrange [split [string trim [rd $O/magic_drc.txt]] \n] 1 end] {; }] }
-    if {$mn != 0} { fail "Magic drc(full): $mn errors" }
-} else { put magic_drc_count none; fail "Magic step incomplete" }
+judge_magic $log $O/magic_drc.txt
 
 # ---- netgen LVS
 set cdls {}
@@ -107,58 +181,13 @@ foreach c [spec::get cells_row] {
 set env(LAY) $O/$blk.lay.spice; set env(REF) $O/$blk.pwr.v; set env(CDLS) $cdls; set env(TOP) $blk
 set env(SETUP) $pdk/libs.tech/netgen/${kit}_setup.tcl; set env(OUT) $O/lvs.txt
 step netgen netgen -batch source $repo/scripts/block_lvs.tcl
-set verdict fail
-if {[file exists $O/lvs.txt]} {
-    set t [rd $O/lvs.txt]
-    set final ""
-    regexp {Final result:\s*([^\n]*)} [string range $t [string last "Final result" $t] end] -> final
-    set bad {}
-    foreach pat {{Property errors} {do not match} {failed pin matching} {**Mismatch**} {Not checked} {no elements}
-                 {(no matching pin)} {(no matching net)} {altered to match} {no matching instance}} {
-        if {[string first $pat $t] >= 0} { lappend bad $pat }
-    }
-    # pin table of the top cell (the last one in the report): every row the same name both sides,
-    # and exactly the block's ports
-    set pins {}; set pinbad 0
-    set k [string last "Circuit 1: $blk " $t]
-    if {$k >= 0} {
-        foreach line [lrange [split [string range $t $k end] \n] 2 end] {
-            if {[string match ---* $line]} break
-            set parts [split $line |]
-            set a [string trim [lindex $parts 0]]; set b [string trim [lindex $parts 1]]
-            if {$a ne $b} { incr pinbad }
-            lappend pins $a
-        }
-    }
-    set want [lsort [list [spec::get sdc_clock_port] D Q VGND VPWR]]
-    put lvs_pins [join $pins ,]
-    if {$pinbad || [lsort $pins] ne $want} { lappend bad "pin table" }
-    if {[string first "Cell pin lists are equivalent." [string range $t $k end]] < 0} { lappend bad "pin lists" }
-    if {[regexp {(Circuits|Netlists) match uniquely} $final] && $bad eq {}} { set verdict match }
-    put lvs_final [string trim $final]
-    if {$bad ne {}} { put lvs_flags [join $bad ,] }
-}
-put lvs $verdict
-if {$verdict ne "match"} { fail "LVS: $verdict" }
+judge_lvs $O/lvs.txt $blk
 
 # ---- OpenSTA
 set env(LIB) $B/platform/lib/[spec::get lib_name]__[spec::get lib_corner_ci].lib
 set env(NETLIST) $O/$blk.v; set env(SDC) $B/src/$blk.sdc; set env(SPEF) $O/$blk.spef
 set log [step sta sta -no_init -exit $repo/scripts/block_sta.tcl]
-if {[regexp {STA_DONE} $log]} {
-    foreach k {SETUP_WNS HOLD_WNS SLEW_VIOL CAP_VIOL FANOUT_VIOL PATHS} {
-        regexp "STA_$k (\\S+)" $log -> v; put sta_[string tolower $k] $v
-    }
-    array set s $summary
-    if {$s(sta_setup_wns) < 0} { fail "setup violation: $s(sta_setup_wns) ns" }
-    if {$s(sta_hold_wns) < 0} { fail "hold violation: $s(sta_hold_wns) ns" }
-    foreach k {slew cap fanout} { if {$s(sta_${k}_viol) != 0} { fail "max $k violations: $s(sta_${k}_viol)" } }
-    set want [expr {[spec::get blk_bits] + 1}]
-    if {$s(sta_paths) != $want} { fail "timed end points $s(sta_paths), expected $want" }
-    set warns [regexp -all -line {^Warning.*$} $log]
-    put sta_warnings $warns
-    if {$warns} { fail "OpenSTA warnings: [join [regexp -all -inline -line {^Warning.*$} $log] {; }]" }
-} else { fail "STA incomplete" }
+judge_sta $log
 
 put time_total [format %.1f [expr {([clock milliseconds]-$::T0)/1000.0}]]
 put result [expr {$fails eq {} ? "PASS" : "FAIL"}]

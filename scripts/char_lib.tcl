@@ -7,8 +7,9 @@
 #     -netlist: the DUT netlist (.subckt ret_msff CK D Q VGND VNB VPB VPWR): the extracted R+C
 #               netlist build/cells/ret_msff/ret_msff.pex.spice, or the CDL until that exists.
 #   Run folders: build/char/<corner>_<temp>C/<task>/ (one per task, .spiceinit num_threads=1).
-#   At most -jobs ngspice processes at a time (default 2). -reuse 1 (development only, never
-#   used by make) takes task results left in the run folders by an identical earlier run.
+#   At most -jobs ngspice processes at a time (default 2). -reuse 1 (make uses it) takes a task's
+#   result left in its run folder when its key (netlist content, bench code, models, corner,
+#   temperature, spec values used) equals the current one; -reuse 0 simulates everything.
 #   Besides the Liberty, writes <out>.char.tcl: the raw figures (a Tcl dict) for reports/tests.
 #
 # Internal: tclsh scripts/char_lib.tcl -task TYPE ARGS... runs one task and prints "RESULT <dict>".
@@ -53,12 +54,57 @@ set netlist [file normalize $netlist]
 set tag [format "%s_%03dC" $corner $temp]
 set rundir [file join $REPO build char $tag]
 
-# provenance of a task result (for -reuse 1, a development aid; make never reuses)
+# canonical form of a netlist: comments dropped, R/C/X element names dropped, lines sorted
+# (Magic renumbers and reorders R/C lines on every extraction; the order does not change the
+# simulation: tested to 6 digits on CK->Q)
+proc canon_text {nl} {
+    set f [open $nl]; set txt [read $f]; close $f
+    set lines {}
+    foreach l [split $txt \n] {
+        set l [string trim $l]
+        if {$l eq "" || [string index $l 0] eq "*"} continue
+        regsub {\s+\*\*FLOATING$} $l {} l
+        if {[regexp -nocase {^\.end$} $l]} continue
+        if {[regexp -nocase {^[rcx]\S*\s+(.*)$} $l -> rest]} { set l "[string index $l 0] $rest" }
+        lappend lines $l
+    }
+    return "[join [lsort $lines] \n]\n"
+}
+proc crc {s} { return "[zlib crc32 $s]/[string length $s]" }
+proc filecrc {fn} { set f [open $fn rb]; set d [read $f]; close $f; return [crc $d] }
+
+# Key of a task result: everything the simulation depends on (netlist content, bench code,
+# model file, corner, temperature, the spec values the bench uses). With -reuse 1 a task whose
+# stored key equals the current one is not simulated again (a LEF/area change or a Liberty
+# writer change then costs seconds, not a re-characterisation).
 proc taskkey {} {
-    set k [list $::netlist [file mtime $::netlist] [file size $::netlist] $::corner $::temp]
-    foreach s {char_bench.tcl} { lappend k [file mtime [file join $::REPO scripts $s]] }
-    lappend k [file mtime [file join $::REPO spec.tcl]]
-    return $k
+    if {![info exists ::TASKKEY]} {
+        set k [list $::corner $::temp [crc [canon_text $::netlist]]  [filecrc [file join $::REPO scripts char_bench.tcl]]  [filecrc [file join $::REPO build models $::corner.spice]]]
+        foreach s {vdd slew_lo slew_hi delay_th char_slews char_loads char_cons_slews char_cons_load
+                   char_degrade char_cons_res_ns report_slew} { lappend k $s [spec::get $s] }
+        set ::TASKKEY $k
+    }
+    return $::TASKKEY
+}
+
+# ---------------------------------------------------------------------------------------------
+# canon mode: tclsh char_lib.tcl -canon NETLIST STAMP
+# Writes STAMP = path + canonical netlist, only when that differs from STAMP's content, so that a
+# re-extraction of an unchanged layout does not make the Liberty out of date (make re-checks the
+# stamp's time after its recipe).
+set ci [lsearch -exact $argv -canon]
+if {$ci >= 0} {
+    lassign [lrange $argv [expr {$ci+1}] end] nl stamp
+    set new "[file normalize $nl]\n[canon_text $nl]"
+    set old ""
+    if {[file exists $stamp]} { set f [open $stamp]; set old [read $f]; close $f }
+    if {$old ne $new} {
+        file mkdir [file dirname $stamp]
+        set f [open $stamp.tmp w]; puts -nonewline $f $new; close $f
+        file rename -force $stamp.tmp $stamp
+        puts "char_lib: netlist content changed: $stamp"
+    }
+    exit 0
 }
 
 # ---------------------------------------------------------------------------------------------

@@ -1,7 +1,11 @@
 # Gate 02 DRC: every cell in context and the abutment array are clean in Magic drc(full) AND in
 # the kit's KLayout deck (feol beol offgrid). Layouts from `make arrays` (scripts/arrays.tcl):
 # ctx_<cell> = tap_slice | cell | tap_slice, arr_abut = 3 rows, the middle one flipped, with
-# the flip-flop upright, mirrored, flipped and rotated next to taps and fills.
+# the flip-flop upright, mirrored, flipped and rotated next to taps and fills. Magic drc(full) runs
+# on the Magic array .mag; the KLayout deck runs on build/arrays/<a>.gds, which KLayout assembles
+# from the plain cell GDS build/cells/<c>/<c>.gds as instances with the .mag's placements
+# (scripts/arrays_gds.py), as the block merge places them: the test checks that the GDS is that
+# assembly (one instance per use in the .mag, no shapes in the top cell).
 # Also: every cell's nwell starts at the same height (one continuous nwell when abutted), and
 # arr_abut really holds flipped and mirrored flip-flops.
 # Run: tclsh tests/02_drc.tcl
@@ -18,6 +22,15 @@ foreach a $arrays {
     if {$n eq ""} { set n "none"; lappend fails "Magic DRC of $a did not run" } elseif {$n != 0 || $rc} { lappend fails "Magic DRC $a = $n" }
     figure drc_magic_$a $n errors "= 0"
     if {$n ne "none" && $n != 0} { puts [join [lsearch -all -inline -regexp [split $out \n] {^  }] \n] }
+    # the GDS is the KLayout assembly of the plain cell GDS (scripts/arrays_gds.py), not Magic's
+    set f [open $mag]; set nuse [regexp -all -line {^use } [read $f]]; close $f
+    set ni none
+    if {[file isfile $::REPO/build/arrays/$a.gds.log]} {
+        set f [open $::REPO/build/arrays/$a.gds.log]; set ni [tagged [read $f] ARRAY_GDS $a]; close $f
+        if {$ni eq ""} { set ni none }
+    }
+    figure array_gds_instances_$a $ni instances "= $nuse (uses in $a.mag, assembled from cell GDS)"
+    if {$ni ne $nuse} { lappend fails "$a.gds is not the KLayout assembly of the cell GDS ($ni instances, $nuse uses)" }
     lassign [run $::REPO/scripts/drc_klayout.sh $gds] rc out
     set k [tagged $out DRC_KLAYOUT $a]
     if {$k eq ""} { set k "none"; lappend fails "KLayout DRC of $a did not run"; puts $out } elseif {$k != 0 || $rc} { lappend fails "KLayout DRC $a = $k"; puts $out }

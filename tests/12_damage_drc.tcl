@@ -5,6 +5,11 @@
 # met1 width (m1.1 0.14), poly spacing (poly.2 0.21), met2 spacing (m2.2 0.14).
 # Plus: a flip-flop row without its taps must fail Magic (nwell.4 / latch-up; the KLayout deck
 # has no such rules). All copies in build/damage/drc/.
+# Plus the block's abutment failure mode (implant/Vt layers stopping short of the cell edge, seen
+# only with plain cell GDS instances): a copy of build/cells/ret_msff/ret_msff.gds with hvtp (or
+# psdm, nsdm) clipped 0.06 um inside the cell box, assembled into arr_abut by scripts/arrays_gds.py
+# exactly as `make arrays`, must fail the KLayout deck with that layer's spacing rule; the same
+# procedure with 0.00 (clipped to the cell box itself) must pass.
 # Run: tclsh tests/12_damage_drc.tcl
 source [file join [file dirname [info script]] views_lib.tcl]
 make_targets arrays
@@ -78,6 +83,46 @@ foreach {n tag kind} $names {
     }
 }
 if {$ff eq ""} { lappend fails "no ret_msff in the spec cells: the tapless flip-flop case did not run" }
+# ---- implant/Vt pulled back from the cell edge, plain cell GDS assembled into arr_abut ---------
+set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
+set f [open $D/pull.py w]
+puts $f {import sys, klayout.db as db
+src, dst, l, d, pull, w, h = sys.argv[1:8]
+ly = db.Layout(); ly.read(src); top = ly.top_cell()
+li = ly.find_layer(int(l), int(d))
+if li is None: sys.exit("pull: no layer %s/%s in %s" % (l, d, src))
+p, u = float(pull), ly.dbu
+box = db.Box(round(p / u), round(p / u), round((float(w) - p) / u), round((float(h) - p) / u))
+r = db.Region(top.begin_shapes_rec(li)).merged()
+n = r & db.Region(box)
+if top.child_cells(): sys.exit("pull: %s is not flat" % src)
+top.shapes(li).clear(); top.shapes(li).insert(n)
+ly.write(dst)
+print("PULL %s/%s by %s: area %.4f -> %.4f um2" % (l, d, pull, r.area() * u * u, n.area() * u * u))}
+close $f
+set mf [open $::REPO/build/cells/ret_msff/ret_msff.mag]; set mt [read $mf]; close $mf
+set mu 0.01; if {[regexp {magscale (\d+) (\d+)} $mt -> ma mb]} { set mu [expr {0.01 * $ma / $mb}] }
+regexp {string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $mt -> bx0 by0 bx1 by1
+set cw [expr {($bx1 - $bx0) * $mu}]; set ch [expr {($by1 - $by0) * $mu}]
+foreach {kind ld rule} {hvtp 78/44 hvtp.2 psdm 94/20 psdm.1 nsdm 93/44 nsdm.1} {
+    lassign [split $ld /] gl gd
+    foreach {tag pull} {bad 0.06 ok 0.00} {
+        set n dmg_pull_${kind}_$tag
+        lassign [run $py $D/pull.py $::REPO/build/cells/ret_msff/ret_msff.gds $D/${n}_ret_msff.gds $gl $gd $pull $cw $ch] rc out
+        if {$rc} { puts $out; lappend fails "$n: could not make the cell copy"; continue }
+        puts $out
+        lassign [run $py $::REPO/scripts/arrays_gds.py $::REPO/build/arrays/arr_abut.mag $D/$n.gds ret_msff=$D/${n}_ret_msff.gds] rc out
+        if {$rc || [tagged $out ARRAY_GDS arr_abut] eq ""} { puts $out; lappend fails "$n: array not assembled"; continue }
+        lassign [run $::REPO/scripts/drc_klayout.sh $D/$n.gds arr_abut $D/$n.lyrdb] rc out
+        set k [tagged $out DRC_KLAYOUT arr_abut]
+        if {$k eq ""} { puts $out; lappend fails "$n: KLayout DRC did not run"; set k none }
+        set lim [expr {$tag eq "bad" ? "> 0, $rule (pulled back $pull um, must be caught)" : "= 0 (bands to the cell edge, legal)"}]
+        figure drc_klayout_$n $k errors $lim
+        if {$k eq "none"} continue
+        if {$tag eq "bad" && ($k == 0 || ![regexp -line "^  $rule: \\d+" $out])} { lappend fails "$n not caught by KLayout as $rule" }
+        if {$tag eq "ok" && $k != 0} { puts $out; lappend fails "$n (legal) flagged by KLayout ($k)" }
+    }
+}
 if {[llength $fails]} { puts "FAIL: [join $fails {; }]"; exit 1 }
 file delete -force $D
 puts PASS

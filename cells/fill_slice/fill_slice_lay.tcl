@@ -4,6 +4,9 @@
 #   met1 rails 0.48 wide centred on y=0 (VGND) and y=site_h (VPWR), li1 under them (0.17 wide)
 #   joined by one mcon each; nwell from nwell_ylo to site_h+0.19 across the full width (as in
 #   ret_msff, so that abutting cells give one continuous nwell), pwell below it.
+#   Implant and Vt bands (GDS only, mask hints, as ret_msff and the kit's fill cells): NSDM from
+#   0.19 below the bottom edge to nwell_ylo, PSDM from nwell_ylo to 0.19 above the top edge, HVTP
+#   from nwell_ylo to the top edge, full width, so that bands run on through the filler.
 #   Alone it breaks nwell.1 (0.84 wide) and nwell.4 (no tap): it is judged in context only.
 source $::REPO/spec.tcl
 spec::check_kit
@@ -44,6 +47,11 @@ foreach y [list 0 $H] {
     rect locali 0 [expr {$y - 0.085}] $W [expr {$y + 0.085}]
     rect viali [expr {$xc - 0.085}] [expr {$y - 0.085}] [expr {$xc + 0.085}] [expr {$y + 0.085}]
 }
+# implant and Vt bands (mask hints, um)
+set YB $P(nwell_ylo)
+property MASKHINTS_NSDM [um 0] [um -0.19] [um $W] [um $YB]
+property MASKHINTS_PSDM [um 0] [um $YB] [um $W] [um [expr {$H + 0.19}]]
+property MASKHINTS_HVTP [um 0] [um $YB] [um $W] [um $H]
 # pins (CDL order: VGND VNB VPB VPWR)
 pin VGND metal1 1 ground 0 [expr {-$R}] $W $R
 pin VNB  pwell  2 ground [expr {$xc - 0.085}] 0.60 [expr {$xc + 0.085}] 0.77

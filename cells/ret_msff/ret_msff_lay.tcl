@@ -236,6 +236,21 @@ if {$NOTCH} {
     R nwell -0.19 $NWY [expr {$WC + 0.19}] [expr {$H + 0.19}]
     R pwell 0 0 $WC $NWY
 }
+# ---- implants and Vt (GDS only): full-width bands as mask hints ----------------------------------
+# Magic derives NSDM/PSDM/HVTP from the devices (diffusion + 0.125, hvt gate + 0.18), which stops
+# short of the cell edges; abutted or flipped neighbours then see spacing errors (nsdm/psdm/hvtp
+# 0.38). The cell's own GDS therefore carries bands (kit style, as sky130_fd_sc_hd): NSDM from
+# 0.19 below the bottom edge to YB, PSDM from YB to 0.19 above the top edge, HVTP from YB to the
+# top edge, all over the full width. YB = spec nwell_ylo, the same boundary in tap_slice and
+# fill_slice. Mask hints (cell properties MASKHINTS_<layer>, given in um) are OR'd into the layer.
+set YB $NWY
+set ntop [expr {max($NB + max($I1N, $I2N, $I3N, 0.42), $NBT + 0.42)}]
+set pbot [expr {$PT - max($I1P, $I2P, $I3P, 0.64)}]
+if {$ntop + 0.125 > $YB + 1e-9} { error "ret_msff_lay: n-diffusion top [sn $ntop] + 0.125 above the implant boundary $YB" }
+if {$pbot - 0.18 < $YB - 1e-9} { error "ret_msff_lay: p-diffusion bottom [sn $pbot] - 0.18 (hvtp, psdm) below the implant boundary $YB" }
+property MASKHINTS_NSDM [um 0] [um -0.19] [um $WC] [um $YB]
+property MASKHINTS_PSDM [um 0] [um $YB] [um $WC] [um [expr {$H + 0.19}]]
+property MASKHINTS_HVTP [um 0] [um $YB] [um $WC] [um $H]
 foreach y [list 0 $H] {
     R metal1 0 [expr {$y - $RW}] $WC [expr {$y + $RW}]
     R locali 0 [expr {$y - 0.085}] $WC [expr {$y + 0.085}]

@@ -6,8 +6,13 @@
 #   0.18 around the n-tap, which sits 0.145 from the side edges);
 #   n-tap (nsubdiff, 2 contacts) in the nwell, li1 up to VPWR; p-tap (psubdiff, 2 contacts) in the
 #   pwell, li1 down to VGND. The wells are tied here: no VPB/VNB pins (kit tapvpwrvgnd_1 style).
-#   Implants (NSDM/PSDM) are written by Magic 0.125 around the taps; the taps keep 0.19 + 0.125
-#   from the top and bottom edges so flipped rows leave 0.38 (nsdm.2/psdm.2) between implants.
+#   Implants (GDS only, mask hints, kit tapvpwrvgnd style) fit the row's bands (ret_msff,
+#   fill_slice: NSDM -0.19..YB, PSDM YB..site_h+0.19, HVTP YB..site_h, YB = nwell_ylo):
+#   NSDM -0.19..0.19 (joins the neighbours' band), PSDM 0.19..YC around the p-tap (joins the
+#   neighbours' PSDM band above YB), NSDM YC..site_h-0.19 around the n-tap (YC = n-tap bottom
+#   - 0.125, at least YB + 0.38 from the neighbours' NSDM band), PSDM site_h-0.19..site_h+0.19;
+#   HVTP YB..site_h as the neighbours. Every strip is 0.38 or more, taps are enclosed by 0.125 or
+#   more, and flipped rows (edges shared) see the same implant across the edge.
 source $::REPO/spec.tcl
 spec::check_kit
 set cell   tap_slice
@@ -64,6 +69,21 @@ foreach d {0.12 0.46} {
     rect nsubdiffcont [expr {$xc - 0.085}] $cy [expr {$xc + 0.085}] [expr {$cy + 0.17}]
 }
 rect locali [expr {$xc - 0.145}] $t1 [expr {$xc + 0.145}] $H
+# implant and Vt bands (mask hints, um; see the header)
+set YB $P(nwell_ylo)
+set YC [expr {$t1 - 0.125}]
+set YT [expr {$H - 0.19}]
+if {$YC < $YB + 0.38 - 1e-9} { error "tap_slice_lay: n-tap implant bottom $YC closer than 0.38 to the NSDM band top $YB" }
+if {$t0 - 0.125 < 0.19 - 1e-9 || $t0 + 0.75 + 0.125 > $YC + 1e-9} { error "tap_slice_lay: p-tap not enclosed by its PSDM 0.19..$YC" }
+if {$t1 + 0.75 + 0.125 > $YT + 1e-9} { error "tap_slice_lay: n-tap not enclosed by its NSDM $YC..$YT" }
+proc hint {layer args} {
+    set v {}
+    foreach {x0 y0 x1 y1} $args { lappend v [um $x0] [um $y0] [um $x1] [um $y1] }
+    property MASKHINTS_$layer {*}$v
+}
+hint NSDM 0 -0.19 $W 0.19  0 $YC $W $YT
+hint PSDM 0 0.19 $W $YC  0 $YT $W [expr {$H + 0.19}]
+hint HVTP 0 $YB $W $H
 # pins (CDL order: VGND VPWR). As the kit's tapvpwrvgnd_1: the wells are tied inside the cell and
 # are not pins (with VPB/VNB ports joined to VPWR/VGND, `lef write` assigns the rails to the
 # wrong pin names, and netgen does not compare element-free cells anyway).
