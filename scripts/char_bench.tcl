@@ -13,6 +13,8 @@
 namespace eval cb {
     variable C
     array set C {}
+    # solver options of the leakage runs (toolchain.md: gmin 1e-15; leakage-level transients)
+    variable LEAKOPTS "gmin=1e-15 abstol=1e-18 chgtol=1e-18 method=gear"
 }
 
 # repo, netlist path, process corner (build/models/<corner>.spice), temperature (C)
@@ -299,7 +301,8 @@ proc cb::mpw {dir level sc c degrade res} {
 
 # ------------------------------------------------------------------------------------------
 # Leakage in state (ck, d, iq): set the state by clocking, hold quiet for thold ns, read each
-# source's current at the end and 50 ns before (settling check). gmin 1e-15 (toolchain.md).
+# source's mean current over the last 100 ns and over the 100 ns before (settling check).
+# gmin 1e-15, method=gear (trapezoidal rings at this current level; toolchain.md).
 # Returns dict: p (nW, total power delivered by all sources), p_early, q (final Q voltage).
 proc cb::leak {dir ck d iq {thold 300.0}} {
     variable C
@@ -315,18 +318,19 @@ proc cb::leak {dir ck d iq {thold 300.0}} {
     set tend [expr {$t + $thold}]
     set m {}
     foreach src {vpwr vpb vck vd} {
-        lappend m ".meas tran ${src}_e find i($src) at=[fmt $tend]n"
-        lappend m ".meas tran ${src}_m find i($src) at=[fmt [expr {$tend - 50.0}]]n"
+        lappend m ".meas tran ${src}_e avg i($src) from=[fmt [expr {$tend - 100.0}]]n to=[fmt $tend]n"
+        lappend m ".meas tran ${src}_m avg i($src) from=[fmt [expr {$tend - 200.0}]]n to=[fmt [expr {$tend - 100.0}]]n"
     }
     lappend m ".meas tran qend find v(q) at=[fmt $tend]n"
     set deck [deck "ret_msff leakage CK=$ck D=$d IQ=$iq" \
         [dict create ck [list 0 $cktr] d [list [expr {$iq*$V}] $dtr]] 0.0005 $tend 0.5 $m \
-        "gmin=1e-15 abstol=1e-18 chgtol=1e-18 method=gear"]
+        $::cb::LEAKOPTS]
     set R [run $dir leak_${ck}${d}${iq} $deck]
     set vck [expr {$ck*$V}]; set vd [expr {$d*$V}]
     set pe [expr {-($V*[dict get $R vpwr_e] + $V*[dict get $R vpb_e] + $vck*[dict get $R vck_e] + $vd*[dict get $R vd_e])*1e9}]
     set pm [expr {-($V*[dict get $R vpwr_m] + $V*[dict get $R vpb_m] + $vck*[dict get $R vck_m] + $vd*[dict get $R vd_m])*1e9}]
     set q [dict get $R qend]
     if {abs($q - $iq*$V) > 0.1*$V} { error "leak state CK=$ck D=$d IQ=$iq: Q=$q ($dir)" }
+    if {abs($pe - $pm) > 0.02*abs($pe)} { error "leak state CK=$ck D=$d IQ=$iq not settled: $pm then $pe nW ($dir)" }
     return [dict create p $pe p_early $pm q $q]
 }

@@ -23,7 +23,8 @@
 #   min_pulse_width on CK: same criterion, bisection of the CK pulse width (50 %-50 %).
 #   pin capacitance: charge into the pin over a full transition / vdd (CK: edges where Q does not
 #     change; D: with CK low, master transparent), at CK/D slew report_slew, load char_loads[0].
-#   leakage: per state (CK, D, IQ), total power delivered by all sources after a 300 ns quiet hold,
+#   leakage: per state (CK, D, IQ), total power delivered by all sources, mean over the last 100 ns
+#     of a 300 ns quiet hold,
 #     method=gear gmin=1e-15 abstol=1e-18 chgtol=1e-18; cell_leakage_power = mean of the 8 states.
 #   internal power (pJ per transition; energies = integral of VPWR+VPB current x vdd over a phase):
 #     CK pin rise_power = mean(CK^ with D=Q=0, CK^ with D=Q=1); fall_power = mean(CKv, D=0 / D=1);

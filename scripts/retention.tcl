@@ -5,7 +5,8 @@
 #   method 2: transient write / droop / hold / restore / read, bisection per corner (both states in
 #             one deck per step), then a hold-time check: the kept point held HOLD_LONG must stay kept
 #   leakage : supply current (VPWR+VPB) per state at 1.8 V and at spec vret, tt and ss
-# Usage: tclsh scripts/retention.tcl ?-netlist PATH? ?-out DIR? ?-report? ?-hold S? ?-holdlong S?
+# Usage: tclsh scripts/retention.tcl ?-netlist PATH? ?-out DIR? ?-report? ?-snapshot? ?-hold S? ?-holdlong S?
+#        tclsh scripts/retention.tcl -rewrite DIR    (reports/retention.md again from DIR/results.tcl)
 #   default netlist: build/cells/ret_msff/ret_msff.pex.spice (env RET_NETLIST overrides; a netlist
 #   without AD/AS gets junction areas added, see ret_lib.tcl)
 #   -report also writes reports/retention.md (committed) and runs the hold/step study
@@ -148,7 +149,8 @@ proc readdict {fn} { set f [open $fn]; set d [read $f]; close $f; return $d }
 # ---------------------------------------------------------------- report (reports/retention.md)
 proc mv {v} { expr {$v eq "" ? "n/a" : [format %.1f [expr {$v*1000}]]} }
 proc write_report {res out} {
-    global REPO P argv
+    global REPO argv
+    set P [dict get $res params]
     set bal [spec::get ret_balance_mv]; set agr [spec::get ret_agree_mv]
     set j [ret::judge [ret::figs_of $res]]
     set nlrel [string map [list $REPO/ {}] [dict get $res netlist]]
@@ -165,8 +167,13 @@ proc write_report {res out} {
     append md "swept 0..V ([dict get $P nx] points) and the state is kept while a stable point (map crossing the diagonal downward) lies on\n"
     append md "its side (N1 > N2 for 1). Supply swept down from [dict get $P vtop] V in [expr {[dict get $P coarse]*1000}] mV steps, then [expr {[dict get $P fine]*1000}] mV below the last kept\n"
     append md "point; one ngspice session for all corners and both states. Resolution [expr {[dict get $P fine]*1000}] mV.\n"
-    append md "Method 2 (m2): transient: write at 1.8 V, D goes opposite, supply ramps to V in 10 us, holds [dict get $P hold] s (max step 1 ms),\n"
-    append md "ramps back in 10 us, Q read 1 us later; [dict get $P nstep]-step bisection on \[[dict get $P lo], [dict get $P hi]\] V (resolution [format %.2f [expr {([dict get $P hi]-[dict get $P lo])/pow(2,[dict get $P nstep])*1000}]] mV).\n"
+    append md "Method 2 (m2): transient: write at 1.8 V (CK low, D = state, CK rises), D goes opposite, the supply (with CK and a high D)\n"
+    append md "ramps 1.8 V -> V+0.2 V in [expr {[dict get $P tr]*1e6}] us, V+0.2 V -> V in [dict get $P tq] s, holds [dict get $P hold] s (max step [dict get $P tmax] s), ramps back the same way,\n"
+    append md "Q read 1 us after 1.8 V is reached; [dict get $P nstep]-step bisection on \[[dict get $P lo], [dict get $P hi]\] V (resolution [format %.2f [expr {([dict get $P hi]-[dict get $P lo])/pow(2,[dict get $P nstep])*1000}]] mV).\n"
+    append md "The slow ramp segments keep the displacement currents C dV/dt (about 0.2 fA) below the cell's leakage in the\n"
+    append md "weak-latch range: with a plain 10 us restore the extracted cell read its power-up preference (Q = 0) after any\n"
+    append md "droop, i.e. hold-0 'passed' down to 0 V although the latch had flipped to 1 during the hold (first extraction,\n"
+    append md "I1N 0.425 um: method 1 lost hold-0 at 89 mV at tt, the 10 us transient never).\n"
     append md "Figures below: m1 = lowest kept supply (fails 1 mV lower); m2 = lowest kept supply of the bisection.\n\n"
     append md "| corner | m1 DRV0 | m1 DRV1 | m1 imb | m2 DRV0 | m2 DRV1 | m2 imb | agree DRV0 | agree DRV1 |\n| --- | --- | --- | --- | --- | --- | --- | --- | --- |\n"
     foreach c [dict get $res corners] {
@@ -185,6 +192,24 @@ proc write_report {res out} {
             lassign $r c lab d0 d1 secs
             append md "| $c | $lab | $d0 | $d1 | $secs |\n"
         }
+        set txt {}
+        foreach c [dict get $res corners] {
+            set f1 [file join $out m2_${c}_h1.res]; set f100 [file join $out m2_${c}_h100.res]
+            if {![file exists $f1] || ![file exists $f100]} continue
+            set h1 [readdict $f1]; set h100 [readdict $f100]
+            set d1 0; set d100 0; set dm 0
+            foreach st {0 1} {
+                set v10 [dict get $res $c m2 drv$st]
+                set d1 [expr {max($d1, abs($v10 - [dict get $h1 drv$st])*1000)}]
+                set d100 [expr {max($d100, abs($v10 - [dict get $h100 drv$st])*1000)}]
+                set dm [expr {max($dm, abs([dict get $h100 drv$st] - [dict get $res $c m1 drv$st])*1000)}]
+            }
+            lappend txt [format "%s: 1 s vs 10 s %.1f mV, 10 s vs 100 s %.1f mV, 100 s vs method 1 %.1f mV" $c $d1 $d100 $dm]
+        }
+        append md "\nLargest change over the states: [join $txt {; }].\n"
+        append md "A too short hold reads low; from 10 s on the transient converges from below onto the loop-cut stability limit\n"
+        append md "(near its fold the latch leaves the lost state slowly). The gate uses 10 s for run time and checks per corner and\n"
+        append md "state that a 3x longer hold at DRV + [expr {[dict get $P holdlong_dv]*1000}] mV still keeps the state.\n"
         append md "\nThe gate also holds [dict get $P holdlong] s at DRV + [expr {[dict get $P holdlong_dv]*1000}] mV per state and corner: "
         set hl {}
         foreach c [dict get $res corners] { foreach s {0 1} { lappend hl "$c hold-$s [expr {[dict exists $res $c m2 holdlong_kept$s] && [dict get $res $c m2 holdlong_kept$s] ? "kept" : "LOST"}]" } }
@@ -224,6 +249,8 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
         -snapshot { set snapshot 1 }
         -hold     { dict set P hold [lindex $argv [incr i]] }
         -holdlong { dict set P holdlong [lindex $argv [incr i]] }
+        -rewrite  { set rw [file normalize [lindex $argv [incr i]]]
+                    write_report [readdict [file join $rw results.tcl]] $rw; exit 0 }
         default   { puts stderr "retention: unknown option [lindex $argv $i]"; exit 2 }
     }
 }

@@ -7,8 +7,11 @@
 #     testbench generated from the same vector list.
 # Q is sampled before every falling and every rising edge (34 samples). Pass: at each corner the
 # ngspice Q (0 below 20 %, 1 above 80 % of vdd, else fail) equals the Icarus Q sample by sample,
-# and both equal the expected value (D at the last rising edge). The Icarus run must show a
-# non-zero CK->Q delay (specify honoured).
+# and both equal the expected value (D at the last rising edge). Icarus runs twice (as is and with
+# -DUSE_POWER_PINS, supplies tied). The Icarus run must show a non-zero CK->Q delay (specify
+# honoured) equal to the committed Liberty's cell_rise/cell_fall at the report point (lib_tol: 1 %
+# or 0.5 ps), and the tt ngspice CK->Q of this bench (0.1 ns slew, 5 fF) must lie within 10 % of
+# the Liberty table.
 # Run: tclsh tests/04_function.tcl   (folder build/func/; ESTRAY_NETLIST / ESTRAY_ALLOW_CDL=1 for a
 # development run on another netlist, which fails the gate unless ESTRAY_ALLOW_CDL=1)
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
@@ -37,7 +40,7 @@ puts "model: $model"
 # Two Icarus runs: the model as is, and with -DUSE_POWER_PINS (supply ports tied 1/0).
 # Module name and ports come from the preprocessed model.
 set vq [dict create]
-set vdel {}
+set vdel {}; set vdel_0 {}; set vdel_1 {}
 foreach variant {plain USE_POWER_PINS} {
     set def [expr {$variant eq "plain" ? {} : [list -D$variant]}]
     set vdir [file join $out icarus_$variant]
@@ -67,7 +70,7 @@ foreach variant {plain USE_POWER_PINS} {
         if {$q ni {0 1}} continue
         for {set k 0} {$k < [fv::ncyc]} {incr k} {
             set dt [expr {$t - [fv::edge $k]}]
-            if {$dt >= 0 && $dt < 0.5*$fv::PER} { lappend vdel [format %.4f $dt] }
+            if {$dt >= 0 && $dt < 0.5*$fv::PER} { lappend vdel [format %.4f $dt]; lappend vdel_$q [format %.4f $dt] }
         }
     }
 }
@@ -111,11 +114,43 @@ foreach r $res {
     set ns [llength $samples]
     figure func_${c}_samples_equal $nok/$ns samples "$ns/$ns ngspice == icarus == expected"
     check [expr {$nok == $ns}] "$c: ngspice Q equals Icarus Q and the expected Q at all $ns samples ($nspice spice ok, $nver icarus ok)"
-    foreach k {r f} { if {[dict exists $m ckq_$k] && [dict get $m ckq_$k] ne "failed"} { figure func_${c}_ckq_$k [format %.4f [expr {[dict get $m ckq_$k]*1e9}]] ns "info (CK 50 % -> Q 50 %, 5 fF, first Q [expr {$k eq "r" ? "rise" : "fall"}])" } }
+    foreach k {r f} { if {[dict exists $m ckq_$k] && [dict get $m ckq_$k] ne "failed"} { dict set ::spq $c $k [expr {[dict get $m ckq_$k]*1e9}]; figure func_${c}_ckq_$k [format %.4f [expr {[dict get $m ckq_$k]*1e9}]] ns "info (CK 50 % -> Q 50 %, 5 fF, first Q [expr {$k eq "r" ? "rise" : "fall"}])" } }
 }
 figure func_rising_edges [fv::ncyc] edges ">= 12"
 check [expr {[fv::ncyc] >= 12}] "at least 12 rising edges"
 set vd [lsort -real -unique $vdel]
 figure func_icarus_ckq [expr {[llength $vd] ? [join $vd ,] : "none"}] ns "> 0 (specify honoured)"
 check [expr {[llength $vd] && [lindex $vd 0] > 0}] "Icarus shows a non-zero CK->Q delay ($vd ns)"
+# The model's specify delays come from the Liberty (report point): Icarus CK->Q rise / fall must
+# equal the committed Liberty's cell_rise / cell_fall at (report_slew, report_load) within the
+# spec's lib_tol (1 % or 0.5 ps).
+set libf [file join $::REPO lib [spec::get lib_name]__[spec::get lib_corner_ci].lib]
+if {[file exists $libf]} {
+    source [file join $::REPO scripts libread.tcl]
+    set root [lr::parse [vu::slurp $libf]]
+    set L [lindex [lr::find $root library] 0]
+    set TP [lr::templates $L]
+    set C [lindex [lr::find $L cell $cell] 0]
+    set Qp [lindex [lr::find $C pin Q] 0]
+    foreach tm [lr::find $Qp timing] { if {[lr::attr $tm timing_type ""] eq "rising_edge"} { set arc $tm } }
+    foreach {dir grp} {1 cell_rise 0 cell_fall} {
+        set tab [lr::table [lindex [lr::find $arc $grp] 0] $TP]
+        set lv [lr::lookup $tab [dict create input_net_transition [spec::get report_slew] total_output_net_capacitance [spec::get report_load]]]
+        set vv [lsort -unique [set vdel_$dir]]
+        set lim [expr {max([spec::get lib_tol_rel]*$lv, [spec::get lib_tol_abs_ns])}]
+        figure func_icarus_$grp [join $vv ,] ns [format "Liberty %.5f +- %.4f (report point)" $lv $lim]
+        check [expr {[llength $vv] == 1 && abs([lindex $vv 0] - $lv) <= $lim}] "Icarus $grp ($vv ns) equals the Liberty $lv ns at the report point"
+    }
+    # and the tt transistor-level CK->Q of this bench (CK slew 0.1 ns 10-90, 5 fF, in the middle
+    # of the vector sequence) against the Liberty table: 10 % (an independent bench and history)
+    foreach {k grp} {r cell_rise f cell_fall} {
+        set tab [lr::table [lindex [lr::find $arc $grp] 0] $TP]
+        set lv [lr::lookup $tab [dict create input_net_transition [expr {0.8*$fv::RAMP}] total_output_net_capacitance 0.005]]
+        if {[info exists ::spq] && [dict exists $::spq tt $k]} {
+            set sv [dict get $::spq tt $k]
+            figure func_tt_ckq_${k}_vs_liberty [format %.4f $sv] ns [format "Liberty %.4f +- 10 %% (CK slew 0.1 ns, 5 fF)" $lv]
+            check [expr {abs($sv-$lv) <= 0.10*$lv}] "tt ngspice CK->Q $grp [format %.4f $sv] ns within 10 % of the Liberty [format %.4f $lv] ns"
+        } else { check 0 "tt ngspice CK->Q $k measured" }
+    }
+} else { check 0 "committed Liberty $libf missing (model delay check)" }
 finish

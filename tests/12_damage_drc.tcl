@@ -9,7 +9,9 @@
 # only with plain cell GDS instances): a copy of build/cells/ret_msff/ret_msff.gds with hvtp (or
 # psdm, nsdm) clipped 0.06 um inside the cell box, assembled into arr_abut by scripts/arrays_gds.py
 # exactly as `make arrays`, must fail the KLayout deck with that layer's spacing rule; the same
-# procedure with 0.00 (clipped to the cell box itself) must pass.
+# procedure clipped to the layer's drawn extent must pass (hvtp: the cell box; nsdm/psdm: 0.19 past
+# the bottom/top edge, as in every cell of the row; clipped at the edge itself they fail nsdm.2/
+# psdm.2 next to the taps' 0.38 strips, 3-4 items, so the 0.19 overhang is required).
 # Run: tclsh tests/12_damage_drc.tcl
 source [file join [file dirname [info script]] views_lib.tcl]
 make_targets arrays
@@ -104,9 +106,9 @@ set mf [open $::REPO/build/cells/ret_msff/ret_msff.mag]; set mt [read $mf]; clos
 set mu 0.01; if {[regexp {magscale (\d+) (\d+)} $mt -> ma mb]} { set mu [expr {0.01 * $ma / $mb}] }
 regexp {string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $mt -> bx0 by0 bx1 by1
 set cw [expr {($bx1 - $bx0) * $mu}]; set ch [expr {($by1 - $by0) * $mu}]
-foreach {kind ld rule} {hvtp 78/44 hvtp.2 psdm 94/20 psdm.1 nsdm 93/44 nsdm.1} {
+foreach {kind ld rule okpull} {hvtp 78/44 hvtp.2 0.00 psdm 94/20 psdm.1 -0.19 nsdm 93/44 nsdm.1 -0.19} {
     lassign [split $ld /] gl gd
-    foreach {tag pull} {bad 0.06 ok 0.00} {
+    foreach {tag pull} [list bad 0.06 ok $okpull] {
         set n dmg_pull_${kind}_$tag
         lassign [run $py $D/pull.py $::REPO/build/cells/ret_msff/ret_msff.gds $D/${n}_ret_msff.gds $gl $gd $pull $cw $ch] rc out
         if {$rc} { puts $out; lappend fails "$n: could not make the cell copy"; continue }
@@ -116,7 +118,7 @@ foreach {kind ld rule} {hvtp 78/44 hvtp.2 psdm 94/20 psdm.1 nsdm 93/44 nsdm.1} {
         lassign [run $::REPO/scripts/drc_klayout.sh $D/$n.gds arr_abut $D/$n.lyrdb] rc out
         set k [tagged $out DRC_KLAYOUT arr_abut]
         if {$k eq ""} { puts $out; lappend fails "$n: KLayout DRC did not run"; set k none }
-        set lim [expr {$tag eq "bad" ? "> 0, $rule (pulled back $pull um, must be caught)" : "= 0 (bands to the cell edge, legal)"}]
+        set lim [expr {$tag eq "bad" ? "> 0, $rule (pulled back $pull um, must be caught)" : "= 0 (clipped at $pull um, the drawn extent, legal)"}]
         figure drc_klayout_$n $k errors $lim
         if {$k eq "none"} continue
         if {$tag eq "bad" && ($k == 0 || ![regexp -line "^  $rule: \\d+" $out])} { lappend fails "$n not caught by KLayout as $rule" }

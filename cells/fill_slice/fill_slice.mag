@@ -39,4 +39,7 @@ string FIXED_BBOX 0 0 92 680
 string LEFclass CORE SPACER
 string LEFsite ecsite
 string LEFsymmetry X Y
+string MASKHINTS_HVTP 0 297 92 680
+string MASKHINTS_NSDM 0 -38 92 297
+string MASKHINTS_PSDM 0 297 92 718
 << end >>

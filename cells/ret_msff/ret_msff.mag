@@ -3,9 +3,9 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << nwell >>
-rect -38 297 2062 718
+rect -38 297 1970 718
 << pwell >>
-rect 0 0 2024 297
+rect 0 0 1932 297
 << nmos >>
 rect 230 47 260 135
 rect 362 47 392 131
@@ -341,8 +341,7 @@ rect 1535 663 1593 697
 rect 1627 663 1685 697
 rect 1719 663 1777 697
 rect 1811 663 1869 697
-rect 1903 663 1961 697
-rect 1995 663 2024 697
+rect 1903 663 1932 697
 rect 143 609 177 625
 rect 143 307 177 575
 rect 294 621 328 663
@@ -460,8 +459,7 @@ rect 1535 -17 1593 17
 rect 1627 -17 1685 17
 rect 1719 -17 1777 17
 rect 1811 -17 1869 17
-rect 1903 -17 1961 17
-rect 1995 -17 2024 17
+rect 1903 -17 1932 17
 << viali >>
 rect 29 663 63 697
 rect 121 663 155 697
@@ -484,7 +482,6 @@ rect 1593 663 1627 697
 rect 1685 663 1719 697
 rect 1777 663 1811 697
 rect 1869 663 1903 697
-rect 1961 663 1995 697
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -506,9 +503,8 @@ rect 1593 -17 1627 17
 rect 1685 -17 1719 17
 rect 1777 -17 1811 17
 rect 1869 -17 1903 17
-rect 1961 -17 1995 17
 << metal1 >>
-rect 0 697 2024 728
+rect 0 697 1932 728
 rect 0 663 29 697
 rect 63 663 121 697
 rect 155 663 213 697
@@ -530,10 +526,9 @@ rect 1535 663 1593 697
 rect 1627 663 1685 697
 rect 1719 663 1777 697
 rect 1811 663 1869 697
-rect 1903 663 1961 697
-rect 1995 663 2024 697
-rect 0 632 2024 663
-rect 0 17 2024 48
+rect 1903 663 1932 697
+rect 0 632 1932 663
+rect 0 17 1932 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -555,9 +550,8 @@ rect 1535 -17 1593 17
 rect 1627 -17 1685 17
 rect 1719 -17 1777 17
 rect 1811 -17 1869 17
-rect 1903 -17 1961 17
-rect 1995 -17 2024 17
-rect 0 -48 2024 -17
+rect 1903 -17 1932 17
+rect 0 -48 1932 -17
 << labels >>
 rlabel locali 1049 377 1115 411 0 CK
 port 1 nsew signal input
@@ -565,17 +559,20 @@ rlabel locali 759 260 793 294 0 D
 port 2 nsew signal input
 rlabel locali 1860 380 1894 414 0 Q
 port 3 nsew signal output
-rlabel metal1 0 -48 2024 48 0 VGND
+rlabel metal1 0 -48 1932 48 0 VGND
 port 4 nsew ground bidirectional abutment
 rlabel pwell 100 100 140 140 0 VNB
 port 5 nsew ground bidirectional
 rlabel nwell 100 580 140 620 0 VPB
 port 6 nsew power bidirectional
-rlabel metal1 0 632 2024 728 0 VPWR
+rlabel metal1 0 632 1932 728 0 VPWR
 port 7 nsew power bidirectional abutment
 << properties >>
-string FIXED_BBOX 0 0 2024 680
+string FIXED_BBOX 0 0 1932 680
 string LEFclass CORE
 string LEFsite ecsite
 string LEFsymmetry X Y
+string MASKHINTS_HVTP 0 297 1932 680
+string MASKHINTS_NSDM 0 -38 1932 297
+string MASKHINTS_PSDM 0 297 1932 718
 << end >>

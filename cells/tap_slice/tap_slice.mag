@@ -65,4 +65,7 @@ string FIXED_BBOX 0 0 92 680
 string LEFclass CORE WELLTAP
 string LEFsite ecsite
 string LEFsymmetry X Y
+string MASKHINTS_HVTP 0 297 92 680
+string MASKHINTS_NSDM 0 441 92 642 0 -38 92 38
+string MASKHINTS_PSDM 0 642 92 718 0 38 92 441
 << end >>

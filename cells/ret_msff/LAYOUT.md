@@ -10,7 +10,7 @@ directions, 1.50/0.42 and 1.00/0.64, are far inside). Lengths 0.15; nfet_01v8 an
 (`pfethvt` painted on every p gate).
 
 ## Size, rails, wells, pins
-- Drawn width = spec `pitch_x` (10.12 now, 22 sites) or `width=`; the drawn minimum is 9.66
+- Drawn width = spec `pitch_x` (9.66 now, 21 sites; 10.12 = 22 sites also checked) or `width=`; the drawn minimum is 9.66
   (21 sites: the last diffusion ends at x=9.51), and the script refuses less. Both 10.12 and 9.66
   were checked (below); setting spec pitch_x to 9.66 shrinks the cell with no other change.
   Height 3.40. FIXED_BBOX "0 0 <w>um 3.400um", LEFclass CORE, LEFsite ecsite, LEFsymmetry "X Y".
@@ -25,6 +25,23 @@ directions, 1.50/0.42 and 1.00/0.64, are far inside). Lengths 0.15; nfet_01v8 an
 - Edge margins: diffusion 0.655 from the left edge (room for the notch strip), ends at x=9.51
   (0.15 from the edge at width 9.66); poly >= 0.105 from every edge (n diffusion from y=0.235,
   p diffusion up to y=3.165, gate end caps 0.13); internal li1 >= 0.19 from the side edges.
+
+## Implants and Vt (GDS only)
+Magic derives NSDM/PSDM (diffusion + 0.125) and HVTP (hvt gate + 0.18) from the devices; those stop
+0.11/0.055 um short of the cell edges, and plain cell GDS instances in a block then fail hvtp.2,
+psdm.1, nsdm.1 across flipped rows and side by side. The generators therefore add full-width bands
+as cell properties MASKHINTS_NSDM/PSDM/HVTP (given in um, stored by Magic in internal units, OR'd
+into the GDS layer), kit style (as sky130_fd_sc_hd), boundary YB = spec `nwell_ylo` (1.485) in all
+three cells:
+- ret_msff, fill_slice: NSDM -0.19..YB, PSDM YB..3.59 (0.19 past the bottom/top edge, overlapping
+  the same band of the flipped neighbour row), HVTP YB..3.40 (to the edge), x 0..width.
+  ret_msff checks n-diffusion top + 0.125 <= YB <= p-diffusion bottom - 0.18 (I1N 1.00: 1.36;
+  I1P 1.50: 1.485).
+- tap_slice (tapvpwrvgnd style): NSDM -0.19..0.19, PSDM 0.19..2.205 around the p-tap (joins the
+  neighbours' PSDM above YB), NSDM 2.205..3.21 around the n-tap (0.72 from the neighbours' NSDM
+  band), PSDM 3.21..3.59, HVTP YB..3.40; taps enclosed by >= 0.125, every strip >= 0.38.
+No LVTN: the generator draws no nfet_01v8_lvt. A cell with NSDM/PSDM clipped exactly at its edge
+fails nsdm.2/psdm.2 next to the taps' 0.38 strips: every cell keeps the 0.19 overhang.
 
 ## Floor plan (left to right), one n row (bottom) and one p row (top)
 ```
@@ -59,7 +76,11 @@ Wiring is li1 and poly only (no internal met1). Horizontal levels in the band be
 - Magic DRC, drc(full), euclidean: `tools/magic.sh scripts/drc_magic.tcl build/lay_msff/v/ret_msff/ret_msff.mag REPORT`:
   alone only nwell.4 / LU.2 / LU.3 (no tap in the cell); tap | cell | tap and the 3-row abutment
   array (scripts/arrays.tcl: upright, mirrored, flipped, rotated, next to taps and fills): 0.
-- KLayout deck feol/beol/offgrid on the GDS of both arrays (`scripts/drc_klayout.sh`): 0 items.
+- KLayout deck feol/beol/offgrid on the GDS of both arrays (`scripts/drc_klayout.sh`): 0 items. The
+  array GDS is assembled by KLayout from the plain cell GDS with the Magic array's placements
+  (`scripts/arrays_gds.py`), as in the block; Magic's own array GDS hid the implant errors (patch
+  shapes in the top cell). With the bands also kit rules outside the deck hold in arr_abut (no
+  nsdm/psdm overlap, implant enclosure of diff/tap >= 0.125, hvtp enclosure of p gates >= 0.18).
 - LVS: `tools/magic.sh scripts/ext.tcl CELL.mag CDL` then `tclsh scripts/lvs.tcl CELL CELL.lvs.spice CDL`:
   "Circuits match uniquely", pins equivalent, no property errors, 20 = 20 devices, W/L exact.
 - Variants (`build/lay_msff/check.sh NAME KEY=W ...` makes a CDL copy with those widths and runs
