@@ -100,8 +100,9 @@ namespace eval spec {
     set S(char_cons_res_ns) 0.0001         ;# bisection stops below this bracket, ns
 
     # ---- retention (circuit: scripts/retention.tcl) ------------------------------------------
-    # Datasheet retention supply: worst DRV over states and CI corners + 100 mV, rounded up to 50 mV.
-    set S(vret)           0.30            ;# V; leakage is reported at 1.8 V and at vret
+    # Datasheet retention supply: worst DRV over states and CI corners + 100 mV, rounded up to 50 mV
+    # (extracted ret_msff: 147 mV at ss 27 C, reports/retention.md).
+    set S(vret)           0.25            ;# V; leakage is reported at 1.8 V and at vret
 
     # ---- layout (ret_msff) -------------------------------------------------------------------
     # nwell lower edge of every cell in the row (tap_slice, fill_slice, ret_msff read it). 1.485 fits

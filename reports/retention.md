@@ -39,20 +39,20 @@ Point checks use the gate's DRV (lowest kept supply): kept at +2 mV and lost at 
 
 | corner | run | hold-0 (DRV0 mV or state) | hold-1 (DRV1 mV or state) | run s |
 | --- | --- | --- | --- | --- |
-| tt | bisection, hold 1 s | 93.0 | 97.7 | 56 |
-| tt | bisection, hold 10.0 s (the gate) | 93.0 | 98.4 | 146 |
-| tt | bisection, hold 100 s (5 steps from DRV10 -2/+14 mV) | 93.0 | 98.3 | 349 |
-| tt | tq 10.0, hold 10.0 s, at DRV+2 mV | kept | kept | 22 |
-| tt | tq 10.0, hold 10.0 s, at DRV-1 mV | lost | lost | 24 |
-| tt | tmax 1e-4, hold 10.0 s, at DRV+2 mV | kept | kept | 75 |
+| tt | bisection, hold 1 s | 93.0 | 97.7 | 47 |
+| tt | bisection, hold 10.0 s (the gate) | 93.0 | 98.4 | 116 |
+| tt | bisection, hold 100 s (5 steps from DRV10 -2/+14 mV) | 93.0 | 98.3 | 315 |
+| tt | tq 10.0, hold 10.0 s, at DRV+2 mV | kept | kept | 23 |
+| tt | tq 10.0, hold 10.0 s, at DRV-1 mV | lost | lost | 23 |
+| tt | tmax 1e-4, hold 10.0 s, at DRV+2 mV | kept | kept | 74 |
 | tt | tmax 1e-4, hold 10.0 s, at DRV-1 mV | lost | lost | 74 |
-| ss | bisection, hold 1 s | 125.8 | 121.1 | 57 |
-| ss | bisection, hold 10.0 s (the gate) | 146.1 | 145.3 | 155 |
-| ss | bisection, hold 100 s (5 steps from DRV10 -2/+14 mV) | 147.0 | 147.0 | 354 |
-| ss | tq 10.0, hold 10.0 s, at DRV+2 mV | kept | kept | 19 |
-| ss | tq 10.0, hold 10.0 s, at DRV-1 mV | lost | lost | 20 |
-| ss | tmax 1e-4, hold 10.0 s, at DRV+2 mV | kept | kept | 77 |
-| ss | tmax 1e-4, hold 10.0 s, at DRV-1 mV | lost | lost | 86 |
+| ss | bisection, hold 1 s | 125.8 | 121.1 | 50 |
+| ss | bisection, hold 10.0 s (the gate) | 146.1 | 145.3 | 123 |
+| ss | bisection, hold 100 s (5 steps from DRV10 -2/+14 mV) | 147.0 | 147.0 | 318 |
+| ss | tq 10.0, hold 10.0 s, at DRV+2 mV | kept | kept | 23 |
+| ss | tq 10.0, hold 10.0 s, at DRV-1 mV | lost | lost | 24 |
+| ss | tmax 1e-4, hold 10.0 s, at DRV+2 mV | kept | kept | 84 |
+| ss | tmax 1e-4, hold 10.0 s, at DRV-1 mV | lost | lost | 88 |
 
 Largest change over the states: tt: 1 s vs 10 s 0.8 mV, 10 s vs 100 s 0.1 mV, 100 s vs method 1 0.3 mV; ss: 1 s vs 10 s 24.2 mV, 10 s vs 100 s 1.7 mV, 100 s vs method 1 0.0 mV.
 A too short hold reads low; from 10 s on the transient converges from below onto the loop-cut stability limit
@@ -63,14 +63,14 @@ The gate also holds 30.0 s at DRV + 2.0 mV per state and corner: tt hold-0 kept,
 
 ## Leakage (VPWR + VPB current, state written at 1.8 V, D opposite, CK = VPWR)
 
-Averaged over the last 10 % of a 1.0 s hold at 1.8 V and of a 10.0 s hold at vret = 0.3 V (spec key `vret`).
+Averaged over the last 10 % of a 1.0 s hold at 1.8 V and of a 10.0 s hold at vret = 0.25 V (spec key `vret`).
 
 | corner | state | I at 1.8 V pA | P at 1.8 V pW | I at vret pA | P at vret pW | state at vret |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0 | 7.58 | 13.6 | 0.0304 | 0.00911 | kept |
-| tt | 1 | 12.9 | 23.3 | 0.0491 | 0.0147 | kept |
-| ss | 0 | 7.77 | 14 | 0.0112 | 0.00336 | kept |
-| ss | 1 | 14.4 | 26 | 0.017 | 0.00511 | kept |
+| tt | 0 | 7.58 | 13.6 | 0.0281 | 0.00702 | kept |
+| tt | 1 | 12.9 | 23.3 | 0.0451 | 0.0113 | kept |
+| ss | 0 | 7.77 | 14 | 0.0109 | 0.00272 | kept |
+| ss | 1 | 14.4 | 26 | 0.0162 | 0.00405 | kept |
 
 vret = worst DRV over states, corners and methods + 100 mV, rounded up to 50 mV.
-Run time of this report: 792 s (2 ngspice processes).
+Run time of this report: 718 s (2 ngspice processes).
