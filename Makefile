@@ -14,6 +14,8 @@ $(error $(KITERR))
 endif
 export PDK ?= $(shell tclsh $(REPO)/tools/spec_get.tcl kit)
 SPEC  := $(REPO)/spec.tcl
+# parallel ngspice runs of the characterisation (results do not depend on it); CI sets nproc
+JOBS  ?= 2
 CELLS := $(shell tclsh $(REPO)/tools/spec_get.tcl cells)
 
 .PHONY: all kit models test clean

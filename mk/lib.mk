@@ -16,7 +16,7 @@ LIB_SS      := $(BUILD)/lib/$(LIB_NAME)__ss_027C_1v80.lib
 LIB_PEX     := $(BUILD)/cells/ret_msff/ret_msff.pex.spice
 LIB_NETLIST ?= $(if $(wildcard $(LIB_PEX)),$(LIB_PEX),$(REPO)/cells/ret_msff/ret_msff.cdl)
 LIB_CANON   := $(BUILD)/lib/ret_msff.netlist.canon
-LIB_JOBS    ?= 2
+LIB_JOBS    ?= $(JOBS)
 LIB_DEPS    := $(REPO)/scripts/char_lib.tcl $(REPO)/scripts/char_bench.tcl $(SPEC) $(LIB_CANON) \
                $(wildcard $(foreach c,ret_msff tap_slice fill_slice,$(REPO)/cells/$(c)/$(c).lef $(BUILD)/cells/$(c)/$(c).lef))
 

@@ -18,7 +18,7 @@ AB := $(BUILD)/arrays
 define views_cell
 VB_$(1) := $(BUILD)/cells/$(1)
 VG_$(1) := $(wildcard $(REPO)/cells/$(1)/$(1)_lay.tcl)
-$$(VB_$(1))/$(1).mag: $$(or $$(VG_$(1)),$$(wildcard $(REPO)/cells/$(1)/$(1).mag)) $(SPEC) | kit
+$$(VB_$(1))/$(1).mag: $$(or $$(VG_$(1)),$$(wildcard $(REPO)/cells/$(1)/$(1).mag)) $(REPO)/cells/$(1)/$(1).cdl $(SPEC) | kit
 	@mkdir -p $$(@D)
 	@if [ -f $(REPO)/cells/$(1)/$(1)_lay.tcl ]; then \
 	   $(VIEWS_MAGIC) $(REPO)/cells/$(1)/$(1)_lay.tcl $$(@D) > $$(@D)/$(1).mag.log 2>&1 \

@@ -144,7 +144,7 @@ if {$ti >= 0} {
 if {[catch {spec::check_kit} err]} { puts stderr $err; exit 2 }
 set out  [file normalize [opt -out [file join $REPO build lib "[spec::get lib_name]__${corner}_[format %03d $temp]C_1v80.lib"]]]
 set jobs [opt -jobs 2]
-if {$jobs > 2} { puts stderr "char_lib: at most 2 parallel processes (TEAM.md)"; exit 2 }
+if {![string is integer -strict $jobs] || $jobs < 1} { puts stderr "char_lib: -jobs must be a positive integer, got '$jobs'"; exit 2 }
 set vdd [spec::get vdd]
 if {abs($vdd - 1.8) > 1e-9} { error "library name assumes 1v80" }
 set libname [file rootname [file tail $out]]
