@@ -10,6 +10,7 @@
 #               flip-flop touches a tap on at least one side, so every diffusion is within
 #               1.5 flip-flop widths of a tap (latch-up rule LU.2/LU.3: 15 um).
 # Instances are placed by their FIXED_BBOX origin (getcell with child/parent reference points).
+source [file join [file dirname [file normalize [info script]]] .. tools kitcheck.tcl]
 source $::REPO/spec.tcl
 spec::check_kit
 set P(out)   $::REPO/build/arrays

@@ -15,6 +15,11 @@ import os
 import re
 import sys
 
+import os
+import sys
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools"))
+import kitcheck  # noqa: E402
+kitcheck.check()
 import klayout.db as db
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))

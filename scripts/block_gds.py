@@ -3,6 +3,11 @@ cell's pin shapes (datatype 16) copied to the drawing datatype (20), as toolchai
 Usage: $PYTHON_EXE scripts/block_gds.py IN.gds OUT.gds TOP [CELL.gds ...]
 Fails if a cell the top instantiates has no geometry (empty box) or a CELL.gds differs in name set."""
 import sys
+import os
+import sys
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools"))
+import kitcheck  # noqa: E402
+kitcheck.check()
 import klayout.db as db
 
 src, dst, top = sys.argv[1:4]

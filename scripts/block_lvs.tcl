@@ -3,6 +3,7 @@
 #   -include_pwr_gnd) CDLS (our cells' CDL, space separated) TOP SETUP OUT
 # The cells' CDL is read first and the Verilog into the same netlist, so every ret_msff is compared
 # transistor by transistor (not as an empty box). No permute line is added for our cells.
+source [file join [file dirname [file normalize [info script]]] .. tools kitcheck.tcl]
 set lay [readnet spice $::env(LAY)]
 set ref -1
 foreach c $::env(CDLS) {

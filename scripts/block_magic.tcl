@@ -2,6 +2,7 @@
 #   tools/magic.sh scripts/block_magic.tcl GDS TOP OUTDIR
 # Reads the merged sign-off GDS, runs drc(full) on the whole block (count + rule list to
 # OUTDIR/magic_drc.txt) and writes the LVS netlist OUTDIR/<top>.lay.spice (Magic extraction).
+source [file join [file dirname [file normalize [info script]]] .. tools kitcheck.tcl]
 lassign $::margs gds top out
 if {![file exists $gds]} { error "no GDS $gds" }
 cd $out

@@ -2,6 +2,7 @@
 #   openroad -no_init -exit scripts/block_signoff_or.tcl   with env ODB OUT RCX_RULES BLK
 # Writes OUT/<blk>.pwr.v (write_verilog -include_pwr_gnd, the LVS reference), OUT/<blk>.v (for STA),
 # OUT/<blk>.spef (OpenRCX with the kit's calibre rules of the CI corner), OUT/cells.tsv (count by type).
+source [file join [file dirname [file normalize [info script]]] .. tools kitcheck.tcl]
 set out $::env(OUT); set blk $::env(BLK)
 read_db $::env(ODB)
 set block [ord::get_db_block]

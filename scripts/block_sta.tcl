@@ -2,6 +2,7 @@
 #   sta -no_init -exit scripts/block_sta.tcl   with env LIB NETLIST SDC SPEF BLK OUT
 # Our Liberty, the spec's SDC (as generated, the same file the flow used), the OpenRCX SPEF.
 # Prints STA_* lines: worst setup/hold slack (ns) and the number of slew/cap/fanout violations.
+source [file join [file dirname [file normalize [info script]]] .. tools kitcheck.tcl]
 read_liberty $::env(LIB)
 read_verilog $::env(NETLIST)
 link_design $::env(BLK)

@@ -9,6 +9,7 @@
 #   - supplies VPWR and VPB at vdd, VGND and VNB at 0; the DUT is `.subckt ret_msff CK D Q VGND
 #     VNB VPB VPWR` from the netlist given (CDL or the extracted R+C netlist).
 #   - one run folder per task, `set num_threads=1` in its .spiceinit.
+source [file join [file dirname [file normalize [info script]]] .. tools kitcheck.tcl]
 
 namespace eval cb {
     variable C

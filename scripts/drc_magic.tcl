@@ -3,6 +3,7 @@
 # drc check + catchup (batch Magic has no background DRC), count with `drc list count total`.
 # A hierarchical layout is flattened first so that every error, in any subcell or between cells,
 # lands in one cell and is counted. Prints "DRC_MAGIC <cell> = N"; fails (exit 1) unless N is 0.
+source [file join [file dirname [file normalize [info script]]] .. tools kitcheck.tcl]
 source $::REPO/spec.tcl
 spec::check_kit
 set mag [lindex $::margs 0]

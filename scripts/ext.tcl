@@ -9,6 +9,7 @@
 # the header is reordered by name (the body refers to nets by name, so this is exact) and the
 # script fails if the extracted port set is not the CDL's. ` **FLOATING` marks (ngspice
 # rejects them) are stripped. Stale .ext/.sim/.nodes/.res.ext are deleted first.
+source [file join [file dirname [file normalize [info script]]] .. tools kitcheck.tcl]
 source $::REPO/spec.tcl
 spec::check_kit
 set mag [lindex $::margs 0]

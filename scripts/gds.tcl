@@ -3,6 +3,7 @@
 # committed .mag). Default output: <cell>.gds next to the .mag. Subcells (arrays) are found in
 # build/cells/*. Refuses a missing file (`load` would make an empty cell) and a .mag that carries
 # GDS_FILE/GDS_START (then `gds write` copies foreign bytes instead of our geometry).
+source [file join [file dirname [file normalize [info script]]] .. tools kitcheck.tcl]
 source $::REPO/spec.tcl
 spec::check_kit
 set mag [lindex $::margs 0]

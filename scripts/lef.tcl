@@ -2,6 +2,7 @@
 # `lef write -toplayer` (the kit's style: met1 power pins SHAPE ABUTMENT, li1 as OBS, CLASS/SITE/
 # SYMMETRY from LEFclass/LEFsite/LEFsymmetry, SIZE from FIXED_BBOX). Default output <cell>.lef next
 # to the .mag. No timestamp in the output: byte-identical on re-runs.
+source [file join [file dirname [file normalize [info script]]] .. tools kitcheck.tcl]
 source $::REPO/spec.tcl
 spec::check_kit
 set mag [lindex $::margs 0]

@@ -6,6 +6,7 @@
 # must carry the pin's label and no other pin's label. Prints one FIGURE line per cell and
 # "LEFCHECK <cell> = N" (bad rects); exits 1 if N > 0 or if the LEF has no pin rect at all.
 # Reads a flat .mag (a standard cell); contact types count on both layers they join.
+source [file join [file dirname [file normalize [info script]]] .. tools kitcheck.tcl]
 lassign $argv lef mag
 if {$lef eq "" || $mag eq ""} { puts stderr "usage: lefcheck.tcl CELL.lef CELL.mag"; exit 2 }
 foreach f [list $lef $mag] { if {![file isfile $f]} { puts "LEFCHECK: missing $f"; exit 1 } }

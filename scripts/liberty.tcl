@@ -7,6 +7,7 @@
 #   lib::find STMTS PATH -> statement at a path like {cell ret_msff} {pin Q} {timing 0} cell_rise
 #   lib::table GROUP     -> dict index_1 index_2 values (values as list of rows)
 #   lib::interp2 TABLE X Y -> bilinear interpolation (extrapolates linearly at the edges)
+source [file join [file dirname [file normalize [info script]]] .. tools kitcheck.tcl]
 namespace eval lib {}
 
 proc lib::tokens {text} {

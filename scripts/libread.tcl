@@ -1,4 +1,5 @@
-# A small Liberty reader for the verification gates (independent of the Liberty writer).
+# A small Liberty reader for the verification gates, kept apart from scripts/liberty.tcl on
+# purpose: a reader bug would otherwise fool the writer's consistency gate and this cross-check alike.
 # lr::parse TEXT -> a tree node: {type args attrs children}
 #   attrs: list of {name value} (simple "a : v ;" and complex "a (v, ...) ;" attributes, values
 #   unquoted; a complex attribute's value is the list of its arguments)
