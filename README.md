@@ -21,6 +21,57 @@ prints the unmet list, runs `make test` and ends with the `N passed, N failed` l
 
 Any kit other than `sky130A` (`PDK=...`) stops every entry point with an error that says `nokit`.
 
+## What the main job makes (`make all`), and where
+
+| target | makes | where |
+|---|---|---|
+| `kit`, `models` | the kit check (`nokit`), fast ngspice model files from the kit | `build/models/` |
+| `gds` | Magic layout from each cell's Tcl generator, GDS | `build/cells/<cell>/<cell>.{mag,gds}` |
+| `ext` | Magic extraction: devices only (LVS) and R+C parasitics (simulation) | `build/cells/<cell>/<cell>.{lvs,pex}.spice` |
+| `lef` | LEF (`lef write -toplayer`); `make lef_commit` copies it to `cells/<cell>/` | `build/cells/<cell>/<cell>.lef` |
+| `lvs` | netgen LVS of every cell against its hand-written CDL | `build/cells/<cell>/<cell>.lvs.txt` |
+| `drc`, `arrays` | Magic `drc(full)` and the kit's KLayout deck (FEOL, BEOL, off-grid) on each cell between taps and on a flipped-row abutment array assembled from the cell GDS | `build/arrays/` |
+| `lib` | ngspice characterisation of the extracted R+C netlist at tt 27 C 1.8 V, Liberty; `make lib_commit` copies it to `lib/` and rewrites the Verilog model's specify block from it | `build/lib/` |
+| `retention` | DRV0/DRV1 at tt and ss 27 C by a DC loop-cut sweep and a transient droop-hold-restore bisection; leakage at 1.8 V and at `vret` | `build/retention/run/` |
+| `block`, `block_signoff` | OpenROAD place and route of a 16-bit `ret_msff` shift register with `tap_slice`/`fill_slice` on a platform of our own site; KLayout + Magic DRC, netgen LVS, OpenSTA with the routed SPEF | `build/block/` |
+| `verif` | the function, cross-check and XOR benches | `build/func/`, `build/xcheck/`, `build/xor/` |
+| `figures` | the closing-note figures with their commands | `reports/figures.md` |
+
+Studies that are not part of `make all` (long): `make sizing` (the I1 width sweep that chose the
+sizes, `reports/sizing.md`) and `make retention_report` (hold-time study, `reports/retention.md`).
+
+## The gates (`make test`, in this order)
+
+| test | holds |
+|---|---|
+| `01_kit` | every entry point refuses an unknown kit with `nokit`; bad input gets a clear error and changes nothing |
+| `02_drc` | Magic `drc(full)` = 0 and KLayout deck = 0 on each cell between taps and on the abutment array |
+| `03_lvs` | netgen LVS of each extracted cell vs its CDL (final result, pin table, properties) |
+| `04_function` | ngspice on the R+C netlist at tt and ss equals Icarus on the Verilog model, cycle by cycle |
+| `05_liberty` | OpenSTA reads the Liberty with no warning, values read back, a small netlist timed under the spec's SDC |
+| `06_consistency_lef`, `06_consistency_lib` | committed LEF/.mag equal the regenerated ones, LEF pins on their shapes; committed Liberty within 1 % / 0.5 ps of the regenerated one; Verilog specify = Liberty |
+| `07_crosscheck` | each Liberty entry type and reported figure against an independent bench; one arc re-simulated within 5 % / 2 ps |
+| `08_retention` | DRV0/DRV1 at tt and ss by both methods, agreement, balance within the spec's margin |
+| `09_xor` | no cell of `sky130_fd_sc_hd` equals any of ours (diff, tap, poly, li1, met1) |
+| `10_block` | the routed block: KLayout 0, Magic 0, LVS match, no timing or limit violation |
+| `11_spec` | the block's SDC, derates, limits and corner-RC pairs equal the spec's |
+| `12_damage_*` | damaged copies and just-past-the-limit cases that each gate must catch |
+| `13_unmet` | every built cell has all its views; the cells not built yet are on the unmet list |
+
+## The cell `ret_msff`
+
+Positive-edge master-slave flip-flop, pins `CK D Q VPWR VGND VPB VNB`, `Q` = `D` captured.
+**`VPWR` is the retention supply** (VRET): the whole cell, clock inverters included, runs from it,
+as the paper's MSFF does; in standby `CK` is held high (T1, T4 off) and I1 with I3 (through T2)
+keep the state. Devices `nfet_01v8` and `pfet_01v8_hvt`, L = 0.15 um; sizes in
+`cells/ret_msff/ret_msff.cdl` (I1 P/N = 0.42/0.44 um balances DRV0 and DRV1, `reports/sizing.md`).
+The layout generator (`cells/ret_msff/ret_msff_lay.tcl`) reads the widths from the CDL and takes
+`I1P=`, `I1N=` (and I2/I3) overrides for the canary categories; floor plan in `cells/ret_msff/LAYOUT.md`.
+Extraction for simulation is Magic R+C (not C only): the internal nets run in li1 and poly, whose
+resistance adds most of the difference between the devices-only and the extracted CK->Q.
+
+Figures with their commands: `reports/figures.md`; retention: `reports/retention.md`.
+
 ## What is where
 
 | path | what |
@@ -38,8 +89,9 @@ Any kit other than `sky130A` (`PDK=...`) stops every entry point with an error t
 
 ## Tools
 
-Magic 8.3 (8.3.629), netgen 1.5, KLayout 0.30 (the kit's `sky130A_mr.drc` deck), ngspice 45,
-Icarus Verilog 13, OpenSTA 3.1 (`sta`), OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`),
-Yosys. The ngspice model files are made at build time from the kit's
+All the named tools are used as installed (none is replaced by a stand-in): Magic 8.3.629,
+netgen 1.5.321, KLayout 0.30.8 (the kit's `sky130A_mr.drc` deck), ngspice 45, Icarus Verilog 13.0,
+OpenSTA 3.1.0 (`sta`), OpenROAD 26Q2 with OpenROAD-flow-scripts (`$FLOW_HOME`), Yosys 0.69,
+Tcl 8.6 with tcllib. The kit is `sky130A` under `$PDK_ROOT`. The ngspice model files are made at build time from the kit's
 `libs.tech/combined/sky130.lib.spice` sections without its legacy RF/SONOS lines
 (`tools/models.tcl`; same results, 30x faster load).
