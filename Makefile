@@ -6,7 +6,6 @@ SHELL := /bin/bash
 REPO  := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 BUILD := $(REPO)/build
 export REPO BUILD
-export PDK_ROOT ?= /opt/pdk
 # The kit check runs when make starts: any other kit stops every target with "nokit".
 KITERR := $(shell tclsh $(REPO)/tools/spec_get.tcl kit 2>&1 >/dev/null)
 ifneq ($(KITERR),)

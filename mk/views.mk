@@ -63,7 +63,7 @@ $(AB)/%.mag: $(AB)/.arrays.stamp
 # array GDS for the KLayout deck: assembled by KLayout from the plain cell GDS (as the block merge
 # places them), with the placements of the Magic array .mag; never written by Magic (its
 # hierarchical writer adds patch shapes in the array's top cell that hide abutment errors)
-VIEWS_PY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+VIEWS_PY ?= $(PYTHON_EXE)
 $(AB)/%.gds: $(AB)/%.mag $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(c).gds) $(REPO)/scripts/arrays_gds.py
 	@$(VIEWS_PY) $(REPO)/scripts/arrays_gds.py $< $@ > $(AB)/$*.gds.log 2>&1 || { tail -20 $(AB)/$*.gds.log; rm -f $@; exit 1; }
 	@grep '^ARRAY_GDS' $(AB)/$*.gds.log

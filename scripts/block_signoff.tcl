@@ -124,7 +124,7 @@ if {[file exists $O/inputs.md5] && [file exists $O/summary.tsv] && [rd $O/inputs
 }
 foreach f [glob -nocomplain -directory $O *] { file delete -force $f }
 set ::T0 [clock milliseconds]
-set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
+set py $::env(PYTHON_EXE)
 proc step {name args} {
     global O
     set t0 [clock milliseconds]

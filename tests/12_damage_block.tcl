@@ -27,7 +27,7 @@ set blk [spec::get blk_name]
 set bits [spec::get blk_bits]
 set B $::REPO/build/block
 set O $B/signoff
-set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
+set py $::env(PYTHON_EXE)
 set thr [expr {[info exists ::env(NUM_CORES)] ? $::env(NUM_CORES) : 2}]
 proc rd {p} { set fh [open $p r]; set t [read $fh]; close $fh; return $t }
 proc wr {p t} { set fh [open $p w]; puts -nonewline $fh $t; close $fh }

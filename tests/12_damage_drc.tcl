@@ -86,7 +86,7 @@ foreach {n tag kind} $names {
 }
 if {$ff eq ""} { lappend fails "no ret_msff in the spec cells: the tapless flip-flop case did not run" }
 # ---- implant/Vt pulled back from the cell edge, plain cell GDS assembled into arr_abut ---------
-set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
+set py $::env(PYTHON_EXE)
 set f [open $D/pull.py w]
 puts $f {import sys, klayout.db as db
 src, dst, l, d, pull, w, h = sys.argv[1:8]

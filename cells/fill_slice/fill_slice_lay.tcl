@@ -8,25 +8,14 @@
 #   0.19 below the bottom edge to nwell_ylo, PSDM from nwell_ylo to 0.19 above the top edge, HVTP
 #   from nwell_ylo to the top edge, full width, so that bands run on through the filler.
 #   Alone it breaks nwell.1 (0.84 wide) and nwell.4 (no tap): it is judged in context only.
-source $::REPO/spec.tcl
-spec::check_kit
+source [file join $::REPO tools cellgen.tcl]
 set cell   fill_slice
-set outdir [lindex $::margs 0]
-if {$outdir eq ""} { error "usage: fill_slice_lay.tcl OUTDIR \[key=value...\]" }
 set W [spec::get site_w]
 set H [spec::get site_h]
 set R [expr {[spec::get rail_w] / 2.0}]
-set P(nwell_ylo) [expr {[info exists spec::S(nwell_ylo)] ? [spec::get nwell_ylo] : 1.75}]
-foreach kv [lrange $::margs 1 end] {
-    lassign [split $kv =] k v
-    if {![info exists P($k)]} { error "fill_slice_lay: unknown key '$k'" }
-    set P($k) $v
-}
-proc um {x} { return [format %.3fum $x] }
-proc rect {layer x0 y0 x1 y1} {
-    box [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
+set P(nwell_ylo) [spec::get nwell_ylo]
+set outdir [cg::args fill_slice_lay.tcl $::margs P]
+namespace import ::cg::um ::cg::rect
 proc pin {name layer idx use x0 y0 x1 y1} {
     box [um $x0] [um $y0] [um $x1] [um $y1]
     label $name c $layer
@@ -42,28 +31,12 @@ set Hn [expr {$H + 0.19}]
 rect nwell 0 $P(nwell_ylo) $W $Hn
 rect pwell 0 0 $W $P(nwell_ylo)
 set xc [expr {$W / 2.0}]
-foreach y [list 0 $H] {
-    rect metal1 0 [expr {$y - $R}] $W [expr {$y + $R}]
-    rect locali 0 [expr {$y - 0.085}] $W [expr {$y + 0.085}]
-    rect viali [expr {$xc - 0.085}] [expr {$y - 0.085}] [expr {$xc + 0.085}] [expr {$y + 0.085}]
-}
-# implant and Vt bands (mask hints, um)
-set YB $P(nwell_ylo)
-property MASKHINTS_NSDM [um 0] [um -0.19] [um $W] [um $YB]
-property MASKHINTS_PSDM [um 0] [um $YB] [um $W] [um [expr {$H + 0.19}]]
-property MASKHINTS_HVTP [um 0] [um $YB] [um $W] [um $H]
+cg::rails $W $H [spec::get rail_w]
+cg::bands $W $H $P(nwell_ylo)
 # pins (CDL order: VGND VNB VPB VPWR)
 pin VGND metal1 1 ground 0 [expr {-$R}] $W $R
 pin VNB  pwell  2 ground [expr {$xc - 0.085}] 0.60 [expr {$xc + 0.085}] 0.77
 pin VPB  nwell  3 power  [expr {$xc - 0.085}] [expr {$P(nwell_ylo) + 0.60}] [expr {$xc + 0.085}] [expr {$P(nwell_ylo) + 0.77}]
 pin VPWR metal1 4 power  0 [expr {$H - $R}] $W [expr {$H + $R}]
-property FIXED_BBOX "0 0 [um $W] [um $H]"
-property LEFclass "CORE SPACER"
-property LEFsite [spec::get site]
-property LEFsymmetry "X Y"
-select clear
-cellname timestamp __gen_$cell 0
-save $outdir/$cell
-set nm [cellname list self]; cellname timestamp $nm 0
-save $outdir/$cell
+cg::finish $cell $outdir $W $H "CORE SPACER"
 puts "fill_slice_lay: wrote $outdir/$cell.mag"

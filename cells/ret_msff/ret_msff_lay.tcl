@@ -6,8 +6,7 @@
 # Writes OUTDIR/<name>.mag, byte-reproducible (timestamp 0). Floor plan and checks: LAYOUT.md.
 # Device widths come from the CDL (w= of each X line); lengths are 0.15.
 # Only I1, I2, I3 may differ from the drawn sizes of the other devices (see LAYOUT.md ranges).
-source $::REPO/spec.tcl
-spec::check_kit
+source [file join $::REPO tools cellgen.tcl]
 set outdir [lindex $::margs 0]
 if {$outdir eq ""} { error "usage: ret_msff_lay.tcl OUTDIR \[key=value...\]" }
 set P(name) ret_msff
@@ -53,8 +52,7 @@ foreach {d r} $ranges {
 foreach d {I1N I1P I2N I2P I3N I3P} { set $d $WD($d) }
 
 # ---- helpers ----------------------------------------------------------------------------------
-proc sn {x} { return [expr {round($x * 200.0) / 200.0}] }
-proc um {x} { return [format %.3fum [sn $x]] }
+namespace import ::cg::sn ::cg::um
 proc R {layer x0 y0 x1 y1} {
     if {$x1 <= $x0 || $y1 <= $y0} { error "R: empty $layer $x0 $y0 $x1 $y1" }
     box [um $x0] [um $y0] [um $x1] [um $y1]
@@ -236,28 +234,15 @@ if {$NOTCH} {
     R nwell -0.19 $NWY [expr {$WC + 0.19}] [expr {$H + 0.19}]
     R pwell 0 0 $WC $NWY
 }
-# ---- implants and Vt (GDS only): full-width bands as mask hints ----------------------------------
-# Magic derives NSDM/PSDM/HVTP from the devices (diffusion + 0.125, hvt gate + 0.18), which stops
-# short of the cell edges; abutted or flipped neighbours then see spacing errors (nsdm/psdm/hvtp
-# 0.38). The cell's own GDS therefore carries bands (kit style, as sky130_fd_sc_hd): NSDM from
-# 0.19 below the bottom edge to YB, PSDM from YB to 0.19 above the top edge, HVTP from YB to the
-# top edge, all over the full width. YB = spec nwell_ylo, the same boundary in tap_slice and
-# fill_slice. Mask hints (cell properties MASKHINTS_<layer>, given in um) are OR'd into the layer.
+# ---- implants and Vt (GDS only): the row's full-width bands (tools/cellgen.tcl cg::bands) ----------
+# YB = spec nwell_ylo, the same boundary in tap_slice and fill_slice.
 set YB $NWY
 set ntop [expr {max($NB + max($I1N, $I2N, $I3N, 0.42), $NBT + 0.42)}]
 set pbot [expr {$PT - max($I1P, $I2P, $I3P, 0.64)}]
 if {$ntop + 0.125 > $YB + 1e-9} { error "ret_msff_lay: n-diffusion top [sn $ntop] + 0.125 above the implant boundary $YB" }
 if {$pbot - 0.18 < $YB - 1e-9} { error "ret_msff_lay: p-diffusion bottom [sn $pbot] - 0.18 (hvtp, psdm) below the implant boundary $YB" }
-property MASKHINTS_NSDM [um 0] [um -0.19] [um $WC] [um $YB]
-property MASKHINTS_PSDM [um 0] [um $YB] [um $WC] [um [expr {$H + 0.19}]]
-property MASKHINTS_HVTP [um 0] [um $YB] [um $WC] [um $H]
-foreach y [list 0 $H] {
-    R metal1 0 [expr {$y - $RW}] $WC [expr {$y + $RW}]
-    R locali 0 [expr {$y - 0.085}] $WC [expr {$y + 0.085}]
-    for {set x 0.145} {$x + 0.17 <= $WC - 0.1} {set x [expr {$x + 0.46}]} {
-        R viali $x [expr {$y - 0.085}] [expr {$x + 0.17}] [expr {$y + 0.085}]
-    }
-}
+cg::bands $WC $H $YB
+cg::rails $WC $H [spec::get rail_w]
 
 # ---- diffusion ------------------------------------------------------------------------------
 set TN 0.42; set TP 0.42
@@ -434,13 +419,5 @@ pin VNB  pwell  5 bidirectional ground 0.5 0.5 0.7 0.7
 pin VPB  nwell  6 bidirectional power  0.5 2.9 0.7 3.1
 pin VPWR metal1 7 bidirectional power  0 [expr {$H - $RW}] $WC [expr {$H + $RW}]
 
-property FIXED_BBOX "0 0 [um $WC] [um $H]"
-property LEFclass CORE
-property LEFsite [spec::get site]
-property LEFsymmetry "X Y"
-select clear
-cellname timestamp __gen_$cell 0
-save $outdir/$cell
-set nm [cellname list self]; cellname timestamp $nm 0
-save $outdir/$cell
+cg::finish $cell $outdir $WC $H CORE
 puts "ret_msff_lay: wrote $outdir/$cell.mag width $WC (min $WMIN) ya=$ya yb=$yb yc=$yc yq=$yq"

@@ -13,25 +13,14 @@
 #   - 0.125, at least YB + 0.38 from the neighbours' NSDM band), PSDM site_h-0.19..site_h+0.19;
 #   HVTP YB..site_h as the neighbours. Every strip is 0.38 or more, taps are enclosed by 0.125 or
 #   more, and flipped rows (edges shared) see the same implant across the edge.
-source $::REPO/spec.tcl
-spec::check_kit
+source [file join $::REPO tools cellgen.tcl]
 set cell   tap_slice
-set outdir [lindex $::margs 0]
-if {$outdir eq ""} { error "usage: tap_slice_lay.tcl OUTDIR \[key=value...\]" }
 set W [spec::get site_w]
 set H [spec::get site_h]
 set R [expr {[spec::get rail_w] / 2.0}]
-set P(nwell_ylo) [expr {[info exists spec::S(nwell_ylo)] ? [spec::get nwell_ylo] : 1.75}]
-foreach kv [lrange $::margs 1 end] {
-    lassign [split $kv =] k v
-    if {![info exists P($k)]} { error "tap_slice_lay: unknown key '$k'" }
-    set P($k) $v
-}
-proc um {x} { return [format %.3fum $x] }
-proc rect {layer x0 y0 x1 y1} {
-    box [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
+set P(nwell_ylo) [spec::get nwell_ylo]
+set outdir [cg::args tap_slice_lay.tcl $::margs P]
+namespace import ::cg::um ::cg::rect
 proc pin {name layer idx use x0 y0 x1 y1} {
     box [um $x0] [um $y0] [um $x1] [um $y1]
     label $name c $layer
@@ -49,11 +38,7 @@ rect nwell  -0.19 $P(nwell_ylo) [expr {$W + 0.19}] $Hn
 rect pwell  0 0 $W [expr {$P(nwell_ylo)}]
 # rails: met1, li1 under, one mcon each at the centre
 set xc [expr {$W / 2.0}]
-foreach y [list 0 $H] {
-    rect metal1 0 [expr {$y - $R}] $W [expr {$y + $R}]
-    rect locali 0 [expr {$y - 0.085}] $W [expr {$y + 0.085}]
-    rect viali [expr {$xc - 0.085}] [expr {$y - 0.085}] [expr {$xc + 0.085}] [expr {$y + 0.085}]
-}
+cg::rails $W $H [spec::get rail_w]
 # p-tap: tap 0.17 x 0.75 (licon.7: 0.12 past the contacts in y), two contacts
 set t0 0.32
 rect psubdiff [expr {$xc - 0.085}] $t0 [expr {$xc + 0.085}] [expr {$t0 + 0.75}]
@@ -90,13 +75,5 @@ hint HVTP 0 $YB $W $H
 pin VGND metal1 1 ground 0 [expr {-$R}] $W $R
 pin VPWR metal1 2 power  0 [expr {$H - $R}] $W [expr {$H + $R}]
 # properties
-property FIXED_BBOX "0 0 [um $W] [um $H]"
-property LEFclass "CORE WELLTAP"
-property LEFsite [spec::get site]
-property LEFsymmetry "X Y"
-select clear
-cellname timestamp __gen_$cell 0
-save $outdir/$cell
-set nm [cellname list self]; puts "saved as cell $nm"; cellname timestamp $nm 0
-save $outdir/$cell
+cg::finish $cell $outdir $W $H "CORE WELLTAP"
 puts "tap_slice_lay: wrote $outdir/$cell.mag"

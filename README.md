@@ -15,9 +15,9 @@ make test     # the gates, in CI order; ends with "N passed, N failed"
 ```
 
 `.ci/run` installs the Debian packages it uses (`tcl tcllib make git time`), checks the tools,
-prints the unmet list, runs `make test` and ends with the `N passed, N failed` line. It needs
-`PDK_ROOT` (default `/opt/pdk`), `FLOW_HOME` (default `/opt/orfs/flow`) and `PYTHON_EXE`
-(default `/opt/eda/bin/python3`, a Python with the `klayout` module).
+prints the unmet list, runs `make test` and ends with the `N passed, N failed` line. It needs the
+machine's `PDK_ROOT` (the kits), `FLOW_HOME` (OpenROAD-flow-scripts) and `PYTHON_EXE` (a Python
+with the `klayout` module) in the environment.
 
 Any kit other than `sky130A` (`PDK=...`) stops every entry point with an error that says `nokit`.
 

@@ -1,10 +1,11 @@
-# Working rules for this repository (read before you change anything)
+# Working rules for this repository (read before you change anything; written for the team
+# and the helpers that work in parallel)
 
-- Repository: /work/main (git). Do NOT run git commit/add/stash/reset/checkout: the lead commits.
+- Repository: this checkout (git). Helpers do NOT run git commit/add/stash/reset/checkout: the lead commits.
   Edit only the files your brief gives you. spec.tcl belongs to the lead: if you need a new key,
   add it in one small edit at the end of the `namespace eval spec` block under a comment
   `# ---- <your area> ----` and say so in your report; never change an existing value silently.
-- Read first: /work/shared/notes/toolchain.md (measured facts about every tool here, with the
+- Read first: ../shared/notes/toolchain.md (measured facts about every tool here, with the
   false passes: Magic exits 0 on a failed script, netgen says "match" on swapped pins, KLayout deck
   checks nothing without feol/beol/offgrid, OpenSTA silently accepts bad Liberty...).
   Then spec.tcl and cells/ret_msff/ret_msff.cdl.
@@ -21,7 +22,7 @@
   spec::get KEY`. `make models` makes fast ngspice model files build/models/<sec>.spice
   (tt ss ff sf fs, *_mm): use `.include "<repo>/build/models/tt.spice"` (same results as the kit's
   combined lib, 0.2 s instead of 6 s to load).
-- Python: use $PYTHON_EXE (/opt/eda/bin/python3, has klayout + numpy), never bare `python3`.
+- Python: use $PYTHON_EXE (has klayout + numpy), never bare `python3`.
   Tcl is the preferred language.
 - Makefile: the lead owns ./Makefile, which includes mk/*.mk. Put your targets in mk/<area>.mk.
   Variables available: REPO, BUILD, SPEC, CELLS, PDK_ROOT, PDK.
