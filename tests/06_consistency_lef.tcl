@@ -23,8 +23,8 @@ foreach c $::CELLS {
         if {$rc} { lappend fails "pins of [file tail [file dirname $lef]]/[file tail $lef] off their shapes" }
     }
 }
-foreach c {tap_slice fill_slice} {
-    if {$c ni $::CELLS} { continue }
+foreach c $::CELLS {
+    # every committed .mag equals its generator's output (ret_msff follows the CDL widths)
     make_targets $::REPO/build/cells/$c/$c.mag
     set comm $::REPO/cells/$c/$c.mag
     set eq [expr {[file isfile $comm] && [slurp $comm] eq [slurp $::REPO/build/cells/$c/$c.mag]}]
