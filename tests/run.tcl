@@ -27,7 +27,6 @@ foreach t [lsort [glob -nocomplain -directory $here {[0-9][0-9]_*.tcl}]] {
         if {[lindex $ec 0] eq "CHILDSTATUS"} { set code [lindex $ec 2] } else { set code 1; puts $msg }
     }
     set dt [expr {([clock milliseconds]-$t0)/1000.0}]
-    set is_listed [expr {$name in $listed}]
     # Row by row: the figures the test reports unmet must be exactly the rows listed for it.
     set said {}
     set f [open $log]
@@ -35,16 +34,8 @@ foreach t [lsort [glob -nocomplain -directory $here {[0-9][0-9]_*.tcl}]] {
         if {[regexp {^UNMET-FIGURE: ([^|]+?) \|} $line -> fig]} { lappend said [string trim $fig] }
     }
     close $f
-    set rows [unmet::figures $repo/unmet.tsv $name]
-    set extra {}; set stale {}
-    foreach x $said { if {$x ni $rows} { lappend extra $x } }
-    foreach x $rows { if {$x ni $said} { lappend stale $x } }
-    if {$code == 0 && !$is_listed} { set v PASS; incr pass } \
-    elseif {$code == 0 && $is_listed} { set v "FAIL (stale unmet row: the check passes)"; incr fail } \
-    elseif {$code == 3 && [llength $extra]} { set v "FAIL (unmet but not on the unmet list: [join $extra {; }])"; incr fail } \
-    elseif {$code == 3 && [llength $stale]} { set v "FAIL (stale unmet rows, now met: [join $stale {; }])"; incr fail } \
-    elseif {$code == 3 && $is_listed} { set v UNMET; incr unmet } \
-    else { set v "FAIL (exit $code)"; incr fail }
+    set v [unmet::judge $code $said [unmet::figures $repo/unmet.tsv $name]]
+    switch -glob -- $v { PASS { incr pass } UNMET { incr unmet } default { incr fail } }
     puts [format "---- %-32s %s  (%.1f s)" $name $v $dt]
     lappend summary [format "%-32s %s  (%.1f s)" $name $v $dt]
 }

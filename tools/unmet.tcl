@@ -36,3 +36,17 @@ proc unmet::figures {file check} {
 proc unmet::say {figure target measured} {
     puts "UNMET-FIGURE: $figure | target $target | measured $measured"
 }
+# The runner's verdict on one test: its exit code (0 pass, 3 unmet, other fail), the figures it
+# reported unmet, and the rows unmet.tsv lists for it. Returns PASS, UNMET or "FAIL (why)".
+proc unmet::judge {code said rows} {
+    set extra {}; set stale {}
+    foreach x $said { if {$x ni $rows} { lappend extra $x } }
+    foreach x $rows { if {$x ni $said} { lappend stale $x } }
+    if {$code == 0 && ![llength $rows]} { return PASS }
+    if {$code == 0} { return "FAIL (stale unmet rows: the check passes: [join $rows {; }])" }
+    if {$code != 3} { return "FAIL (exit $code)" }
+    if {[llength $extra]} { return "FAIL (unmet but not on the unmet list: [join $extra {; }])" }
+    if {[llength $stale]} { return "FAIL (stale unmet rows, now met: [join $stale {; }])" }
+    if {![llength $said]} { return "FAIL (exit 3 without an UNMET-FIGURE line)" }
+    return UNMET
+}
