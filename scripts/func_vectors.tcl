@@ -1,6 +1,8 @@
 # The functional vector set of ret_msff, and the two benches made from it: an ngspice deck
 # (transistor level, any netlist) and an Icarus testbench (the Verilog model). Both are made from
-# the one list below, so they play the same sequence; tests/04_function.tcl compares them.
+# the one list below, so they play the same sequence; tests/04_function.tcl compares them with the
+# procs fv::icarus / fv::spice_jobs / fv::compare at the end of this file (tests/12_damage_function.tcl
+# judges its damaged copies with the same procs).
 #
 # Timing (ns): rising CK edge k (k = 0..N-1) at t = T0 + k*PER (50 % crossing), falling edge at
 # + PER/2. CK and D ramps 0-100 % in RAMP. Each cycle lists D events as {fraction value}: the
@@ -175,6 +177,104 @@ proc fv::verilog_tb {mod pwr} {
     }
     append t "    \$finish;\n  end\nendmodule\n"
     return $t
+}
+
+# ---- the function gate's comparison (tests/04_function.tcl; tests/12_damage_function.tcl judges
+# its damaged copies with the same procs). Need scripts/verif_util.tcl (vu::) and the gate's
+# check/figure (tests/testlib.tcl).
+
+# Icarus on a Verilog model, twice (as is and with -DUSE_POWER_PINS, supply ports tied 1/0).
+# Module name and ports come from the preprocessed model. Returns a dict:
+#   vq      sample name -> Q ("0"/"1"/"x"; "a/b" when the two variants disagree)
+#   vdel    CK->Q delays seen (ns) after a rising edge (< PER/2), vdel_0 / vdel_1 per new Q value
+# Raises a Tcl error when a tool fails or no module has ports CK D Q.
+proc fv::icarus {model out} {
+    set vq [dict create]
+    set vdel {}; set vdel_0 {}; set vdel_1 {}
+    foreach variant {plain USE_POWER_PINS} {
+        set def [expr {$variant eq "plain" ? {} : [list -D$variant]}]
+        set vdir [file join $out icarus_$variant]
+        file mkdir $vdir
+        lassign [run iverilog -E {*}$def -o [file join $vdir model_pp.v] $model] rc txt
+        if {$rc} { puts $txt; error "iverilog -E $def $model failed" }
+        set pp [vu::slurp [file join $vdir model_pp.v]]
+        set mod ""
+        foreach {- name ports} [regexp -all -inline {module\s+(\w+)\s*(?:#\s*\([^;]*?\))?\s*\(([^;]*?)\)\s*;} $pp] {
+            set pl [regsub -all {\m(input|output|inout|wire|reg|supply0|supply1)\M|\[[^\]]*\]} $ports { }]
+            set pl [regsub -all {[\s,]+} [string trim $pl] { }]
+            if {"CK" in $pl && "D" in $pl && "Q" in $pl} { set mod $name; set mports $pl; break }
+        }
+        if {$mod eq ""} { error "no module with ports CK D Q in $model" }
+        set pwr {}
+        foreach p {VPWR VGND VPB VNB} { if {$p in $mports} { lappend pwr $p } }
+        puts "icarus $variant: module $mod ports: $mports"
+        vu::write [file join $vdir tb.v] [fv::verilog_tb $mod $pwr]
+        lassign [run iverilog -gspecify {*}$def -o [file join $vdir tb.vvp] [file join $vdir tb.v] $model] rc txt
+        if {$rc} { puts $txt; error "iverilog -gspecify $def failed" }
+        lassign [run vvp -n [file join $vdir tb.vvp]] rc vtxt
+        vu::write [file join $vdir vvp.log] $vtxt
+        if {$rc} { puts $vtxt; error "vvp ($variant) failed" }
+        foreach {- n q} [regexp -all -inline -line {^SAMPLE (\w+) \S+ (\S+)$} $vtxt] { dict lappend vq $n $q }
+        # CK->Q delay seen in the Verilog run (specify honoured?)
+        foreach {- t q} [regexp -all -inline -line {^QCHG (\S+) (\S)$} $vtxt] {
+            if {$q ni {0 1}} continue
+            for {set k 0} {$k < [fv::ncyc]} {incr k} {
+                set dt [expr {$t - [fv::edge $k]}]
+                if {$dt >= 0 && $dt < 0.5*$fv::PER} { lappend vdel [format %.4f $dt]; lappend vdel_$q [format %.4f $dt] }
+            }
+        }
+    }
+    # a sample is the Icarus value only when both variants agree
+    dict for {n l} $vq { dict set vq $n [expr {[llength [lsort -unique $l]] == 1 && [llength $l] == 2 ? [lindex $l 0] : [join $l /]}] }
+    return [dict create vq $vq vdel $vdel vdel_0 $vdel_0 vdel_1 $vdel_1]
+}
+
+# ngspice decks of the vector set for every CI corner: returns the job list {dir deck} for
+# vu::ngspice_runs (folders OUT/<corner>/).
+proc fv::spice_jobs {netlist out} {
+    set jobs {}
+    foreach c [spec::get ci_corners] {
+        vu::models $c
+        set dir [file join $out $c]
+        file mkdir $dir
+        vu::write [file join $dir func.spice] [fv::spice_deck $c $netlist]
+        lappend jobs [list $dir func.spice]
+    }
+    return $jobs
+}
+
+# The comparison: for each ngspice result {dir deck rc log}, Q (0 below 20 %, 1 above 80 % of vdd,
+# else X) must equal the Icarus sample (vq) and the expected value at every sample. Reports
+# through figure/check; returns a dict corner -> {r ckq_ns f ckq_ns} (the CK->Q of the bench).
+proc fv::compare {res vq} {
+    set vdd [spec::get vdd]
+    set spq [dict create]
+    set samples [fv::samples]
+    foreach r $res {
+        lassign $r dir deck rc log
+        set c [file tail $dir]
+        if {![check [expr {$rc == 0}] "ngspice $c ran (exit $rc, $log)"]} continue
+        set m [vu::meas $log]
+        set nok 0; set nspice 0; set nver 0
+        set rows [format "  %-4s %-9s %-4s %-8s %-6s %-5s" sample t_ns exp "ngspice" icarus ok]
+        foreach s $samples {
+            lassign $s n t e
+            set v [expr {[dict exists $m q_$n] ? [dict get $m q_$n] : "failed"}]
+            if {$v eq "failed"} { set sq ? } elseif {$v > 0.8*$vdd} { set sq 1 } elseif {$v < 0.2*$vdd} { set sq 0 } else { set sq X }
+            set iq [expr {[dict exists $vq $n] ? [dict get $vq $n] : "?"}]
+            set ok [expr {$sq eq $iq && $sq eq $e}]
+            incr nok $ok
+            incr nspice [expr {$sq eq $e}]
+            incr nver [expr {$iq eq $e}]
+            append rows \n [format "  %-4s %-9.3f %-4s %-8s %-6s %-5s" $n $t $e [expr {$v eq "failed" ? $v : [format "%s(%.3f)" $sq $v]}] $iq [expr {$ok ? "ok" : "BAD"}]]
+        }
+        puts "corner $c: Q samples (V in brackets)\n$rows"
+        set ns [llength $samples]
+        figure func_${c}_samples_equal $nok/$ns samples "$ns/$ns ngspice == icarus == expected"
+        check [expr {$nok == $ns}] "$c: ngspice Q equals Icarus Q and the expected Q at all $ns samples ($nspice spice ok, $nver icarus ok)"
+        foreach k {r f} { if {[dict exists $m ckq_$k] && [dict get $m ckq_$k] ne "failed"} { dict set spq $c $k [expr {[dict get $m ckq_$k]*1e9}]; figure func_${c}_ckq_$k [format %.4f [expr {[dict get $m ckq_$k]*1e9}]] ns "info (CK 50 % -> Q 50 %, 5 fF, first Q [expr {$k eq "r" ? "rise" : "fall"}])" } }
+    }
+    return $spq
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

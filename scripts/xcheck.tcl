@@ -37,6 +37,10 @@
 #     be within 50 mV of the transient (else the op found another state), and the power of all
 #     sources is summed. 10 % or 1e-4 nW per state and for cell_leakage_power (mean of the 8): a
 #     factor 2 is caught; an IQ or D swap is caught where the two states differ by > 20 %.
+#   leakage at vret (family leakret; not a Liberty entry): the retention bench's leakage per
+#     retention state at spec vret (build/retention/run/results.tcl, reports/figures.md), tt and
+#     ss, re-derived by a DC operating point at vret (state written at vdd, nodesets scaled, every
+#     logic node verified on its side); 15 % of the op value, and the state order (see below).
 #   setup/hold  decks sh<p>_<type>.spice: a SCAN of the D offset (13 offsets from -60 to +60 ps
 #     around the Liberty value, plus a reference with D 1.5 ns away), at two table points (D slew
 #     0.5 / CK 0.01 and D 1.5 / CK 0.5). (1) Q-correct criterion: the Liberty value and every larger
@@ -48,7 +52,7 @@
 #   arc kinds / edges  Q rising_edge from CK, D setup_rising/hold_rising, ff clocked_on CK.
 #
 # Use: source after scripts/verif_util.tcl and scripts/libread.tcl; xc::run LIB NETLIST OUTDIR FAMILIES
-# Run alone: tclsh scripts/xcheck.tcl [-lib L] [-families {delay cap leak energy sh}]
+# Run alone: tclsh scripts/xcheck.tcl [-lib L] [-families {delay cap leak energy sh leakret}]
 if {![info exists ::REPO]} { set ::REPO [file dirname [file dirname [file normalize [info script]]]] }
 source [file join $::REPO spec.tcl]
 if {[catch {spec::check_kit} err]} { puts stderr $err; puts $err; exit 2 }
@@ -59,7 +63,7 @@ namespace eval xc {
     variable tol [dict create \
         resim_rel [spec::get resim_tol_rel] resim_abs [spec::get resim_tol_abs_ns] \
         corner_delay 0.08 corner_tran 0.10 shaped_delay 0.15 shaped_tran 0.20 \
-        energy_rel 0.10 energy_abs 0.0005 cap_rel 0.10 cap_rc_rel 0.30 leak_rel 0.10 leak_abs 0.0001 \
+        energy_rel 0.10 energy_abs 0.0005 cap_rel 0.10 cap_rc_rel 0.30 leak_rel 0.10 leak_abs 0.0001 leakret_rel 0.15 \
         sh_tol 0.015]
     variable results [dict create]
 }
@@ -472,6 +476,109 @@ proc xc::eval_leak {lastT opraw} {
 }
 
 # ---------------------------------------------------------------------------------------------
+# LEAKAGE AT THE RETENTION SUPPLY (spec vret), per retention state, CI corners (tt, ss): an
+# independent check of the retention bench's figures (scripts/retention.tcl: the state written at
+# 1.8 V, the supply ramped to vret, a 10 s transient hold, VPWR+VPB current averaged over its last
+# 1 s; build/retention/run/results.tcl: <corner> leak <state> pret_W; reports/figures.md).
+# Method here: a DC operating point, not a transient. (1) leakret_tran_<c>.spice writes state s
+# (Q = s) at vdd with a clock edge, then D goes to the opposite value with CK high (the retention
+# bench's conditions: CK = VPWR, D opposite; VGND = VNB = 0, VPB = VPWR). (2) leakret_op_<c>.spice:
+# .op at VPWR = VPB = CK = vret, D = vret (state 0) or 0 (state 1), every node .nodeset to its
+# end-of-write value scaled by vret/vdd, gmin = abstol = 1e-18 (fA currents: at gmin 1e-15 the
+# shunts alone are fA). Verified: every node of the instance that sits at a logic level after the
+# write (< 10 % or > 90 % of vdd) must be on the same side at vret (below 30 % / above 70 % of vret),
+# else the op found another state. Power = vret x VPWR+VPB supply current (CK and D are other
+# cells' load, as in the retention bench).
+# Pass: |op - bench| <= leakret_rel (15 %) of the op value per corner and state, and the state
+# order (which state leaks more) equal. Seen on the extraction: op within 1.7 % (tt) and 7.6 % (ss)
+# of the bench. The states differ by 1.5-1.6x (tt/ss): a doubled or halved figure (+100 % / -50 %)
+# and a swap of the states (bench off by -30 % / +60 % or more, and the order) are caught
+# (tests/12_damage_xcheck.tcl).
+variable xc::ret_results [file join $::REPO build retention run results.tcl]
+proc xc::leakret_net {corner final} {
+    set vdd [spec::get vdd]
+    set vr [spec::get vret]
+    set t ""
+    foreach s {0 1} {
+        if {$final} {
+            append t "VP_r$s vp_r$s 0 $vr\nVCK_r$s ck_r$s 0 $vr\nVD_r$s d_r$s 0 [expr {(1-$s)*$vr}]\n"
+        } else {
+            # D = s; CK rises at 2 ns (Q = s), D -> opposite at 4 ns while CK is high
+            append t "VP_r$s vp_r$s 0 $vdd\nVCK_r$s ck_r$s 0 [xc::pwl 0 {{2 1}} 0.1 $vdd]\nVD_r$s d_r$s 0 [xc::pwl $s [list [list 4 [expr {1-$s}]]] 0.1 $vdd]\n"
+        }
+        append t "Xr$s ck_r$s d_r$s q_r$s 0 0 vp_r$s vp_r$s ret_msff\n"
+    }
+    return $t
+}
+proc xc::leakret_tran_deck {corner netlist} {
+    set t [xc::head "leakage at vret: state write at vdd (transient), $corner" $corner $netlist]
+    append t [xc::leakret_net $corner 0]
+    append t ".tran 5p 8n 7.9n 20p\n.control\nset filetype=ascii\nrun\nwrite leakret_tran_$corner.raw\n.endc\n.end\n"
+    return $t
+}
+proc xc::leakret_op_deck {corner netlist last} {
+    set k [expr {[spec::get vret]/[spec::get vdd]}]
+    set t [xc::head "leakage at vret: DC operating point per retention state, $corner" $corner $netlist]
+    append t ".option gmin=1e-18 abstol=1e-18 vntol=1e-9\n"
+    append t [xc::leakret_net $corner 1]
+    dict for {n v} $last {
+        if {[regexp {^v\((.*)\)$} $n -> nn] && ![string match m.* $nn] && ![string match *#* $nn] && [regexp {^(xr[01]\.|q_r[01]$)} $nn]} {
+            append t ".nodeset v($nn)=[format %.6g [expr {$v*$k}]]\n"
+        }
+    }
+    append t ".control\nop\nprint i(vp_r0) i(vp_r1) v(q_r0) v(q_r1)\nset filetype=ascii\nwrite leakret_op_$corner.raw\n.endc\n.end\n"
+    return $t
+}
+# results of the retention bench (a Tcl dict file)
+proc xc::ret_results_load {path} {
+    if {![file exists $path]} { error "retention results $path missing (make retention)" }
+    return [vu::slurp $path]
+}
+proc xc::eval_leakret {M resfile} {
+    variable tol
+    set vdd [spec::get vdd]; set vr [spec::get vret]
+    set rel [dict get $tol leakret_rel]
+    if {[catch {xc::ret_results_load $resfile} R]} { check 0 $R; return }
+    puts "  retention results: $resfile"
+    check [expr {[dict exists $R vret] && abs([dict get $R vret] - $vr) < 1e-9}] "retention results are at spec vret = $vr V ([expr {[dict exists $R vret] ? [dict get $R vret] : "none"}])"
+    check [expr {[dict exists $R temp] && [dict get $R temp] == [spec::get ci_temp]}] "retention results at ci_temp [spec::get ci_temp] C"
+    if {[info exists xc::netlist_now] && [dict exists $R netlist_cksum]} {
+        set ck [lindex [exec cksum $xc::netlist_now] 0]
+        check [expr {$ck eq [dict get $R netlist_cksum]}] "retention results made from the netlist simulated here (cksum $ck)"
+    }
+    dict for {c m} $M {
+        lassign $m last opraw
+        if {![file exists $opraw]} { check 0 "leakret $c: op rawfile missing (op did not converge?)"; continue }
+        set op [xc::raw_last $opraw]
+        foreach s {0 1} {
+            # state verification: every node at a logic level after the write keeps its side at vret
+            set nl 0; set bad {}
+            dict for {k v} $last {
+                if {![regexp "^v\\((xr$s\\..*|q_r$s)\\)\$" $k -> nn] || [string match *#* $nn] || ![dict exists $op $k]} continue
+                set o [dict get $op $k]
+                if {$v < 0.1*$vdd} { incr nl; if {$o > 0.3*$vr} { lappend bad "$nn=[format %.3f $o]" } }
+                if {$v > 0.9*$vdd} { incr nl; if {$o < 0.7*$vr} { lappend bad "$nn=[format %.3f $o]" } }
+            }
+            set q [dict get $op v(q_r$s)]
+            check [expr {$s ? $q > 0.7*$vr : $q < 0.3*$vr}] "leakret $c state $s: op Q = [format %.4f $q] V at vret $vr V"
+            check [expr {$nl >= 10 && [llength $bad] == 0}] "leakret $c state $s: op keeps the written state ($nl logic nodes checked[expr {[llength $bad] ? ", wrong: [join [lrange $bad 0 4] { }]" : ""}])"
+            set p($c,$s) [expr {-[dict get $op i(vp_r$s)]*$vr}]
+            if {![dict exists $R $c leak $s pret_W]} { check 0 "retention results: no $c leak $s pret_W"; set b($c,$s) ""; continue }
+            set b($c,$s) [dict get $R $c leak $s pret_W]
+            set err [expr {$b($c,$s) - $p($c,$s)}]
+            set lim [expr {$rel*abs($p($c,$s))}]
+            figure xc_leakret_${c}_state$s [format %.4g [expr {$p($c,$s)*1e15}]] fW [format "retention bench %.4g +- %.3g (DC op at vret %g V, VPWR+VPB)" [expr {$b($c,$s)*1e15}] [expr {$lim*1e15}] $vr]
+            check [expr {$p($c,$s) > 0 && abs($err) <= $lim}] [format "leakret %s state %s: op %.4g fW vs retention bench %.4g fW (bench - op %+.1f %% of op, limit %.0f %%)" $c $s [expr {$p($c,$s)*1e15}] [expr {$b($c,$s)*1e15}] [expr {$p($c,$s) != 0 ? 100.0*$err/abs($p($c,$s)) : 0}] [expr {100*$rel}]]
+        }
+        if {[info exists p($c,0)] && [info exists p($c,1)] && $b($c,0) ne "" && $b($c,1) ne ""} {
+            set ro [expr {$p($c,1)/$p($c,0)}]; set rb [expr {$b($c,1)/$b($c,0)}]
+            figure xc_leakret_${c}_ratio_1_0 [format %.3f $ro] ratio [format "retention bench %.3f, same side of 1 (state order)" $rb]
+            check [expr {($ro > 1) == ($rb > 1)}] [format "leakret %s: state order equal (op state1/state0 %.3f, bench %.3f)" $c $ro $rb]
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------------------------
 # SETUP / HOLD scan. One deck per (D slew, CK slew) point holding all four types, one DUT per D
 # offset (a scan, not a bisection). CK: rises at 1 ns, falls at 3 ns, rises at TE = 6 ns (50 %).
 # Every instance makes Q move at TE (the edge captures the "new" value over an old Q):
@@ -591,6 +698,7 @@ proc xc::check_attrs {} {
 proc xc::simulate {lib netlist out families {corner tt}} {
     xc::load_lib $lib
     set ::xc::shmap [dict create]
+    set ::xc::netlist_now $netlist
     vu::models $corner
     # one small deck per scenario / instance / scan: breakpoints of one instance do not slow the
     # others; at most 2 ngspice at a time
@@ -607,6 +715,12 @@ proc xc::simulate {lib netlist out families {corner tt}} {
                 foreach s {cal ck dlo dhi} { vu::write $dir/cap_$s.spice [xc::cap_deck $corner $netlist $s]; lappend jobs [list $dir cap_$s.spice] }
             }
             leak  { vu::write $dir/leak_tran.spice [xc::leak_tran_deck $corner $netlist]; lappend jobs [list $dir leak_tran.spice] }
+            leakret {
+                foreach c [spec::get ci_corners] {
+                    vu::models $c
+                    vu::write $dir/leakret_tran_$c.spice [xc::leakret_tran_deck $c $netlist]; lappend jobs [list $dir leakret_tran_$c.spice]
+                }
+            }
             sh {
                 set i 0
                 foreach p [xc::sh_points] {
@@ -634,12 +748,26 @@ proc xc::simulate {lib netlist out families {corner tt}} {
             dict set M leak [list $last $dir/leak_op.raw]
         } else { check 0 "leakage transient wrote no rawfile" }
     }
+    # leakage at vret, second step (op at vret with nodesets from the write), CI corners
+    if {"leakret" in $families} {
+        set dir [file join $out leakret]
+        set opjobs {}; set LR [dict create]
+        foreach c [spec::get ci_corners] {
+            if {![file exists $dir/leakret_tran_$c.raw]} { check 0 "leakret $c: write transient wrote no rawfile"; continue }
+            set last [xc::raw_last $dir/leakret_tran_$c.raw]
+            vu::write $dir/leakret_op_$c.spice [xc::leakret_op_deck $c $netlist $last]
+            lappend opjobs [list $dir leakret_op_$c.spice]
+            dict set LR $c [list $last $dir/leakret_op_$c.raw]
+        }
+        lappend res {*}[vu::ngspice_runs $opjobs 2]
+        dict set M leakret $LR
+    }
     figure xc_ngspice_wall [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s "info ([llength $res] ngspice runs, 2 at a time)"
     foreach r $res {
         lassign $r dir deck rc log
         if {![check [expr {$rc == 0}] "ngspice $deck ran (exit $rc)"]} { puts [exec tail -20 $log]; continue }
         set key [lindex [split [file rootname $deck] _] 0]
-        if {$key eq "leak"} continue
+        if {$key in {leak leakret}} continue
         dict set M $key [dict merge [expr {[dict exists $M $key] ? [dict get $M $key] : {}}] [vu::meas $log]]
     }
     return $M
@@ -651,6 +779,7 @@ proc xc::evaluate {lib M families} {
         switch -glob $key {
             delay { xc::eval_delay $m; if {"energy" in $families} { xc::eval_energy $m } }
             cap { xc::eval_cap $m }
+            leakret { xc::eval_leakret $m $xc::ret_results }
             leak { lassign $m last opraw; if {[file exists $opraw]} { xc::eval_leak $last $opraw } else { check 0 "leakage op rawfile missing" } }
             sh* {
                 regexp {sh(\d+)} $key -> i
@@ -671,7 +800,7 @@ proc xc::run {lib netlist out families {corner tt}} {
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     set lib [file join $::REPO build lib [spec::get lib_name]__[spec::get lib_corner_ci].lib]
-    set fams {delay energy cap leak sh}
+    set fams {delay energy cap leak sh leakret}
     foreach {k v} $::argv { switch -- $k { -lib { set lib [file normalize $v] } -families { set fams $v } } }
     set nl [vu::netlist ret_msff]
     xc::run $lib $nl [file join $::REPO build xcheck manual] $fams

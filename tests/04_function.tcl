@@ -12,6 +12,8 @@
 # honoured) equal to the committed Liberty's cell_rise/cell_fall at the report point (lib_tol: 1 %
 # or 0.5 ps), and the tt ngspice CK->Q of this bench (0.1 ns slew, 5 fF) must lie within 10 % of
 # the Liberty table.
+# The Icarus runs, the decks and the sample comparison are procs of scripts/func_vectors.tcl
+# (fv::icarus, fv::spice_jobs, fv::compare), shared with the damage test tests/12_damage_function.tcl.
 # Run: tclsh tests/04_function.tcl   (folder build/func/; ESTRAY_NETLIST / ESTRAY_ALLOW_CDL=1 for a
 # development run on another netlist, which fails the gate unless ESTRAY_ALLOW_CDL=1)
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
@@ -37,85 +39,20 @@ if {![file exists $model]} {
     } else { vu::fail "Verilog model cells/$cell/$cell.v missing (stand-in used)" }
 }
 puts "model: $model"
-# Two Icarus runs: the model as is, and with -DUSE_POWER_PINS (supply ports tied 1/0).
-# Module name and ports come from the preprocessed model.
-set vq [dict create]
-set vdel {}; set vdel_0 {}; set vdel_1 {}
-foreach variant {plain USE_POWER_PINS} {
-    set def [expr {$variant eq "plain" ? {} : [list -D$variant]}]
-    set vdir [file join $out icarus_$variant]
-    file mkdir $vdir
-    lassign [run iverilog -E {*}$def -o [file join $vdir model_pp.v] $model] rc txt
-    if {$rc} { puts $txt; vu::abort "iverilog -E $def $model failed" }
-    set pp [vu::slurp [file join $vdir model_pp.v]]
-    set mod ""
-    foreach {- name ports} [regexp -all -inline {module\s+(\w+)\s*(?:#\s*\([^;]*?\))?\s*\(([^;]*?)\)\s*;} $pp] {
-        set pl [regsub -all {\m(input|output|inout|wire|reg|supply0|supply1)\M|\[[^\]]*\]} $ports { }]
-        set pl [regsub -all {[\s,]+} [string trim $pl] { }]
-        if {"CK" in $pl && "D" in $pl && "Q" in $pl} { set mod $name; set mports $pl; break }
-    }
-    if {$mod eq ""} { vu::abort "no module with ports CK D Q in $model" }
-    set pwr {}
-    foreach p {VPWR VGND VPB VNB} { if {$p in $mports} { lappend pwr $p } }
-    puts "icarus $variant: module $mod ports: $mports"
-    vu::write [file join $vdir tb.v] [fv::verilog_tb $mod $pwr]
-    lassign [run iverilog -gspecify {*}$def -o [file join $vdir tb.vvp] [file join $vdir tb.v] $model] rc txt
-    if {$rc} { puts $txt; vu::abort "iverilog -gspecify $def failed" }
-    lassign [run vvp -n [file join $vdir tb.vvp]] rc vtxt
-    vu::write [file join $vdir vvp.log] $vtxt
-    if {$rc} { puts $vtxt; vu::abort "vvp ($variant) failed" }
-    foreach {- n q} [regexp -all -inline -line {^SAMPLE (\w+) \S+ (\S+)$} $vtxt] { dict lappend vq $n $q }
-    # CK->Q delay seen in the Verilog run (specify honoured?)
-    foreach {- t q} [regexp -all -inline -line {^QCHG (\S+) (\S)$} $vtxt] {
-        if {$q ni {0 1}} continue
-        for {set k 0} {$k < [fv::ncyc]} {incr k} {
-            set dt [expr {$t - [fv::edge $k]}]
-            if {$dt >= 0 && $dt < 0.5*$fv::PER} { lappend vdel [format %.4f $dt]; lappend vdel_$q [format %.4f $dt] }
-        }
-    }
-}
-# a sample is the Icarus value only when both variants agree
-dict for {n l} $vq { dict set vq $n [expr {[llength [lsort -unique $l]] == 1 && [llength $l] == 2 ? [lindex $l 0] : [join $l /]}] }
+# Icarus twice (as is and with -DUSE_POWER_PINS, supplies tied): scripts/func_vectors.tcl fv::icarus
+if {[catch {fv::icarus $model $out} V]} { vu::abort $V }
+set vq [dict get $V vq]
+foreach k {vdel vdel_0 vdel_1} { set $k [dict get $V $k] }
 
 # ---- ngspice, both CI corners, at most 2 at a time ------------------------------------------
-set jobs {}
-foreach c [spec::get ci_corners] {
-    vu::models $c
-    set dir [file join $out $c]
-    file mkdir $dir
-    vu::write [file join $dir func.spice] [fv::spice_deck $c $netlist]
-    lappend jobs [list $dir func.spice]
-}
+set jobs [fv::spice_jobs $netlist $out]
 set t0 [clock milliseconds]
 set res [vu::ngspice_runs $jobs 2]
 figure func_ngspice_wall [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s "< 120"
 
-# ---- compare ---------------------------------------------------------------------------------
-set samples [fv::samples]
-foreach r $res {
-    lassign $r dir deck rc log
-    set c [file tail $dir]
-    if {![check [expr {$rc == 0}] "ngspice $c ran (exit $rc, $log)"]} continue
-    set m [vu::meas $log]
-    set nok 0; set nspice 0; set nver 0
-    set rows [format "  %-4s %-9s %-4s %-8s %-6s %-5s" sample t_ns exp "ngspice" icarus ok]
-    foreach s $samples {
-        lassign $s n t e
-        set v [expr {[dict exists $m q_$n] ? [dict get $m q_$n] : "failed"}]
-        if {$v eq "failed"} { set sq ? } elseif {$v > 0.8*$vdd} { set sq 1 } elseif {$v < 0.2*$vdd} { set sq 0 } else { set sq X }
-        set iq [expr {[dict exists $vq $n] ? [dict get $vq $n] : "?"}]
-        set ok [expr {$sq eq $iq && $sq eq $e}]
-        incr nok $ok
-        incr nspice [expr {$sq eq $e}]
-        incr nver [expr {$iq eq $e}]
-        append rows \n [format "  %-4s %-9.3f %-4s %-8s %-6s %-5s" $n $t $e [expr {$v eq "failed" ? $v : [format "%s(%.3f)" $sq $v]}] $iq [expr {$ok ? "ok" : "BAD"}]]
-    }
-    puts "corner $c: Q samples (V in brackets)\n$rows"
-    set ns [llength $samples]
-    figure func_${c}_samples_equal $nok/$ns samples "$ns/$ns ngspice == icarus == expected"
-    check [expr {$nok == $ns}] "$c: ngspice Q equals Icarus Q and the expected Q at all $ns samples ($nspice spice ok, $nver icarus ok)"
-    foreach k {r f} { if {[dict exists $m ckq_$k] && [dict get $m ckq_$k] ne "failed"} { dict set ::spq $c $k [expr {[dict get $m ckq_$k]*1e9}]; figure func_${c}_ckq_$k [format %.4f [expr {[dict get $m ckq_$k]*1e9}]] ns "info (CK 50 % -> Q 50 %, 5 fF, first Q [expr {$k eq "r" ? "rise" : "fall"}])" } }
-}
+# ---- compare (fv::compare: also used by tests/12_damage_function.tcl) -------------------------
+set spq [fv::compare $res $vq]
+if {[dict size $spq]} { set ::spq $spq }
 figure func_rising_edges [fv::ncyc] edges ">= 12"
 check [expr {[fv::ncyc] >= 12}] "at least 12 rising edges"
 set vd [lsort -real -unique $vdel]
