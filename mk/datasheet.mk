@@ -1,0 +1,29 @@
+# Datasheet of ret_msff (circuit area): retention failure spread under local mismatch, one-page datasheet.
+#   make spread          build/spread/spread.tcl: Monte Carlo of DRV0/DRV1 (method 1 per sample, fixed seeds),
+#                        method-2 re-check of the worst and the median sample (scripts/ret_spread.tcl)
+#   make datasheet       build/datasheet/ret_msff/datasheet.md from the build outputs (scripts/datasheet.tcl)
+#   make datasheet_commit  copy it to cells/ret_msff/datasheet.md (the lead commits)
+# SPREAD_N samples (2 cells per seed), SPREAD_SECTIONS mismatch sections (tt_mm in CI; ss_mm optional).
+.PHONY: spread datasheet datasheet_commit
+all: datasheet
+
+SPREAD_NETLIST  ?= $(BUILD)/cells/ret_msff/ret_msff.pex.spice
+SPREAD_N        ?= 40
+SPREAD_SECTIONS ?= tt_mm
+SPREAD_OUT      := $(BUILD)/spread
+DS_OUT          := $(BUILD)/datasheet/ret_msff/datasheet.md
+DS_LIB          := $(BUILD)/lib/estray_canary__tt_027C_1v80.lib
+
+spread: $(SPREAD_OUT)/spread.tcl
+$(SPREAD_OUT)/spread.tcl: $(SPREAD_NETLIST) $(REPO)/scripts/ret_spread.tcl $(REPO)/scripts/ret_lib.tcl $(SPEC) | models
+	@rm -f $@
+	tclsh $(REPO)/scripts/ret_spread.tcl -netlist $(SPREAD_NETLIST) -out $(SPREAD_OUT) -n $(SPREAD_N) -sections "$(SPREAD_SECTIONS)"
+	@test -s $@
+
+datasheet: $(DS_OUT)
+$(DS_OUT): $(SPREAD_OUT)/spread.tcl $(BUILD)/retention/run/results.tcl $(DS_LIB) $(REPO)/cells/ret_msff/ret_msff.lef \
+           $(REPO)/cells/ret_msff/ret_msff.cdl $(REPO)/scripts/datasheet.tcl $(SPEC)
+	tclsh $(REPO)/scripts/datasheet.tcl -out $@
+
+datasheet_commit: datasheet
+	cp $(DS_OUT) $(REPO)/cells/ret_msff/datasheet.md

@@ -1,0 +1,194 @@
+#!/usr/bin/env tclsh
+# One-page datasheet of ret_msff from the build outputs (nothing is simulated here).
+#   tclsh scripts/datasheet.tcl ?-out FILE?     default build/datasheet/ret_msff/datasheet.md
+#   tclsh scripts/datasheet.tcl -compare A B    compare two datasheets: text equal apart from numbers;
+#                                               integers equal; other numbers within 1 % or, when
+#                                               followed by " mV", within 1 mV (" ps": within spec
+#                                               lib_tol_abs_ns, as the Liberty gate). exit 0 same, 1 differ
+# Sources: cells/ret_msff/ret_msff.lef (pins, SIZE), build/lib/<lib>__tt_027C_1v80.lib (function,
+# CK->Q / setup / hold at the report slew and load) and its .char.tcl (energy), build/retention/run/
+# results.tcl (nominal DRV by both methods, leakage), build/spread/spread.tcl (mismatch spread).
+# `make datasheet` writes it; `make datasheet_commit` copies it to cells/ret_msff/datasheet.md.
+set REPO [file dirname [file dirname [file normalize [info script]]]]
+source [file join $REPO spec.tcl]
+source [file join $REPO scripts liberty.tcl]
+
+proc readf {fn} { set f [open $fn]; set d [read $f]; close $f; return $d }
+
+# ---------------------------------------------------------------- compare
+# returns a list of differences (empty = same)
+proc ds_compare {a b} {
+    set la [split [string trimright [readf $a] \n] \n]; set lb [split [string trimright [readf $b] \n] \n]
+    set why {}
+    if {[llength $la] != [llength $lb]} { lappend why "line count [llength $la] vs [llength $lb]" }
+    set numre {-?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?}
+    foreach x $la y $lb {
+        regsub -all -- $numre $x # tx; regsub -all -- $numre $y # ty
+        if {$tx ne $ty} { lappend why "text differs: `$x` vs `$y`"; continue }
+        set nx [regexp -all -inline -indices -- $numre $x]; set ny [regexp -all -inline -indices -- $numre $y]
+        foreach ix $nx iy $ny {
+            set vx [string range $x {*}$ix]; set vy [string range $y {*}$iy]
+            set unit [string range $x [expr {[lindex $ix 1]+1}] [expr {[lindex $ix 1]+3}]]
+            set abs [expr {$unit eq " mV" ? 1.0 : $unit eq " ps" ? [spec::get lib_tol_abs_ns]*1000.0 : 0.0}]
+            if {![string match {*[.eE]*} $vx] && ![string match {*[.eE]*} $vy]} {
+                if {$vx ne $vy} { lappend why "integer $vx vs $vy in `$x`" }
+                continue
+            }
+            set d [expr {abs($vx - $vy)}]
+            set ok [expr {$d <= 0.01*max(abs($vx),abs($vy)) + 1e-12 || $d <= $abs + 1e-9}]
+            if {!$ok} { lappend why "number $vx vs $vy in `$x`" }
+        }
+    }
+    return $why
+}
+# Judge of a spread (build/spread/spread.tcl dict): sample count, mismatch really applied (every
+# sample its own draw, DRVs differ), DRV0 and DRV1 of a sample on the same draw, and the method-2
+# re-check of the same draw within ret_agree_mv (recomputed here from the two DRVs). A state that
+# method 1 kept down to the sweep's bottom (vbot) agrees when method 2 keeps it at vbot or lower.
+# returns dict {ok 0|1 lines {FIGURE ...} why {...}}
+proc spread_judge {S nexp} {
+    set agr [spec::get ret_agree_mv]
+    set ok 1; set lines {}; set why {}
+    set vbot [dict get $S params vbot]
+    foreach sec [dict get $S sections] {
+        set smp [dict get $S $sec samples]
+        set N [llength $smp]
+        lappend lines "FIGURE ${sec}_samples = $N count (limit = $nexp, none lost at vtop)"
+        if {$N != $nexp || [llength [dict get $S $sec not_found]]} { set ok 0; lappend why "$sec: $N samples of $nexp, not kept at vtop: [dict get $S $sec not_found]" }
+        foreach q {drv0 drv1 worst} k {2 3 4} {
+            set xs [lmap x $smp {lindex $x $k}]
+            set m [expr {[tcl::mathop::+ 0.0 {*}$xs]/max(1,$N)}]
+            set sd 0.0; foreach x $xs { set sd [expr {$sd + ($x-$m)**2}] }
+            set sd [expr {$N > 1 ? sqrt($sd/($N-1)) : 0.0}]
+            lappend lines [format "FIGURE %s_%s_mean = %.1f mV (report only)" $sec $q [expr {$m*1000}]]
+            lappend lines [format "FIGURE %s_%s_sigma = %.1f mV (limit > 1 mV: mismatch applied)" $sec $q [expr {$sd*1000}]]
+            lappend lines [format "FIGURE %s_%s_max = %.1f mV (report only)" $sec $q [expr {[tcl::mathfunc::max {*}$xs]*1000}]]
+            if {!($sd*1000 > 1.0)} { set ok 0; lappend why "$sec $q: sigma [format %.2f [expr {$sd*1000}]] mV, the samples do not differ (mismatch not applied?)" }
+        }
+        set nd [dict get $S $sec distinct_draws]
+        lappend lines "FIGURE ${sec}_distinct_draws = $nd count (limit = $N)"
+        if {$nd != $N} { set ok 0; lappend why "$sec: $nd distinct draws for $N samples" }
+        if {![dict get $S $sec same_draw_all]} { set ok 0; lappend why "$sec: DRV0 and DRV1 of a sample came from different draws" }
+        if {![dict exists $S $sec recheck] || [llength [dict get $S $sec recheck]] < 2} { set ok 0; lappend why "$sec: no method-2 re-check"; continue }
+        foreach r [dict get $S $sec recheck] {
+            set tag "$sec [dict get $r seed][dict get $r pos] ([dict get $r why]) DRV[dict get $r state]"
+            set m1 [dict get $r m1]; set m2 [dict get $r m2]
+            if {$m2 eq ""} { set ok 0; lappend why "$tag: method 2 found no DRV"; continue }
+            if {[dict get $r censored]} {
+                set d [expr {max(0.0, $m2 - $vbot)*1000.0}]
+            } elseif {![dict get $r bracket]} {
+                set ok 0; lappend why "$tag: method 2 outside its window"; continue
+            } else { set d [expr {abs($m2 - $m1)*1000.0}] }
+            lappend lines [format "FIGURE %s_recheck_%s%s_drv%d = %.2f mV (limit <= %g; m1 %.1f m2 %.1f)" $sec [dict get $r seed] [dict get $r pos] [dict get $r state] $d $agr [expr {$m1*1000}] [expr {$m2*1000}]]
+            if {!($d <= $agr)} { set ok 0; lappend why [format "%s: methods differ by %.2f mV > %g mV" $tag $d $agr] }
+            if {![dict get $r same_draw]} { set ok 0; lappend why "$tag: method 2 ran on another draw" }
+        }
+    }
+    return [dict create ok $ok lines $lines why $why]
+}
+# main only when run as a script (the gates source this file for ds_compare and spread_judge)
+if {[file normalize $::argv0] ne [file normalize [info script]]} { return }
+if {[lindex $argv 0] eq "-compare"} {
+    set why [ds_compare [lindex $argv 1] [lindex $argv 2]]
+    if {[llength $why]} { puts [join $why \n]; exit 1 }
+    puts "datasheet: same (numbers within 1 % or 1 mV)"; exit 0
+}
+
+set out [file join $REPO build datasheet ret_msff datasheet.md]
+if {[lindex $argv 0] eq "-out"} { set out [file normalize [lindex $argv 1]] }
+if {[catch {spec::check_kit} err]} { puts stderr $err; exit 2 }
+set libn [spec::get lib_name]__tt_027C_1v80
+set F(lef) [file join $REPO cells ret_msff ret_msff.lef]
+set F(lib) [file join $REPO build lib $libn.lib]
+set F(char) $F(lib).char.tcl
+set F(ret) [file join $REPO build retention run results.tcl]
+set F(spread) [file join $REPO build spread spread.tcl]
+foreach k [array names F] { if {![file exists $F($k)]} { puts stderr "datasheet: $F($k) missing (make datasheet builds it)"; exit 1 } }
+
+# ---- LEF: size and pins
+set lef [readf $F(lef)]
+regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $lef -> W H
+set pins {}
+foreach {m p body} [regexp -all -inline {PIN (\S+)\n(.*?)END \1} $lef] {
+    set dir [expr {[regexp {DIRECTION (\S+)} $body -> d] ? [string tolower $d] : "-"}]
+    set use [expr {[regexp {USE (\S+)} $body -> u] ? [string tolower $u] : "-"}]
+    lappend pins $p $dir $use
+}
+# ---- Liberty: function, CK->Q, setup, hold at the report point
+set st [lib::parse [readf $F(lib)]]
+set libg [lindex [lib::groups $st library] 0]
+foreach c [lib::groups [lindex $libg 3] cell] { if {[lindex $c 2 0] eq "ret_msff"} { set cell $c } }
+foreach p [lib::groups [lindex $cell 3] pin] { set PIN([lindex $p 2 0]) $p }
+set ff [lindex [lib::groups [lindex $cell 3] ff] 0]
+array set FF {}
+foreach s [lindex $ff 3] { if {[lindex $s 0] eq "attr"} { set FF([lindex $s 1]) [lib::unq [lindex $s 2]] } }
+set rs [spec::get report_slew]; set rl [spec::get report_load]
+set arc [lindex [lib::groups [lindex $PIN(Q) 3] timing timing_type rising_edge] 0]
+foreach k {cell_rise cell_fall} { set T($k) [lib::interp2 [lib::table [lindex [lib::groups [lindex $arc 3] $k] 0]] $rs $rl] }
+foreach kind {setup hold} {
+    set arc [lindex [lib::groups [lindex $PIN(D) 3] timing timing_type ${kind}_rising] 0]
+    foreach e {rise fall} { set T($kind,$e) [lib::interp2 [lib::table [lindex [lib::groups [lindex $arc 3] ${e}_constraint] 0]] $rs $rs] }
+}
+set E [dict get [readf $F(char)] energy_report]
+# ---- retention (nominal) and spread
+set R [readf $F(ret)]
+set S [readf $F(spread)]
+set vret [spec::get vret]; set agr [spec::get ret_agree_mv]
+proc mv {v} { format "%.1f mV" [expr {$v*1000.0}] }
+proc ps {v} { format "%.1f ps" [expr {$v*1000.0}] }
+proc fj {v} { format "%.1f fJ" [expr {$v*1000.0}] }
+
+set md "# ret_msff datasheet (estray-canary, [spec::get kit])\n\n"
+append md "Generated by `make datasheet` (scripts/datasheet.tcl) from build outputs; each figure names its command.\n\n"
+append md "## Function, pins, size\n\n"
+append md "Positive-edge D flip-flop: Q = D captured at CK rise (Liberty ff: next_state \"$FF(next_state)\", clocked_on \"$FF(clocked_on)\").\n"
+append md "Retention: the whole cell runs from [spec::get vret_pin] (spec `vret_pin`); hold CK at its hold level (CK = [spec::get vret_pin]) and lower [spec::get vret_pin] to vret = [format %.2f $vret] V (spec `vret`).\n\n"
+append md "| pin | direction | use |\n| --- | --- | --- |\n"
+foreach {p d u} $pins { append md "| $p | $d | $u |\n" }
+append md "\nSize [format %.3f $W] x [format %.3f $H] um = [format %.2f [expr {$W*$H}]] um2, site [spec::get site] (`make lef`, cells/ret_msff/ret_msff.lef).\n\n"
+append md "## Retention voltage, nominal ([join [dict get $R corners] {, }], [dict get $R temp] C, D opposite, CK = VPWR)\n\n"
+append md "| corner | DRV0 method 1 | DRV0 method 2 | DRV1 method 1 | DRV1 method 2 |\n| --- | --- | --- | --- | --- |\n"
+foreach c [dict get $R corners] {
+    append md "| $c | [mv [dict get $R $c m1 drv0]] | [mv [dict get $R $c m2 drv0]] | [mv [dict get $R $c m1 drv1]] | [mv [dict get $R $c m2 drv1]] |\n"
+}
+append md "\nExtracted R+C netlist; method 1 loop-cut DC (1 mV steps), method 2 transient (10 s hold) bisection;\n`make retention` (build/retention/run/results.tcl).\n\n"
+foreach sec [dict get $S sections] {
+    set N [dict get $S $sec stats worst n]
+    set seeds [dict get $S seeds]
+    append md "## Failure spread, local mismatch ($sec, [dict get $S temp] C, $N samples, method 1)\n\n"
+    append md "| figure | mean | sigma | min | max |\n| --- | --- | --- | --- | --- |\n"
+    foreach q {drv0 drv1 worst} lab {DRV0 DRV1 {worst of DRV0, DRV1}} {
+        set t [dict get $S $sec stats $q]
+        append md "| $lab | [mv [dict get $t mean]] | [mv [dict get $t sigma]] | [mv [dict get $t min]] | [mv [dict get $t max]] |\n"
+    }
+    set P [dict get $S params]
+    append md "\nSamples with worst DRV >= vret: [dict get $S $sec above_vret] of $N. States kept down to [mv [dict get $P vbot]] (sweep bottom, counted there): DRV0 [dict get $S $sec censored0], DRV1 [dict get $S $sec censored1].\n"
+    append md "Seeds [lindex $seeds 0] + k * [dict get $P seedstep], k = 0..[expr {[llength $seeds]-1}], two cells per seed (`.option seed`, kit AGAUSS Vth mismatch);\n"
+    append md "method 1 per sample from [mv [dict get $P vtop]] down, 1 mV steps; extracted netlist, devices in canonical order.\n"
+    if {[dict exists $S $sec recheck]} {
+        append md "Method-2 re-check of the same draw, method 1 / method 2 (limit [format %.1f $agr] mV, spec `ret_agree_mv`):"
+        set rc {}
+        foreach r [dict get $S $sec recheck] {
+            set m2 [dict get $r m2]
+            lappend rc "[dict get $r seed][dict get $r pos] ([dict get $r why]) DRV[dict get $r state] [mv [dict get $r m1]] / [expr {$m2 eq "" ? "none" : [mv $m2]}]"
+        }
+        append md " [join $rc {; }].\n"
+    }
+    append md "Command: `make spread` (scripts/ret_spread.tcl, build/spread/spread.tcl).\n\n"
+}
+append md "## Leakage (VPWR + VPB, state written at 1.8 V, D opposite, CK = VPWR)\n\n"
+append md "| corner | state | at 1.8 V | at vret [format %.2f $vret] V |\n| --- | --- | --- | --- |\n"
+foreach c [dict get $R corners] {
+    foreach s {0 1} {
+        set L [dict get $R $c leak $s]
+        append md "| $c | $s | [format %.2f [expr {[dict get $L i18_A]*1e12}]] pA = [format %.1f [expr {[dict get $L p18_W]*1e12}]] pW | [format %.2f [expr {[dict get $L iret_A]*1e15}]] fA = [format %.2f [expr {[dict get $L pret_W]*1e15}]] fW |\n"
+    }
+}
+append md "\nCommand: `make retention` (build/retention/run/results.tcl).\n\n"
+append md "## Timing and energy (tt 27 C 1.8 V, slew [format %.2f $rs] ns, Q load [format %.3f $rl] pF)\n\n"
+append md "CK->Q rise [ps $T(cell_rise)], fall [ps $T(cell_fall)]; setup D rise [ps $T(setup,rise)], fall [ps $T(setup,fall)]; hold D rise [ps $T(hold,rise)], fall [ps $T(hold,fall)].\n"
+append md "Energy: CK rise with Q rise [fj [dict get $E e4]], Q fall [fj [dict get $E e9]], Q unchanged [fj [dict get $E e6]]; CK fall [fj [dict get $E e5]].\n"
+append md "Command: `make lib` (build/lib/$libn.lib and .char.tcl).\n"
+file mkdir [file dirname $out]
+set f [open $out w]; puts -nonewline $f $md; close $f
+puts "datasheet: $out ([llength [split [string trimright $md \n] \n]] lines)"
