@@ -35,6 +35,7 @@ Any kit other than `sky130A` (`PDK=...`) stops every entry point with an error t
 | `retention` | DRV0/DRV1 at tt and ss 27 C by a DC loop-cut sweep and a transient droop-hold-restore bisection; leakage at 1.8 V and at `vret` | `build/retention/run/` |
 | `block`, `block_signoff` | OpenROAD place and route of a 16-bit `ret_msff` shift register with `tap_slice`/`fill_slice` on a platform of our own site; KLayout + Magic DRC, netgen LVS, OpenSTA with the routed SPEF | `build/block/` |
 | `verif` | the function, cross-check and XOR benches | `build/func/`, `build/xcheck/`, `build/xor/` |
+| `spread`, `datasheet` | Monte Carlo of DRV0/DRV1 under local mismatch (tt_mm, fixed seeds, 40 samples) with a method-2 re-check; the one-page datasheet; `make datasheet_commit` copies it to `cells/ret_msff/datasheet.md` | `build/spread/`, `build/datasheet/` |
 | `figures` | the closing-note figures with their commands | `reports/figures.md` |
 
 Studies that are not part of `make all` (long): `make sizing` (the I1 width sweep that chose the
@@ -52,11 +53,12 @@ sizes, `reports/sizing.md`) and `make retention_report` (hold-time study, `repor
 | `06_consistency_lef`, `06_consistency_lib` | committed LEF/.mag equal the regenerated ones, LEF pins on their shapes; committed Liberty within 1 % / 0.5 ps of the regenerated one; Verilog specify = Liberty |
 | `07_crosscheck` | each Liberty entry type and reported figure against an independent bench; one arc re-simulated within 5 % / 2 ps |
 | `08_retention` | DRV0/DRV1 at tt and ss by both methods, agreement, balance within the spec's margin |
+| `08_datasheet` | the mismatch spread (draws applied, repeatable, method-2 re-check) and the committed datasheet equal to the regenerated one |
 | `09_xor` | no cell of `sky130_fd_sc_hd` equals any of ours (diff, tap, poly, li1, met1) |
 | `10_block` | the routed block: KLayout 0, Magic 0, LVS match, no timing or limit violation |
 | `11_spec` | the block's SDC, derates, limits and corner-RC pairs equal the spec's |
 | `12_damage_*` | damaged copies and just-past-the-limit cases that each gate must catch |
-| `13_unmet` | every built cell has all its views; the cells not built yet are on the unmet list |
+| `13_unmet` | every built cell has all its views; the cells not built yet are on the unmet list (the runner fails a stale or unlisted row) |
 
 ## The cell `ret_msff`
 
@@ -70,7 +72,8 @@ The layout generator (`cells/ret_msff/ret_msff_lay.tcl`) reads the widths from t
 Extraction for simulation is Magic R+C (not C only): the internal nets run in li1 and poly, whose
 resistance adds most of the difference between the devices-only and the extracted CK->Q.
 
-Figures with their commands: `reports/figures.md`; retention: `reports/retention.md`.
+Figures with their commands: `reports/figures.md`; retention: `reports/retention.md`; the
+one-page datasheet: `cells/ret_msff/datasheet.md`.
 
 ## What is where
 
