@@ -6,6 +6,7 @@
 #  ret::variant NL OPTS            write a modified subckt (junction areas, widths, loop cut, probes)
 #  ret::dc_drv ...                 method 1: loop-cut stability, supply swept down, one ngspice session
 #  ret::tran_drv ...               method 2: transient write/droop/hold/restore/read bisection
+#  ret::m2_judge ...               method 2 verdict: hold nodes on the stored side AND Q read right
 #  ret::leakage ...                supply current per state at 1.8 V and at the retention supply
 #  ret::judge ...                  pass/fail of balance and agreement against the spec
 source [file join [file dirname [file normalize [info script]]] .. spec.tcl]
@@ -371,7 +372,8 @@ proc ret::dc_drv {nl corners temp dir {tag ret_msff} {vtop 0.40} {vbot 0.02} {co
 # ---------------------------------------------------------------- method 2: transient bisection
 # Per state s (two independent benches in one deck, each with its own supply): write s at 1.8 V
 # (CK low, D=s; CK rises), D goes opposite, the supply (with CK at its hold level = VPWR, and D when
-# high) ramps down in TR to V, holds TH, ramps back to 1.8 V in TR, Q is read 1 us later.
+# high) ramps down in TR to V, holds TH, ramps back to 1.8 V in TR, Q is read 1 us later; N1 and N2
+# are measured at the end of the hold. Kept = both nodes on the stored side AND Q right (ret::m2_judge).
 # PWL corners every TR/50 on the ramps; max step TMAX (<= 1 ms) in the hold.
 namespace eval ret { variable TR 10e-6 }
 namespace eval ret { variable TMAX 1e-3 }
@@ -443,29 +445,60 @@ proc ret::tran_deck {nl corner temp dir name vs th} {
     set f [open $fn w]; puts -nonewline $f $d; close $f
     return $fn
 }
-# run one transient deck: returns dict state -> {q qend kept 0|1 n1 n2}
+# Method 2's verdict for one bench of state s. The state counts as KEPT only if BOTH
+#  (a) the master's storage nodes at the end of the hold (just before the ramp up; PN1 = N1 at T2,
+#      PN2 = N2 at I1's output, measured by tran_deck) are still on the stored side: N1 - N2 > NODE_RES
+#      for s = 1, N2 - N1 > NODE_RES for s = 0 (NODE_RES = 1 uV = 10 x the solver's vntol: a smaller
+#      difference is not resolved; at a 0 V hold both nodes sit within 1e-16 V of each other), and
+#  (b) Q read 1 us after the supply is back at 1.8 V is the stored value (Q > 0.9 V for 1, < 0.9 V for 0).
+# (b) alone is not enough: a latch that flipped during the hold can power up again into its preferred
+# state (0 for this cell) and read "right" (toolchain.md; ss_mm sample 1209461a read Q = 0 after holds
+# at 21..13 mV although N1 > N2 at the end of each hold, i.e. the latch had flipped). (a) alone is not
+# enough either: nodes still on the right side but too close to recover at the restore read wrong.
+# returns {kept nodes_ok q_ok}; missing or non-numeric values are an error, never a verdict.
+namespace eval ret { variable NODE_RES 1e-6 }
+proc ret::m2_judge {s q n1 n2} {
+    foreach x [list $q $n1 $n2] {
+        if {![string is double -strict $x]} { error "method 2: no numeric Q / hold-node value for state $s (q '$q' n1 '$n1' n2 '$n2')" }
+    }
+    variable NODE_RES
+    set nodes_ok [expr {$s == 1 ? $n1 - $n2 > $NODE_RES : $n2 - $n1 > $NODE_RES}]
+    set q_ok [expr {$s == 1 ? $q > 0.9 : $q < 0.9}]
+    return [list [expr {$nodes_ok && $q_ok}] $nodes_ok $q_ok]
+}
+proc ret::m2_kept {s q n1 n2} { return [lindex [m2_judge $s $q $n1 $n2] 0] }
+# re-judge a bisection step record {V kept n1 n2 q} of state s (the format of tran_drv's steps)
+proc ret::step_kept {s rec} {
+    lassign $rec v kept n1 n2 q
+    return [m2_kept $s $q $n1 $n2]
+}
+# verdicts from one transient log: dict state -> {q kept nodes_ok q_ok n1 n2}
+proc ret::tran_parse {log states {where "the log"}} {
+    set out [dict create]
+    foreach s $states {
+        if {![regexp -line "^QEND $s (\\S+)" $log -> q]} { error "method 2: no result for state $s in $where" }
+        if {![regexp -line "^HOLDNODES $s (\\S+) (\\S+)" $log -> n1 n2]} { error "method 2: no hold-node values for state $s in $where" }
+        lassign [m2_judge $s $q $n1 $n2] kept nodes_ok q_ok
+        dict set out $s [dict create q $q kept $kept nodes_ok $nodes_ok q_ok $q_ok n1 $n1 n2 $n2]
+    }
+    return $out
+}
+# run one transient deck: returns dict state -> {q kept nodes_ok q_ok n1 n2} (kept: ret::m2_judge)
 proc ret::tran_run {nl corner temp dir name vs th} {
     set fn [tran_deck $nl $corner $temp $dir $name $vs $th]
     set log [ngspice_retry $dir $fn {^SIMOK}]
     if {![regexp -line {^SIMOK} $log]} { error "method 2: transient did not complete ([file rootname $fn].log)" }
-    set out [dict create]
-    dict for {s vv} $vs {
-        if {![regexp -line "^QEND $s (\\S+)" $log -> q]} { error "method 2: no result for state $s in [file rootname $fn].log" }
-        set n1 ""; set n2 ""
-        regexp -line "^HOLDNODES $s (\\S+) (\\S+)" $log -> n1 n2
-        set kept [expr {$s == 1 ? $q > 0.9 : $q < 0.9}]
-        dict set out $s [dict create q $q kept $kept n1 $n1 n2 $n2]
-    }
-    return $out
+    return [tran_parse $log [dict keys $vs] [file rootname $fn].log]
 }
 # bisection, both states at once: lo assumed lost, hi checked first. steps fixed.
-# returns dict state -> {drv V(lowest kept) fail V(highest lost) steps {V kept ...}}
+# returns dict state -> {drv V(lowest kept) fail V(highest lost) steps {{V kept n1 n2 q} ...}}
+# (kept per ret::m2_judge: hold nodes on the stored side AND Q read right; n1 n2 = N1 N2 at the hold end)
 proc ret::tran_drv {nl corner temp dir th {lo 0.0} {hi 0.40} {nstep 8} {name tr}} {
     spiceinit $dir
     set r [tran_run $nl $corner $temp $dir ${name}_${corner}_hi [dict create 0 $hi 1 $hi] $th]
     foreach s {0 1} {
         set L($s) $lo; set H($s) $hi
-        set hist($s) [list [list $hi [dict get $r $s kept]]]
+        set hist($s) [list [list [format %.5f $hi] [dict get $r $s kept] [dict get $r $s n1] [dict get $r $s n2] [dict get $r $s q]]]
         if {![dict get $r $s kept]} { set H($s) "" }
     }
     for {set k 0} {$k < $nstep} {incr k} {
@@ -475,7 +508,7 @@ proc ret::tran_drv {nl corner temp dir th {lo 0.0} {hi 0.40} {nstep 8} {name tr}
         set r [tran_run $nl $corner $temp $dir ${name}_${corner}_$k $vs $th]
         dict for {s v} $vs {
             set kept [dict get $r $s kept]
-            lappend hist($s) [list [format %.5f $v] $kept [dict get $r $s n1] [dict get $r $s n2]]
+            lappend hist($s) [list [format %.5f $v] $kept [dict get $r $s n1] [dict get $r $s n2] [dict get $r $s q]]
             if {$kept} { set H($s) $v } else { set L($s) $v }
         }
     }

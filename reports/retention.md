@@ -22,6 +22,14 @@ The slow ramp segments keep the displacement currents C dV/dt (about 0.2 fA) bel
 weak-latch range: with a plain 10 us restore the extracted cell read its power-up preference (Q = 0) after any
 droop, i.e. hold-0 'passed' down to 0 V although the latch had flipped to 1 during the hold (first extraction,
 I1N 0.425 um: method 1 lost hold-0 at 89 mV at tt, the 10 us transient never).
+Kept (method 2, `ret::m2_judge` in scripts/ret_lib.tcl) = BOTH (a) the master's storage nodes at the end of the hold
+are still on the stored side by more than 1 uV (N2 - N1 > 1 uV for 0, N1 - N2 > 1 uV for 1; N1 at T2, N2 at I1's output;
+1 uV = 10 x vntol, `ret::NODE_RES`: a 0 V hold leaves the nodes 1e-16 V apart, on either side) AND (b) Q read after the
+restore is the stored value (Q < 0.9 V for 0, > 0.9 V for 1). Q alone is not enough: under ss_mm mismatch, sample
+1209461a read Q = 0 (the power-up preference) after 10 s holds at 21..13 mV although N1 > N2 at the end of each hold
+(method 2 'DRV0' 13 mV against method 1's 29 mV); with both conditions method 2 gives 29 mV. Nodes alone are not enough
+either: at ss hold-0 145.3 mV the nodes were still on side 0 but too close, and Q read 1. Near DRV the node
+separation is small (that sample: N2 - N1 = 4.5 uV at 29 mV kept, N1 - N2 = 16 uV at 28 mV lost).
 Figures below: m1 = lowest kept supply (fails 1 mV lower); m2 = lowest kept supply of the bisection.
 
 | corner | m1 DRV0 | m1 DRV1 | m1 imb | m2 DRV0 | m2 DRV1 | m2 imb | agree DRV0 | agree DRV1 |

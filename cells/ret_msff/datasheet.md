@@ -40,7 +40,7 @@ Extracted R+C netlist; method 1 loop-cut DC (1 mV steps), method 2 transient (10
 Samples with worst DRV >= vret: 0 of 40. States kept down to 20.0 mV (sweep bottom, counted there): DRV0 3, DRV1 7.
 Seeds 1000003 + k * 104729, k = 0..19, two cells per seed (`.option seed`, kit AGAUSS Vth mismatch);
 method 1 per sample from 400.0 mV down, 1 mV steps; extracted netlist, devices in canonical order.
-Method-2 re-check of the same draw, method 1 / method 2 (limit 10.0 mV, spec `ret_agree_mv`): 2989854a (worst) DRV0 222.0 mV / 222.0 mV; 2989854a (worst) DRV1 128.0 mV / 128.0 mV; 2466209b (median) DRV0 134.0 mV / 134.0 mV; 2466209b (median) DRV1 20.0 mV / 0.0 mV.
+Method-2 re-check of the same draw, method 1 / method 2 (limit 10.0 mV, spec `ret_agree_mv`): 2989854a (worst) DRV0 222.0 mV / 222.0 mV; 2989854a (worst) DRV1 128.0 mV / 128.0 mV; 2466209b (median) DRV0 134.0 mV / 134.0 mV; 2466209b (median) DRV1 20.0 mV / 1.1 mV.
 Command: `make spread` (scripts/ret_spread.tcl, build/spread/spread.tcl).
 
 ## Leakage (VPWR + VPB, state written at 1.8 V, D opposite, CK = VPWR)
