@@ -9,6 +9,7 @@
 #  ret::m2_judge ...               method 2 verdict: hold nodes on the stored side AND Q read right
 #  ret::leakage ...                supply current per state at 1.8 V and at the retention supply
 #  ret::judge ...                  pass/fail of balance and agreement against the spec
+#  ret::run_jobs SCRIPT JOBS       run `tclsh SCRIPT job ...` for each job, 2 at a time
 source [file join [file dirname [file normalize [info script]]] .. spec.tcl]
 # refuse any kit but the embedded default before any tool starts (also when run directly)
 if {[catch {spec::check_kit} err]} { puts stderr $err; exit 2 }
@@ -560,4 +561,21 @@ proc ret::figs_of {res} {
         foreach m {m1 m2} { foreach s {0 1} { dict set figs $c $m drv$s [dict get $res $c $m drv$s] } }
     }
     return $figs
+}
+
+# Run `tclsh SCRIPT job <args>` for each job (a list of args), at most 2 at a time (the team's
+# limit of heavy processes); returns the failed jobs with their output.
+proc ret::run_jobs {script jobs} {
+    set running {}
+    set failed {}
+    while {[llength $jobs] || [llength $running]} {
+        while {[llength $running] < 2 && [llength $jobs]} {
+            set j [lindex $jobs 0]; set jobs [lrange $jobs 1 end]
+            lappend running [list [open "|tclsh $script job $j 2>@1"] $j]
+        }
+        lassign [lindex $running 0] ch j; set running [lrange $running 1 end]
+        set txt [read $ch]
+        if {[catch {close $ch} e]} { lappend failed "[lrange $j 0 3]: $txt $e" }
+    }
+    return $failed
 }

@@ -182,21 +182,6 @@ proc job_m2 {nlpath sec seed pos s lo hi dir outfile} {
     writefile $outfile $res
 }
 
-# run jobs 2 at a time (at most 2 heavy processes); returns the failed ones
-proc run_jobs {jobs} {
-    set running {}
-    set failed {}
-    while {[llength $jobs] || [llength $running]} {
-        while {[llength $running] < 2 && [llength $jobs]} {
-            set j [lindex $jobs 0]; set jobs [lrange $jobs 1 end]
-            lappend running [list [open "|tclsh [info script] job $j 2>@1"] $j]
-        }
-        lassign [lindex $running 0] ch j; set running [lrange $running 1 end]
-        set txt [read $ch]
-        if {[catch {close $ch} e]} { lappend failed "[lrange $j 0 3]: $txt $e" }
-    }
-    return $failed
-}
 
 # Canonical device order. ngspice draws the devices' mismatch in the order of the netlist lines, and
 # Magic may renumber or reorder a re-extraction (toolchain.md): the spread runs on a copy whose
@@ -280,7 +265,7 @@ foreach sec $sections {
         lappend jobs [list m1 $netlist $sec $sd [file join $out $sec s$sd] $fn $P]
     }
 }
-set failed [run_jobs $jobs]
+set failed [ret::run_jobs [info script] $jobs]
 if {[llength $failed]} { puts stderr "ret_spread: job failed:\n[join $failed \n]"; exit 1 }
 set secs_m1 [expr {([clock milliseconds]-$t0)/1000.0}]
 set res [dict create netlist [string map [list $REPO/ {}] $netlist_src] netlist_cksum $cks params $P seeds $seeds sections $sections  temp [dict get $P temp] secs_m1 $secs_m1]
@@ -336,7 +321,7 @@ foreach sec $sections {
     }
 }
 set t1 [clock milliseconds]
-set failed [run_jobs $jobs2]
+set failed [ret::run_jobs [info script] $jobs2]
 if {[llength $failed]} { puts stderr "ret_spread: method-2 job failed:\n[join $failed \n]"; exit 1 }
 dict set res secs_m2 [expr {([clock milliseconds]-$t1)/1000.0}]
 foreach sec $recheck {

@@ -128,21 +128,6 @@ proc job_m1 {nlpath corners temp dir outfile} {
     set f [open $outfile w]; puts $f $res; close $f
 }
 
-# run jobs (lists of args to this script) 2 at a time; returns when all are done
-proc run_jobs {jobs} {
-    set running {}
-    set failed {}
-    while {[llength $jobs] || [llength $running]} {
-        while {[llength $running] < 2 && [llength $jobs]} {
-            set j [lindex $jobs 0]; set jobs [lrange $jobs 1 end]
-            lappend running [list [open "|tclsh [info script] job $j 2>@1"] $j]
-        }
-        lassign [lindex $running 0] ch j; set running [lrange $running 1 end]
-        set txt [read $ch]
-        if {[catch {close $ch} e]} { lappend failed "[lindex $j 0]: $txt $e" }
-    }
-    return $failed
-}
 
 proc readdict {fn} { set f [open $fn]; set d [read $f]; close $f; return $d }
 
@@ -299,7 +284,7 @@ if {$report} {
         lappend jobs [list m2 $netlist $c $temp [file join $out m2_${c}_h1] [file join $out m2_${c}_h1.res] {} {hold 1.0} 0]
     }
 }
-set failed [run_jobs $jobs]
+set failed [ret::run_jobs [info script] $jobs]
 if {[llength $failed]} { puts stderr "retention: job failed:\n[join $failed \n]"; exit 1 }
 # report mode, second round (needs method 2's DRV):
 #   bisection with a 100 s hold in [DRV10 - 2 mV, DRV10 + 14 mV] (5 steps, 0.5 mV; a state lost with
@@ -326,7 +311,7 @@ if {$report} {
             }
         }
     }
-    set failed [run_jobs $jobs2]
+    set failed [ret::run_jobs [info script] $jobs2]
     if {[llength $failed]} { puts stderr "retention: study job failed:\n[join $failed \n]"; exit 1 }
 }
 set m1 [readdict [file join $out m1.res]]
