@@ -1,6 +1,6 @@
 # The functional vector set of ret_msff, and the two benches made from it: an ngspice deck
 # (transistor level, any netlist) and an Icarus testbench (the Verilog model). Both are made from
-# the one list below, so they play the same sequence; tests/04_function.tcl compares them with the
+# the one list in tests/cases/ret_msff_vectors.tcl, so they play the same sequence; tests/04_function.tcl compares them with the
 # procs fv::icarus / fv::spice_jobs / fv::compare at the end of this file (tests/12_damage_function.tcl
 # judges its damaged copies with the same procs).
 #
@@ -17,24 +17,9 @@ if {![info exists ::REPO]} { set ::REPO [file dirname [file dirname [file normal
 source [file join $::REPO spec.tcl]
 if {[catch {spec::check_kit} err]} { puts stderr $err; puts $err; exit 2 }
 
-namespace eval fv {
-    variable PER  5.0     ;# clock period, ns
-    variable T0   3.0     ;# first rising edge, ns
-    variable RAMP 0.125   ;# 0-100 % ramp of CK and D, ns (100 ps 10-90 %)
-    variable D0   0       ;# D before the first edge
-    # one row per cycle (after rising edge k): D events {fraction value}
-    variable CYC {
-        {{0.25 1}}                          {{0.20 0} {0.30 1}}
-        {{0.70 0}}                          {}
-        {{0.70 1} {0.80 0}}                 {{0.25 1}}
-        {{0.75 0}}                          {{0.70 1}}
-        {{0.20 0} {0.80 1}}                 {{0.70 0} {0.75 1} {0.80 0}}
-        {{0.30 1}}                          {{0.65 0}}
-        {{0.20 1} {0.30 0} {0.70 1}}        {}
-        {{0.75 0}}                          {{0.25 1} {0.35 0} {0.65 1}}
-        {}
-    }
-}
+# the vector list itself is a test input the project writes: tests/cases/ret_msff_vectors.tcl
+namespace eval fv {}
+source [file join $::REPO tests cases ret_msff_vectors.tcl]
 
 proc fv::ncyc {} { variable CYC; llength $CYC }
 proc fv::edge {k} { variable T0; variable PER; expr {$T0 + $k*$PER} }
