@@ -23,15 +23,6 @@ puts $fh "total $n"
 foreach {why boxes} [drc listall why] { puts $fh "[llength $boxes]\t$why" }
 close $fh
 puts "MAGIC_DRC_COUNT $n"
-extract do local
-extract no capacitance
-extract no coupling
-extract no resistance
-extract all
-ext2spice lvs
-# ports joined inside a cell (tap_slice: VPB-VPWR, VNB-VGND) as zero-ohm resistors, as the cell
-# views do (scripts/ext.tcl), so that they match the cells' CDL
-ext2spice short resistor
-ext2spice -o $out/$top.lay.spice
-if {![file exists $out/$top.lay.spice]} { error "extraction wrote nothing" }
+source [file join $::REPO tools magext.tcl]
+mx::lvs_netlist $out/$top.lay.spice
 puts "MAGIC_EXT_DONE"

@@ -70,16 +70,8 @@ set bb [box values]
 if {[lindex $bb 2] <= [lindex $bb 0]} { error "ext: '$cell' is empty" }
 
 # 1. devices only, for LVS
-extract do local
-extract no capacitance
-extract no coupling
-extract no resistance
-extract all
-ext2spice lvs
-# ports joined inside the cell (tap_slice: VPB-VPWR, VNB-VGND) come out as zero-ohm resistors,
-# so that netgen sees and checks the join (otherwise one of the two port names just vanishes)
-ext2spice short resistor
-ext2spice -o $dir/$cell.lvs.spice
+source [file join $::REPO tools magext.tcl]
+mx::lvs_netlist $dir/$cell.lvs.spice
 fix_spice $dir/$cell.lvs.spice $cell $ports
 
 # 2. R+C

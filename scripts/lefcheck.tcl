@@ -21,38 +21,22 @@ array set TL {
 # well/tap joins: ntap inside nwell, ptap inside pwell
 set JOIN {{ntap nwell} {ptap pwell}}
 
-set f [open $mag]; set t [read $f]; close $f
-if {[regexp {\nuse } $t]} { puts "LEFCHECK: $mag is hierarchical"; exit 1 }
-set a 1; set b 1; regexp {magscale (\d+) (\d+)} $t -> a b
-set unit [expr {0.01 * $a / $b}]
-set sec ""; set R {}; set LAB {}
-foreach line [split $t \n] {
-    if {[regexp {^<< (\S+) >>} $line -> sec]} { continue }
-    if {$sec eq "labels" && [regexp {^[rf]label (\S+) (.*)$} $line -> ly rest]} {
-        set toks $rest
-        if {[lindex $toks 0] eq "s"} { set toks [lrange $toks 1 end] }
-        lassign $toks x0 y0 x1 y1
-        lappend LAB [list $ly $x0 $y0 $x1 $y1 [lindex $toks end]]
-        continue
-    }
-    if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1] && [info exists TL($sec)]} {
-        foreach L $TL($sec) { lappend R [list $L $x0 $y0 $x1 $y1 $sec] }
-    }
+source [file join $::REPO tools magflat.tcl]
+namespace import mf::touch mf::overlap
+set M [mf::read $mag]
+if {[dict get $M hier]} { puts "LEFCHECK: $mag is hierarchical"; exit 1 }
+set unit [dict get $M unit]
+set LAB [dict get $M labels]
+set R {}
+foreach r [dict get $M rects] {
+    lassign $r sec x0 y0 x1 y1
+    if {[info exists TL($sec)]} { foreach L $TL($sec) { lappend R [list $L $x0 $y0 $x1 $y1 $sec] } }
 }
 set N [llength $R]
 # union-find over shapes
 for {set i 0} {$i < $N} {incr i} { set up($i) $i }
 proc find {i} { while {$::up($i) != $i} { set ::up($i) $::up($::up($i)); set i $::up($i) }; return $i }
 proc join2 {i j} { set a [find $i]; set b [find $j]; if {$a != $b} { set ::up($a) $b } }
-proc touch {p q} {   ;# closed rectangles touch or overlap (abutting shapes are connected)
-    lassign $p - ax0 ay0 ax1 ay1; lassign $q - bx0 by0 bx1 by1
-    expr {$ax0 <= $bx1 && $bx0 <= $ax1 && $ay0 <= $by1 && $by0 <= $ay1 &&
-          (($ax0 < $bx1 && $bx0 < $ax1) || ($ay0 < $by1 && $by0 < $ay1))}
-}
-proc overlap {p q} {
-    lassign $p - ax0 ay0 ax1 ay1; lassign $q - bx0 by0 bx1 by1
-    expr {$ax0 < $bx1 && $bx0 < $ax1 && $ay0 < $by1 && $by0 < $ay1}
-}
 for {set i 0} {$i < $N} {incr i} {
     set p [lindex $R $i]
     for {set j [expr {$i + 1}]} {$j < $N} {incr j} {

@@ -19,32 +19,21 @@ set mag [file normalize $mag]; set cdl [file normalize $cdl]
 set D $::REPO/build/damage/lvs/run_[pid]
 file delete -force $D; file mkdir $D
 set f [open $mag]; set T [read $f]; close $f
-if {[regexp {\nuse } $T]} { puts "FAIL: $mag is hierarchical (the damage finder reads flat cells)"; exit 1 }
-set a 1; set b 1; regexp {magscale (\d+) (\d+)} $T -> a b
-set unit [expr {0.01 * $a / $b}]
+source [file join $::REPO tools magflat.tcl]
+namespace import mf::touch mf::overlap
+set M [mf::read $mag]
+if {[dict get $M hier]} { puts "FAIL: $mag is hierarchical (the damage finder reads flat cells)"; exit 1 }
+set unit [dict get $M unit]
 
-# ---- parse: rects by type, labels ----
-set sec ""; set rects {}; set labels {}
-foreach line [split $T \n] {
-    if {[regexp {^<< (\S+) >>} $line -> sec]} { continue }
-    if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} { lappend rects [list $sec $x0 $y0 $x1 $y1] }
-    if {$sec eq "labels" && [regexp {^[rf]label (\S+) (.*)$} $line -> ly rest]} {
-        set toks $rest; if {[lindex $toks 0] eq "s"} { set toks [lrange $toks 1 end] }
-        lassign $toks x0 y0 x1 y1
-        lappend labels [list $ly $x0 $y0 [expr {max($x1, $x0 + 1)}] [expr {max($y1, $y0 + 1)}] [lindex $toks end]]
-    }
+# ---- rects by type, labels (a point label gets a 1-unit box) ----
+set rects [dict get $M rects]
+set labels {}
+foreach l [dict get $M labels] {
+    lassign $l ly x0 y0 x1 y1 txt
+    lappend labels [list $ly $x0 $y0 [expr {max($x1, $x0 + 1)}] [expr {max($y1, $y0 + 1)}] $txt]
 }
 set LICON {polycont ndiffc pdiffc nsubdiffcont psubdiffcont}
 set POLY  {poly polycont nfet pfet pfethvt nfetlvt scnfet scpfet pfetlvt pfetmvt}
-proc touch {p q} {
-    lassign $p - ax0 ay0 ax1 ay1; lassign $q - bx0 by0 bx1 by1
-    expr {$ax0 <= $bx1 && $bx0 <= $ax1 && $ay0 <= $by1 && $by0 <= $ay1 &&
-          (($ax0 < $bx1 && $bx0 < $ax1) || ($ay0 < $by1 && $by0 < $ay1))}
-}
-proc overlap {p q} {
-    lassign $p - ax0 ay0 ax1 ay1; lassign $q - bx0 by0 bx1 by1
-    expr {$ax0 < $bx1 && $bx0 < $ax1 && $ay0 < $by1 && $by0 < $ay1}
-}
 # components of a shape list (indices), skipping index $skip
 proc comps {shapes {skip -1}} {
     set n [llength $shapes]; set seen {}; set out {}

@@ -2,7 +2,7 @@
 # units, painting, key=value arguments, the row frame every cell of the row shares (rails,
 # implant/Vt bands) and the byte-reproducible save. The cell-specific drawing stays in the cell.
 source [file join [file dirname [file normalize [info script]]] kitcheck.tcl]
-namespace eval cg { namespace export sn um rect }
+namespace eval cg { namespace export sn um rect pin }
 
 # snap to the 0.005 um manufacturing grid and write with the unit (bare numbers are lambda)
 proc cg::sn {x} { return [expr {round($x * 200.0) / 200.0}] }
@@ -23,6 +23,16 @@ proc cg::args {who margs PV} {
         set P($k) $v
     }
     return $outdir
+}
+
+# a pin of a one-site row cell (tap, fill): label, port in CDL order, abutment shape
+proc cg::pin {name layer idx use x0 y0 x1 y1} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    label $name c $layer
+    port make $idx
+    port use $use
+    port class bidirectional
+    port shape abutment
 }
 
 # met1 rails (width rw) centred on y=0 (VGND) and y=h (VPWR), li1 under them, mcons every site

@@ -16,14 +16,7 @@ set R [expr {[spec::get rail_w] / 2.0}]
 set P(nwell_ylo) [spec::get nwell_ylo]
 set outdir [cg::args fill_slice_lay.tcl $::margs P]
 namespace import ::cg::um ::cg::rect
-proc pin {name layer idx use x0 y0 x1 y1} {
-    box [um $x0] [um $y0] [um $x1] [um $y1]
-    label $name c $layer
-    port make $idx
-    port use $use
-    port class bidirectional
-    port shape abutment
-}
+namespace import ::cg::pin
 
 file mkdir $outdir
 load __gen_$cell
