@@ -17,7 +17,7 @@ SPEC  := $(REPO)/spec.tcl
 JOBS  ?= 2
 CELLS := $(shell tclsh $(REPO)/tools/spec_get.tcl cells)
 
-.PHONY: all kit models test clean
+.PHONY: all kit models test clean unmet
 all: kit models
 
 # The kit check: any other kit stops here with "nokit".
@@ -35,3 +35,7 @@ test:
 
 clean:
 	rm -rf $(BUILD)
+
+# The unmet list, derived from spec.tcl `deliverables` (gate 13_unmet checks the committed copy).
+unmet: retention
+	tclsh $(REPO)/tools/unmet.tcl -write $(REPO)/unmet.tsv

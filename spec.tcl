@@ -35,9 +35,7 @@ namespace eval spec {
     # ---- cells of this release (issue 2) ---------------------------------------------------
     set S(cells)          {ret_msff tap_slice fill_slice}
     set S(cells_row)      {ret_msff tap_slice fill_slice}
-    set S(cells_planned)  {canary0_c2 canary0_c3 canary0_c4 canary0_c5 canary0_c6
-                           canary1_c2 canary1_c3 canary1_c4 canary1_c5 canary1_c6
-                           puf_xc ro_stg tie_hi tie_lo decap_slice}
+    # the cells not built yet are the release's (S(release_cells), deliverables below) minus these
 
     # ---- operating points ------------------------------------------------------------------
     set S(vdd)            1.80
@@ -69,6 +67,10 @@ namespace eval spec {
     set S(lib_tol_abs_ns) 0.0005          ;# ... or 0.5 ps
     set S(resim_tol_rel)  0.05            ;# separate bench re-simulation: 5 % ...
     set S(resim_tol_abs_ns) 0.002         ;# ... or 2 ps, whichever is larger
+
+    # ---- XOR (gate 09): a kit cell whose XOR with one of ours (diff tap poly li1 met1) is below this
+    # fraction of our cell's area on those layers counts as a copy (a near-copy is a copy too)
+    set S(xor_min_frac)   0.02
 
     # ---- block: SDC, derates, limits -------------------------------------------------------
     set S(blk_name)       sreg16
@@ -103,12 +105,92 @@ namespace eval spec {
     # Datasheet retention supply: worst DRV over states and CI corners + 100 mV, rounded up to 50 mV
     # (extracted ret_msff: 147 mV at ss 27 C, reports/retention.md).
     set S(vret)           0.25            ;# V; leakage is reported at 1.8 V and at vret
+    set S(vret_guard_mv)  100.0           ;# the rule above: vret = worst DRV + guard ...
+    set S(vret_round_mv)  50.0            ;# ... rounded up to a multiple of this (gate 08 enforces it)
 
     # ---- layout (ret_msff) -------------------------------------------------------------------
     # nwell lower edge of every cell in the row (tap_slice, fill_slice, ret_msff read it). 1.485 fits
     # p-diffusion up to 1.50 (I1P canaries: top 3.165, bottom >= nwell + 0.18) and n up to 0.91;
     # ret_msff raises its own nwell locally (a notch >= 1.27 wide at its I1 end) for I1N > 0.91.
     set S(nwell_ylo)      1.485
+}
+
+# ---- deliverables of the product (issue 5) ----------------------------------------------------
+# The one list of what the product delivers. The unmet list (unmet.tsv, gate 13_unmet) is derived
+# from it: every entry whose probe does not hold is a row "<kind> <name> | target | measured now".
+# Adding a deliverable here adds its row; building it (and pointing its probe at what proves it)
+# removes the row; a listed row whose probe holds fails CI (stale). Probes (tools/unmet.tcl):
+#   cell C        C is in spec `cells` (every gate runs on it) and has CDL, layout, LEF, Verilog, Liberty
+#   datasheet C   cells/C/datasheet.md is committed
+#   assembly A    assemblies/A/ has A.cdl and its layout source (A.mag or A_lay.tcl), A in `assemblies`
+#   file P        P is committed (repository path)
+#   rule T        make has a rule that builds T
+#   gate G        tests/G.tcl exists: the gate that holds the acceptance (CI then requires it to pass)
+#   grep G RE     a committed file matching glob G contains the regexp RE
+#   figure F OP X a figure measured now (tools/unmet.tcl reader F) satisfies OP X
+namespace eval spec {
+    variable S
+    # the release's 18 cells, central cell first
+    set S(release_cells) {ret_msff canary0_c2 canary0_c3 canary0_c4 canary0_c5 canary0_c6
+                          canary1_c2 canary1_c3 canary1_c4 canary1_c5 canary1_c6
+                          puf_xc ro_stg tap_slice tie_hi tie_lo decap_slice fill_slice}
+    set S(assemblies)     {}               ;# assemblies built and gated so far
+    set S(deliverables) [apply {{} {
+    variable S
+    set D {}
+    foreach c $S(release_cells) {
+        lappend D [list cell $c "built and signed off (DRC, LVS, views, gates of its kind)" [list cell $c]]
+    }
+    foreach c $S(release_cells) {
+        lappend D [list datasheet $c "one page: retention voltage, failure spread, leakage at VRET" [list datasheet $c]]
+    }
+    foreach {a what} {
+        canary_bank0 "ret_msff + canary0_c2..c6 at the bit pitch, met3 word lines, met2 bit lines, own VRET track; DRC, LVS"
+        canary_bank1 "ret_msff + canary1_c2..c6 at the bit pitch, met3 word lines, met2 bit lines, own VRET track; DRC, LVS"
+        puf_array    "8x8 puf_xc at the bit pitch, met3 word lines, met2 bit lines; DRC, LVS"
+        ro_11        "11-stage enabled ring of ro_stg; DRC, LVS, oscillates after extraction"
+        dly_chain    "ro_stg delay chain with a divide-by stage; DRC, LVS"
+    } { lappend D [list assembly $a $what [list assembly $a]] }
+    # Liberty views: the CI corners committed and gated; the other PVT points built by make sweep
+    foreach p $S(corners) {
+        foreach t $S(temps) {
+            # the kit's corner naming: ff_n40C_1v80, tt_027C_1v80 (a string, never through expr: 027 is octal)
+            if {$t < 0} { set tn n[format %02d [expr {-$t}]] } else { set tn [format %03d $t] }
+            set n ${p}_${tn}C_1v80
+            if {$p in $S(ci_corners) && $t == $S(ci_temp)} {
+                lappend D [list liberty $n "committed lib/$S(lib_name)__$n.lib, gated (05, 06, 07)" [list file lib/$S(lib_name)__$n.lib]]
+            } else {
+                lappend D [list liberty $n "written by make sweep (build/lib, not committed)" [list rule build/lib/$S(lib_name)__$n.lib]]
+            }
+        }
+    }
+    lappend D \
+      {layout "VRET track" "VRET enters each bank on its own met3/met4 track feeding only the bank rails; a test proves it touches no other strap" {gate 14_banks}} \
+      {layout "met2 bit lines" "every Q of a bank and of puf_array on its own met2 bit line to the array edge" {gate 14_banks}} \
+      {layout "met3 word lines" "clock and data of the banks and puf_array on met3 word lines" {gate 14_banks}} \
+      {usecase "uc1 15-point sweep" "make sweep: DRV0/DRV1 at tt ss ff sf fs x -40 27 125 C, both clock levels, two methods agree; reports/sweep.md" {file reports/sweep.md}} \
+      {figure "ret_msff worst DRV over 15 PVT" "<= 200 mV (hold level)" {figure sweep_worst <= 200}} \
+      {figure "ret_msff DRV tt 27C" "<= 80 mV (hold level, worst state and method)" {figure ret_worst_tt <= 80}} \
+      {figure "ret_msff imbalance tt -40/125C" "<= ret_balance_mv at tt -40 and 125 C" {figure sweep_imbalance_tt <= 20}} \
+      {figure "ret_msff DRV tt 27C both clock levels and droops" "< 121 mV (kit dfxtp_1 on the same bench)" {figure sweep_tt27_any < 121}} \
+      {usecase "uc1 canary above core" "the first canary fails above ret_msff in its own state at all 15 PVT points by the spec margin" {gate 14_banks}} \
+      {usecase "uc2 bank0 monotonic" "failure voltage rises strictly with category, core lowest, every gap >= the spec margin, 15 PVT points" {gate 14_banks}} \
+      {usecase "uc2 bank1 monotonic" "failure voltage rises strictly with category, core lowest, every gap >= the spec margin, 15 PVT points" {gate 14_banks}} \
+      {fault "notch canary_bank0" "I1 of categories 3 and 4 swapped: caught as a notch naming both and the point" {gate 12_damage_banks}} \
+      {fault "notch canary_bank1" "I1 of categories 3 and 4 swapped: caught as a notch naming both and the point" {gate 12_damage_banks}} \
+      {figure "canary P(fail below lower neighbour)" "< 1 % (tt 27 C Monte Carlo, fixed seeds)" {gate 14_banks}} \
+      {figure "canary P(fail below core)" "< 0.1 % (tt 27 C Monte Carlo, fixed seeds)" {gate 14_banks}} \
+      {usecase "uc3 puf_array symmetry" "every puf_xc mirror-symmetric in devices and wiring, in the array" {gate 15_puf}} \
+      {usecase "uc3 puf_array Monte Carlo" "power-up ones and die-to-die Hamming distance 40-60 % (fixed seeds, extracted)" {gate 15_puf}} \
+      {usecase "uc3 puf_array extra metal" "the two storage nodes of every bit carry equal extracted C within 1 %" {gate 15_puf}} \
+      {usecase "uc4 ro_11 f vs VDD" "ro_11 oscillates after extraction; f rises monotonically with VDD over the sweep" {gate 16_ro}} \
+      {usecase "uc4 dly_chain divider" "the divide-by stage gives f/N exactly; delay per stage reported" {gate 16_ro}} \
+      {corner "block at every RC pair" "routed block timed with the SPEF of each rc_pairs corner, no violation" {gate 10_block_corners}} \
+      {view "site LEF" "a committed LEF defines the library's site; OpenROAD reads it without a warning (issue 8)" {grep {lib/*.lef lib/*.tlef} {(?n)^SITE ecsite\s*$}}} \
+      {view "clock pins USE CLOCK" "every clock pin USE CLOCK in the LEF, as the kit (issue 8)" {grep cells/ret_msff/ret_msff.lef {PIN CK\s+DIRECTION INPUT ;\s+USE CLOCK ;}}} \
+      {view "kit-style Verilog" "zero-delay simulation without X; setuphold check with notifier; USE_POWER_PINS (issue 8)" {grep cells/ret_msff/ret_msff.v {(?n)^\s*\$setuphold\s*\(}}}
+    return $D
+    } ::spec}]
 }
 
 # Refuse any kit other than the embedded default, before any tool starts.

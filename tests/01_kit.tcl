@@ -13,7 +13,8 @@ foreach f [lsort [glob -nocomplain scripts/*.tcl tools/*.tcl]] {
 foreach f [lsort [glob -nocomplain scripts/*.sh tools/*.sh]] { lappend entries [list bash $f scripts/none.tcl] }
 foreach f [lsort [glob -nocomplain scripts/*.py]] { lappend entries [list $::env(PYTHON_EXE) $f] }
 set n 0
-foreach kit {gf180mcuD sky130B} {
+# the one wrong kit name used anywhere: the made-up `nokit` (no other process or kit is named)
+foreach kit {nokit} {
     foreach e $entries {
         set env(PDK) $kit
         lassign [run {*}$e] rc out

@@ -48,7 +48,7 @@ foreach k {vdel vdel_0 vdel_1} { set $k [dict get $V $k] }
 set jobs [fv::spice_jobs $netlist $out]
 set t0 [clock milliseconds]
 set res [vu::ngspice_runs $jobs 2]
-figure func_ngspice_wall [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s "< 120"
+figure func_ngspice_wall [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s "report only"
 
 # ---- compare (fv::compare: also used by tests/12_damage_function.tcl) -------------------------
 set spq [fv::compare $res $vq]

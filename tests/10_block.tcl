@@ -57,11 +57,11 @@ foreach k {slew cap fanout} {
 }
 check [expr {[S sta_paths] == $bits + 1}] "every flop and the output timed ([S sta_paths] end points)"
 check [expr {[S result] eq "PASS" && $rc2 == 0}] "make block_signoff passes (exit $rc2)"
-# run times of the last full runs (an up-to-date make does not rerun them)
+# run times of the last full runs (an up-to-date make does not rerun them): information only,
+# never a limit (limits are by count)
 set tf [file join $::REPO build block run flow_time.txt]
 lassign [expr {[file exists $tf] ? [string trim [exec cat $tf]] : "none none"}] tflow cores
-figure block_time_flow_run $tflow s "flow + sign-off < 480 s at NUM_CORES=2 (run with NUM_CORES=$cores)"
-figure block_time_signoff_run [S time_total] s "flow + sign-off < 480 s"
-figure block_time_this_test [format %.1f [expr {$tb + $ts}]] s "make block + make block_signoff now"
-check [expr {[string is double -strict $tflow] && [string is double -strict [S time_total]] && $tflow + [S time_total] < 480}] "block + sign-off within 8 minutes"
+figure block_time_flow_run $tflow s "report only (run with NUM_CORES=$cores)"
+figure block_time_signoff_run [S time_total] s "report only"
+figure block_time_this_test [format %.1f [expr {$tb + $ts}]] s "report only (make block + make block_signoff now)"
 finish

@@ -1,7 +1,14 @@
 # Damage for gate 13 (the unmet list): the runner's verdict must fail a stale row (a listed check
 # that passes or a listed figure no longer reported), an unmet figure that is not listed, an exit 3
 # without figures, and a malformed list; it must accept exactly-listed unmet figures.
+# The list derived from the spec's deliverables, end to end (real runner and gate 13 on a scratch
+# copy of their inputs): a deliverable added to the spec and not listed must fail, naming it, and
+# pass once `tools/unmet.tcl -write` (make unmet) has added its row; a deliverable built while its
+# row is listed (stale), a row whose measured value is not today's, and a dropped row must fail,
+# each named by the gate's own line; the undamaged copy is UNMET (listed), not failed.
+# Run: tclsh tests/12_damage_unmet.tcl
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
+proc vu_slurp {p} { set f [open $p]; set t [read $f]; close $f; return $t }
 set cases {
     {0 {}                 {}                 PASS  "passes, not listed"}
     {0 {}                 {{cell x}}         FAIL  "passes but listed (stale row)"}
@@ -33,6 +40,69 @@ check [expr {$rc == 0 && [regexp -line {^1 passed, 0 failed$} $out]}] "runner pa
 # a malformed list (3 fields) is an error, not a silent skip
 set f [open $d/unmet.tsv w]; puts $f "01_ok\tsome figure\t1"; close $f
 check [catch {unmet::rows $d/unmet.tsv}] "a row with 3 fields is refused"
-figure unmet_judge_cases [expr {[llength $cases] + 3}] count
-if {![llength $::T_FAILS]} { file delete -force $d }
+# ---- the list derived from the spec's deliverables: a scratch copy of the repository's inputs
+# to gate 13 (spec, cells, Liberty, retention results, unmet.tsv) with the real runner and gate;
+# its Makefile only has the targets 13_unmet asks for (nothing is rebuilt)
+set e $::REPO/build/damage/unmet/derive_[pid]
+proc scratch {e} {
+    file delete -force $e
+    file mkdir $e/tests $e/tools $e/lib $e/build/retention/run
+    foreach f {spec.tcl unmet.tsv tools/unmet.tcl tools/kitcheck.tcl tests/run.tcl tests/testlib.tcl tests/13_unmet.tcl} {
+        file copy $::REPO/$f $e/$f
+    }
+    file copy $::REPO/cells $e/cells
+    foreach f [glob -directory $::REPO/lib *] { file copy $f $e/lib/ }
+    file copy $::REPO/build/retention/run/results.tcl $e/build/retention/run/
+    set f [open $e/Makefile w]; puts $f "retention:
+	@true"; close $f
+}
+proc edit_file {path from to} {
+    set f [open $path]; set t [read $f]; close $f
+    if {[string first $from $t] < 0} { error "edit: '$from' not in $path" }
+    set f [open $path w]; puts -nonewline $f [string map [list $from $to] $t]; close $f
+}
+# verdict of the real runner on the scratch copy: the 13_unmet summary line
+proc runner {e} {
+    lassign [run tclsh $e/tests/run.tcl] rc out
+    set v ""
+    regexp -line {^13_unmet\s+(.*?)\s+\([0-9.]+ s\)$} $out -> v
+    return [list $rc $v $out]
+}
+set ndc 0
+# want: the runner's verdict (prefix) and, for a failure, the gate's own line that must name it
+proc dcase {name want e {why ""}} {
+    incr ::ndc
+    lassign [runner $e] rc v out
+    set ok [expr {[string match $want* $v] && ($why eq "" || [regexp -line "^BAD  .*$why" $out])}]
+    figure unmet_derive_$name [expr {$ok ? 1 : 0}] bool "= 1 (runner says $want[expr {$why ne "" ? ", gate says '$why'" : ""}]; runner says '$v')"
+    check $ok "derived list, $name: runner verdict '$v', must be $want $why"
+    if {!$ok} { puts [join [lrange [split $out \n] end-15 end] \n] }
+}
+if {![file exists $::REPO/build/retention/run/results.tcl]} { make_target retention }
+scratch $e
+dcase control UNMET $e
+# a deliverable added to the spec and not built: an unlisted unmet row
+edit_file $e/spec.tcl "    return \$D\n    \} ::spec\}\]" "    lappend D {cell extra_cell {built} {cell extra_cell}}\n    return \$D\n    \} ::spec\}\]"
+dcase added_not_listed "FAIL (exit 1)" $e "unmet row not listed in unmet.tsv: cell extra_cell"
+# ... `make unmet` (tools/unmet.tcl -write) adds its row: listed again
+lassign [run tclsh $e/tools/unmet.tcl -write $e/unmet.tsv] rc out
+check [expr {$rc == 0 && [string match "*cell extra_cell*" [vu_slurp $e/unmet.tsv]]}] "tools/unmet.tcl -write adds the new deliverable's row ($out)"
+dcase added_listed UNMET $e
+# a deliverable built (its probe holds) while its row is still listed: stale
+scratch $e
+set f [open $e/reports_sweep.md w]; close $f
+file mkdir $e/reports; file rename $e/reports_sweep.md $e/reports/sweep.md
+dcase built_still_listed "FAIL (exit 1)" $e "stale unmet.tsv row, the deliverable is met now: usecase uc1 15-point sweep"
+# a listed row whose measured value is not what is measured now
+scratch $e
+set mv [lindex [split [lsearch -inline -regexp [split [vu_slurp $e/unmet.tsv] \n] {\tfigure ret_msff DRV tt 27C\t}] \t] end]
+edit_file $e/unmet.tsv "\t$mv\n" "\t0.0 mV\n"
+dcase measured_stale "FAIL (exit 1)" $e "unmet.tsv row .figure ret_msff DRV tt 27C. as derived"
+# a listed row dropped
+scratch $e
+set t [vu_slurp $e/unmet.tsv]
+set f [open $e/unmet.tsv w]; puts -nonewline $f [join [lsearch -all -inline -not [split $t \n] "*\tcell tie_hi\t*"] \n]; close $f
+dcase row_dropped "FAIL (exit 1)" $e "unmet row not listed in unmet.tsv: cell tie_hi"
+figure unmet_judge_cases [expr {[llength $cases] + 3 + $ndc}] count
+if {![llength $::T_FAILS]} { file delete -force $d $e }
 finish

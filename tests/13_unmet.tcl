@@ -1,33 +1,43 @@
-# Gate 13 (unmet list): the release's 18 cells. Every cell of spec `cells` has all its committed
-# sources and views; every planned cell not built yet is reported unmet (and must be listed in
-# unmet.tsv, row by row: the runner fails a listed row that is met, and an unlisted unmet one).
+# Gate 13 (unmet list): the product's deliverables (spec `deliverables`: cells, datasheets,
+# assemblies, Liberty corners, layout rules, use-case acceptances, planted faults, figures, views)
+# against what is built now. Every deliverable whose probe does not hold is reported unmet, row by
+# row, and must be listed in unmet.tsv exactly as derived (check, figure, target, measured now:
+# `make unmet` writes it); the runner fails a listed row that is met (stale) and an unlisted one.
+# Also: every cell of spec `cells` (the built, gated ones) has all its committed sources and views.
+# Run: tclsh tests/13_unmet.tcl
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 cd $::REPO
 # the list itself must parse (4 fields a row)
 check [expr {![catch {unmet::rows $::REPO/unmet.tsv} e]}] "unmet.tsv parses ($e)"
-set lib lib/estray_canary__[spec::get lib_corner_ci].lib
-set libtxt ""
-if {[file exists $lib]} { set f [open $lib]; set libtxt [read $f]; close $f }
-proc built {c} {
-    set miss {}
-    foreach v [list $c.cdl $c.mag $c.lef $c.v] {
-        if {![file exists cells/$c/$v]} { lappend miss $v }
-    }
-    if {![regexp "cell\\s*\\(\\s*\"?$c\"?\\s*\\)" $::libtxt]} { lappend miss liberty }
-    return $miss
+# figure readers read the retention results: bring them up to date (incremental)
+make_target retention
+set dl [spec::get deliverables]
+set names [lmap d $dl { list [lindex $d 0] [lindex $d 1] }]
+check [expr {[llength [lsort -unique $names]] == [llength $names]}] "every deliverable named once ([llength $names])"
+foreach d $dl {
+    check [expr {[llength $d] == 4}] "deliverable {[lrange $d 0 1]} has kind, name, target, probe"
 }
-set nb 0
+# the built cells are release cells with every view
 foreach c [spec::get cells] {
-    set miss [built $c]
-    check [expr {[llength $miss] == 0}] "cell $c has CDL, .mag, LEF, Verilog and Liberty ([join $miss {, }] missing)"
-    if {![llength $miss]} { incr nb }
+    check [expr {$c in [spec::get release_cells]}] "cell $c is one of the release's cells"
+    lassign [unmet::probe $::REPO [list cell $c]] ok measured
+    check $ok "cell $c has CDL, layout, LEF, Verilog and Liberty ($measured)"
 }
-set planned [spec::get cells_planned]
-foreach c $planned {
-    set miss [built $c]
-    if {[llength $miss]} { unmet_fig "cell $c" "built and signed off" "not built" } \
-    else { check 0 "cell $c is built: move it from cells_planned to cells in spec.tcl" }
+if {[catch {unmet::derive $::REPO} r]} { check 0 "deliverables evaluated: $r"; finish }
+lassign $r rows met
+foreach row $rows { unmet_fig {*}[lrange $row 1 3] }
+# unmet.tsv holds exactly the derived rows (targets and measured values included), row by row
+set listed [lsearch -all -inline -index 0 [unmet::rows $::REPO/unmet.tsv] 13_unmet]
+set L [dict create]; foreach r $listed { dict set L [lindex $r 1] $r }
+set R [dict create]; foreach r $rows { dict set R [lindex $r 1] $r }
+dict for {k r} $R {
+    if {![dict exists $L $k]} { check 0 "unmet row not listed in unmet.tsv: $k (measured [lindex $r 3])"; continue }
+    set l [dict get $L $k]
+    check [expr {$l eq $r}] "unmet.tsv row '$k' as derived (listed target/measured '[join [lrange $l 2 3] { / }]', now '[join [lrange $r 2 3] { / }]')"
 }
-figure cells_built $nb count "[expr {[llength [spec::get cells]] + [llength $planned]}] in the release"
-figure cells_planned_not_built [llength $planned] count
+dict for {k l} $L { if {![dict exists $R $k]} { check 0 "stale unmet.tsv row, the deliverable is met now: $k" } }
+check [expr {[dict size $L] == [llength $listed]}] "no row listed twice in unmet.tsv"
+figure deliverables [llength $dl] count "all in spec deliverables"
+figure deliverables_met $met count "report only"
+figure deliverables_unmet [llength $rows] count "each a row of unmet.tsv"
 finish
