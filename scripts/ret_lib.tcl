@@ -8,7 +8,8 @@
 #  ret::tran_drv ...               method 2: transient write/droop/hold/restore/read bisection
 #  ret::m2_judge ...               method 2 verdict: hold nodes on the stored side AND Q read right
 #  ret::leakage ...                supply current per state at 1.8 V and at the retention supply
-#  ret::judge ...                  pass/fail of balance and agreement against the spec
+#  ret::judge FIGS                 pass/fail of the DRVs alone (corner set, found, balance, agreement)
+#  ret::judge_results RES          the whole gate 08 on a results dict of scripts/retention.tcl
 #  ret::run_jobs SCRIPT JOBS       run `tclsh SCRIPT job ...` for each job, 2 at a time
 source [file join [file dirname [file normalize [info script]]] .. spec.tcl]
 # refuse any kit but the embedded default before any tool starts (also when run directly)
@@ -519,40 +520,226 @@ proc ret::tran_drv {nl corner temp dir th {lo 0.0} {hi 0.40} {nstep 8} {name tr}
 }
 
 # ---------------------------------------------------------------- judge
-# figs: dict corner -> dict {m1 {drv0 V drv1 V} m2 {drv0 V drv1 V}} (V in volts, "" = not found)
-# returns dict {ok 0|1 lines {FIGURE lines} why {reasons}}
+# Every verdict of gate 08 is made here, so that the gate (tests/08_retention.tcl) and its damage
+# cases (tests/12_damage_retention.tcl) run the same code. A reason ("why") always reads
+#   "<check>: corner <c>, method <m>, state <s>: <detail>"   ("all" where a check spans them)
+# checks: corners temp found range bracket resolution imbalance agreement holdlong holdlong_dv
+#         holdlong_len vret leakage
+# Limits are compared in mV with a 1 nV allowance for float noise only (e.g. 0.147+0.003 V).
+namespace eval ret { variable EPS_MV 1e-6 }
+proc ret::_why {check c m s detail} { return "$check: corner $c, method $m, state $s: $detail" }
+proc ret::_num {v} { return [string is double -strict $v] }
+# a nested value of a results dict, "" when any level is missing or not a dict (never throws)
+proc ret::_get {d args} {
+    if {[catch {dict get $d {*}$args} v]} { return "" }
+    return $v
+}
+# a value in mV for a FIGURE line ("none" when not a number); format outside expr (expr would
+# turn "93.00" back into 93.0)
+proc ret::_mv {v {fmt %.2f} {scale 1000.0}} {
+    if {![_num $v]} { return none }
+    return [format $fmt [expr {$v*$scale}]]
+}
+# imbalance |DRV1-DRV0| of one method at one corner (both values numeric); appends to lv / wv
+proc ret::_chk_imbalance {c m d0 d1 bal lv wv} {
+    variable EPS_MV
+    upvar $lv L $wv W
+    set sd [expr {($d1-$d0)*1000.0}]
+    set im [expr {abs($sd)}]
+    set side [expr {$sd > 0 ? "DRV1 above DRV0" : ($sd < 0 ? "DRV0 above DRV1" : "equal")}]
+    lappend L [format "FIGURE %s_%s_imbalance = %.2f mV (limit <= %g ret_balance_mv, %s)" $c $m $im $bal $side]
+    if {!($im <= $bal + $EPS_MV)} { lappend W [_why imbalance $c $m "DRV1-DRV0" [format "|DRV1-DRV0| %.2f mV > %g mV (%s)" $im $bal $side]] }
+}
+# agreement |m1-m2| of one state at one corner
+proc ret::_chk_agreement {c s a b agr lv wv} {
+    variable EPS_MV
+    upvar $lv L $wv W
+    set sd [expr {($b-$a)*1000.0}]
+    set df [expr {abs($sd)}]
+    set side [expr {$sd > 0 ? "m2 above m1" : ($sd < 0 ? "m2 below m1" : "equal")}]
+    lappend L [format "FIGURE %s_agree_drv%d = %.2f mV (limit <= %g ret_agree_mv, %s)" $c $s $df $agr $side]
+    if {!($df <= $agr + $EPS_MV)} { lappend W [_why agreement $c "m1 vs m2" $s [format "|m1-m2| %.2f mV > %g mV (%s)" $df $agr $side]] }
+}
+
+# DRVs only: figs = dict corner -> {m1 {drv0 V drv1 V} m2 {drv0 V drv1 V}} (V in volts, "" = not found).
+# The corner set must be spec ci_corners (an empty set fails). Checks corners, found, imbalance,
+# agreement. returns dict {ok 0|1 lines {FIGURE lines} why {reasons}}
 proc ret::judge {figs} {
     set bal [spec::get ret_balance_mv]
     set agr [spec::get ret_agree_mv]
-    set ok 1; set lines {}; set why {}
+    set ci [spec::get ci_corners]
+    set L {}; set W {}
+    set have [dict keys $figs]
+    lappend L "FIGURE corners = {$have} list (limit = spec ci_corners {$ci})"
+    if {[lsort $have] ne [lsort -unique $ci]} {
+        lappend W [_why corners all all all "corner set {$have} != spec ci_corners {$ci}"]
+    }
     dict for {c d} $figs {
         foreach m {m1 m2} {
             foreach s {0 1} {
-                set v [dict get $d $m drv$s]
-                if {$v eq ""} {
-                    set ok 0; lappend why "$c $m DRV$s not found"
-                    lappend lines "FIGURE ${c}_${m}_drv$s = none mV (limit found)"
-                } else {
-                    lappend lines [format "FIGURE %s_%s_drv%d = %.2f mV (limit found, report only)" $c $m $s [expr {$v*1000}]]
-                }
+                set v [_get $d $m drv$s]
+                lappend L "FIGURE ${c}_${m}_drv$s = [_mv $v] mV (limit found, report only)"
+                if {![_num $v]} { lappend W [_why found $c $m $s "DRV$s not found ('$v')"] }
             }
-            set d0 [dict get $d $m drv0]; set d1 [dict get $d $m drv1]
-            if {$d0 ne "" && $d1 ne ""} {
-                set im [expr {abs($d1-$d0)*1000.0}]
-                lappend lines [format "FIGURE %s_%s_imbalance = %.2f mV (limit <= %g)" $c $m $im $bal]
-                if {!($im <= $bal)} { set ok 0; lappend why [format "%s %s |DRV1-DRV0| %.2f mV > %g mV" $c $m $im $bal] }
-            }
+            set d0 [_get $d $m drv0]; set d1 [_get $d $m drv1]
+            if {[_num $d0] && [_num $d1]} { _chk_imbalance $c $m $d0 $d1 $bal L W }
         }
         foreach s {0 1} {
-            set a [dict get $d m1 drv$s]; set b [dict get $d m2 drv$s]
-            if {$a ne "" && $b ne ""} {
-                set df [expr {abs($a-$b)*1000.0}]
-                lappend lines [format "FIGURE %s_agree_drv%d = %.2f mV (limit <= %g)" $c $s $df $agr]
-                if {!($df <= $agr)} { set ok 0; lappend why [format "%s DRV%d methods differ by %.2f mV > %g mV" $c $s $df $agr] }
-            }
+            set a [_get $d m1 drv$s]; set b [_get $d m2 drv$s]
+            if {[_num $a] && [_num $b]} { _chk_agreement $c $s $a $b $agr L W }
         }
     }
-    return [dict create ok $ok lines $lines why $why]
+    return [dict create ok [expr {![llength $W]}] lines $L why $W]
+}
+
+# The whole gate 08 on a results dict of scripts/retention.tcl (build/retention/run/results.tcl).
+# over: spec keys replacing the spec's values (damage tests only; the gate passes none).
+# Checks (each failure gives one reason naming check, corner, method, state):
+#   corners      the corner set (the `corners` list and the corners that carry data) = spec ci_corners
+#   temp         temp = spec ci_temp
+#   found        every DRV (corner x method x state) found and numeric
+#   range        inside the search range: m1 vbot <= fail < DRV < vtop (a failure seen in the sweep);
+#                m2 lo < fail < DRV < hi (lo is only assumed lost, so a failure must have been simulated)
+#   bracket      per DRV: lowest kept - highest lost supply <= ret_res_mv (what the search achieved)
+#   resolution   m1 fine step, m2 (hi-lo)/2^nstep <= ret_res_mv (what the method can achieve)
+#   imbalance    |DRV1-DRV0| <= ret_balance_mv per corner and method
+#   agreement    |m1-m2| <= ret_agree_mv per corner and state
+#   holdlong     the long hold (holdlong s at m2 DRV + holdlong_dv) keeps every state at every corner
+#   holdlong_dv  0 <= holdlong_dv <= ret_res_mv (a longer hold moves the answer by less than the
+#                resolution: "converged")
+#   holdlong_len holdlong > hold (simulated seconds: a long hold must be longer than the bisection's)
+#   vret         spec vret = ceil((worst DRV over CI corners, states, both methods + vret_guard_mv)
+#                / vret_round_mv) x vret_round_mv, exactly (too low and too high fail)
+#   leakage      the leakage bench ran at spec vret, held each state there, currents positive
+proc ret::judge_results {res {over {}}} {
+    variable EPS_MV
+    foreach k {ci_corners ci_temp ret_balance_mv ret_agree_mv ret_res_mv vret vret_guard_mv vret_round_mv} {
+        set S($k) [expr {[dict exists $over $k] ? [dict get $over $k] : [spec::get $k]}]
+    }
+    set L {}; set W {}
+    if {[catch {dict size $res}]} {
+        return [dict create ok 0 lines {} why [list [_why corners all all all "results are not a dict"]]]
+    }
+    set ci $S(ci_corners)
+    set P [_get $res params]
+    # ---- corner set: the listed corners and the corners that carry results (any top-level key
+    # holding m1 or m2), both exactly spec ci_corners
+    set listed [_get $res corners]
+    set data {}
+    foreach k [dict keys $res] {
+        set v [dict get $res $k]
+        if {![catch {expr {[dict exists $v m1] || [dict exists $v m2]}} e] && $e} { lappend data $k }
+    }
+    lappend L "FIGURE corners = {$listed} list (limit = spec ci_corners {$ci}; corners with results {$data})"
+    set cset [lsort -unique $ci]
+    if {[lsort $listed] ne $cset} {
+        set miss [lmap c $cset {expr {$c in $listed ? [continue] : $c}}]
+        set extra [lmap c $listed {expr {$c in $cset ? [continue] : $c}}]
+        lappend W [_why corners all all all "listed corners {$listed} != spec ci_corners {$ci} (missing {$miss}, extra {$extra}[expr {[llength $listed] != [llength [lsort -unique $listed]] ? ", repeated" : ""}])"]
+    }
+    if {[lsort $data] ne $cset} {
+        lappend W [_why corners all all all "corners with results {$data} != spec ci_corners {$ci}"]
+    }
+    # ---- temperature
+    set t [_get $res temp]
+    lappend L "FIGURE temp = $t C (limit = spec ci_temp $S(ci_temp))"
+    if {!([_num $t] && $t == $S(ci_temp))} { lappend W [_why temp all all all "temp '$t' != spec ci_temp $S(ci_temp)"] }
+    # ---- resolution of each method (parameters)
+    set fine [_get $P fine]
+    if {[_num $fine]} {
+        set r1 [expr {$fine*1000.0}]
+        lappend L [format "FIGURE m1_resolution = %.2f mV (limit <= %g ret_res_mv)" $r1 $S(ret_res_mv)]
+        if {!($r1 > 0 && $r1 <= $S(ret_res_mv) + $EPS_MV)} { lappend W [_why resolution all m1 all [format "fine step %.2f mV not in (0, %g] mV" $r1 $S(ret_res_mv)]] }
+    } else { lappend W [_why resolution all m1 all "params fine missing ('$fine')"] }
+    set lo [_get $P lo]; set hi [_get $P hi]; set ns [_get $P nstep]
+    if {[_num $lo] && [_num $hi] && [string is integer -strict $ns] && $ns >= 0} {
+        set r2 [expr {($hi-$lo)/pow(2,$ns)*1000.0}]
+        lappend L [format "FIGURE m2_resolution = %.2f mV (limit <= %g ret_res_mv; (hi-lo)/2^nstep)" $r2 $S(ret_res_mv)]
+        if {!($r2 > 0 && $r2 <= $S(ret_res_mv) + $EPS_MV)} { lappend W [_why resolution all m2 all [format "(hi-lo)/2^nstep %.2f mV not in (0, %g] mV" $r2 $S(ret_res_mv)]] }
+    } else { lappend W [_why resolution all m2 all "params lo/hi/nstep missing ('$lo' '$hi' '$ns')"] }
+    # ---- hold-time convergence parameters
+    set hold [_get $P hold]; set hl [_get $P holdlong]; set dv [_get $P holdlong_dv]
+    if {[_num $dv]} {
+        set dvmv [expr {$dv*1000.0}]
+        lappend L [format "FIGURE holdlong_dv = %.2f mV (limit 0 <= dv <= %g ret_res_mv: a longer hold moves DRV by less than the resolution)" $dvmv $S(ret_res_mv)]
+        if {!($dvmv >= -$EPS_MV && $dvmv <= $S(ret_res_mv) + $EPS_MV)} { lappend W [_why holdlong_dv all m2 all [format "long hold checked at DRV + %.2f mV, not in \[0, %g\] mV" $dvmv $S(ret_res_mv)]] }
+    } else { set dvmv ""; lappend W [_why holdlong_dv all m2 all "params holdlong_dv missing ('$dv')"] }
+    if {[_num $hold] && [_num $hl]} {
+        lappend L "FIGURE holdlong = $hl s (simulated; limit > hold $hold s)"
+        if {!($hl > $hold)} { lappend W [_why holdlong_len all m2 all "long hold $hl s is not longer than the bisection's hold $hold s"] }
+    } else { lappend W [_why holdlong_len all m2 all "params hold/holdlong missing ('$hold' '$hl')"] }
+    # ---- per corner (the spec's CI corners; a missing one is the corner check's failure)
+    set tops [dict create m1 [list [_get $P vbot] [_get $P vtop] vbot vtop] m2 [list $lo $hi lo hi]]
+    set worst ""; set wat ""; set nmiss 0
+    foreach c $ci {
+        if {![dict exists $res $c] || $c ni $data} { incr nmiss; continue }
+        set d [dict get $res $c]
+        foreach m {m1 m2} {
+            lassign [dict get $tops $m] bot top nbot ntop
+            foreach s {0 1} {
+                set v [_get $d $m drv$s]; set f [_get $d $m fail$s]
+                lappend L "FIGURE ${c}_${m}_drv$s = [_mv $v] mV (limit found, $nbot [_mv $bot] [expr {$m eq "m1" ? "<=" : "<"}] fail < DRV < $ntop [_mv $top] mV)"
+                if {![_num $v]} { incr nmiss; lappend W [_why found $c $m $s "DRV$s not found ('$v')"]; continue }
+                if {$worst eq "" || $v > $worst} { set worst $v; set wat "$c $m DRV$s" }
+                if {!([_num $bot] && [_num $top])} { lappend W [_why range $c $m $s "search range $nbot/$ntop missing"]; continue }
+                if {![_num $f]} { lappend W [_why range $c $m $s "no failing supply found down to $nbot [_mv $bot] mV"]; continue }
+                set bad {}
+                if {$m eq "m1" && !($f >= $bot - 1e-9)} { lappend bad "fail [_mv $f] mV below vbot [_mv $bot] mV" }
+                if {$m eq "m2" && !($f > $bot + 1e-9)} { lappend bad "fail [_mv $f] mV not above lo [_mv $bot] mV (lo is only assumed lost)" }
+                if {!($v < $top - 1e-9)} { lappend bad "DRV [_mv $v] mV not below $ntop [_mv $top] mV" }
+                if {!($f < $v)} { lappend bad "fail [_mv $f] mV not below DRV [_mv $v] mV" }
+                if {[llength $bad]} { lappend W [_why range $c $m $s [join $bad {; }]]; continue }
+                set br [expr {($v-$f)*1000.0}]
+                lappend L [format "FIGURE %s_%s_bracket%d = %.2f mV (limit <= %g ret_res_mv; lowest kept - highest lost)" $c $m $s $br $S(ret_res_mv)]
+                if {!($br <= $S(ret_res_mv) + $EPS_MV)} { lappend W [_why bracket $c $m $s [format "lowest kept - highest lost %.2f mV > %g mV" $br $S(ret_res_mv)]] }
+            }
+            set d0 [_get $d $m drv0]; set d1 [_get $d $m drv1]
+            if {[_num $d0] && [_num $d1]} { _chk_imbalance $c $m $d0 $d1 $S(ret_balance_mv) L W }
+        }
+        foreach s {0 1} {
+            set a [_get $d m1 drv$s]; set b [_get $d m2 drv$s]
+            if {[_num $a] && [_num $b]} { _chk_agreement $c $s $a $b $S(ret_agree_mv) L W }
+            # hold-time convergence: the long hold at m2 DRV + holdlong_dv keeps the state
+            set k [_get $d m2 holdlong_kept$s]
+            set at "m2 DRV + [_mv $dv] mV"
+            lappend L "FIGURE ${c}_holdlong_kept$s = [expr {$k eq "" ? "none" : $k}] bool (limit = 1: a $hl s hold at $at keeps the state, dv <= $S(ret_res_mv) mV)"
+            if {$k ne "1"} { lappend W [_why holdlong $c m2 $s [expr {$k eq "" ? "long hold not run" : "a $hl s hold at $at lost the state ($k)"}]] }
+        }
+    }
+    # ---- the vret rule (spec): vret = worst DRV + guard, rounded up to a multiple of round
+    set vmv [expr {$S(vret)*1000.0}]
+    if {$nmiss || $worst eq ""} {
+        lappend L "FIGURE vret = [format %.1f $vmv] mV (limit = rule: worst DRV unknown)"
+        lappend W [_why vret all all all "the rule cannot be applied: $nmiss DRV(s) or corner(s) missing"]
+    } else {
+        set wmv [expr {$worst*1000.0}]
+        set req [expr {ceil(($wmv + $S(vret_guard_mv) - $EPS_MV)/$S(vret_round_mv))*$S(vret_round_mv)}]
+        lappend L [format "FIGURE worst_drv = %.2f mV (%s; over CI corners, states, both methods; report only)" $wmv $wat]
+        lappend L [format "FIGURE vret = %.1f mV (limit = %.1f mV: worst DRV %.2f + %g mV, rounded up to %g mV)" $vmv $req $wmv $S(vret_guard_mv) $S(vret_round_mv)]
+        if {abs($vmv - $req) > $EPS_MV} {
+            lappend W [_why vret all all all [format "spec vret %.1f mV %s the rule's %.1f mV (worst DRV %.2f mV at %s + %g, rounded up to %g)" \
+                $vmv [expr {$vmv < $req ? "too low for" : "too high for"}] $req $wmv $wat $S(vret_guard_mv) $S(vret_round_mv)]]
+        }
+    }
+    # ---- leakage bench: at spec vret, each state held, currents positive
+    set rv [_get $res vret]
+    lappend L "FIGURE leak_bench_vret = [_mv $rv] mV (limit = spec vret [format %.1f $vmv] mV)"
+    if {!([_num $rv] && abs($rv*1000.0 - $vmv) <= $EPS_MV)} { lappend W [_why leakage all all all "leakage bench at vret '$rv' V, spec vret $S(vret) V"] }
+    foreach c $ci {
+        if {$c ni $data} continue
+        foreach s {0 1} {
+            set lk [_get $res $c leak $s]
+            if {$lk eq ""} { lappend W [_why leakage $c all $s "no leakage result"]; continue }
+            set i18 [_get $lk i18_A]; set ir [_get $lk iret_A]; set ok [_get $lk state_ok]
+            lappend L "FIGURE ${c}_leak${s}_1v80 = [_mv $i18 %.4g 1e12] pA (limit > 0)"
+            lappend L "FIGURE ${c}_leak${s}_vret = [_mv $ir %.4g 1e12] pA (limit > 0, at vret $rv V)"
+            lappend L "FIGURE ${c}_leak${s}_state_at_vret = [expr {$ok eq "" ? "none" : $ok}] bool (limit = 1)"
+            if {$ok ne "1"} { lappend W [_why leakage $c all $s "state not held at vret in the leakage bench (state_ok '$ok')"] }
+            if {!([_num $i18] && $i18 > 0)} { lappend W [_why leakage $c all $s "leakage at 1.8 V '$i18' A not positive"] }
+            if {!([_num $ir] && $ir > 0)} { lappend W [_why leakage $c all $s "leakage at vret '$ir' A not positive"] }
+        }
+    }
+    return [dict create ok [expr {![llength $W]}] lines $L why $W]
 }
 # figures dict from a results.tcl dict of scripts/retention.tcl
 proc ret::figs_of {res} {

@@ -1,13 +1,33 @@
-# Damage cases for gate 08 (retention), must be caught:
-#   judge_bal_over   |DRV1-DRV0| = ret_balance_mv + 0.5 mV (numbers fed to the judge)  must FAIL
-#   judge_bal_under  |DRV1-DRV0| = ret_balance_mv - 0.5 mV, methods agree              must PASS
-#   judge_agree_over methods differ by ret_agree_mv + 0.5 mV                            must FAIL
-#   judge_missing    a DRV not found (failed everywhere)                                must FAIL
-#   unbalanced       a copy of the netlist with I1 P 0.42 um / N 1.00 um (ad/as/pd/ps scaled with w),
-#                    simulated by method 1 (loop-cut sweep, every CI corner, one ngspice session);
-#                    the judge must find |DRV1-DRV0| over ret_balance_mv                must FAIL
-#                    (method 2 is not re-run here for run time: its figures are set to method 1's)
-#   m2_flip_*        method 2's verdict (ret::m2_judge, no simulation): a step whose Q reads the stored
+# Damage cases for gate 08 (retention). A case counts as caught only when the judge fails FOR THE
+# REASON the case names (its "why" text: check, corner, method, state); every other reason the judge
+# gives must be one the case allows (a cascade, e.g. no vret rule without a DRV). A judge that throws
+# is a TEST ERROR, never "caught". The judge is the gate's own (scripts/ret_lib.tcl).
+#
+# A. ret::judge_results (the whole gate 08) on damaged copies of the REAL results dict
+#    (build/retention/run/results.tcl, `make retention`), one defect each, just past the limit (must
+#    FAIL) and just inside (must PASS); the undamaged copy must PASS:
+#    imb_<c>_<m>_<d1gt|d0gt>_<over|under>  |DRV1-DRV0| = ret_balance_mv +/- 0.5 mV, either sign, per
+#        corner and method (the other method follows at half the imbalance and the corner is shifted so
+#        that its worst DRV stays put: agreement and the vret rule are untouched)
+#    agr_<c>_<s>_<m2hi|m2lo>_<over|under>  m2 DRV = m1 DRV +/- (ret_agree_mv +/- 0.5 mV), each state
+#    vret_rule_*   every DRV shifted so that the worst is just above a rounding step (rule: vret + 50:
+#        FAIL), exactly at it (PASS), at the step below (rule: vret - 50: FAIL), just above it (PASS);
+#        spec vret (with the bench's) at +/-0.5 mV and +/-50 mV of the rule (FAIL)
+#    hold_*        long hold lost in each corner/state, not run (FAIL); holdlong_dv ret_res_mv + 0.5 mV
+#        (FAIL) / ret_res_mv (PASS), -0.5 mV (FAIL) / 0 (PASS); holdlong = hold (FAIL) / + 0.5 s (PASS)
+#    res_*         each method's resolution ret_res_mv + 0.5 mV (FAIL) / ret_res_mv (PASS); the bracket
+#        (lowest kept - highest lost) of each corner/method/state likewise
+#    corners_*     corner set empty, one missing, listed without results, results not listed, one
+#        extra, repeated (FAIL); equal, reordered (PASS); temp ci_temp +/- 1 (FAIL)
+#    found_*, range_*  a DRV not found (each corner/method/state); m1 no failure down to vbot; m2
+#        failure only at lo (assumed); vtop/hi at the worst DRV (FAIL) / 0.5 mV above (PASS); vbot /
+#        lo at the lowest failure (FAIL for vbot + 0.5 mV and lo) / (PASS for vbot, lo - 0.5 mV)
+#    leak_*        state lost at vret, leakage 0 / negative (FAIL), 1e-30 A (PASS), no leakage result,
+#        bench at spec vret + 0.5 mV (FAIL)
+# B. ret::judge (DRVs only) on made-up figures: |DRV1-DRV0| ret_balance_mv +/- 0.5 mV, methods
+#    apart by ret_agree_mv + 0.5 mV, a DRV not found, corner set empty / missing / extra
+# C. method 2's verdict (ret::m2_judge, no simulation):
+#   m2_flip_*        a step whose Q reads the stored
 #                    value after the restore but whose storage nodes had crossed at the end of the hold
 #                    (N1 > N2 for hold-0, N1 < N2 for hold-1) must count as LOST, and the old Q-only
 #                    criterion must have passed it (else the case shows nothing). Records of ss_mm sample
@@ -20,11 +40,239 @@
 #   m2_noise_floor   nodes on the stored side by 1e-16 V only (a 0 V hold), Q right         must be LOST
 #                    (ret::NODE_RES: a difference below 1 uV is not resolved by the solver)
 #   m2_no_nodes      a log without the hold-node line must be an error, not a verdict
+# D. unbalanced    a copy of the netlist with I1 P 0.42 um / N 1.00 um (ad/as/pd/ps scaled with w),
+#                  simulated by method 1 (loop-cut sweep, every CI corner, one ngspice session);
+#                  the judge must fail on imbalance                                      must FAIL
+#                  (method 2 is not re-run here for run time: its figures are set to method 1's)
 # Run: tclsh tests/12_damage_retention.tcl   (netlist: RET_NETLIST or the extracted one)
 source [file join [file dirname [info script]] testlib.tcl]
 source $::REPO/scripts/ret_lib.tcl
-set bal [spec::get ret_balance_mv]; set agr [spec::get ret_agree_mv]
+set bal [spec::get ret_balance_mv]; set agr [spec::get ret_agree_mv]; set rmv [spec::get ret_res_mv]
 set corners [spec::get ci_corners]
+
+# one case: run JUDGE (a command prefix taking the data), want PASS or FAIL; for FAIL, PAT (glob) must
+# match at least one reason and every reason must match PAT or one of ALSO
+proc jcase {name judge data want {pat ""} {also {}}} {
+    if {[catch {{*}$judge $data} j]} {
+        puts "case $name: TEST ERROR: the judge threw: $j"
+        figure damage_$name 0 bool "= 1 (the judge threw: test error)"
+        check 0 "$name: TEST ERROR: the judge threw ($j)"
+        return
+    }
+    set whys [dict get $j why]
+    set got [expr {[dict get $j ok] ? "PASS" : "FAIL"}]
+    if {$want eq "PASS"} {
+        set good [expr {$got eq "PASS"}]
+        set say "must PASS"
+    } else {
+        set hit [llength [lsearch -all -glob $whys $pat]]
+        set stray {}
+        foreach w $whys {
+            if {[string match $pat $w]} continue
+            set allowed 0
+            foreach a $also { if {[string match $a $w]} { set allowed 1 } }
+            if {!$allowed} { lappend stray $w }
+        }
+        set good [expr {$got eq "FAIL" && $hit > 0 && ![llength $stray]}]
+        set say "must FAIL for '$pat'[expr {[llength $stray] ? " (other reasons: [join $stray {; }])" : ""}]"
+    }
+    puts "case $name: judge $got ([join $whys {; }])"
+    figure damage_$name [expr {$good ? 1 : 0}] bool "= 1 ($say)"
+    check $good "$name: judge says $got, $say"
+}
+
+# ==== A. the whole gate on damaged copies of the real results
+make_target retention
+set f [open $::REPO/build/retention/run/results.tcl]; set REAL [read $f]; close $f
+set J {ret::judge_results}
+# DRV (mV) of corner c, method m, state s
+proc dmv {res c m s} { return [expr {[dict get $res $c $m drv$s]*1000.0}] }
+# set a DRV (mV); its highest lost supply moves with it (the bracket is kept)
+proc setdrv {resv c m s mv} {
+    upvar $resv R
+    set v [dict get $R $c $m drv$s]; set f [dict get $R $c $m fail$s]
+    set nv [expr {$mv/1000.0}]
+    dict set R $c $m drv$s $nv
+    dict set R $c $m fail$s [expr {$nv - ($v - $f)}]
+}
+proc cmax {res c} {
+    set x ""
+    foreach m {m1 m2} { foreach s {0 1} { set v [dmv $res $c $m $s]; if {$x eq "" || $v > $x} { set x $v } } }
+    return $x
+}
+# shift every DRV (and failure) of a corner by d mV
+proc shiftc {resv c d} {
+    upvar $resv R
+    foreach m {m1 m2} { foreach s {0 1} { setdrv R $c $m $s [expr {[dmv $R $c $m $s] + $d}] } }
+}
+# keep corner c's worst DRV where it was (vret rule untouched by a case about something else)
+proc keepmax {resv c mx} { upvar $resv R; shiftc R $c [expr {$mx - [cmax $R $c]}] }
+proc other {m} { return [expr {$m eq "m1" ? "m2" : "m1"}] }
+
+jcase real_undamaged $J $REAL PASS
+
+# ---- imbalance, both signs, each corner and method, just over / just under
+foreach c $corners {
+    foreach m {m1 m2} {
+        foreach {sg sname} {1 d1gt -1 d0gt} {
+            foreach {T tn want} [list [expr {$bal + 0.5}] over FAIL [expr {$bal - 0.5}] under PASS] {
+                set R $REAL
+                set mx [cmax $R $c]
+                set o [other $m]
+                set mu [expr {([dmv $R $c $m 0] + [dmv $R $c $m 1])/2.0}]
+                set mo [expr {([dmv $R $c $o 0] + [dmv $R $c $o 1])/2.0}]
+                setdrv R $c $m 0 [expr {$mu - $sg*$T/2.0}]; setdrv R $c $m 1 [expr {$mu + $sg*$T/2.0}]
+                setdrv R $c $o 0 [expr {$mo - $sg*$T/4.0}]; setdrv R $c $o 1 [expr {$mo + $sg*$T/4.0}]
+                keepmax R $c $mx
+                set side [expr {$sg > 0 ? "DRV1 above DRV0" : "DRV0 above DRV1"}]
+                jcase imb_${c}_${m}_${sname}_$tn $J $R $want "imbalance: corner $c, method $m, state DRV1-DRV0: * ($side)"
+            }
+        }
+    }
+}
+# ---- agreement, m2 above and below m1, each corner and state, just over / just under
+foreach c $corners {
+    foreach s {0 1} {
+        foreach {dir dn} {1 m2hi -1 m2lo} {
+            foreach {A tn want} [list [expr {$agr + 0.5}] over FAIL [expr {$agr - 0.5}] under PASS] {
+                set R $REAL
+                set mx [cmax $R $c]
+                setdrv R $c m2 $s [expr {[dmv $R $c m1 $s] + $dir*$A}]
+                keepmax R $c $mx
+                set side [expr {$dir > 0 ? "m2 above m1" : "m2 below m1"}]
+                jcase agr_${c}_${s}_${dn}_$tn $J $R $want "agreement: corner $c, method m1 vs m2, state $s: * ($side)"
+            }
+        }
+    }
+}
+# ---- the vret rule: every DRV shifted so that the worst lands where the case needs it
+set vret_mv [expr {[spec::get vret]*1000.0}]
+set step_hi [expr {$vret_mv - [spec::get vret_guard_mv]}]          ;# worst above this: rule = vret + round
+set step_lo [expr {$step_hi - [spec::get vret_round_mv]}]          ;# worst at or below: rule = vret - round
+set w0 ""; foreach c $corners { set x [cmax $REAL $c]; if {$w0 eq "" || $x > $w0} { set w0 $x } }
+proc shiftall {res d} { foreach c [spec::get ci_corners] { shiftc res $c $d }; return $res }
+jcase vret_rule_worst_above_step $J [shiftall $REAL [expr {$step_hi + 0.5 - $w0}]] FAIL "vret: corner all, method all, state all: * too low for the rule's*"
+jcase vret_rule_worst_at_step    $J [shiftall $REAL [expr {$step_hi - $w0}]] PASS
+jcase vret_rule_worst_at_lower   $J [shiftall $REAL [expr {$step_lo - $w0}]] FAIL "vret: corner all, method all, state all: * too high for the rule's*"
+jcase vret_rule_worst_above_lower $J [shiftall $REAL [expr {$step_lo + 0.5 - $w0}]] PASS
+# spec vret itself off the rule (the leakage bench ran at the same vret: only the rule is at stake)
+proc judge_over {over res} { return [ret::judge_results $res $over] }
+foreach {dv dn pat} [list 0.5 hi05 "too high for" -0.5 lo05 "too low for" [spec::get vret_round_mv] hi_step "too high for" \
+                         [expr {-[spec::get vret_round_mv]}] lo_step "too low for"] {
+    set v [expr {($vret_mv + $dv)/1000.0}]
+    jcase vret_spec_$dn [list judge_over [dict create vret $v]] [dict replace $REAL vret $v] FAIL \
+        "vret: corner all, method all, state all: * $pat the rule's*"
+}
+# ---- hold-time convergence
+set PR [dict get $REAL params]
+foreach c $corners {
+    foreach s {0 1} {
+        jcase hold_lost_${c}_$s $J [dict replace $REAL $c [dict replace [dict get $REAL $c] m2 [dict replace [dict get $REAL $c m2] holdlong_kept$s 0]]] FAIL \
+            "holdlong: corner $c, method m2, state $s: * lost the state*"
+    }
+}
+set R $REAL; dict unset R [lindex $corners 0] m2 holdlong_kept1
+jcase hold_not_run_[lindex $corners 0]_1 $J $R FAIL "holdlong: corner [lindex $corners 0], method m2, state 1: long hold not run"
+proc withp {res args} { set P [dict get $res params]; foreach {k v} $args { dict set P $k $v }; return [dict replace $res params $P] }
+jcase hold_dv_over     $J [withp $REAL holdlong_dv [expr {($rmv + 0.5)/1000.0}]] FAIL "holdlong_dv: corner all, method m2, state all:*"
+jcase hold_dv_at_limit $J [withp $REAL holdlong_dv [expr {$rmv/1000.0}]] PASS
+jcase hold_dv_below0   $J [withp $REAL holdlong_dv -0.0005] FAIL "holdlong_dv: corner all, method m2, state all:*"
+jcase hold_dv_zero     $J [withp $REAL holdlong_dv 0.0] PASS
+jcase hold_len_equal   $J [withp $REAL holdlong [dict get $PR hold]] FAIL "holdlong_len: corner all, method m2, state all:*"
+jcase hold_len_longer  $J [withp $REAL holdlong [expr {[dict get $PR hold] + 0.5}]] PASS
+# ---- resolution of each method (parameters) and the bracket each search reached
+jcase res_m1_over     $J [withp $REAL fine [expr {($rmv + 0.5)/1000.0}]] FAIL "resolution: corner all, method m1, state all:*"
+jcase res_m1_at_limit $J [withp $REAL fine [expr {$rmv/1000.0}]] PASS
+set n2 [expr {pow(2,[dict get $PR nstep])}]
+jcase res_m2_over     $J [withp $REAL hi [expr {[dict get $PR lo] + ($rmv + 0.5)/1000.0*$n2}]] FAIL "resolution: corner all, method m2, state all:*"
+jcase res_m2_at_limit $J [withp $REAL hi [expr {[dict get $PR lo] + $rmv/1000.0*$n2}]] PASS
+foreach c $corners {
+    foreach m {m1 m2} {
+        foreach s {0 1} {
+            foreach {x tn want} [list [expr {$rmv + 0.5}] over FAIL $rmv at_limit PASS] {
+                set R $REAL
+                dict set R $c $m fail$s [expr {[dict get $R $c $m drv$s] - $x/1000.0}]
+                jcase bracket_${c}_${m}_${s}_$tn $J $R $want "bracket: corner $c, method $m, state $s:*"
+            }
+        }
+    }
+}
+# ---- corner set and temperature
+set R $REAL; foreach c $corners { dict unset R $c }; dict set R corners {}
+jcase corners_empty $J $R FAIL "corners: corner all, method all, state all:*" {{vret: *}}
+foreach c $corners {
+    set R $REAL; dict unset R $c; dict set R corners [lsearch -all -inline -not -exact $corners $c]
+    jcase corners_missing_$c $J $R FAIL "corners: corner all, method all, state all:*" {{vret: *}}
+}
+set last [lindex $corners end]
+set R $REAL; dict unset R $last
+jcase corners_listed_no_results $J $R FAIL "corners: corner all, method all, state all:*" {{vret: *}}
+set R $REAL; dict set R corners [lrange $corners 0 end-1]
+jcase corners_results_not_listed $J $R FAIL "corners: corner all, method all, state all:*"
+# a corner of the spec that is not a CI corner (spec corners minus ci_corners), with results
+set xc [lindex [lmap c [spec::get corners] {expr {$c in $corners ? [continue] : $c}}] 0]
+set R $REAL; dict set R $xc [dict get $REAL [lindex $corners 0]]; dict set R corners [concat $corners $xc]
+jcase corners_extra_$xc $J $R FAIL "corners: corner all, method all, state all:*"
+set R $REAL; dict set R corners [concat $corners $last]
+jcase corners_repeated $J $R FAIL "corners: corner all, method all, state all:*"
+jcase corners_equal $J $REAL PASS
+jcase corners_reordered $J [dict replace $REAL corners [lreverse $corners]] PASS
+set t [spec::get ci_temp]
+jcase temp_plus1  $J [dict replace $REAL temp [expr {$t + 1}]] FAIL "temp: corner all, method all, state all:*"
+jcase temp_minus1 $J [dict replace $REAL temp [expr {$t - 1}]] FAIL "temp: corner all, method all, state all:*"
+# ---- every DRV found and inside its search range
+foreach c $corners {
+    foreach m {m1 m2} {
+        foreach s {0 1} {
+            set R $REAL; dict set R $c $m drv$s ""
+            jcase found_${c}_${m}_$s $J $R FAIL "found: corner $c, method $m, state $s:*" {{vret: *}}
+        }
+    }
+}
+set c0 [lindex $corners 0]
+set R $REAL; dict set R $c0 m1 fail0 ""
+jcase range_m1_no_failure $J $R FAIL "range: corner $c0, method m1, state 0: no failing supply*"
+set R $REAL; dict set R $c0 m2 fail0 [dict get $PR lo]
+jcase range_m2_failure_only_assumed $J $R FAIL "range: corner $c0, method m2, state 0: *not above lo*"
+# top and bottom of each method's range moved onto the DRVs / failures (and 0.5 mV clear of them)
+foreach m {m1 m2} {
+    set top [expr {$m eq "m1" ? "vtop" : "hi"}]; set bot [expr {$m eq "m1" ? "vbot" : "lo"}]
+    set vmax ""; set wc ""; set fmin ""; set fc ""
+    foreach c $corners {
+        foreach s {0 1} {
+            set v [dict get $REAL $c $m drv$s]; set f [dict get $REAL $c $m fail$s]
+            if {$vmax eq "" || $v > $vmax} { set vmax $v; set wc $c }
+            if {$fmin eq "" || $f < $fmin} { set fmin $f; set fc $c }
+        }
+    }
+    jcase range_${m}_${top}_at_drv   $J [withp $REAL $top $vmax] FAIL "range: corner $wc, method $m, state *: *not below $top*"
+    jcase range_${m}_${top}_above    $J [withp $REAL $top [expr {$vmax + 0.0005}]] PASS
+    if {$m eq "m1"} {
+        jcase range_m1_vbot_above_fail $J [withp $REAL vbot [expr {$fmin + 0.0005}]] FAIL "range: corner $fc, method m1, state *: *below vbot*"
+        jcase range_m1_vbot_at_fail    $J [withp $REAL vbot $fmin] PASS
+    } else {
+        jcase range_m2_lo_at_fail      $J [withp $REAL lo $fmin] FAIL "range: corner $fc, method m2, state *: *not above lo*"
+        jcase range_m2_lo_below_fail   $J [withp $REAL lo [expr {$fmin - 0.0005}]] PASS
+    }
+}
+# ---- leakage bench
+foreach c $corners {
+    foreach s {0 1} {
+        set R $REAL; dict set R $c leak $s state_ok 0
+        jcase leak_state_lost_${c}_$s $J $R FAIL "leakage: corner $c, method all, state $s: state not held*"
+    }
+}
+set R $REAL; dict set R $c0 leak 0 iret_A 0.0
+jcase leak_vret_zero $J $R FAIL "leakage: corner $c0, method all, state 0: leakage at vret*"
+set R $REAL; dict set R $c0 leak 0 iret_A 1e-30
+jcase leak_vret_tiny_positive $J $R PASS
+set R $REAL; dict set R $last leak 1 i18_A -1e-15
+jcase leak_1v80_negative $J $R FAIL "leakage: corner $last, method all, state 1: leakage at 1.8 V*"
+set R $REAL; dict unset R $last leak
+jcase leak_missing_$last $J $R FAIL "leakage: corner $last, method all, state *: no leakage result"
+jcase leak_bench_vret_off_05mV $J [dict replace $REAL vret [expr {[spec::get vret] + 0.0005}]] FAIL "leakage: corner all, method all, state all: leakage bench at vret*"
+
+# ==== B. the DRV-only judge (ret::judge) on made-up figures
 proc figs_from {spec} {
     # spec: corner -> {m1d0 m1d1 m2d0 m2d1} in mV
     set figs [dict create]
@@ -38,22 +286,21 @@ proc figs_from {spec} {
     }
     return $figs
 }
-proc expect {name figs want} {
-    set j [ret::judge $figs]
-    set got [expr {[dict get $j ok] ? "PASS" : "FAIL"}]
-    puts "case $name: judge $got ([join [dict get $j why] {; }])"
-    figure damage_$name [expr {$got eq $want}] bool "= 1 (judge must $want)"
-    check [expr {$got eq $want}] "$name: judge says $got, must $want"
-}
 set base [dict create]
 foreach c $corners { dict set base $c {120.0 120.0 120.0 120.0} }
 foreach c $corners {
     set o [expr {120.0 + $bal + 0.5}]; set u [expr {120.0 + $bal - 0.5}]
-    expect bal_over_$c   [figs_from [dict replace $base $c [list 120.0 $o 120.0 $o]]] FAIL
-    expect bal_under_$c  [figs_from [dict replace $base $c [list 120.0 $u 120.0 $u]]] PASS
-    expect agree_over_$c [figs_from [dict replace $base $c [list 120.0 120.0 [expr {120.0 + $agr + 0.5}] 120.0]]] FAIL
-    expect missing_$c    [figs_from [dict replace $base $c [list 120.0 {} 120.0 120.0]]] FAIL
+    jcase bal_over_$c   ret::judge [figs_from [dict replace $base $c [list 120.0 $o 120.0 $o]]] FAIL "imbalance: corner $c, method m?, state DRV1-DRV0:*"
+    jcase bal_under_$c  ret::judge [figs_from [dict replace $base $c [list 120.0 $u 120.0 $u]]] PASS
+    jcase agree_over_$c ret::judge [figs_from [dict replace $base $c [list 120.0 120.0 [expr {120.0 + $agr + 0.5}] 120.0]]] FAIL "agreement: corner $c, method m1 vs m2, state 0:*"
+    jcase missing_$c    ret::judge [figs_from [dict replace $base $c [list 120.0 {} 120.0 120.0]]] FAIL "found: corner $c, method m1, state 1:*"
 }
+jcase judge_empty ret::judge [dict create] FAIL "corners: corner all, method all, state all:*"
+jcase judge_missing_corner ret::judge [figs_from [dict remove $base $last]] FAIL "corners: corner all, method all, state all:*"
+jcase judge_extra_corner ret::judge [figs_from [dict replace $base $xc {120.0 120.0 120.0 120.0}]] FAIL "corners: corner all, method all, state all:*"
+jcase judge_base ret::judge [figs_from $base] PASS
+
+# ==== C.
 # ---- method 2 verdict: storage nodes at the end of the hold AND Q after the restore
 proc m2case {name s rec want} {
     # rec: {V kept(as recorded by the old run) n1 n2 q}; want: kept 0|1 under the new criterion
@@ -108,27 +355,27 @@ m2case m2_noise_floor 1 {0.00000 1 -3.52973E-17 -4.63115E-17 1.8} 0
 set rc [catch {ret::tran_parse "QEND 0 -2.89563E-08\n" {0} synthetic} e]
 figure damage_m2_no_nodes $rc bool "= 1 (missing hold nodes must be an error)"
 check $rc "m2_no_nodes: a log without HOLDNODES is an error ($e)"
-# ---- real simulation of an unbalanced copy
+# ==== D. real simulation of an unbalanced copy (a tool error is a test error, never "caught")
 set nlpath [expr {[info exists ::env(RET_NETLIST)] && $::env(RET_NETLIST) ne "" ? $::env(RET_NETLIST) : "$::REPO/build/cells/ret_msff/ret_msff.pex.spice"}]
 if {![file exists $nlpath]} { make_target $nlpath }
-set D $::REPO/build/damage/retention
+set D $::REPO/build/damage/retention/run_[pid]
 file delete -force $D; file mkdir $D
 set nl [ret::load_netlist $nlpath]
 set v [ret::variant $nl ret_msff {junctions 1 probes 0 cut 0 widths {I1P 0.42 I1N 1.00}}]
 set f [open $D/ret_msff_unbal.spice w]; puts -nonewline $f [dict get $v text]; close $f
 set nlu [ret::load_netlist $D/ret_msff_unbal.spice]
 puts "unbalanced copy: $D/ret_msff_unbal.spice widths [ret::widths $nlu]"
-set r1 [ret::dc_drv $nlu $corners [spec::get ci_temp] $D/m1 unbal]
-set figs [dict create]
-foreach c $corners {
-    foreach s {0 1} {
-        dict set figs $c m1 drv$s [dict get $r1 $c drv$s]
-        dict set figs $c m2 drv$s [dict get $r1 $c drv$s]
+if {[catch {ret::dc_drv $nlu $corners [spec::get ci_temp] $D/m1 unbal} r1]} {
+    figure damage_unbalanced 0 bool "= 1 (method 1 did not run: test error)"
+    check 0 "unbalanced: TEST ERROR: method 1 did not run ($r1)"
+} else {
+    set figs [dict create]
+    foreach c $corners {
+        foreach s {0 1} {
+            dict set figs $c m1 drv$s [dict get $r1 $c drv$s]
+            dict set figs $c m2 drv$s [dict get $r1 $c drv$s]
+        }
     }
+    jcase unbalanced ret::judge $figs FAIL "imbalance: corner *, method m?, state DRV1-DRV0:*"
 }
-set j [ret::judge $figs]
-puts [join [lsearch -all -inline [dict get $j lines] *m1_*] \n]
-set caught [expr {![dict get $j ok] && [llength [lsearch -all [dict get $j why] *DRV1-DRV0*]]}]
-figure damage_unbalanced [expr {$caught ? 1 : 0}] bool "= 1 (imbalance must be caught)"
-check $caught "unbalanced copy (I1 P 0.42 / N 1.00) caught as imbalanced: [join [dict get $j why] {; }]"
 finish
