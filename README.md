@@ -4,8 +4,10 @@ Standard cells and test structures for SKY130 (`sky130A`) for a university shutt
 retention-voltage and random-bit experiments. This first spine carries one central cell,
 `ret_msff` (the master-slave flip-flop of Calhoun & Chandrakasan's canary paper, Fig. 4, T1-T4 and
 I1-I4, re-sized for SKY130 so its hold-0 and hold-1 failure voltages balance), through every
-sign-off step, with the row cells `tap_slice` and `fill_slice` it needs. The other 15 cells of the
-release are on the unmet list (`unmet.tsv`).
+sign-off step, with the row cells `tap_slice` and `fill_slice` it needs. Everything of the product
+not built yet (15 cells, 17 datasheets, 5 assemblies, 14 Liberty corners, the floor-plan rules, the
+use-case acceptances and planted faults, figures not met, views) is on the unmet list
+(`unmet.tsv`), derived from the spec's list of deliverables.
 
 ## Set-up on a fresh machine: two commands
 
@@ -19,7 +21,8 @@ prints the unmet list, runs `make test` and ends with the `N passed, N failed` l
 machine's `PDK_ROOT` (the kits), `FLOW_HOME` (OpenROAD-flow-scripts) and `PYTHON_EXE` (a Python
 with the `klayout` module) in the environment.
 
-Any kit other than `sky130A` (`PDK=...`) stops every entry point with an error that says `nokit`.
+Any kit other than `sky130A` (`PDK=...`) stops every entry point with an error that says `nokit`
+(the gate tries the made-up name `nokit`; no other kit is named anywhere).
 
 ## What the main job makes (`make all`), and where
 
@@ -37,6 +40,7 @@ Any kit other than `sky130A` (`PDK=...`) stops every entry point with an error t
 | `verif` | the function, cross-check and XOR benches | `build/func/`, `build/xcheck/`, `build/xor/` |
 | `spread`, `datasheet` | Monte Carlo of DRV0/DRV1 under local mismatch (tt_mm, fixed seeds, 40 samples) with a method-2 re-check; the one-page datasheet; `make datasheet_commit` copies it to `cells/ret_msff/datasheet.md` | `build/spread/`, `build/datasheet/` |
 | `figures` | the closing-note figures with their commands | `reports/figures.md` |
+| `unmet` | the unmet list derived from spec `deliverables` (not part of `make all`; gate 13 checks the committed copy) | `unmet.tsv` |
 
 Studies that are not part of `make all` (long): `make sizing` (the I1 width sweep that chose the
 sizes, `reports/sizing.md`) and `make retention_report` (hold-time study, `reports/retention.md`).
@@ -52,13 +56,20 @@ sizes, `reports/sizing.md`) and `make retention_report` (hold-time study, `repor
 | `05_liberty` | OpenSTA reads the Liberty with no warning, values read back, a small netlist timed under the spec's SDC |
 | `06_consistency_lef`, `06_consistency_lib` | committed LEF/.mag equal the regenerated ones, LEF pins on their shapes; committed Liberty within 1 % / 0.5 ps of the regenerated one; Verilog specify = Liberty |
 | `07_crosscheck` | each Liberty entry type and reported figure against an independent bench; one arc re-simulated within 5 % / 2 ps |
-| `08_retention` | DRV0/DRV1 at tt and ss by both methods, agreement, balance within the spec's margin |
+| `08_retention` | DRV0/DRV1 at exactly the CI corners by both methods: found and inside the search range, resolution and hold convergence within `ret_res_mv`, agreement, balance within the margin, `vret` equal to the spec's rule (worst DRV + 100 mV rounded up to 50 mV), leakage bench at `vret` |
 | `08_datasheet` | the mismatch spread (draws applied, repeatable, method-2 re-check) and the committed datasheet equal to the regenerated one |
 | `09_xor` | no cell of `sky130_fd_sc_hd` equals any of ours (diff, tap, poly, li1, met1) |
 | `10_block` | the routed block: KLayout 0, Magic 0, LVS match, no timing or limit violation |
 | `11_spec` | the block's SDC, derates, limits and corner-RC pairs equal the spec's |
 | `12_damage_*` | damaged copies and just-past-the-limit cases that each gate must catch |
-| `13_unmet` | every built cell has all its views; the cells not built yet are on the unmet list (the runner fails a stale or unlisted row) |
+| `13_unmet` | every deliverable of spec `deliverables` is met or is a row of `unmet.tsv` exactly as derived (target, measured now); every built cell has all its views (the runner fails a stale or unlisted row) |
+
+How the gates judge (issue 5): a damage case counts as caught only when the check it names fails,
+for the reason it names (rule, key, pin, entry); a tool that does not run or gives no verdict is a
+test error, never a catch. Every limit has a case just past it on each side and one just inside
+that must pass. Limits are counts and values, never wall-clock times (times are printed only).
+A tool's complaint about its input (a malformed `.mag` line, a netgen message about a netlist)
+stops the step with the file and line and leaves the previous outputs untouched.
 
 ## The cell `ret_msff`
 
@@ -87,7 +98,7 @@ one-page datasheet: `cells/ret_msff/datasheet.md`.
 | `block/` | the routed test block (shift register of `ret_msff` with `tap_slice` and `fill_slice`) |
 | `tests/` | the gates `NN_<gate>.tcl`, run by `tests/run.tcl`; `tests/cases/` inputs we write, `tests/fixtures/` inputs from elsewhere |
 | `reports/` | short committed reports (sizing sweep, retention, figures) |
-| `unmet.tsv` | the unmet list: figure, target, measured |
+| `unmet.tsv` | the unmet list: check, figure, target, measured; written by `make unmet` from spec `deliverables` |
 | `build/` | every output (GDS, extraction, Liberty, runs, logs); never committed |
 
 ## Tools
