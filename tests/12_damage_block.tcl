@@ -16,11 +16,19 @@
 #            delay (set_input_delay -min on D) = delay - D hold slack -/+ 0.01 ns: violation / none;
 #            a Liberty copy with ret_msff CK->Q cell_fall halved: the CK->Q-fall path's slack moves
 #            by 0.5 x (its arc delay) x derate_late, and the sign-off WNS by the expected amount.
+# A case counts as caught only through the check it names: KLayout by a new item of the rule
+# broken (m1.2), Magic by new errors of that rule (met1.2; LU.2/LU.3 for the tap), LVS by a netgen
+# verdict other than a match in a complete report, STA by the sign-off's setup/hold violation line.
+# A tool that did not run, crashed or gave no verdict (KLayout exit != 0 or no report; Magic without
+# MAGIC_DRC_COUNT/MAGIC_EXT_DONE; netgen without LVS_DONE or "Final result"; OpenSTA without
+# STA_DONE) is a TEST ERROR: the test fails and the case is not caught.
+# The limits here are one-sided (space >= m1.2, latch-up distance, slack >= 0): each has its case
+# just past (must fail) and just inside (must pass); the LVS cases are verdicts.
 # Works on copies under build/damage/block/run_<pid>/ (removed when the test passes); build/block is
 # only read, after `make block block_signoff`. Run: tclsh tests/12_damage_block.tcl   (NUM_CORES=2)
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 cd $::REPO
-set T0 [clock milliseconds]
+set T0 [clock milliseconds]   ;# for the information figure at the end only
 set kit [spec::check_kit]
 set pdk $::env(PDK_ROOT)/$kit
 set blk [spec::get blk_name]
@@ -31,6 +39,12 @@ set py $::env(PYTHON_EXE)
 set thr [expr {[info exists ::env(NUM_CORES)] ? $::env(NUM_CORES) : 2}]
 proc rd {p} { set fh [open $p r]; set t [read $fh]; close $fh; return $t }
 proc wr {p t} { set fh [open $p w]; puts -nonewline $fh $t; close $fh }
+# A tool error fails the test (TEST ERROR), except inside the harness probes at the end, which
+# break a tool's input on purpose and must be classed as tool errors (never as catches).
+set ::PROBE 0; set ::PROBE_HITS 0
+proc terr {msg} {
+    if {$::PROBE} { puts "probe: tool error seen: $msg"; incr ::PROBE_HITS } else { check 0 "TEST ERROR: $msg" }
+}
 proc secs {} { format %.1f [expr {([clock milliseconds] - $::T0) / 1000.0}] }
 
 # ---- the block and its sign-off (sign-off exits 1 while KLayout still flags the cells' implants:
@@ -174,9 +188,13 @@ regexp -line {DMG m1 (.*)$} $out -> m1_what
 # ---- KLayout: the sign-off's deck and options on the control and the two met1 copies
 proc klayout_run {name} {
     global D pdk kit blk thr
+    file delete -force $D/gds/$name.lyrdb
     lassign [run klayout -b -r $pdk/libs.tech/klayout/drc/${kit}_mr.drc -rd input=$D/gds/$name.gds \
         -rd top_cell=$blk -rd report=$D/gds/$name.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=$thr] rc out
     wr $D/gds/$name.klayout.log $out
+    # tool error: KLayout failed or wrote no report (a missing report would read as 0 items)
+    set ::KERR($name) [expr {$rc != 0 || ![file exists $D/gds/$name.lyrdb] || ![regexp {<report-database>} [rd $D/gds/$name.lyrdb]]}]
+    if {$::KERR($name)} { terr "KLayout on $name.gds: exit $rc, report [expr {[file exists $D/gds/$name.lyrdb] ? "incomplete" : "missing"}] ($D/gds/$name.klayout.log)" }
     return $D/gds/$name.lyrdb
 }
 # items of a report as "category|values" (a multiset as a dict of counts)
@@ -200,15 +218,16 @@ set kbase_signoff [items $I/klayout_drc.lyrdb]
 set kj [judge klayout [klayout_run control]]
 set kbase [items $D/gds/control.lyrdb]
 figure block_dmg_klayout_control [jget $kj klayout_drc_items] items "== sign-off's [S klayout_drc_items], same items (copy written back unchanged)"
-check [expr {[jget $kj klayout_drc_items] eq [S klayout_drc_items] && [count [newitems $kbase_signoff $kbase]] == 0 && [count [newitems $kbase $kbase_signoff]] == 0}] \
+check [expr {!$KERR(control) && [jget $kj klayout_drc_items] eq [S klayout_drc_items] && [count [newitems $kbase_signoff $kbase]] == 0 && [count [newitems $kbase $kbase_signoff]] == 0}] \
     "KLayout control copy gives exactly the sign-off's items"
 foreach {tag lim} {bad "> 0 new (space m1.2 - 0.01 um)" ok "== 0 new (space = m1.2 0.14 um)"} {
     set j [judge klayout [klayout_run m1_$tag]]
     set new [newitems $kbase [items $D/gds/m1_$tag.lyrdb]]
     set cats [lsort -unique [lmap k [dict keys $new] { lindex [split $k |] 0 }]]
     figure block_dmg_klayout_m1space_$tag [count $new] "new items" "$lim; judge: [jget $j klayout_drc_items] items, new rules {$cats}"
+    if {$KERR(m1_$tag)} continue
     if {$tag eq "bad"} {
-        check [expr {[count $new] > 0 && $cats eq "m1.2" && [dict get $j rc] != 0}] "KLayout catches met1 space 0.13 um (m1.2): $m1_what"
+        check [expr {[count $new] > 0 && $cats eq "m1.2" && [dict get $j rc] != 0 && [lsearch -glob [dict get $j fails] {KLayout DRC: * items}] >= 0}] "KLayout catches met1 space 0.13 um by rule m1.2 (new {$cats}): $m1_what"
     } else {
         check [expr {[count $new] == 0 && [jget $j klayout_drc_items] eq [jget $kj klayout_drc_items]}] "KLayout: met1 space exactly 0.14 um adds no item"
     }
@@ -221,31 +240,65 @@ proc magic_pair {a b} {
     foreach n [list $a $b] {
         if {$n eq ""} continue
         file mkdir $D/mag_$n
-        append cmd "bash $::REPO/tools/magic.sh $::REPO/scripts/block_magic.tcl $D/gds/$n.gds $blk $D/mag_$n > $D/mag_$n/magic.log 2>&1 & "
+        file delete -force $D/mag_$n/magic.rc
+        append cmd "( bash $::REPO/tools/magic.sh $::REPO/scripts/block_magic.tcl $D/gds/$n.gds $blk $D/mag_$n > $D/mag_$n/magic.log 2>&1; echo \$? > $D/mag_$n/magic.rc ) & "
     }
     append cmd wait
     run bash -c $cmd
 }
+# tool error: magic.sh failed, or Magic gave no DRC count or no extraction (the judge would read
+# "none", which is not a verdict on the layout)
+proc magic_err {n} {
+    set d $::D/mag_$n
+    set rc [expr {[file exists $d/magic.rc] ? [string trim [rd $d/magic.rc]] : "none"}]
+    set log [expr {[file exists $d/magic.log] ? [rd $d/magic.log] : ""}]
+    set bad [expr {$rc ne "0" || ![regexp {MAGIC_DRC_COUNT \d+} $log] || ![regexp {MAGIC_EXT_DONE} $log] || ![file exists $d/magic_drc.txt]}]
+    if {$bad} { terr "Magic on $n.gds: exit $rc, completion lines [regexp -all {MAGIC_DRC_COUNT|MAGIC_EXT_DONE} $log]/2 ($d/magic.log)" }
+    return $bad
+}
+# errors per Magic rule (the rule name in brackets at the end of the rule text), from magic_drc.txt
+proc magic_rules {n} {
+    set r {}
+    foreach line [lrange [split [string trim [rd $::D/mag_$n/magic_drc.txt]] \n] 1 end] {
+        lassign [split $line \t] c why
+        if {![regexp {\(([^()]+)\)\s*$} $why -> rule]} { set rule $why }
+        dict incr r $rule $c
+    }
+    return $r
+}
+proc magic_new {base n} {
+    set new {}
+    dict for {k c} [magic_rules $n] { set b [expr {[dict exists $base $k] ? [dict get $base $k] : 0}]; if {$c > $b} { dict set new $k [expr {$c - $b}] } }
+    return $new
+}
 magic_pair control notap
 magic_pair cut m1_bad
 magic_pair m1_ok ""
+set MERR {}
+foreach n {control notap cut m1_bad m1_ok} { dict set MERR $n [magic_err $n] }
 proc mj {n} { judge magic $::D/mag_$n/magic.log $::D/mag_$n/magic_drc.txt }
 set mc [mj control]
 set mbase [jget $mc magic_drc_count]
 figure block_dmg_magic_control $mbase errors "== sign-off's [S magic_drc_count]"
-check [expr {[string is integer -strict $mbase] && $mbase == [S magic_drc_count]}] "Magic control copy gives the sign-off's count"
-set mn [mj notap]
-set lu [regexp -all -line {\(LU\.[23]\)} [rd $D/mag_notap/magic_drc.txt]]
-figure block_dmg_magic_notap [jget $mn magic_drc_count] errors "> control $mbase, with LU.2/LU.3 ($lu rule lines); [jget $mn magic_drc_rules]"
-check [expr {[string is integer -strict [jget $mn magic_drc_count]] && [jget $mn magic_drc_count] > $mbase && $lu > 0 && [dict get $mn rc] != 0}] \
-    "Magic drc(full) catches a removed tap_slice (latch-up distance)"
-foreach {tag lim} [list bad "> control $mbase (space 0.13 um)" ok "== control $mbase (space 0.14 um)"] {
+check [expr {![dict get $MERR control] && [string is integer -strict $mbase] && $mbase == [S magic_drc_count]}] "Magic control copy gives the sign-off's count"
+set mrbase [expr {[dict get $MERR control] ? {} : [magic_rules control]}]
+if {![dict get $MERR control] && ![dict get $MERR notap]} {
+    set mn [mj notap]
+    set new [magic_new $mrbase notap]
+    set lu [lsearch -all -inline -regexp [dict keys $new] {^LU\.[23]$}]
+    figure block_dmg_magic_notap [jget $mn magic_drc_count] errors "> control $mbase, new errors of LU.2/LU.3 (new: $new)"
+    check [expr {[llength $lu] > 0 && [dict get $mn rc] != 0 && [lsearch -glob [dict get $mn fails] {Magic drc(full): * errors}] >= 0}] \
+        "Magic drc(full) catches a removed tap_slice by the latch-up rules {$lu}"
+}
+foreach {tag lim} [list bad "> control $mbase, new errors of met1.2 (space 0.13 um)" ok "== control $mbase, no new rule (space 0.14 um)"] {
+    if {[dict get $MERR control] || [dict get $MERR m1_$tag]} continue
     set j [mj m1_$tag]
-    figure block_dmg_magic_m1space_$tag [jget $j magic_drc_count] errors "$lim [jget $j magic_drc_rules]"
+    set new [magic_new $mrbase m1_$tag]
+    figure block_dmg_magic_m1space_$tag [jget $j magic_drc_count] errors "$lim (new: [expr {[dict size $new] ? $new : "none"}])"
     if {$tag eq "bad"} {
-        check [expr {[string is integer -strict [jget $j magic_drc_count]] && [jget $j magic_drc_count] > $mbase}] "Magic catches met1 space 0.13 um"
+        check [expr {[dict keys $new] eq "met1.2" && [dict get $j rc] != 0 && [lsearch -glob [dict get $j fails] {Magic drc(full): * errors}] >= 0}] "Magic catches met1 space 0.13 um by rule met1.2 alone"
     } else {
-        check [expr {[jget $j magic_drc_count] eq $mbase}] "Magic: met1 space exactly 0.14 um adds no error"
+        check [expr {[dict size $new] == 0 && [jget $j magic_drc_count] eq $mbase}] "Magic: met1 space exactly 0.14 um adds no error"
     }
 }
 
@@ -254,10 +307,20 @@ proc lvs {name lay ref} {
     global D blk cdls pdk kit
     set ::env(LAY) $lay; set ::env(REF) $ref; set ::env(CDLS) $cdls; set ::env(TOP) $blk
     set ::env(SETUP) $pdk/libs.tech/netgen/${kit}_setup.tcl; set ::env(OUT) $D/lvs_$name.txt
+    file delete -force $D/lvs_$name.txt
     lassign [run netgen -batch source $::REPO/scripts/block_lvs.tcl] rc out
     wr $D/lvs_$name.log $out
-    return [judge lvs $D/lvs_$name.txt]
+    set j [judge lvs $D/lvs_$name.txt]
+    # tool error: netgen failed, did not finish the script, or wrote no final result (the judge would
+    # read a missing report as "fail")
+    set err [expr {$rc != 0 || ![regexp -line {^LVS_DONE} $out] || ![file exists $D/lvs_$name.txt] || ![regexp {Final result:} [rd $D/lvs_$name.txt]]}]
+    if {$err} { terr "netgen on $name: exit $rc, LVS_DONE [regexp -line {^LVS_DONE} $out], report [file exists $D/lvs_$name.txt] ($D/lvs_$name.log)" }
+    dict set j tool_error $err
+    return $j
 }
+# caught by LVS: a complete netgen run whose verdict is not a match
+proc lvs_caught {j} { expr {![dict get $j tool_error] && [jget $j lvs] eq "fail" && [jget $j lvs_final] ne "none" && [dict get $j rc] != 0 && [lsearch -exact [dict get $j fails] "LVS: fail"] >= 0} }
+proc lvs_match {j} { expr {![dict get $j tool_error] && [jget $j lvs] eq "match" && [dict get $j rc] == 0} }
 proc lvs_fig {name j lim} {
     figure block_dmg_lvs_$name [jget $j lvs] verdict "$lim ([jget $j lvs_final][expr {[jget $j lvs_flags] ne "none" ? "; [jget $j lvs_flags]" : ""}])"
 }
@@ -281,10 +344,10 @@ set lvs_ok [check [expr {[dict size $inst] == $bits}] "reference netlist has $bi
 # controls: the sign-off's own inputs, and Magic's extraction of the written-back control GDS
 set j [lvs control $I/$blk.lay.spice $I/$blk.pwr.v]
 lvs_fig control $j "match (unmodified sign-off inputs)"
-check [expr {[jget $j lvs] eq "match" && [dict get $j rc] == 0}] "LVS control: unmodified inputs match"
+check [lvs_match $j] "LVS control: unmodified inputs match"
 set j [lvs control_gds $D/mag_control/$blk.lay.spice $I/$blk.pwr.v]
 lvs_fig control_gds $j "match (control GDS copy re-extracted)"
-check [expr {[jget $j lvs] eq "match" && [dict get $j rc] == 0}] "LVS control: re-extracted control copy matches"
+check [expr {![dict get $MERR control] && [lvs_match $j]}] "LVS control: re-extracted control copy matches"
 if {$lvs_ok} {
     # (a) two bits' D nets swapped: the chain order broken
     set a [inst_of [expr {$bits / 4}]]; set b [inst_of [expr {3 * $bits / 4}]]
@@ -292,13 +355,13 @@ if {$lvs_ok} {
     wr $D/ref_dswap.v [ref_with [list $a [set_pin $ca D [pin_net $cb D]] $b [set_pin $cb D [pin_net $ca D]]]]
     set j [lvs dswap $I/$blk.lay.spice $D/ref_dswap.v]
     lvs_fig dswap $j "fail (D of bit [bit $a] and bit [bit $b] swapped in the reference)"
-    check [expr {[jget $j lvs] ne "match" && [dict get $j rc] != 0}] "LVS catches two bits' D nets swapped"
+    check [lvs_caught $j] "LVS catches two bits' D nets swapped"
     # (b) one ret_msff's D and CK swapped
     set c [inst_of [expr {$bits / 2}]]; set cc [dict get $inst $c]
     wr $D/ref_pinswap.v [ref_with [list $c [set_pin [set_pin $cc D [pin_net $cc CK]] CK [pin_net $cc D]]]]
     set j [lvs pinswap $I/$blk.lay.spice $D/ref_pinswap.v]
     lvs_fig pinswap $j "fail (bit [bit $c]: D and CK swapped in the reference)"
-    check [expr {[jget $j lvs] ne "match" && [dict get $j rc] != 0}] "LVS catches one ret_msff's D and CK swapped"
+    check [lvs_caught $j] "LVS catches one ret_msff's D and CK swapped"
 }
 # (c1) layout: a GDS copy without one li1-met1 via, re-extracted by Magic
 proc topnets {f} {
@@ -313,7 +376,7 @@ set n1 [expr {[file exists $D/mag_cut/$blk.lay.spice] ? [topnets $D/mag_cut/$blk
 regexp -line {DMG via (.*)$} $out -> via_what
 set j [lvs cut_gds $D/mag_cut/$blk.lay.spice $I/$blk.pwr.v]
 lvs_fig cut_gds $j "fail (via $via_what; top-level nets $n0 -> $n1)"
-check [expr {$n1 ne "none" && $n1 > $n0 && [jget $j lvs] ne "match" && [dict get $j rc] != 0}] "LVS catches a net cut in the layout (one via removed)"
+check [expr {![dict get $MERR cut] && $n1 ne "none" && $n1 > $n0 && [lvs_caught $j]}] "LVS catches a net cut in the layout (one via removed)"
 # (c2) extracted netlist copy: one flip-flop's D pin taken off its net (the wire deleted)
 set lay [rd $I/$blk.lay.spice]
 set k [string last ".subckt $blk " $lay]
@@ -326,7 +389,7 @@ set cutline [lreplace $line $di $di dmg_cut_net]
 wr $D/lay_cut.spice [string replace $lay $k end [string map [list $line [join $cutline " "]] [string range $lay $k end]]]
 set j [lvs cut_netlist $D/lay_cut.spice $I/$blk.pwr.v]
 lvs_fig cut_netlist $j "fail ([lindex $line 0] D: [lindex $line $di] -> dmg_cut_net in the extracted netlist)"
-check [expr {$cutline ne $line && [jget $j lvs] ne "match" && [dict get $j rc] != 0}] "LVS catches a wire deleted in the extracted netlist"
+check [expr {$cutline ne $line && [lvs_caught $j]}] "LVS catches a wire deleted in the extracted netlist"
 
 # ---- STA: scripts/block_sta.tcl, judged by the sign-off; a measurement script for the exact numbers
 proc sta_run {name sdc lib} {
@@ -334,7 +397,12 @@ proc sta_run {name sdc lib} {
     set ::env(LIB) $lib; set ::env(NETLIST) $I/$blk.v; set ::env(SDC) $sdc; set ::env(SPEF) $I/$blk.spef; set ::env(BLK) $blk
     lassign [run sta -no_init -exit $::REPO/scripts/block_sta.tcl] rc out
     wr $D/sta_$name.log $out
-    return [judge sta $D/sta_$name.log]
+    set j [judge sta $D/sta_$name.log]
+    # tool error: OpenSTA failed or did not reach STA_DONE (the judge would say "STA incomplete")
+    set err [expr {$rc != 0 || ![regexp -line {^STA_DONE} $out] || ![string is double -strict [jget $j sta_setup_wns]] || ![string is double -strict [jget $j sta_hold_wns]]}]
+    if {$err} { terr "OpenSTA on $name: exit $rc, STA_DONE [regexp -line {^STA_DONE} $out] ($D/sta_$name.log)" }
+    dict set j tool_error $err
+    return $j
 }
 wr $D/sta_measure.tcl {
 read_liberty $::env(LIB)
@@ -363,13 +431,16 @@ proc measure {sdc lib} {
     lassign [run sta -no_init -exit $D/sta_measure.tcl] rc out
     set m {}
     foreach line [lsearch -all -inline [split $out \n] {M *}] { foreach {k v} [lrange $line 1 end] { dict set m $k $v } }
+    # tool error: OpenSTA failed or a figure is missing
+    set miss [lmap k {ws wh qfall_slack qrise_slack ck_q_fall ck_q_rise from dhold_slack} { expr {[dict exists $m $k] ? [continue] : $k} }]
+    if {$rc != 0 || [llength $miss]} { terr "OpenSTA measurement with [file tail $lib]: exit $rc, missing {$miss}"; return {} }
     return $m
 }
 set sdc [rd $I/$blk.sdc]
 set j [sta_run control $I/$blk.sdc $I/[file tail $lib]]
 figure block_dmg_sta_control "[jget $j sta_setup_wns] / [jget $j sta_hold_wns]" "ns setup/hold WNS" \
     ">= 0, == sign-off's [S sta_setup_wns] / [S sta_hold_wns]"
-set sta_ok [check [expr {[dict get $j rc] == 0 && [jget $j sta_setup_wns] eq [S sta_setup_wns] && [jget $j sta_hold_wns] eq [S sta_hold_wns]}] \
+set sta_ok [check [expr {![dict get $j tool_error] && [dict get $j rc] == 0 && [jget $j sta_setup_wns] eq [S sta_setup_wns] && [jget $j sta_hold_wns] eq [S sta_hold_wns]}] \
     "STA control: unmodified inputs pass, same figures as the sign-off"]
 set m [measure $I/$blk.sdc $I/[file tail $lib]]
 puts "STA measured: $m"
@@ -383,9 +454,9 @@ if {$sta_ok && [dict size $m] >= 8} {
         set j [sta_run period_$tag $D/period_$tag.sdc $I/[file tail $lib]]
         figure block_dmg_sta_period_$tag [jget $j sta_setup_wns] "ns WNS" "$lim at period $p ns = $P - $ws [expr {$d < 0 ? "-" : "+"}] 0.01"
         if {$tag eq "bad"} {
-            check [expr {[dict get $j rc] != 0 && [jget $j sta_setup_wns] < 0 && [lsearch -glob [dict get $j fails] {setup violation*}] >= 0}] "STA catches the period 0.01 ns below the setup limit"
+            check [expr {![dict get $j tool_error] && [dict get $j rc] != 0 && [jget $j sta_setup_wns] < 0 && [dict get $j fails] eq [list "setup violation: [jget $j sta_setup_wns] ns"]}] "STA catches the period 0.01 ns below the setup limit (setup violation alone)"
         } else {
-            check [expr {[dict get $j rc] == 0 && [jget $j sta_setup_wns] >= 0}] "STA passes the period 0.01 ns above the setup limit"
+            check [expr {![dict get $j tool_error] && [dict get $j rc] == 0 && [jget $j sta_setup_wns] >= 0}] "STA passes the period 0.01 ns above the setup limit"
         }
     }
     # hold: the D input's min (hold-side) delay moved past its hold slack
@@ -396,9 +467,9 @@ if {$sta_ok && [dict size $m] >= 8} {
         set j [sta_run hold_$tag $D/hold_$tag.sdc $I/[file tail $lib]]
         figure block_dmg_sta_hold_$tag [jget $j sta_hold_wns] "ns hold WNS" "$lim at D min input delay $x ns = $din - $sh [expr {$d < 0 ? "-" : "+"}] 0.01"
         if {$tag eq "bad"} {
-            check [expr {[dict get $j rc] != 0 && [jget $j sta_hold_wns] < 0 && [lsearch -glob [dict get $j fails] {hold violation*}] >= 0}] "STA catches the D input delay 0.01 ns past the hold limit"
+            check [expr {![dict get $j tool_error] && [dict get $j rc] != 0 && [jget $j sta_hold_wns] < 0 && [dict get $j fails] eq [list "hold violation: [jget $j sta_hold_wns] ns"]}] "STA catches the D input delay 0.01 ns past the hold limit (hold violation alone)"
         } else {
-            check [expr {[dict get $j rc] == 0 && [jget $j sta_hold_wns] >= 0}] "STA passes the D input delay 0.01 ns inside the hold limit"
+            check [expr {![dict get $j tool_error] && [dict get $j rc] == 0 && [jget $j sta_hold_wns] >= 0}] "STA passes the D input delay 0.01 ns inside the hold limit"
         }
     }
     # Liberty copy: ret_msff CK->Q delay table (cell_rise or cell_fall, the Q transition of the worst
@@ -416,6 +487,7 @@ if {$sta_ok && [dict size $m] >= 8} {
     wr $D/lib_half.lib [string replace $lt [expr {$a + 7}] [expr {$b - 1}] $half]
     set m2 [measure $I/$blk.sdc $D/lib_half.lib]
     puts "STA measured (half cell_$tr): $m2"
+    if {![dict size $m2]} { finish }
     set der [spec::get derate_late]
     set exp_d [expr {0.5 * [dict get $m ck_q_$tr] * $der}]
     set got_d [expr {[dict get $m2 q${tr}_slack] - [dict get $m q${tr}_slack]}]
@@ -426,12 +498,28 @@ if {$sta_ok && [dict size $m] >= 8} {
     set j [sta_run lib_half $I/$blk.sdc $D/lib_half.lib]
     set exp_w [expr {min([dict get $m q${ot}_slack], [dict get $m q${tr}_slack] + $exp_d)}]
     figure block_dmg_sta_lib_half_wns [jget $j sta_setup_wns] ns "sign-off WNS == min(Q $ot path [dict get $m q${ot}_slack], Q $tr path + change) = [format %.4f $exp_w] +- 0.0006 (was [S sta_setup_wns])"
-    check [expr {[string is double -strict [jget $j sta_setup_wns]] && abs([jget $j sta_setup_wns] - $exp_w) <= 0.0006 && [jget $j sta_setup_wns] != [S sta_setup_wns]}] \
+    check [expr {![dict get $j tool_error] && [string is double -strict [jget $j sta_setup_wns]] && abs([jget $j sta_setup_wns] - $exp_w) <= 0.0006 && [jget $j sta_setup_wns] != [S sta_setup_wns]}] \
         "sign-off STA figure moves with the halved Liberty delay"
 } else {
     check 0 "STA measurement complete ($m)"
 }
 
-figure block_dmg_time [secs] s "< 240 s (2 cores)"
+# ---- harness probes: each tool on a missing input must be classed as a tool error. The sign-off's
+# judge alone reads each of these as a failed check (KLayout "no report", Magic "incomplete", LVS
+# "fail", STA "incomplete"): the classes above keep such a failure from counting as a catch.
+set ::PROBE 1
+foreach {tool body} {
+    KLayout { klayout_run probe_missing; set e $KERR(probe_missing); set v [judge klayout $D/gds/probe_missing.lyrdb] }
+    Magic   { magic_pair probe_missing ""; set e [magic_err probe_missing]; set v [mj probe_missing] }
+    netgen  { set v [lvs probe_missing $D/no_such_layout.spice $I/$blk.pwr.v]; set e [dict get $v tool_error] }
+    OpenSTA { set v [sta_run probe_missing $I/$blk.sdc $D/no_such.lib]; set e [dict get $v tool_error] }
+} {
+    set h0 $::PROBE_HITS
+    eval $body
+    figure block_dmg_probe_[string tolower $tool] $e bool "= 1 (a $tool run on a missing input is a tool error; the judge alone says rc [dict get $v rc])"
+    check [expr {$e == 1 && $::PROBE_HITS > $h0}] "probe: $tool on a missing input is classed as a tool error, not a catch"
+}
+set ::PROBE 0
+figure block_dmg_time [secs] s "info only"
 if {![llength $::T_FAILS]} { file delete -force $D } else { puts "copies kept in $D" }
 finish

@@ -15,21 +15,28 @@
 #               N2, gate on the clock) renamed to a new node that connects to nothing else
 #   (the gate's vu::netlist port-order check also stops swap_ckd before any simulation; here the
 #   simulation comparison must catch it by itself).
+# A case counts as caught only when fv::compare reports a sample mismatch on the side that was
+# damaged (Icarus samples wrong for a model copy, ngspice samples wrong for a netlist copy). A tool
+# that fails (iverilog/vvp error, ngspice exit != 0, a corner not run, a Q sample not measured) is a
+# TEST ERROR: the test fails, the case is not caught. Two harness probes prove that rule: a model
+# copy with a syntax error and a netlist copy without the cell's .subckt must be classed as tool
+# errors (they are expected to be, and are not counted as catches or as failures).
 # Seen (not judged here): a cut of N3 at only T3P, T4N or T4P is NOT visible in the samples (half a
 # transmission gate still passes the level; the keeper restores it); T3P's cut shows in 04's CK->Q
 # vs Liberty check (tt fall 0.598 vs 0.331 ns), the T4 halves in nothing of gate 4 (CK->Q -1..-3 %).
-# Run: tclsh tests/12_damage_function.tcl   (about 10 s; ngspice 6 runs, 2 at a time)
+# Run: tclsh tests/12_damage_function.tcl   (ngspice 8 runs, 2 at a time; copies in
+# build/damage/function/run_<pid>, removed when the test passes)
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 source [file join $::REPO scripts verif_util.tcl]
 source [file join $::REPO scripts func_vectors.tcl]
 cd $::REPO
-set t00 [clock milliseconds]
+set t00 [clock milliseconds]   ;# for the information figure at the end only
 set cell ret_msff
 vu::need_make models ext
 set netlist [vu::netlist $cell]
 set model [file join $::REPO cells $cell $cell.v]
 if {![file exists $model]} { vu::abort "Verilog model $model missing" }
-set out [file join $::REPO build func damage]
+set out [file join $::REPO build damage function run_[pid]]
 file delete -force $out
 file mkdir $out
 puts "netlist: $netlist\nmodel:   $model"
@@ -63,6 +70,8 @@ foreach {c from to} [list \
     }
     dict set mcases $c $t
 }
+# harness probe: a model copy Icarus cannot compile (the output buf's ';' removed)
+if {[catch {edit $mtxt {buf (Q, q_int);} {buf (Q, q_int)} probe_syntax} t]} { check 0 "probe model copy: $t" } else { dict set mcases probe_syntax $t }
 dict for {c t} $mcases {
     vu::write [file join $out model_$c $cell.v] $t
     if {$c ne "good"} { check [expr {$t ne $mtxt}] "damaged model copy $c differs from the model" }
@@ -118,6 +127,10 @@ if {$t3n eq ""} {
     puts "cut_n3: N3 = $n3; [dict get $f name] ($t = $node) -> dmg_cut_n3"
     dict set ncases cut_n3 [edit $ntxt $old [join $toks " "] cut_n3]
 }
+# harness probe: a netlist copy without the cell (its .subckt renamed): ngspice cannot run the deck
+if {[regexp -nocase -line "^\\.subckt\\s+$cell\\s.*\$" $ntxt line]} {
+    dict set ncases probe_nosubckt [edit $ntxt $line [regsub -nocase "^(\\.subckt\\s+)$cell" $line "\\1${cell}_gone"] probe_nosubckt]
+} else { check 0 "probe_nosubckt: .subckt $cell line not found" }
 dict for {c t} $ncases {
     vu::write [file join $out net_$c $cell.pex.spice] $t
     if {$c ne "good"} { check [expr {$t ne $ntxt}] "damaged netlist copy $c differs from the extraction" }
@@ -142,31 +155,84 @@ proc res_of {c} {
 }
 
 # ---- judge every case with the gate's comparison -----------------------------------------------
+# Tool health of a case (model copy mc, netlist copy nc): the list of tool errors (empty = both
+# tools ran and gave every sample at every CI corner).
+proc tool_errors {mc nc} {
+    set errs {}
+    if {[dict exists $::V $mc error]} {
+        lappend errs "Icarus on model copy $mc: [dict get $::V $mc error]"
+    } else {
+        set vq [dict get $::V $mc vq]
+        foreach s [fv::samples] {
+            if {![dict exists $vq [lindex $s 0]]} { lappend errs "Icarus on model copy $mc gave no sample [lindex $s 0]"; break }
+        }
+    }
+    set res [res_of $nc]
+    set ran [lsort [lmap r $res { file tail [lindex $r 0] }]]
+    if {$ran ne [lsort [spec::get ci_corners]]} { lappend errs "ngspice ran corners {$ran} of netlist copy $nc, not the CI corners {[spec::get ci_corners]}" }
+    foreach r $res {
+        lassign $r dir deck rc log
+        set c [file tail $dir]
+        if {$rc != 0} { lappend errs "ngspice $c on netlist copy $nc: exit $rc ($log)"; continue }
+        set m [vu::meas $log]
+        foreach s [fv::samples] {
+            set k q_[lindex $s 0]
+            if {![dict exists $m $k] || [dict get $m $k] eq "failed"} { lappend errs "ngspice $c on netlist copy $nc: no Q at sample [lindex $s 0] ($log)"; break }
+        }
+    }
+    return $errs
+}
 set cases {}
 foreach c [dict keys $mcases] { lappend cases [list model $c] }
 foreach c [dict keys $ncases] { if {$c ne "good"} { lappend cases [list netlist $c] } }
+set ns [llength [fv::samples]]
+set ncaught 0; set ndamage 0; set nerr 0
 foreach cs $cases {
     lassign $cs kind c
     set mc [expr {$kind eq "model" ? $c : "good"}]
     set nc [expr {$kind eq "netlist" ? $c : "good"}]
     set tag [expr {$c eq "good" ? "good" : "${kind}_$c"}]
+    set probe [string match probe_* $c]
     puts "---- case $tag: model copy $mc, netlist copy $nc"
-    set n0 [llength $::T_FAILS]
-    if {[dict exists $V $mc error]} {
-        check 0 "Icarus on model copy $mc: [dict get $V $mc error]"
-    } else {
-        fv::compare [res_of $nc] [dict get $V $mc vq]
+    set errs [tool_errors $mc $nc]
+    if {$probe} {
+        figure func_damage_${tag}_tool_errors [llength $errs] count ">= 1 (harness probe: a broken copy is a tool error, never a catch)"
+        check [expr {[llength $errs] > 0}] "probe $tag is classed as a tool error ([join $errs { | }])"
+        continue
     }
-    set res [res_of $nc]
-    check [expr {[llength $res] == [llength [spec::get ci_corners]]}] "ngspice ran every CI corner"
-    set caught [lrange $::T_FAILS $n0 end]
+    if {$c ne "good"} { incr ndamage }
+    if {[llength $errs]} {
+        incr nerr
+        foreach e $errs { check 0 "TEST ERROR ($tag): $e" }
+        continue
+    }
+    # the gate's comparison; its verdict lines are taken back from the failure list
+    set n0 [llength $::T_FAILS]
+    fv::compare [res_of $nc] [dict get $V $mc vq]
+    set flags [lrange $::T_FAILS $n0 end]
     set ::T_FAILS [lrange $::T_FAILS 0 [expr {$n0-1}]]
-    figure func_damage_${tag}_flags [llength $caught] checks [expr {$c eq "good" ? "0 (no false alarm)" : ">= 1 (caught)"}]
+    # mismatch lines: "<corner>: ngspice Q equals Icarus Q and the expected Q at all N samples (S spice ok, I icarus ok)"
+    set mism {}; set other {}
+    foreach f $flags {
+        if {[regexp {^(\S+): ngspice Q equals Icarus Q and the expected Q at all \d+ samples \((\d+) spice ok, (\d+) icarus ok\)$} $f -> corner sok iok]} {
+            lappend mism [list $corner $sok $iok]
+        } else { lappend other $f }
+    }
+    foreach f $other { check 0 "$tag: unexpected failure outside the sample compare: $f" }
+    # the damaged side must be the one that disagrees with the expected Q
+    set side [expr {$kind eq "model" ? 2 : 1}]
+    set hit [lsearch -all -inline -regexp [lmap x $mism { expr {[lindex $x $side] < $ns ? [lindex $x 0] : "-"} }] {^[^-]}]
+    figure func_damage_${tag}_mismatch_corners [llength $hit] corners [expr {$c eq "good" ? "0 (no false alarm)" : ">= 1 (fv::compare: [expr {$kind eq "model" ? "Icarus" : "ngspice"}] samples differ)"}]
     if {$c eq "good"} {
-        check [expr {[llength $caught] == 0}] "undamaged model and netlist pass the comparison"
+        check [expr {[llength $flags] == 0}] "undamaged model and netlist pass the comparison"
     } else {
-        check [expr {[llength $caught] > 0}] "damage '$tag' caught: [join [lrange $caught 0 1] { | }]"
+        set ok [expr {[llength $hit] > 0 && [llength $other] == 0}]
+        if {$ok} { incr ncaught }
+        check $ok "damage '$tag' caught by the sample compare at {$hit}: [join [lmap x $mism { format "%s %d/%d spice ok %d/%d icarus ok" [lindex $x 0] [lindex $x 1] $ns [lindex $x 2] $ns }] {; }]"
     }
 }
-figure func_damage_time [format %.1f [expr {([clock milliseconds]-$t00)/1000.0}]] s "< 60"
+figure func_damage_caught $ncaught/$ndamage cases "all, each by an fv::compare sample mismatch"
+figure func_damage_test_errors $nerr cases "0"
+figure func_damage_time [format %.1f [expr {([clock milliseconds]-$t00)/1000.0}]] s "info only"
+if {![llength $::T_FAILS]} { file delete -force $out } else { puts "copies kept in $out" }
 finish
