@@ -107,6 +107,7 @@ namespace eval spec {
     set S(vret)           0.25            ;# V; leakage is reported at 1.8 V and at vret
     set S(vret_guard_mv)  100.0           ;# the rule above: vret = worst DRV + guard ...
     set S(vret_round_mv)  50.0            ;# ... rounded up to a multiple of this (gate 08 enforces it)
+    set S(ds_max_lines)   70              ;# a datasheet fits one page: at most this many lines
 
     # ---- layout (ret_msff) -------------------------------------------------------------------
     # nwell lower edge of every cell in the row (tap_slice, fill_slice, ret_msff read it). 1.485 fits

@@ -14,6 +14,12 @@ source [file join $REPO spec.tcl]
 source [file join $REPO scripts liberty.tcl]
 
 proc readf {fn} { set f [open $fn]; set d [read $f]; close $f; return $d }
+# one page: the datasheet's line count (trailing newlines not counted) and whether it is within
+# spec ds_max_lines
+proc ds_one_page {text} {
+    set n [llength [split [string trimright $text \n] \n]]
+    return [list $n [expr {$n <= [spec::get ds_max_lines]}]]
+}
 
 # ---------------------------------------------------------------- compare
 # returns a list of differences (empty = same)

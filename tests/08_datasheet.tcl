@@ -51,9 +51,9 @@ if {![file exists $committed]} {
     foreach w $why { puts "  differs: $w" }
     figure datasheet_differences [llength $why] count "= 0 (1 % or 1 mV)"
     check [expr {![llength $why]}] "committed datasheet equals the regenerated one"
-    set nl [llength [split [string trimright [read [set f [open $committed]]] \n] \n]]; close $f
-    figure datasheet_lines $nl lines "<= 70 (one page)"
-    check [expr {$nl <= 70}] "datasheet fits one page ($nl lines)"
+    lassign [ds_one_page [readf $committed]] nl ok
+    figure datasheet_lines $nl lines "<= [spec::get ds_max_lines] (spec ds_max_lines, one page)"
+    check $ok "datasheet fits one page ($nl lines)"
 }
 figure run_time [format %.0f [expr {([clock milliseconds]-$t0)/1000.0}]] s "report only"
 finish

@@ -120,6 +120,21 @@ if {$k < 0} { terr "ds_unit: no tt DRV line" } else {
     compare_case ds_unit [lreplace $lines $k $k [regsub { mV} $l { uV}]] FAIL "text differs: `$l` vs `*`"
     compare_case ds_line_deleted [lreplace $lines $k $k] FAIL "line count $nl vs [expr {$nl-1}]" 1
 }
+# one page (ds_one_page, limit spec ds_max_lines): the datasheet padded with comment lines to the
+# limit must PASS, one line more must FAIL
+set mx [spec::get ds_max_lines]
+set base [split [string trimright [join $lines \n] \n] \n]
+if {[llength $base] > $mx} { terr "ds_page: the committed datasheet already has [llength $base] > $mx lines" } else {
+    foreach {name extra want} [list ds_page_at_limit [expr {$mx - [llength $base]}] 1 ds_page_over [expr {$mx - [llength $base] + 1}] 0] {
+        set pad $base
+        for {set i 0} {$i < $extra} {incr i} { lappend pad "<!-- pad $i -->" }
+        lassign [ds_one_page [join $pad \n]\n] nl ok
+        set right [expr {$ok == $want}]
+        tally $right
+        figure damage_$name $nl lines "[expr {$want ? "<=" : ">"}] $mx (must [expr {$want ? "PASS" : "FAIL"}])"
+        check $right "$name: $nl lines, one-page check says [expr {$ok ? "PASS" : "FAIL"}], must [expr {$want ? "PASS" : "FAIL"}]"
+    }
+}
 
 # ---- spread judge on damaged copies of the real spread
 set f [open $::REPO/build/spread/spread.tcl]; set S [read $f]; close $f
