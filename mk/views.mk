@@ -7,6 +7,10 @@
 # <c>.lvs.ok (netgen verdict). Arrays (build/arrays/): ctx_<c> and arr_abut .mag (Magic, judged by
 # drc(full)) and .gds (assembled by KLayout from the cells' own GDS, scripts/arrays_gds.py, judged
 # by the kit's KLayout deck); both verdicts in <a>.drc.ok.
+# A failing step leaves the outputs of the last good run byte-for-byte as they were (the scripts and
+# rules write <name>.new / temporary names and rename on success; nothing old is deleted), and make
+# stops: the target stays older than its inputs, so the next make runs the step again. Every .mag
+# handed to Magic passes tools/maglint.tcl first ("FILE:LINE: what is wrong: the line").
 .PHONY: gds ext lef lef_commit mag_commit lvs drc arrays mag
 all: gds ext lef lvs drc
 
@@ -28,13 +32,16 @@ $$(VB_$(1))/$(1).mag: $$(or $$(VG_$(1)),$$(wildcard $(REPO)/cells/$(1)/$(1).mag)
 	@test -s $$@ || { echo "views: $$@ not written" >&2; exit 1; }
 	@touch $$@
 $$(VB_$(1))/$(1).gds: $$(VB_$(1))/$(1).mag $(REPO)/scripts/gds.tcl $(REPO)/scripts/gds_pins.sh
-	@$(VIEWS_MAGIC) $(REPO)/scripts/gds.tcl $$< > $$(@D)/$(1).gds.log 2>&1 || { tail -20 $$(@D)/$(1).gds.log; rm -f $$@; exit 1; }
-	@$(REPO)/scripts/gds_pins.sh $$@ || { rm -f $$@; exit 1; }
+	@rm -f $$(@D)/$(1).new.gds $$(@D)/$(1).new.pins.lyrdb
+	@$(VIEWS_MAGIC) $(REPO)/scripts/gds.tcl $$< $$(@D)/$(1).new.gds > $$(@D)/$(1).gds.log 2>&1 || { tail -20 $$(@D)/$(1).gds.log; exit 1; }
+	@$(REPO)/scripts/gds_pins.sh $$(@D)/$(1).new.gds $(1) || { rm -f $$(@D)/$(1).new.gds; exit 1; }
+	@mv -f $$(@D)/$(1).new.pins.lyrdb $$(@D)/$(1).pins.lyrdb
+	@mv -f $$(@D)/$(1).new.gds $$@
 $$(VB_$(1))/$(1).lvs.spice $$(VB_$(1))/$(1).pex.spice &: $$(VB_$(1))/$(1).mag $(REPO)/cells/$(1)/$(1).cdl $(REPO)/scripts/ext.tcl
-	@$(VIEWS_MAGIC) $(REPO)/scripts/ext.tcl $$< > $$(@D)/$(1).ext.log 2>&1 || { tail -20 $$(@D)/$(1).ext.log; rm -f $$(@D)/$(1).lvs.spice $$(@D)/$(1).pex.spice; exit 1; }
+	@$(VIEWS_MAGIC) $(REPO)/scripts/ext.tcl $$< > $$(@D)/$(1).ext.log 2>&1 || { tail -20 $$(@D)/$(1).ext.log; exit 1; }
 	@grep '^EXT_DONE' $$(@D)/$(1).ext.log
 $$(VB_$(1))/$(1).lef: $$(VB_$(1))/$(1).mag $(REPO)/scripts/lef.tcl
-	@$(VIEWS_MAGIC) $(REPO)/scripts/lef.tcl $$< > $$(@D)/$(1).lef.log 2>&1 || { tail -20 $$(@D)/$(1).lef.log; rm -f $$@; exit 1; }
+	@$(VIEWS_MAGIC) $(REPO)/scripts/lef.tcl $$< > $$(@D)/$(1).lef.log 2>&1 || { tail -20 $$(@D)/$(1).lef.log; exit 1; }
 	@grep '^LEF_DONE' $$(@D)/$(1).lef.log
 $$(VB_$(1))/$(1).lvs.ok: $$(VB_$(1))/$(1).lvs.spice $(REPO)/cells/$(1)/$(1).cdl $(REPO)/scripts/lvs.tcl
 	@rm -f $$@
@@ -65,8 +72,10 @@ $(AB)/%.mag: $(AB)/.arrays.stamp
 # hierarchical writer adds patch shapes in the array's top cell that hide abutment errors)
 VIEWS_PY ?= $(PYTHON_EXE)
 $(AB)/%.gds: $(AB)/%.mag $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(c).gds) $(REPO)/scripts/arrays_gds.py
-	@$(VIEWS_PY) $(REPO)/scripts/arrays_gds.py $< $@ > $(AB)/$*.gds.log 2>&1 || { tail -20 $(AB)/$*.gds.log; rm -f $@; exit 1; }
+	@rm -f $(AB)/$*.new.gds
+	@$(VIEWS_PY) $(REPO)/scripts/arrays_gds.py $< $(AB)/$*.new.gds > $(AB)/$*.gds.log 2>&1 || { tail -20 $(AB)/$*.gds.log; rm -f $(AB)/$*.new.gds; exit 1; }
 	@grep '^ARRAY_GDS' $(AB)/$*.gds.log
+	@mv -f $(AB)/$*.new.gds $@
 $(AB)/%.drc.ok: $(AB)/%.mag $(AB)/%.gds $(REPO)/scripts/drc_magic.tcl $(REPO)/scripts/drc_klayout.sh
 	@rm -f $@
 	@$(VIEWS_MAGIC) $(REPO)/scripts/drc_magic.tcl $< $(AB)/$*.drc_magic.txt > $(AB)/$*.drc_magic.log 2>&1 \

@@ -10,6 +10,8 @@
 #               flip-flop touches a tap on at least one side, so every diffusion is within
 #               1.5 flip-flop widths of a tap (latch-up rule LU.2/LU.3: 15 um).
 # Instances are placed by their FIXED_BBOX origin (getcell with child/parent reference points).
+# Every cell .mag passes tools/maglint.tcl before anything is written (Magic drops a malformed
+# line without a word), and so does every array .mag this script saves.
 source [file join [file dirname [file normalize [info script]]] .. tools kitcheck.tcl]
 source $::REPO/spec.tcl
 spec::check_kit
@@ -78,8 +80,11 @@ proc build {name rows} {
     save $::P(out)/$name
     cellname timestamp [cellname list self] 0
     save $::P(out)/$name
+    ml::require $::P(out)/$name.mag $::dirs
     puts "ARRAY $name -> $::P(out)/$name.mag"
 }
+source $::REPO/tools/maglint.tcl
+foreach c [lsort -unique [concat $P(cells) [list $P(ff) tap_slice fill_slice]]] { ml::require [magfile $c] $dirs }
 file mkdir $P(out)
 foreach f [glob -nocomplain -directory $P(out) *.mag] { file delete $f }
 set T tap_slice; set F fill_slice; set X $P(ff)

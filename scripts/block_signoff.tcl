@@ -130,7 +130,11 @@ proc step {name args} {
     set t0 [clock milliseconds]
     set rc [catch {exec {*}$args >& $O/$name.log} err]
     put time_$name [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]]
-    if {$rc} { fail "$name: [lindex [split $err \n] end] (see $O/$name.log)" }
+    if {$rc} {
+        # a step's own reason lines (e.g. BLOCK_LVS FAIL: netgen complaint FILE:LINE) before the exit text
+        set why [lsearch -all -inline -regexp [split [rd $O/$name.log] \n] {^[A-Z_]+ FAIL}]
+        fail "$name: [join [concat $why [list [lindex [split $err \n] end]]] {; }] (see $O/$name.log)"
+    }
     return [rd $O/$name.log]
 }
 foreach f [list $R/6_final.odb $R/6_final.gds] { if {![file exists $f]} { puts "no $f: run make block"; exit 1 } }

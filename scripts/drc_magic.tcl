@@ -12,9 +12,14 @@ if {$mag eq "" || ![file isfile $mag]} { error "drc_magic: no layout file '$mag'
 set mag [file normalize $mag]
 set top [file rootname [file tail $mag]]
 # subcells: the cell's own folder and every build/cells/<cell> folder
-addpath [file dirname $mag]
-foreach d [lsort [glob -nocomplain -type d $::REPO/build/cells/*]] { addpath $d }
+set dirs [concat [list [file dirname $mag]] [lsort [glob -nocomplain -type d $::REPO/build/cells/*]]]
+# the layout and every subcell .mag it uses pass the grammar check first (Magic drops a
+# malformed line without a word, and would then judge a layout that lacks the shape)
+source $::REPO/tools/maglint.tcl
+set checked [ml::require $mag $dirs]
+foreach d $dirs { addpath $d }
 load [file rootname $mag] -dereference
+ml::loaded_match $checked
 if {[cellname list self] ne $top && [file tail [cellname list self]] ne $top} {
     error "drc_magic: loaded '[cellname list self]', expected '$top'"
 }
@@ -36,6 +41,10 @@ drc check
 drc catchup
 set n [drc list count total]
 if {$n eq ""} { set n 0 }
+# list the rules over the cell box grown by 1 um: a too-narrow shape at the box edge puts its
+# error tile just outside the box (seen: li.1 on a 0.165 um li1 strip), where a listing over the
+# box alone is empty although the count above is not (the listing only prints; the count judges)
+box grow c 1um
 set why [drc listall why]
 if {$rpt ne ""} {
     file mkdir [file dirname $rpt]

@@ -9,6 +9,9 @@
 # the header is reordered by name (the body refers to nets by name, so this is exact) and the
 # script fails if the extracted port set is not the CDL's. ` **FLOATING` marks (ngspice
 # rejects them) are stripped. Stale .ext/.sim/.nodes/.res.ext are deleted first.
+# The .mag and its subcells pass tools/maglint.tcl before anything is touched (Magic drops a
+# malformed line without a word); both netlists are written to temporary names and renamed only
+# when both are complete, so a failed run leaves existing <cell>.lvs.spice/.pex.spice as they were.
 source [file join [file dirname [file normalize [info script]]] .. tools kitcheck.tcl]
 source $::REPO/spec.tcl
 spec::check_kit
@@ -58,46 +61,59 @@ proc fix_spice {file cell ports} {
 }
 
 set ports [cdl_ports $cdl $cell]
+source $::REPO/tools/maglint.tcl
+# the folders in Magic's search order: the current one (cd below), then addpath's
+set dirs [concat [list $dir] [lsort [glob -nocomplain -type d $::REPO/build/cells/*]]]
+set checked [ml::require $mag $dirs]
 cd $dir
 foreach pat {*.ext *.sim *.nodes *.res.ext} {
     foreach f [glob -nocomplain -directory $dir $pat] { file delete $f }
 }
-file delete -force $dir/$cell.lvs.spice $dir/$cell.pex.spice
+set lvs_out $dir/$cell.lvs.spice; set pex_out $dir/$cell.pex.spice
+set lvs_tmp $dir/$cell.lvs.tmp[pid].spice; set pex_tmp $dir/$cell.pex.tmp[pid].spice
+file delete -force $lvs_tmp $pex_tmp
 foreach d [lsort [glob -nocomplain -type d $::REPO/build/cells/*]] { addpath $d }
 load $dir/$cell -dereference
+ml::loaded_match $checked
 select top cell
 set bb [box values]
 if {[lindex $bb 2] <= [lindex $bb 0]} { error "ext: '$cell' is empty" }
 
 # 1. devices only, for LVS
 source [file join $::REPO tools magext.tcl]
-mx::lvs_netlist $dir/$cell.lvs.spice
-fix_spice $dir/$cell.lvs.spice $cell $ports
+# 1+2 inside one catch: on any error neither netlist is renamed into place
+if {[catch {
+    mx::lvs_netlist $lvs_tmp
+    fix_spice $lvs_tmp $cell $ports
 
-# 2. R+C
-foreach pat {*.ext *.sim *.nodes *.res.ext} {
-    foreach f [glob -nocomplain -directory $dir $pat] { file delete $f }
-}
-extract do local
-extract do capacitance
-# a cell without transistors (tap, fill) has no resistor network to reduce, and resistance
-# extraction crashes Magic on it (seen on tap_slice): it gets C only
-set f [open $dir/$cell.lvs.spice]; set lvs [read $f]; close $f
-set ndev [regexp -all -line -nocase {^\s*[xm]} $lvs]
-extract do coupling
-if {$ndev > 0} { extract do resistance } else { extract no resistance }
-extract all
-if {$ndev > 0} {
-    ext2sim labels on
-    ext2sim
-    extresist tolerance 10
-    extresist all
-}
-ext2spice lvs
-ext2spice cthresh 0
-ext2spice rthresh 0
-ext2spice extresist [expr {$ndev > 0 ? "on" : "off"}]
-ext2spice short voltage     ;# joined ports: a 0 V source (ngspice-clean)
-ext2spice -o $dir/$cell.pex.spice
-fix_spice $dir/$cell.pex.spice $cell $ports
-puts "EXT_DONE $cell -> $dir/$cell.lvs.spice $dir/$cell.pex.spice"
+    # 2. R+C
+    foreach pat {*.ext *.sim *.nodes *.res.ext} {
+        foreach f [glob -nocomplain -directory $dir $pat] { file delete $f }
+    }
+    extract do local
+    extract do capacitance
+    # a cell without transistors (tap, fill) has no resistor network to reduce, and resistance
+    # extraction crashes Magic on it (seen on tap_slice): it gets C only
+    set f [open $lvs_tmp]; set lvs [read $f]; close $f
+    set ndev [regexp -all -line -nocase {^\s*[xm]} $lvs]
+    extract do coupling
+    if {$ndev > 0} { extract do resistance } else { extract no resistance }
+    extract all
+    if {$ndev > 0} {
+        ext2sim labels on
+        ext2sim
+        extresist tolerance 10
+        extresist all
+    }
+    ext2spice lvs
+    ext2spice cthresh 0
+    ext2spice rthresh 0
+    ext2spice extresist [expr {$ndev > 0 ? "on" : "off"}]
+    ext2spice short voltage     ;# joined ports: a 0 V source (ngspice-clean)
+    ext2spice -o $pex_tmp
+    if {![file isfile $pex_tmp]} { error "ext: extraction wrote nothing ($pex_tmp)" }
+    fix_spice $pex_tmp $cell $ports
+} err]} { file delete -force $lvs_tmp $pex_tmp; error $err }
+file rename -force $lvs_tmp $lvs_out
+file rename -force $pex_tmp $pex_out
+puts "EXT_DONE $cell -> $lvs_out $pex_out"

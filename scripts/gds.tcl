@@ -3,6 +3,9 @@
 # committed .mag). Default output: <cell>.gds next to the .mag. Subcells (arrays) are found in
 # build/cells/*. Refuses a missing file (`load` would make an empty cell) and a .mag that carries
 # GDS_FILE/GDS_START (then `gds write` copies foreign bytes instead of our geometry).
+# The .mag and every subcell .mag it uses pass tools/maglint.tcl first (Magic drops a malformed
+# line without a word); the GDS is written to a temporary name and renamed only on success, so a
+# failed run leaves an existing OUT byte-for-byte as it was.
 source [file join [file dirname [file normalize [info script]]] .. tools kitcheck.tcl]
 source $::REPO/spec.tcl
 spec::check_kit
@@ -13,9 +16,13 @@ set top [file rootname [file tail $mag]]
 set out [lindex $::margs 1]
 if {$out eq ""} { set out [file rootname $mag].gds }
 set out [file normalize $out]
-foreach d [lsort [glob -nocomplain -type d $::REPO/build/cells/*]] { addpath $d }
-addpath [file dirname $mag]
+source $::REPO/tools/maglint.tcl
+# the folders in Magic's search order (addpath appends)
+set dirs [concat [lsort [glob -nocomplain -type d $::REPO/build/cells/*]] [list [file dirname $mag]]]
+set checked [ml::require $mag $dirs]
+foreach d $dirs { addpath $d }
 load [file rootname $mag] -dereference
+ml::loaded_match $checked
 select top cell
 set bb [box values]
 if {[lindex $bb 2] <= [lindex $bb 0]} { error "gds: '$top' is empty" }
@@ -25,8 +32,12 @@ foreach c [concat [list [cellname list self]] [cellname list allcells]] {
     }
 }
 file mkdir [file dirname $out]
-file delete -force $out
-gds datestamp 0
-gds write $out
-if {![file isfile $out] || [file size $out] < 200} { error "gds: no output $out" }
+set tmp [file rootname $out].tmp[pid].gds
+file delete -force $tmp
+if {[catch {
+    gds datestamp 0
+    gds write $tmp
+    if {![file isfile $tmp] || [file size $tmp] < 200} { error "gds: no output $tmp" }
+} err]} { file delete -force $tmp; error $err }
+file rename -force $tmp $out
 puts "GDS_DONE $top -> $out"

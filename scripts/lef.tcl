@@ -2,6 +2,8 @@
 # `lef write -toplayer` (the kit's style: met1 power pins SHAPE ABUTMENT, li1 as OBS, CLASS/SITE/
 # SYMMETRY from LEFclass/LEFsite/LEFsymmetry, SIZE from FIXED_BBOX). Default output <cell>.lef next
 # to the .mag. No timestamp in the output: byte-identical on re-runs.
+# The .mag passes tools/maglint.tcl first (Magic drops a malformed line without a word); the LEF is
+# written to a temporary name and renamed only on success (a failed run leaves OUT as it was).
 source [file join [file dirname [file normalize [info script]]] .. tools kitcheck.tcl]
 source $::REPO/spec.tcl
 spec::check_kit
@@ -12,7 +14,10 @@ set top [file rootname [file tail $mag]]
 set out [lindex $::margs 1]
 if {$out eq ""} { set out [file rootname $mag].lef }
 set out [file normalize $out]
+source $::REPO/tools/maglint.tcl
+set checked [ml::require $mag [list [file dirname $mag]]]
 load [file rootname $mag] -dereference
+ml::loaded_match $checked
 select top cell
 set bb [box values]
 if {[lindex $bb 2] <= [lindex $bb 0]} { error "lef: '$top' is empty" }
@@ -20,7 +25,11 @@ foreach p {FIXED_BBOX LEFclass LEFsite LEFsymmetry} {
     if {[catch {cellname property [cellname list self] $p} v] || $v eq ""} { error "lef: $top has no property $p" }
 }
 file mkdir [file dirname $out]
-file delete -force $out
-lef write $out -toplayer
-if {![file isfile $out]} { error "lef: no output $out" }
+set tmp [file rootname $out].tmp[pid].lef
+file delete -force $tmp
+if {[catch {
+    lef write $tmp -toplayer
+    if {![file isfile $tmp] || [file size $tmp] == 0} { error "lef: no output $tmp" }
+} err]} { file delete -force $tmp; error $err }
+file rename -force $tmp $out
 puts "LEF_DONE $top -> $out"

@@ -10,8 +10,111 @@
 # non-zero. A cell with no elements at all (fill_slice) is "Not checked" by netgen: it passes only
 # if both netlists have no elements and the same ports, each its own net (the extraction writes
 # joined ports as resistors, so a short would be an element).
+# netgen's own complaints about the netlists it read (missing .ENDS, a call to a subcircuit that is
+# not one of the spec's devices, an ignored line, a parameter mismatch, any error or warning) are
+# only in its console log, and netgen still says "match" after them: every log line is judged by
+# ngl::complaints (below, also used by scripts/block_lvs.tcl); any complaint fails LVS, named with
+# the netlist file and, where netgen gives it, the line.
 set here [file dirname [file dirname [file normalize [info script]]]]
 source $here/spec.tcl
+
+namespace eval ngl {
+    # The lines every clean run prints, each with why it says nothing about the netlists. Anything
+    # else netgen prints before the comparison is a complaint. {regexp check reason}; check is a
+    # Tcl expression on the sub-matches m1 m2 (the line is benign only when it holds).
+    variable BENIGN {
+        {{^Netgen \S+ compiled on } 1
+         "start-up banner"}
+        {{^Warning: netgen command '(format|global)' use fully-qualified name '::netgen::(format|global)'$} {$m1 eq $m2}
+         "start-up: netgen's format/global commands share Tcl's names and are reachable only by the full name; printed by every run before any netlist is read"}
+        {{^Generating JSON file result$} 1
+         "the -json option is on"}
+        {{^Reading netlist file (\S+) } 1
+         "which file netgen reads next (the scan names it in the complaints that follow)"}
+        {{^BLOCK_LVS reading (\S+)$} 1
+         "scripts/block_lvs.tcl: which file readnet reads next"}
+        {{^Call to undefined subcircuit (\S+)$} {$m1 in [spec::get devices]}
+         "a kit device of the spec's `devices`: SPICE primitives have no .subckt; the setup file declares them as devices"}
+        {{^Creating placeholder cell definition\.$} {$prev eq "device"}
+         "second line of the message above, for a spec device (after any other call it joins that complaint)"}
+        {{^Reading setup file (\S+)$} 1
+         "the kit's netgen setup file is read"}
+        {{^Model (\S+) pin 1 == 3$} {$m1 in [spec::get devices]}
+         "setup file: source and drain of a spec device are permutable"}
+        {{^No property (\S+) found for device (\S+)$} {$m2 in [spec::get devices] && $m1 in {as ad ps pd mult sa sb sd nf nrd nrs area perim topography}}
+         "setup file `property delete` of a property our netlists do not carry; w and l (compared) are not in this list"}
+        {{^Warning:\s+A case-insensitive file has been read and so the\s+verilog file must be treated case-insensitive to match\.$} 1
+         "block LVS: the cells' SPICE is case-insensitive; scripts/block_lvs.tcl refuses a Verilog whose names differ only in case"}
+        {{^Comparison output logged to file } 1
+         "start of the comparison (judged from the report)"}
+        {{^Logging to file .* (enabled|disabled)$} 1
+         "report logging on/off"}
+        {{^LVS Done\.$} 1
+         "end of the lvs command"}
+        {{^(BLOCK_LVS|LVS_DONE)} 1
+         "scripts/block_lvs.tcl's own lines"}
+    }
+    # during the comparison (its text is judged from the report) only these are complaints
+    variable COMPARE_BAD {(?i)\m(error|warning|fatal|missing|undefined|ignoring|segmentation|abort)}
+    # (property errors are comparison results, judged from the report)
+    variable COMPARE_OK  {^(Property errors were found\.|The following cells had property errors:)$}
+}
+# complaints of a netgen console log: list of "FILE:LINE: message" (FILE:? when netgen gives no line)
+proc ngl::complaints {log} {
+    variable BENIGN; variable COMPARE_BAD; variable COMPARE_OK
+    set out {}; set file "(netgen log)"; set phase read; set prev ""
+    foreach line [split $log \n] {
+        set line [string trimright $line]
+        if {[string trim $line] eq ""} { continue }
+        if {$phase eq "compare"} {
+            if {[regexp {^Logging to file .* disabled$} $line]} { set phase read; continue }
+            if {[regexp $COMPARE_BAD $line] && ![regexp $COMPARE_OK $line]} { lappend out "$file:?: netgen: $line" }
+            continue
+        }
+        # "line number N = '...'": where netgen found the message just before
+        if {[regexp {^line number (\d+) = '(.*)'$} $line -> n txt]} {
+            if {$prev eq "complaint"} {
+                set last [lindex $out end]
+                regsub {^(.*?):\?:} $last "\\1:$n:" last
+                lset out end "$last (line $n: $txt)"
+            } else { lappend out "$file:$n: netgen points at this line: $txt" }
+            set prev complaint; continue
+        }
+        set ok 0
+        foreach b $BENIGN {
+            lassign $b re cond
+            set m1 ""; set m2 ""
+            if {[regexp $re $line -> m1 m2] && [expr $cond]} { set ok 1; break }
+        }
+        if {[regexp {^Reading netlist file (\S+) } $line -> f] || [regexp {^BLOCK_LVS reading (\S+)$} $line -> f]
+            || [regexp {^Reading setup file (\S+)$} $line -> f]} { set file $f }
+        if {[regexp {^Logging to file .* enabled$} $line]} { set phase compare }
+        if {$ok} {
+            set prev [expr {[regexp {^Call to undefined subcircuit} $line] ? "device" : "ok"}]
+            continue
+        }
+        if {$prev eq "complaint" && [regexp {^Creating placeholder cell definition\.$} $line]} {
+            lset out end "[lindex $out end] ($line)"; continue
+        }
+        set msg "$file:?: netgen: $line"
+        # a call to an unknown subcircuit: netgen gives no line; name the first one that calls it
+        if {[regexp {^Call to undefined subcircuit (\S+)$} $line -> sub] && [file isfile $file]} {
+            set fh [open $file]; set k 0
+            while {[gets $fh l] >= 0} {
+                incr k
+                if {[regexp {^\s*[xX]} $l] && [lsearch -exact [regexp -all -inline {\S+} $l] $sub] > 0} {
+                    set msg "$file:$k: netgen: $line (first call: $l)"; break
+                }
+            }
+            close $fh
+        }
+        lappend out $msg
+        set prev complaint
+    }
+    return $out
+}
+# sourced for ngl::complaints only (scripts/block_lvs.tcl)
+if {[info exists ::NGL_ONLY]} { return }
 if {[catch {spec::check_kit} err]} { puts stderr $err; exit 2 }
 lassign $argv cell lay cdl
 if {$cell eq ""} { puts stderr "usage: lvs.tcl CELL \[LAYOUT.spice\] \[CELL.cdl\]"; exit 2 }
@@ -36,6 +139,11 @@ set cwd [pwd]; cd $dir
 set rc [catch {exec netgen -batch lvs "$lay $cell" "$cdl $cell" $setup $rpt -json 2>@1} out]
 cd $cwd
 set f [open $dir/$cell.lvs.log w]; puts $f $out; close $f
+set said [ngl::complaints $out]
+puts "FIGURE lvs_${cell}_netgen_complaints = [llength $said] count (limit = 0)"
+foreach c [lrange $said 0 4] { lappend fails "netgen complaint $c" }
+if {[llength $said] > 5} { lappend fails "[expr {[llength $said] - 5}] more netgen complaint(s) in $dir/$cell.lvs.log" }
+if {$rc} { lappend fails "netgen exit status non-zero: [lindex [split $out \n] end]" }
 if {![file isfile $rpt]} { lappend fails "netgen wrote no report (see $dir/$cell.lvs.log)"; verdict }
 set f [open $rpt]; set txt [read $f]; close $f
 if {![regexp {Final result:\s*([^\n]*)} $txt -> final]} { lappend fails "no final result"; verdict }

@@ -210,6 +210,12 @@ proc xc::eval_delay {m} {
     variable tol
     set vdd [spec::get vdd]
     set ok 1
+    # no CK->Q rising_edge arc: a failed check that says so (check_attrs names the edge), not a
+    # Tcl error in the table lookup below
+    if {[xc::timing Q CK rising_edge] eq ""} {
+        check 0 "delay comparison: the Liberty has no Q arc from CK with timing_type rising_edge (nothing to compare the simulated delays with)"
+        return
+    }
     foreach n {r1 r2 r3 b1 b2} {
         foreach ev {qr qf} { foreach k {d t ck} {
             if {![dict exists $m ${n}_${k}_$ev] || [dict get $m ${n}_${k}_$ev] eq "failed"} {

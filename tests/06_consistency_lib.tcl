@@ -47,7 +47,9 @@ proc compare {committed regen} {
                 } else {
                     set ok [expr {$r <= $rel + 1e-12 || $d <= 1e-12*max(1.0, abs($y))}]
                 }
-                if {!$ok} { lappend bad "$ka: committed $x vs regenerated $y (rel [format %.4g $r])" }
+                # the message names the entry and the limit it broke (damage cases match both)
+                set lim [expr {$index ? "index: equal within 1e-9" : ($time ? "time: $rel rel or $abs ns" : "other: $rel rel")}]
+                if {!$ok} { lappend bad "$ka: committed $x vs regenerated $y (rel [format %.4g $r], diff [format %.4g $d]; limit $lim)" }
                 if {$ok && $r > $worst && !($time && $d <= $abs)} { set worst $r; set worstk $ka }
             } elseif {$x ne $y} {
                 lappend bad "$ka: '$x' vs '$y'"
@@ -74,7 +76,7 @@ proc verilog_check {libfile vfile} {
     figure verilog_ckq_rise $v(cell_rise) ns "= Liberty at report_slew x report_load"
     figure verilog_ckq_fall $v(cell_fall) ns "= Liberty at report_slew x report_load"
     # Icarus: the model's behaviour
-    set dir [file join $::REPO build test 06_consistency_lib]; file mkdir $dir
+    set dir [file join $::REPO build test 06_consistency_lib run_[pid]]; file mkdir $dir   ;# one folder per worker
     set S_R $v(setup,rise); set H_R $v(hold,rise)
     set tb [open $dir/tb.v w]
     puts $tb "`timescale 1ns/1fs\nmodule tb;\n  reg CK = 0, D = 0;\n  wire Q;\n  ret_msff dut (.CK(CK), .D(D), .Q(Q));"

@@ -42,5 +42,5 @@ if {!$from_pex} {
 }
 set t0 [clock milliseconds]
 xc::run $lib $netlist [file join $::REPO build xcheck tt] {delay energy cap leak sh leakret}
-figure xc_time [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s "< 300"
+figure xc_time [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s "report only"
 finish

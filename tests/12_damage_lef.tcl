@@ -1,23 +1,37 @@
 # Damage cases for gate 06 (LEF pins on their shapes), on copies of each cell's regenerated LEF
-# in build/damage/lef/:
-#   untouched     unchanged copy                                              must pass
-#   off_<pin>     the pin's first RECT moved 1 um beyond the cell's right edge  must fail
-#   onto_<pin>    the pin's first RECT moved onto another pin's shape (same layer) must fail
-# for the first signal pin of each cell (or the first pin when there is none), checked with
-# scripts/lefcheck.tcl against the cell's layout.
+# in build/damage/lef/run_<pid>, checked with scripts/lefcheck.tcl against the cell's layout.
+# The victim: the first signal pin of each cell (or the first pin when there is none), its first
+# RECT on a routing layer (li1, metN).
+#   untouched          unchanged copy                                               must pass
+#   off_<pin>          the RECT moved 1 um beyond the cell's right edge               must fail
+#   onto_<pin>         the RECT moved onto another pin's shape (same layer)           must fail
+#   step_<pin>_<dir>   the RECT moved by ONE grid step (0.005 um), dir = px mx py my
+#                      (+x -x +y -y): just past the edge of its drawn shape           must fail
+#   in_<pin>_<side>    the RECT shrunk by one grid step on one side (xlo xhi ylo yhi):
+#                      the part of a moved copy that stays on the drawn shape, i.e. just
+#                      inside the limit                                               must pass
+# The just-inside cases rely on what lefcheck judges: a pin RECT must lie INSIDE the drawn
+# geometry of its layer and on its own net; it need not cover the whole shape (Magic writes pin
+# RECTs from the port label, which may cover only part of a shape), and lefcheck does not judge
+# width (DRC does), so a one-grid-step shrink is legal for lefcheck even where the pin becomes
+# narrower than the layer's minimum width.
+# A failing case counts as caught only when lefcheck gave its verdict (its "LEFCHECK <cell> = N"
+# line, consistent with its exit status), exactly ONE rect is bad (the damaged one) and lefcheck's
+# message names that pin and RECT with the reason "not on drawn <layer>" or "not on net <pin>".
+# A lefcheck that did not run or gave no verdict is a test error.
 # Run: tclsh tests/12_damage_lef.tcl
 source [file join [file dirname [info script]] views_lib.tcl]
 make_targets lef
 # own run folder (tests may run concurrently); removed again when the test passes
 set D $::REPO/build/damage/lef/run_[pid]
 file delete -force $D; file mkdir $D
+set grid 0.005   ;# the kit's manufacturing grid: one step past / inside the pin's shape
 set fails {}
-proc pinrects {lines} {   ;# list of {pin layer lineindex x0 y0 x1 y1 use}
-    set out {}; set pin ""; set layer ""; set use SIGNAL; set i 0
+proc pinrects {lines} {   ;# list of {pin layer lineindex x0 y0 x1 y1}
+    set out {}; set pin ""; set layer ""; set i 0
     foreach l $lines {
         set w [string trim $l]
-        if {[regexp {^PIN (\S+)} $w -> pin]} { set use SIGNAL }
-        if {[regexp {^USE (\S+)} $w -> u] && $pin ne ""} { set use $u }
+        if {[regexp {^PIN (\S+)} $w -> pin]} {}
         if {[regexp {^END (\S+)} $w -> e] && $e eq $pin} { set pin "" }
         if {[regexp {^LAYER (\S+)} $w -> layer]} {}
         if {$pin ne "" && [regexp {^RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $w -> x0 y0 x1 y1]} {
@@ -25,8 +39,13 @@ proc pinrects {lines} {   ;# list of {pin layer lineindex x0 y0 x1 y1 use}
         }
         incr i
     }
-    # USE comes after RECTs are known per pin: mark signal pins
     return $out
+}
+proc f3 {x} { format %.3f $x }
+# a copy of the LEF lines with line vi holding RECT r (list x0 y0 x1 y1, um)
+proc withrect {lines vi r} {
+    lset lines $vi "        RECT [join [lmap v $r {f3 $v}] { }] ;"
+    return $lines
 }
 foreach c $::CELLS {
     set lef $::REPO/build/cells/$c/$c.lef; set mag $::REPO/build/cells/$c/$c.mag
@@ -44,29 +63,62 @@ foreach c $::CELLS {
     set victim [expr {[llength $sig] ? [lindex $sig 0] : [lindex $route 0 0]}]
     set vr [lsearch -inline -index 0 $route $victim]
     lassign $vr - vlayer vi x0 y0 x1 y1
-    set cases [list untouched $lines]
-    set off $lines
+    puts "$c: victim PIN $victim $vlayer RECT $x0 $y0 $x1 $y1"
+    # cases: name lines must(pass|fail) rect-written
+    set cases [list untouched $lines pass {}]
     set dx [expr {$W + 1.0 - $x0}]
-    lset off $vi "        RECT [format %.3f [expr {$x0 + $dx}]] $y0 [format %.3f [expr {$x1 + $dx}]] $y1 ;"
-    lappend cases off_$victim $off
+    set r [list [expr {$x0 + $dx}] $y0 [expr {$x1 + $dx}] $y1]
+    lappend cases off_$victim [withrect $lines $vi $r] fail $r
     set other [lsearch -inline -all -index 1 [lsearch -inline -all -not -index 0 $pr $victim] $vlayer]
     if {[llength $other]} {
         lassign [lindex $other 0] op - - ox0 oy0 ox1 oy1
-        set onto $lines
-        lset onto $vi "        RECT $ox0 $oy0 $ox1 $oy1 ;"
-        lappend cases onto_$victim $onto
+        set r [list $ox0 $oy0 $ox1 $oy1]
+        lappend cases onto_$victim [withrect $lines $vi $r] fail $r
     } else {
         lappend fails "$c: no second pin on $vlayer to move $victim onto"
     }
-    foreach {k ls} $cases {
+    set g $grid
+    foreach {dir ddx ddy} [list px $g 0 mx -$g 0 py 0 $g my 0 -$g] {
+        set r [list [expr {$x0 + $ddx}] [expr {$y0 + $ddy}] [expr {$x1 + $ddx}] [expr {$y1 + $ddy}]]
+        lappend cases step_${victim}_$dir [withrect $lines $vi $r] fail $r
+    }
+    foreach {side s0 s1 s2 s3} [list xlo $g 0 0 0 xhi 0 0 -$g 0 ylo 0 $g 0 0 yhi 0 0 0 -$g] {
+        set r [list [expr {$x0 + $s0}] [expr {$y0 + $s1}] [expr {$x1 + $s2}] [expr {$y1 + $s3}]]
+        lappend cases in_${victim}_$side [withrect $lines $vi $r] pass $r
+    }
+    foreach {k ls must r} $cases {
         set fn $D/${c}_$k.lef
         set f [open $fn w]; puts -nonewline $f [join $ls \n]; close $f
         lassign [run tclsh $::REPO/scripts/lefcheck.tcl $fn $mag] rc out
-        puts [join [lsearch -all -inline -regexp [split $out \n] {^  }] \n]
+        set msgs [lsearch -all -inline -regexp [split $out \n] {^  }]
+        if {[llength $msgs]} { puts [join $msgs \n] }
+        set nbad ""
+        regexp -line "^LEFCHECK $c = (\\d+)$" $out -> nbad
+        if {$nbad eq "" || ($rc != 0) != ($nbad > 0) || $rc ni {0 1}} {
+            puts $out
+            figure lef_damage_${c}_${k}_passes none bool "(TEST ERROR)"
+            lappend fails "TEST ERROR: $c $k: lefcheck gave no verdict (exit $rc)"
+            continue
+        }
         set pass [expr {$rc == 0}]
-        figure lef_damage_${c}_${k}_passes $pass bool [expr {$k eq "untouched" ? "= 1" : "= 0"}]
-        if {$k eq "untouched" && !$pass} { lappend fails "$c: untouched LEF fails the check" }
-        if {$k ne "untouched" && $pass} { lappend fails "$c: damage $k not caught" }
+        if {$must eq "pass"} {
+            figure lef_damage_${c}_${k}_passes $pass bool "= 1 ([expr {$k eq "untouched" ? "unchanged" : "on the drawn shape, just inside"}])"
+            if {!$pass} { lappend fails "$c: $k (legal) fails the check" }
+            continue
+        }
+        # caught only for the damaged rect, named with its pin and the reason
+        set rs [join [lmap v $r {f3 $v}] { }]
+        set re "^  $c PIN $victim $vlayer RECT [string map {. \\.} $rs]: .*(not on drawn $vlayer|shape is not on net $victim)"
+        set named [expr {[llength [lsearch -all -regexp $msgs $re]] == 1}]
+        figure lef_damage_${c}_${k}_passes $pass bool "= 0 (damaged, must be caught)"
+        figure lef_damage_${c}_${k}_bad_rects $nbad count "= 1 (the damaged $victim RECT $rs only)"
+        if {$pass} {
+            lappend fails "$c: damage $k not caught"
+        } elseif {!$named} {
+            lappend fails "$c: damage $k fails, but not with a message naming PIN $victim RECT $rs (not on drawn $vlayer / not on net $victim)"
+        } elseif {$nbad != 1} {
+            lappend fails "$c: damage $k fails with $nbad bad rects, expected only the damaged one"
+        }
     }
 }
 if {[llength $fails]} { puts "FAIL: [join $fails {; }]"; exit 1 }

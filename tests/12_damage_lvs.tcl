@@ -1,11 +1,22 @@
-# Damage cases for gate 03 (LVS), on copies of the flip-flop layout in build/damage/lvs/:
-#   untouched   an unchanged copy                                   must PASS
-#   nocontact   the only poly contact of a gate net removed (the one on CK's li1 if CK has a
-#               single one; contact erased, poly and li1 kept)      must FAIL
-#   swap        the D and CK labels (ports) swapped                 must FAIL
-#   cut         an inner node's li1 cut (an unlabelled li1 net split into two parts that each
-#               reach a contact)                                    must FAIL
+# Damage cases for gate 03 (LVS), on copies of the flip-flop layout in build/damage/lvs/run_<pid>/:
+#   untouched    an unchanged copy                                       must PASS
+#   swap         the D and CK labels (ports) swapped                     must FAIL on pin mismatch
+#   nocontact    the only poly contact of an inner gate net (unlabelled li1) removed (contact
+#                erased, poly and li1 kept): the gate loses its driver   must FAIL on net/device mismatch
+#   nocontact_ck the only poly contact under pin B's (CK's) li1 removed: CK reaches no gate
+#                                                                        must FAIL on pin mismatch
+#   cut          an inner node's li1 cut (an unlabelled li1 net split into two parts that each
+#                reach a contact)                                        must FAIL on net/device mismatch
 # Each copy goes through scripts/ext.tcl and scripts/lvs.tcl, exactly as `make ext lvs`.
+# A case is caught only for its reason, read from netgen's report (<cell>.lvs.txt) and lvs.tcl's verdict:
+#   pin mismatch:        final result "Top level cell failed pin matching." and the top cell's pin
+#                        table shows the damaged pins: rows "PA |PB **Mismatch**" and "PB |PA
+#                        **Mismatch**" (swap), a row "PB |(no matching pin)" (nocontact_ck)
+#   net/device mismatch: final result "Netlists do not match." and the report's net/device
+#                        evidence: "(no matching net)", "(no matching instance)" or a "Number of
+#                        nets|devices: ... **Mismatch**" line
+# A tool error is a TEST ERROR, never "caught": an extraction that refuses, lvs.tcl without a
+# verdict, netgen without a report or final result, or a netgen complaint about the netlists.
 # Run: tclsh tests/12_damage_lvs.tcl [CELL MAG CDL PIN_A PIN_B]   (default ret_msff, D, CK)
 source [file join [file dirname [info script]] views_lib.tcl]
 lassign $argv cell mag cdl pa pb
@@ -83,7 +94,15 @@ foreach c [comps $li] {
     if {!$hasB} { continue }
     foreach k $c { set r [lindex $li $k]; if {[lindex $r 0] eq "polycont" && $r in $cands} { set pick $r } }
 }
-if {$pick eq "" && [llength $cands]} { set pick [lindex [lsort $cands] 0] }
+# the inner net's contact: a candidate whose li1 group carries no label (lowest first)
+set inner ""
+foreach c [comps $li] {
+    set lab 0
+    foreach k $c { foreach l $labels { if {[lindex $l 0] eq "locali" && [overlap [lindex $li $k] [lrange $l 0 4]]} { set lab 1 } } }
+    if {$lab} { continue }
+    foreach k $c { set r [lindex $li $k]; if {[lindex $r 0] eq "polycont" && $r in $cands} { lappend inner $r } }
+}
+set inner [expr {[llength $inner] ? [lindex [lsort $inner] 0] : ""}]
 # ---- 2. an inner li1 net cut: unlabelled li1 group, a locali strip whose removal splits it into
 #         parts that each keep a licon ----
 set cut ""
@@ -108,7 +127,7 @@ foreach c [comps $li] {
         if {$parts >= 2} { set cut [lindex $li $k]; break }
     }
 }
-puts "damage: contact [expr {$pick eq "" ? "none" : $pick}]; cut [expr {$cut eq "" ? "none" : $cut}]"
+puts "damage: inner contact [expr {$inner eq "" ? "none" : $inner}]; $pb contact [expr {$pick eq "" ? "none" : $pick}]; cut [expr {$cut eq "" ? "none" : $cut}]"
 
 # ---- write the copies ----
 set cases {}
@@ -131,10 +150,11 @@ foreach line [split $T \n] {
 }
 copy swap [join $out \n]
 set s ""
-if {$pick ne ""} {
-    copy nocontact $T
-    lassign $pick - x0 y0 x1 y1
-    append s "load $D/nocontact/$cell\nbox [um $x0] [um $y0] [um $x1] [um $y1]\nerase polycont\npaint poly\npaint locali\nselect clear\nsave $D/nocontact/$cell\n"
+foreach {name con} [list nocontact $inner nocontact_ck $pick] {
+    if {$con eq ""} { continue }
+    copy $name $T
+    lassign $con - x0 y0 x1 y1
+    append s "load $D/$name/$cell\nbox [um $x0] [um $y0] [um $x1] [um $y1]\nerase polycont\npaint poly\npaint locali\nselect clear\nsave $D/$name/$cell\n"
 }
 if {$cut ne ""} {
     copy cut $T
@@ -147,24 +167,81 @@ if {$s ne ""} {
     if {$rc} { puts $out; puts "FAIL: could not damage the copies"; exit 1 }
 }
 set fails {}
-if {$pick eq ""} { lappend fails "no gate net with a single poly contact found" }
-if {$cut eq ""} { lappend fails "no inner li1 net to cut found" }
+if {$inner eq ""} { lappend fails "TEST ERROR: no inner gate net with a single poly contact found" }
+if {$pick eq ""} { lappend fails "TEST ERROR: no single poly contact under $pb's li1 found" }
+if {$cut eq ""} { lappend fails "TEST ERROR: no inner li1 net to cut found" }
+# the reason each case must fail for
+array set want {untouched pass swap pin nocontact net nocontact_ck pin cut net}
+proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+# netgen's evidence in the report: {kind evidence} with kind pin, net or "" (neither)
+proc evidence {rpt case} {
+    global pa pb
+    set t [slurp $rpt]
+    if {![regexp {Final result:\s*([^\n]*)} [string range $t [string last "Final result" $t] end] -> final]} { return [list "" "no final result"] }
+    set final [string trim $final]
+    # pin table of the top cell: the last "Subcircuit pins:" block
+    set rows {}
+    foreach line [split [string range $t [string last "Subcircuit pins:" $t] end] \n] {
+        if {[regexp {^(.*?)\s*\|(.*?)\s*$} $line -> a b]} { lappend rows [list [string trim $a] [string trim $b]] }
+    }
+    if {$final eq "Top level cell failed pin matching."} {
+        set need [expr {$case eq "swap" ? [list [list $pa "$pb **Mismatch**"] [list $pb "$pa **Mismatch**"]] : [list [list $pb "(no matching pin)"]]}]
+        set got {}
+        foreach r $need { if {$r in $rows} { lappend got "'[lindex $r 0] |[lindex $r 1]'" } }
+        if {[llength $got] == [llength $need]} { return [list pin "final '$final'; pin table [join $got {, }]"] }
+        return [list "" "final '$final' but the pin table lacks [join [lmap r $need { set _ "'[lindex $r 0] |[lindex $r 1]'" }] {, }]"]
+    }
+    if {$final eq "Netlists do not match."} {
+        set ev {}
+        foreach re {{\(no matching net\)} {\(no matching instance\)} {Number of (?:nets|devices): [^\n]*\*\*Mismatch\*\*}} {
+            if {[regexp $re $t m]} { lappend ev "'[regsub -all {\s+} $m { }]'" }
+        }
+        if {[llength $ev]} { return [list net "final '$final'; [join $ev {, }]"] }
+        return [list "" "final '$final' without net/device evidence"]
+    }
+    return [list "" "final '$final'"]
+}
 foreach c $cases {
+    set kind ""; set why ""; set err ""
     lassign [magic $::REPO/scripts/ext.tcl $D/$c/$cell.mag $cdl] rc out
     if {$rc} {
-        set v "FAIL (extraction refused: [lindex [lsearch -all -inline [split $out \n] *MAGIC_FAIL*] 0])"
+        set err "extraction refused: [lindex [lsearch -all -inline [split $out \n] *MAGIC_FAIL*] 0]"
     } else {
+        file delete -force $D/$c/$cell.lvs.txt
         lassign [run tclsh $::REPO/scripts/lvs.tcl $cell $D/$c/$cell.lvs.spice $cdl] rc out
-        regexp -line "^LVS $cell = (.*)\$" $out -> v
-        if {![info exists v]} { set v "FAIL (no verdict)" }
+        if {![regexp -line "^LVS $cell = (PASS|FAIL: (.*))\$" $out -> v reasons]} {
+            set err "lvs.tcl gave no verdict"
+        } elseif {[regexp {netgen complaint|netgen wrote no report|netgen exit status|no final result} $v]} {
+            set err "netgen did not judge the netlists: $v"
+        } elseif {![file isfile $D/$c/$cell.lvs.txt]} {
+            set err "netgen wrote no report"
+        } elseif {$v eq "PASS"} {
+            set kind pass; set why PASS
+        } else {
+            lassign [evidence $D/$c/$cell.lvs.txt $c] kind why
+            # lvs.tcl's own verdict must carry the same final result
+            if {$kind ne "" && ![string match "*final result '[lindex [regexp -inline {final '([^']*)'} $why] 1]'*" $reasons]} {
+                set err "lvs.tcl verdict does not name netgen's final result: $v"
+            }
+        }
     }
-    set pass [string match PASS* $v]
-    puts "  $c: $v"
-    figure lvs_damage_${c}_passes $pass bool [expr {$c eq "untouched" ? "= 1" : "= 0"}]
-    if {$c eq "untouched" && !$pass} { lappend fails "the untouched copy fails LVS" }
-    if {$c ne "untouched" && $pass} { lappend fails "damage '$c' not caught by LVS" }
-    unset -nocomplain v
+    if {$err ne ""} {
+        puts "  $c: TEST ERROR ($err)"
+        figure lvs_damage_${c}_caught_for_reason 0 bool "= 1"
+        lappend fails "TEST ERROR in '$c': $err"
+        continue
+    }
+    set ok [expr {$kind eq $want($c)}]
+    puts "  $c: [expr {$kind eq "pass" ? "PASS" : "FAIL"}] -> [expr {$kind eq "" ? "no evidence" : $kind}] ($why); must be $want($c)"
+    if {$c eq "untouched"} {
+        figure lvs_damage_untouched_passes $ok bool "= 1"
+        if {!$ok} { lappend fails "the untouched copy fails LVS: $why" }
+    } else {
+        figure lvs_damage_${c}_caught_for_reason $ok bool "= 1 ($want($c) mismatch)"
+        if {$kind eq "pass"} { lappend fails "damage '$c' not caught by LVS" } \
+        elseif {!$ok} { lappend fails "damage '$c' failed LVS but not on $want($c) mismatch: $why" }
+    }
 }
-if {[llength $fails]} { puts "FAIL: [join $fails {; }]"; exit 1 }
+if {[llength $fails]} { puts "FAIL: [join $fails {; }] (copies kept in $D)"; exit 1 }
 file delete -force $D
 puts PASS

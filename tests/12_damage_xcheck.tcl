@@ -1,16 +1,25 @@
 # Damage cases for gate 7 (Liberty cross-check): copies of the built Liberty with one defect
-# each (under build/xcheck/damage/) must be caught by the re-simulation comparison
-# (scripts/xcheck.tcl, the same delay benches as tests/07_crosscheck.tcl, simulated once):
+# each (under build/xcheck/damage/run_<pid>/) must be caught by the re-simulation comparison
+# (scripts/xcheck.tcl, the same delay benches as tests/07_crosscheck.tcl, simulated once), each
+# by the check named for it (a case counts as caught only when that check fails):
 #   half_rise   cell_rise at (report_slew, report_load) halved (one table entry)
+#                 -> the cell_rise comparison at that point (xc_resim_r1_cell_rise)
 #   swap_rf     cell_rise and cell_fall tables exchanged
+#                 -> the rise/fall delay comparison where the two differ (r2: order check and
+#                    the xc_r2_cell_rise / xc_r2_cell_fall bands)
 #   swap_tr     rise_transition and fall_transition tables exchanged
+#                 -> the transition comparison at the report point (xc_resim_r1_rise/fall_transition)
 #   edge        Q arc timing_type rising_edge -> falling_edge
+#                 -> the edge / timing_type check ("Q arc from CK is rising_edge")
 # and the undamaged copy must pass the same comparison (no false alarm).
 # Leakage at the retention supply (xc::eval_leakret, the DC-op check of tests/07 at tt and ss,
 # simulated once): copies of the retention bench's results (build/retention/run/results.tcl) with
 #   ret_double  every <corner> leak <state> pret_W (and iret_A) doubled
 #   ret_swap    the two states' leakage entries exchanged at every corner
-# must be caught, and the undamaged copy must pass.
+# must be caught by the vret leakage comparison (every CI corner and state; ret_swap also by the
+# state order), and the undamaged copy must pass.
+# An evaluation error, a missing simulation or a failed measurement is a TEST ERROR (the test
+# fails; such a case never counts as caught).
 # Run: tclsh tests/12_damage_xcheck.tcl
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 source [file join $::REPO scripts verif_util.tcl]
@@ -23,7 +32,8 @@ set netlist [vu::netlist ret_msff]
 # tests/07 checks the committed one)
 set lib [file join $::REPO build lib [spec::get lib_name]__[spec::get lib_corner_ci].lib]
 if {![file exists $lib]} { vu::abort "Liberty $lib missing (make lib)" }
-set out [file join $::REPO build xcheck damage]
+# one run folder per worker
+set out [file join $::REPO build xcheck damage run_[pid]]
 file delete -force $out
 file mkdir $out
 set txt [vu::slurp $lib]
@@ -57,62 +67,104 @@ set cases [dict create \
     swap_rf [string map {"cell_rise (" "cell_fall (" "cell_fall (" "cell_rise ("} $txt] \
     swap_tr [string map {"rise_transition (" "fall_transition (" "fall_transition (" "rise_transition ("} $txt] \
     edge [regsub {timing_type : "?rising_edge"?} $txt {timing_type : "falling_edge"}]]
+# the check named for each case: every regexp must match a failed check's message
+set need [dict create good {} ret_good {} \
+    half_rise {{^xc_resim_r1_cell_rise: sim }} \
+    swap_rf {{^r2 order cell_rise [<>] cell_fall: } {^xc_r2_cell_rise: sim } {^xc_r2_cell_fall: sim }} \
+    swap_tr {{^xc_resim_r1_rise_transition: sim } {^xc_resim_r1_fall_transition: sim }} \
+    edge {{^Q arc from CK is rising_edge$}}]
+set rneed {}; set rswap {}
+foreach c [spec::get ci_corners] {
+    foreach st {0 1} { lappend rneed "^leakret $c state $st: op \\S+ fW vs retention bench " }
+    lappend rswap "^leakret $c: state order equal "
+}
+dict set need ret_double $rneed
+dict set need ret_swap [concat $rneed $rswap]
+# failures that mean the comparison did not run (never a catch)
+set toolerr {{^measurement \S+ failed$} {^energy \S+ failed$} {^cap measurement} {rawfile missing} {wrote no rawfile}
+             {^ngspice \S+ ran} {not simulated} {^evaluation error} {missing \(make } {^leak(ret)? \S+ state .*: op (keeps|equals|Q = )}
+             {reference \(D 1.5 ns from the edge\) passes}}
+set nerr 0
+# judge one case from the checks that failed while it was evaluated
+proc judge {c fails} {
+    global need toolerr nerr
+    set te {}
+    foreach m $fails { foreach re $toolerr { if {[regexp -- $re $m]} { lappend te $m; break } } }
+    if {[llength $te]} {
+        incr nerr
+        figure xc_damage_$c test_error "" "a verdict of the named check"
+        lappend ::T_FAILS "TEST ERROR ($c): [lindex $te 0]"
+        puts "BAD  TEST ERROR ($c): [join $te { | }]"
+        return
+    }
+    if {$c in {good ret_good}} {
+        figure xc_damage_${c}_flags [llength $fails] checks "0 (no false alarm)"
+        check [expr {[llength $fails] == 0}] "undamaged copy passes the comparison[expr {[llength $fails] ? ": [lindex $fails 0]" : ""}]"
+        return
+    }
+    set by {}; set miss {}
+    foreach re [dict get $need $c] {
+        set hit [lsearch -regexp -inline $fails $re]
+        if {$hit eq ""} { lappend miss $re } else { lappend by $hit }
+    }
+    figure xc_damage_${c}_named_checks_failed [llength $by] checks [format "%d of %d named; %d checks failed in all" [llength [dict get $need $c]] [llength [dict get $need $c]] [llength $fails]]
+    foreach m $by { puts "  caught by: $m" }
+    if {[llength $miss]} {
+        check 0 "damage '$c' NOT caught by its named check(s) /[join $miss {/, /}]/ (failed instead: [join [lrange $fails 0 2] { | }])"
+    } else {
+        check 1 "damage '$c' caught by its named check(s)"
+    }
+}
 dict for {c t} $cases {
     vu::write $out/$c.lib $t
     if {$c ne "good"} { check [expr {$t ne $txt}] "damaged copy $c differs from the Liberty" }
 }
 # simulate once (delay benches do not depend on the Liberty; leakret not at all), then judge
+set n0 [llength $::T_FAILS]
 set MA [xc::simulate $out/good.lib $netlist $out/sim {delay leakret}]
+set simok [expr {[llength $::T_FAILS] == $n0 && [dict exists $MA delay] && [dict exists $MA leakret]}]
+if {$simok} { foreach c [spec::get ci_corners] { if {![dict exists $MA leakret $c]} { set simok 0 } } }
+if {!$simok} {
+    puts "BAD  TEST ERROR: the simulations did not all run (delay, leakret at [spec::get ci_corners])"
+    lappend ::T_FAILS "TEST ERROR: simulation missing or failed"
+    finish
+}
 set M [dict remove $MA leakret]
-set base [llength $::T_FAILS]
 dict for {c t} $cases {
     set n0 [llength $::T_FAILS]
     puts "---- Liberty copy: $c"
     if {[catch {xc::evaluate $out/$c.lib $M {delay}} err]} {
-        puts "  evaluation error: $err"
         lappend ::T_FAILS "evaluation error ($c): $err"
     }
     set caught [lrange $::T_FAILS $n0 end]
     set ::T_FAILS [lrange $::T_FAILS 0 [expr {$n0-1}]]
-    figure xc_damage_${c}_flags [llength $caught] checks [expr {$c eq "good" ? "0 (no false alarm)" : ">= 1 (caught)"}]
-    if {$c eq "good"} {
-        check [expr {[llength $caught] == 0}] "undamaged Liberty passes the comparison"
-    } else {
-        check [expr {[llength $caught] > 0}] "damage '$c' caught: [join [lrange $caught 0 2] { | }]"
-    }
+    judge $c $caught
 }
 
 # ---- leakage at vret: damaged copies of the retention results ---------------------------------
 set rfile $xc::ret_results
-if {![file exists $rfile]} { vu::abort "retention results $rfile missing (make retention)" }
+if {![file exists $rfile]} { vu::abort "TEST ERROR: retention results $rfile missing (make retention)" }
 set R [vu::slurp $rfile]
 set Rd $R; set Rs $R
 foreach c [spec::get ci_corners] {
-    if {![dict exists $R $c leak 0 pret_W] || ![dict exists $R $c leak 1 pret_W]} { check 0 "results: no $c leak 0/1 pret_W"; continue }
+    if {![dict exists $R $c leak 0 pret_W] || ![dict exists $R $c leak 1 pret_W]} { check 0 "TEST ERROR: results: no $c leak 0/1 pret_W"; continue }
     foreach s {0 1} { foreach k {pret_W iret_A} { dict set Rd $c leak $s $k [expr {2.0*[dict get $R $c leak $s $k]}] } }
     dict set Rs $c leak 0 [dict get $R $c leak 1]
     dict set Rs $c leak 1 [dict get $R $c leak 0]
 }
-set rcases [dict create good $R ret_double $Rd ret_swap $Rs]
+set rcases [dict create ret_good $R ret_double $Rd ret_swap $Rs]
 dict for {c t} $rcases {
     set f [file join $out results_$c.tcl]
     vu::write $f $t
-    if {$c ne "good"} { check [expr {$t ne $R}] "damaged results copy $c differs from the results" }
+    if {$c ne "ret_good"} { check [expr {$t ne $R}] "damaged results copy $c differs from the results" }
     set n0 [llength $::T_FAILS]
     puts "---- retention results copy: $c"
-    if {![dict exists $MA leakret]} {
-        lappend ::T_FAILS "leakret not simulated"
-    } elseif {[catch {xc::eval_leakret [dict get $MA leakret] $f} err]} {
-        puts "  evaluation error: $err"
+    if {[catch {xc::eval_leakret [dict get $MA leakret] $f} err]} {
         lappend ::T_FAILS "evaluation error ($c): $err"
     }
     set caught [lrange $::T_FAILS $n0 end]
     set ::T_FAILS [lrange $::T_FAILS 0 [expr {$n0-1}]]
-    figure xc_damage_${c}_flags [llength $caught] checks [expr {$c eq "good" ? "0 (no false alarm)" : ">= 1 (caught)"}]
-    if {$c eq "good"} {
-        check [expr {[llength $caught] == 0}] "undamaged retention results pass the vret leakage comparison"
-    } else {
-        check [expr {[llength $caught] > 0}] "damage '$c' caught: [join [lrange $caught 0 2] { | }]"
-    }
+    judge $c $caught
 }
+figure xc_damage_test_errors $nerr "" 0
 finish

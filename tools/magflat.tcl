@@ -4,9 +4,13 @@
 #                    rects {{type x0 y0 x1 y1} ...}, labels {{layer x0 y0 x1 y1 text} ...}
 #   mf::touch P Q, mf::overlap P Q: P, Q = {anything x0 y0 x1 y1}; touching shapes share an edge
 #                    segment or overlap (abutting shapes are connected), overlap needs area.
+# mf::read refuses a file that fails the .mag grammar check (tools/maglint.tcl), naming FILE:LINE.
 source [file join [file dirname [file normalize [info script]]] kitcheck.tcl]
+source [file join [file dirname [file normalize [info script]]] maglint.tcl]
 namespace eval mf { namespace export touch overlap }
 proc mf::read {file} {
+    set P [ml::problems $file]
+    if {[llength $P]} { error "mf::read: [llength $P] grammar problem(s); first: [lindex $P 0]" }
     set f [open $file]; set t [::read $f]; close $f
     set a 1; set b 1; regexp {magscale (\d+) (\d+)} $t -> a b
     set sec ""; set rects {}; set labels {}

@@ -58,7 +58,7 @@ sizes, `reports/sizing.md`) and `make retention_report` (hold-time study, `repor
 | `07_crosscheck` | each Liberty entry type and reported figure against an independent bench; one arc re-simulated within 5 % / 2 ps |
 | `08_retention` | DRV0/DRV1 at exactly the CI corners by both methods: found and inside the search range, resolution and hold convergence within `ret_res_mv`, agreement, balance within the margin, `vret` equal to the spec's rule (worst DRV + 100 mV rounded up to 50 mV), leakage bench at `vret` |
 | `08_datasheet` | the mismatch spread (draws applied, repeatable, method-2 re-check) and the committed datasheet equal to the regenerated one |
-| `09_xor` | no cell of `sky130_fd_sc_hd` equals any of ours (diff, tap, poly, li1, met1) |
+| `09_xor` | no cell of `sky130_fd_sc_hd` equals or nearly equals any of ours: the smallest XOR (diff, tap, poly, li1, met1; 4 orientations, 2 alignments) over every kit cell is at least spec `xor_min_frac` (2 %) of our area on those layers |
 | `10_block` | the routed block: KLayout 0, Magic 0, LVS match, no timing or limit violation |
 | `11_spec` | the block's SDC, derates, limits and corner-RC pairs equal the spec's |
 | `12_damage_*` | damaged copies and just-past-the-limit cases that each gate must catch |
