@@ -8,7 +8,6 @@
 # each named by the gate's own line; the undamaged copy is UNMET (listed), not failed.
 # Run: tclsh tests/12_damage_unmet.tcl
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
-proc vu_slurp {p} { set f [open $p]; set t [read $f]; close $f; return $t }
 set cases {
     {0 {}                 {}                 PASS  "passes, not listed"}
     {0 {}                 {{cell x}}         FAIL  "passes but listed (stale row)"}
@@ -86,7 +85,7 @@ edit_file $e/spec.tcl "    return \$D\n    \} ::spec\}\]" "    lappend D {cell e
 dcase added_not_listed "FAIL (exit 1)" $e "unmet row not listed in unmet.tsv: cell extra_cell"
 # ... `make unmet` (tools/unmet.tcl -write) adds its row: listed again
 lassign [run tclsh $e/tools/unmet.tcl -write $e/unmet.tsv] rc out
-check [expr {$rc == 0 && [string match "*cell extra_cell*" [vu_slurp $e/unmet.tsv]]}] "tools/unmet.tcl -write adds the new deliverable's row ($out)"
+check [expr {$rc == 0 && [string match "*cell extra_cell*" [unmet::slurp $e/unmet.tsv]]}] "tools/unmet.tcl -write adds the new deliverable's row ($out)"
 dcase added_listed UNMET $e
 # a deliverable built (its probe holds) while its row is still listed: stale
 scratch $e
@@ -95,12 +94,12 @@ file mkdir $e/reports; file rename $e/reports_sweep.md $e/reports/sweep.md
 dcase built_still_listed "FAIL (exit 1)" $e "stale unmet.tsv row, the deliverable is met now: usecase uc1 15-point sweep"
 # a listed row whose measured value is not what is measured now
 scratch $e
-set mv [lindex [split [lsearch -inline -regexp [split [vu_slurp $e/unmet.tsv] \n] {\tfigure ret_msff DRV tt 27C\t}] \t] end]
+set mv [lindex [split [lsearch -inline -regexp [split [unmet::slurp $e/unmet.tsv] \n] {\tfigure ret_msff DRV tt 27C\t}] \t] end]
 edit_file $e/unmet.tsv "\t$mv\n" "\t0.0 mV\n"
 dcase measured_stale "FAIL (exit 1)" $e "unmet.tsv row .figure ret_msff DRV tt 27C. as derived"
 # a listed row dropped
 scratch $e
-set t [vu_slurp $e/unmet.tsv]
+set t [unmet::slurp $e/unmet.tsv]
 set f [open $e/unmet.tsv w]; puts -nonewline $f [join [lsearch -all -inline -not [split $t \n] "*\tcell tie_hi\t*"] \n]; close $f
 dcase row_dropped "FAIL (exit 1)" $e "unmet row not listed in unmet.tsv: cell tie_hi"
 figure unmet_judge_cases [expr {[llength $cases] + 3 + $ndc}] count
