@@ -57,6 +57,27 @@ proc fix_spice {file cell ports} {
         lappend out $line
     }
     if {$seen != 1} { error "ext: $file: found $seen .subckt $cell lines" }
+    # R and C lines in one canonical order, renumbered: Magic writes some of them (the pin-to-pin
+    # couplings) in an order that changes from run to run, and ngspice's answer at leakage level
+    # moves with the element order (seen: a leakage at vret 10.89 vs 11.00 fA on two extractions of
+    # the same layout). Sorted by their nodes and value, the netlist is the same on every run.
+    set rc {}; set rest {}
+    foreach line $out {
+        if {[regexp {^([RC])\S*\s+(.*)$} $line -> k body]} { lappend rc [list $k $body] } else { lappend rest $line }
+    }
+    set n [dict create R 0 C 0]
+    set sorted {}
+    foreach e [lsort -index 1 [lsort -index 0 $rc]] {
+        lassign $e k body
+        lappend sorted "$k[dict get $n $k] $body"
+        dict incr n $k
+    }
+    set out {}
+    foreach line $rest {
+        if {[regexp -nocase {^\s*\.ends} $line]} { lappend out {*}$sorted; set sorted {} }
+        lappend out $line
+    }
+    if {[llength $sorted]} { error "ext: $file: no .ends after the R/C lines" }
     set f [open $file w]; puts -nonewline $f [join $out \n]; close $f
 }
 

@@ -39,16 +39,23 @@ cross-checked by `tclsh tests/07_crosscheck.tcl`:
 
 ## Leakage
 
-Liberty (all 8 states of CK, D, Q, 1.8 V, tt 27 C): mean 18.53 pW (`make lib`).
+Liberty (all 8 states of CK, D, Q, 1.8 V, tt 27 C): mean 18.50 pW (`make lib`).
 
 Retention bench (state written, D opposite, CK = VPWR; `make retention`, build/retention/run/results.tcl):
 
 | corner | state | at 1.8 V pW | at vret 0.25 V fW |
 |---|---|---|---|
-| tt | 0 | 13.6 | 7.04 |
-| tt | 1 | 23.3 | 11.25 |
-| ss | 0 | 14.0 | 2.75 |
-| ss | 1 | 26.0 | 4.08 |
+| tt | 0 | 13.6 | 5.94 |
+| tt | 1 | 23.2 | 10.12 |
+| ss | 0 | 13.9 | 1.58 |
+| ss | 1 | 25.9 | 2.94 |
+
+The figures at vret are not resolved better than about 15 %: the same extracted netlist with its R/C lines
+in another order gave a DC operating point of 27.7 vs 24.0 fA (tt, state 0) with every node voltage equal
+within 1 uV, and tighter tolerances (reltol 1e-4..1e-8, abstol 1e-18..1e-22, gmin 1e-18..1e-21) moved
+neither (a likely cause, not proven: the supply net is split into 0.1-ohm pieces, so fA currents hang on
+sub-femtovolt differences). The extraction now writes its R/C lines in one sorted order (scripts/ext.tcl),
+so the figure repeats from run to run.
 
 ## Retention (DRV, extracted netlist, 27 C; `make retention`, gate `tclsh tests/08_retention.tcl`)
 

@@ -47,10 +47,10 @@ Command: `make spread` (scripts/ret_spread.tcl, build/spread/spread.tcl).
 
 | corner | state | at 1.8 V | at vret 0.25 V |
 | --- | --- | --- | --- |
-| tt | 0 | 7.58 pA = 13.6 pW | 28.16 fA = 7.04 fW |
-| tt | 1 | 12.95 pA = 23.3 pW | 44.99 fA = 11.25 fW |
-| ss | 0 | 7.77 pA = 14.0 pW | 11.00 fA = 2.75 fW |
-| ss | 1 | 14.43 pA = 26.0 pW | 16.30 fA = 4.08 fW |
+| tt | 0 | 7.55 pA = 13.6 pW | 23.75 fA = 5.94 fW |
+| tt | 1 | 12.91 pA = 23.2 pW | 40.47 fA = 10.12 fW |
+| ss | 0 | 7.74 pA = 13.9 pW | 6.34 fA = 1.58 fW |
+| ss | 1 | 14.40 pA = 25.9 pW | 11.78 fA = 2.94 fW |
 
 Command: `make retention` (build/retention/run/results.tcl).
 
