@@ -190,7 +190,8 @@ foreach c [dict get $R corners] {
         append md "| $c | $s | [format %.2f [expr {[dict get $L i18_A]*1e12}]] pA = [format %.1f [expr {[dict get $L p18_W]*1e12}]] pW | [format %.2f [expr {[dict get $L iret_A]*1e15}]] fA = [format %.2f [expr {[dict get $L pret_W]*1e15}]] fW |\n"
     }
 }
-append md "\nCommand: `make retention` (build/retention/run/results.tcl).\n\n"
+append md "\nCommand: `make retention` (build/retention/run/results.tcl). The vret column is resolved to about 15 % only\n"
+append md "(the same netlist in another R/C order: 27.7 vs 24.0 fA, DC op, tt state 0; reports/figures.md).\n\n"
 append md "## Timing and energy (tt 27 C 1.8 V, slew [format %.2f $rs] ns, Q load [format %.3f $rl] pF)\n\n"
 append md "CK->Q rise [ps $T(cell_rise)], fall [ps $T(cell_fall)]; setup D rise [ps $T(setup,rise)], fall [ps $T(setup,fall)]; hold D rise [ps $T(hold,rise)], fall [ps $T(hold,fall)].\n"
 append md "Energy: CK rise with Q rise [fj [dict get $E e4]], Q fall [fj [dict get $E e9]], Q unchanged [fj [dict get $E e6]]; CK fall [fj [dict get $E e5]].\n"

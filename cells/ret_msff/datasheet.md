@@ -52,7 +52,8 @@ Command: `make spread` (scripts/ret_spread.tcl, build/spread/spread.tcl).
 | ss | 0 | 7.74 pA = 13.9 pW | 6.34 fA = 1.58 fW |
 | ss | 1 | 14.40 pA = 25.9 pW | 11.78 fA = 2.94 fW |
 
-Command: `make retention` (build/retention/run/results.tcl).
+Command: `make retention` (build/retention/run/results.tcl). The vret column is resolved to about 15 % only
+(the same netlist in another R/C order: 27.7 vs 24.0 fA, DC op, tt state 0; reports/figures.md).
 
 ## Timing and energy (tt 27 C 1.8 V, slew 0.05 ns, Q load 0.002 pF)
 
