@@ -30,7 +30,7 @@ Any kit other than `sky130A` (`PDK=...`) stops every entry point with an error t
 |---|---|---|
 | `kit`, `models` | the kit check (`nokit`), fast ngspice model files from the kit | `build/models/` |
 | `gds` | Magic layout from each cell's Tcl generator, GDS | `build/cells/<cell>/<cell>.{mag,gds}` |
-| `ext` | Magic extraction: devices only (LVS) and R+C parasitics (simulation) | `build/cells/<cell>/<cell>.{lvs,pex}.spice` |
+| `ext` | Magic extraction: devices only (LVS) and R+C parasitics (simulation), its R/C lines in one sorted order (Magic's own order changes from run to run and moved the leakage at vret) | `build/cells/<cell>/<cell>.{lvs,pex}.spice` |
 | `lef` | LEF (`lef write -toplayer`); `make lef_commit` copies it to `cells/<cell>/` | `build/cells/<cell>/<cell>.lef` |
 | `lvs` | netgen LVS of every cell against its hand-written CDL | `build/cells/<cell>/<cell>.lvs.txt` |
 | `drc`, `arrays` | Magic `drc(full)` and the kit's KLayout deck (FEOL, BEOL, off-grid) on each cell between taps and on a flipped-row abutment array assembled from the cell GDS | `build/arrays/` |
