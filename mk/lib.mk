@@ -4,8 +4,9 @@
 #   make lib_commit     copy the tt Liberty to lib/ and regenerate the timing block of
 #                       cells/ret_msff/ret_msff.v from lib/ (the lead then commits both)
 #   make lib_commit_ss  copy the ss Liberty to lib/
-# The DUT netlist is the extracted R+C netlist when it exists, else the CDL; override with
-#   make lib LIB_NETLIST=path
+# The DUT netlist is the extracted R+C netlist, a prerequisite (make extracts first; never the
+# CDL: a fresh parallel make once found no extraction yet and characterised the schematic);
+# override with   make lib LIB_NETLIST=path
 # The Liberty depends on the netlist's canonical content (build/lib/ret_msff.netlist.canon,
 # rewritten only when the content changes), so a re-extraction that only renumbers or reorders
 # R/C lines does not start a new characterisation.
@@ -14,7 +15,7 @@ LIB_TEMP    := $(shell tclsh $(REPO)/tools/spec_get.tcl ci_temp)
 LIB_TT      := $(BUILD)/lib/$(LIB_NAME)__tt_027C_1v80.lib
 LIB_SS      := $(BUILD)/lib/$(LIB_NAME)__ss_027C_1v80.lib
 LIB_PEX     := $(BUILD)/cells/ret_msff/ret_msff.pex.spice
-LIB_NETLIST ?= $(if $(wildcard $(LIB_PEX)),$(LIB_PEX),$(REPO)/cells/ret_msff/ret_msff.cdl)
+LIB_NETLIST ?= $(LIB_PEX)
 LIB_CANON   := $(BUILD)/lib/ret_msff.netlist.canon
 LIB_JOBS    ?= $(JOBS)
 LIB_DEPS    := $(REPO)/scripts/char_lib.tcl $(REPO)/scripts/char_bench.tcl $(SPEC) $(LIB_CANON) \

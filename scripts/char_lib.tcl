@@ -5,7 +5,7 @@
 # Usage (from anywhere):
 #   tclsh scripts/char_lib.tcl -corner tt -temp 27 -netlist PATH -out build/lib/<lib>.lib [-jobs 2]
 #     -netlist: the DUT netlist (.subckt ret_msff CK D Q VGND VNB VPB VPWR): the extracted R+C
-#               netlist build/cells/ret_msff/ret_msff.pex.spice, or the CDL until that exists.
+#               netlist build/cells/ret_msff/ret_msff.pex.spice (default; an error if missing).
 #   Run folders: build/char/<corner>_<temp>C/<task>/ (one per task, .spiceinit num_threads=1).
 #   At most -jobs ngspice processes at a time (default 2). -reuse 1 (make uses it) takes a task's
 #   result left in its run folder when its key (netlist content, bench code, models, corner,
@@ -49,7 +49,8 @@ set temp    [opt -temp [spec::get ci_temp]]
 set netlist [opt -netlist ""]
 if {$netlist eq ""} {
     set pex [file join $REPO build cells ret_msff ret_msff.pex.spice]
-    set netlist [expr {[file exists $pex] ? $pex : [file join $REPO cells ret_msff ret_msff.cdl]}]
+    if {![file exists $pex]} { error "char_lib: no extracted netlist $pex (make ext first)" }
+    set netlist $pex
 }
 set netlist [file normalize $netlist]
 set tag [format "%s_%03dC" $corner $temp]
