@@ -37,7 +37,7 @@ $$(VB_$(1))/$(1).gds: $$(VB_$(1))/$(1).mag $(REPO)/scripts/gds.tcl $(REPO)/scrip
 	@$(REPO)/scripts/gds_pins.sh $$(@D)/$(1).new.gds $(1) || { rm -f $$(@D)/$(1).new.gds; exit 1; }
 	@mv -f $$(@D)/$(1).new.pins.lyrdb $$(@D)/$(1).pins.lyrdb
 	@mv -f $$(@D)/$(1).new.gds $$@
-$$(VB_$(1))/$(1).lvs.spice $$(VB_$(1))/$(1).pex.spice &: $$(VB_$(1))/$(1).mag $(REPO)/cells/$(1)/$(1).cdl $(REPO)/scripts/ext.tcl
+$$(VB_$(1))/$(1).lvs.spice $$(VB_$(1))/$(1).pex.spice $$(VB_$(1))/$(1).c.spice &: $$(VB_$(1))/$(1).mag $(REPO)/cells/$(1)/$(1).cdl $(REPO)/scripts/ext.tcl $(REPO)/tools/capmerge.tcl $(REPO)/tools/magext.tcl
 	@$(VIEWS_MAGIC) $(REPO)/scripts/ext.tcl $$< > $$(@D)/$(1).ext.log 2>&1 || { tail -20 $$(@D)/$(1).ext.log; exit 1; }
 	@grep '^EXT_DONE' $$(@D)/$(1).ext.log
 $$(VB_$(1))/$(1).lef: $$(VB_$(1))/$(1).mag $(REPO)/scripts/lef.tcl
@@ -52,7 +52,7 @@ $(foreach c,$(CELLS),$(eval $(call views_cell,$(c))))
 
 mag:  $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(c).mag)
 gds:  $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(c).gds)
-ext:  $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(c).lvs.spice $(BUILD)/cells/$(c)/$(c).pex.spice)
+ext:  $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(c).lvs.spice $(BUILD)/cells/$(c)/$(c).pex.spice $(BUILD)/cells/$(c)/$(c).c.spice)
 lef:  $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(c).lef)
 lvs:  $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(c).lvs.ok)
 lef_commit: lef

@@ -1,10 +1,15 @@
 # Extraction of one cell: tools/magic.sh scripts/ext.tcl CELL.mag [CELL.cdl]
 # Writes next to CELL.mag:
 #   <cell>.lvs.spice  devices only (`ext2spice lvs`), for netgen LVS;
-#   <cell>.pex.spice  Magic R+C extraction, for simulation. R+C and not C only: the cell's
-#                     internal nodes run in li1 (12.8 ohm/sq) and poly; toolchain notes measured
-#                     an inverter at 30.2/59.9 ps (devices) -> 31.4/62.6 (C) -> 35.5/70.6 ps (R+C),
-#                     so the wire resistance is a real part of the delays the Liberty must carry.
+#   <cell>.c.spice    C only (`extract no resistance`, couplings kept): the layout's capacitance.
+#   <cell>.pex.spice  for simulation: the resistor network of Magic's extresist with the
+#                     capacitance of <cell>.c.spice spread over its sub-nodes (tools/capmerge.tcl:
+#                     extresist alone drops every split net's substrate capacitance and turns its
+#                     couplings into ground capacitors). R+C and not C only: the cell's internal
+#                     nodes run in li1 (12.8 ohm/sq) and poly; toolchain notes measured an inverter
+#                     at 30.2/59.9 ps (devices) -> 31.4/62.6 (C) -> 35.5/70.6 ps (R+C), so the wire
+#                     resistance is a real part of the delays the Liberty must carry. Gate 03_pex
+#                     compares each net's total C with a C-only extraction of its own (2 %).
 # Both .subckt headers carry the ports in the CDL's order (default cells/<cell>/<cell>.cdl):
 # the header is reordered by name (the body refers to nets by name, so this is exact) and the
 # script fails if the extracted port set is not the CDL's. ` **FLOATING` marks (ngspice
@@ -90,9 +95,10 @@ cd $dir
 foreach pat {*.ext *.sim *.nodes *.res.ext} {
     foreach f [glob -nocomplain -directory $dir $pat] { file delete $f }
 }
-set lvs_out $dir/$cell.lvs.spice; set pex_out $dir/$cell.pex.spice
+set lvs_out $dir/$cell.lvs.spice; set pex_out $dir/$cell.pex.spice; set cap_out $dir/$cell.c.spice
 set lvs_tmp $dir/$cell.lvs.tmp[pid].spice; set pex_tmp $dir/$cell.pex.tmp[pid].spice
-file delete -force $lvs_tmp $pex_tmp
+set cap_tmp $dir/$cell.c.tmp[pid].spice
+file delete -force $lvs_tmp $pex_tmp $cap_tmp
 foreach d [lsort [glob -nocomplain -type d $::REPO/build/cells/*]] { addpath $d }
 load $dir/$cell -dereference
 ml::loaded_match $checked
@@ -102,12 +108,30 @@ if {[lindex $bb 2] <= [lindex $bb 0]} { error "ext: '$cell' is empty" }
 
 # 1. devices only, for LVS
 source [file join $::REPO tools magext.tcl]
-# 1+2 inside one catch: on any error neither netlist is renamed into place
+source [file join $::REPO tools capmerge.tcl]
+# 1-3 inside one catch: on any error no netlist is renamed into place
 if {[catch {
     mx::lvs_netlist $lvs_tmp
     fix_spice $lvs_tmp $cell $ports
 
-    # 2. R+C
+    # 2. C only: every net's substrate and coupling capacitance
+    foreach pat {*.ext *.sim *.nodes *.res.ext} {
+        foreach f [glob -nocomplain -directory $dir $pat] { file delete $f }
+    }
+    extract do local
+    extract do capacitance
+    extract do coupling
+    extract no resistance
+    extract all
+    ext2spice lvs
+    ext2spice cthresh 0
+    ext2spice extresist off
+    ext2spice short voltage
+    ext2spice -o $cap_tmp
+    if {![file isfile $cap_tmp]} { error "ext: C-only extraction wrote nothing ($cap_tmp)" }
+    fix_spice $cap_tmp $cell $ports
+
+    # 3. R+C: extresist's resistor network, the capacitance of step 2 (tools/capmerge.tcl)
     foreach pat {*.ext *.sim *.nodes *.res.ext} {
         foreach f [glob -nocomplain -directory $dir $pat] { file delete $f }
     }
@@ -133,8 +157,15 @@ if {[catch {
     ext2spice short voltage     ;# joined ports: a 0 V source (ngspice-clean)
     ext2spice -o $pex_tmp
     if {![file isfile $pex_tmp]} { error "ext: extraction wrote nothing ($pex_tmp)" }
+    if {$ndev > 0} {
+        set f [open $dir/$cell.ext]; set ext [read $f]; close $f
+        if {![regexp -line {^substrate\s+"([^"]+)"} $ext -> subnet]} { error "ext: $dir/$cell.ext has no substrate line" }
+        set ncap [cm::merge $pex_tmp $cap_tmp $dir/$cell.res.ext $subnet]
+        puts "ext: $cell: capacitance of the C-only extraction on the R network ($ncap capacitors)"
+    }
     fix_spice $pex_tmp $cell $ports
-} err]} { file delete -force $lvs_tmp $pex_tmp; error $err }
+} err]} { file delete -force $lvs_tmp $pex_tmp $cap_tmp; error $err }
 file rename -force $lvs_tmp $lvs_out
+file rename -force $cap_tmp $cap_out
 file rename -force $pex_tmp $pex_out
-puts "EXT_DONE $cell -> $lvs_out $pex_out"
+puts "EXT_DONE $cell -> $lvs_out $pex_out $cap_out"
