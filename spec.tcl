@@ -67,6 +67,7 @@ namespace eval spec {
     set S(lib_tol_abs_ns) 0.0005          ;# ... or 0.5 ps
     set S(resim_tol_rel)  0.05            ;# separate bench re-simulation: 5 % ...
     set S(resim_tol_abs_ns) 0.002         ;# ... or 2 ps, whichever is larger
+    set S(pex_cap_tol_rel) 0.02           ;# gate 03_pex: each net's total C in the simulation netlist vs a C-only extraction
 
     # ---- XOR (gate 09): a kit cell whose XOR with one of ours (diff tap poly li1 met1) is below this
     # fraction of our cell's area on those layers counts as a copy (a near-copy is a copy too)

@@ -30,7 +30,7 @@ Any kit other than `sky130A` (`PDK=...`) stops every entry point with an error t
 |---|---|---|
 | `kit`, `models` | the kit check (`nokit`), fast ngspice model files from the kit | `build/models/` |
 | `gds` | Magic layout from each cell's Tcl generator, GDS | `build/cells/<cell>/<cell>.{mag,gds}` |
-| `ext` | Magic extraction: devices only (LVS) and R+C parasitics (simulation), its R/C lines in one sorted order (Magic's own order changes from run to run and moved the leakage at vret) | `build/cells/<cell>/<cell>.{lvs,pex}.spice` |
+| `ext` | Magic extraction: devices only (LVS); C only (`.c.spice`, every net's substrate and coupling C); for simulation (`.pex.spice`) the resistor network of Magic's `extresist` carrying the C-only capacitors, spread over each net's sub-nodes by extresist's own weights (`tools/capmerge.tcl`: extresist alone drops every split net's substrate C and turns couplings into ground C); R/C lines in one sorted order (Magic's own order changes from run to run and moved the leakage at vret) | `build/cells/<cell>/<cell>.{lvs,c,pex}.spice` |
 | `lef` | LEF (`lef write -toplayer`); `make lef_commit` copies it to `cells/<cell>/` | `build/cells/<cell>/<cell>.lef` |
 | `lvs` | netgen LVS of every cell against its hand-written CDL | `build/cells/<cell>/<cell>.lvs.txt` |
 | `drc`, `arrays` | Magic `drc(full)` and the kit's KLayout deck (FEOL, BEOL, off-grid) on each cell between taps and on a flipped-row abutment array assembled from the cell GDS | `build/arrays/` |
@@ -52,6 +52,7 @@ sizes, `reports/sizing.md`) and `make retention_report` (hold-time study, `repor
 | `01_kit` | every entry point refuses an unknown kit with `nokit`; bad input gets a clear error and changes nothing |
 | `02_drc` | Magic `drc(full)` = 0 and KLayout deck = 0 on each cell between taps and on the abutment array |
 | `03_lvs` | netgen LVS of each extracted cell vs its CDL (final result, pin table, properties) |
+| `03_pex` | the simulation netlist keeps the layout's capacitance: each net's total C in `<cell>.pex.spice` within 2 % (spec `pex_cap_tol_rel`) of a C-only extraction made by a Magic run of its own (`scripts/cap_only.tcl`) |
 | `04_function` | ngspice on the R+C netlist at tt and ss equals Icarus on the Verilog model, cycle by cycle |
 | `05_liberty` | OpenSTA reads the Liberty with no warning, values read back, a small netlist timed under the spec's SDC |
 | `06_consistency_lef`, `06_consistency_lib` | committed LEF/.mag equal the regenerated ones, LEF pins on their shapes; committed Liberty within 1 % / 0.5 ps of the regenerated one; Verilog specify = Liberty |
