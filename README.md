@@ -81,8 +81,12 @@ keep the state. Devices `nfet_01v8` and `pfet_01v8_hvt`, L = 0.15 um; sizes in
 `cells/ret_msff/ret_msff.cdl` (I1 P/N = 0.42/0.44 um balances DRV0 and DRV1, `reports/sizing.md`).
 The layout generator (`cells/ret_msff/ret_msff_lay.tcl`) reads the widths from the CDL and takes
 `I1P=`, `I1N=` (and I2/I3) overrides for the canary categories; floor plan in `cells/ret_msff/LAYOUT.md`.
-Extraction for simulation is Magic R+C (not C only): the internal nets run in li1 and poly, whose
-resistance adds most of the difference between the devices-only and the extracted CK->Q.
+Extraction for simulation is R+C (not C only): the internal nets run in li1 and poly, whose
+resistance adds most of the difference between the devices-only and the extracted CK->Q. The R comes
+from Magic's `extresist`, the C from a C-only extraction of the same layout (`tools/capmerge.tcl`):
+extresist alone lost every split net's substrate C (the master storage net 1.47 fF against 2.30 fF),
+which made CK->Q 28 ps, the D-fall setup 50 ps and the clock energy 15-20 % too small. Gate `03_pex`
+holds each net's total C to 2 % of a C-only extraction of its own.
 
 Figures with their commands: `reports/figures.md`; retention: `reports/retention.md`; the
 one-page datasheet: `cells/ret_msff/datasheet.md`.

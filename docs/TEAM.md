@@ -29,7 +29,8 @@
 - File interface between areas (produce / consume exactly these):
   - build/cells/<cell>/<cell>.gds          (make gds)
   - build/cells/<cell>/<cell>.lvs.spice    (make ext; devices only, for LVS)
-  - build/cells/<cell>/<cell>.pex.spice    (make ext; Magic R+C extraction, for simulation;
+  - build/cells/<cell>/<cell>.pex.spice    (make ext; extresist's R network with the C-only
+                                            extraction's capacitors (tools/capmerge.tcl), for simulation;
                                             .subckt port order = the CDL's: CK D Q VGND VNB VPB VPWR)
   - cells/<cell>/<cell>.lef (committed) and build/cells/<cell>/<cell>.lef (regenerated)  (make lef)
   - cells/<cell>/<cell>.cdl                (hand-written schematic, source of device sizes)
