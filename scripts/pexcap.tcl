@@ -3,6 +3,7 @@
 # capacitor with both ends on one net adds nothing). Sub-nodes of a net that Magic's extresist
 # split carry its names with a suffix (N.t3, N.n12, for net N or N#): they are folded back onto N,
 # so a C-only netlist and an R+C netlist of one layout name the same nets.
+source [file join [file dirname [file normalize [info script]]] .. tools kitcheck.tcl]
 namespace eval pc {}
 proc pc::net {node} { return [string trimright [regsub {\.[nt][0-9]+$} $node {}] #] }
 proc pc::val {v file} {

@@ -14,6 +14,7 @@
 # a CK->Q transient 11 x slower (matrix factoring 1.1 -> 37 s, same time points). The capacitor to
 # the substrate net is then split to fill each sub-node up to its share. Each net's total C equals
 # the C-only extraction's exactly (gate 03_pex checks this against an extraction of its own).
+source [file join [file dirname [file normalize [info script]]] kitcheck.tcl]
 namespace eval cm {}
 proc cm::lines {file} {
     set f [open $file]; set txt [read $f]; close $f

@@ -1,6 +1,6 @@
 # ret_msff retention (DRV0 / DRV1) and leakage
 
-Netlist: `build/cells/ret_msff/ret_msff.pex.spice` (cksum 3112484110; run on a copy taken at the start: `build/retention/report/netlist.spice`).
+Netlist: `build/cells/ret_msff/ret_msff.pex.spice` (cksum 1348795685; run on a copy taken at the start: `build/retention/report/netlist.spice`).
 Widths found by topology (um): I1P 0.42 I1N 0.44 I2P 1 I2N 0.64 I3P 0.42 I3N 0.42.
 Conditions: tt, ss at 27 C; hold-0 = Q (N1) stores 0, hold-1 = stores 1;
 D opposite to the stored state (D follows VPWR when high), CK at its hold level (CK = VPWR), VPB = VPWR, VNB = VGND = 0;
@@ -35,7 +35,7 @@ Figures below: m1 = lowest kept supply (fails 1 mV lower); m2 = lowest kept supp
 | corner | m1 DRV0 | m1 DRV1 | m1 imb | m2 DRV0 | m2 DRV1 | m2 imb | agree DRV0 | agree DRV1 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | tt | 93.0 | 98.0 | 5.0 | 93.0 | 98.4 | 5.5 | 0.0 | 0.4 |
-| ss | 147.0 | 147.0 | 0.0 | 146.1 | 145.3 | 0.8 | 0.9 | 1.7 |
+| ss | 147.0 | 147.0 | 0.0 | 145.3 | 145.3 | 0.0 | 1.7 | 1.7 |
 
 All in mV. Limits: imbalance <= 20.0 mV (ret_balance_mv), agreement <= 10.0 mV (ret_agree_mv), resolution <= 5.0 mV.
 Judge: PASS.
@@ -47,22 +47,22 @@ Point checks use the gate's DRV (lowest kept supply): kept at +2 mV and lost at 
 
 | corner | run | hold-0 (DRV0 mV or state) | hold-1 (DRV1 mV or state) | run s |
 | --- | --- | --- | --- | --- |
-| tt | bisection, hold 1 s | 93.0 | 97.7 | 61 |
-| tt | bisection, hold 10.0 s (the gate) | 93.0 | 98.4 | 154 |
-| tt | bisection, hold 100 s (5 steps from DRV10 -2/+14 mV) | 93.0 | 98.3 | 426 |
-| tt | tq 10.0, hold 10.0 s, at DRV+2 mV | kept | kept | 31 |
-| tt | tq 10.0, hold 10.0 s, at DRV-1 mV | lost | lost | 29 |
-| tt | tmax 1e-4, hold 10.0 s, at DRV+2 mV | kept | kept | 117 |
-| tt | tmax 1e-4, hold 10.0 s, at DRV-1 mV | lost | lost | 130 |
-| ss | bisection, hold 1 s | 125.8 | 121.1 | 62 |
-| ss | bisection, hold 10.0 s (the gate) | 146.1 | 145.3 | 157 |
-| ss | bisection, hold 100 s (5 steps from DRV10 -2/+14 mV) | 147.0 | 147.0 | 449 |
-| ss | tq 10.0, hold 10.0 s, at DRV+2 mV | kept | kept | 42 |
-| ss | tq 10.0, hold 10.0 s, at DRV-1 mV | lost | lost | 31 |
-| ss | tmax 1e-4, hold 10.0 s, at DRV+2 mV | kept | kept | 100 |
-| ss | tmax 1e-4, hold 10.0 s, at DRV-1 mV | lost | lost | 109 |
+| tt | bisection, hold 1 s | 93.0 | 97.7 | 47 |
+| tt | bisection, hold 10.0 s (the gate) | 93.0 | 98.4 | 124 |
+| tt | bisection, hold 100 s (5 steps from DRV10 -2/+14 mV) | 93.0 | 98.3 | 335 |
+| tt | tq 10.0, hold 10.0 s, at DRV+2 mV | kept | kept | 23 |
+| tt | tq 10.0, hold 10.0 s, at DRV-1 mV | lost | lost | 23 |
+| tt | tmax 1e-4, hold 10.0 s, at DRV+2 mV | kept | kept | 80 |
+| tt | tmax 1e-4, hold 10.0 s, at DRV-1 mV | lost | lost | 80 |
+| ss | bisection, hold 1 s | 126.6 | 118.8 | 50 |
+| ss | bisection, hold 10.0 s (the gate) | 145.3 | 145.3 | 129 |
+| ss | bisection, hold 100 s (5 steps from DRV10 -2/+14 mV) | 146.8 | 146.8 | 395 |
+| ss | tq 10.0, hold 10.0 s, at DRV+2 mV | kept | kept | 23 |
+| ss | tq 10.0, hold 10.0 s, at DRV-1 mV | lost | lost | 24 |
+| ss | tmax 1e-4, hold 10.0 s, at DRV+2 mV | kept | kept | 86 |
+| ss | tmax 1e-4, hold 10.0 s, at DRV-1 mV | lost | lost | 96 |
 
-Largest change over the states: tt: 1 s vs 10 s 0.8 mV, 10 s vs 100 s 0.1 mV, 100 s vs method 1 0.3 mV; ss: 1 s vs 10 s 24.2 mV, 10 s vs 100 s 1.7 mV, 100 s vs method 1 0.0 mV.
+Largest change over the states: tt: 1 s vs 10 s 0.8 mV, 10 s vs 100 s 0.1 mV, 100 s vs method 1 0.3 mV; ss: 1 s vs 10 s 26.6 mV, 10 s vs 100 s 1.5 mV, 100 s vs method 1 0.2 mV.
 A too short hold reads low; from 10 s on the transient converges from below onto the loop-cut stability limit
 (near its fold the latch leaves the lost state slowly). The gate uses 10 s for run time and checks per corner and
 state that a 3x longer hold at DRV + 2.0 mV still keeps the state.
@@ -75,10 +75,10 @@ Averaged over the last 10 % of a 1.0 s hold at 1.8 V and of a 10.0 s hold at vre
 
 | corner | state | I at 1.8 V pA | P at 1.8 V pW | I at vret pA | P at vret pW | state at vret |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0 | 7.55 | 13.6 | 0.0237 | 0.00594 | kept |
-| tt | 1 | 12.9 | 23.2 | 0.0405 | 0.0101 | kept |
-| ss | 0 | 7.74 | 13.9 | 0.00634 | 0.00158 | kept |
-| ss | 1 | 14.4 | 25.9 | 0.0118 | 0.00294 | kept |
+| tt | 0 | 7.58 | 13.6 | 0.0276 | 0.00691 | kept |
+| tt | 1 | 12.9 | 23.3 | 0.044 | 0.011 | kept |
+| ss | 0 | 7.77 | 14 | 0.0105 | 0.00262 | kept |
+| ss | 1 | 14.4 | 26 | 0.0155 | 0.00388 | kept |
 
 vret = worst DRV over states, corners and methods + 100 mV, rounded up to 50 mV.
-Run time of this report: 991 s (2 ngspice processes).
+Run time of this report: 817 s (2 ngspice processes).
