@@ -109,7 +109,9 @@ proc fv::spice_deck {corner netlist {cload 0.005}} {
     set d [fv::pwl $fv::D0 [fv::d_events] $vdd]
     set txt "* ret_msff functional vectors, corner $corner, $temp C, $vdd V (scripts/func_vectors.tcl)\n"
     append txt ".include \"$m\"\n.include \"$netlist\"\n.temp $temp\n"
-    append txt ".option reltol=1e-4 trtol=1\n"
+    # gear: with the C-keeping extraction (couplings kept as couplings) the trapezoidal rule gave
+    # "Timestep too small" at a CK edge on the D/CK-swapped damage copy (12_damage_function)
+    append txt ".option reltol=1e-4 trtol=1 method=gear\n"
     append txt "VPWR vpwr 0 $vdd\nVGND vgnd 0 0\n"
     append txt "VCK ck 0 PWL([join $ck { }])\n"
     append txt "VD d 0 PWL([join $d { }])\n"
