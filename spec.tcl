@@ -110,6 +110,10 @@ namespace eval spec {
     set S(vret_round_mv)  50.0            ;# ... rounded up to a multiple of this (gate 08 enforces it)
     set S(ds_max_lines)   70              ;# a datasheet fits one page: at most this many lines
 
+    # ---- reported figures (issue 6 item 4: reports/figures.md, datasheet; gate 08_figures) ------
+    set S(fig_tol_rel)    0.005           ;# committed figures.md vs regenerated: integers equal, other numbers within 0.5 % (a 1 % error is named)
+    set S(fig_repeat_ulp) 0.5             ;# a figure repeated in figures.md / datasheet / Liberty: each printed copy within this many units of its last digit of the Liberty's value (two printed copies: within the sum, i.e. equal at equal digits)
+
     # ---- layout (ret_msff) -------------------------------------------------------------------
     # nwell lower edge of every cell in the row (tap_slice, fill_slice, ret_msff read it). 1.485 fits
     # p-diffusion up to 1.50 (I1P canaries: top 3.165, bottom >= nwell + 0.18) and n up to 0.91;

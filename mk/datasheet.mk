@@ -12,7 +12,7 @@ SPREAD_N        ?= 40
 SPREAD_SECTIONS ?= tt_mm
 SPREAD_OUT      := $(BUILD)/spread
 DS_OUT          := $(BUILD)/datasheet/ret_msff/datasheet.md
-DS_LIB          := $(BUILD)/lib/estray_canary__tt_027C_1v80.lib
+DS_LIB          := $(BUILD)/lib/$(shell tclsh $(REPO)/tools/spec_get.tcl lib_name)__$(shell tclsh $(REPO)/tools/spec_get.tcl lib_corner_ci).lib
 
 spread: $(SPREAD_OUT)/spread.tcl
 $(SPREAD_OUT)/spread.tcl: $(SPREAD_NETLIST) $(REPO)/scripts/ret_spread.tcl $(REPO)/scripts/ret_lib.tcl $(SPEC) | models
@@ -21,9 +21,14 @@ $(SPREAD_OUT)/spread.tcl: $(SPREAD_NETLIST) $(REPO)/scripts/ret_spread.tcl $(REP
 	@test -s $@
 
 datasheet: $(DS_OUT)
-$(DS_OUT): $(SPREAD_OUT)/spread.tcl $(BUILD)/retention/run/results.tcl $(DS_LIB) $(REPO)/cells/ret_msff/ret_msff.lef \
-           $(REPO)/cells/ret_msff/ret_msff.cdl $(REPO)/scripts/datasheet.tcl $(SPEC)
+# every file scripts/datasheet.tcl reads (the Liberty's .char.tcl is written by the same make lib run)
+$(DS_OUT): $(SPREAD_OUT)/spread.tcl $(BUILD)/retention/run/results.tcl $(DS_LIB) $(DS_LIB).char.tcl \
+           $(REPO)/cells/ret_msff/ret_msff.lef $(REPO)/cells/ret_msff/ret_msff.cdl $(REPO)/scripts/datasheet.tcl \
+           $(REPO)/scripts/liberty.tcl $(REPO)/tools/kitcheck.tcl $(SPEC)
 	tclsh $(REPO)/scripts/datasheet.tcl -out $@
+
+# the energy figures: written with the Liberty by make lib (no recipe of its own)
+$(DS_LIB).char.tcl: $(DS_LIB) ;
 
 datasheet_commit: datasheet
 	cp $(DS_OUT) $(REPO)/cells/ret_msff/datasheet.md

@@ -92,6 +92,53 @@ proc spread_judge {S nexp} {
     }
     return [dict create ok $ok lines $lines why $why]
 }
+# The Liberty's figures at the report point (spec report_slew on CK and D, in the Liberty's own slew
+# thresholds, which must be the spec's slew_lo/slew_hi; Q load report_load), by this script's own
+# bilinear interpolation (lib::interp2). Returns a dict: cell_rise cell_fall setup,rise setup,fall
+# hold,rise hold,fall (ns), area (um2), leak (cell_leakage_power, the library's leakage unit),
+# leak_unit, thresholds ("10-90 %"), ff (next_state, clocked_on). Used by the datasheet and by
+# gate 08_figures on the committed Liberty.
+proc ds_lib_point {libfile {cellname ret_msff}} {
+    set st [lib::parse [readf $libfile]]
+    set libg [lindex [lib::groups $st library] 0]
+    set A {}
+    foreach s [lindex $libg 3] { if {[lindex $s 0] eq "attr"} { dict set A [lindex $s 1] [lib::unq [lindex $s 2]] } }
+    set thr {}
+    foreach e {rise fall} {
+        foreach b {lower upper} {
+            if {![dict exists $A slew_${b}_threshold_pct_$e]} { error "$libfile: no slew_${b}_threshold_pct_$e" }
+        }
+        lappend thr "[dict get $A slew_lower_threshold_pct_$e]-[dict get $A slew_upper_threshold_pct_$e]"
+    }
+    set thr [lsort -unique $thr]
+    foreach e {rise fall} {
+        if {abs([dict get $A slew_lower_threshold_pct_$e] - 100.0*[spec::get slew_lo]) > 1e-9 ||
+            abs([dict get $A slew_upper_threshold_pct_$e] - 100.0*[spec::get slew_hi]) > 1e-9} {
+            error "$libfile: slew thresholds [join $thr /] % are not spec slew_lo/slew_hi, so report_slew is not its slew"
+        }
+    }
+    set cell ""
+    foreach c [lib::groups [lindex $libg 3] cell] { if {[lindex $c 2 0] eq $cellname} { set cell $c } }
+    if {$cell eq ""} { error "$libfile: no cell $cellname" }
+    foreach p [lib::groups [lindex $cell 3] pin] { set PIN([lindex $p 2 0]) $p }
+    set r [dict create thresholds "[join $thr /] %" leak_unit [dict get $A leakage_power_unit]]
+    set ff [lindex [lib::groups [lindex $cell 3] ff] 0]
+    set FF {}
+    foreach s [lindex $ff 3] { if {[lindex $s 0] eq "attr"} { dict set FF [lindex $s 1] [lib::unq [lindex $s 2]] } }
+    dict set r ff $FF
+    foreach s [lindex $cell 3] {
+        if {[lindex $s 0] eq "attr" && [lindex $s 1] in {area cell_leakage_power}} { dict set r [lindex $s 1] [lindex $s 2] }
+    }
+    set rs [spec::get report_slew]; set rl [spec::get report_load]
+    set arc [lindex [lib::groups [lindex $PIN(Q) 3] timing timing_type rising_edge] 0]
+    foreach k {cell_rise cell_fall} { dict set r $k [lib::interp2 [lib::table [lindex [lib::groups [lindex $arc 3] $k] 0]] $rs $rl] }
+    foreach kind {setup hold} {
+        set arc [lindex [lib::groups [lindex $PIN(D) 3] timing timing_type ${kind}_rising] 0]
+        # constraint tables: index_1 = D transition, index_2 = CK transition (both report_slew)
+        foreach e {rise fall} { dict set r $kind,$e [lib::interp2 [lib::table [lindex [lib::groups [lindex $arc 3] ${e}_constraint] 0]] $rs $rs] }
+    }
+    return $r
+}
 # main only when run as a script (the gates source this file for ds_compare and spread_judge)
 if {[file normalize $::argv0] ne [file normalize [info script]]} { return }
 if {[lindex $argv 0] eq "-compare"} {
@@ -103,7 +150,7 @@ if {[lindex $argv 0] eq "-compare"} {
 set out [file join $REPO build datasheet ret_msff datasheet.md]
 if {[lindex $argv 0] eq "-out"} { set out [file normalize [lindex $argv 1]] }
 if {[catch {spec::check_kit} err]} { puts stderr $err; exit 2 }
-set libn [spec::get lib_name]__tt_027C_1v80
+set libn [spec::get lib_name]__[spec::get lib_corner_ci]
 set F(lef) [file join $REPO cells ret_msff ret_msff.lef]
 set F(lib) [file join $REPO build lib $libn.lib]
 set F(char) $F(lib).char.tcl
@@ -121,20 +168,11 @@ foreach {m p body} [regexp -all -inline {PIN (\S+)\n(.*?)END \1} $lef] {
     lappend pins $p $dir $use
 }
 # ---- Liberty: function, CK->Q, setup, hold at the report point
-set st [lib::parse [readf $F(lib)]]
-set libg [lindex [lib::groups $st library] 0]
-foreach c [lib::groups [lindex $libg 3] cell] { if {[lindex $c 2 0] eq "ret_msff"} { set cell $c } }
-foreach p [lib::groups [lindex $cell 3] pin] { set PIN([lindex $p 2 0]) $p }
-set ff [lindex [lib::groups [lindex $cell 3] ff] 0]
-array set FF {}
-foreach s [lindex $ff 3] { if {[lindex $s 0] eq "attr"} { set FF([lindex $s 1]) [lib::unq [lindex $s 2]] } }
+set LP [ds_lib_point $F(lib)]
+array set FF [dict get $LP ff]
 set rs [spec::get report_slew]; set rl [spec::get report_load]
-set arc [lindex [lib::groups [lindex $PIN(Q) 3] timing timing_type rising_edge] 0]
-foreach k {cell_rise cell_fall} { set T($k) [lib::interp2 [lib::table [lindex [lib::groups [lindex $arc 3] $k] 0]] $rs $rl] }
-foreach kind {setup hold} {
-    set arc [lindex [lib::groups [lindex $PIN(D) 3] timing timing_type ${kind}_rising] 0]
-    foreach e {rise fall} { set T($kind,$e) [lib::interp2 [lib::table [lindex [lib::groups [lindex $arc 3] ${e}_constraint] 0]] $rs $rs] }
-}
+foreach k {cell_rise cell_fall} { set T($k) [dict get $LP $k] }
+foreach kind {setup hold} { foreach e {rise fall} { set T($kind,$e) [dict get $LP $kind,$e] } }
 set E [dict get [readf $F(char)] energy_report]
 # ---- retention (nominal) and spread
 set R [readf $F(ret)]
@@ -191,11 +229,11 @@ foreach c [dict get $R corners] {
     }
 }
 append md "\nCommand: `make retention` (build/retention/run/results.tcl). The vret column is resolved to about 15 % only\n"
-append md "(the same netlist in another R/C order: 27.7 vs 24.0 fA, DC op, tt state 0; reports/figures.md).\n\n"
-append md "## Timing and energy (tt 27 C 1.8 V, slew [format %.2f $rs] ns, Q load [format %.3f $rl] pF)\n\n"
+append md "(the same netlist in another R/C order: 27.7 vs 24.0 fA, DC op, tt state 0, measured once before commit 5ba2f11; reports/figures.md).\n\n"
+append md "## Timing and energy (tt 27 C 1.8 V, CK and D slew [format %.2f $rs] ns at [dict get $LP thresholds] of VPWR, Q load [format %.3f $rl] pF)\n\n"
 append md "CK->Q rise [ps $T(cell_rise)], fall [ps $T(cell_fall)]; setup D rise [ps $T(setup,rise)], fall [ps $T(setup,fall)]; hold D rise [ps $T(hold,rise)], fall [ps $T(hold,fall)].\n"
 append md "Energy: CK rise with Q rise [fj [dict get $E e4]], Q fall [fj [dict get $E e9]], Q unchanged [fj [dict get $E e6]]; CK fall [fj [dict get $E e5]].\n"
-append md "Command: `make lib` (build/lib/$libn.lib and .char.tcl).\n"
+append md "Command: `make lib` (build/lib/$libn.lib and .char.tcl; the slew in the Liberty's own thresholds, as reports/figures.md).\n"
 file mkdir [file dirname $out]
 set f [open $out w]; puts -nonewline $f $md; close $f
 puts "datasheet: $out ([llength [split [string trimright $md \n] \n]] lines)"

@@ -39,7 +39,7 @@ Any kit other than `sky130A` (`PDK=...`) stops every entry point with an error t
 | `block`, `block_signoff` | OpenROAD place and route of a 16-bit `ret_msff` shift register with `tap_slice`/`fill_slice` on a platform of our own site; KLayout + Magic DRC, netgen LVS, OpenSTA with the routed SPEF | `build/block/` |
 | `verif` | the function, cross-check and XOR benches | `build/func/`, `build/xcheck/`, `build/xor/` |
 | `spread`, `datasheet` | Monte Carlo of DRV0/DRV1 under local mismatch (tt_mm, fixed seeds, 40 samples) with a method-2 re-check; the one-page datasheet; `make datasheet_commit` copies it to `cells/ret_msff/datasheet.md` | `build/spread/`, `build/datasheet/` |
-| `figures` | the closing-note figures with their commands | `reports/figures.md` |
+| `figures` | the closing-note figures with their commands (`figures_build` writes `build/figures/figures.md`; `figures` copies it) | `reports/figures.md` |
 | `unmet` | the unmet list derived from spec `deliverables` (not part of `make all`; gate 13 checks the committed copy) | `unmet.tsv` |
 
 Studies that are not part of `make all` (long): `make sizing` (the I1 width sweep that chose the
@@ -59,6 +59,7 @@ sizes, `reports/sizing.md`) and `make retention_report` (hold-time study, `repor
 | `07_crosscheck` | each Liberty entry type and reported figure against an independent bench; one arc re-simulated within 5 % / 2 ps |
 | `08_retention` | DRV0/DRV1 at exactly the CI corners by both methods: found and inside the search range, resolution and hold convergence within `ret_res_mv`, agreement, balance within the margin, `vret` equal to the spec's rule (worst DRV + 100 mV rounded up to 50 mV), leakage bench at `vret` |
 | `08_datasheet` | the mismatch spread (draws applied, repeatable, method-2 re-check) and the committed datasheet equal to the regenerated one |
+| `08_figures` | the committed `reports/figures.md` equal to the regenerated one number by number (spec `fig_tol_rel`); the figures it shares with the datasheet and the committed Liberty agree (CK->Q, setup, hold at the report point with each library's slew in its own thresholds, area, leakage, DRV, energy); every section names its command |
 | `09_xor` | no cell of `sky130_fd_sc_hd` equals or nearly equals any of ours: the smallest XOR (diff, tap, poly, li1, met1; 4 orientations, 2 alignments) over every kit cell is at least spec `xor_min_frac` (2 %) of our area on those layers |
 | `10_block` | the routed block: KLayout 0, Magic 0, LVS match, no timing or limit violation |
 | `11_spec` | the block's SDC, derates, limits and corner-RC pairs equal the spec's |

@@ -24,7 +24,7 @@ Size 9.660 x 3.400 um = 32.84 um2, site ecsite (`make lef`, cells/ret_msff/ret_m
 | corner | DRV0 method 1 | DRV0 method 2 | DRV1 method 1 | DRV1 method 2 |
 | --- | --- | --- | --- | --- |
 | tt | 93.0 mV | 93.0 mV | 98.0 mV | 98.4 mV |
-| ss | 147.0 mV | 146.1 mV | 147.0 mV | 145.3 mV |
+| ss | 147.0 mV | 145.3 mV | 147.0 mV | 145.3 mV |
 
 Extracted R+C netlist; method 1 loop-cut DC (1 mV steps), method 2 transient (10 s hold) bisection;
 `make retention` (build/retention/run/results.tcl).
@@ -47,16 +47,16 @@ Command: `make spread` (scripts/ret_spread.tcl, build/spread/spread.tcl).
 
 | corner | state | at 1.8 V | at vret 0.25 V |
 | --- | --- | --- | --- |
-| tt | 0 | 7.55 pA = 13.6 pW | 23.75 fA = 5.94 fW |
-| tt | 1 | 12.91 pA = 23.2 pW | 40.47 fA = 10.12 fW |
-| ss | 0 | 7.74 pA = 13.9 pW | 6.34 fA = 1.58 fW |
-| ss | 1 | 14.40 pA = 25.9 pW | 11.78 fA = 2.94 fW |
+| tt | 0 | 7.58 pA = 13.6 pW | 27.33 fA = 6.83 fW |
+| tt | 1 | 12.94 pA = 23.3 pW | 43.97 fA = 10.99 fW |
+| ss | 0 | 7.77 pA = 14.0 pW | 10.32 fA = 2.58 fW |
+| ss | 1 | 14.42 pA = 26.0 pW | 15.55 fA = 3.89 fW |
 
 Command: `make retention` (build/retention/run/results.tcl). The vret column is resolved to about 15 % only
-(the same netlist in another R/C order: 27.7 vs 24.0 fA, DC op, tt state 0; reports/figures.md).
+(the same netlist in another R/C order: 27.7 vs 24.0 fA, DC op, tt state 0, measured once before commit 5ba2f11; reports/figures.md).
 
-## Timing and energy (tt 27 C 1.8 V, slew 0.05 ns, Q load 0.002 pF)
+## Timing and energy (tt 27 C 1.8 V, CK and D slew 0.05 ns at 10-90 % of VPWR, Q load 0.002 pF)
 
-CK->Q rise 293.5 ps, fall 294.3 ps; setup D rise -0.3 ps, fall 124.3 ps; hold D rise 49.1 ps, fall -11.9 ps.
-Energy: CK rise with Q rise 36.9 fJ, Q fall 31.4 fJ, Q unchanged 14.6 fJ; CK fall 19.5 fJ.
-Command: `make lib` (build/lib/estray_canary__tt_027C_1v80.lib and .char.tcl).
+CK->Q rise 321.6 ps, fall 303.9 ps; setup D rise -9.1 ps, fall 173.8 ps; hold D rise 63.7 ps, fall -13.6 ps.
+Energy: CK rise with Q rise 41.7 fJ, Q fall 32.7 fJ, Q unchanged 17.4 fJ; CK fall 23.2 fJ.
+Command: `make lib` (build/lib/estray_canary__tt_027C_1v80.lib and .char.tcl; the slew in the Liberty's own thresholds, as reports/figures.md).
