@@ -121,6 +121,69 @@ namespace eval spec {
     set S(nwell_ylo)      1.485
 }
 
+# ---- tool warnings (issue 6 item 6) --------------------------------------------------------
+# A warning from Magic, netgen, KLayout, ngspice or OpenSTA while building a view fails the step
+# (tools/toolwarn.tcl) unless it is listed here: {tool regexp reason ?opts?}. opts: after RE (the
+# line before must match), then RE (a line within the next 12 must match), file GLOBS (the log's
+# name matches one). The regexp is anchored and exact; the reason says why the message is harmless.
+namespace eval spec {
+    variable S
+    set devs [join [lmap d $S(devices) { string map {. \\.} $d }] |]
+    set kit $S(kit)
+    set S(tool_benign) [list \
+      [list magic {^Mask-hint property number of values is not divisible by four\.  Truncated\.$} \
+        "Magic 8.3.629 prints it once per complete group of four values it reads from a `string MASKHINTS_*` .mag property (measured: 4 values 1x, 8 values 2x, 12 values 3x, 3 values 0x), i.e. after every rectangle it did paint; a real partial group is dropped without it (3 values: no hint, no message), so tools/maglint.tcl refuses any MASKHINTS_ value that is not integer groups of four. Nothing is lost: the NSDM/PSDM/HVTP shapes of every cell GDS and of a save/load round trip equal cg::bands' rectangles (tests/12_damage_warnings.tcl). Unavoidable: Magic's own save writes this form; the only other forms it reads (`dimension`/`integer`/`double`, written after `property plane false`) make `gds write` crash (segmentation fault, measured)"] \
+      [list magic {^The following types are not handled by extraction and will be treated as non-electrical types:$} \
+        "start-up, before any input: the kit's Magic tech declares layer ubm (under-bump metal) without an extraction rule; our cells have no ubm (tools/maglint.tcl layer check)" \
+        [dict create then {^    ubm\s*$}]] \
+      [list magic {^Warning: Calma reading is not undoable!  I hope that's OK\.$} \
+        "printed by every `gds read` (block sign-off), also after `undo disable` (measured): the read cannot be undone, nothing about the GDS"] \
+      [list netgen {^Netgen \S+ compiled on } "start-up banner"] \
+      [list netgen {^Warning: netgen command '(format|global)' use fully-qualified name '::netgen::\1'$} \
+        "start-up: netgen's format/global commands share Tcl's names and are reachable only by the full name; printed by every run before any netlist is read"] \
+      [list netgen {^Generating JSON file result$} "the -json option is on"] \
+      [list netgen {^Reading netlist file (\S+) } "which file netgen reads next (the scan names it in the complaints that follow)"] \
+      [list netgen {^BLOCK_LVS reading (\S+)$} "scripts/block_lvs.tcl: which file readnet reads next"] \
+      [list netgen "^Call to undefined subcircuit ($devs)\$" \
+        "a kit device of the spec's `devices`: SPICE primitives have no .subckt; the setup file declares them as devices"] \
+      [list netgen {^Creating placeholder cell definition\.$} \
+        "second line of the message above, for a spec device (after any other call it joins that complaint)" \
+        [dict create after "^Call to undefined subcircuit ($devs)\$"]] \
+      [list netgen {^Reading setup file (\S+)$} "the kit's netgen setup file is read"] \
+      [list netgen "^Model ($devs) pin 1 == 3\$" "setup file: source and drain of a spec device are permutable"] \
+      [list netgen "^No property (as|ad|ps|pd|mult|sa|sb|sd|nf|nrd|nrs|area|perim|topography) found for device ($devs)\$" \
+        "setup file `property delete` of a property our netlists do not carry; w and l (compared) are not in this list"] \
+      [list netgen {^Warning:\s+A case-insensitive file has been read and so the\s+verilog file must be treated case-insensitive to match\.$} \
+        "block LVS: the cells' SPICE is case-insensitive; scripts/block_lvs.tcl refuses a Verilog whose names differ only in case"] \
+      [list netgen {^Comparison output logged to file } "start of the comparison (judged from the report)"] \
+      [list netgen {^Logging to file .* (enabled|disabled)$} "report logging on/off"] \
+      [list netgen {^LVS Done\.$} "end of the lvs command"] \
+      [list netgen {^(BLOCK_LVS|LVS_DONE)} "scripts/block_lvs.tcl's own lines"] \
+      [list klayout "^\\S+/${kit}_mr\\.drc:\\d+: warning: already initialized constant DRC::DRCEngine::(FEOL|BEOL|OFFGRID|SEAL|FLOATING_MET|SRAM_EXCLUDE)\$" \
+        "the kit deck sets each option constant to a default (lines 44-49) and then again from the -rd value; Ruby warns on any reassigned constant, every run, whatever the options; the second value holds (scripts/drc_klayout.sh requires the FEOL and BEOL rule categories in the report)"] \
+      [list klayout "^\\S+/${kit}_mr\\.drc:\\d+: warning: previous definition of (FEOL|BEOL|OFFGRID|SEAL|FLOATING_MET|SRAM_EXCLUDE) was here\$" \
+        "second line of the message above" \
+        [dict create after "^\\S+/${kit}_mr\\.drc:\\d+: warning: already initialized constant DRC::DRCEngine::"]] \
+      [list ngspice {^Warning: Eta0 = -0\.\d+ is negative\.$} \
+        "BSIM4 parameter check of the kit's ss corner card of nfet_01v8 bin 48 (the bin of our L = 0.15 um devices): eta0 < 0 is the kit's value (combined/continuous/parameters_fet_ss.spice); ngspice evaluates the model as the kit defines it; seen only at ss" \
+        [dict create after {^Checking parameters for BSIM 4\.5 model \S+:nshort_model\.48$}]] \
+      [list ngspice {^Warning: (Dynamic gmin|True gmin|source) stepping failed$} \
+        "ngspice's operating-point aids are tried in turn; one failing and a later one completing found the operating point (without a following success line the warning stays: the point was not solved); retention's DC points are cross-checked by the transient method (gate 08)" \
+        [dict create then {^Note: (Dynamic gmin stepping completed|True gmin stepping completed|Source stepping completed|Transient op finished successfully)$}]] \
+      [list ngspice {^Error: measure\s+dq\s+trig\(TARG\) : out of interval$} \
+        "a constraint bisection run on its failing side (offset -span, or a bisection step that fails): Q does not switch, which is the answer the run asks for (scripts/char_bench.tcl cb::cons judges a missing dq as a fail)" \
+        [dict create file {*cons_*/*.out *mpw_*/*.out}]] \
+      [list ngspice {^ \.meas tran dq trig v\(ck\) .* failed!$} "second line of the message above" \
+        [dict create file {*cons_*/*.out *mpw_*/*.out} after {^Error: measure\s+dq\s+trig\(TARG\) : out of interval$}]] \
+      [list ngspice {^Error: measure\s+(sr|sf|hr|hf)\d+_d\s+trig\(TARG\) : out of interval$} \
+        "the cross-check's setup/hold offset sweep (scripts/xcheck.tcl sh decks): an offset past the constraint does not capture, which is what the sweep looks for (a missing d reads as not captured)" \
+        [dict create file */xcheck/*/sh/sh*.log]] \
+      [list ngspice {^ \.meas tran (sr|sf|hr|hf)\d+_d trig v\(ck\) .* failed!$} "second line of the message above" \
+        [dict create file */xcheck/*/sh/sh*.log after {^Error: measure\s+(sr|sf|hr|hf)\d+_d\s+trig\(TARG\) : out of interval$}]] \
+    ]
+    unset devs kit
+}
+
 # ---- deliverables of the product (issue 5) ----------------------------------------------------
 # The one list of what the product delivers. The unmet list (unmet.tsv, gate 13_unmet) is derived
 # from it: every entry whose probe does not hold is a row "<kind> <name> | target | measured now".

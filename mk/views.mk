@@ -10,7 +10,8 @@
 # A failing step leaves the outputs of the last good run byte-for-byte as they were (the scripts and
 # rules write <name>.new / temporary names and rename on success; nothing old is deleted), and make
 # stops: the target stays older than its inputs, so the next make runs the step again. Every .mag
-# handed to Magic passes tools/maglint.tcl first ("FILE:LINE: what is wrong: the line").
+# handed to Magic passes tools/maglint.tcl first ("FILE:LINE: what is wrong: the line"). A warning of
+# Magic, netgen or KLayout not in spec tool_benign fails the step (tools/toolwarn.tcl, issue 6).
 .PHONY: gds ext lef lef_commit mag_commit lvs drc arrays mag
 all: gds ext lef lvs drc
 
@@ -71,9 +72,10 @@ $(AB)/%.mag: $(AB)/.arrays.stamp
 # places them), with the placements of the Magic array .mag; never written by Magic (its
 # hierarchical writer adds patch shapes in the array's top cell that hide abutment errors)
 VIEWS_PY ?= $(PYTHON_EXE)
-$(AB)/%.gds: $(AB)/%.mag $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(c).gds) $(REPO)/scripts/arrays_gds.py
+$(AB)/%.gds: $(AB)/%.mag $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(c).gds) $(REPO)/scripts/arrays_gds.py $(REPO)/tools/toolwarn.tcl
 	@rm -f $(AB)/$*.new.gds
-	@$(VIEWS_PY) $(REPO)/scripts/arrays_gds.py $< $(AB)/$*.new.gds > $(AB)/$*.gds.log 2>&1 || { tail -20 $(AB)/$*.gds.log; rm -f $(AB)/$*.new.gds; exit 1; }
+	@$(VIEWS_PY) -W default $(REPO)/scripts/arrays_gds.py $< $(AB)/$*.new.gds > $(AB)/$*.gds.log 2>&1 || { tail -20 $(AB)/$*.gds.log; rm -f $(AB)/$*.new.gds; exit 1; }
+	@tclsh $(REPO)/tools/toolwarn.tcl klayout $(AB)/$*.gds.log $(AB)/$*.gds.log || { rm -f $(AB)/$*.new.gds; exit 1; }
 	@grep '^ARRAY_GDS' $(AB)/$*.gds.log
 	@mv -f $(AB)/$*.new.gds $@
 $(AB)/%.drc.ok: $(AB)/%.mag $(AB)/%.gds $(REPO)/scripts/drc_magic.tcl $(REPO)/scripts/drc_klayout.sh

@@ -44,6 +44,27 @@ proc cellw {c} {
     return [expr {($x1 - $x0) * $u}]
 }
 proc um {x} { return [format %.3fum $x] }
+# Magic 8.3.629 writes a subcell's path relative to the wrong folder (`use tap_slice tap_slice_0
+# cells/tap_slice` in build/arrays/, for build/cells/tap_slice), and every load then warns "Parent
+# cell lists instance ... at bad file path": write each use's path relative to the array's folder
+proc fix_paths {mag} {
+    set f [open $mag]; set t [read $f]; close $f
+    set out {}
+    foreach line [split $t \n] {
+        if {[regexp {^use (\S+) +(\S+)( \S+)?$} $line -> c id p] && $p ne ""} {
+            set rel [relpath [file dirname $mag] [file dirname [magfile $c]]]
+            set line "use $c  $id $rel"
+        }
+        lappend out $line
+    }
+    set f [open $mag w]; puts -nonewline $f [join $out \n]; close $f
+}
+proc relpath {from to} {
+    set a [file split [file normalize $from]]; set b [file split [file normalize $to]]
+    set i 0
+    while {$i < [llength $a] && $i < [llength $b] && [lindex $a $i] eq [lindex $b $i]} { incr i }
+    return [file join {*}[lrepeat [expr {[llength $a] - $i}] ..] {*}[lrange $b $i end]]
+}
 # place cell c with its left edge at x in row r; orientation N (upright), FN (mirrored
 # left-right), FS (upside down), S (180); rows: even upright, odd upside down
 proc place {c x y o} {
@@ -64,7 +85,7 @@ proc row {y seq} {
     return $x
 }
 proc build {name rows} {
-    load $name
+    cg::new $name
     select top cell
     if {[llength [cellname list children]] > 0} { error "arrays: $name already has content" }
     set r 0
@@ -76,14 +97,16 @@ proc build {name rows} {
         incr r
     }
     select clear
-    cellname timestamp $name 0
+    cellname timestamp $name $cg::STAMP
     save $::P(out)/$name
-    cellname timestamp [cellname list self] 0
+    cellname timestamp [cellname list self] $cg::STAMP
     save $::P(out)/$name
+    fix_paths $::P(out)/$name.mag
     ml::require $::P(out)/$name.mag $::dirs
     puts "ARRAY $name -> $::P(out)/$name.mag"
 }
 source $::REPO/tools/maglint.tcl
+source $::REPO/tools/cellgen.tcl
 foreach c [lsort -unique [concat $P(cells) [list $P(ff) tap_slice fill_slice]]] { ml::require [magfile $c] $dirs }
 file mkdir $P(out)
 foreach f [glob -nocomplain -directory $P(out) *.mag] { file delete $f }

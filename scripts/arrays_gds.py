@@ -30,7 +30,8 @@ def die(msg):
 
 
 def parse_mag(path):
-    t = open(path).read()
+    with open(path) as f:
+        t = f.read()
     m = re.search(r"^magscale (\d+) (\d+)", t, re.M)
     unit = 0.01 * (int(m.group(1)) / int(m.group(2)) if m else 1.0)  # um per internal unit
     uses = re.findall(r"^use (\S+)\s+(\S+)[^\n]*\n(?:timestamp[^\n]*\n)?transform ([^\n]*)\n", t, re.M)

@@ -27,7 +27,7 @@ set ::NGL_ONLY 1
 source [file join $::REPO scripts lvs.tcl]
 set bad {}
 # netgen matches the Verilog case-insensitively once a SPICE file is read (its warning is allowed
-# in ngl::BENIGN): that is harmless only while no two Verilog names differ in case alone
+# in spec tool_benign, tool netgen): that is harmless only while no two Verilog names differ in case alone
 set fh [open $::env(REF)]; set v [read $fh]; close $fh
 regsub -all {//[^\n]*} $v {} v
 set ids [lsort -unique [regexp -all -inline {\\\S+|[A-Za-z_][A-Za-z0-9_$]*} $v]]

@@ -16,6 +16,7 @@
 #   prints the same SIGNOFF lines as the full run for that check; exit 1 if the check fails.
 set repo [file normalize [file join [file dirname [info script]] ..]]
 source $repo/spec.tcl
+source $repo/tools/toolwarn.tcl
 set kit [spec::check_kit]
 set pdk $::env(PDK_ROOT)/$kit
 set blk [spec::get blk_name]
@@ -93,9 +94,10 @@ proc judge_sta {log} {
         foreach k {slew cap fanout} { if {$s(sta_${k}_viol) != 0} { fail "max $k violations: $s(sta_${k}_viol)" } }
         set want [expr {[spec::get blk_bits] + 1}]
         if {$s(sta_paths) != $want} { fail "timed end points $s(sta_paths), expected $want" }
-        set warns [regexp -all -line {^Warning.*$} $log]
-        put sta_warnings $warns
-        if {$warns} { fail "OpenSTA warnings: [join [regexp -all -inline -line {^Warning.*$} $log] {; }]" }
+        # issue 6: any OpenSTA warning or error not in spec tool_benign
+        set w [tw::scan sta $log sta.log]
+        put sta_warnings [llength $w]
+        if {[llength $w]} { fail "OpenSTA warnings: [join $w {; }]" }
     } else { fail "STA incomplete" }
 }
 if {[lindex $argv 0] eq "-judge"} {
@@ -135,6 +137,15 @@ proc step {name args} {
         set why [lsearch -all -inline -regexp [split [rd $O/$name.log] \n] {^[A-Z_]+ FAIL}]
         fail "$name: [join [concat $why [list [lindex [split $err \n] end]]] {; }] (see $O/$name.log)"
     }
+    # issue 6: the tool's warnings not in spec tool_benign fail the step (Magic and netgen judge
+    # their own: tools/magic.sh, scripts/block_lvs.tcl; OpenSTA: judge_sta)
+    set tools {openroad sta gds klayout klayout klayout}
+    if {[dict exists $tools $name]} {
+        set tool [dict get $tools $name]
+        set w [tw::scan $tool [rd $O/$name.log] $O/$name.log]
+        put warnings_$name [llength $w]
+        if {[llength $w]} { fail "$name: [llength $w] $tool warning(s): [join $w {; }]" }
+    }
     return [rd $O/$name.log]
 }
 foreach f [list $R/6_final.odb $R/6_final.gds] { if {![file exists $f]} { puts "no $f: run make block"; exit 1 } }
@@ -165,7 +176,7 @@ foreach line [split [string trim [rd $O/cells.tsv]] \n] {
 }
 
 # ---- GDS with pins on drawing datatype
-step gds $py $repo/scripts/block_gds.py $R/6_final.gds $O/$blk.gds $blk
+step gds $py -W default $repo/scripts/block_gds.py $R/6_final.gds $O/$blk.gds $blk
 
 # ---- KLayout, kit deck, feol/beol/offgrid on
 set thr [expr {[info exists ::env(NUM_CORES)] ? $::env(NUM_CORES) : 2}]

@@ -10,6 +10,7 @@
 #     VNB VPB VPWR` from the netlist given (CDL or the extracted R+C netlist).
 #   - one run folder per task, `set num_threads=1` in its .spiceinit.
 source [file join [file dirname [file normalize [info script]]] .. tools kitcheck.tcl]
+source [file join [file dirname [file normalize [info script]]] .. tools toolwarn.tcl] ;# issue 6 (H4 hook)
 
 namespace eval cb {
     variable C
@@ -98,6 +99,7 @@ proc cb::run {dir name deck} {
     set rc [catch {exec ngspice -b $name.sp >& $name.out} err]
     cd $here
     set f [open [file join $dir $name.out]]; set log [read $f]; close $f
+    tw::assert ngspice $log [file join [file normalize $dir] $name.out] ;# issue 6: tool warnings (H4 hook)
     if {[regexp -line {^\s*(Error|ERROR)\b.*$} $log m] || [string match "*simulation(s) aborted*" $log]
         || [string match "*Timestep too small*" $log]} {
         error "ngspice failed in $dir/$name.sp: $m"

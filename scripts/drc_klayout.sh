@@ -3,7 +3,7 @@
 # feol=1 beol=1 offgrid=1 (without feol/beol the deck checks nothing and reports 0), thr=2.
 # KLayout exits 0 with violations: the verdict counts <item> elements in the report, and a guard
 # requires the report to list the rule categories of the front end and back end, so that a deck
-# that checked nothing cannot pass. Prints "DRC_KLAYOUT <top> = N"; exit 1 unless N is 0.
+# that checked nothing cannot pass. A KLayout warning not in spec tool_benign fails it. Prints "DRC_KLAYOUT <top> = N"; exit 1 unless N is 0.
 set -euo pipefail
 here=$(cd "$(dirname "$0")/.." && pwd)
 kit=$(tclsh "$here/tools/spec_get.tcl" kit)
@@ -20,6 +20,9 @@ log=$(klayout -b -r "$deck" -rd input="$gds" -rd top_cell="$top" -rd report="$rp
 rc=$?
 set -e
 echo "$log" > "${rpt%.lyrdb}.log"
+# issue 6: a KLayout warning not in spec tool_benign fails the check (TOOLWARN FILE:LINE: ...)
+tclsh "$here/tools/toolwarn.tcl" klayout "${rpt%.lyrdb}.log" "${rpt%.lyrdb}.log" \
+  || { echo "drc_klayout: KLayout warned (see TOOLWARN lines)" >&2; exit 1; }
 [ "$rc" -eq 0 ] && [ -s "$rpt" ] || { echo "$log" | tail -20; echo "drc_klayout: klayout rc $rc, report $rpt" >&2; exit 1; }
 # guard: categories of front end (difftap, poly, licon, nwell) and back end (li, ct, m1, via)
 ncat=$(grep -c '<category>' "$rpt" || true)

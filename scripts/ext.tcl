@@ -165,7 +165,7 @@ if {[catch {
     }
     fix_spice $pex_tmp $cell $ports
 } err]} { file delete -force $lvs_tmp $pex_tmp $cap_tmp; error $err }
-file rename -force $lvs_tmp $lvs_out
-file rename -force $cap_tmp $cap_out
-file rename -force $pex_tmp $pex_out
+magic_commit $lvs_tmp $lvs_out
+magic_commit $cap_tmp $cap_out
+magic_commit $pex_tmp $pex_out
 puts "EXT_DONE $cell -> $lvs_out $pex_out $cap_out"

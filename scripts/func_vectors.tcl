@@ -241,6 +241,10 @@ proc fv::compare {res vq} {
         lassign $r dir deck rc log
         set c [file tail $dir]
         if {![check [expr {$rc == 0}] "ngspice $c ran (exit $rc, $log)"]} continue
+        # issue 6: a warning of ngspice not in spec tool_benign fails the bench, naming log and line
+        set w [tw::scan ngspice [vu::slurp $log] $log]
+        foreach x $w { puts "TOOLWARN $x" }
+        if {![check [expr {[llength $w] == 0}] "ngspice $c: [llength $w] warning(s) not in spec tool_benign"]} continue
         set m [vu::meas $log]
         set nok 0; set nspice 0; set nver 0
         set rows [format "  %-4s %-9s %-4s %-8s %-6s %-5s" sample t_ns exp "ngspice" icarus ok]

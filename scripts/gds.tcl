@@ -4,8 +4,8 @@
 # build/cells/*. Refuses a missing file (`load` would make an empty cell) and a .mag that carries
 # GDS_FILE/GDS_START (then `gds write` copies foreign bytes instead of our geometry).
 # The .mag and every subcell .mag it uses pass tools/maglint.tcl first (Magic drops a malformed
-# line without a word); the GDS is written to a temporary name and renamed only on success, so a
-# failed run leaves an existing OUT byte-for-byte as it was.
+# line without a word); the GDS is written to a temporary name and renamed by tools/magic.sh only
+# on success without a Magic warning (issue 6), so a failed run leaves an existing OUT as it was.
 source [file join [file dirname [file normalize [info script]]] .. tools kitcheck.tcl]
 source $::REPO/spec.tcl
 spec::check_kit
@@ -27,8 +27,9 @@ select top cell
 set bb [box values]
 if {[lindex $bb 2] <= [lindex $bb 0]} { error "gds: '$top' is empty" }
 foreach c [concat [list [cellname list self]] [cellname list allcells]] {
-    foreach p {GDS_FILE GDS_START GDS_END} {
-        if {![catch {cellname property $c $p} v] && $v ne ""} { error "gds: cell $c has property $p" }
+    # the whole list: asking for one undefined key makes Magic print "Property name ... is not defined"
+    foreach kv [cellname property $c] {
+        if {[lindex $kv 0] in {GDS_FILE GDS_START GDS_END}} { error "gds: cell $c has property [lindex $kv 0]" }
     }
 }
 file mkdir [file dirname $out]
@@ -39,5 +40,5 @@ if {[catch {
     gds write $tmp
     if {![file isfile $tmp] || [file size $tmp] < 200} { error "gds: no output $tmp" }
 } err]} { file delete -force $tmp; error $err }
-file rename -force $tmp $out
+magic_commit $tmp $out
 puts "GDS_DONE $top -> $out"

@@ -16,6 +16,9 @@ log=$(klayout -b -r "$deck" -rd input="$gds" -rd top_cell_name="$top" -rd report
 rc=$?
 set -e
 [ -s "$rpt" ] || { echo "$log"; echo "gds_pins: no report (klayout rc $rc)" >&2; exit 1; }
+# issue 6: a KLayout warning not in spec tool_benign fails the check
+tclsh "$here/tools/toolwarn.tcl" klayout "gds_pins $(basename "$gds") klayout output" <<<"$log" \
+  || { rm -f "$rpt"; echo "gds_pins: KLayout warned (see TOOLWARN lines)" >&2; exit 1; }
 # guard: the deck must have looked at the pin layers (a summary line per layer)
 nchk=$(grep -c 'pin/label\|----' <<<"$log" || true)
 n=$(grep -c '<item>' "$rpt" || true)

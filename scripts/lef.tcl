@@ -3,7 +3,7 @@
 # SYMMETRY from LEFclass/LEFsite/LEFsymmetry, SIZE from FIXED_BBOX). Default output <cell>.lef next
 # to the .mag. No timestamp in the output: byte-identical on re-runs.
 # The .mag passes tools/maglint.tcl first (Magic drops a malformed line without a word); the LEF is
-# written to a temporary name and renamed only on success (a failed run leaves OUT as it was).
+# written to a temporary name and renamed (tools/magic.sh) only on success without a warning (a failed run leaves OUT as it was).
 source [file join [file dirname [file normalize [info script]]] .. tools kitcheck.tcl]
 source $::REPO/spec.tcl
 spec::check_kit
@@ -31,5 +31,5 @@ if {[catch {
     lef write $tmp -toplayer
     if {![file isfile $tmp] || [file size $tmp] == 0} { error "lef: no output $tmp" }
 } err]} { file delete -force $tmp; error $err }
-file rename -force $tmp $out
+magic_commit $tmp $out
 puts "LEF_DONE $top -> $out"

@@ -18,42 +18,11 @@
 set here [file dirname [file dirname [file normalize [info script]]]]
 source $here/spec.tcl
 
+source $here/tools/toolwarn.tcl
 namespace eval ngl {
-    # The lines every clean run prints, each with why it says nothing about the netlists. Anything
-    # else netgen prints before the comparison is a complaint. {regexp check reason}; check is a
-    # Tcl expression on the sub-matches m1 m2 (the line is benign only when it holds).
-    variable BENIGN {
-        {{^Netgen \S+ compiled on } 1
-         "start-up banner"}
-        {{^Warning: netgen command '(format|global)' use fully-qualified name '::netgen::(format|global)'$} {$m1 eq $m2}
-         "start-up: netgen's format/global commands share Tcl's names and are reachable only by the full name; printed by every run before any netlist is read"}
-        {{^Generating JSON file result$} 1
-         "the -json option is on"}
-        {{^Reading netlist file (\S+) } 1
-         "which file netgen reads next (the scan names it in the complaints that follow)"}
-        {{^BLOCK_LVS reading (\S+)$} 1
-         "scripts/block_lvs.tcl: which file readnet reads next"}
-        {{^Call to undefined subcircuit (\S+)$} {$m1 in [spec::get devices]}
-         "a kit device of the spec's `devices`: SPICE primitives have no .subckt; the setup file declares them as devices"}
-        {{^Creating placeholder cell definition\.$} {$prev eq "device"}
-         "second line of the message above, for a spec device (after any other call it joins that complaint)"}
-        {{^Reading setup file (\S+)$} 1
-         "the kit's netgen setup file is read"}
-        {{^Model (\S+) pin 1 == 3$} {$m1 in [spec::get devices]}
-         "setup file: source and drain of a spec device are permutable"}
-        {{^No property (\S+) found for device (\S+)$} {$m2 in [spec::get devices] && $m1 in {as ad ps pd mult sa sb sd nf nrd nrs area perim topography}}
-         "setup file `property delete` of a property our netlists do not carry; w and l (compared) are not in this list"}
-        {{^Warning:\s+A case-insensitive file has been read and so the\s+verilog file must be treated case-insensitive to match\.$} 1
-         "block LVS: the cells' SPICE is case-insensitive; scripts/block_lvs.tcl refuses a Verilog whose names differ only in case"}
-        {{^Comparison output logged to file } 1
-         "start of the comparison (judged from the report)"}
-        {{^Logging to file .* (enabled|disabled)$} 1
-         "report logging on/off"}
-        {{^LVS Done\.$} 1
-         "end of the lvs command"}
-        {{^(BLOCK_LVS|LVS_DONE)} 1
-         "scripts/block_lvs.tcl's own lines"}
-    }
+    # The lines every clean run prints before the comparison, each with why it says nothing about
+    # the netlists, are spec `tool_benign` entries of tool netgen (issue 6: one list for every tool,
+    # read through tools/toolwarn.tcl). Anything else netgen prints before the comparison is a complaint.
     # during the comparison (its text is judged from the report) only these are complaints
     variable COMPARE_BAD {(?i)\m(error|warning|fatal|missing|undefined|ignoring|segmentation|abort)}
     # (property errors are comparison results, judged from the report)
@@ -61,8 +30,8 @@ namespace eval ngl {
 }
 # complaints of a netgen console log: list of "FILE:LINE: message" (FILE:? when netgen gives no line)
 proc ngl::complaints {log} {
-    variable BENIGN; variable COMPARE_BAD; variable COMPARE_OK
-    set out {}; set file "(netgen log)"; set phase read; set prev ""
+    variable COMPARE_BAD; variable COMPARE_OK
+    set out {}; set file "(netgen log)"; set phase read; set prev ""; set prevline ""
     foreach line [split $log \n] {
         set line [string trimright $line]
         if {[string trim $line] eq ""} { continue }
@@ -80,21 +49,18 @@ proc ngl::complaints {log} {
             } else { lappend out "$file:$n: netgen points at this line: $txt" }
             set prev complaint; continue
         }
-        set ok 0
-        foreach b $BENIGN {
-            lassign $b re cond
-            set m1 ""; set m2 ""
-            if {[regexp $re $line -> m1 m2] && [expr $cond]} { set ok 1; break }
+        # a second line of a complaint joins it (before the list: after a spec device it is benign)
+        if {$prev eq "complaint" && [regexp {^Creating placeholder cell definition\.$} $line]} {
+            lset out end "[lindex $out end] ($line)"; set prevline $line; continue
         }
+        set ok [expr {[tw::benign netgen $line $prevline] ne ""}]
+        set prevline $line
         if {[regexp {^Reading netlist file (\S+) } $line -> f] || [regexp {^BLOCK_LVS reading (\S+)$} $line -> f]
             || [regexp {^Reading setup file (\S+)$} $line -> f]} { set file $f }
         if {[regexp {^Logging to file .* enabled$} $line]} { set phase compare }
         if {$ok} {
             set prev [expr {[regexp {^Call to undefined subcircuit} $line] ? "device" : "ok"}]
             continue
-        }
-        if {$prev eq "complaint" && [regexp {^Creating placeholder cell definition\.$} $line]} {
-            lset out end "[lindex $out end] ($line)"; continue
         }
         set msg "$file:?: netgen: $line"
         # a call to an unknown subcircuit: netgen gives no line; name the first one that calls it

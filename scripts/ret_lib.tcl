@@ -12,6 +12,7 @@
 #  ret::judge_results RES          the whole gate 08 on a results dict of scripts/retention.tcl
 #  ret::run_jobs SCRIPT JOBS       run `tclsh SCRIPT job ...` for each job, 2 at a time
 source [file join [file dirname [file normalize [info script]]] .. spec.tcl]
+source [file join [file dirname [file normalize [info script]]] .. tools toolwarn.tcl]
 # refuse any kit but the embedded default before any tool starts (also when run directly)
 if {[catch {spec::check_kit} err]} { puts stderr $err; exit 2 }
 
@@ -262,21 +263,27 @@ proc ret::models {corner} {
 # run a deck; if the log lacks `must` (a regexp), run it again once with `.option method=gear`
 # (a "Timestep too small" abort at an edge); the second log is returned either way
 proc ret::ngspice_retry {dir deck must} {
-    set log [ngspice $dir $deck]
-    if {[regexp -line $must $log]} { return $log }
+    set log [ngspice $dir $deck 0]
+    if {[regexp -line $must $log]} { warnings $dir $deck $log; return $log }
     set f [open $deck]; set d [read $f]; close $f
     regsub {\n\.temp } $d "\n.option method=gear\n.temp " d
     set f [open $deck w]; puts -nonewline $f $d; close $f
     return [ngspice $dir $deck]
 }
-proc ret::ngspice {dir deck} {
+# scan: a warning of ngspice not in spec tool_benign stops the bench, naming the log and line
+# (issue 6); ngspice_retry judges only the run it keeps
+proc ret::ngspice {dir deck {scan 1}} {
     set dir [file normalize $dir]
     set log [file rootname [file tail $deck]].log
     set cwd [pwd]; cd $dir
     set rc [catch {exec ngspice -b [file tail $deck] > $log 2>@1} e]
     cd $cwd
     set f [open [file join $dir $log]]; set t [read $f]; close $f
+    if {$scan} { warnings $dir $deck $t }
     return $t
+}
+proc ret::warnings {dir deck text} {
+    tw::assert ngspice $text [file join [file normalize $dir] [file rootname [file tail $deck]].log]
 }
 
 # ---------------------------------------------------------------- method 1: loop-cut DC

@@ -4,6 +4,7 @@
 # Run alone (`tclsh scripts/verif_util.tcl`) it only checks the kit.
 if {![info exists ::REPO]} { set ::REPO [file dirname [file dirname [file normalize [info script]]]] }
 source [file join $::REPO spec.tcl]
+source [file join $::REPO tools toolwarn.tcl]
 if {[catch {spec::check_kit} err]} { puts stderr $err; puts $err; exit 2 }
 namespace eval vu {}
 if {[info commands check] eq ""} {

@@ -772,6 +772,7 @@ proc xc::simulate {lib netlist out families {corner tt}} {
     foreach r $res {
         lassign $r dir deck rc log
         if {![check [expr {$rc == 0}] "ngspice $deck ran (exit $rc)"]} { puts [exec tail -20 $log]; continue }
+        if {![check [expr {[llength [set w [tw::scan ngspice [vu::slurp $log] $log]]] == 0}] "ngspice $deck: no tool warning (issue 6) [join $w {; }]"]} continue
         set key [lindex [split [file rootname $deck] _] 0]
         if {$key in {leak leakret}} continue
         dict set M $key [dict merge [expr {[dict exists $M $key] ? [dict get $M $key] : {}}] [vu::meas $log]]

@@ -42,6 +42,12 @@ lassign [run klayout -b -r [file join $::REPO scripts xor.py] -rd repo=$::REPO -
     -rd kit=$kitgds -rd report=[file join $out report.txt]] rc txt
 puts $txt
 check [expr {$rc == 0 && [regexp {XOR_DONE} $txt]}] "xor.py completed (exit $rc)"
+# issue 6: a KLayout warning not in spec tool_benign fails the gate (tools/toolwarn.tcl)
+source [file join $::REPO tools toolwarn.tcl]
+set w [tw::scan klayout $txt "klayout xor.py output"]
+foreach x $w { puts "TOOLWARN $x" }
+figure xor_klayout_warnings [llength $w] count "0 (not in spec tool_benign)"
+check [expr {[llength $w] == 0}] "xor.py: no KLayout warning"
 regexp {XOR_KITCELLS (\d+)} $txt -> nkit
 figure xor_kit_cells_compared [expr {[info exists nkit] ? $nkit : 0}] cells ">= 400 (every cell of [file tail $kitgds])"
 check [expr {[info exists nkit] && $nkit >= 400}] "kit GDS read with all its cells"

@@ -2,7 +2,13 @@
 # units, painting, key=value arguments, the row frame every cell of the row shares (rails,
 # implant/Vt bands) and the byte-reproducible save. The cell-specific drawing stays in the cell.
 source [file join [file dirname [file normalize [info script]]] kitcheck.tcl]
-namespace eval cg { namespace export sn um rect pin }
+namespace eval cg {
+    namespace export sn um rect pin
+    # The fixed timestamp of every .mag we write (cells and arrays): constant, so the files are
+    # byte-reproducible, and not 0, which Magic takes for "never saved" and reports on every load
+    # ("has a zero timestamp; it should be written out", "Timestamp mismatches found") (issue 6)
+    variable STAMP 1
+}
 
 # snap to the 0.005 um manufacturing grid and write with the unit (bare numbers are lambda)
 proc cg::sn {x} { return [expr {round($x * 200.0) / 200.0}] }
@@ -57,15 +63,23 @@ proc cg::bands {w h yb} {
     property MASKHINTS_HVTP [um 0] [um $yb] [um $w] [um $h]
 }
 
-# LEF properties and a byte-reproducible save (timestamp 0, saved twice: toolchain notes)
+# a new, empty cell to draw in (-silent: a cell without a file is what we want, not a warning)
+proc cg::new {name} { load $name -silent }
+
+# LEF properties and a byte-reproducible save (timestamp cg::STAMP, saved twice: toolchain notes)
 proc cg::finish {cell outdir w h lefclass} {
     property FIXED_BBOX "0 0 [um $w] [um $h]"
     property LEFclass $lefclass
     property LEFsite [spec::get site]
     property LEFsymmetry "X Y"
     select clear
-    cellname timestamp __gen_$cell 0
-    save $outdir/$cell
-    set nm [cellname list self]; cellname timestamp $nm 0
-    save $outdir/$cell
+    # saved in a folder of its own and renamed into place by tools/magic.sh only when Magic's text
+    # passed the warning scan (issue 6): a failed run leaves the old .mag and its date
+    set tmp $outdir/.gen[pid]
+    file delete -force $tmp; file mkdir $tmp
+    cellname timestamp __gen_$cell $cg::STAMP
+    save $tmp/$cell
+    set nm [cellname list self]; cellname timestamp $nm $cg::STAMP
+    save $tmp/$cell
+    magic_commit $tmp/$cell.mag $outdir/$cell.mag
 }

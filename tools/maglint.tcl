@@ -21,7 +21,7 @@
 #     timestamp N | transform a b c d e f | box x0 y0 x1 y1
 #   << labels >>  rlabel LAYER [s] x0 y0 x1 y1 POS TEXT | flabel LAYER [s] x0 y0 x1 y1 POS FONT
 #                 SIZE ROT OX OY TEXT | port N DIRS...
-#   << properties >>  string KEY [VALUE...]
+#   << properties >>  string KEY [VALUE...]   (MASKHINTS_*: integer groups x0 y0 x1 y1)
 #   << end >>                              last line
 # Anything else (blank lines, `tri`, `array`, `label`, text after << end >>) is refused: add a form
 # here only with a generator that writes it.
@@ -53,6 +53,15 @@ proc ml::layers {} {
 }
 
 proc ml::int {s} { return [regexp {^-?[0-9]+$} $s] }
+# a MASKHINTS_<layer> value: rectangles x0 y0 x1 y1, integers, in groups of four. Magic 8.3.629
+# drops a partial group without a word (its "not divisible by four" message comes after every
+# complete group instead: spec tool_benign), so the count is checked here (issue 6)
+proc ml::hints {v} {
+    if {[llength $v] == 0 || [llength $v] % 4} { return "MASKHINTS value needs integer groups of four (x0 y0 x1 y1), got [llength $v] value(s)" }
+    if {![ints $v]} { return "MASKHINTS value needs integers" }
+    foreach {x0 y0 x1 y1} $v { if {$x0 >= $x1 || $y0 >= $y1} { return "MASKHINTS rectangle needs x0 < x1 and y0 < y1" } }
+    return ""
+}
 proc ml::ints {l} { foreach s $l { if {![int $s]} { return 0 } }; return 1 }
 
 # every problem of one file; also fills uses (list of {line cell id path})
@@ -152,7 +161,8 @@ proc ml::problems {file {usesVar ""}} {
                 }
                 string {
                     if {$sec ne "properties"} { set bad "string outside << properties >>" } \
-                    elseif {[llength $w] < 2} { set bad "string needs a key" }
+                    elseif {[llength $w] < 2} { set bad "string needs a key" } \
+                    elseif {[string match MASKHINTS_* [lindex $w 1]]} { set bad [hints [lrange $w 2 end]] }
                 }
                 default { set bad "unknown keyword '$kw'" }
             }

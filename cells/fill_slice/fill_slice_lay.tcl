@@ -1,6 +1,6 @@
 # fill_slice: filler (spacer), one site (spec site_w x site_h), no devices. Magic Tcl generator.
 # Run: tools/magic.sh cells/fill_slice/fill_slice_lay.tcl OUTDIR [nwell_ylo=UM]
-# Writes OUTDIR/fill_slice.mag, byte-reproducible (timestamp 0).
+# Writes OUTDIR/fill_slice.mag, byte-reproducible (timestamp cg::STAMP).
 #   met1 rails 0.48 wide centred on y=0 (VGND) and y=site_h (VPWR), li1 under them (0.17 wide)
 #   joined by one mcon each; nwell from nwell_ylo to site_h+0.19 across the full width (as in
 #   ret_msff, so that abutting cells give one continuous nwell), pwell below it.
@@ -19,7 +19,7 @@ namespace import ::cg::um ::cg::rect
 namespace import ::cg::pin
 
 file mkdir $outdir
-load __gen_$cell
+cg::new __gen_$cell
 set Hn [expr {$H + 0.19}]
 rect nwell 0 $P(nwell_ylo) $W $Hn
 rect pwell 0 0 $W $P(nwell_ylo)

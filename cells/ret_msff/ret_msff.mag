@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 0
+timestamp 1
 << nwell >>
 rect -38 297 1970 718
 << pwell >>

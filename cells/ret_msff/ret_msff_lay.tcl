@@ -3,7 +3,7 @@
 #   keys: name=CELL (default ret_msff), cdl=PATH (default cells/ret_msff/ret_msff.cdl),
 #         width=UM (default spec pitch_x; at least the drawn minimum, 9.66 = 21 sites),
 #         <dev>=W for any CDL device without its X (I1N=0.55 I1P=1.2 ...): width override, um.
-# Writes OUTDIR/<name>.mag, byte-reproducible (timestamp 0). Floor plan and checks: LAYOUT.md.
+# Writes OUTDIR/<name>.mag, byte-reproducible (timestamp cg::STAMP). Floor plan and checks: LAYOUT.md.
 # Device widths come from the CDL (w= of each X line); lengths are 0.15.
 # Only I1, I2, I3 may differ from the drawn sizes of the other devices (see LAYOUT.md ranges).
 source [file join $::REPO tools cellgen.tcl]
@@ -216,7 +216,7 @@ proc lv {x y0 y1} { R locali [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1 }
 set cell $P(name)
 file mkdir $outdir
 foreach e {mag ext} { file delete -force $outdir/$cell.$e }
-load __gen_$cell
+cg::new __gen_$cell
 drc off
 
 # ---- wells and rails ------------------------------------------------------------------------

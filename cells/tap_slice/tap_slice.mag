@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 0
+timestamp 1
 << checkpaint >>
 rect -1260 1978 1352 1988
 rect -1298 -963 1390 1978

@@ -1,6 +1,6 @@
 # tap_slice: well tap, one site (spec site_w x site_h). Magic Tcl generator, drawn from the rules.
 # Run: tools/magic.sh cells/tap_slice/tap_slice_lay.tcl OUTDIR [nwell_ylo=UM]
-# Writes OUTDIR/tap_slice.mag, byte-reproducible (timestamp 0).
+# Writes OUTDIR/tap_slice.mag, byte-reproducible (timestamp cg::STAMP).
 #   met1 rails 0.48 wide centred on y=0 (VGND) and y=site_h (VPWR), li1 under them (0.17 wide),
 #   mcon joining li1 and met1; nwell from nwell_ylo to site_h+0.19, 0.19 past both sides (diff/tap.10:
 #   0.18 around the n-tap, which sits 0.145 from the side edges);
@@ -24,7 +24,7 @@ namespace import ::cg::um ::cg::rect
 namespace import ::cg::pin
 
 file mkdir $outdir
-load __gen_$cell
+cg::new __gen_$cell
 set Hn [expr {$H + 0.19}]
 # wells
 rect nwell  -0.19 $P(nwell_ylo) [expr {$W + 0.19}] $Hn

@@ -72,6 +72,9 @@ test error, never a catch. Every limit has a case just past it on each side and 
 that must pass. Limits are counts and values, never wall-clock times (times are printed only).
 A tool's complaint about its input (a malformed `.mag` line, a netgen message about a netlist)
 stops the step with the file and line and leaves the previous outputs untouched.
+So does any warning of Magic, netgen, KLayout, ngspice or OpenSTA while a view is built (issue 6,
+`tools/toolwarn.tcl`), unless spec `tool_benign` lists it with the reason it is harmless; gate
+`12_damage_warnings` feeds each tool an input that makes it warn.
 
 ## The cell `ret_msff`
 
