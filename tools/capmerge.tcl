@@ -73,6 +73,10 @@ proc cm::merge {rcfile capfile resext substrate} {
     foreach line $res {
         if {[regexp {^rnode\s+"([^"]+)"\s+\S+\s+(\S+)} $line -> r w]} {
             if {![string is double -strict $w]} { error "capmerge: $resext: rnode $r weight '$w'" }
+            # extresist's weights wander in their 6th digit from run to run (144.113 vs 144.114):
+            # 3 digits make the netlist the same text on every run (the weights only share a net's
+            # C among its sub-nodes; the net's total stays exact)
+            set w [format %.3g $w]
             set base [regsub {\.[nt][0-9]+$} $r {}]
             if {"$base#" in $killed} { set base "$base#" }
             dict lappend sub $base [list $r $w]
