@@ -61,6 +61,8 @@ namespace eval spec {
     set S(ret_balance_mv) 20.0            ;# |DRV1-DRV0| allowed, mV, each CI corner
     set S(ret_res_mv)     5.0             ;# required resolution of the supply sweep, mV (or finer)
     set S(ret_agree_mv)   10.0            ;# DC sweep vs transient bisection agreement, mV
+    set S(ret_leak_step_mv) 1.0           ;# leakage bench: largest supply step of its DC continuation vdd -> vret (10 mV jumped state on the C-only netlist at tt, 2 mV did not)
+    set S(ret_leak_rdrop_uv) 10.0         ;# leakage bench: sum of the merged resistors x the 1.8 V current, uV (10 uV moves a subthreshold current by < 0.03 %)
 
     # ---- consistency gates -----------------------------------------------------------------
     set S(lib_tol_rel)    0.01            ;# committed vs regenerated Liberty: 1 % ...

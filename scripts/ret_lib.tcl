@@ -526,6 +526,68 @@ proc ret::tran_drv {nl corner temp dir th {lo 0.0} {hi 0.40} {nstep 8} {name tr}
     return $out
 }
 
+# ---------------------------------------------------------------- leakage (DC)
+# The leakage netlist: every resistor merged (its two nodes joined, port names kept), capacitors
+# between joined nodes dropped, '#' in node names made '_h' (.nodeset names). Why: at DC a wire
+# resistor only drops R x I (here < 1 uV, checked by the gate through rsum), but the extraction's
+# sub-ohm supply resistors (G ~ 10 S) leave fA currents on differences of a few ulp of the node
+# voltages: on the R+C netlist the DC current at vret moved with the R/C line order by 15 % and the
+# transient average was 26 % high (ss state 0: 6.56 / 7.57 fA DC in two orders, 10.3 fA transient,
+# against 8.18 fA with the resistors merged = the C-only extraction, to 4 digits).
+# returns the netlist dict with `rsum` (ohm, sum of the merged resistors) and `nmerged`
+proc ret::dc_merge {nl} {
+    set ports [dict get $nl ports]
+    array set P {}
+    set rsum 0.0; set nr 0
+    foreach l [dict get $nl body] {
+        if {[regexp -nocase {^r\S*\s+(\S+)\s+(\S+)\s+(\S+)} $l -> a b r]} {
+            if {![string is double -strict $r]} { error "ret::dc_merge: resistor value '$r' not a number: $l" }
+            set rsum [expr {$rsum + abs($r)}]; incr nr
+            foreach n [list $a $b] { if {![info exists P($n)]} { set P($n) $n } }
+            set ra [_find P $a]; set rb [_find P $b]
+            if {$ra ne $rb} {
+                if {$ra in $ports && $rb in $ports} { error "ret::dc_merge: resistor between ports $ra and $rb" }
+                if {$ra in $ports} { set P($rb) $ra } else { set P($ra) $rb }
+            }
+        }
+    }
+    set out {}
+    foreach l [dict get $nl body] {
+        if {[regexp -nocase {^r} $l]} continue
+        set t [regexp -all -inline {\S+} $l]
+        if {![llength $t]} continue
+        # node fields: 4 of a device, 2 of a capacitor or other two-terminal element
+        set k [expr {[regexp -nocase {^x} $l] ? 4 : 2}]
+        set nt [list [lindex $t 0]]
+        for {set i 1} {$i < [llength $t]} {incr i} {
+            set w [lindex $t $i]
+            if {$i <= $k && [info exists P($w)]} { set w [_find P $w] }
+            lappend nt [expr {$i <= $k ? [string map {# _h} $w] : $w}]
+        }
+        if {[regexp -nocase {^c} $l] && [lindex $nt 1] eq [lindex $nt 2]} continue
+        lappend out [join $nt]
+    }
+    return [dict create path [dict get $nl path] ports $ports body $out rsum $rsum nmerged $nr]
+}
+# last point of an ascii rawfile: dict vector name -> value
+proc ret::raw_last {path} {
+    set f [open $path]; set txt [read $f]; close $f
+    if {![regexp {No. Variables:\s*(\d+)} $txt -> nv] || ![regexp {No. Points:\s*(\d+)} $txt -> np] || $np < 1} { error "rawfile $path: no data" }
+    set i [string first "Variables:\n" $txt]; set vi [string first "Values:\n" $txt]
+    set names {}
+    foreach line [lrange [split [string range $txt [expr {$i+11}] [expr {$vi-1}]] \n] 0 [expr {$nv-1}]] { lappend names [lindex $line 1] }
+    set vals [regexp -all -inline {\S+} [string range $txt [expr {$vi+8}] end]]
+    set d [dict create]
+    foreach n $names v [lrange $vals end-[expr {$nv-1}] end] { dict set d $n $v }
+    return $d
+}
+# a point of the leakage continuation keeps state s: Q on its side (< 30 % / > 70 % of the supply)
+# and the master's storage nodes apart on the stored side by more than half the supply
+proc ret::leak_kept {s v q n1 n2} {
+    if {$s == 1} { return [expr {$q > 0.7*$v && $n1 - $n2 > 0.5*$v}] }
+    return [expr {$q < 0.3*$v && $n2 - $n1 > 0.5*$v}]
+}
+
 # ---------------------------------------------------------------- judge
 # Every verdict of gate 08 is made here, so that the gate (tests/08_retention.tcl) and its damage
 # cases (tests/12_damage_retention.tcl) run the same code. A reason ("why") always reads
@@ -617,10 +679,13 @@ proc ret::judge {figs} {
 #   holdlong_len holdlong > hold (simulated seconds: a long hold must be longer than the bisection's)
 #   vret         spec vret = ceil((worst DRV over CI corners, states, both methods + vret_guard_mv)
 #                / vret_round_mv) x vret_round_mv, exactly (too low and too high fail)
-#   leakage      the leakage bench ran at spec vret, held each state there, currents positive
+#   leakage      the leakage bench ran at spec vret, held each state there, currents positive; its DC
+#                continuation ran from spec vdd to spec vret in steps <= ret_leak_step_mv with every
+#                point on the stored state (no jump), and the resistors it merged drop at most
+#                ret_leak_rdrop_uv (sum of R x the state's current at vdd)
 proc ret::judge_results {res {over {}}} {
     variable EPS_MV
-    foreach k {ci_corners ci_temp ret_balance_mv ret_agree_mv ret_res_mv vret vret_guard_mv vret_round_mv} {
+    foreach k {ci_corners ci_temp ret_balance_mv ret_agree_mv ret_res_mv vret vret_guard_mv vret_round_mv vdd ret_leak_step_mv ret_leak_rdrop_uv} {
         set S($k) [expr {[dict exists $over $k] ? [dict get $over $k] : [spec::get $k]}]
     }
     set L {}; set W {}
@@ -744,6 +809,22 @@ proc ret::judge_results {res {over {}}} {
             if {$ok ne "1"} { lappend W [_why leakage $c all $s "state not held at vret in the leakage bench (state_ok '$ok')"] }
             if {!([_num $i18] && $i18 > 0)} { lappend W [_why leakage $c all $s "leakage at 1.8 V '$i18' A not positive"] }
             if {!([_num $ir] && $ir > 0)} { lappend W [_why leakage $c all $s "leakage at vret '$ir' A not positive"] }
+            # the DC continuation: its ends, its step, no point off the stored state, the merged R
+            set off [_get $lk off]; set np [_get $lk npts]; set st [_get $lk step_V]
+            set va [_get $lk v18_V]; set vb [_get $lk vret_V]; set rs [_get $lk rsum_ohm]
+            lappend L "FIGURE ${c}_leak${s}_off = [expr {$off eq "" ? "none" : $off}] count (limit = 0 of $np points vdd -> vret off the stored state)"
+            if {!([string is integer -strict $off] && $off == 0)} { lappend W [_why leakage $c all $s "continuation: '$off' of '$np' points off the stored state (a jump)"] }
+            lappend L "FIGURE ${c}_leak${s}_ends = [_mv $va %.3f] / [_mv $vb %.3f] mV (limit = spec vdd [_mv $S(vdd) %.3f] / vret [_mv $S(vret) %.3f] mV)"
+            if {!([_num $va] && [_num $vb] && abs($va - $S(vdd))*1000.0 <= $EPS_MV + 1e-6 && abs($vb - $S(vret))*1000.0 <= $EPS_MV + 1e-6)} {
+                lappend W [_why leakage $c all $s "continuation from '$va' to '$vb' V, not spec vdd $S(vdd) to vret $S(vret) V"]
+            }
+            lappend L "FIGURE ${c}_leak${s}_step = [_mv $st %.3f] mV (limit <= $S(ret_leak_step_mv) ret_leak_step_mv)"
+            if {!([_num $st] && $st > 0 && $st*1000.0 <= $S(ret_leak_step_mv) + $EPS_MV)} { lappend W [_why leakage $c all $s "continuation step '$st' V not in (0, $S(ret_leak_step_mv)] mV"] }
+            if {[_num $rs] && $rs >= 0 && [_num $i18]} {
+                set du [expr {$rs*abs($i18)*1e6}]
+                lappend L [format "FIGURE %s_leak%d_rdrop = %.4g uV (limit <= %g ret_leak_rdrop_uv; merged R %.4g ohm x %.4g pA)" $c $s $du $S(ret_leak_rdrop_uv) $rs [expr {abs($i18)*1e12}]]
+                if {!($du <= $S(ret_leak_rdrop_uv) + 1e-9)} { lappend W [_why leakage $c all $s [format "merged resistors drop %.4g uV > %g uV" $du $S(ret_leak_rdrop_uv)]] }
+            } else { lappend W [_why leakage $c all $s "merged resistance '$rs' ohm unknown"] }
         }
     }
     return [dict create ok [expr {![llength $W]}] lines $L why $W]

@@ -4,7 +4,8 @@
 #             session for all CI corners and both states (scripts/ret_lib.tcl ret::dc_drv)
 #   method 2: transient write / droop / hold / restore / read, bisection per corner (both states in
 #             one deck per step), then a hold-time check: the kept point held HOLD_LONG must stay kept
-#   leakage : supply current (VPWR+VPB) per state at 1.8 V and at spec vret, tt and ss
+#   leakage : supply current (VPWR+VPB) per state at 1.8 V and at spec vret, tt and ss, by a DC
+#             continuation of the supply from the written state (leak_run)
 # Usage: tclsh scripts/retention.tcl ?-netlist PATH? ?-out DIR? ?-report? ?-snapshot? ?-hold S? ?-holdlong S?
 #        tclsh scripts/retention.tcl -rewrite DIR    (reports/retention.md again from DIR/results.tcl)
 #   default netlist: build/cells/ret_msff/ret_msff.pex.spice (env RET_NETLIST overrides; a netlist
@@ -21,7 +22,7 @@ set REPO $ret::REPO
 # hold check at DRV + 2 mV with HOLDLONG 30 s (a 3x longer hold moves the answer by < 2 mV);
 # the report also bisects with 1 s and 100 s holds
 set P [dict create hold 10.0 holdlong 30.0 lo 0.0 hi 0.40 nstep 9 holdlong_dv 0.002 tq 2.0 tr 10e-6 tmax 1e-3 \
-           vtop 0.40 vbot 0.02 coarse 0.010 fine 0.001 nx 100 leak_hold18 1.0 leak_holdret 10.0]
+           vtop 0.40 vbot 0.02 coarse 0.010 fine 0.001 nx 100 leak_step 0.0005]
 set ret::TQ [dict get $P tq]; set ret::TR [dict get $P tr]; set ret::TMAX [dict get $P tmax]
 
 proc default_netlist {} {
@@ -30,47 +31,108 @@ proc default_netlist {} {
     return [file join $REPO build cells ret_msff ret_msff.pex.spice]
 }
 
-# ---------------------------------------------------------------- leakage deck
-# write s at 1.8 V, hold H18 at 1.8 V (current averaged over the last 10 %), ramp to vret, hold HR,
-# current averaged over the last 10 %. Cell current = VPWR+VPB supply (CK and D are other cells' load).
-proc leak_run {nl corner temp dir vret h18 hr} {
-    set v [ret::variant $nl lk_c {cut 0 probes 1}]
-    set d "* ret leakage $corner $temp C\n.include \"[ret::models $corner]\"\n[dict get $v text]\n.temp $temp\n$ret::OPTS\n"
-    set tr 10e-6
-    set t1 [expr {20e-9 + $h18}]
-    set pts [list 0 1.8 $t1 1.8]
-    for {set k 1} {$k <= 50} {incr k} { lappend pts [expr {$t1 + $k*$tr/50}] [expr {1.8 + ($vret-1.8)*$k/50.0}] }
-    set t2 [expr {$t1 + $tr + $hr}]
-    lappend pts $t2 $vret
+# ---------------------------------------------------------------- leakage: DC supply continuation
+# (1) leak_w_<c>.cir: each state written at vdd (CK rises with D = s, then D goes opposite), 100 ns
+# transient; its last point is the written state. (2) leak_dc_<c>.cir: VPWR = VPB = CK (and D when
+# high) = one source VS swept `dc VS vdd vret -step`, .nodeset = the written state (exact, at vdd):
+# each point starts from the previous solution, so the stored-state branch is followed down to vret,
+# and every point must keep the state (ret::leak_kept: Q and the master's storage nodes on their
+# side). Leakage = VPWR+VPB current (0 V ammeters) at the first point (vdd) and the last (vret).
+# Netlist: ret::dc_merge (every resistor merged). Why not the old transient average (last 10 % of a
+# 10 s hold) on the R+C netlist: its sub-ohm supply resistors bias fA currents. Measured, ss 27 C,
+# at vret, state 0 / 1 (fA): this method 8.22 / 13.70 (1 mV steps 8.17 / 13.67, R/C lines reversed
+# 8.18 / 13.63); the C-only extraction, 1 mV steps 8.17 / 13.67, its transient average 8.24 / 13.69
+# (gear 8.16 / 13.69); the unmerged R+C netlist: transient 10.32 / 15.55 (the old figure; gear
+# 8.65 / 14.40), DC 6.56 / 11.65, DC with its R/C lines reversed 7.57 / 13.43, with only its
+# resistors < 1 ohm merged 8.16 / 13.62. tt: this method 25.49 / 42.28, C-only (1 mV) 25.44 / 42.26,
+# old transient 27.33 / 43.97. Tighter tolerances (reltol 1e-6, vntol 1e-10, abstol 1e-21) left the
+# unmerged DC unchanged to 5 digits: roundoff, not convergence. A 10 mV step (and 5 mV at tt) jumped
+# state: step <= spec ret_leak_step_mv, and a run with a point off the state is repeated once at
+# step/4. Gate 07 (leakret) stays an independent method: an .op at vret with scaled nodesets.
+proc leak_dc_deck {head v dir name vdd vret step nodesets} {
+    set d "$head\nVS vs 0 $vdd\n"
     foreach s {0 1} {
-        set ck [list 0 0 5e-9 0 6e-9 1.8]; foreach {t x} $pts { if {$t > 6e-9} { lappend ck $t $x } }
-        append d "VP$s vp$s 0 PWL([ret::_pwl_fmt $pts])\nVC$s ck$s 0 PWL([ret::_pwl_fmt $ck])\n"
-        if {$s == 1} { append d "VD$s d$s 0 PWL(0 1.8 10e-9 1.8 11e-9 0)\n" } else {
-            set dd [list 0 0 10e-9 0 11e-9 1.8]; foreach {t x} $pts { if {$t > 11e-9} { lappend dd $t $x } }
-            append d "VD$s d$s 0 PWL([ret::_pwl_fmt $dd])\n"
-        }
+        append d "VA$s vs vp$s 0\n"
+        append d "[ret::inst X$s lk_c [dict get $v ports] [dict create CK vs D [expr {$s ? 0 : "vs"}] Q q$s VGND 0 VNB 0 VPB vp$s VPWR vp$s PN1 n1_$s PN2 n2_$s]]\n"
+    }
+    append d $nodesets
+    append d ".control\nset noaskquit\ndc VS $vdd $vret -[format %.9g $step]\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+    append d "wrdata $name.txt i(va0) i(va1) v(q0) v(q1) v(n1_0) v(n2_0) v(n1_1) v(n2_1)\necho DCDONE\nquit\n.endc\n.end\n"
+    set fn [file join $dir $name.cir]
+    set f [open $fn w]; puts -nonewline $f $d; close $f
+    file delete [file join $dir $name.txt]
+    set log [ret::ngspice $dir $fn]
+    if {![regexp -line {^DCDONE} $log] || [regexp -line {^.*(Error|aborted).*$} $log m] || ![file exists [file join $dir $name.txt]]} {
+        error "leakage: DC continuation did not run ([file rootname $fn].log)"
+    }
+    set f [open [file join $dir $name.txt]]; gets $f; set rows {}
+    while {[gets $f l] >= 0} { if {[llength $l] == 9} { lappend rows $l } }
+    close $f
+    set n [expr {round(($vdd - $vret)/$step) + 1}]
+    if {[llength $rows] != $n || abs([lindex $rows 0 0] - $vdd) > 1e-9 || abs([lindex $rows end 0] - $vret) > 1e-9} {
+        error "leakage: DC continuation gave [llength $rows] points ([lindex $rows 0 0] .. [lindex $rows end 0] V), expected $n from $vdd to $vret V ($dir/$name.txt)"
+    }
+    return $rows
+}
+proc leak_run {nl corner temp dir vret step} {
+    set vdd [spec::get vdd]
+    ret::spiceinit $dir
+    set lk [ret::dc_merge $nl]
+    set v [ret::variant $lk lk_c {cut 0 probes 1}]
+    set head "* ret leakage $corner $temp C\n.include \"[ret::models $corner]\"\n[dict get $v text]\n.temp $temp\n$ret::OPTS\n"
+    # (1) write
+    set d $head
+    foreach s {0 1} {
+        append d "VP$s vp$s 0 $vdd\nVC$s ck$s 0 PWL(0 0 5e-9 0 6e-9 $vdd)\n"
+        append d [expr {$s ? "VD1 d1 0 PWL(0 $vdd 10e-9 $vdd 11e-9 0)\n" : "VD0 d0 0 PWL(0 0 10e-9 0 11e-9 $vdd)\n"}]
         append d "[ret::inst X$s lk_c [dict get $v ports] [dict create CK ck$s D d$s Q q$s VGND 0 VNB 0 VPB vp$s VPWR vp$s PN1 n1_$s PN2 n2_$s]]\n"
     }
-    append d ".control\nset noaskquit\ntran 1n [format %.9g $t2] 0 1m\n"
-    foreach s {0 1} {
-        append d "meas tran i18_$s avg i(vp$s) from=[format %.9g [expr {$t1-0.1*$h18}]] to=[format %.9g $t1]\n"
-        append d "meas tran iret_$s avg i(vp$s) from=[format %.9g [expr {$t2-0.1*$hr}]] to=[format %.9g $t2]\n"
-        append d "meas tran q_$s find v(q$s) at=[format %.9g $t2]\n"
-        append d "echo LEAK $s \$&i18_$s \$&iret_$s \$&q_$s\n"
-    }
-    append d "quit\n.endc\n.end\n"
-    set fn [file join $dir leak_$corner.cir]
+    append d ".control\nset noaskquit\ntran 1n 100n\nlet tlast = time\[length(time)-1\]\nif tlast ge 9.99e-8\n echo SIMOK\nend\n"
+    append d "set filetype=ascii\nwrite leak_w_$corner.raw\nquit\n.endc\n.end\n"
+    set fn [file join $dir leak_w_$corner.cir]
     set f [open $fn w]; puts -nonewline $f $d; close $f
-    set log [ret::ngspice_retry $dir $fn {^LEAK 1 \S*[1-9]}]
-    set out [dict create]
+    file delete [file join $dir leak_w_$corner.raw]
+    set log [ret::ngspice_retry $dir $fn {^SIMOK}]
+    if {![regexp -line {^SIMOK} $log]} { error "leakage: write transient did not complete ($dir/leak_w_$corner.log)" }
+    set last [ret::raw_last [file join $dir leak_w_$corner.raw]]
     foreach s {0 1} {
-        if {![regexp -line "^LEAK $s (\\S+) (\\S+) (\\S+)" $log -> i18 iret q]} { error "leakage: no result ($dir/leak_$corner.log)" }
-        if {$i18 == 0 || $iret == 0} { error "leakage: simulation failed ($dir/leak_$corner.log)" }
-        set ok [expr {$s ? $q > 0.5*$vret : $q < 0.5*$vret}]
-        dict set out $s [dict create i18_A [expr {-$i18}] iret_A [expr {-$iret}] \
-            p18_W [expr {-$i18*1.8}] pret_W [expr {-$iret*$vret}] state_ok $ok]
+        lassign [lmap k [list q$s n1_$s n2_$s] {dict get $last v($k)}] q n1 n2
+        if {![ret::leak_kept $s $vdd $q $n1 $n2]} { error "leakage: state $s not written (Q $q N1 $n1 N2 $n2; $dir/leak_w_$corner.log)" }
+    }
+    set ns ""
+    dict for {k x} $last {
+        if {[regexp {^v\((.*)\)$} $k -> nn] && ![string match *#* $nn] && [regexp {^(x[01]\.|q[01]$|n[12]_[01]$)} $nn]} {
+            append ns ".nodeset v($nn)=[format %.12g $x]\n"
+        }
+    }
+    # (2) continuation; once more at step/4 if a point left the stored state
+    set rows [leak_dc_deck $head $v $dir leak_dc_$corner $vdd $vret $step $ns]
+    set off [leak_off $rows]
+    if {[lindex $off 0] + [lindex $off 1] > 0} {
+        set step [expr {$step/4.0}]
+        set rows [leak_dc_deck $head $v $dir leak_dc4_$corner $vdd $vret $step $ns]
+        set off [leak_off $rows]
+    }
+    set out [dict create]
+    set r0 [lindex $rows 0]; set r1 [lindex $rows end]
+    foreach s {0 1} {
+        set i18 [lindex $r0 [expr {1+$s}]]; set iret [lindex $r1 [expr {1+$s}]]
+        set ok [ret::leak_kept $s [lindex $r1 0] [lindex $r1 [expr {3+$s}]] [lindex $r1 [expr {5+2*$s}]] [lindex $r1 [expr {6+2*$s}]]]
+        dict set out $s [dict create i18_A $i18 iret_A $iret p18_W [expr {$i18*$vdd}] pret_W [expr {$iret*$vret}] \
+            state_ok $ok off [lindex $off $s] npts [llength $rows] step_V $step v18_V [lindex $r0 0] vret_V [lindex $r1 0] \
+            rsum_ohm [dict get $lk rsum] method "dc continuation"]
     }
     return $out
+}
+# points of a continuation (rows: V i0 i1 q0 q1 n1_0 n2_0 n1_1 n2_1) off the stored state, per state
+proc leak_off {rows} {
+    set o {0 0}
+    foreach r $rows {
+        lassign $r vv i0 i1 q0 q1 a0 b0 a1 b1
+        if {![ret::leak_kept 0 $vv $q0 $a0 $b0]} { lset o 0 [expr {[lindex $o 0]+1}] }
+        if {![ret::leak_kept 1 $vv $q1 $a1 $b1]} { lset o 1 [expr {[lindex $o 1]+1}] }
+    }
+    return $o
 }
 
 # ---------------------------------------------------------------- worker: method 2 for one corner
@@ -103,7 +165,7 @@ proc job_m2 {nlpath corner temp dir outfile vret {ov {}} {extra 1}} {
     dict set res secs_m2 [expr {([clock milliseconds]-$t0)/1000.0}]
     if {$extra && $vret ne ""} {
         set t0 [clock milliseconds]
-        dict set res leak [leak_run $nl $corner $temp $dir $vret [dict get $P leak_hold18] [dict get $P leak_holdret]]
+        dict set res leak [leak_run $nl $corner $temp [file join $dir leak] $vret [dict get $P leak_step]]
         dict set res secs_leak [expr {([clock milliseconds]-$t0)/1000.0}]
     }
     set f [open $outfile w]; puts $f $res; close $f
@@ -209,7 +271,11 @@ proc write_report {res out} {
         append md "[join $hl {, }].\n\n"
     }
     append md "## Leakage (VPWR + VPB current, state written at 1.8 V, D opposite, CK = VPWR)\n\n"
-    append md "Averaged over the last 10 % of a [dict get $P leak_hold18] s hold at 1.8 V and of a [dict get $P leak_holdret] s hold at vret = [dict get $res vret] V (spec key `vret`).\n\n"
+    append md "DC supply continuation: the state written at 1.8 V (transient), then `dc` of VPWR = VPB = CK (= D when high) from 1.8 V down to\n"
+    append md "vret = [dict get $res vret] V (spec key `vret`) in [expr {[dict get $P leak_step]*1000}] mV steps from the written state, every point checked on the stored state\n"
+    append md "(Q and the master's storage nodes); the current at 1.8 V and at vret. On the netlist with every resistor merged\n"
+    append md "(`ret::dc_merge`; a DC short: sum of R x current < [spec::get ret_leak_rdrop_uv] uV): its sub-ohm supply resistors bias fA currents\n"
+    append md "(the old 10 s transient average on the R+C netlist read ss state 0 at 10.3 fA, the C-only extraction 8.2 fA; see leak_run).\n\n"
     append md "| corner | state | I at 1.8 V pA | P at 1.8 V pW | I at vret pA | P at vret pW | state at vret |\n| --- | --- | --- | --- | --- | --- | --- |\n"
     foreach c [dict get $res corners] {
         if {![dict exists $res $c leak]} continue

@@ -13,7 +13,9 @@
 #   the long hold (holdlong s, longer than the bisection's) at m2 DRV + holdlong_dv keeps every state,
 #   with 0 <= holdlong_dv <= ret_res_mv (a longer hold moves the answer by less than the resolution);
 #   spec vret = worst DRV (CI corners, states, both methods) + vret_guard_mv rounded UP to vret_round_mv,
-#   exactly; the leakage bench ran at spec vret, held each state there, currents positive.
+#   exactly; the leakage bench ran at spec vret, held each state there, currents positive, by a DC
+#   continuation of the supply from spec vdd to vret (steps <= ret_leak_step_mv, every point on the
+#   stored state, merged resistors dropping <= ret_leak_rdrop_uv).
 # Run times are printed as information only (no limit).
 # Run: tclsh tests/08_retention.tcl      (builds through `make retention`)
 source [file join [file dirname [info script]] testlib.tcl]

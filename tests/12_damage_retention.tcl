@@ -23,7 +23,10 @@
 #        failure only at lo (assumed); vtop/hi at the worst DRV (FAIL) / 0.5 mV above (PASS); vbot /
 #        lo at the lowest failure (FAIL for vbot + 0.5 mV and lo) / (PASS for vbot, lo - 0.5 mV)
 #    leak_*        state lost at vret, leakage 0 / negative (FAIL), 1e-30 A (PASS), no leakage result,
-#        bench at spec vret + 0.5 mV (FAIL)
+#        bench at spec vret + 0.5 mV (FAIL); the DC continuation: a point off the stored state in each
+#        corner/state or the count missing (FAIL), 0 (PASS); step ret_leak_step_mv + 0.5 mV or 0 (FAIL),
+#        at the limit (PASS); ended at vret +/- 0.5 mV or started at vdd - 0.5 mV (FAIL), at vdd (PASS);
+#        merged resistors drop ret_leak_rdrop_uv + 0.5 uV or unknown (FAIL), at the limit (PASS)
 # B. ret::judge (DRVs only) on made-up figures: |DRV1-DRV0| ret_balance_mv +/- 0.5 mV, methods
 #    apart by ret_agree_mv + 0.5 mV, a DRV not found, corner set empty / missing / extra
 # C. method 2's verdict (ret::m2_judge, no simulation):
@@ -160,7 +163,9 @@ proc judge_over {over res} { return [ret::judge_results $res $over] }
 foreach {dv dn pat} [list 0.5 hi05 "too high for" -0.5 lo05 "too low for" [spec::get vret_round_mv] hi_step "too high for" \
                          [expr {-[spec::get vret_round_mv]}] lo_step "too low for"] {
     set v [expr {($vret_mv + $dv)/1000.0}]
-    jcase vret_spec_$dn [list judge_over [dict create vret $v]] [dict replace $REAL vret $v] FAIL \
+    set R [dict replace $REAL vret $v]
+    foreach c $corners { foreach s {0 1} { dict set R $c leak $s vret_V $v } }
+    jcase vret_spec_$dn [list judge_over [dict create vret $v]] $R FAIL \
         "vret: corner all, method all, state all: * $pat the rule's*"
 }
 # ---- hold-time convergence
@@ -271,6 +276,35 @@ jcase leak_1v80_negative $J $R FAIL "leakage: corner $last, method all, state 1:
 set R $REAL; dict unset R $last leak
 jcase leak_missing_$last $J $R FAIL "leakage: corner $last, method all, state *: no leakage result"
 jcase leak_bench_vret_off_05mV $J [dict replace $REAL vret [expr {[spec::get vret] + 0.0005}]] FAIL "leakage: corner all, method all, state all: leakage bench at vret*"
+# the leakage bench's DC continuation (vdd -> vret): a point off the stored state (a jump), its
+# ends, its step (limit ret_leak_step_mv), the drop of the resistors it merged (ret_leak_rdrop_uv)
+foreach c $corners {
+    foreach s {0 1} {
+        set R $REAL; dict set R $c leak $s off 1
+        jcase leak_jump_${c}_$s $J $R FAIL "leakage: corner $c, method all, state $s: continuation: '1' of*"
+    }
+}
+set R $REAL; dict unset R $c0 leak 0 off
+jcase leak_off_missing $J $R FAIL "leakage: corner $c0, method all, state 0: continuation: '' of*"
+set R $REAL; dict set R $c0 leak 0 off 0
+jcase leak_off_zero $J $R PASS
+set lstep [spec::get ret_leak_step_mv]; set ldrop [spec::get ret_leak_rdrop_uv]
+foreach {x tn want} [list [expr {$lstep + 0.5}] over FAIL $lstep at_limit PASS 0.0 zero FAIL] {
+    set R $REAL; dict set R $last leak 1 step_V [expr {$x/1000.0}]
+    jcase leak_step_$tn $J $R $want "leakage: corner $last, method all, state 1: continuation step*"
+}
+foreach {k dv tn want} [list vret_V 0.0005 vret_hi FAIL vret_V -0.0005 vret_lo FAIL v18_V -0.0005 vdd_lo FAIL v18_V 0.0 vdd_at PASS] {
+    set R $REAL; dict set R $c0 leak 1 $k [expr {[dict get $REAL $c0 leak 1 $k] + $dv}]
+    jcase leak_ends_$tn $J $R $want "leakage: corner $c0, method all, state 1: continuation from*"
+}
+foreach {du tn want} [list [expr {$ldrop + 0.5}] over FAIL $ldrop at_limit PASS] {
+    set R $REAL
+    set i18 [dict get $REAL $c0 leak 0 i18_A]
+    dict set R $c0 leak 0 rsum_ohm [expr {$du*1e-6/$i18}]
+    jcase leak_rdrop_$tn $J $R $want "leakage: corner $c0, method all, state 0: merged resistors drop*"
+}
+set R $REAL; dict unset R $c0 leak 0 rsum_ohm
+jcase leak_rdrop_missing $J $R FAIL "leakage: corner $c0, method all, state 0: merged resistance*"
 
 # ==== B. the DRV-only judge (ret::judge) on made-up figures
 proc figs_from {spec} {
