@@ -228,8 +228,8 @@ foreach c [dict get $R corners] {
         append md "| $c | $s | [format %.2f [expr {[dict get $L i18_A]*1e12}]] pA = [format %.1f [expr {[dict get $L p18_W]*1e12}]] pW | [format %.2f [expr {[dict get $L iret_A]*1e15}]] fA = [format %.2f [expr {[dict get $L pret_W]*1e15}]] fW |\n"
     }
 }
-append md "\nCommand: `make retention` (build/retention/run/results.tcl). The vret column is resolved to about 15 % only\n"
-append md "(the same netlist in another R/C order: 27.7 vs 24.0 fA, DC op, tt state 0, measured once before commit 5ba2f11; reports/figures.md).\n\n"
+append md "\nCommand: `make retention` (build/retention/run/results.tcl): DC supply sweep from the written state on the\n"
+append md "extraction with its resistors merged (sub-ohm supply resistors put fA currents below rounding; reports/figures.md).\n\n"
 append md "## Timing and energy (tt 27 C 1.8 V, CK and D slew [format %.2f $rs] ns at [dict get $LP thresholds] of VPWR, Q load [format %.3f $rl] pF)\n\n"
 append md "CK->Q rise [ps $T(cell_rise)], fall [ps $T(cell_fall)]; setup D rise [ps $T(setup,rise)], fall [ps $T(setup,fall)]; hold D rise [ps $T(hold,rise)], fall [ps $T(hold,fall)].\n"
 append md "Energy: CK rise with Q rise [fj [dict get $E e4]], Q fall [fj [dict get $E e9]], Q unchanged [fj [dict get $E e6]]; CK fall [fj [dict get $E e5]].\n"

@@ -359,13 +359,11 @@ foreach c [spec::get ci_corners] {
         append md "| $c | $s | [format %.1f [expr {[dict get $L p18_W]*1e12}]] | [format %.2f [expr {[dict get $L pret_W]*1e15}]] |\n"
     }
 }
-append md "\nThe figures at vret are not resolved better than about 15 % (measured once, by hand, on the extraction before\n"
-append md "commit 5ba2f11; no command reproduces it since the R/C order is fixed): the same extracted netlist with its R/C lines\n"
-append md "in another order gave a DC operating point of 27.7 vs 24.0 fA (tt, state 0) with every node voltage equal\n"
-append md "within 1 uV, and tighter tolerances (reltol 1e-4..1e-8, abstol 1e-18..1e-22, gmin 1e-18..1e-21) moved\n"
-append md "neither (a likely cause, not proven: the supply net is split into 0.1-ohm pieces, so fA currents hang on\n"
-append md "sub-femtovolt differences). The extraction now writes its R/C lines in one sorted order (scripts/ext.tcl),\n"
-append md "so the figure repeats from run to run.\n"
+append md "\nMethod (issue 6): each state is written at 1.8 V, then the supply is swept by `.dc` from 1.8 V to vret (0.5 mV steps,\n"
+append md "every point checked to keep the state) on the extraction with its resistors merged. With the sub-ohm supply\n"
+append md "resistors in place the fA currents sit below the rounding of the solution (one rounding step of 0.25 V across\n"
+append md "0.12 ohm is 0.46 fA): DC read 15-20 % low and moved with the R/C line order, the former 10 s transient average\n"
+append md "read 26 % high; merged, DC sweep, operating point and transients agree within 1 % (scripts/retention.tcl leak_run).\n"
 append md "\n## Retention (DRV, extracted netlist, 27 C; `make retention`, gate `tclsh tests/08_retention.tcl`)\n\n"
 append md "| corner | DC loop-cut DRV0 / DRV1 mV | transient bisection DRV0 / DRV1 mV |\n|---|---|---|\n"
 foreach c [spec::get ci_corners] {
