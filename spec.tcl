@@ -104,6 +104,18 @@ namespace eval spec {
     set S(char_degrade)    0.10            ;# constraint criterion: CK->Q pushed out by 10 % (or wrong Q)
     set S(char_cons_res_ns) 0.0001         ;# bisection stops below this bracket, ns
 
+    # ---- cross-check bands (gate 07, scripts/xcheck.tcl; issue 6 items 2, 3 and 5) -----------------
+    # Each band is below half of what its damage moves the entry (x2: +100 %, /2: -50 %, a swap or
+    # wrong state: the Liberty's own rise/fall or state difference, printed by the gate).
+    set S(xc_energy_q_rel)  0.04           ;# Q internal power per edge: 4 % ...
+    set S(xc_energy_q_abs)  0.0003         ;# ... or 0.3 fJ; rise and fall differ by ~15 % (2.6 fJ)
+    set S(xc_energy_qd_rel) 0.25           ;# Q rise_power - fall_power: 25 % of it (a swap moves it 200 %) ...
+    set S(xc_energy_qd_abs) 0.0003         ;# ... or 0.3 fJ
+    set S(xc_cap_ac_rel)    0.08           ;# pin C by AC admittance (the tight method) vs Liberty: 8 % (seen +2.4 % CK, +3.3 % D)
+    set S(xc_cap_ac_step)   0.025          ;# V, bias step of that sweep (C(V) integrated, trapezoid)
+    set S(xc_mid_max)       5              ;# constraint cells checked at their centre, per table (corners, centre)
+    set S(xc_mpw_short)     0.5            ;# a measured min_pulse_width must fail or push CK->Q out at this fraction
+
     # ---- retention (circuit: scripts/retention.tcl) ------------------------------------------
     # Datasheet retention supply: worst DRV over states and CI corners + 100 mV, rounded up to 50 mV
     # (extracted ret_msff: 147 mV at ss 27 C, reports/retention.md).
