@@ -4,6 +4,9 @@
 #   make lib_commit     copy the tt Liberty to lib/ and regenerate the timing block of
 #                       cells/ret_msff/ret_msff.v from lib/ (the lead then commits both)
 #   make lib_commit_ss  copy the ss Liberty to lib/
+#   make cons_interp    interpolation study of the constraint / pulse-width tables against direct
+#                       simulations at midpoints and cell centres -> reports/cons_interp.md (long;
+#                       not part of make all)
 # The DUT netlist is the extracted R+C netlist, a prerequisite (make extracts first; never the
 # CDL: a fresh parallel make once found no extraction yet and characterised the schematic);
 # override with   make lib LIB_NETLIST=path
@@ -21,7 +24,7 @@ LIB_JOBS    ?= $(JOBS)
 LIB_DEPS    := $(REPO)/scripts/char_lib.tcl $(REPO)/scripts/char_bench.tcl $(SPEC) $(LIB_CANON) \
                $(wildcard $(foreach c,ret_msff tap_slice fill_slice,$(REPO)/cells/$(c)/$(c).lef $(BUILD)/cells/$(c)/$(c).lef))
 
-.PHONY: lib lib_ss lib_commit lib_commit_ss
+.PHONY: lib lib_ss lib_commit lib_commit_ss cons_interp
 all: lib
 
 lib: $(LIB_TT)
@@ -47,3 +50,6 @@ lib_commit: lib
 lib_commit_ss: lib_ss
 	mkdir -p $(REPO)/lib
 	cp $(LIB_SS) $(REPO)/lib/
+
+cons_interp: $(LIB_TT)
+	tclsh $(REPO)/scripts/cons_interp.tcl -lib $(LIB_TT) -netlist $(LIB_NETLIST) -jobs $(LIB_JOBS) -out $(REPO)/reports/cons_interp.md

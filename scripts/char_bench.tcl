@@ -45,11 +45,15 @@ proc cb::init {repo netlist corner temp rundir} {
         if {[regexp -nocase {^\s*\.end\s*$} $line]} continue
         lappend out $line
     }
-    set C(dut) [file join $C(rundir) dut.spice]
+    # named by its content and written by rename: processes that run at the same time with
+    # different netlists (e.g. a damaged copy) never share, nor see half of, one DUT file
     set new [join $out \n]
-    set old ""
-    if {[file exists $C(dut)]} { set f [open $C(dut)]; set old [read $f]; close $f }
-    if {$old ne $new} { set f [open $C(dut) w]; puts -nonewline $f $new; close $f }
+    set C(dut) [file join $C(rundir) dut_[format %08x [zlib crc32 $new]]_[string length $new].spice]
+    if {![file exists $C(dut)]} {
+        set tmp $C(dut).[pid].tmp
+        set f [open $tmp w]; puts -nonewline $f $new; close $f
+        file rename -force $tmp $C(dut)
+    }
 }
 
 proc cb::ramp {slew} { variable C; expr {$slew / ($C(hi) - $C(lo))} }
@@ -78,8 +82,11 @@ proc cb::deck {title srcs load tstop tmax meas {opts ""}} {
     lappend L ".include \"$C(models)\"" ".include \"$C(dut)\"" ".temp $C(temp)"
     lappend L ".option trtol=1 reltol=1e-4 $opts"
     lappend L "VPWR vpwr 0 $C(vdd)" "VPB vpb 0 $C(vdd)" "VGND vgnd 0 0" "VNB vnb 0 0"
-    lappend L "VCK ck 0 [pwl {*}[dict get $srcs ck]]"
-    lappend L "VD d 0 [pwl {*}[dict get $srcs d]]"
+    # a source is {v0 transitions} (whole ramps) or {raw PWL-TEXT}
+    foreach {n k} {VCK ck VD d} {
+        set sv [dict get $srcs $k]
+        lappend L "$n $k 0 [expr {[lindex $sv 0] eq "raw" ? [lindex $sv 1] : [pwl {*}$sv]}]"
+    }
     lappend L "XDUT ck d q vgnd vnb vpb vpwr ret_msff"
     lappend L "CL q 0 [fmt $load]p"
     lappend L ".tran [fmt [expr {$tmax}]]n [fmt $tstop]n 0 [fmt $tmax]n"
@@ -88,18 +95,40 @@ proc cb::deck {title srcs load tstop tmax meas {opts ""}} {
     return [join $L \n]\n
 }
 
-# Run one deck in folder dir (name.sp), return dict of .meas results (missing = failed)
-proc cb::run {dir name deck} {
-    file mkdir $dir
-    set f [open [file join $dir .spiceinit] w]; puts $f "set num_threads=1"; close $f
-    set sp [file join $dir $name.sp]
-    set f [open $sp w]; puts -nonewline $f $deck; close $f
+# write and run one deck in dir (its .spiceinit written by cb::run); returns the log text
+proc cb::run1 {dir name deck} {
+    set f [open [file join $dir $name.sp] w]; puts -nonewline $f $deck; close $f
     set here [pwd]
     cd $dir
     set rc [catch {exec ngspice -b $name.sp >& $name.out} err]
     cd $here
     set f [open [file join $dir $name.out]]; set log [read $f]; close $f
+    return $log
+}
+# Run one deck in folder dir (name.sp), return dict of .meas results (missing = failed)
+proc cb::run {dir name deck} {
+    file mkdir $dir
+    set f [open [file join $dir .spiceinit] w]; puts $f "set num_threads=1"; close $f
+    set sp [file join $dir $name.sp]
+    set log [run1 $dir $name $deck]
+    # ngspice 45 can stop with "Timestep too small" at a PWL corner that falls on a half multiple
+    # of the step (seen: hold deck, D corner at 3.805 ns = 1141.5 steps of 3.333 ps). Run such a
+    # deck once more with the step 0.1 % smaller (same accuracy); the first log is kept as
+    # <name>.out.1. A second failure is an error.
+    if {[string match "*Timestep too small*" $log]} {
+        file rename -force [file join $dir $name.out] [file join $dir $name.out.1]
+        set n 0
+        set deck [join [lmap l [split $deck \n] {
+            if {[regexp {^\.tran (\S+)n (\S+)n 0 (\S+)n$} $l -> a b c]} {
+                incr n; set l ".tran [fmt [expr {$a*0.999}]]n ${b}n 0 [fmt [expr {$c*0.999}]]n"
+            }
+            set l
+        }] \n]
+        if {$n != 1} { error "ngspice failed in $dir/$name.sp: Timestep too small (no .tran line to adjust)" }
+        set log [run1 $dir $name $deck]
+    }
     tw::assert ngspice $log [file join [file normalize $dir] $name.out] ;# issue 6: tool warnings (H4 hook)
+    set m "simulation aborted"
     if {[regexp -line {^\s*(Error|ERROR)\b.*$} $log m] || [string match "*simulation(s) aborted*" $log]
         || [string match "*Timestep too small*" $log]} {
         error "ngspice failed in $dir/$name.sp: $m"
@@ -224,82 +253,246 @@ proc cb::cons_sim {dir name kind dedge sd sc off c} {
     return [list $ok $dq]
 }
 
-# Bisection of the offset: returns dict value, ref delay, n sims, bracket.
-proc cb::cons {dir kind dedge sd sc c degrade res} {
+# Search for the edge between failing (below) and passing (above) of a test that is monotonic in
+# x, to a bracket of res: returns dict value (the smallest passing x found = upper end of the final
+# bracket), lo (its failing lower end), n (simulations), bound (1 when x = lmin still passes).
+#   test: command prefix; {*}$test x returns {pass g}: g = a number that is <= 0 when passing and
+#         grows as the test fails further (CK->Q minus its limit), "" when unknown (Q wrong).
+#   lo, hi: first guess of the bracket (from a neighbouring point's answer); it widens x4 per step
+#         on the side that does not bracket, within [lmin, hmax].
+#   known: {x pass g ...} results already simulated (the reference run).
+# The bracket shrinks by ITP (interpolate, truncate, project: Oliveira & Takahashi, ACM TOMS 2020):
+# regula falsi on g where both ends have one, kept within the bisection's guarantee, so it never
+# takes more than one step beyond plain bisection and is usually far faster. The answer is the
+# same as bisection's to within res (same pass/fail definition, same final bracket width).
+proc cb::search {test lo hi lmin hmax res {known {}}} {
+    set n 0
+    array set K {}
+    foreach {x p g} $known { set K($x) [list $p $g] }
+    set ev {{test x nv} {
+        upvar $nv n
+        incr n
+        return [{*}$test $x]
+    }}
+    set lo [expr {max($lmin, $lo)}]; set hi [expr {min($hmax, $hi)}]
+    if {$hi <= $lo} { set lo $lmin; set hi $hmax }
+    # upper end: must pass
+    if {[info exists K($hi)]} { lassign $K($hi) p g } else { lassign [apply $ev $test $hi n] p g }
+    set w [expr {$hi - $lo}]
+    set glo ""; set lo_done 0
+    while {!$p} {
+        if {$hi >= $hmax} { error "search: no passing x up to $hmax" }
+        set lo $hi; set glo $g; set lo_done 1
+        set w [expr {4.0*$w}]
+        set hi [expr {min($hmax, $hi + $w)}]
+        if {[info exists K($hi)]} { lassign $K($hi) p g } else { lassign [apply $ev $test $hi n] p g }
+    }
+    set ghi $g
+    # lower end: must fail
+    if {!$lo_done} {
+        lassign [apply $ev $test $lo n] p g
+        while {$p} {
+            set hi $lo; set ghi $g
+            if {$lo <= $lmin} { return [dict create value $lmin lo $lmin n $n bound 1] }
+            set w [expr {4.0*$w}]
+            set lo [expr {max($lmin, $lo - $w)}]
+            lassign [apply $ev $test $lo n] p g
+        }
+        set glo $g
+    }
+    # ITP with eps = res/2, n0 = 1, kappa1 = 0.2/(initial width), kappa2 = 2
+    set w0 [expr {$hi - $lo}]
+    set nmax [expr {max(0, int(ceil(log($w0/$res)/log(2.0)))) + 1}]
+    set k1 [expr {0.2/$w0}]
+    set j 0
+    while {$hi - $lo > $res} {
+        set xh [expr {($lo + $hi)/2.0}]
+        set r [expr {max(0.0, $res/2.0*pow(2, $nmax - $j) - ($hi - $lo)/2.0)}]
+        set d [expr {$k1*($hi - $lo)*($hi - $lo)}]
+        if {$glo ne "" && $ghi ne "" && $glo > $ghi} {
+            set xf [expr {($glo*$hi - $ghi*$lo)/($glo - $ghi)}]
+        } else { set xf $xh }
+        set sg [expr {$xh > $xf ? 1 : ($xh < $xf ? -1 : 0)}]
+        set xt [expr {$d <= abs($xh - $xf) ? $xf + $sg*$d : $xh}]
+        set x [expr {abs($xt - $xh) <= $r ? $xt : $xh - $sg*$r}]
+        # keep strictly inside the bracket
+        if {$x <= $lo || $x >= $hi} { set x $xh }
+        lassign [apply $ev $test $x n] p g
+        if {$p} { set hi $x; set ghi $g } else { set lo $x; set glo $g }
+        incr j
+    }
+    return [dict create value $hi lo $lo n $n bound 0]
+}
+
+# pass/fail of one constraint or pulse simulation against the CK->Q limit: {pass g}
+proc cb::judge {ok dq lim} {
+    set pass [expr {$ok && $dq ne "" && $dq <= $lim}]
+    set g [expr {$ok && $dq ne "" ? $dq - $lim : ""}]
+    return [list $pass $g]
+}
+proc cb::cons_test {dir kind dedge sd sc c lim off} {
+    lassign [cons_sim $dir try $kind $dedge $sd $sc $off $c] ok dq
+    return [judge $ok $dq $lim]
+}
+
+# Setup/hold offset of one table point: returns dict value (smallest passing offset), ref (CK->Q
+# with D far away), n (sims), lo (failing end of the final bracket).
+# pred: the expected answer (a neighbouring point's, or the table's interpolation), searched first
+# within pred +- bracket; "" = the whole range the bench allows (+-span).
+proc cb::cons {dir kind dedge sd sc c degrade res {pred ""} {bracket 0.01}} {
     variable C
     set rd [ramp $sd]; set rc [ramp $sc]
     set span [expr {$rd + $rc + 1.0}]
     lassign [cons_sim $dir ref $kind $dedge $sd $sc $span $c] ok ref
     if {!$ok || $ref eq ""} { error "cons $kind $dedge: reference run fails ($dir)" }
     set lim [expr {(1.0+$degrade)*$ref}]
-    set n 1
-    set pass {{ok dq lim} { expr {$ok && $dq ne "" && $dq <= $lim} }}
-    set hi $span; set lo [expr {-$span}]
-    lassign [cons_sim $dir lo $kind $dedge $sd $sc $lo $c] ok dq; incr n
-    if {[apply $pass $ok $dq $lim]} { error "cons $kind $dedge: offset $lo still passes ($dir)" }
-    while {$hi - $lo > $res} {
-        set mid [expr {($hi + $lo)/2.0}]
-        lassign [cons_sim $dir mid $kind $dedge $sd $sc $mid $c] ok dq; incr n
-        if {[apply $pass $ok $dq $lim]} { set hi $mid } else { set lo $mid }
+    if {$pred eq ""} { set lo [expr {-$span}]; set hi $span } else {
+        set lo [expr {$pred - $bracket}]; set hi [expr {$pred + $bracket}]
     }
-    return [dict create value $hi ref $ref n $n lo $lo]
+    set r [search [list cb::cons_test $dir $kind $dedge $sd $sc $c $lim] $lo $hi [expr {-$span}] $span $res \
+               [list $span 1 [expr {$ref - $lim}]]]
+    if {[dict get $r bound]} { error "cons $kind $dedge: offset -$span still passes ($dir)" }
+    return [dict create value [dict get $r value] ref $ref n [expr {[dict get $r n] + 1}] lo [dict get $r lo]]
+}
+
+# A whole constraint table (kind, D edge): D slews sds (index_1) x CK slews scs (index_2), in
+# one process so that each point's search is bracketed from its computed neighbours: the first
+# point searches the whole range; along the first line the previous two extrapolate linearly;
+# inside, v(i-1,j) + v(i,j-1) - v(i-1,j-1). Each point has its own folder p<i>_<j>.
+# Returns a list of {i j result}.
+proc cb::cons_table {dir kind dedge sds scs c degrade res bracket} {
+    set out {}
+    for {set j 0} {$j < [llength $scs]} {incr j} {
+        for {set i 0} {$i < [llength $sds]} {incr i} {
+            if {$j == 0} {
+                set pred [row_pred $sds [lmap k [lrange $out 0 end] {lindex $k 2}] $i]
+            } elseif {$i == 0} {
+                set col {}; foreach k $out { if {[lindex $k 0] == 0} { lappend col [lindex $k 2] } }
+                set pred [row_pred $scs $col $j]
+            } else {
+                set pred [expr {[dict get $V([expr {$i-1}],$j) value] + [dict get $V($i,[expr {$j-1}]) value]
+                                - [dict get $V([expr {$i-1}],[expr {$j-1}]) value]}]
+            }
+            set r [cons [file join $dir p${i}_$j] $kind $dedge [lindex $sds $i] [lindex $scs $j] $c $degrade $res $pred $bracket]
+            set V($i,$j) $r
+            lappend out [list $i $j $r]
+        }
+    }
+    return $out
+}
+proc cb::row_pred {xs done i} {
+    if {$i == 0} { return "" }
+    set y1 [dict get [lindex $done end] value]
+    if {$i == 1} { return $y1 }
+    set y0 [dict get [lindex $done end-1] value]
+    set x0 [lindex $xs [expr {$i-2}]]; set x1 [lindex $xs [expr {$i-1}]]; set x [lindex $xs $i]
+    return [expr {$y1 + ($y1 - $y0)*($x - $x1)/double($x1 - $x0)}]
 }
 
 # ------------------------------------------------------------------------------------------
-# Minimum pulse width on CK (level high|low), CK slew sc: bisection of the pulse width (delay_th to
-# delay_th) for which the flop still captures correctly with CK->Q <= (1+degrade) x reference.
-# high: D=1 set long before, CK pulse high of width w -> Q must rise (slave captures through it).
-# low : CK high at start with Q=0, D goes 1 while CK high, CK low pulse of width w, CK^ -> Q must rise.
-proc cb::mpw_sim {dir name level sc w c} {
+# Minimum pulse width on CK (level high|low) at CK slew sc: the shortest pulse (width w from the
+# delay_th crossing of its first edge to that of its second) after which the flop holds the right
+# value with CK->Q <= (1+degrade) x reference (a long pulse) -- the setup/hold criterion -- for
+# BOTH data values (a 0 needed a longer pulse than a 1 at CK slew 0.01 ns: gate 07 saw Q wrong for
+# D=0 at a width where D=1 passed), each against its own reference.
+# high: D=dv set long before (Q holds !dv); CK pulse high of width w -> Q must go to dv.
+# low : CK high at start with Q=!dv, D goes dv while CK high, CK low pulse of width w, CK^ -> Q = dv.
+# Both edges have the slope of a full ramp at slew sc. A pulse narrower than the ramp time cannot
+# reach the other rail at that slope: it is then a runt (a triangle with the same slopes and the
+# same delay_th crossings), so the width is measured below the ramp time too, never floored there.
+proc cb::pulse_pts {tp w r v0 v1} {
+    # points of one pulse from v0 to v1 and back, first delay_th crossing at tp (th = 50 %)
+    set pts [list [expr {$tp - $r/2.0}] $v0]
+    if {$w >= $r} {
+        lappend pts [expr {$tp + $r/2.0}] $v1
+        if {$w > $r} { lappend pts [expr {$tp + $w - $r/2.0}] $v1 }
+    } else {
+        lappend pts [expr {$tp + $w/2.0}] [expr {$v0 + ($v1 - $v0)*(0.5 + $w/(2.0*$r))}]
+    }
+    lappend pts [expr {$tp + $w + $r/2.0}] $v0
+    return $pts
+}
+proc cb::mpw_sim {dir name level sc w c {dv 1}} {
     variable C
     set V $C(vdd)
+    if {abs($C(th) - 0.5) > 1e-9} { error "mpw bench assumes delay_th = 0.5" }
     set rc [ramp $sc]
     set T [expr {$rc + 1.0 + 60.0*$c}]
     set win [expr {$rc + 0.5}]
     set vth [fmt [expr {$C(th)*$V}]]
     set t1 [expr {1.0 + $rc/2}]
+    # init edge (D=0 -> Q=0) at t1
+    set pts [list 0 0 [expr {$t1 - $rc/2}] 0 [expr {$t1 + $rc/2}] $V]
+    set td0 [expr {$t1 + $T/2.0}]
     if {$level eq "high"} {
-        # init edge with D=0, fall, D rises, pulse
+        # CK falls at t2, D rises, then the high pulse at tp
         set t2 [expr {$t1 + $T}]
+        lappend pts [expr {$t2 - $rc/2}] $V [expr {$t2 + $rc/2}] 0
         set td0 [expr {$t2 + $T/2.0}]
         set tp [expr {$t2 + $T}]
-        set ck [list [list $t1 $V $rc] [list $t2 0 $rc] [list $tp $V $rc] [list [expr {$tp + $w}] 0 $rc]]
-        set d [list [list $td0 $V $rc]]
+        lappend pts {*}[pulse_pts $tp $w $rc 0 $V]
         set tm $tp
     } else {
-        # init edge with D=0 (Q=0) and CK stays high; D rises while CK high; low pulse; CK^ at tp+w
-        set td0 [expr {$t1 + $T/2.0}]
+        # CK stays high; D rises while CK is high; the low pulse at tp, CK^ at tp+w
         set tp [expr {$t1 + $T}]
-        set ck [list [list $t1 $V $rc] [list $tp 0 $rc] [list [expr {$tp + $w}] $V $rc]]
-        set d [list [list $td0 $V $rc]]
+        lappend pts {*}[pulse_pts $tp $w $rc $V 0]
         set tm [expr {$tp + $w}]
     }
+    set ckpwl {}
+    foreach {t v} $pts { lappend ckpwl "[fmt $t]n" [fmt $v] }
     set tstop [expr {$tm + $w + 2*$T}]
     set td [fmt [expr {$tm - $rc/2 - 0.001}]]n
-    set m [list ".meas tran dq trig v(ck) val=$vth rise=1 td=$td targ v(q) val=$vth rise=1 td=$td" \
+    set qe [expr {$dv ? "rise" : "fall"}]
+    set m [list ".meas tran dq trig v(ck) val=$vth rise=1 td=$td targ v(q) val=$vth $qe=1 td=$td" \
                ".meas tran qend find v(q) at=[fmt [expr {$tstop - 0.01}]]n"]
-    set deck [deck "ret_msff mpw $level sc=$sc w=$w" [dict create ck [list 0 $ck] d [list 0 $d]] $c $tstop [expr {$win/300.0}] $m]
-    set R [run $dir $name $deck]
-    set ok [expr {[dict get $R qend] > 0.9*$V}]
+    # CK from its points (cb::pwl takes whole ramps only); D starts at !dv (the init edge stores it)
+    set d0 [expr {$dv ? 0 : $V}]; set d1 [expr {$dv ? $V : 0}]
+    set deck [deck "ret_msff mpw $level sc=$sc w=$w D=$dv" [dict create ck [list raw "PWL([join $ckpwl { }])"] \
+                  d [list $d0 [list [list $td0 $d1 $rc]]]] $c $tstop [expr {$win/300.0}] $m]
+    set R [run $dir $name$dv $deck]
+    set ok [expr {$dv ? [dict get $R qend] > 0.9*$V : [dict get $R qend] < 0.1*$V}]
     set dq [expr {[dict exists $R dq] ? [dict get $R dq]*1e9 : ""}]
     return [list $ok $dq]
 }
-proc cb::mpw {dir level sc c degrade res} {
+# passes only when both data values pass; the margin is the worse (larger) of the two
+proc cb::mpw_test {dir level sc c lims w} {
+    set pass 1; set gs {}
+    foreach dv {1 0} lim $lims {
+        lassign [mpw_sim $dir try $level $sc $w $c $dv] ok dq
+        lassign [judge $ok $dq $lim] p gi
+        if {!$p} { set pass 0 }
+        lappend gs $gi
+    }
+    return [list $pass [expr {"" in $gs ? "" : [tcl::mathfunc::max {*}$gs]}]]
+}
+# returns dict value ref n lo bound ramp: bound 1 = even the narrowest pulse tried (wmin) passes,
+# so value is an upper bound; ramp = the 0-100 % ramp time at sc (a full-swing pulse is >= ramp).
+proc cb::mpw {dir level sc c degrade res {pred ""} {bracket 0.01} {wmin 0.001}} {
     set rc [ramp $sc]
     set big [expr {$rc + 3.0}]
-    lassign [mpw_sim $dir ref $level $sc $big $c] ok ref
-    if {!$ok || $ref eq ""} { error "mpw $level: reference fails ($dir)" }
-    set lim [expr {(1.0+$degrade)*$ref}]
-    set hi $big; set lo [expr {$rc + 0.002}]   ;# a pulse narrower than one ramp never reaches the rail
-    lassign [mpw_sim $dir lo $level $sc $lo $c] ok dq
-    set n 2
-    if {$ok && $dq ne "" && $dq <= $lim} { return [dict create value $lo ref $ref n $n lo $lo floor 1] }
-    while {$hi - $lo > $res} {
-        set mid [expr {($hi + $lo)/2.0}]
-        lassign [mpw_sim $dir mid $level $sc $mid $c] ok dq; incr n
-        if {$ok && $dq ne "" && $dq <= $lim} { set hi $mid } else { set lo $mid }
+    set lims {}; set refs {}; set g0 ""
+    foreach dv {1 0} {
+        lassign [mpw_sim $dir ref $level $sc $big $c $dv] ok r0
+        if {!$ok || $r0 eq ""} { error "mpw $level D=$dv: reference fails ($dir)" }
+        lappend refs $r0; lappend lims [expr {(1.0+$degrade)*$r0}]
+        set gi [expr {$r0 - (1.0+$degrade)*$r0}]
+        set g0 [expr {$g0 eq "" ? $gi : max($g0, $gi)}]
     }
-    return [dict create value $hi ref $ref n $n lo $lo floor 0]
+    set ref [lindex $refs 0]
+    if {$pred eq ""} { set lo $wmin; set hi $big } else {
+        set lo [expr {$pred - $bracket}]; set hi [expr {$pred + $bracket}]
+    }
+    set r [search [list cb::mpw_test $dir $level $sc $c $lims] $lo $hi $wmin $big $res [list $big 1 $g0]]
+    return [dict create value [dict get $r value] ref $ref ref0 [lindex $refs 1] n [expr {2*[dict get $r n] + 2}] lo [dict get $r lo] \
+                bound [dict get $r bound] ramp $rc]
+}
+proc cb::mpw_row {dir level scs c degrade res bracket wmin} {
+    set out {}
+    for {set i 0} {$i < [llength $scs]} {incr i} {
+        set pred [row_pred $scs $out $i]
+        lappend out [mpw [file join $dir p$i] $level [lindex $scs $i] $c $degrade $res $pred $bracket $wmin]
+    }
+    return $out
 }
 
 # ------------------------------------------------------------------------------------------

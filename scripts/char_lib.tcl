@@ -6,7 +6,9 @@
 #   tclsh scripts/char_lib.tcl -corner tt -temp 27 -netlist PATH -out build/lib/<lib>.lib [-jobs 2]
 #     -netlist: the DUT netlist (.subckt ret_msff CK D Q VGND VNB VPB VPWR): the extracted R+C
 #               netlist build/cells/ret_msff/ret_msff.pex.spice (default; an error if missing).
-#   Run folders: build/char/<corner>_<temp>C/<task>/ (one per task, .spiceinit num_threads=1).
+#   Run folders: build/char/<corner>_<temp>C/<task>/ (one per task; a table or row task has one
+#   sub-folder per point; the simulations of one task run one after another; .spiceinit
+#   num_threads=1 in each).
 #   At most -jobs ngspice processes at a time (default 2). -reuse 1 (make uses it) takes a task's
 #   result left in its run folder when its key (netlist content, bench code, models, corner,
 #   temperature, spec values used) equals the current one; -reuse 0 simulates everything.
@@ -17,10 +19,18 @@
 # Methods (stated in the Liberty header too):
 #   CK->Q: one transient per (CK slew, load) point, 12 phases (see char_bench.tcl cb::ckq);
 #     delay CK 50 % -> Q 50 %, transition 10-90 %, max step = window/300, trtol=1 reltol=1e-4.
-#   setup/hold: bisection of the D-to-CK offset until the bracket is below char_cons_res_ns;
-#     criterion: CK->Q pushed out by char_degrade (10 %) over the reference (D far away), or Q wrong.
-#     Q load char_cons_load. Reported value = smallest passing offset (upper end of the bracket).
-#   min_pulse_width on CK: same criterion, bisection of the CK pulse width (50 %-50 %).
+#   setup/hold: search of the D-to-CK offset until the pass/fail bracket is below char_cons_res_ns
+#     (cb::search: bracket first within +-char_cons_bracket_ns of the value the computed
+#     neighbours extrapolate to, widened x4 until it brackets; then ITP steps, never more than
+#     plain bisection + 1); criterion: Q right and CK->Q not pushed out by more than char_degrade (10 %)
+#     over the reference (D far away). Q load char_cons_load. Reported value = smallest passing
+#     offset (upper end of the bracket). One task per table (kind, D edge), see cb::cons_table.
+#   min_pulse_width on CK: the same criterion and search over the CK pulse width (50 %-50 %), down
+#     to char_mpw_min_ns; pulses narrower than the ramp time are runts with the ramp's slopes, so
+#     the width is measured, not floored at the bench's ramp. An entry for which even
+#     char_mpw_min_ns passes is an upper bound and the Liberty says so in a comment.
+#   constraint and pulse-width tables use their own index, spec char_cons_slews (chosen by the
+#     interpolation study, make cons_interp -> reports/cons_interp.md).
 #   pin capacitance: charge into the pin over a full transition / vdd (CK: edges where Q does not
 #     change; D: with CK low, master transparent), at CK/D slew report_slew, load char_loads[0].
 #   leakage: per state (CK, D, IQ), total power delivered by all sources, mean over the last 100 ns
@@ -79,14 +89,16 @@ proc filecrc {fn} { set f [open $fn rb]; set d [read $f]; close $f; return [crc 
 # model file, corner, temperature, the spec values the bench uses). With -reuse 1 a task whose
 # stored key equals the current one is not simulated again (a LEF/area change or a Liberty
 # writer change then costs seconds, not a re-characterisation).
-proc taskkey {} {
-    if {![info exists ::TASKKEY]} {
+# A study point (conspt, mpwpt) does not depend on the table grids: its key leaves them out.
+proc taskkey {{study 0}} {
+    if {![info exists ::TASKKEY($study)]} {
         set k [list $::corner $::temp [crc [canon_text $::netlist]]  [filecrc [file join $::REPO scripts char_bench.tcl]]  [filecrc [file join $::REPO build models $::corner.spice]]]
-        foreach s {vdd slew_lo slew_hi delay_th char_slews char_loads char_cons_slews char_cons_load
-                   char_degrade char_cons_res_ns report_slew} { lappend k $s [spec::get $s] }
-        set ::TASKKEY $k
+        set keys {vdd slew_lo slew_hi delay_th char_cons_load char_degrade char_cons_res_ns char_cons_bracket_ns char_mpw_min_ns}
+        if {!$study} { lappend keys char_slews char_loads char_cons_slews report_slew }
+        foreach s $keys { lappend k $s [spec::get $s] }
+        set ::TASKKEY($study) $k
     }
-    return $::TASKKEY
+    return $::TASKKEY($study)
 }
 
 # ---------------------------------------------------------------------------------------------
@@ -109,33 +121,46 @@ if {$ci >= 0} {
     exit 0
 }
 
+# key mode: tclsh char_lib.tcl -corner C -temp T -netlist NL -printkey   prints the key of a study
+# point (scripts/cons_interp.tcl reuses a point's stored result only when it equals)
+if {[lsearch -exact $argv -printkey] >= 0} { puts [taskkey 1]; exit 0 }
+
 # ---------------------------------------------------------------------------------------------
 # task mode
 set ti [lsearch -exact $argv -task]
 if {$ti >= 0} {
     if {[catch {spec::check_kit} err]} { puts stderr $err; exit 2 }
     set task [lrange $argv [expr {$ti+1}] end]
-    set task [lrange $task 0 [expr {[lsearch -glob $task -*] < 0 ? "end" : [lsearch -glob $task -*]-1}]]
+    # the task's words end at the next option (a word like -rundir; a negative number is a word)
+    set oi [lsearch -regexp $task {^-[a-z]}]
+    set task [lrange $task 0 [expr {$oi < 0 ? "end" : $oi-1}]]
+    # -rundir: another root for the task folders (the interpolation study, scripts/cons_interp.tcl)
+    set rundir [file normalize [opt -rundir $rundir]]
     cb::init $REPO $netlist $corner $temp $rundir
-    set dir [file join $rundir [join $task _]]
+    # a study point's folder is named without its search start (the last word), so that the study
+    # finds its earlier result for the same point
+    set dname [expr {[lindex $task 0] in {conspt mpwpt} ? [lrange $task 0 end-1] : $task}]
+    set dir [file join $rundir [join $dname _]]
     file delete -force $dir
     set slews [spec::get char_slews]; set loads [spec::get char_loads]
     set cons  [spec::get char_cons_slews]
     set deg   [spec::get char_degrade]; set res [spec::get char_cons_res_ns]
-    set cl    [spec::get char_cons_load]
+    set cl    [spec::get char_cons_load]; set brk [spec::get char_cons_bracket_ns]
     if {[catch {
         switch -- [lindex $task 0] {
-            ckq   { lassign $task - i j; set r [cb::ckq $dir [lindex $slews $i] [lindex $loads $j]] }
-            cons  { lassign $task - kind e i j; set r [cb::cons $dir $kind $e [lindex $cons $i] [lindex $cons $j] $cl $deg $res] }
-            mpw   { lassign $task - lvl i; set r [cb::mpw $dir $lvl [lindex $cons $i] $cl $deg $res] }
-            leak  { lassign $task - ck d q; set r [cb::leak $dir $ck $d $q] }
+            ckq    { lassign $task - i j; set r [cb::ckq $dir [lindex $slews $i] [lindex $loads $j]] }
+            cons   { lassign $task - kind e; set r [cb::cons_table $dir $kind $e $cons $cons $cl $deg $res $brk] }
+            mpw    { lassign $task - lvl; set r [cb::mpw_row $dir $lvl $cons $cl $deg $res $brk [spec::get char_mpw_min_ns]] }
+            conspt { lassign $task - kind e sd sc pred; set r [cb::cons $dir $kind $e $sd $sc $cl $deg $res $pred $brk] }
+            mpwpt  { lassign $task - lvl sc pred; set r [cb::mpw $dir $lvl $sc $cl $deg $res $pred $brk [spec::get char_mpw_min_ns]] }
+            leak   { lassign $task - ck d q; set r [cb::leak $dir $ck $d $q] }
             default { error "unknown task $task" }
         }
     } err]} {
         puts "TASKERROR $err"
         exit 1
     }
-    set f [open [file join $dir result.tcl] w]; puts $f [list [taskkey] $r]; close $f
+    set f [open [file join $dir result.tcl] w]; puts $f [list [taskkey [expr {[lindex $task 0] in {conspt mpwpt}}]] $r]; close $f
     puts "RESULT [list $r]"
     exit 0
 }
@@ -179,15 +204,23 @@ cb::init $REPO $netlist $corner $temp $rundir
 
 set slews [spec::get char_slews]; set loads [spec::get char_loads]
 set cons  [spec::get char_cons_slews]
+# the longest tasks first: the constraint tables (one kind and D edge each; every point's search
+# bracketed from its neighbours' answers), the pulse-width rows (one level, every CK slew), then
+# the CK->Q points and the leakage states
 set tasks {}
-foreach kind {setup hold} { foreach e {rise fall} {
-    for {set i 0} {$i < [llength $cons]} {incr i} { for {set j 0} {$j < [llength $cons]} {incr j} {
-        lappend tasks [list cons $kind $e $i $j] } } } }
-foreach lvl {high low} { for {set i 0} {$i < [llength $cons]} {incr i} { lappend tasks [list mpw $lvl $i] } }
+foreach kind {setup hold} { foreach e {rise fall} { lappend tasks [list cons $kind $e] } }
+foreach lvl {high low} { lappend tasks [list mpw $lvl] }
 for {set i 0} {$i < [llength $slews]} {incr i} { for {set j 0} {$j < [llength $loads]} {incr j} {
     lappend tasks [list ckq $i $j] } }
 foreach ck {0 1} { foreach d {0 1} { foreach q {0 1} { lappend tasks [list leak $ck $d $q] } } }
 
+# a row task's result: its points, stored by the table's indices
+proc rowpoints {task} {
+    switch [lindex $task 0] {
+        cons { lassign $task - k e; foreach p $::R($task) { lassign $p i j r; set ::R([list cons $k $e $i $j]) $r } }
+        mpw  { lassign $task - l; set i 0; foreach p $::R($task) { set ::R([list mpw $l $i]) $p; incr i } }
+    }
+}
 # --- pool of at most $jobs worker processes
 set ::running 0; set ::failed {}; array set ::R {}
 proc launch {task} {
@@ -205,6 +238,7 @@ proc onread {ch task} {
     set rc [catch {close $ch} err]
     if {[regexp -line {^RESULT (.*)$} $::buf($ch) -> r] && !$rc} {
         set ::R($task) [lindex $r 0]
+        rowpoints $task
     } else {
         lappend ::failed [list $task [string trim $::buf($ch)] $err]
     }
@@ -218,7 +252,7 @@ foreach task $tasks {
     set rf [file join $rundir [join $task _] result.tcl]
     if {$reuse && [file exists $rf]} {
         set f [open $rf]; set kr [read $f]; close $f
-        if {[lindex $kr 0] eq [taskkey]} { set ::R($task) [lindex $kr 1]; continue }
+        if {[lindex $kr 0] eq [taskkey]} { set ::R($task) [lindex $kr 1]; rowpoints $task; continue }
     }
     lappend queue $task
 }
@@ -260,7 +294,7 @@ for {set i 0} {$i < $ns} {incr i} {
     lappend T(q_rise_power) $rw(pr); lappend T(q_fall_power) $rw(pf)
 }
 # pin caps at report_slew (must be a char_slews entry), load index 0
-set icap [lsearch -real $slews [spec::get report_slew]]
+set icap [lsearch -exact -real $slews [spec::get report_slew]]
 if {$icap < 0} { error "report_slew not in char_slews" }
 set r $R([list ckq $icap 0])
 set cap(CK,rise) [expr {([dict get $r qck6] + [dict get $r qck11])/2.0/$V}]
@@ -280,7 +314,12 @@ foreach kind {setup hold} { foreach e {rise fall} {
 } }
 foreach lvl {high low} {
     set MPW($lvl) {}
-    for {set i 0} {$i < $nc} {incr i} { lappend MPW($lvl) [dict get $R([list mpw $lvl $i]) value] }
+    set MPWB($lvl) {}
+    for {set i 0} {$i < $nc} {incr i} {
+        set r $R([list mpw $lvl $i])
+        lappend MPW($lvl) [dict get $r value]
+        if {[dict get $r bound]} { lappend MPWB($lvl) [lindex $cons $i] }
+    }
 }
 set leaks {}; set lsum 0.0
 foreach ck {0 1} { foreach d {0 1} { foreach q {0 1} {
@@ -323,9 +362,12 @@ append L "/* $libname: Liberty view of [spec::get lib_name] ([spec::get kit]), c
 append L "   Generated by scripts/char_lib.tcl (ngspice, models build/models/$corner.spice) from $relnet.\n"
 append L "   Do not edit: regenerate with `make lib`. Units: time ns, capacitance pF, voltage V, current mA,\n"
 append L "   leakage nW, internal power pJ per transition (energy = integral of VPWR+VPB current x vdd).\n"
-append L "   setup/hold/min_pulse_width: bisection of the offset / pulse width to [expr {[spec::get char_cons_res_ns]*1000}] ps;\n"
+append L "   setup/hold/min_pulse_width: search (bracketed from the neighbouring entry, ITP bisection) of the offset /\n"
+append L "   pulse width to a bracket of [expr {[spec::get char_cons_res_ns]*1000}] ps; the value is the bracket's passing end;\n"
 append L "   criterion: CK->Q pushed out by [expr {round([spec::get char_degrade]*100)}] % over the reference (or Q wrong), Q load [spec::get char_cons_load] pF.\n"
-append L "   Constraint tables: index_1 = D transition, index_2 = CK transition. */\n"
+append L "   Constraint tables: index_1 = D transition, index_2 = CK transition; they and the min_pulse_width tables\n"
+append L "   (CK transition) have their own index (spec char_cons_slews; interpolation study: reports/cons_interp.md).\n"
+append L "   min_pulse_width: measured down to [f6 [spec::get char_mpw_min_ns]] ns (runt pulses below the ramp time, see the comment at the table). */\n"
 append L "library (\"$libname\") {\n"
 append L "    technology (\"cmos\");\n"
 append L "    delay_model : \"table_lookup\";\n"
@@ -346,8 +388,10 @@ append L "    default_fanout_load : 1;\n    default_input_pin_cap : 0;\n    defa
 append L "    default_cell_leakage_power : 0;\n    default_leakage_power_density : 0;\n"
 append L "    voltage_map (\"VPWR\", [f6 $vdd]);\n    voltage_map (\"VPB\", [f6 $vdd]);\n    voltage_map (\"VGND\", 0);\n    voltage_map (\"VNB\", 0);\n"
 append L "    lu_table_template (\"del_7x7\") {\n        variable_1 : input_net_transition;\n        variable_2 : total_output_net_capacitance;\n        index_1([idx $slews]);\n        index_2([idx $loads]);\n    }\n"
-append L "    lu_table_template (\"cons_3x3\") {\n        variable_1 : constrained_pin_transition;\n        variable_2 : related_pin_transition;\n        index_1([idx $cons]);\n        index_2([idx $cons]);\n    }\n"
-append L "    lu_table_template (\"mpw_3\") {\n        variable_1 : related_pin_transition;\n        index_1([idx $cons]);\n    }\n"
+# constraint and pulse-width tables: their own index (spec char_cons_slews), named by its size
+set tcons "cons_${nc}x${nc}"; set tmpw "mpw_${nc}"
+append L "    lu_table_template (\"$tcons\") {\n        variable_1 : constrained_pin_transition;\n        variable_2 : related_pin_transition;\n        index_1([idx $cons]);\n        index_2([idx $cons]);\n    }\n"
+append L "    lu_table_template (\"$tmpw\") {\n        variable_1 : related_pin_transition;\n        index_1([idx $cons]);\n    }\n"
 append L "    power_lut_template (\"pwr_7x7\") {\n        variable_1 : input_transition_time;\n        variable_2 : total_output_net_capacitance;\n        index_1([idx $slews]);\n        index_2([idx $loads]);\n    }\n"
 append L "    power_lut_template (\"pwr_7\") {\n        variable_1 : input_transition_time;\n        index_1([idx $slews]);\n    }\n"
 
@@ -382,8 +426,20 @@ append L [tbl $I3 rise_power pwr_7 $slews "" [list $ck_rise]]
 append L [tbl $I3 fall_power pwr_7 $slews "" [list $ck_fall]]
 append L "${I2}}\n"
 append L "${I2}timing () {\n${I3}related_pin : \"CK\";\n${I3}timing_type : \"min_pulse_width\";\n"
-append L [tbl $I3 rise_constraint mpw_3 $cons "" [list $MPW(high)]]
-append L [tbl $I3 fall_constraint mpw_3 $cons "" [list $MPW(low)]]
+# every entry is a measured width; one that is only a bound (the narrowest pulse tried,
+# char_mpw_min_ns, still worked) is named here in a fixed form: "min_pulse_width bound: <table> at
+# CK transition <slew> ns"
+append L "${I3}/* min_pulse_width: measured (shortest CK pulse, 50 % to 50 %, after which Q is right and CK->Q\n"
+append L "${I3}   within [expr {round([spec::get char_degrade]*100)}] % of a long pulse's); edges of the table's slope; a pulse narrower than\n"
+append L "${I3}   the ramp time (slew / [f6 [expr {[spec::get slew_hi]-[spec::get slew_lo]}]]) is a runt with those slopes. */\n"
+foreach {tb lvl} {rise_constraint high fall_constraint low} {
+    foreach sc $MPWB($lvl) {
+        append L "${I3}/* min_pulse_width bound: $tb at CK transition [f6 $sc] ns (upper bound: the narrowest pulse\n"
+        append L "${I3}   simulated, [f6 [spec::get char_mpw_min_ns]] ns, still captures) */\n"
+    }
+}
+append L [tbl $I3 rise_constraint $tmpw $cons "" [list $MPW(high)]]
+append L [tbl $I3 fall_constraint $tmpw $cons "" [list $MPW(low)]]
 append L "${I2}}\n${I}}\n"
 # D
 append L "${I}pin (\"D\") {\n${I2}direction : \"input\";\n"
@@ -396,8 +452,8 @@ append L [tbl $I3 fall_power pwr_7 $slews "" [list $d_fall]]
 append L "${I2}}\n"
 foreach kind {setup hold} {
     append L "${I2}timing () {\n${I3}related_pin : \"CK\";\n${I3}timing_type : \"${kind}_rising\";\n"
-    append L [tbl $I3 rise_constraint cons_3x3 $cons $cons $CT($kind,rise)]
-    append L [tbl $I3 fall_constraint cons_3x3 $cons $cons $CT($kind,fall)]
+    append L [tbl $I3 rise_constraint $tcons $cons $cons $CT($kind,rise)]
+    append L [tbl $I3 fall_constraint $tcons $cons $cons $CT($kind,fall)]
     append L "${I2}}\n"
 }
 append L "${I}}\n"
@@ -430,15 +486,15 @@ file rename -force $out.tmp $out
 
 # raw figures for reports / tests
 set secs [expr {([clock milliseconds] - $t_start)/1000.0}]
-set rs [lsearch -real $slews [spec::get report_slew]]; set rl [lsearch -real $loads [spec::get report_load]]
+set rs [lsearch -exact -real $slews [spec::get report_slew]]; set rl [lsearch -exact -real $loads [spec::get report_load]]
 set raw [dict create netlist $relnet corner $corner temp $temp seconds $secs \
     ckq_report [dict create d_rise [lindex $T(cell_rise) $rs $rl] d_fall [lindex $T(cell_fall) $rs $rl] \
         t_rise [lindex $T(rise_transition) $rs $rl] t_fall [lindex $T(fall_transition) $rs $rl]] \
     energy_report [dict get $R([list ckq $rs $rl])] \
     cap [array get cap] leak $leaks leak_mean $leak_mean \
     setup_rise $CT(setup,rise) setup_fall $CT(setup,fall) hold_rise $CT(hold,rise) hold_fall $CT(hold,fall) \
-    mpw_high $MPW(high) mpw_low $MPW(low) \
-    cons_runs [lmap t $tasks { if {[lindex $t 0] ne "cons" && [lindex $t 0] ne "mpw"} continue; list $t $R($t) }]]
+    mpw_high $MPW(high) mpw_low $MPW(low) mpw_high_bound $MPWB(high) mpw_low_bound $MPWB(low) \
+    cons_runs [lmap t [lsort -dictionary [array names R]] { if {!([lindex $t 0] eq "cons" && [llength $t] == 5) && !([lindex $t 0] eq "mpw" && [llength $t] == 3)} continue; list $t $R($t) }]]
 set f [open $out.char.tcl w]; puts $f $raw; close $f
 puts "char_lib: wrote $out ([format %.1f $secs] s, netlist $relnet)"
 unlock

@@ -8,7 +8,7 @@
 # -div: max step = window/div (300 = the library; larger for a step-convergence check).
 # With -lib, also prints the Liberty's value at that point (bilinear interpolation).
 # Prints: CKQ edge=.. slew=.. load=.. delay=<ns> transition=<ns> [liberty_delay=.. liberty_transition=..]
-# Run folder: build/char/point/<corner>_<temp>C/s<slew>_c<load>/
+# Run folder: build/char/point/<corner>_<temp>C/s<slew>_c<load>_div<div>_p<pid>/ (one per process)
 set REPO [file dirname [file dirname [file normalize [info script]]]]
 source [file join $REPO spec.tcl]
 source [file join $REPO scripts char_bench.tcl]
@@ -34,7 +34,8 @@ set tag [format "%s_%03dC" $corner $temp]
 set rundir [file join $REPO build char point $tag]
 cb::init $REPO $netlist $corner $temp $rundir
 set div [opt -div 300]
-set r [cb::ckq [file join $rundir s${s}_c${c}_div$div] $s $c $div]
+# one folder per process: two runs of the same point at the same time never share a deck
+set r [cb::ckq [file join $rundir s${s}_c${c}_div${div}_p[pid]] $s $c $div]
 set line [format "CKQ edge=%s slew=%s load=%s delay=%.6f transition=%.6f" $e $s $c [dict get $r d_$e] [dict get $r t_$e]]
 set lf [opt -lib ""]
 if {$lf ne ""} {

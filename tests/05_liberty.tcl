@@ -290,7 +290,7 @@ proc run_sta {file} {
         switch [lindex $w 0] {
             ckq {
                 lassign $w - s c r fl
-                set i [lsearch -real $slews $s]; set j [lsearch -real $loads $c]
+                set i [lsearch -exact -real $slews $s]; set j [lsearch -exact -real $loads $c]
                 foreach {got t e} [list $r $tr rise $fl $tf fall] {
                     set want [lindex [dict get $t values] $i $j]
                     incr n
@@ -303,10 +303,10 @@ proc run_sta {file} {
             }
             setup - hold {
                 lassign $w k sd sc r fl
-                set i [lsearch -real $cons $sd]; set j [lsearch -real $cons $sc]
+                set i [lsearch -exact -real $cons $sd]; set j [lsearch -exact -real $cons $sc]
                 foreach {got e} [list $r rise $fl fall] {
                     set t $CT($k,$e)
-                    set ii [lsearch -real [dict get $t index_1] $sd]; set jj [lsearch -real [dict get $t index_2] $sc]
+                    set ii [lsearch -exact -real [dict get $t index_1] $sd]; set jj [lsearch -exact -real [dict get $t index_2] $sc]
                     set want [lindex [dict get $t values] $ii $jj]
                     incr n
                     if {![isnum $got] || ![isnum $want] || ![near $got $want 0 6e-7]} { incr bad; fail "readback $k $e sd=$sd sc=$sc: sta $got, text $want" }
@@ -320,7 +320,7 @@ proc run_sta {file} {
                 # (same mapping seen on the kit's dfxtp_1)
                 foreach {got e} [list $r fall $fl rise] {
                     set t [lib::table [lindex [lib::groups $mp ${e}_constraint] 0]]
-                    set want [lindex [dict get $t values] 0 [lsearch -real [dict get $t index_1] $sc]]
+                    set want [lindex [dict get $t values] 0 [lsearch -exact -real [dict get $t index_1] $sc]]
                     incr n
                     if {![isnum $got] || ![isnum $want] || ![near $got $want 0 6e-7]} { incr bad; fail "readback min_pulse_width $e sc=$sc: sta $got, text $want" }
                 }

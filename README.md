@@ -43,7 +43,9 @@ Any kit other than `sky130A` (`PDK=...`) stops every entry point with an error t
 | `unmet` | the unmet list derived from spec `deliverables` (not part of `make all`; gate 13 checks the committed copy) | `unmet.tsv` |
 
 Studies that are not part of `make all` (long): `make sizing` (the I1 width sweep that chose the
-sizes, `reports/sizing.md`) and `make retention_report` (hold-time study, `reports/retention.md`).
+sizes, `reports/sizing.md`), `make retention_report` (hold-time study, `reports/retention.md`) and
+`make cons_interp` (interpolation of the setup/hold/min_pulse_width tables against direct
+simulations between their indices, `reports/cons_interp.md`).
 
 ## The gates (`make test`, in this order)
 
