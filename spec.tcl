@@ -192,11 +192,11 @@ namespace eval spec {
         [dict create file {*cons_*/*.out *mpw_*/*.out}]] \
       [list ngspice {^ \.meas tran dq trig v\(ck\) .* failed!$} "second line of the message above" \
         [dict create file {*cons_*/*.out *mpw_*/*.out} after {^Error: measure\s+dq\s+trig\(TARG\) : out of interval$}]] \
-      [list ngspice {^Error: measure\s+(sr|sf|hr|hf)\d+_d\s+trig\(TARG\) : out of interval$} \
-        "the cross-check's setup/hold offset sweep (scripts/xcheck.tcl sh decks): an offset past the constraint does not capture, which is what the sweep looks for (a missing d reads as not captured)" \
-        [dict create file */xcheck/*/sh/sh*.log]] \
-      [list ngspice {^ \.meas tran (sr|sf|hr|hf)\d+_d trig v\(ck\) .* failed!$} "second line of the message above" \
-        [dict create file */xcheck/*/sh/sh*.log after {^Error: measure\s+(sr|sf|hr|hf)\d+_d\s+trig\(TARG\) : out of interval$}]] \
+      [list ngspice {^Error: measure\s+(sr|sf|hr|hf|h|l)\d+_d\s+trig\(TARG\) : out of interval$} \
+        "the cross-check's scans (scripts/xcheck.tcl: setup/hold offsets at table points (sh) and cell centres (mid), CK pulse widths (mpw)): an offset or pulse past the limit does not capture, which is what the scan looks for (a missing d reads as not captured)" \
+        [dict create file {*/xcheck/*/sh/*.log */xcheck/*/mid/*.log */xcheck/*/mpw/*.log}]] \
+      [list ngspice {^ \.meas tran (sr|sf|hr|hf|h|l)\d+_d trig v\(ck(_[hl]\d+)?\) .* failed!$} "second line of the message above" \
+        [dict create file {*/xcheck/*/sh/*.log */xcheck/*/mid/*.log */xcheck/*/mpw/*.log} after {^Error: measure\s+(sr|sf|hr|hf|h|l)\d+_d\s+trig\(TARG\) : out of interval$}]] \
     ]
     unset devs kit
 }
@@ -271,6 +271,7 @@ namespace eval spec {
       {usecase "uc3 puf_array extra metal" "the two storage nodes of every bit carry equal extracted C within 1 %" {gate 15_puf}} \
       {usecase "uc4 ro_11 f vs VDD" "ro_11 oscillates after extraction; f rises monotonically with VDD over the sweep" {gate 16_ro}} \
       {usecase "uc4 dly_chain divider" "the divide-by stage gives f/N exactly; delay per stage reported" {gate 16_ro}} \
+      {figure "constraint tables interpolation" "bilinear interpolation within 5 % or 2 ps of a direct simulation at the table-cell centres gate 07 checks (<= 1.00 x limit; issue 6 item 3)" {figure xc_interp_worst <= 1.0}} \
       {corner "block at every RC pair" "routed block timed with the SPEF of each rc_pairs corner, no violation" {gate 10_block_corners}} \
       {view "site LEF" "a committed LEF defines the library's site; OpenROAD reads it without a warning (issue 8)" {grep {lib/*.lef lib/*.tlef} {(?n)^SITE ecsite\s*$}}} \
       {view "clock pins USE CLOCK" "every clock pin USE CLOCK in the LEF, as the kit (issue 8)" {grep cells/ret_msff/ret_msff.lef {PIN CK\s+DIRECTION INPUT ;\s+USE CLOCK ;}}} \

@@ -1156,10 +1156,34 @@ proc xc::eval_sh {id m} {
     }
     if {$p eq ""} {
         check 0 "$nm: own push-out point not inside the scan ([format "%.4f..%.4f ns" [lindex $rows 0 0] [lindex $rows end 0]]): Liberty [format %.4f $lib] ns off by more than the scan"
+    } elseif {$kind eq "mid"} {
+        # interpolation inside the table (issue 6 item 3): a deliverable figure of the unmet list
+        # (spec deliverables, reader xc_interp_worst), judged there: the worst |direct - interp| /
+        # limit of all centres goes to <out>/interp.tcl (xc::interp_write), 13_unmet reads it
+        dict set xc::results $nm [list $p $lib]
+        set r [expr {abs($p - $lib) / $lim}]
+        figure $nm [format %.5g $p] ns [format "interpolated Liberty %.5g +- %.3g (%s); |error|/limit %.2f" $lib $lim $why$cl $r]
+        lappend xc::interp [list $nm $r $p $lib $lim]
     } else {
         dict set xc::results $nm [list $p $lib]
         xc::check_band $nm $p $lib 0 $lim ns $why$cl
     }
+}
+# the worst interpolation error of the cell centres (eval_sh, kind mid) as a Tcl dict file:
+# worst (|error|/limit), at (check name), n (centres), over (how many above 1)
+variable xc::interp {}
+proc xc::interp_write {file} {
+    set w 0.0; set at ""; set over 0
+    foreach e $xc::interp {
+        lassign $e nm r
+        if {$r > $w} { set w $r; set at $nm }
+        if {$r > 1.0} { incr over }
+    }
+    file mkdir [file dirname $file]
+    set f [open $file w]
+    puts $f [list worst [format %.2f $w] at $at n [llength $xc::interp] over $over]
+    close $f
+    return [list $w $at [llength $xc::interp] $over]
 }
 
 proc xc::eval_mpw {level slew inst m} {
@@ -1167,7 +1191,7 @@ proc xc::eval_mpw {level slew inst m} {
     set key "mpw_${level}_[xc::pt $slew]"
     set v [xc::mpw_val $level $slew]
     set bounds [dict get [xc::mpw_bounds] $level]
-    set isbound [expr {[lsearch -real $bounds $slew] >= 0}]
+    set isbound [expr {[lsearch -exact -real $bounds $slew] >= 0}]
     set p {}
     foreach nv {1 0} {
         lassign [xc::curve $m $inst $nv] refok d0 rows

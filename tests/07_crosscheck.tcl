@@ -54,5 +54,10 @@ if {!$from_pex} {
 }
 set t0 [clock milliseconds]
 xc::run $lib $netlist [file join $::REPO build xcheck tt] {delay energy cap capac leak sh mid mpw leakret}
+# interpolation inside the constraint tables: reported here, judged as a deliverable of the unmet
+# list (spec deliverables "constraint tables interpolation", reader xc_interp_worst; gate 13_unmet)
+lassign [xc::interp_write [file join $::REPO build xcheck tt interp.tcl]] w at n over
+check [expr {$n > 0}] "cell centres of the constraint tables simulated ($n)"
+figure xc_interp_worst [format %.2f $w] "x limit" "<= 1.00 (5 % or 2 ps) at $n centres; worst $at; $over above (deliverable on the unmet list while > 1)"
 figure xc_time [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s "report only"
 finish

@@ -293,8 +293,8 @@ if {abs($x) >= 0.04} { lappend bad "smallest time value $x: 1 % is not below 0.4
 # ---- B. one delay halved; gate-05 structural cases; Verilog specify -------------------------------
 puts "== B. halved delay, gate 05 structural cases, Verilog specify"
 # the report point of the CK->Q rise table (spec report_slew x report_load)
-set si [lsearch -real [spec::get char_slews] [spec::get report_slew]]
-set lj [lsearch -real [spec::get char_loads] [spec::get report_load]]
+set si [lsearch -exact -real [spec::get char_slews] [spec::get report_slew]]
+set lj [lsearch -exact -real [spec::get char_loads] [spec::get report_load]]
 set kk [expr {$si*[llength [spec::get char_loads]] + $lj}]
 set rk ""
 foreach {key ws} $LOC { if {[regexp {/pin\(Q\)/timing\(\)(#\d+)?/cell_rise\([^)]*\)/values$} $key]} { set rk $key; set rw [lindex $ws $kk] } }

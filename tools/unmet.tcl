@@ -116,7 +116,7 @@ proc unmet::probe {repo probe} {
             set v [unmet::read_figure $repo $reader]
             if {$v eq ""} { return [list 0 "not measured ([unmet::reader_source $reader] missing)"] }
             set ok [expr "\$v $op \$limit"]
-            return [list $ok [format "%.1f mV" $v]]
+            return [list $ok [expr {$reader eq "xc_interp_worst" ? [format "%.2f x limit" $v] : [format "%.1f mV" $v]}]]
         }
         default { error "unmet: unknown probe kind '$kind' in spec deliverables" }
     }
@@ -125,6 +125,7 @@ proc unmet::probe {repo probe} {
 proc unmet::reader_source {reader} {
     switch -glob -- $reader {
         ret_*   { return build/retention/run/results.tcl }
+        xc_interp_worst { return build/xcheck/tt/interp.tcl }
         sweep_* { return build/sweep/results.tcl }
         default { error "unmet: unknown figure reader '$reader'" }
     }
@@ -144,6 +145,11 @@ proc unmet::read_figure {repo reader} {
                 if {$w eq "" || $v > $w} { set w $v }
             } }
             return [expr {$w * 1000.0}]
+        }
+        xc_interp_worst {
+            # gate 07's cell centres of the constraint tables: worst |direct - interpolated| / limit
+            if {![dict exists $res worst]} { error "unmet: $src has no worst" }
+            return [dict get $res worst]
         }
         sweep_* {
             # the sweep's results (issue 7) carry these figures by name, mV

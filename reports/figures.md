@@ -23,7 +23,7 @@ ramp takes (hi - lo) / (90 - 10) of report_slew (column "CK, D slew").
 
 | cell | Liberty | slew thresholds | CK, D slew ns | CK->Q rise ps | CK->Q fall ps | setup D rise ps | setup D fall ps | hold D rise ps | hold D fall ps |
 |---|---|---|---|---|---|---|---|---|---|
-| ret_msff | estray_canary__tt_027C_1v80 | 10-90 % | 0.0500 | 321.6 | 303.9 | -9.1 | 173.8 | 63.7 | -13.6 |
+| ret_msff | estray_canary__tt_027C_1v80 | 10-90 % | 0.0500 | 321.6 | 303.9 | -19.4 | 167.6 | 60.0 | -8.0 |
 | sky130_fd_sc_hd__dfxtp_1 | sky130_fd_sc_hd__tt_025C_1v80 | 20-80 % | 0.0375 | 290.9 | 284.0 | 53.3 | 109.0 | -30.7 | -52.1 |
 
 Ours at tt 27 C 1.8 V, the kit's Liberty at tt 25 C 1.8 V.
@@ -43,24 +43,22 @@ cross-checked by `tclsh tests/07_crosscheck.tcl`:
 
 ## Leakage
 
-Liberty (all 8 states of CK, D, Q, 1.8 V, tt 27 C): mean 18.50 pW (`make lib`, cell_leakage_power).
+Liberty (all 8 states of CK, D, Q, 1.8 V, tt 27 C): mean 18.51 pW (`make lib`, cell_leakage_power).
 
 Retention bench (state written, D opposite, CK = VPWR; `make retention`, build/retention/run/results.tcl):
 
 | corner | state | at 1.8 V pW | at vret 0.25 V fW |
 |---|---|---|---|
-| tt | 0 | 13.6 | 6.83 |
-| tt | 1 | 23.3 | 10.99 |
-| ss | 0 | 14.0 | 2.58 |
-| ss | 1 | 26.0 | 3.89 |
+| tt | 0 | 13.6 | 6.37 |
+| tt | 1 | 23.3 | 10.57 |
+| ss | 0 | 14.0 | 2.05 |
+| ss | 1 | 25.9 | 3.42 |
 
-The figures at vret are not resolved better than about 15 % (measured once, by hand, on the extraction before
-commit 5ba2f11; no command reproduces it since the R/C order is fixed): the same extracted netlist with its R/C lines
-in another order gave a DC operating point of 27.7 vs 24.0 fA (tt, state 0) with every node voltage equal
-within 1 uV, and tighter tolerances (reltol 1e-4..1e-8, abstol 1e-18..1e-22, gmin 1e-18..1e-21) moved
-neither (a likely cause, not proven: the supply net is split into 0.1-ohm pieces, so fA currents hang on
-sub-femtovolt differences). The extraction now writes its R/C lines in one sorted order (scripts/ext.tcl),
-so the figure repeats from run to run.
+Method (issue 6): each state is written at 1.8 V, then the supply is swept by `.dc` from 1.8 V to vret (0.5 mV steps,
+every point checked to keep the state) on the extraction with its resistors merged. With the sub-ohm supply
+resistors in place the fA currents sit below the rounding of the solution (one rounding step of 0.25 V across
+0.12 ohm is 0.46 fA): DC read 15-20 % low and moved with the R/C line order, the former 10 s transient average
+read 26 % high; merged, DC sweep, operating point and transients agree within 1 % (scripts/retention.tcl leak_run).
 
 ## Retention (DRV, extracted netlist, 27 C; `make retention`, gate `tclsh tests/08_retention.tcl`)
 
@@ -82,7 +80,7 @@ Methods, hold times and the longer-hold study: reports/retention.md.
 | magic_drc_count | 0 |
 | lvs_final | Circuits match uniquely. |
 | sta_setup_wns | 7.5978 |
-| sta_hold_wns | 0.2690 |
+| sta_hold_wns | 0.2805 |
 | sta_slew_viol | 0 |
 | sta_cap_viol | 0 |
 | sta_fanout_viol | 0 |

@@ -47,16 +47,16 @@ Command: `make spread` (scripts/ret_spread.tcl, build/spread/spread.tcl).
 
 | corner | state | at 1.8 V | at vret 0.25 V |
 | --- | --- | --- | --- |
-| tt | 0 | 7.58 pA = 13.6 pW | 27.33 fA = 6.83 fW |
-| tt | 1 | 12.94 pA = 23.3 pW | 43.97 fA = 10.99 fW |
-| ss | 0 | 7.77 pA = 14.0 pW | 10.32 fA = 2.58 fW |
-| ss | 1 | 14.42 pA = 26.0 pW | 15.55 fA = 3.89 fW |
+| tt | 0 | 7.56 pA = 13.6 pW | 25.49 fA = 6.37 fW |
+| tt | 1 | 12.93 pA = 23.3 pW | 42.28 fA = 10.57 fW |
+| ss | 0 | 7.75 pA = 14.0 pW | 8.22 fA = 2.05 fW |
+| ss | 1 | 14.41 pA = 25.9 pW | 13.69 fA = 3.42 fW |
 
-Command: `make retention` (build/retention/run/results.tcl). The vret column is resolved to about 15 % only
-(the same netlist in another R/C order: 27.7 vs 24.0 fA, DC op, tt state 0, measured once before commit 5ba2f11; reports/figures.md).
+Command: `make retention` (build/retention/run/results.tcl): DC supply sweep from the written state on the
+extraction with its resistors merged (sub-ohm supply resistors put fA currents below rounding; reports/figures.md).
 
 ## Timing and energy (tt 27 C 1.8 V, CK and D slew 0.05 ns at 10-90 % of VPWR, Q load 0.002 pF)
 
-CK->Q rise 321.6 ps, fall 303.9 ps; setup D rise -9.1 ps, fall 173.8 ps; hold D rise 63.7 ps, fall -13.6 ps.
+CK->Q rise 321.6 ps, fall 303.9 ps; setup D rise -19.4 ps, fall 167.6 ps; hold D rise 60.0 ps, fall -8.0 ps.
 Energy: CK rise with Q rise 41.7 fJ, Q fall 32.7 fJ, Q unchanged 17.4 fJ; CK fall 23.2 fJ.
 Command: `make lib` (build/lib/estray_canary__tt_027C_1v80.lib and .char.tcl; the slew in the Liberty's own thresholds, as reports/figures.md).
