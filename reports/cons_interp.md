@@ -1,5 +1,8 @@
 # Interpolation of the constraint and pulse-width tables (issue 6 item 3)
 
+> Status (lead, issue 6 close): this study ran on the extraction of 08:27 with the search resolution then in the spec (0.1 ps); the committed Liberty is characterised at 0.5 ps (spec `char_cons_res_ns`, for CI time) on the final extraction. It was not re-run (3199 s at 2 jobs). Gate 07 re-checks interpolation at table-cell centres (the corner cells and the middle one) on every CI run; its worst ratio is the unmet-list figure "constraint tables interpolation".
+
+
 Command: `make cons_interp` (scripts/cons_interp.tcl, -jobs 2; 658 points, 4497 simulations of about 1 s each;
 0 points simulated in this run, 0 s; the others taken from earlier runs with the same key).
 Liberty: build/lib/estray_canary__tt_027C_1v80.lib, netlist build/cells/ret_msff/ret_msff.pex.spice, tt 27 C.
