@@ -413,7 +413,9 @@ proc ret::_pwl_supply {v th} {
 }
 proc ret::_pwl_fmt {pts} {
     set o {}
-    foreach {t v} $pts { lappend o [format "%.9g %.6g" $t $v] }
+    # 12 digits: a 100 s hold puts ramp points 0.2 us apart near t = 102 s, which 9 digits merged
+    # (ngspice: "non-increasing PWL time points", make retention_report)
+    foreach {t v} $pts { lappend o [format "%.12g %.6g" $t $v] }
     return [join $o " "]
 }
 # deck with benches for states in $vs (dict state -> V)

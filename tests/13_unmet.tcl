@@ -4,6 +4,8 @@
 # row, and must be listed in unmet.tsv exactly as derived (check, figure, target, measured now:
 # `make unmet` writes it); the runner fails a listed row that is met (stale) and an unlisted one.
 # Also: every cell of spec `cells` (the built, gated ones) has all its committed sources and views.
+# The figure "constraint tables interpolation" is read from gate 07's build/xcheck/tt/interp.tcl: run
+# 07 first (CI order does); without it the row reads "not measured" and differs from unmet.tsv.
 # Run: tclsh tests/13_unmet.tcl
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 cd $::REPO
