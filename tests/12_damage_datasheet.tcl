@@ -58,7 +58,7 @@ proc tol_of {v unit} {
 }
 # Move the first number (group 1 of NUMRE) on the first line matching LINERE by sign x factor x
 # its tolerance, keeping its decimals. Returns {lines old new line}; the caller checks the side.
-proc moved {linere numre sign factor} {
+proc moved {linere numre sign factor {extra 0}} {
     global lines
     set out {}; set done {}
     foreach l $lines {
@@ -66,7 +66,7 @@ proc moved {linere numre sign factor} {
             set v [string range $l {*}$ix]
             set unit [string range $l [expr {[lindex $ix 1]+1}] [expr {[lindex $ix 1]+3}]]
             set dec [expr {[string first . $v] >= 0 ? [string length [lindex [split $v .] 1]] : 0}]
-            set nv [format %.${dec}f [expr {$v + $sign*$factor*[tol_of $v $unit]}]]
+            set nv [format %.${dec}f [expr {$v + $sign*$factor*[tol_of $v $unit] + $sign*$extra*10.0**(-$dec)}]]
             set done [list $v $nv $l $unit]
             set l [string replace $l {*}$ix $nv]
         }
@@ -81,7 +81,12 @@ proc figure_cases {name linere numre} {
             set c ${name}_${dir}_$kind
             lassign [moved $linere $numre $sign $factor] out v nv l unit
             if {$v eq ""} { terr "$c: no line matches $linere"; continue }
-            # the rounded copy must lie on the intended side of the limit, or the case proves nothing
+            # the rounded copy must lie on the intended side of the limit, or the case proves nothing;
+            # where the printed digits round onto the limit (-19.1 + 1.1 x 0.5 -> -18.6: exactly 0.5),
+            # one more unit of the last printed digit to the intended side
+            set d [expr {abs($nv - $v)}]; set t [expr {max([tol_of $v $unit], 0.01*max(abs($v), abs($nv)))}]
+            if {$want eq "FAIL" && $d <= $t + 1e-9} { lassign [moved $linere $numre $sign $factor 1] out v nv l unit }
+            if {$want eq "PASS" && $d > $t + 1e-9}  { lassign [moved $linere $numre $sign $factor -1] out v nv l unit }
             set d [expr {abs($nv - $v)}]; set t [expr {max([tol_of $v $unit], 0.01*max(abs($v), abs($nv)))}]
             if {$d == 0 || ($want eq "FAIL") != ($d > $t + 1e-9)} { terr "$c: `$v` -> `$nv` is not just [expr {$want eq "FAIL" ? "past" : "inside"}] the tolerance [format %.4g $t]"; continue }
             puts "case $c: `$v$unit` -> `$nv$unit` (change [format %.4g $d], tolerance [format %.4g $t]) in: $l"
