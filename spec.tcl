@@ -192,6 +192,11 @@ namespace eval spec {
         [dict create file {*cons_*/*.out *mpw_*/*.out}]] \
       [list ngspice {^ \.meas tran dq trig v\(ck\) .* failed!$} "second line of the message above" \
         [dict create file {*cons_*/*.out *mpw_*/*.out} after {^Error: measure\s+dq\s+trig\(TARG\) : out of interval$}]] \
+      [list ngspice {^Error: measure\s+ckq_[rf]\s+trig\(TARG\) : out of interval$} \
+        "only in 12_damage_function's damaged netlist copies (an inner node cut): Q never switches, so CK->Q has no crossing; the test judges the copy by its Q samples (the undamaged bench still fails on it)" \
+        [dict create file */damage/function/*/func.log]] \
+      [list ngspice {^ \.meas tran ckq_[rf] trig v\(ck\) .* failed!$} "second line of the message above" \
+        [dict create file */damage/function/*/func.log after {^Error: measure\s+ckq_[rf]\s+trig\(TARG\) : out of interval$}]] \
       [list ngspice {^Error: measure\s+(sr|sf|hr|hf|h|l)\d+_d\s+trig\(TARG\) : out of interval$} \
         "the cross-check's scans (scripts/xcheck.tcl: setup/hold offsets at table points (sh) and cell centres (mid), CK pulse widths (mpw)): an offset or pulse past the limit does not capture, which is what the scan looks for (a missing d reads as not captured)" \
         [dict create file {*/xcheck/*/sh/*.log */xcheck/*/mid/*.log */xcheck/*/mpw/*.log}]] \

@@ -40,7 +40,8 @@ check [expr {$rc == 0 && [regexp -line {^1 passed, 0 failed$} $out]}] "runner pa
 set f [open $d/unmet.tsv w]; puts $f "01_ok\tsome figure\t1"; close $f
 check [catch {unmet::rows $d/unmet.tsv}] "a row with 3 fields is refused"
 # ---- the list derived from the spec's deliverables: a scratch copy of the repository's inputs
-# to gate 13 (spec, cells, Liberty, retention results, unmet.tsv) with the real runner and gate;
+# to gate 13 (spec, cells, Liberty, retention results, gate 07's interpolation result, unmet.tsv)
+# with the real runner and gate;
 # its Makefile only has the targets 13_unmet asks for (nothing is rebuilt)
 set e $::REPO/build/damage/unmet/derive_[pid]
 proc scratch {e} {
@@ -52,6 +53,11 @@ proc scratch {e} {
     file copy $::REPO/cells $e/cells
     foreach f [glob -directory $::REPO/lib *] { file copy $f $e/lib/ }
     file copy $::REPO/build/retention/run/results.tcl $e/build/retention/run/
+    # gate 07's interpolation result (figure reader xc_interp_worst), when 07 has run
+    if {[file exists $::REPO/build/xcheck/tt/interp.tcl]} {
+        file mkdir $e/build/xcheck/tt
+        file copy $::REPO/build/xcheck/tt/interp.tcl $e/build/xcheck/tt/
+    }
     set f [open $e/Makefile w]; puts $f "retention:
 	@true"; close $f
 }
