@@ -1288,11 +1288,70 @@ proc xc::check_independent {} {
 # .spiceinit (num_threads=1), at most 2 ngspice at a time (issue 6 item 5). The decks depend on the
 # Liberty only through the scan centres (sh, mid, mpw). Returns a dict: delay / cap -> merged
 # .meas dict; leak, leakret, capac -> second-step data; scans -> id -> .meas dict.
+# Results of decks already simulated, by content: gate 07 and 12_damage_xcheck simulate the same
+# decks (the committed Liberty and the one `make lib` regenerates are the same text, so their scan
+# centres are too); the second run takes the first one's outputs instead of simulating them again.
+# Key: the deck's file name and text, and the text of every file it .include's (the netlist and
+# the model file). An entry is written only for a run that exited 0, into a temporary folder
+# renamed into place once complete; a hit copies its files into the job's own run folder.
+proc xc::cache_dir {} { file join $::REPO build xcheck cache }
+proc xc::cache_key {dir deck} {
+    set text [vu::slurp [file join $dir $deck]]
+    set key "deck [file tail $deck]\n$text"
+    foreach {- inc} [regexp -all -inline -line {^\.include\s+"([^"]+)"} $text] {
+        if {![file exists $inc]} { return "" }
+        append key "\n== $inc\n" [vu::slurp $inc]
+    }
+    return $key
+}
+proc xc::cache_entry {key} { file join [xc::cache_dir] "[zlib crc32 $key]_[string length $key]" }
+proc xc::cache_take {dir deck} {
+    set key [xc::cache_key $dir $deck]
+    if {$key eq ""} { return 0 }
+    set e [xc::cache_entry $key]
+    if {![file exists [file join $e complete]] || [vu::slurp [file join $e key]] ne $key} { return 0 }
+    foreach f [glob -nocomplain -directory $e -tails *] {
+        if {$f in {key complete}} continue
+        file copy -force [file join $e $f] [file join $dir $f]
+    }
+    return 1
+}
+proc xc::cache_put {dir deck} {
+    set key [xc::cache_key $dir $deck]
+    if {$key eq ""} return
+    set e [xc::cache_entry $key]
+    if {[file exists [file join $e complete]]} return
+    set tmp $e.tmp[pid]
+    file delete -force $tmp
+    file mkdir $tmp
+    foreach f [glob -nocomplain -directory $dir -tails *] {
+        if {$f ne ".spiceinit" && [file isfile [file join $dir $f]]} { file copy [file join $dir $f] [file join $tmp $f] }
+    }
+    vu::write [file join $tmp key] $key
+    vu::write [file join $tmp complete] ""
+    file delete -force $e
+    file rename $tmp $e
+}
 proc xc::runs {jobs par} {
     # jobs: {dir deck}; two decks in one folder would share one .spiceinit and rawfile names
     set dirs [lmap j $jobs {file normalize [lindex $j 0]}]
     if {[llength [lsort -unique $dirs]] != [llength $dirs]} { error "xcheck: two decks in one run folder" }
-    vu::ngspice_runs $jobs $par
+    set sim {}
+    set done {}
+    foreach j $jobs {
+        lassign $j dir deck
+        if {[xc::cache_take $dir $deck]} {
+            lappend done [list $dir $deck 0 [file join $dir [file rootname [file tail $deck]].log]]
+        } else { lappend sim $j }
+    }
+    incr ::xc::cache_hits [llength $done]
+    incr ::xc::cache_sims [llength $sim]
+    foreach r [vu::ngspice_runs $sim $par] {
+        lassign $r dir deck rc log
+        if {$rc == 0} { xc::cache_put $dir $deck }
+        lappend done $r
+    }
+    return $done
 }
 proc xc::deck {out f name text} {
     set dir [file join $out $f $name]
@@ -1304,6 +1363,8 @@ proc xc::simulate {lib netlist out families {corner tt}} {
     xc::load_lib $lib
     set ::xc::scans [dict create]
     set ::xc::netlist_now $netlist
+    set ::xc::cache_hits 0
+    set ::xc::cache_sims 0
     vu::models $corner
     set jobs {}
     foreach f $families {
@@ -1403,7 +1464,7 @@ proc xc::simulate {lib netlist out families {corner tt}} {
         dict set M leakret $LR
     }
     lappend res {*}[xc::runs $step2 2]
-    figure xc_ngspice_wall [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s "info ([llength $res] ngspice runs, each in its own folder, 2 at a time)"
+    figure xc_ngspice_wall [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s "info ([llength $res] decks, each in its own folder, 2 at a time: $::xc::cache_sims simulated, $::xc::cache_hits taken from build/xcheck/cache)"
     foreach r $res {
         lassign $r dir deck rc log
         if {![check [expr {$rc == 0}] "ngspice $deck ran (exit $rc)"]} { puts [exec tail -20 $log]; continue }

@@ -28,7 +28,8 @@
 #                       data value's own push-out point within 5 % / 2 ps, and a pulse of spec
 #                       xc_mpw_short (0.5) x the value fails or pushes CK->Q out
 #   arc kinds / edges   rising_edge, setup_rising, hold_rising, ff clocked_on CK
-# One run folder per ngspice deck (build/xcheck/tt/<family>/<deck>/), one thread each, 2 at a time.
+# One run folder per ngspice deck (build/xcheck/tt/<family>/<deck>/), one thread each, 2 at a time;
+# a deck already simulated with the same text, netlist and models is taken from build/xcheck/cache.
 # Checked Liberty: the committed lib/<lib_name>__tt_027C_1v80.lib (built by `make lib`, committed by
 # `make lib_commit`). Damage cases: tests/12_damage_xcheck.tcl.
 # Run: tclsh tests/07_crosscheck.tcl   (ESTRAY_ALLOW_CDL=1 for a development run on the CDL)

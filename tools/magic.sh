@@ -18,9 +18,13 @@ ulimit -S -n 1024 2>/dev/null || true
 {
   echo "set ::REPO {$here}"
   printf 'set ::margs [list'; for a in "$@"; do printf ' {%s}' "$a"; done; echo ']'
-  # no file locks: parallel runs read the same cell .mag files (each lock made the others warn
-  # "already locked ... Opening read-only"); our scripts write only new files
-  echo "locking disable"
+  # File locking stays ON (Magic's default). Magic 8.3.629 under `locking disable` reads an
+  # uninitialised is_locked in dbReadOpen (PaLockZOpen sets it only when locking is on), so with
+  # address-space randomisation a cell load sometimes warns "cell <c> from file ... is not
+  # writeable": 4 of 20 runs of 12_damage_drc's make_damage.tcl did, 0 of 20 with locking on and
+  # 0 of 12 under `setarch -R`. With locking on, two Magic runs reading one .mag at once make the
+  # second warn "already locked": a real clash that the warning scan then reports (none of our
+  # flows runs two Magic on the same .mag files at once).
   cat <<TCL
 # an output is renamed into place by this wrapper only after Magic's text passed the warning scan:
 # scripts write a temporary file and call magic_commit TMP FINAL (issue 6)
