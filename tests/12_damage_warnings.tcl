@@ -15,6 +15,8 @@
 #      clean      PASS, the benign mask-hint message in the output, no TOOLWARN
 #      zerostamp  `timestamp 0`: FAIL, "TOOLWARN <copy>.mag:?: magic: ... has a zero timestamp",
 #                 the earlier output (a sentinel) unchanged, no temporary file left
+#      lockclash  gds.tcl while another Magic holds the same .mag: FAIL naming "locked", the earlier
+#                 output unchanged; the holding run itself passes
 # 2. netgen (scripts/lvs.tcl): the built LVS netlist against a copy of the CDL
 #      clean      PASS (netgen's start-up lines are all on the list)
 #      include    a `.include nosuchfile.spice` line: FAIL naming the CDL and netgen's "Error in SPICE
@@ -158,6 +160,32 @@ foreach kind {clean zerostamp} {
             case "magic $kind $step" $ok "rc $rc, [lindex $tw 0], earlier output kept: [expr {[slurp $out] eq "SENTINEL"}], temporaries left: [llength $left]"
         }
     }
+}
+
+# lockclash: Magic's file locking is on (tools/magic.sh says why); a second Magic that reads a .mag
+# while the first holds it warns "already locked" and must fail; the holder itself passes. The
+# holder signals once it has the cell and waits (by count) for the second to finish.
+set d $D/magic_lock; file mkdir $d
+spit $d/$cell.mag [slurp $B/$cell.mag]
+spit $d/hold.tcl "load $d/$cell\nset f \[open $d/held w\]; close \$f\nset n 0\nwhile {!\[file exists $d/done\] && \[incr n\] < 1200} { after 100 }\nif {!\[file exists $d/done\]} { error \"second run never finished\" }\n"
+set hch [open "|bash $::REPO/tools/magic.sh $d/hold.tcl 2>@1" r]
+set n 0
+while {![file exists $d/held] && [incr n] < 1200} { after 100 }
+if {[file exists $d/held]} {
+    spit $d/$cell.gds SENTINEL
+    lassign [magic $::REPO/scripts/gds.tcl $d/$cell.mag $d/$cell.gds] rc txt
+    set tw [toolwarns $txt]
+    spit $d/done ""
+    set htxt [read $hch]
+    set hrc [catch {close $hch}]
+    set ok [expr {$rc != 0 && [lsearch -regexp $tw {(?i)locked}] >= 0 && [slurp $d/$cell.gds] eq "SENTINEL"}]
+    case "magic lockclash gds.tcl (second reader)" $ok "rc $rc, [lindex $tw 0], earlier output kept: [expr {[slurp $d/$cell.gds] eq "SENTINEL"}]"
+    set hok [expr {!$hrc && [regexp -line {^MAGIC_DONE$} $htxt] && [toolwarns $htxt] eq {}}]
+    case "magic lockclash holder" $hok "holder rc $hrc, [llength [toolwarns $htxt]] TOOLWARN"
+} else {
+    spit $d/done ""
+    catch {close $hch}
+    case "magic lockclash" 0 "TEST ERROR: the holding Magic never loaded the cell"
 }
 
 # ---- 2. netgen --------------------------------------------------------------------------------
