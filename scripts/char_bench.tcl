@@ -96,11 +96,17 @@ proc cb::deck {title srcs load tstop tmax meas {opts ""}} {
 }
 
 # write and run one deck in dir (its .spiceinit written by cb::run); returns the log text
+# cost of a task (issue 7 item 7): ngspice runs and their wall time (one thread each = core time)
+set ::cb::nsim 0
+set ::cb::sim_ms 0
 proc cb::run1 {dir name deck} {
     set f [open [file join $dir $name.sp] w]; puts -nonewline $f $deck; close $f
     set here [pwd]
     cd $dir
+    set t0 [clock milliseconds]
     set rc [catch {exec ngspice -b $name.sp >& $name.out} err]
+    incr ::cb::nsim
+    incr ::cb::sim_ms [expr {[clock milliseconds] - $t0}]
     cd $here
     set f [open [file join $dir $name.out]]; set log [read $f]; close $f
     return $log

@@ -160,7 +160,9 @@ if {$ti >= 0} {
         puts "TASKERROR $err"
         exit 1
     }
-    set f [open [file join $dir result.tcl] w]; puts $f [list [taskkey [expr {[lindex $task 0] in {conspt mpwpt}}]] $r]; close $f
+    set cost [list $::cb::nsim [expr {$::cb::sim_ms/1000.0}]]
+    set f [open [file join $dir result.tcl] w]; puts $f [list [taskkey [expr {[lindex $task 0] in {conspt mpwpt}}]] $r $cost]; close $f
+    puts "COST $cost"
     puts "RESULT [list $r]"
     exit 0
 }
@@ -222,7 +224,7 @@ proc rowpoints {task} {
     }
 }
 # --- pool of at most $jobs worker processes
-set ::running 0; set ::failed {}; array set ::R {}
+set ::running 0; set ::failed {}; array set ::R {}; array set ::COST {}
 proc launch {task} {
     set cmd [list [info nameofexecutable] $::SCRIPT -corner $::corner -temp $::temp -netlist $::netlist -task {*}$task]
     set ch [open |[concat $cmd [list 2>@1]] r]
@@ -238,6 +240,7 @@ proc onread {ch task} {
     set rc [catch {close $ch} err]
     if {[regexp -line {^RESULT (.*)$} $::buf($ch) -> r] && !$rc} {
         set ::R($task) [lindex $r 0]
+        if {[regexp -line {^COST (\S+) (\S+)$} $::buf($ch) -> n s]} { set ::COST($task) [list $n $s] }
         rowpoints $task
     } else {
         lappend ::failed [list $task [string trim $::buf($ch)] $err]
@@ -252,7 +255,11 @@ foreach task $tasks {
     set rf [file join $rundir [join $task _] result.tcl]
     if {$reuse && [file exists $rf]} {
         set f [open $rf]; set kr [read $f]; close $f
-        if {[lindex $kr 0] eq [taskkey]} { set ::R($task) [lindex $kr 1]; rowpoints $task; continue }
+        if {[lindex $kr 0] eq [taskkey]} {
+            set ::R($task) [lindex $kr 1]; rowpoints $task
+            if {[llength $kr] > 2} { set ::COST($task) [lindex $kr 2] }
+            continue
+        }
     }
     lappend queue $task
 }
@@ -495,6 +502,11 @@ set raw [dict create netlist $relnet corner $corner temp $temp seconds $secs \
     setup_rise $CT(setup,rise) setup_fall $CT(setup,fall) hold_rise $CT(hold,rise) hold_fall $CT(hold,fall) \
     mpw_high $MPW(high) mpw_low $MPW(low) mpw_high_bound $MPWB(high) mpw_low_bound $MPWB(low) \
     cons_runs [lmap t [lsort -dictionary [array names R]] { if {!([lindex $t 0] eq "cons" && [llength $t] == 5) && !([lindex $t 0] eq "mpw" && [llength $t] == 3)} continue; list $t $R($t) }]]
+# what the Liberty cost (issue 7 item 7): ngspice runs and core-seconds of every task (a task taken
+# from an earlier run with the same key counts with the cost it had then)
+set nrun 0; set csec 0.0; set ncost 0
+foreach t $tasks { if {[info exists ::COST($t)]} { lassign $::COST($t) n s; incr nrun $n; set csec [expr {$csec + $s}]; incr ncost } }
+dict set raw cost [dict create ngspice_runs $nrun core_s [format %.1f $csec] tasks [llength $tasks] tasks_costed $ncost]
 set f [open $out.char.tcl w]; puts $f $raw; close $f
-puts "char_lib: wrote $out ([format %.1f $secs] s, netlist $relnet)"
+puts "char_lib: wrote $out ([format %.1f $secs] s, netlist $relnet; $nrun ngspice runs, [format %.1f $csec] core-s over $ncost of [llength $tasks] tasks)"
 unlock

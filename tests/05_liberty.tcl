@@ -37,6 +37,13 @@ if {![llength $files]} {
     if {[catch {exec make -C $REPO lib >@ stdout 2>@ stderr} err]} { puts "FAIL: make lib: $err"; exit 1 }
     set files [list build/lib/$libname.lib]
     if {[file exists lib/$libname.lib]} { lappend files lib/$libname.lib }
+    # what the Liberty cost (issue 7 item 7), from char_lib's raw figures
+    set cf [open build/lib/$libname.lib.char.tcl]; set raw [read $cf]; close $cf
+    if {[dict exists $raw cost]} {
+        set c [dict get $raw cost]
+        figure char_ngspice_runs [dict get $c ngspice_runs] runs "info ([dict get $c tasks_costed] of [dict get $c tasks] tasks costed)"
+        figure char_core_s [dict get $c core_s] core-s "info (ngspice wall time summed, one thread each)"
+    } else { fail "build/lib/$libname.lib.char.tcl has no cost" }
 }
 set slews [spec::get char_slews]; set loads [spec::get char_loads]
 set vdd [spec::get vdd]
