@@ -206,6 +206,38 @@ namespace eval spec {
     unset devs kit
 }
 
+# ---- issue 7: the 15-point retention sweep (make sweep, scripts/sweep.tcl, gates 08_sweep and
+# 12_damage_sweep). Limits of its own; the shared ones (ret_res_mv, ret_agree_mv) are above.
+namespace eval spec {
+    variable S
+    set S(ret_cells)        {ret_msff}     ;# retention cells the sweep runs (canary cells join here)
+    set S(sweep_levels)     {high low}     ;# clock levels: high = the hold level (CK = VPWR, master loop), low = CK 0 (slave loop)
+    # method 1 search: from vtop down in coarse steps, then bisection to fine (the resolution)
+    set S(sweep_vtop)       0.60           ;# V; above every DRV seen (359 mV at sf -40 C); a state lost here has no DRV
+    set S(sweep_vbot)       0.02           ;# V; a state kept down to here is bisected towards 0 V (assumed lost)
+    set S(sweep_coarse_mv)  50.0
+    set S(sweep_fine_mv)    1.0            ;# the method-1 resolution (<= ret_res_mv)
+    set S(sweep_nx)         100            ;# points of the cut input per dc analysis
+    # method 2 (transient, hold 10 s as gate 08): the worst state of each point at DRV_m1 +- ret_agree_mv
+    set S(sweep_hold_s)     10.0
+    # validity of method 2 at a point (issue 7 item 4): the storage nodes' difference must move by at
+    # most settle_uv over the last settle_s of the hold, in both runs; otherwise the charge has not
+    # settled (aA leakage at -40 C) and the transient says nothing about bistability there
+    set S(sweep_settle_s)   1.0
+    set S(sweep_settle_uv)  100.0
+    # droop rates of the tt 27 C bisection (1.8 V -> V in this time; the restore stays slow)
+    set S(ret_droop_fast_s) 1e-6
+    set S(ret_droop_slow_s) 100e-6
+    set S(sweep_bis_lo)     0.0            ;# V, assumed lost (no supply holds nothing)
+    set S(sweep_bis_hi)     0.256          ;# V, simulated first and must keep
+    set S(sweep_bis_nstep)  6              ;# (hi-lo)/2^6 = 4 mV <= ret_res_mv
+    # ngspice's BSIM4 parameter check on the kit's corner cards of nfet_01v8 bin 40 (W 0.64 um, I2N
+    # of ret_msff): eta0 < 0 at ff (all three temperatures) and ss 125 C, seen by the sweep only
+    lappend S(tool_benign) [list ngspice {^Warning: Eta0 = -0\.\d+ is negative\.$} \
+        "BSIM4 parameter check of the kit's ff and ss corner cards of nfet_01v8 bin 40 (W 0.64 um: I2N of ret_msff, L 0.15 um): eta0 < 0 is the kit's binned value (combined/continuous/models_fet.spice nshort_model.40: eta0 -0.748 plus its L/W terms and the corner's shifts, L 0.15-0.18 um, W 0.55-1.0 um); ngspice evaluates the model as the kit defines it; seen at ff -40/27/125 C and ss 125 C by make sweep (issue 7)" \
+        [dict create after {^Checking parameters for BSIM 4\.5 model \S+:nshort_model\.40$}]]
+}
+
 # ---- deliverables of the product (issue 5) ----------------------------------------------------
 # The one list of what the product delivers. The unmet list (unmet.tsv, gate 13_unmet) is derived
 # from it: every entry whose probe does not hold is a row "<kind> <name> | target | measured now".
@@ -264,6 +296,8 @@ namespace eval spec {
       {figure "ret_msff DRV tt 27C" "<= 80 mV (hold level, worst state and method)" {figure ret_worst_tt <= 80}} \
       {figure "ret_msff imbalance tt -40/125C" "<= ret_balance_mv at tt -40 and 125 C" {figure sweep_imbalance_tt <= 20}} \
       {figure "ret_msff DRV tt 27C both clock levels and droops" "< 121 mV (kit dfxtp_1 on the same bench)" {figure sweep_tt27_any < 121}} \
+      {datasheet "ret_msff leakage per PVT point" "leakage at 1.8 V and at each point's VRET, the 15 points (issue 7 item 3)" {grep cells/ret_msff/datasheet.md {(?n)^## Leakage at \d+ PVT points}}} \
+      {datasheet "ret_msff spread at ss" "mismatch spread at tt and at ss (issue 7 item 3)" {grep cells/ret_msff/datasheet.md {(?n)^## Failure spread, local mismatch \(ss_mm}}} \
       {usecase "uc1 canary above core" "the first canary fails above ret_msff in its own state at all 15 PVT points by the spec margin" {gate 14_banks}} \
       {usecase "uc2 bank0 monotonic" "failure voltage rises strictly with category, core lowest, every gap >= the spec margin, 15 PVT points" {gate 14_banks}} \
       {usecase "uc2 bank1 monotonic" "failure voltage rises strictly with category, core lowest, every gap >= the spec margin, 15 PVT points" {gate 14_banks}} \

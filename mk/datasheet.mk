@@ -22,7 +22,8 @@ $(SPREAD_OUT)/spread.tcl: $(SPREAD_NETLIST) $(REPO)/scripts/ret_spread.tcl $(REP
 
 datasheet: $(DS_OUT)
 # every file scripts/datasheet.tcl reads (the Liberty's .char.tcl is written by the same make lib run)
-$(DS_OUT): $(SPREAD_OUT)/spread.tcl $(BUILD)/retention/run/results.tcl $(DS_LIB) $(DS_LIB).char.tcl \
+$(DS_OUT): $(SPREAD_OUT)/spread.tcl $(BUILD)/retention/run/results.tcl $(BUILD)/sweep/results.tcl \
+           $(REPO)/scripts/sweep_lib.tcl $(REPO)/scripts/ret_lib.tcl $(DS_LIB) $(DS_LIB).char.tcl \
            $(REPO)/cells/ret_msff/ret_msff.lef $(REPO)/cells/ret_msff/ret_msff.cdl $(REPO)/scripts/datasheet.tcl \
            $(REPO)/scripts/liberty.tcl $(REPO)/tools/kitcheck.tcl $(SPEC)
 	tclsh $(REPO)/scripts/datasheet.tcl -out $@

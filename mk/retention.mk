@@ -22,3 +22,19 @@ retention_report: $(RET_NETLIST) $(RET_DEPS) | models
 
 sizing: $(REPO)/scripts/ret_sizing.tcl $(REPO)/scripts/ret_lib.tcl | models
 	tclsh $(REPO)/scripts/ret_sizing.tcl
+
+# The 15-point retention sweep (issue 7): DRV0/DRV1 at spec corners x temps, both clock levels, two
+# methods; build/sweep/{results.tcl,results.json,drv.svg,sweep.md}. JOBS ngspice runs at a time.
+#   make sweep          the sweep (gate 08_sweep)
+#   make sweep_commit   copies build/sweep/sweep.md to reports/sweep.md
+.PHONY: sweep sweep_commit
+RET_CELLS   := $(shell tclsh $(REPO)/tools/spec_get.tcl ret_cells)
+SWEEP_OUT   := $(BUILD)/sweep
+SWEEP_DEPS  := $(REPO)/scripts/sweep.tcl $(REPO)/scripts/sweep_lib.tcl $(REPO)/scripts/ret_lib.tcl $(SPEC)
+sweep: $(SWEEP_OUT)/results.tcl
+$(SWEEP_OUT)/results.tcl: $(BUILD)/cells/$(firstword $(RET_CELLS))/$(firstword $(RET_CELLS)).pex.spice $(SWEEP_DEPS) | models
+	@rm -f $@
+	JOBS=$(JOBS) tclsh $(REPO)/scripts/sweep.tcl -out $(SWEEP_OUT) -cell $(firstword $(RET_CELLS))
+	@test -s $@
+sweep_commit: $(SWEEP_OUT)/results.tcl
+	cp $(SWEEP_OUT)/sweep.md $(REPO)/reports/sweep.md

@@ -150,12 +150,43 @@ proc ret::identify {nl} {
         set types [lsort [lmap f [dict get $role $r] {dict get $f type}]]
         if {[lsort -unique $types] ne {n p}} { error "ret::identify: role $r lacks an n or p device ($types)" }
     }
-    # representative node names: the N1 node at T2, the N2 node at I1's drain
+    # slave loop (issue 7: it holds at CK low): N3 -> I2 -> Q -> I4 -> N4 -> T4 -> N3, found the same
+    # way: I2's output must be the Q port's net, I4 = the gates on it, T4 = the device between I4's
+    # output and N3 (not through a rail)
+    set q2 {}
+    foreach f [dict get $role I2] { foreach t {d s} { set gt [_find P [dict get $f $t]]; if {$gt ni $rails} { lappend q2 $gt } } }
+    set q2 [lsort -unique $q2]
+    if {$q2 ne [list $g(Q)]} { error "ret::identify: I2 output ($q2) is not the Q net" }
+    set n4 {}
+    foreach f $fets {
+        if {[_find P [dict get $f g]] eq $g(Q)} {
+            dict lappend role I4 $f
+            foreach t {d s} { set gt [_find P [dict get $f $t]]; if {$gt ni $rails} { lappend n4 $gt } }
+        }
+    }
+    set n4 [lsort -unique $n4]
+    if {[llength $n4] != 1} { error "ret::identify: I4 output ambiguous ($n4)" }
+    set gN4 [lindex $n4 0]
+    foreach f $fets {
+        set gd [_find P [dict get $f d]]; set gs [_find P [dict get $f s]]
+        if {[lsort [list $gd $gs]] eq [lsort [list $gN3 $gN4]]} { dict lappend role T4 $f }
+    }
+    foreach r {I4 T4} {
+        if {![dict exists $role $r]} { error "ret::identify: role $r not found" }
+        set types [lsort [lmap f [dict get $role $r] {dict get $f type}]]
+        if {[lsort -unique $types] ne {n p}} { error "ret::identify: role $r lacks an n or p device ($types)" }
+    }
+    # representative node names: the N1 node at T2, the N2 node at I1's drain; the N3 node at T4,
+    # the Q node at I2's drain
     set f [lindex [dict get $role T2] 0]
     set rn1 [expr {[_find P [dict get $f d]] eq $gN1 ? [dict get $f d] : [dict get $f s]}]
     set f [lindex [dict get $role I1] 0]
     set rn2 [expr {[_find P [dict get $f d]] eq $gN2 ? [dict get $f d] : [dict get $f s]}]
-    return [dict create role $role n1 $rn1 n2 $rn2 fets $fets]
+    set f [lindex [dict get $role T4] 0]
+    set rn3 [expr {[_find P [dict get $f d]] eq $gN3 ? [dict get $f d] : [dict get $f s]}]
+    set f [lindex [dict get $role I2] 0]
+    set rq [expr {[_find P [dict get $f d]] eq $g(Q) ? [dict get $f d] : [dict get $f s]}]
+    return [dict create role $role n1 $rn1 n2 $rn2 n3 $rn3 q $rq fets $fets]
 }
 
 # widths of a role: dict {n W p W} (sum over fingers)
@@ -174,8 +205,9 @@ proc ret::widths {nl} {
 
 # Write a variant of the cell as subckt NAME.
 #   opts: junctions 0|1 (add AD/AS/PD/PS where missing), widths {I1N w I1P w ...} (total per role/type,
-#   spread over fingers; a Magic netlist gets ad/as/pd/ps scaled with w), cut 0|1 (I1's gate to port XC),
-#   probes 0|1 (N1 N2 nodes as extra ports PN1 PN2 -> appended port names).
+#   spread over fingers; a Magic netlist gets ad/as/pd/ps scaled with w), cut 0|1|ROLE (1 = I1: the
+#   role's gates to port XC; I4 cuts the slave loop), probes 0|1|{a b} (1 = {n1 n2}; nodes of
+#   ret::identify, e.g. {q n3}, as extra ports PN1 PN2 -> appended port names).
 # returns dict {text ports}
 proc ret::variant {nl name opts} {
     variable DIFF_EXT
@@ -200,7 +232,11 @@ proc ret::variant {nl name opts} {
         }
     }
     set cutidx {}
-    if {[dict get $o cut]} { foreach f [dict get $id role I1] { lappend cutidx [dict get $f idx] } }
+    set cutrole [dict get $o cut]
+    if {$cutrole eq "1"} { set cutrole I1 }
+    if {$cutrole ne "0"} { foreach f [dict get $id role $cutrole] { lappend cutidx [dict get $f idx] } }
+    set pr [dict get $o probes]
+    if {$pr eq "1"} { set pr {n1 n2} }
     set fetidx [dict create]
     foreach f [dict get $id fets] { dict set fetidx [dict get $f idx] $f }
     set out {}
@@ -227,12 +263,21 @@ proc ret::variant {nl name opts} {
         }
     }
     set ports [dict get $nl ports]
-    if {[dict get $o cut]} { lappend ports XC }
-    if {[dict get $o probes]} { lappend ports [dict get $id n1] [dict get $id n2] }
+    if {$cutrole ne "0"} { lappend ports XC }
+    if {$pr ne "0"} {
+        foreach k $pr {
+            set nn [dict get $id $k]
+            # a probe on a port net (Q after ret::dc_merge): a 0 V source to a probe node (no current,
+            # the probe port is open outside), so the port list names no net twice. Not a resistor:
+            # 1 ohm beside the aA conductances of a -40 C node made every DC sweep need gmin stepping
+            if {$nn in [dict get $nl ports]} { lappend out "Vprobe_$k $nn ${nn}_probe 0"; set nn ${nn}_probe }
+            lappend ports $nn
+        }
+    }
     set txt ".subckt $name [join $ports]\n[join $out \n]\n.ends $name\n"
     set portnames [dict get $nl ports]
-    if {[dict get $o cut]} { lappend portnames XC }
-    if {[dict get $o probes]} { lappend portnames PN1 PN2 }
+    if {$cutrole ne "0"} { lappend portnames XC }
+    if {$pr ne "0"} { lappend portnames PN1 PN2 }
     return [dict create text $txt ports $portnames]
 }
 
@@ -378,6 +423,102 @@ proc ret::dc_drv {nl corners temp dir {tag ret_msff} {vtop 0.40} {vbot 0.02} {co
     return $res
 }
 
+# ---------------------------------------------------------------- method 1 over PVT points (issue 7)
+# ret::sweep_dc: the loop-cut stability of ret::dc_drv at a list of PVT points {corner temp} and at
+# one clock level, in ONE ngspice session (each point's circuit sourced in turn, its own .temp):
+#   level high: CK = VPWR, the master loop N1 -> I1 -> N2 -> I3 -> N5 -> T2 holds; cut at I1's gate,
+#               f(x) = V(N1), state s on side N1 > N2 for s = 1 (as dc_drv)
+#   level low:  CK = 0, the slave loop N3 -> I2 -> Q -> I4 -> N4 -> T4 holds; cut at I4's gate,
+#               f(x) = V(Q), state s (= Q) on side Q > N3 for s = 1 (a first trial cut I2's gate: it
+#               aborted at tt -40 C, 0.52 V, "Timestep too small", while Q still had the 1-ohm probe
+#               lead that ret::variant now avoids; not retried)
+# D opposite to the state; both states are two instances on one supply VDD and one cut input XC
+# (swept 0..V in nx steps, one dc analysis for both; a trial with one supply per state, with the
+# 1-ohm probe lead still on Q, took 90 s for one -40 C sweep). Search: from vtop down in `coarse` steps until each state failed (a state kept
+# at every step down to vbot is taken as lost at 0 V: no supply holds nothing), then a bisection on
+# the whole-`fine` grid of the state with the wider bracket (lowest kept - highest lost), each sweep
+# also narrowing the other state's bracket when it falls inside, down to brackets of `fine` (1 mV).
+# Fewer sweeps than a fine scan: one sweep at -40 C can cost seconds. Returns dict point-index ->
+# {drv0 drv1 fail0 fail1 trace0 trace1 assumed0 assumed1} (drv "" = failed at vtop; assumed 1 = the
+# failure is the 0 V assumption).
+proc ret::sweep_deck {nl level corner temp dir name} {
+    variable OPTS
+    if {$level eq "high"} {
+        set v [variant $nl ${name}_cut {cut I1 probes {n1 n2}}]; set ck vpwr
+    } elseif {$level eq "low"} {
+        set v [variant $nl ${name}_cut {cut I4 probes {q n3}}]; set ck 0
+    } else { error "ret::sweep_deck: level '$level' is not high or low" }
+    set d "* ret loop-cut sweep $corner $temp C, clock $level\n.include \"[models $corner]\"\n[dict get $v text]\n"
+    append d ".temp $temp\n$OPTS\nVDD vpwr 0 0.5\nVX xc 0 0\n"
+    # hold-0: D opposite = 1 = VPWR ; hold-1: D = 0
+    append d "[inst X0 ${name}_cut [dict get $v ports] [dict create CK $ck D vpwr Q q0 VGND 0 VNB 0 VPB vpwr VPWR vpwr XC xc PN1 a0 PN2 b0]]\n"
+    append d "[inst X1 ${name}_cut [dict get $v ports] [dict create CK $ck D 0 Q q1 VGND 0 VNB 0 VPB vpwr VPWR vpwr XC xc PN1 a1 PN2 b1]]\n"
+    append d ".end\n"
+    set fn [file join $dir $name.cir]
+    set f [open $fn w]; puts -nonewline $f $d; close $f
+    return $fn
+}
+proc ret::sweep_dc {nl points level dir {vtop 0.60} {vbot 0.02} {coarse 0.05} {fine 0.001} {nx 100}} {
+    spiceinit $dir
+    set dir [file normalize $dir]
+    # integer grid in units of `fine`
+    foreach k {vtop vbot coarse} { set g($k) [expr {round([set $k]/$fine)}] }
+    set run "let tmpv = \$vv * $fine\nalter vdd dc = \$&tmpv\nlet st = tmpv / $nx\ndc vx 0 \$&tmpv \$&st\n[_classify 0 $nx][_classify 1 $nx]"
+    set ctl "* method 1 over PVT points, clock $level: loop-cut stability, one ngspice session\n.control\nset noaskquit\n"
+    set i -1
+    foreach pt $points {
+        incr i
+        lassign $pt c t
+        set deck [sweep_deck $nl $level $c $t $dir m1_${level}_$i]
+        append ctl "echo POINT $i $c $t\nsource [file tail $deck]\n"
+        append ctl "set vv = $g(vtop)\nset f0 = 0\nset f1 = 0\nset kl0 = -1\nset kl1 = -1\nset cf0 = -1\nset cf1 = -1\nset go = 1\n"
+        # coarse scan
+        append ctl "while \$go eq 1\n$run"
+        append ctl "echo PT $i C \$&tmpv \$&k0 \$&k1\n"
+        foreach s {0 1} {
+            append ctl "if \$f$s eq 0\n if k$s > 0\n  set kl$s = \$vv\n else\n  set f$s = 1\n  set cf$s = \$vv\n end\nend\n"
+        }
+        append ctl "let tmpv = \$vv - $g(coarse)\nset vv = \"\$&tmpv\"\n"
+        append ctl "if (\$f0 + \$f1) ge 2\n set go = 0\nend\nif tmpv lt [expr {$g(vbot) - 0.5}]\n set go = 0\nend\n"
+        append ctl "destroy all\nend\n"
+        # kept down to vbot: lost at 0 V (assumed, flagged f = 2)
+        foreach s {0 1} { append ctl "if \$f$s eq 0\n if \$kl$s gt 0\n  set f$s = 2\n  set cf$s = 0\n end\nend\n" }
+        # bisection: the state with the wider bracket picks the supply (a state never kept: width 0)
+        append ctl "set go = 1\nwhile \$go eq 1\n"
+        foreach s {0 1} { append ctl " set w$s = 0\n if \$kl$s gt 0\n  let tmpv = \$kl$s - \$cf$s\n  set w$s = \"\$&tmpv\"\n end\n" }
+        append ctl " set go = 0\n set ps = -1\n if \$w0 gt 1.5\n  set ps = 0\n  set go = 1\n end\n if \$w1 gt \$w0\n  if \$w1 gt 1.5\n   set ps = 1\n   set go = 1\n  end\n end\n"
+        append ctl " if \$go eq 1\n  if \$ps eq 0\n   let tmpv = floor((\$kl0 + \$cf0)/2)\n  else\n   let tmpv = floor((\$kl1 + \$cf1)/2)\n  end\n  set vv = \"\$&tmpv\"\n$run"
+        foreach s {0 1} {
+            # this sweep narrows state s's bracket when it lies strictly inside
+            append ctl "  if \$kl$s gt 0\n   if \$vv lt \$kl$s\n    if \$vv gt \$cf$s\n     echo PT $i $s \$&tmpv \$&k$s\n     if k$s > 0\n      set kl$s = \$vv\n     else\n      set cf$s = \$vv\n     end\n    end\n   end\n  end\n"
+        }
+        append ctl "  destroy all\n end\nend\n"
+        foreach s {0 1} { append ctl "echo RES $i $s \$kl$s \$f$s \$cf$s\n" }
+        append ctl "remcirc\n"
+    }
+    append ctl "quit\n.endc\n.end\n"
+    set fn [file join $dir m1_$level.sp]
+    set f [open $fn w]; puts -nonewline $f $ctl; close $f
+    set log [ngspice $dir $fn]
+    if {[regexp -line {^.*(Error|aborted|no such vector).*$} $log m]} { error "method 1 ($level): ngspice reported `$m` (see [file rootname $fn].log)" }
+    set res [dict create]
+    set i -1
+    foreach pt $points {
+        incr i
+        foreach s {0 1} {
+            if {![regexp -line "^RES $i $s (\\S+) (\\S+) (\\S+)" $log -> kl fl cf]} { error "method 1 ($level): no result for point $i ($pt) state $s (see [file rootname $fn].log)" }
+            set tr {}
+            foreach {m v k0 k1} [regexp -all -line -inline "^PT $i C (\\S+) (\\S+) (\\S+)" $log] { lappend tr [list [format %.4f $v] [expr {$s ? round($k1) : round($k0)}]] }
+            foreach {m v k} [regexp -all -line -inline "^PT $i $s (\\S+) (\\S+)" $log] { lappend tr [list [format %.4f $v] [expr {round($k)}]] }
+            dict set res $i drv$s [expr {$kl < 0 ? "" : [format %.4f [expr {$kl*$fine}]]}]
+            dict set res $i fail$s [expr {$fl >= 1 ? [format %.4f [expr {$cf*$fine}]] : ""}]
+            dict set res $i assumed$s [expr {$fl == 2}]
+            dict set res $i trace$s [lsort -real -decreasing -index 0 -unique $tr]
+        }
+    }
+    return $res
+}
+
 # ---------------------------------------------------------------- method 2: transient bisection
 # Per state s (two independent benches in one deck, each with its own supply): write s at 1.8 V
 # (CK low, D=s; CK rises), D goes opposite, the supply (with CK at its hold level = VPWR, and D when
@@ -392,22 +533,36 @@ namespace eval ret { variable TMAX 1e-3 }
 # hold TH at V, V -> V+VQ in TQ, -> 1.8 V in TR, read 1 us later. PWL corners every segment/50.
 # returns {pwl-points t_end t_hold_end}
 namespace eval ret { variable TQ 5.0; variable VQ 0.2 }
+# issue 7: DROOP > 0 replaces the way down by one linear ramp 1.8 V -> V in DROOP s (the droop-rate
+# study: fast 1 us, slow 100 us); the restore stays slow (see above). LEVEL: the clock level of the
+# hold (high: CK = VPWR, the master holds; low: CK = 0 after the write, the slave holds).
+# SETTLE_S > 0: the storage nodes are also measured SETTLE_S before the end of the hold (HOLDPRE
+# line), to tell whether they still move (ret::m2_settled).
+namespace eval ret { variable DROOP ""; variable LEVEL high; variable SETTLE_S 0 }
 proc ret::_pwl_supply {v th} {
-    variable TR; variable TQ; variable VQ
+    variable TR; variable TQ; variable VQ; variable DROOP
     set vq [expr {min($v + $VQ, 1.8)}]
     set t 20e-9
     set pts [list 0 1.8 $t 1.8]
-    set segs [list [list $TR $vq] [list $TQ $v] [list $th $v] [list $TQ $vq] [list $TR 1.8] [list 1e-6 1.8]]
+    if {$DROOP ne "" && $DROOP > 0} {
+        set segs [list [list $DROOP $v] [list $th $v] [list $TQ $vq] [list $TR 1.8] [list 1e-6 1.8]]
+        set ih 1
+    } else {
+        set segs [list [list $TR $vq] [list $TQ $v] [list $th $v] [list $TQ $vq] [list $TR 1.8] [list 1e-6 1.8]]
+        set ih 2
+    }
     set cur 1.8
     set thend 0
+    set isg -1
     foreach sg $segs {
+        incr isg
         lassign $sg dt vt
         if {$dt <= 0} continue
         set n [expr {$vt == $cur ? 1 : 50}]
         for {set k 1} {$k <= $n} {incr k} { lappend pts [expr {$t + $k*$dt/$n}] [expr {$cur + ($vt-$cur)*$k/double($n)}] }
         set t [expr {$t + $dt}]
         set cur $vt
-        if {$sg eq [lindex $segs 2]} { set thend $t }
+        if {$isg == $ih} { set thend $t }
     }
     return [list $pts $t $thend]
 }
@@ -420,24 +575,32 @@ proc ret::_pwl_fmt {pts} {
 }
 # deck with benches for states in $vs (dict state -> V)
 proc ret::tran_deck {nl corner temp dir name vs th} {
-    variable OPTS; variable TMAX
-    set v [variant $nl ${name}_c {cut 0 probes 1}]
-    set d "* ret transient $corner $temp C hold [format %g $th] s\n.include \"[models $corner]\"\n[dict get $v text]\n"
+    variable OPTS; variable TMAX; variable LEVEL; variable SETTLE_S; variable DROOP
+    if {$LEVEL ni {high low}} { error "ret::tran_deck: LEVEL '$LEVEL' is not high or low" }
+    # probes: the storage nodes of the loop that holds, stored side PN1 > PN2 for state 1
+    set v [variant $nl ${name}_c [dict create cut 0 probes [expr {$LEVEL eq "low" ? {q n3} : 1}]]]
+    set d "* ret transient $corner $temp C hold [format %g $th] s[expr {$LEVEL eq "low" ? ", CK low" : ""}][expr {$DROOP ne "" ? ", droop $DROOP s" : ""}]\n.include \"[models $corner]\"\n[dict get $v text]\n"
     append d ".temp $temp\n$OPTS\n"
     set tend 0
+    # the write: CK low, rises at 5 ns (D captured); high level: CK then follows the supply; low
+    # level: CK falls again at 12 ns and stays 0 (the slave holds). D goes opposite after the write.
+    lassign [expr {$LEVEL eq "low" ? {15e-9 16e-9} : {10e-9 11e-9}}] td td1
     dict for {s vv} $vs {
         lassign [_pwl_supply $vv $th] sup te thend($s)
         set tend [expr {max($tend,$te)}]
-        # CK: low, rises at 2 ns, then follows the supply (hold level)
-        set ck [list 0 0 5e-9 0 6e-9 1.8]
-        foreach {t x} $sup { if {$t > 6e-9} { lappend ck $t $x } }
+        if {$LEVEL eq "low"} {
+            set ck [list 0 0 5e-9 0 6e-9 1.8 12e-9 1.8 13e-9 0]
+        } else {
+            set ck [list 0 0 5e-9 0 6e-9 1.8]
+            foreach {t x} $sup { if {$t > 6e-9} { lappend ck $t $x } }
+        }
         append d "VP$s vp$s 0 PWL([_pwl_fmt $sup])\n"
         append d "VC$s ck$s 0 PWL([_pwl_fmt $ck])\n"
         if {$s == 1} {
-            append d "VD$s d$s 0 PWL(0 1.8 10e-9 1.8 11e-9 0)\n"
+            append d "VD$s d$s 0 PWL(0 1.8 $td 1.8 $td1 0)\n"
         } else {
-            set dd [list 0 0 10e-9 0 11e-9 1.8]
-            foreach {t x} $sup { if {$t > 11e-9} { lappend dd $t $x } }
+            set dd [list 0 0 $td 0 $td1 1.8]
+            foreach {t x} $sup { if {$t > $td1} { lappend dd $t $x } }
             append d "VD$s d$s 0 PWL([_pwl_fmt $dd])\n"
         }
         append d "[inst X$s ${name}_c [dict get $v ports] [dict create CK ck$s D d$s Q q$s VGND 0 VNB 0 VPB vp$s VPWR vp$s PN1 n1_$s PN2 n2_$s]]\n"
@@ -450,6 +613,11 @@ proc ret::tran_deck {nl corner temp dir name vs th} {
         # node values at the end of the hold (just before the ramp up)
         append d "meas tran n1h$s find v(n1_$s) at=[format %.9g $thend($s)]\nmeas tran n2h$s find v(n2_$s) at=[format %.9g $thend($s)]\n"
         append d "echo HOLDNODES $s \$&n1h$s \$&n2h$s\n"
+        if {$SETTLE_S > 0} {
+            set tp [expr {$thend($s) - $SETTLE_S}]
+            append d "meas tran n1p$s find v(n1_$s) at=[format %.9g $tp]\nmeas tran n2p$s find v(n2_$s) at=[format %.9g $tp]\n"
+            append d "echo HOLDPRE $s \$&n1p$s \$&n2p$s\n"
+        }
     }
     append d "quit\n.endc\n.end\n"
     set fn [file join $dir $name.cir]
@@ -570,6 +738,25 @@ proc ret::dc_merge {nl} {
         lappend out [join $nt]
     }
     return [dict create path [dict get $nl path] ports $ports body $out rsum $rsum nmerged $nr]
+}
+# The netlist of the PVT sweep's method 1 (issue 7): ret::dc_merge (every resistor of the R+C
+# extraction merged: at DC a wire drops R x I only) and every kit device with nrd = nrs = 0 (the
+# kit's default nrd = nrs = 0.14/w squares of diffusion series resistance: at DC again only R x I).
+# Why: at -40 C one loop-cut sweep of the R+C netlist took 5-17 s (Newton failing at most points,
+# gmin and source stepping, then ngspice's transient op, whose 10 us cannot settle aA nodes), 0.1 s
+# with both; the sweep gate compares the result with the untouched R+C netlist at tt 27 C.
+proc ret::dc_netlist {nl} {
+    set m [dc_merge $nl]
+    set body {}
+    foreach l [dict get $m body] {
+        if {[regexp -nocase {^x\S*\s.*\msky130_fd_pr__[np]fet} $l]} {
+            if {[regexp -nocase {\mnr[ds]=} $l]} { error "ret::dc_netlist: device already carries nrd/nrs: $l" }
+            append l " nrd=0 nrs=0"
+        }
+        lappend body $l
+    }
+    dict set m body $body
+    return $m
 }
 # last point of an ascii rawfile: dict vector name -> value
 proc ret::raw_last {path} {

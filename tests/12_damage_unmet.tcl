@@ -53,6 +53,9 @@ proc scratch {e} {
     file copy $::REPO/cells $e/cells
     foreach f [glob -directory $::REPO/lib *] { file copy $f $e/lib/ }
     file copy $::REPO/build/retention/run/results.tcl $e/build/retention/run/
+    # the sweep's committed report and results (issue 7: deliverable uc1, figure readers sweep_*)
+    if {[file exists $::REPO/reports/sweep.md]} { file mkdir $e/reports; file copy $::REPO/reports/sweep.md $e/reports/ }
+    if {[file exists $::REPO/build/sweep/results.tcl]} { file mkdir $e/build/sweep; file copy $::REPO/build/sweep/results.tcl $e/build/sweep/ }
     # gate 07's interpolation result (figure reader xc_interp_worst), when 07 has run
     if {[file exists $::REPO/build/xcheck/tt/interp.tcl]} {
         file mkdir $e/build/xcheck/tt
@@ -94,10 +97,11 @@ lassign [run tclsh $e/tools/unmet.tcl -write $e/unmet.tsv] rc out
 check [expr {$rc == 0 && [string match "*cell extra_cell*" [unmet::slurp $e/unmet.tsv]]}] "tools/unmet.tcl -write adds the new deliverable's row ($out)"
 dcase added_listed UNMET $e
 # a deliverable built (its probe holds) while its row is still listed: stale
+# (a datasheet committed for a listed cell; the sweep's report, the first example, is committed now)
 scratch $e
-set f [open $e/reports_sweep.md w]; close $f
-file mkdir $e/reports; file rename $e/reports_sweep.md $e/reports/sweep.md
-dcase built_still_listed "FAIL (exit 1)" $e "stale unmet.tsv row, the deliverable is met now: usecase uc1 15-point sweep"
+file mkdir $e/cells/canary0_c2
+set f [open $e/cells/canary0_c2/datasheet.md w]; close $f
+dcase built_still_listed "FAIL (exit 1)" $e "stale unmet.tsv row, the deliverable is met now: datasheet canary0_c2"
 # a listed row whose measured value is not what is measured now
 scratch $e
 set mv [lindex [split [lsearch -inline -regexp [split [unmet::slurp $e/unmet.tsv] \n] {\tfigure ret_msff DRV tt 27C\t}] \t] end]

@@ -98,6 +98,9 @@ proc cm::merge {rcfile capfile resext substrate} {
     foreach line [cm::lines $capfile] {
         if {![regexp {^[Cc]\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b v]} continue
         set c [cm::ff $v]
+        # Magic writes a coupling's two nets in either order from run to run: name them in sorted
+        # order, so that the merged netlist (and the Liberty's netlist key) is byte-reproducible
+        if {[string compare $a $b] > 0} { lassign [list $b $a] a b }
         lappend clist [list $a $b $c]
         foreach z [list $a $b] { dict set tot $z [expr {([dict exists $tot $z] ? [dict get $tot $z] : 0.0) + $c}] }
     }

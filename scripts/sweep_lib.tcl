@@ -1,0 +1,346 @@
+# The 15-point retention sweep (issue 7): judge, figures, report and plot from a results dict of
+# scripts/sweep.tcl (build/sweep/results.tcl). Sourced by scripts/sweep.tcl, tests/08_sweep.tcl and
+# tests/12_damage_sweep.tcl, so the gate and its damage cases run the same code.
+#  sweep::judge RES ?OVER?   every check of gate 08_sweep -> {ok lines why}
+#  sweep::figures RES        {worst imbalance_tt tt27_any ...} in mV
+#  sweep::report RES         the text of reports/sweep.md
+#  sweep::svg RES            the plot build/sweep/drv.svg
+# A reason ("why") reads "<check>: point <c> <t>, level <l>, state <s>: <detail>" ("all" where a
+# check spans them). Checks: points found resolution bracket state agreement validity verify
+# simplify bisection.
+source [file join [file dirname [file normalize [info script]]] ret_lib.tcl]
+namespace eval sweep { variable EPS_MV 1e-6 }
+
+proc sweep::_why {check pt l s detail} { return "$check: point $pt, level $l, state $s: $detail" }
+proc sweep::_mv {v {fmt %.1f}} { if {![ret::_num $v]} { return none }; return [format $fmt [expr {$v*1000.0}]] }
+# the spec's 15 points, in order
+proc sweep::points {} {
+    set p {}
+    foreach c [spec::get corners] { foreach t [spec::get temps] { lappend p [list $c $t] } }
+    return $p
+}
+# a point's record of one method-1 level: the result dict under m1 LEVEL "c t"
+proc sweep::m1 {res l pt} { return [ret::_get $res m1 $l $pt] }
+# worst state at a point and level: the state with the higher DRV (state 1 on a tie)
+proc sweep::worst_state {d} {
+    set a [ret::_get $d drv0]; set b [ret::_get $d drv1]
+    if {![ret::_num $a] || ![ret::_num $b]} { return "" }
+    return [expr {$a > $b ? 0 : 1}]
+}
+# lowest kept above the highest lost of a trace {{V kept} ...}: {drv fail} as the search should
+# have reported them (fail 0.0 when nothing lost: the 0 V assumption)
+proc sweep::trace_drv {tr} {
+    set lost 0.0; set haslost 0
+    foreach p $tr { lassign $p v k; if {!$k && $v > $lost} { set lost $v; set haslost 1 } }
+    set drv ""
+    foreach p $tr { lassign $p v k; if {$k && $v > $lost && ($drv eq "" || $v < $drv)} { set drv $v } }
+    return [list $drv $lost $haslost]
+}
+
+proc sweep::figures {res} {
+    set w ""; set wat ""
+    foreach pt [points] {
+        set d [m1 $res high $pt]
+        foreach s {0 1} {
+            set v [ret::_get $d drv$s]
+            if {[ret::_num $v] && ($w eq "" || $v > $w)} { set w $v; set wat "[join $pt { }] C DRV$s" }
+        }
+    }
+    set imb ""; set imbat ""
+    foreach t {-40 125} {
+        set d [m1 $res high [list tt $t]]
+        set a [ret::_get $d drv0]; set b [ret::_get $d drv1]
+        if {[ret::_num $a] && [ret::_num $b]} {
+            set x [expr {abs($b-$a)}]
+            if {$imb eq "" || $x > $imb} { set imb $x; set imbat "tt $t C" }
+        }
+    }
+    set any ""; set anyat ""
+    foreach l [spec::get sweep_levels] {
+        foreach dr {fast slow} {
+            foreach s {0 1} {
+                set v [ret::_get $res bis ${l}_$dr drv$s]
+                if {[ret::_num $v] && ($any eq "" || $v > $any)} { set any $v; set anyat "CK $l, $dr droop, DRV$s" }
+            }
+        }
+    }
+    set f [dict create]
+    foreach {k v} [list worst $w imbalance_tt $imb tt27_any $any] {
+        dict set f $k [expr {$v eq "" ? "" : [format %.1f [expr {$v*1000.0}]]}]
+    }
+    dict set f worst_at $wat; dict set f imbalance_tt_at $imbat; dict set f tt27_any_at $anyat
+    return $f
+}
+
+# over: spec keys replacing the spec's values (damage tests only; the gate passes none)
+proc sweep::judge {res {over {}}} {
+    variable EPS_MV
+    foreach k {ret_res_mv ret_agree_mv sweep_fine_mv sweep_settle_uv sweep_settle_s sweep_levels} {
+        set S($k) [expr {[dict exists $over $k] ? [dict get $over $k] : [spec::get $k]}]
+    }
+    set L {}; set W {}
+    if {[catch {dict size $res}]} { return [dict create ok 0 lines {} why [list [_why points all all all "results are not a dict"]]] }
+    set P [ret::_get $res params]
+    # ---- resolution of method 1 (what it can achieve) and of the bisection
+    set fine [ret::_get $P fine]
+    if {[ret::_num $fine]} {
+        set r [expr {$fine*1000.0}]
+        lappend L [format "FIGURE m1_resolution = %.2f mV (limit <= %g ret_res_mv)" $r $S(ret_res_mv)]
+        if {!($r > 0 && $r <= $S(ret_res_mv) + $EPS_MV)} { lappend W [_why resolution all m1 all [format "fine step %.2f mV not in (0, %g] mV" $r $S(ret_res_mv)]] }
+    } else { lappend W [_why resolution all m1 all "params fine missing ('$fine')"] }
+    set blo [ret::_get $P bis_lo]; set bhi [ret::_get $P bis_hi]; set bns [ret::_get $P bis_nstep]
+    if {[ret::_num $blo] && [ret::_num $bhi] && [string is integer -strict $bns] && $bns >= 0} {
+        set r [expr {($bhi-$blo)/pow(2,$bns)*1000.0}]
+        lappend L [format "FIGURE m2_bisection_resolution = %.2f mV (limit <= %g ret_res_mv; (hi-lo)/2^nstep)" $r $S(ret_res_mv)]
+        if {!($r > 0 && $r <= $S(ret_res_mv) + $EPS_MV)} { lappend W [_why resolution all bisection all [format "(hi-lo)/2^nstep %.2f mV not in (0, %g] mV" $r $S(ret_res_mv)]] }
+    } else { lappend W [_why resolution all bisection all "params bis_lo/bis_hi/bis_nstep missing"] }
+    # ---- points x levels x states present, found, bracket, trace consistency (state)
+    set have {}
+    foreach l [list {*}[dict keys [ret::_get $res m1]]] { foreach k [dict keys [ret::_get $res m1 $l]] { lappend have "$l $k" } }
+    set want {}
+    foreach l $S(sweep_levels) { foreach pt [points] { lappend want "$l $pt" } }
+    set extra [lmap x $have {expr {$x in $want ? [continue] : $x}}]
+    lappend L "FIGURE points = [llength $have] count (limit = [llength $want]: spec corners x temps x levels [join $S(sweep_levels) /])"
+    if {[llength $extra]} { lappend W [_why points [join $extra {, }] all all "not a point of the spec"] }
+    foreach l $S(sweep_levels) {
+        foreach pt [points] {
+            set d [m1 $res $l $pt]
+            foreach s {0 1} {
+                set v [ret::_get $d drv$s]; set f [ret::_get $d fail$s]; set tr [ret::_get $d trace$s]
+                if {$d eq "" || ![dict exists $d drv$s]} { lappend W [_why points $pt $l $s "missing"]; continue }
+                lappend L "FIGURE m1_[join $pt _]C_${l}_drv$s = [_mv $v] mV (limit found[expr {[ret::_get $d assumed$s] eq "1" ? "; kept down to [_mv $v] mV: lost only at 0 V (assumed)" : ""}])"
+                if {![ret::_num $v]} { lappend W [_why found $pt $l $s "DRV not found ('$v')"]; continue }
+                if {![ret::_num $f]} { lappend W [_why bracket $pt $l $s "no failing supply"]; continue }
+                set br [expr {($v-$f)*1000.0}]
+                if {!($br > 0 && $br <= $S(ret_res_mv) + $EPS_MV)} { lappend W [_why bracket $pt $l $s [format "lowest kept - highest lost %.2f mV not in (0, %g] mV" $br $S(ret_res_mv)]] }
+                # the DRV and failure must be what the point's own trace says (a state swapped between
+                # the records, or a DRV edited, disagrees with the supplies simulated)
+                lassign [trace_drv $tr] tdrv tfail hl
+                if {!([ret::_num $tdrv] && abs($tdrv - $v) < 1e-7 && abs($tfail - $f) < 1e-7)} {
+                    lappend W [_why state $pt $l $s "DRV [_mv $v] / fail [_mv $f] mV are not its trace's [_mv $tdrv] / [_mv $tfail] mV"]
+                }
+            }
+            set a [ret::_get $d drv0]; set b [ret::_get $d drv1]
+            if {[ret::_num $a] && [ret::_num $b]} {
+                lappend L [format "FIGURE m1_%s_%s_imbalance = %.1f mV (report only; DRV1-DRV0 %+.1f)" [join $pt _]C $l [expr {abs($b-$a)*1000.0}] [expr {($b-$a)*1000.0}]]
+            }
+        }
+    }
+    # ---- method 2 at the hold level: the worst state re-checked at DRV +- ret_agree_mv; valid per the
+    # settle rule; at a valid point both runs must agree
+    set agr $S(ret_agree_mv); set nvalid 0; set ninv 0
+    foreach pt [points] {
+        set d [m1 $res high $pt]
+        set e [ret::_get $res m2 $pt]
+        if {$e eq ""} { lappend W [_why agreement $pt high all "method 2 missing"]; continue }
+        set ws [worst_state $d]
+        set s [ret::_get $e state]; set dm [ret::_get $e drv_m1]
+        if {$ws ne "" && $s ne $ws} { lappend W [_why state $pt high $s "method 2 checked state $s, the worst state by method 1 is $ws"] }
+        if {$s in {0 1} && [ret::_num $dm] && [ret::_num [ret::_get $d drv$s]] && abs($dm - [ret::_get $d drv$s]) > 1e-7} {
+            lappend W [_why state $pt high $s "method 2 took DRV [_mv $dm] mV, method 1 says [_mv [ret::_get $d drv$s]] mV"]
+        }
+        set vk [ret::_get $e vkeep]; set vl [ret::_get $e vlose]
+        set kk [ret::_get $e keep kept]; set lk [ret::_get $e lose kept]
+        # validity: recomputed from the drifts (a point cannot be declared invalid to hide a result)
+        set dk [ret::_get $e keep drift_uv]; set dl [ret::_get $e lose drift_uv]
+        set valid 1; set vwhy {}
+        foreach {nm dr} [list keep $dk lose $dl] {
+            if {$nm eq "lose" && $vl eq ""} continue
+            if {![ret::_num $dr]} { lappend W [_why validity $pt high $s "$nm run: no drift measured"]; set valid 0; continue }
+            if {abs($dr) > $S(sweep_settle_uv) + 1e-9} { set valid 0; lappend vwhy [format "%s run: nodes moved %.4g uV in the last %g s (> %g uV)" $nm $dr $S(sweep_settle_s) $S(sweep_settle_uv)] }
+        }
+        set cv [ret::_get $e valid]
+        if {$cv ne $valid} { lappend W [_why validity $pt high $s "recorded valid '$cv', the settle rule gives $valid"] }
+        lappend L "FIGURE m2_[join $pt _]C_valid = $valid bool (settle rule: |drift| <= $S(sweep_settle_uv) uV over the last $S(sweep_settle_s) s of the hold[expr {[llength $vwhy] ? "; [join $vwhy {; }]" : ""}])"
+        if {!$valid} { incr ninv; continue }
+        incr nvalid
+        if {!([ret::_num $vk] && [ret::_num $dm])} { lappend W [_why agreement $pt high $s "keep run supply '$vk' / DRV '$dm' missing"]; continue }
+        set up [expr {($vk - $dm)*1000.0}]
+        lappend L [format "FIGURE m2_%sC_keep = %s at DRV%d + %.2f mV (limit kept, offset <= %g ret_agree_mv)" [join $pt _] [expr {$kk eq "1" ? "kept" : "LOST"}] $s $up $agr]
+        if {$up > $agr + $EPS_MV || $up < -$EPS_MV} { lappend W [_why agreement $pt high $s [format "keep run at DRV + %.2f mV, not within \[0, %g\] mV of method 1" $up $agr]] }
+        if {$kk ne "1"} { lappend W [_why agreement $pt high $s [format "method 2 lost the state at DRV + %.2f mV" $up]] }
+        if {$vl eq ""} {
+            if {!([ret::_num $dm] && $dm - $agr/1000.0 <= 1e-9)} { lappend W [_why agreement $pt high $s "no lose run although DRV - [format %g $agr] mV > 0"] }
+            continue
+        }
+        set dn [expr {($dm - $vl)*1000.0}]
+        lappend L [format "FIGURE m2_%sC_lose = %s at DRV%d - %.2f mV (limit lost, offset <= %g ret_agree_mv)" [join $pt _] [expr {$lk eq "0" ? "lost" : "KEPT"}] $s $dn $agr]
+        if {$dn > $agr + $EPS_MV || $dn < -$EPS_MV} { lappend W [_why agreement $pt high $s [format "lose run at DRV - %.2f mV, not within \[0, %g\] mV of method 1" $dn $agr]] }
+        if {$lk ne "0"} { lappend W [_why agreement $pt high $s [format "method 2 kept the state at DRV - %.2f mV" $dn]] }
+    }
+    lappend L "FIGURE m2_valid_points = $nvalid count (invalid $ninv; method 1 covers the invalid ones)"
+    # ---- the closed loops hold at the supply (the cuts are on the loops that hold)
+    foreach l $S(sweep_levels) {
+        foreach s {0 1} {
+            set k [ret::_get $res verify $l $s]
+            lappend L "FIGURE verify_${l}_state$s = [expr {$k eq "" ? "none" : $k}] bool (limit = 1: the uncut cell keeps the state at spec vdd, CK $l)"
+            if {$k ne "1"} { lappend W [_why verify "tt 27" $l $s "the closed loop did not keep the state at vdd ('$k')"] }
+        }
+    }
+    # ---- the DC netlist (merged R, nrd = nrs = 0) against the untouched R+C netlist, tt 27 C, hold level
+    foreach s {0 1} {
+        set a [ret::_get $res m1ref drv$s]; set b [ret::_get [m1 $res high {tt 27}] drv$s]
+        if {!([ret::_num $a] && [ret::_num $b])} { lappend W [_why simplify "tt 27" high $s "reference '$a' / sweep '$b' missing"]; continue }
+        set df [expr {abs($a-$b)*1000.0}]
+        lappend L [format "FIGURE simplify_drv%d = %.2f mV (limit <= %g sweep_fine_mv; untouched R+C %s vs sweep netlist %s mV)" $s $df $S(sweep_fine_mv) [_mv $a] [_mv $b]]
+        if {$df > $S(sweep_fine_mv) + $EPS_MV} { lappend W [_why simplify "tt 27" high $s [format "untouched R+C netlist %s mV, the sweep's DC netlist %s mV" [_mv $a] [_mv $b]]] }
+    }
+    # ---- tt 27 C bisections: both levels, both droops
+    foreach l $S(sweep_levels) {
+        foreach dr {fast slow} {
+            set b [ret::_get $res bis ${l}_$dr]
+            foreach s {0 1} {
+                set v [ret::_get $b drv$s]; set f [ret::_get $b fail$s]
+                lappend L "FIGURE bis_${l}_${dr}_drv$s = [_mv $v] mV (limit found; fail [_mv $f] mV)"
+                if {$b eq ""} { lappend W [_why bisection "tt 27" "$l $dr" $s "missing"]; continue }
+                if {![ret::_num $v]} { lappend W [_why bisection "tt 27" "$l $dr" $s "DRV not found (lost at hi)"]; continue }
+                if {!([ret::_num $f] && $f < $v && ($v - $f)*1000.0 <= $S(ret_res_mv) + $EPS_MV)} { lappend W [_why bisection "tt 27" "$l $dr" $s "bracket [_mv $f]..[_mv $v] mV wider than $S(ret_res_mv) mV"] }
+            }
+        }
+    }
+    set F [figures $res]
+    foreach k {worst imbalance_tt tt27_any} { lappend L "FIGURE sweep_$k = [dict get $F $k] mV (report; [dict get $F ${k}_at]; targets on the unmet list)" }
+    return [dict create ok [expr {![llength $W]}] lines $L why $W]
+}
+
+# ---------------------------------------------------------------- report
+proc sweep::report {res} {
+    set P [ret::_get $res params]
+    set F [figures $res]
+    set agr [spec::get ret_agree_mv]
+    set md "# [ret::_get $res cell]: data-retention voltage at 15 PVT points (issue 7)\n\n"
+    append md "Command: `make sweep` (= `tclsh scripts/sweep.tcl -out build/sweep -cell [ret::_get $res cell]`, JOBS runs at a time; gate `tests/08_sweep.tcl`;\n"
+    append md "`make sweep_commit` copies build/sweep/sweep.md here). Netlist: `[ret::_get $res netlist_rel]` (cksum [ret::_get $res netlist_cksum]). Plot: `build/sweep/drv.svg`.\n"
+    append md "D opposite to the state; DRV = lowest supply that keeps it (mV). Hold level = CK high (the master loop holds,\n"
+    append md "the standby level); other level = CK low (the slave loop holds).\n\n"
+    append md "Method 1 (m1): loop-cut stability (hold level: I1's gate cut; CK low: I4's gate cut), one ngspice session per level for\n"
+    append md "all 15 points, supply from [_mv [dict get $P vtop] %.0f] mV down in [_mv [dict get $P coarse] %.0f] mV steps, then bisection to [_mv [dict get $P fine] %.0f] mV. DC netlist: the R+C\n"
+    append md "extraction with every resistor merged and the devices' nrd = nrs = 0 (at DC both only drop R x I; unmerged, one sweep at\n"
+    append md "-40 C took 5-17 s of gmin stepping instead of 0.1 s); at tt 27 C the untouched R+C netlist gives DRV0/DRV1 [_mv [ret::_get $res m1ref drv0] %.0f]/[_mv [ret::_get $res m1ref drv1] %.0f] mV.\n"
+    append md "Method 2 (m2, R+C netlist): transient write / droop / [dict get $P hold] s hold / restore / read of the worst state at\n"
+    append md "DRV_m1 + $agr mV (must keep) and DRV_m1 - $agr mV (must lose; ret_agree_mv). Valid where the storage nodes settled: their\n"
+    append md "difference moved by <= [dict get $P settle_uv] uV over the last [dict get $P settle_s] s of the hold in both runs (at -40 C aA leakage leaves a latch\n"
+    append md "that lost bistability holding its charge; there method 1 alone decides). \"<=1\" = kept down to 1 mV (lost only at 0 V,\n"
+    append md "assumed): the latch's preferred state, not retention.\n\n"
+    append md "| point | m1 DRV0 | m1 DRV1 | imbalance | CK low DRV0 | CK low DRV1 | m2 state | m2 at +$agr / -$agr mV | m2 valid |\n"
+    append md "| --- | --- | --- | --- | --- | --- | --- | --- | --- |\n"
+    foreach pt [points] {
+        set d [m1 $res high $pt]; set o [m1 $res low $pt]; set e [ret::_get $res m2 $pt]
+        set c {}
+        foreach x [list $d $d] s {0 1} { lappend c [_cell $x $s] }
+        set a [ret::_get $d drv0]; set b [ret::_get $d drv1]
+        lappend c [expr {[ret::_num $a] && [ret::_num $b] ? [format %.0f [expr {abs($b-$a)*1000}]] : "n/a"}]
+        lappend c [_cell $o 0] [_cell $o 1]
+        set s [ret::_get $e state]
+        lappend c [expr {$s eq "" ? "n/a" : "hold-$s"}]
+        set kk [ret::_get $e keep kept]; set lk [ret::_get $e lose kept]
+        lappend c "[expr {$kk eq "1" ? "kept" : ($kk eq "0" ? "LOST" : "n/a")}] / [expr {[ret::_get $e vlose] eq "" ? "(<= 0 V)" : ($lk eq "0" ? "lost" : ($lk eq "1" ? "KEPT" : "n/a"))}]"
+        set v [ret::_get $e valid]
+        lappend c [expr {$v eq "1" ? "yes" : "no: drift [format %.1f [ret::_get $e keep drift_uv]] / [expr {[ret::_get $e vlose] eq "" ? "-" : [format %.1f [ret::_get $e lose drift_uv]]}] uV"}]
+        append md "| [lindex $pt 0] [lindex $pt 1] C | [join $c { | }] |\n"
+    }
+    append md "\nWorst point (hold level, worst state): [dict get $F worst] mV at [dict get $F worst_at]. Largest imbalance at tt -40/125 C: [dict get $F imbalance_tt] mV ([dict get $F imbalance_tt_at]).\n\n"
+    append md "## tt 27 C: both clock levels, both droop rates (method 2 bisection)\n\n"
+    append md "Supply 1.8 V -> V in the droop time, hold [dict get $P hold] s, slow restore; [dict get $P bis_nstep]-step bisection on \[[_mv [dict get $P bis_lo] %.0f], [_mv [dict get $P bis_hi] %.0f]\] mV\n"
+    append md "([format %.0f [expr {([dict get $P bis_hi]-[dict get $P bis_lo])/pow(2,[dict get $P bis_nstep])*1000}]] mV; lowest kept supply).\n\n"
+    append md "| clock level | droop | DRV0 | DRV1 |\n| --- | --- | --- | --- |\n"
+    foreach l [spec::get sweep_levels] {
+        foreach dr {fast slow} {
+            set b [ret::_get $res bis ${l}_$dr]
+            append md "| [expr {$l eq "high" ? "CK high (hold)" : "CK low"}] | $dr ([format %g [expr {[dict get $P droop_$dr]*1e6}]] us) | [_mv [ret::_get $b drv0] %.0f] | [_mv [ret::_get $b drv1] %.0f] |\n"
+        }
+    }
+    append md "\nDRV tt 27 C, worst of both clock levels and droops: [dict get $F tt27_any] mV ([dict get $F tt27_any_at]).\n\n"
+    append md "Cost: [ret::_get $res ngspice_runs] ngspice runs ([ret::_get $res runs_text]).\n"
+    append md "Run time: [format %.0f [ret::_get $res secs_total]] s with JOBS=[ret::_get $res jobs] (printed only: gate 08_sweep compares every other line).\n"
+    return $md
+}
+# lines of two report texts that differ, the run-time line left out (wall-clock times are printed,
+# never compared); empty = equal
+proc sweep::report_diff {a b} {
+    set la [lsearch -all -inline -not -regexp [split $a \n] {^Run time: }]
+    set lb [lsearch -all -inline -not -regexp [split $b \n] {^Run time: }]
+    set d {}
+    for {set i 0} {$i < max([llength $la],[llength $lb])} {incr i} {
+        if {[lindex $la $i] ne [lindex $lb $i]} { lappend d "line [expr {$i+1}]: '[lindex $la $i]' vs '[lindex $lb $i]'" }
+    }
+    return $d
+}
+proc sweep::_cell {d s} {
+    set v [ret::_get $d drv$s]
+    if {![ret::_num $v]} { return "n/a" }
+    if {[ret::_get $d assumed$s] eq "1"} { return "<=[format %.0f [expr {$v*1000}]]" }
+    return [format %.0f [expr {$v*1000}]]
+}
+
+# ---------------------------------------------------------------- plot (SVG, no plotting library)
+# x: the 15 points grouped by corner (temperatures -40 27 125 inside each group); y: DRV in mV.
+# Four series: DRV0/DRV1 at the hold level (solid), at CK low (dashed); "<=" values drawn at 0.
+proc sweep::svg {res} {
+    set pts [points]
+    set W 900; set H 460; set x0 70; set y0 400; set pw 800; set ph 340
+    set ymax 0.0
+    foreach l [spec::get sweep_levels] { foreach pt $pts { foreach s {0 1} {
+        set v [ret::_get [m1 $res $l $pt] drv$s]; if {[ret::_num $v] && $v > $ymax} { set ymax $v } } } }
+    set ymax [expr {ceil($ymax*1000.0/50.0)*50.0}]
+    if {$ymax <= 0} { set ymax 50.0 }
+    set n [llength $pts]
+    set o "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"$W\" height=\"$H\" font-family=\"sans-serif\" font-size=\"12\">\n"
+    append o "<rect width=\"$W\" height=\"$H\" fill=\"white\"/>\n"
+    append o "<text x=\"[expr {$W/2}]\" y=\"22\" text-anchor=\"middle\" font-size=\"15\">[ret::_get $res cell]: DRV by loop-cut (method 1), D opposite, 15 PVT points</text>\n"
+    for {set m 0} {$m <= $ymax + 1e-9} {set m [expr {$m + 50}]} {
+        set y [expr {$y0 - $m/$ymax*$ph}]
+        append o "<line x1=\"$x0\" y1=\"$y\" x2=\"[expr {$x0+$pw}]\" y2=\"$y\" stroke=\"#ddd\"/><text x=\"[expr {$x0-6}]\" y=\"[expr {$y+4}]\" text-anchor=\"end\">[format %.0f $m]</text>\n"
+    }
+    append o "<text x=\"18\" y=\"[expr {$y0-$ph/2}]\" transform=\"rotate(-90 18 [expr {$y0-$ph/2}])\" text-anchor=\"middle\">DRV (mV)</text>\n"
+    set dx [expr {double($pw)/$n}]
+    set i 0
+    foreach pt $pts {
+        set x [expr {$x0 + ($i+0.5)*$dx}]
+        append o "<text x=\"$x\" y=\"[expr {$y0+16}]\" text-anchor=\"middle\">[lindex $pt 1]</text>\n"
+        if {$i % 3 == 0} {
+            append o "<text x=\"[expr {$x+$dx}]\" y=\"[expr {$y0+34}]\" text-anchor=\"middle\" font-weight=\"bold\">[lindex $pt 0]</text>\n"
+            if {$i} { append o "<line x1=\"[expr {$x-0.5*$dx}]\" y1=\"[expr {$y0-$ph}]\" x2=\"[expr {$x-0.5*$dx}]\" y2=\"$y0\" stroke=\"#999\"/>\n" }
+        }
+        incr i
+    }
+    append o "<text x=\"[expr {$x0+$pw/2}]\" y=\"[expr {$y0+52}]\" text-anchor=\"middle\">process corner / temperature (C)</text>\n"
+    append o "<rect x=\"$x0\" y=\"[expr {$y0-$ph}]\" width=\"$pw\" height=\"$ph\" fill=\"none\" stroke=\"black\"/>\n"
+    set style {high,0 {#1f5fbf {} DRV0 CK high (hold)} high,1 {#c0392b {} DRV1 CK high (hold)} low,0 {#1f5fbf {6,4} DRV0 CK low} low,1 {#c0392b {6,4} DRV1 CK low}}
+    set li 0
+    foreach l [spec::get sweep_levels] {
+        foreach s {0 1} {
+            lassign [dict get $style $l,$s] col dash lab
+            set lab [lrange [dict get $style $l,$s] 2 end]
+            array unset grp
+            set i 0
+            foreach pt $pts {
+                set v [ret::_get [m1 $res $l $pt] drv$s]
+                if {[ret::_num $v]} {
+                    set x [expr {$x0 + ($i+0.5)*$dx + ($l eq "high" ? -3 : 3)}]
+                    set vv [expr {[ret::_get [m1 $res $l $pt] assumed$s] eq "1" ? 0.0 : $v*1000.0}]
+                    set y [expr {$y0 - $vv/$ymax*$ph}]
+                    # one line per corner group (temperatures are joined, corners are not)
+                    lappend grp([expr {$i / 3}]) "[format %.1f $x],[format %.1f $y]"
+                    if {$l eq "high"} {
+                        append o "<circle cx=\"[format %.1f $x]\" cy=\"[format %.1f $y]\" r=\"4\" fill=\"$col\" stroke=\"$col\"/>\n"
+                    } else {
+                        append o "<rect x=\"[format %.1f [expr {$x-3}]]\" y=\"[format %.1f [expr {$y-3}]]\" width=\"6\" height=\"6\" fill=\"$col\" fill-opacity=\"0.45\" stroke=\"$col\"/>\n"
+                    }
+                }
+                incr i
+            }
+            foreach g [lsort -integer [array names grp]] {
+                append o "<polyline points=\"[join $grp($g) { }]\" fill=\"none\" stroke=\"$col\" stroke-width=\"1.5\"[expr {$dash ne "" ? " stroke-dasharray=\"$dash\"" : ""}]/>\n"
+            }
+            array unset grp
+            set ly [expr {50 + 16*$li}]
+            append o [expr {$l eq "high" ? "<circle cx=\"[expr {$x0+25}]\" cy=\"$ly\" r=\"4\" fill=\"$col\"/>" : "<rect x=\"[expr {$x0+22}]\" y=\"[expr {$ly-3}]\" width=\"6\" height=\"6\" fill=\"$col\" fill-opacity=\"0.45\" stroke=\"$col\"/>"}]\n
+            append o "<line x1=\"[expr {$x0+10}]\" y1=\"$ly\" x2=\"[expr {$x0+40}]\" y2=\"$ly\" stroke=\"$col\" stroke-width=\"1.5\"[expr {$dash ne "" ? " stroke-dasharray=\"$dash\"" : ""}]/><text x=\"[expr {$x0+46}]\" y=\"[expr {$ly+4}]\">[join $lab { }]</text>\n"
+            incr li
+        }
+    }
+    append o "<text x=\"[expr {$x0+$pw-4}]\" y=\"54\" text-anchor=\"end\" fill=\"#555\">points at 0: kept down to 1 mV (preferred state); circles CK high, squares CK low</text>\n"
+    append o "</svg>\n"
+    return $o
+}

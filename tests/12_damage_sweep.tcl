@@ -1,0 +1,160 @@
+# Damage cases for gate 08_sweep (issue 7). A case counts as caught only when sweep::judge (the
+# gate's own judge, scripts/sweep_lib.tcl) fails FOR THE REASON the case names (its check and point);
+# every other reason must be one the case allows (a cascade). A judge that throws is a TEST ERROR,
+# never "caught". Each case damages a copy of the REAL results (build/sweep/results.tcl, make sweep):
+#   undamaged                                                                      must PASS
+#   agr_keep_over/_at   the keep run's supply DRV + ret_agree_mv + 0.5 mV (FAIL) / + ret_agree_mv (PASS),
+#                       at the first valid point; agr_lose_over/_at likewise below DRV
+#   agr_keep_below/_atdrv, agr_lose_above/_atdrv  the other side: 0.5 mV beyond method 1's DRV (FAIL) /
+#                       at it (PASS)
+#   agr_keep_lost       the keep run lost the state; agr_lose_kept: the lose run kept it   (FAIL)
+#   miss_high/_low      a point missing from method 1 at each level; miss_m2: method 2 missing (FAIL)
+#   swap_m1             DRV0/DRV1 (and failures) swapped at a point, traces left      (FAIL state)
+#   swap_m2             method 2's state swapped                                     (FAIL state)
+#   res_m1_over/_at     method 1 step ret_res_mv + 0.5 mV (FAIL) / ret_res_mv (PASS)
+#   res_bis_over/_at    bisection (hi-lo)/2^nstep ret_res_mv + 0.5 mV (FAIL) / ret_res_mv (PASS)
+#   res_m1_zero         method 1 step 0 (FAIL)
+#   bracket_over/_at    a DRV's highest lost supply moved down so that the bracket is ret_res_mv +
+#                       0.5 mV (FAIL) / ret_res_mv (PASS), its trace edited to match; bracket_zero: the
+#                       failure at the DRV itself (FAIL; its trace then disagrees too: state allowed)
+#   valid_hide          a valid point recorded invalid (FAIL validity); valid_claim: an invalid point
+#                       recorded valid (FAIL validity, when the results have one)
+#   drift_over/_at      the keep run's drift +-(sweep_settle_uv + 0.5 uV) with the point still valid
+#                       (FAIL validity) / +-sweep_settle_uv (PASS)
+#   verify_lost         the closed loop lost a state at CK low                        (FAIL verify)
+#   simplify_over/_at   the untouched netlist's DRV0 +-(sweep_fine_mv + 0.5 mV) away (FAIL) / +-sweep_fine_mv (PASS)
+#   report_stale        the committed report with one DRV changed: sweep::report_diff finds it; the
+#                       run-time line changed only: equal (times are never compared)
+# Run: tclsh tests/12_damage_sweep.tcl   (needs build/sweep/results.tcl: make sweep)
+source [file join [file dirname [info script]] testlib.tcl]
+source $::REPO/scripts/sweep_lib.tcl
+make_target sweep
+set f [open $::REPO/build/sweep/results.tcl]; set R [read $f]; close $f
+set agr [spec::get ret_agree_mv]; set rmv [spec::get ret_res_mv]; set fine [spec::get sweep_fine_mv]
+set suv [spec::get sweep_settle_uv]
+
+proc jcase {name data want {pat ""} {also {}}} {
+    if {[catch {sweep::judge $data} j]} {
+        figure damage_$name 0 bool "= 1 (the judge threw: test error)"
+        check 0 "$name: TEST ERROR: the judge threw ($j)"
+        return
+    }
+    set whys [dict get $j why]
+    set got [expr {[dict get $j ok] ? "PASS" : "FAIL"}]
+    if {$want eq "PASS"} {
+        set good [expr {$got eq "PASS"}]
+        set say "must PASS[expr {$good ? "" : " (reasons: [join [lrange $whys 0 2] {; }])"}]"
+    } else {
+        set hit [llength [lsearch -all -glob $whys $pat]]
+        set stray {}
+        foreach w $whys {
+            if {[string match $pat $w]} continue
+            set ok 0
+            foreach a $also { if {[string match $a $w]} { set ok 1 } }
+            if {!$ok} { lappend stray $w }
+        }
+        set good [expr {$got eq "FAIL" && $hit > 0 && ![llength $stray]}]
+        set say "must FAIL for '$pat'[expr {[llength $stray] ? " (other reasons: [join $stray {; }])" : ""}][expr {$got eq "PASS" ? " (it passed)" : ""}]"
+    }
+    figure damage_$name [expr {$good ? 1 : 0}] bool "= 1 ($say)"
+    check $good "$name: $say, got $got"
+}
+
+jcase undamaged $R PASS
+# a valid point with a lose run, and an invalid one (if any)
+set vp ""; set ip ""
+foreach pt [sweep::points] {
+    set e [dict get $R m2 $pt]
+    if {[dict get $e valid] == 1 && [dict get $e vlose] ne "" && $vp eq ""} { set vp $pt }
+    if {[dict get $e valid] == 0 && $ip eq ""} { set ip $pt }
+}
+if {$vp eq ""} { check 0 "the results have no valid method-2 point with a lose run (nothing to damage)"; finish }
+puts "damaging method 2 at point {$vp} (valid); invalid point: {$ip}"
+set e [dict get $R m2 $vp]; set dm [dict get $e drv_m1]
+foreach {nm off want} [list over [expr {$agr + 0.5}] FAIL at $agr PASS] {
+    set D $R; dict set D m2 $vp vkeep [expr {$dm + $off/1000.0}]
+    jcase agr_keep_$nm $D $want "agreement: point $vp, *"
+    set D $R; dict set D m2 $vp vlose [expr {$dm - $off/1000.0}]
+    jcase agr_lose_$nm $D $want "agreement: point $vp, *"
+}
+# the other side: a keep run below method 1's DRV, a lose run above it (0.5 mV) / exactly at it
+foreach {nm off want} {below 0.5 FAIL atdrv 0.0 PASS} {
+    set D $R; dict set D m2 $vp vkeep [expr {$dm - $off/1000.0}]
+    jcase agr_keep_$nm $D $want "agreement: point $vp, *"
+    set D $R; dict set D m2 $vp vlose [expr {$dm + $off/1000.0}]
+    jcase agr_lose_[string map {below above} $nm] $D $want "agreement: point $vp, *"
+}
+set D $R; dict set D m2 $vp keep kept 0; jcase agr_keep_lost $D FAIL "agreement: point $vp, *"
+set D $R; dict set D m2 $vp lose kept 1; jcase agr_lose_kept $D FAIL "agreement: point $vp, *"
+# missing points
+set D $R; dict unset D m1 high {tt 27}
+jcase miss_high $D FAIL "points: point tt 27, level high, *" {"agreement: point tt 27,*" "state: point tt 27,*" "simplify: *" "validity: point tt 27,*"}
+set D $R; dict unset D m1 low {sf 125}
+jcase miss_low $D FAIL "points: point sf 125, level low, *"
+set D $R; dict unset D m2 $vp
+jcase miss_m2 $D FAIL "agreement: point $vp, level high, state all: method 2 missing"
+# a state swapped
+set pt {ss 27}
+set D $R
+foreach k {drv fail assumed} {
+    dict set D m1 high $pt ${k}0 [dict get $R m1 high $pt ${k}1]
+    dict set D m1 high $pt ${k}1 [dict get $R m1 high $pt ${k}0]
+}
+if {[dict get $R m1 high $pt drv0] == [dict get $R m1 high $pt drv1]} { set pt {sf 27}; set D $R
+    foreach k {drv fail assumed} { dict set D m1 high $pt ${k}0 [dict get $R m1 high $pt ${k}1]; dict set D m1 high $pt ${k}1 [dict get $R m1 high $pt ${k}0] } }
+jcase swap_m1 $D FAIL "state: point $pt, level high, *"
+set D $R; dict set D m2 $vp state [expr {1 - [dict get $R m2 $vp state]}]
+jcase swap_m2 $D FAIL "state: point $vp, level high, *"
+# resolution
+foreach {nm mv want} [list over [expr {$rmv + 0.5}] FAIL at $rmv PASS] {
+    set D $R; dict set D params fine [expr {$mv/1000.0}]
+    jcase res_m1_$nm $D $want "resolution: point all, level m1, *"
+    set D $R; set lo [dict get $R params bis_lo]
+    dict set D params bis_hi [expr {$lo + $mv/1000.0*pow(2,[dict get $R params bis_nstep])}]
+    jcase res_bis_$nm $D $want "resolution: point all, level bisection, *"
+}
+set D $R; dict set D params fine 0.0
+jcase res_m1_zero $D FAIL "resolution: point all, level m1, *"
+# bracket: the highest lost supply of hold-1 at tt 27 C moved down, its trace edited to match
+# (zero: the failure at the DRV itself)
+foreach {nm mv want} [list over [expr {$rmv + 0.5}] FAIL at $rmv PASS zero 0.0 FAIL] {
+    set D $R
+    set d [dict get $R m1 high {tt 27}]
+    set nf [expr {[dict get $d drv1] - $mv/1000.0}]
+    set tr {}
+    foreach p [dict get $d trace1] { lassign $p v k; if {!$k && $v > $nf + 1e-9} continue; if {$k && abs($v - $nf) < 1e-9} continue; lappend tr $p }
+    lappend tr [list [format %.4f $nf] 0]
+    dict set D m1 high {tt 27} fail1 [format %.4f $nf]
+    dict set D m1 high {tt 27} trace1 [lsort -real -decreasing -index 0 $tr]
+    jcase bracket_$nm $D $want "bracket: point tt 27, level high, state 1: *" {"state: point tt 27, level high, state 1: *"}
+}
+# validity
+set D $R; dict set D m2 $vp valid 0
+jcase valid_hide $D FAIL "validity: point $vp, *"
+if {$ip ne ""} {
+    set D $R; dict set D m2 $ip valid 1
+    jcase valid_claim $D FAIL "validity: point $ip, *" [list "agreement: point $ip, *"]
+} else { puts "valid_claim: no invalid point in these results (case not applicable)" }
+foreach {nm uv want} [list over [expr {$suv + 0.5}] FAIL at $suv PASS neg_over [expr {-$suv - 0.5}] FAIL neg_at [expr {-$suv}] PASS] {
+    set D $R; dict set D m2 $vp keep drift_uv $uv
+    jcase drift_$nm $D $want "validity: point $vp, *"
+}
+# the closed loop, the DC netlist
+set D $R; dict set D verify low 1 0
+jcase verify_lost $D FAIL "verify: point tt 27, level low, state 1: *"
+foreach {nm mv want} [list over [expr {$fine + 0.5}] FAIL at $fine PASS neg_over [expr {-$fine - 0.5}] FAIL neg_at [expr {-$fine}] PASS] {
+    set D $R; dict set D m1ref drv0 [expr {[dict get $R m1ref drv0] + $mv/1000.0}]
+    jcase simplify_$nm $D $want "simplify: point tt 27, level high, state 0: *"
+}
+# the committed report goes stale when one number changes; a changed run time alone is no change
+set rep [sweep::report $R]
+set d0 [dict get $R m1 high {tt 27} drv0]
+set stale [string map [list "| tt 27 C | [format %.0f [expr {$d0*1000}]] |" "| tt 27 C | [format %.0f [expr {$d0*1000+1}]] |"] $rep]
+set n [llength [sweep::report_diff $rep $stale]]
+figure damage_report_stale $n count "= 1 differing line (one DRV changed by 1 mV)"
+check [expr {$n == 1}] "report_stale: a DRV changed by 1 mV in the committed report is found ($n line)"
+set tm [regsub -line {^Run time: .*$} $rep "Run time: 99999 s with JOBS=7 (printed only)"]
+set n [llength [sweep::report_diff $rep $tm]]
+figure damage_report_time $n count "= 0 (only the run time changed: not compared)"
+check [expr {$n == 0 && $tm ne $rep}] "report_time: a different run time is no difference"
+finish
