@@ -99,12 +99,19 @@ namespace eval spec {
     set S(rc_met1_rpsq)   {min 0.105 nom 0.125 max 0.145}
 
     # ---- lib (characterisation) ------------------------------------------------------------
-    set S(char_cons_slews) {0.01 0.05 0.2 0.35 0.5 0.75 1.0 1.5} ;# D and CK slews of setup/hold/min_pulse_width tables, ns (issue 6 item 3; make cons_interp: 17 of 658 points between the indices still 1.0-1.6x the resim limit, reports/cons_interp.md)
+    # Setup/hold tables: index_1 = D transition (char_cons_slews_d), index_2 = CK transition
+    # (char_cons_slews_ck); min_pulse_width tables: CK transition (char_cons_slews_ck). Issue 6 item 3:
+    # the 8-index grid {0.01 0.05 0.2 0.35 0.5 0.75 1.0 1.5} missed direct simulations between its
+    # indices by up to 1.6x the 5 % / 2 ps limit (make cons_interp, 17 of 658 points), in the D
+    # intervals 0.05-0.2 and 0.5-0.75 and the CK intervals 0.01-0.05, 0.05-0.2, 0.5-0.75 and 1-1.5;
+    # each of those is halved here (the error of a smooth curve falls as the interval squared).
+    set S(char_cons_slews_d)  {0.01 0.05 0.1 0.2 0.35 0.5 0.625 0.75 1.0 1.5}
+    set S(char_cons_slews_ck) {0.01 0.03 0.05 0.1 0.2 0.35 0.5 0.625 0.75 1.0 1.25 1.5}
     set S(char_cons_load)  0.002           ;# Q load while bisecting constraints, pF
     set S(char_degrade)    0.10            ;# constraint criterion: CK->Q pushed out by 10 % (or wrong Q)
-    set S(char_cons_res_ns) 0.0005         ;# search stops below this bracket, ns (0.5 ps: 4x below the 2 ps interpolation and cross-check limit; 0.1 ps cost 30 % more simulations, too much for CI on 2 cores with 8x8 tables)
+    set S(char_cons_res_ns) 0.0005         ;# search stops below this bracket, ns (0.5 ps: 4x below the 2 ps interpolation and cross-check limit; 0.1 ps cost 30 % more simulations, too much for CI on 2 cores with 10x12 tables)
     # issue 6 items 3 and 5 (H1): constraint / pulse-width search
-    set S(char_cons_bracket_ns) 0.002      ;# first search bracket +- around the neighbours' extrapolation, ns (widens x4)
+    set S(char_cons_bracket_ns) 0.001      ;# first search bracket +- around the neighbours' extrapolation, ns (widens x4)
     set S(char_mpw_min_ns) 0.001           ;# narrowest CK pulse tried (runt below the ramp time); passing here = a bound, ns
 
     # ---- cross-check bands (gate 07, scripts/xcheck.tcl; issue 6 items 2, 3 and 5) -----------------

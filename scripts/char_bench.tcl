@@ -5,7 +5,9 @@
 #   - inputs are ideal linear ramps; a Liberty slew s (slew_lo..slew_hi of vdd) is a 0..100 % ramp
 #     of s / (slew_hi - slew_lo); a transition is placed by its delay_th (50 %) time.
 #   - delays: input delay_th crossing to output delay_th crossing; transitions slew_lo..slew_hi.
-#   - transient: max step = (event window) / 300, .option trtol=1 reltol=1e-4 (toolchain.md).
+#   - transient: max step = (event window) / 300, .option trtol=1 reltol=1e-4 klu (toolchain.md).
+#   - edges that only set a state (init edges of the constraint and pulse benches) have the fastest
+#     table slew, so the deck is not as long as the slowest ramp requires (issue 6 item 3: CI time).
 #   - supplies VPWR and VPB at vdd, VGND and VNB at 0; the DUT is `.subckt ret_msff CK D Q VGND
 #     VNB VPB VPWR` from the netlist given (CDL or the extracted R+C netlist).
 #   - one run folder per task, `set num_threads=1` in its .spiceinit.
@@ -30,6 +32,7 @@ proc cb::init {repo netlist corner temp rundir} {
     set C(lo)      [spec::get slew_lo]
     set C(hi)      [spec::get slew_hi]
     set C(th)      [spec::get delay_th]
+    set C(slew_min) [tcl::mathfunc::min {*}[spec::get char_slews]]
     set C(models)  [file normalize [file join $repo build models $corner.spice]]
     set C(netlist) [file normalize $netlist]
     set C(rundir)  [file normalize $rundir]
@@ -80,7 +83,10 @@ proc cb::deck {title srcs load tstop tmax meas {opts ""}} {
     set L {}
     lappend L "* $title" "* netlist: $C(netlist)"
     lappend L ".include \"$C(models)\"" ".include \"$C(dut)\"" ".temp $C(temp)"
-    lappend L ".option trtol=1 reltol=1e-4 $opts"
+    # klu: ngspice's KLU sparse solver; on the R+C netlist (165 R, 207 C) it factors 2.4x faster than
+    # the default (Sparse 1.3) with the same answers (issue 6 item 3: measured on 4 constraint searches,
+    # every value equal to 0.01 ps)
+    lappend L ".option trtol=1 reltol=1e-4 klu $opts"
     lappend L "VPWR vpwr 0 $C(vdd)" "VPB vpb 0 $C(vdd)" "VGND vgnd 0 0" "VNB vnb 0 0"
     # a source is {v0 transitions} (whole ramps) or {raw PWL-TEXT}
     foreach {n k} {VCK ck VD d} {
@@ -224,15 +230,17 @@ proc cb::cons_sim {dir name kind dedge sd sc off c} {
     set V $C(vdd)
     set rd [ramp $sd]; set rc [ramp $sc]
     set win [expr {$rd + $rc + 0.5}]
-    set T [expr {$rc + 2.0*$rd + 1.0 + 60.0*$c}]
+    # the init edges only set the state: fastest table slew; phase Ti after them
+    set ri [ramp $C(slew_min)]
+    set Ti [expr {2.0*$rd + 1.0 + 60.0*$c}]
     set newv [expr {$dedge eq "rise" ? $V : 0}]
     set oldv [expr {$dedge eq "rise" ? 0 : $V}]
-    # CK: init edge at T1, fall at T2, test edge at tck
-    set t1 [expr {1.0 + $rc/2}]
-    set t2 [expr {$t1 + $T}]
+    # CK: init edge at t1, fall at t2, test edge (slew sc) at tck
+    set t1 [expr {0.2 + $ri/2}]
+    set t2 [expr {$t1 + $Ti}]
     set span [expr {$rd + $rc + 1.0}]   ;# largest |offset| the bench allows
-    set tck [expr {$t2 + $T + $span}]
-    set ck [list [list $t1 $V $rc] [list $t2 0 $rc] [list $tck $V $rc]]
+    set tck [expr {$t2 + $Ti + $span}]
+    set ck [list [list $t1 $V $ri] [list $t2 0 $ri] [list $tck $V $rc]]
     if {$kind eq "setup"} {
         # Q starts old: D = old at the init edge
         set qinit $oldv; set qwant $newv
@@ -241,16 +249,17 @@ proc cb::cons_sim {dir name kind dedge sd sc off c} {
     } else {
         # Q starts at new (= !old): D = new at init edge, goes to old while CK low, back to new off after CK^
         set qinit $newv; set qwant $oldv
-        set d [list [list [expr {$t2 + $T/2.0}] $oldv $rd] [list [expr {$tck + $off}] $newv $rd]]
+        set d [list [list [expr {$t2 + $Ti/2.0}] $oldv $rd] [list [expr {$tck + $off}] $newv $rd]]
         set dv0 $newv
     }
-    set tstop [expr {$tck + $span + $T}]
+    # Q has switched within the CK ramp + 0.5 ns; D moves at the latest span after CK
+    set tstop [expr {$tck + $span + 1.0 + 60.0*$c}]
     set vth [fmt [expr {$C(th)*$V}]]
     set qe [expr {$qwant > 0 ? "rise" : "fall"}]
     set td [fmt [expr {$tck - $rc/2 - 0.001}]]n
     set m [list ".meas tran dq trig v(ck) val=$vth rise=1 td=$td targ v(q) val=$vth $qe=1 td=$td" \
                ".meas tran qend find v(q) at=[fmt [expr {$tstop - 0.01}]]n" \
-               ".meas tran qini find v(q) at=[fmt [expr {$t2 + $T*0.9}]]n"]
+               ".meas tran qini find v(q) at=[fmt [expr {$t2 + $Ti*0.9}]]n"]
     set deck [deck "ret_msff $kind D$dedge sd=$sd sc=$sc off=$off" [dict create ck [list 0 $ck] d [list $dv0 $d]] $c $tstop [expr {$win/300.0}] $m]
     set R [run $dir $name $deck]
     if {abs([dict get $R qini] - $qinit) > 0.1*$V} { error "cons bench: Q did not start at $qinit ($dir/$name)" }
@@ -345,12 +354,17 @@ proc cb::cons_test {dir kind dedge sd sc c lim off} {
 # with D far away), n (sims), lo (failing end of the final bracket).
 # pred: the expected answer (a neighbouring point's, or the table's interpolation), searched first
 # within pred +- bracket; "" = the whole range the bench allows (+-span).
-proc cb::cons {dir kind dedge sd sc c degrade res {pred ""} {bracket 0.01}} {
+# ref: the reference CK->Q when already simulated with this point's deck; "" = run it.
+proc cb::cons {dir kind dedge sd sc c degrade res {pred ""} {bracket 0.01} {ref ""}} {
     variable C
     set rd [ramp $sd]; set rc [ramp $sc]
     set span [expr {$rd + $rc + 1.0}]
-    lassign [cons_sim $dir ref $kind $dedge $sd $sc $span $c] ok ref
-    if {!$ok || $ref eq ""} { error "cons $kind $dedge: reference run fails ($dir)" }
+    set nref 0
+    if {$ref eq ""} {
+        lassign [cons_sim $dir ref $kind $dedge $sd $sc $span $c] ok ref
+        if {!$ok || $ref eq ""} { error "cons $kind $dedge: reference run fails ($dir)" }
+        set nref 1
+    }
     set lim [expr {(1.0+$degrade)*$ref}]
     if {$pred eq ""} { set lo [expr {-$span}]; set hi $span } else {
         set lo [expr {$pred - $bracket}]; set hi [expr {$pred + $bracket}]
@@ -358,13 +372,16 @@ proc cb::cons {dir kind dedge sd sc c degrade res {pred ""} {bracket 0.01}} {
     set r [search [list cb::cons_test $dir $kind $dedge $sd $sc $c $lim] $lo $hi [expr {-$span}] $span $res \
                [list $span 1 [expr {$ref - $lim}]]]
     if {[dict get $r bound]} { error "cons $kind $dedge: offset -$span still passes ($dir)" }
-    return [dict create value [dict get $r value] ref $ref n [expr {[dict get $r n] + 1}] lo [dict get $r lo]]
+    return [dict create value [dict get $r value] ref $ref n [expr {[dict get $r n] + $nref}] lo [dict get $r lo]]
 }
 
 # A whole constraint table (kind, D edge): D slews sds (index_1) x CK slews scs (index_2), in
 # one process so that each point's search is bracketed from its computed neighbours: the first
 # point searches the whole range; along the first line the previous two extrapolate linearly;
-# inside, v(i-1,j) + v(i,j-1) - v(i-1,j-1). Each point has its own folder p<i>_<j>.
+# inside, v(i-1,j) + v(i,j-1) - v(i-1,j-1). Each point has its own folder p<i>_<j> and its own
+# reference run: the reference CK->Q does not depend on the D slew, but its deck's step does
+# (window/300), and a reference from another point's deck moved a hold entry by 1.5 ps (hold rise
+# at D 1.5 / CK 0.05 ns: the reference differed by 0.13 ps, and CK->Q rises slowly there).
 # Returns a list of {i j result}.
 proc cb::cons_table {dir kind dedge sds scs c degrade res bracket} {
     set out {}
@@ -423,30 +440,34 @@ proc cb::mpw_sim {dir name level sc w c {dv 1}} {
     set V $C(vdd)
     if {abs($C(th) - 0.5) > 1e-9} { error "mpw bench assumes delay_th = 0.5" }
     set rc [ramp $sc]
-    set T [expr {$rc + 1.0 + 60.0*$c}]
+    # init edges and D: fastest table slew (they only set the state); T1 after each, and the
+    # pulse's first ramp starts T1 after the last of them
+    set ri [ramp $C(slew_min)]
+    set T1 [expr {$ri + 1.0 + 60.0*$c}]
     set win [expr {$rc + 0.5}]
     set vth [fmt [expr {$C(th)*$V}]]
-    set t1 [expr {1.0 + $rc/2}]
+    set t1 [expr {0.2 + $ri/2}]
     # init edge (D=0 -> Q=0) at t1
-    set pts [list 0 0 [expr {$t1 - $rc/2}] 0 [expr {$t1 + $rc/2}] $V]
-    set td0 [expr {$t1 + $T/2.0}]
+    set pts [list 0 0 [expr {$t1 - $ri/2}] 0 [expr {$t1 + $ri/2}] $V]
+    set td0 [expr {$t1 + $T1/2.0}]
     if {$level eq "high"} {
         # CK falls at t2, D rises, then the high pulse at tp
-        set t2 [expr {$t1 + $T}]
-        lappend pts [expr {$t2 - $rc/2}] $V [expr {$t2 + $rc/2}] 0
-        set td0 [expr {$t2 + $T/2.0}]
-        set tp [expr {$t2 + $T}]
+        set t2 [expr {$t1 + $T1}]
+        lappend pts [expr {$t2 - $ri/2}] $V [expr {$t2 + $ri/2}] 0
+        set td0 [expr {$t2 + $T1/2.0}]
+        set tp [expr {$t2 + $T1 + $rc/2}]
         lappend pts {*}[pulse_pts $tp $w $rc 0 $V]
         set tm $tp
     } else {
         # CK stays high; D rises while CK is high; the low pulse at tp, CK^ at tp+w
-        set tp [expr {$t1 + $T}]
+        set tp [expr {$t1 + $T1 + $rc/2}]
         lappend pts {*}[pulse_pts $tp $w $rc $V 0]
         set tm [expr {$tp + $w}]
     }
     set ckpwl {}
     foreach {t v} $pts { lappend ckpwl "[fmt $t]n" [fmt $v] }
-    set tstop [expr {$tm + $w + 2*$T}]
+    # after the pulse's last edge: its ramp and Q's settling
+    set tstop [expr {$tp + $w + $rc/2 + 2*$T1}]
     set td [fmt [expr {$tm - $rc/2 - 0.001}]]n
     set qe [expr {$dv ? "rise" : "fall"}]
     set m [list ".meas tran dq trig v(ck) val=$vth rise=1 td=$td targ v(q) val=$vth $qe=1 td=$td" \
@@ -454,7 +475,7 @@ proc cb::mpw_sim {dir name level sc w c {dv 1}} {
     # CK from its points (cb::pwl takes whole ramps only); D starts at !dv (the init edge stores it)
     set d0 [expr {$dv ? 0 : $V}]; set d1 [expr {$dv ? $V : 0}]
     set deck [deck "ret_msff mpw $level sc=$sc w=$w D=$dv" [dict create ck [list raw "PWL([join $ckpwl { }])"] \
-                  d [list $d0 [list [list $td0 $d1 $rc]]]] $c $tstop [expr {$win/300.0}] $m]
+                  d [list $d0 [list [list $td0 $d1 $ri]]]] $c $tstop [expr {$win/300.0}] $m]
     set R [run $dir $name$dv $deck]
     set ok [expr {$dv ? [dict get $R qend] > 0.9*$V : [dict get $R qend] < 0.1*$V}]
     set dq [expr {[dict exists $R dq] ? [dict get $R dq]*1e9 : ""}]

@@ -29,7 +29,8 @@
 #     to char_mpw_min_ns; pulses narrower than the ramp time are runts with the ramp's slopes, so
 #     the width is measured, not floored at the bench's ramp. An entry for which even
 #     char_mpw_min_ns passes is an upper bound and the Liberty says so in a comment.
-#   constraint and pulse-width tables use their own index, spec char_cons_slews (chosen by the
+#   constraint tables use their own indices, spec char_cons_slews_d (D) and char_cons_slews_ck (CK;
+#     also the min_pulse_width tables) (chosen by the
 #     interpolation study, make cons_interp -> reports/cons_interp.md).
 #   pin capacitance: charge into the pin over a full transition / vdd (CK: edges where Q does not
 #     change; D: with CK low, master transparent), at CK/D slew report_slew, load char_loads[0].
@@ -94,7 +95,7 @@ proc taskkey {{study 0}} {
     if {![info exists ::TASKKEY($study)]} {
         set k [list $::corner $::temp [crc [canon_text $::netlist]]  [filecrc [file join $::REPO scripts char_bench.tcl]]  [filecrc [file join $::REPO build models $::corner.spice]]]
         set keys {vdd slew_lo slew_hi delay_th char_cons_load char_degrade char_cons_res_ns char_cons_bracket_ns char_mpw_min_ns}
-        if {!$study} { lappend keys char_slews char_loads char_cons_slews report_slew }
+        if {!$study} { lappend keys char_slews char_loads char_cons_slews_d char_cons_slews_ck report_slew }
         foreach s $keys { lappend k $s [spec::get $s] }
         set ::TASKKEY($study) $k
     }
@@ -143,14 +144,14 @@ if {$ti >= 0} {
     set dir [file join $rundir [join $dname _]]
     file delete -force $dir
     set slews [spec::get char_slews]; set loads [spec::get char_loads]
-    set cons  [spec::get char_cons_slews]
+    set consd [spec::get char_cons_slews_d]; set consk [spec::get char_cons_slews_ck]
     set deg   [spec::get char_degrade]; set res [spec::get char_cons_res_ns]
     set cl    [spec::get char_cons_load]; set brk [spec::get char_cons_bracket_ns]
     if {[catch {
         switch -- [lindex $task 0] {
             ckq    { lassign $task - i j; set r [cb::ckq $dir [lindex $slews $i] [lindex $loads $j]] }
-            cons   { lassign $task - kind e; set r [cb::cons_table $dir $kind $e $cons $cons $cl $deg $res $brk] }
-            mpw    { lassign $task - lvl; set r [cb::mpw_row $dir $lvl $cons $cl $deg $res $brk [spec::get char_mpw_min_ns]] }
+            cons   { lassign $task - kind e; set r [cb::cons_table $dir $kind $e $consd $consk $cl $deg $res $brk] }
+            mpw    { lassign $task - lvl; set r [cb::mpw_row $dir $lvl $consk $cl $deg $res $brk [spec::get char_mpw_min_ns]] }
             conspt { lassign $task - kind e sd sc pred; set r [cb::cons $dir $kind $e $sd $sc $cl $deg $res $pred $brk] }
             mpwpt  { lassign $task - lvl sc pred; set r [cb::mpw $dir $lvl $sc $cl $deg $res $pred $brk [spec::get char_mpw_min_ns]] }
             leak   { lassign $task - ck d q; set r [cb::leak $dir $ck $d $q] }
@@ -205,7 +206,7 @@ set t_start [clock milliseconds]
 cb::init $REPO $netlist $corner $temp $rundir
 
 set slews [spec::get char_slews]; set loads [spec::get char_loads]
-set cons  [spec::get char_cons_slews]
+set consd [spec::get char_cons_slews_d]; set consk [spec::get char_cons_slews_ck]
 # the longest tasks first: the constraint tables (one kind and D edge each; every point's search
 # bracketed from its neighbours' answers), the pulse-width rows (one level, every CK slew), then
 # the CK->Q points and the leakage states
@@ -277,7 +278,7 @@ if {[llength $::failed]} {
 # ---------------------------------------------------------------------------------------------
 # figures
 proc f6 {x} { format %.6g $x }
-set ns [llength $slews]; set nl [llength $loads]; set nc [llength $cons]
+set ns [llength $slews]; set nl [llength $loads]; set nd [llength $consd]; set nk [llength $consk]
 set V $vdd
 foreach k {cell_rise cell_fall rise_transition fall_transition q_rise_power q_fall_power} { set T($k) {} }
 set ck_rise {}; set ck_fall {}; set d_rise {}; set d_fall {}
@@ -312,9 +313,9 @@ foreach p {CK D} { set cap($p) [expr {($cap($p,rise) + $cap($p,fall))/2.0}] }
 # constraints: table[i][j] = i: D slew, j: CK slew
 foreach kind {setup hold} { foreach e {rise fall} {
     set tb {}
-    for {set i 0} {$i < $nc} {incr i} {
+    for {set i 0} {$i < $nd} {incr i} {
         set row {}
-        for {set j 0} {$j < $nc} {incr j} { lappend row [dict get $R([list cons $kind $e $i $j]) value] }
+        for {set j 0} {$j < $nk} {incr j} { lappend row [dict get $R([list cons $kind $e $i $j]) value] }
         lappend tb $row
     }
     set CT($kind,$e) $tb
@@ -322,10 +323,10 @@ foreach kind {setup hold} { foreach e {rise fall} {
 foreach lvl {high low} {
     set MPW($lvl) {}
     set MPWB($lvl) {}
-    for {set i 0} {$i < $nc} {incr i} {
+    for {set i 0} {$i < $nk} {incr i} {
         set r $R([list mpw $lvl $i])
         lappend MPW($lvl) [dict get $r value]
-        if {[dict get $r bound]} { lappend MPWB($lvl) [lindex $cons $i] }
+        if {[dict get $r bound]} { lappend MPWB($lvl) [lindex $consk $i] }
     }
 }
 set leaks {}; set lsum 0.0
@@ -373,7 +374,7 @@ append L "   setup/hold/min_pulse_width: search (bracketed from the neighbouring
 append L "   pulse width to a bracket of [expr {[spec::get char_cons_res_ns]*1000}] ps; the value is the bracket's passing end;\n"
 append L "   criterion: CK->Q pushed out by [expr {round([spec::get char_degrade]*100)}] % over the reference (or Q wrong), Q load [spec::get char_cons_load] pF.\n"
 append L "   Constraint tables: index_1 = D transition, index_2 = CK transition; they and the min_pulse_width tables\n"
-append L "   (CK transition) have their own index (spec char_cons_slews; interpolation study: reports/cons_interp.md).\n"
+append L "   (CK transition) have their own indices (spec char_cons_slews_d, char_cons_slews_ck; interpolation study: reports/cons_interp.md).\n"
 append L "   min_pulse_width: measured down to [f6 [spec::get char_mpw_min_ns]] ns (runt pulses below the ramp time, see the comment at the table). */\n"
 append L "library (\"$libname\") {\n"
 append L "    technology (\"cmos\");\n"
@@ -395,10 +396,10 @@ append L "    default_fanout_load : 1;\n    default_input_pin_cap : 0;\n    defa
 append L "    default_cell_leakage_power : 0;\n    default_leakage_power_density : 0;\n"
 append L "    voltage_map (\"VPWR\", [f6 $vdd]);\n    voltage_map (\"VPB\", [f6 $vdd]);\n    voltage_map (\"VGND\", 0);\n    voltage_map (\"VNB\", 0);\n"
 append L "    lu_table_template (\"del_7x7\") {\n        variable_1 : input_net_transition;\n        variable_2 : total_output_net_capacitance;\n        index_1([idx $slews]);\n        index_2([idx $loads]);\n    }\n"
-# constraint and pulse-width tables: their own index (spec char_cons_slews), named by its size
-set tcons "cons_${nc}x${nc}"; set tmpw "mpw_${nc}"
-append L "    lu_table_template (\"$tcons\") {\n        variable_1 : constrained_pin_transition;\n        variable_2 : related_pin_transition;\n        index_1([idx $cons]);\n        index_2([idx $cons]);\n    }\n"
-append L "    lu_table_template (\"$tmpw\") {\n        variable_1 : related_pin_transition;\n        index_1([idx $cons]);\n    }\n"
+# constraint and pulse-width tables: their own indices (spec char_cons_slews_d / _ck), named by their sizes
+set tcons "cons_${nd}x${nk}"; set tmpw "mpw_${nk}"
+append L "    lu_table_template (\"$tcons\") {\n        variable_1 : constrained_pin_transition;\n        variable_2 : related_pin_transition;\n        index_1([idx $consd]);\n        index_2([idx $consk]);\n    }\n"
+append L "    lu_table_template (\"$tmpw\") {\n        variable_1 : related_pin_transition;\n        index_1([idx $consk]);\n    }\n"
 append L "    power_lut_template (\"pwr_7x7\") {\n        variable_1 : input_transition_time;\n        variable_2 : total_output_net_capacitance;\n        index_1([idx $slews]);\n        index_2([idx $loads]);\n    }\n"
 append L "    power_lut_template (\"pwr_7\") {\n        variable_1 : input_transition_time;\n        index_1([idx $slews]);\n    }\n"
 
@@ -445,8 +446,8 @@ foreach {tb lvl} {rise_constraint high fall_constraint low} {
         append L "${I3}   simulated, [f6 [spec::get char_mpw_min_ns]] ns, still captures) */\n"
     }
 }
-append L [tbl $I3 rise_constraint $tmpw $cons "" [list $MPW(high)]]
-append L [tbl $I3 fall_constraint $tmpw $cons "" [list $MPW(low)]]
+append L [tbl $I3 rise_constraint $tmpw $consk "" [list $MPW(high)]]
+append L [tbl $I3 fall_constraint $tmpw $consk "" [list $MPW(low)]]
 append L "${I2}}\n${I}}\n"
 # D
 append L "${I}pin (\"D\") {\n${I2}direction : \"input\";\n"
@@ -459,8 +460,8 @@ append L [tbl $I3 fall_power pwr_7 $slews "" [list $d_fall]]
 append L "${I2}}\n"
 foreach kind {setup hold} {
     append L "${I2}timing () {\n${I3}related_pin : \"CK\";\n${I3}timing_type : \"${kind}_rising\";\n"
-    append L [tbl $I3 rise_constraint $tcons $cons $cons $CT($kind,rise)]
-    append L [tbl $I3 fall_constraint $tcons $cons $cons $CT($kind,fall)]
+    append L [tbl $I3 rise_constraint $tcons $consd $consk $CT($kind,rise)]
+    append L [tbl $I3 fall_constraint $tcons $consd $consk $CT($kind,fall)]
     append L "${I2}}\n"
 }
 append L "${I}}\n"

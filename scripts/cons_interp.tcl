@@ -165,13 +165,13 @@ for {set k 0} {$k < [llength $pts]} {incr k} {
 }
 close $tsv
 
-set cons [spec::get char_cons_slews]
+set consd [spec::get char_cons_slews_d]; set consk [spec::get char_cons_slews_ck]
 set md "# Interpolation of the constraint and pulse-width tables (issue 6 item 3)\n\n"
 append md "Command: `make cons_interp` (scripts/cons_interp.tcl, -jobs $jobs; [llength $pts] points, $nsim simulations of about 1 s each;\n"
 append md "[expr {[llength $pts]-$nreuse}] points simulated in this run, [format %.0f $secs] s; the others taken from earlier runs with the same key).\n"
 append md "Liberty: [string map [list $REPO/ {}] $libf], netlist [string map [list $REPO/ {}] $netlist], $corner $temp C.\n\n"
-append md "Index of the setup_rising / hold_rising (index_1 = D transition, index_2 = CK transition) and\n"
-append md "min_pulse_width (CK transition) tables: spec `char_cons_slews` = {$cons} ns.\n\n"
+append md "Indices of the setup_rising / hold_rising tables: index_1 = D transition, spec `char_cons_slews_d` = {$consd} ns;\n"
+append md "index_2 = CK transition and the min_pulse_width tables' index, spec `char_cons_slews_ck` = {$consk} ns.\n\n"
 append md "Method: at the midpoint between consecutive indices in each direction (at every index of the\n"
 append md "other) and at every cell centre, the value is simulated directly with the Liberty's own bench\n"
 append md "and search (same decks, criterion, resolution [expr {[spec::get char_cons_res_ns]*1e3}] ps) and compared with the\n"

@@ -237,7 +237,7 @@ proc run_sta {file} {
     puts $v "module chain (CK, D, Q);\n  input CK, D;\n  output Q;\n  wire n0, n1, n2, n3;\n  assign n0 = D;"
     puts $v "  ret_msff u1 (.CK(CK), .D(D), .Q(n1));\n  ret_msff u2 (.CK(CK), .D(n1), .Q(n2));\n  ret_msff u3 (.CK(CK), .D(n2), .Q(Q));\n  tap_slice t1 ();\n  fill_slice f1 ();\nendmodule"
     close $v
-    set cons [spec::get char_cons_slews]
+    set consd [spec::get char_cons_slews_d]; set consk [spec::get char_cons_slews_ck]
     set s [open $dir/sta.tcl w]
     puts $s "read_liberty [file normalize $file]"
     puts $s "read_verilog $dir/one.v\nlink_design one"
@@ -247,10 +247,10 @@ proc run_sta {file} {
     puts $s "  set_clock_transition \$s \[get_clocks clk\]; set_load \$c \[get_ports Q\]"
     puts $s "  puts \"RB ckq \$s \$c \[get_property \$e_ckq delay_max_rise\] \[get_property \$e_ckq delay_max_fall\]\" } }"
     puts $s "set_load [lindex $loads 0] \[get_ports Q\]"
-    puts $s "foreach sd {$cons} { foreach sc {$cons} {"
+    puts $s "foreach sd {$consd} { foreach sc {$consk} {"
     puts $s "  set_clock_transition \$sc \[get_clocks clk\]; set_input_transition \$sd \[get_ports D\]"
     puts $s "  foreach e \[get_timing_edges -from u1/CK -to u1/D\] { puts \"RB \[lindex \[get_property \$e full_name\] end\] \$sd \$sc \[get_property \$e delay_max_rise\] \[get_property \$e delay_max_fall\]\" } } }"
-    puts $s "foreach sc {$cons} { set_clock_transition \$sc \[get_clocks clk\]"
+    puts $s "foreach sc {$consk} { set_clock_transition \$sc \[get_clocks clk\]"
     puts $s "  foreach e \[get_timing_edges -from u1/CK -to u1/CK\] { puts \"RB mpw \$sc \[get_property \$e delay_max_rise\] \[get_property \$e delay_max_fall\]\" } }"
     puts $s "foreach p {CK D} { puts \"RB cap \$p \[get_property \[get_lib_pins $lname/ret_msff/\$p\] capacitance\]\" }"
     # the chain under the spec SDC
@@ -310,7 +310,6 @@ proc run_sta {file} {
             }
             setup - hold {
                 lassign $w k sd sc r fl
-                set i [lsearch -exact -real $cons $sd]; set j [lsearch -exact -real $cons $sc]
                 foreach {got e} [list $r rise $fl fall] {
                     set t $CT($k,$e)
                     set ii [lsearch -exact -real [dict get $t index_1] $sd]; set jj [lsearch -exact -real [dict get $t index_2] $sc]

@@ -53,36 +53,7 @@ source $::REPO/scripts/ret_lib.tcl
 set bal [spec::get ret_balance_mv]; set agr [spec::get ret_agree_mv]; set rmv [spec::get ret_res_mv]
 set corners [spec::get ci_corners]
 
-# one case: run JUDGE (a command prefix taking the data), want PASS or FAIL; for FAIL, PAT (glob) must
-# match at least one reason and every reason must match PAT or one of ALSO
-proc jcase {name judge data want {pat ""} {also {}}} {
-    if {[catch {{*}$judge $data} j]} {
-        puts "case $name: TEST ERROR: the judge threw: $j"
-        figure damage_$name 0 bool "= 1 (the judge threw: test error)"
-        check 0 "$name: TEST ERROR: the judge threw ($j)"
-        return
-    }
-    set whys [dict get $j why]
-    set got [expr {[dict get $j ok] ? "PASS" : "FAIL"}]
-    if {$want eq "PASS"} {
-        set good [expr {$got eq "PASS"}]
-        set say "must PASS"
-    } else {
-        set hit [llength [lsearch -all -glob $whys $pat]]
-        set stray {}
-        foreach w $whys {
-            if {[string match $pat $w]} continue
-            set allowed 0
-            foreach a $also { if {[string match $a $w]} { set allowed 1 } }
-            if {!$allowed} { lappend stray $w }
-        }
-        set good [expr {$got eq "FAIL" && $hit > 0 && ![llength $stray]}]
-        set say "must FAIL for '$pat'[expr {[llength $stray] ? " (other reasons: [join $stray {; }])" : ""}]"
-    }
-    puts "case $name: judge $got ([join $whys {; }])"
-    figure damage_$name [expr {$good ? 1 : 0}] bool "= 1 ($say)"
-    check $good "$name: judge says $got, $say"
-}
+proc jcase {name judge data want {pat ""} {also {}}} { judge_case $name $judge $data $want $pat $also }
 
 # ==== A. the whole gate on damaged copies of the real results
 make_target retention

@@ -33,32 +33,7 @@ set f [open $::REPO/build/sweep/results.tcl]; set R [read $f]; close $f
 set agr [spec::get ret_agree_mv]; set rmv [spec::get ret_res_mv]; set fine [spec::get sweep_fine_mv]
 set suv [spec::get sweep_settle_uv]
 
-proc jcase {name data want {pat ""} {also {}}} {
-    if {[catch {sweep::judge $data} j]} {
-        figure damage_$name 0 bool "= 1 (the judge threw: test error)"
-        check 0 "$name: TEST ERROR: the judge threw ($j)"
-        return
-    }
-    set whys [dict get $j why]
-    set got [expr {[dict get $j ok] ? "PASS" : "FAIL"}]
-    if {$want eq "PASS"} {
-        set good [expr {$got eq "PASS"}]
-        set say "must PASS[expr {$good ? "" : " (reasons: [join [lrange $whys 0 2] {; }])"}]"
-    } else {
-        set hit [llength [lsearch -all -glob $whys $pat]]
-        set stray {}
-        foreach w $whys {
-            if {[string match $pat $w]} continue
-            set ok 0
-            foreach a $also { if {[string match $a $w]} { set ok 1 } }
-            if {!$ok} { lappend stray $w }
-        }
-        set good [expr {$got eq "FAIL" && $hit > 0 && ![llength $stray]}]
-        set say "must FAIL for '$pat'[expr {[llength $stray] ? " (other reasons: [join $stray {; }])" : ""}][expr {$got eq "PASS" ? " (it passed)" : ""}]"
-    }
-    figure damage_$name [expr {$good ? 1 : 0}] bool "= 1 ($say)"
-    check $good "$name: $say, got $got"
-}
+proc jcase {name data want {pat ""} {also {}}} { judge_case $name sweep::judge $data $want $pat $also }
 
 jcase undamaged $R PASS
 # a valid point with a lose run, and an invalid one (if any)

@@ -29,6 +29,37 @@ proc make_target {args} {
     if {$rc} { puts $out; puts "FAIL: make $args (exit $rc)"; exit 1 }
     return $out
 }
+# One damage case of a judge (a command prefix taking DATA, returning dict ok, why): want PASS or
+# FAIL; for FAIL, PAT (glob) must match at least one reason and every reason must match PAT or one
+# of ALSO. A judge that throws is a test error, never a catch.
+proc judge_case {name judge data want {pat ""} {also {}}} {
+    if {[catch {{*}$judge $data} j]} {
+        puts "case $name: TEST ERROR: the judge threw: $j"
+        figure damage_$name 0 bool "= 1 (the judge threw: test error)"
+        check 0 "$name: TEST ERROR: the judge threw ($j)"
+        return
+    }
+    set whys [dict get $j why]
+    set got [expr {[dict get $j ok] ? "PASS" : "FAIL"}]
+    if {$want eq "PASS"} {
+        set good [expr {$got eq "PASS"}]
+        set say "must PASS[expr {$good ? "" : " (reasons: [join [lrange $whys 0 2] {; }])"}]"
+    } else {
+        set hit [llength [lsearch -all -glob $whys $pat]]
+        set stray {}
+        foreach w $whys {
+            if {[string match $pat $w]} continue
+            set allowed 0
+            foreach a $also { if {[string match $a $w]} { set allowed 1 } }
+            if {!$allowed} { lappend stray $w }
+        }
+        set good [expr {$got eq "FAIL" && $hit > 0 && ![llength $stray]}]
+        set say "must FAIL for '$pat'[expr {[llength $stray] ? " (other reasons: [join $stray {; }])" : ""}][expr {$got eq "PASS" ? " (it passed)" : ""}]"
+    }
+    puts "case $name: judge $got ([join [lrange $whys 0 5] {; }])"
+    figure damage_$name [expr {$good ? 1 : 0}] bool "= 1 ($say)"
+    check $good "$name: judge says $got, $say"
+}
 proc finish {} {
     if {[llength $::T_FAILS]} { puts "FAIL: [join $::T_FAILS {; }]"; exit 1 }
     if {$::T_UNMET} { puts "UNMET: $::T_UNMET figure(s) not met yet (listed in unmet.tsv)"; exit 3 }

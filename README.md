@@ -59,7 +59,7 @@ simulations between their indices, `reports/cons_interp.md`).
 | `04_function` | ngspice on the R+C netlist at tt and ss equals Icarus on the Verilog model, cycle by cycle |
 | `05_liberty` | OpenSTA reads the Liberty with no warning, values read back, a small netlist timed under the spec's SDC |
 | `06_consistency_lef`, `06_consistency_lib` | committed LEF/.mag equal the regenerated ones, LEF pins on their shapes; committed Liberty within 1 % / 0.5 ps of the regenerated one; Verilog specify = Liberty |
-| `07_crosscheck` | every Liberty entry type against benches that share no code or number with the writer (`scripts/xcheck.tcl`, each deck in its own folder): delay and transition (report point 5 % / 2 ps, table corners, inverter-driven benches), setup and hold at table points (within 5 % / 2 ps of a direct scan) and at the centres of the table cells (their bilinear interpolation against a direct scan: written to `build/xcheck/tt/interp.tcl` and judged as the unmet-list figure "constraint tables interpolation", 1.80 x the 5 % / 2 ps limit now), min_pulse_width (the cell works at the Liberty's width, high and low, D = 0 and 1; a measured entry also near the cell's own limit), pin capacitance by AC admittance in four bias states, leakage per state by DC operating point, internal power per arc and edge (Q rise and fall each, and their difference); leakage at vret by an operating point on the C-only netlist against the retention bench. A deck whose text and included netlist and models equal one already simulated takes that run's outputs from `build/xcheck/cache/` (12_damage_xcheck evaluates its damaged copies on gate 07's decks that way) |
+| `07_crosscheck` | every Liberty entry type against benches that share no code or number with the writer (`scripts/xcheck.tcl`, each deck in its own folder): delay and transition (report point 5 % / 2 ps, table corners, inverter-driven benches), setup and hold at table points (within 5 % / 2 ps of a direct scan) and at the centres of the table cells (their bilinear interpolation against a direct scan: written to `build/xcheck/tt/interp.tcl` and judged as the deliverable figure "constraint tables interpolation", <= 1.00 x the 5 % / 2 ps limit; `make cons_interp` checks all 1290 midpoints and centres of the 10 x 12 tables: worst 0.91 x, `reports/cons_interp.md`), min_pulse_width (the cell works at the Liberty's width, high and low, D = 0 and 1; a measured entry also near the cell's own limit), pin capacitance by AC admittance in four bias states, leakage per state by DC operating point, internal power per arc and edge (Q rise and fall each, and their difference); leakage at vret by an operating point on the C-only netlist against the retention bench. A deck whose text and included netlist and models equal one already simulated takes that run's outputs from `build/xcheck/cache/` (12_damage_xcheck evaluates its damaged copies on gate 07's decks that way) |
 | `08_retention` | DRV0/DRV1 at exactly the CI corners by both methods: found and inside the search range, resolution and hold convergence within `ret_res_mv`, agreement, balance within the margin, `vret` equal to the spec's rule (worst DRV + 100 mV rounded up to 50 mV), leakage at 1.8 V and `vret` by a DC supply sweep from the written state (every point keeps the state) |
 | `08_sweep` | the 15-point sweep (issue 7): 15 points x 2 states x 2 clock levels present, 1 mV resolution and brackets, each DRV equal to its own trace, method 2 agreement at every point where it is valid (settled nodes), the closed loops hold at vdd, the DC netlist equals the R+C one at tt 27 C, the tt 27 C bisections; `reports/sweep.md` equal to the report the results regenerate (run-time line excepted) |
 | `08_datasheet` | the mismatch spread (draws applied, repeatable, method-2 re-check) and the committed datasheet equal to the regenerated one |

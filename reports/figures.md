@@ -23,7 +23,7 @@ ramp takes (hi - lo) / (90 - 10) of report_slew (column "CK, D slew").
 
 | cell | Liberty | slew thresholds | CK, D slew ns | CK->Q rise ps | CK->Q fall ps | setup D rise ps | setup D fall ps | hold D rise ps | hold D fall ps |
 |---|---|---|---|---|---|---|---|---|---|
-| ret_msff | estray_canary__tt_027C_1v80 | 10-90 % | 0.0500 | 321.6 | 303.9 | -19.1 | 167.6 | 60.1 | -8.0 |
+| ret_msff | estray_canary__tt_027C_1v80 | 10-90 % | 0.0500 | 321.6 | 303.9 | -19.3 | 168.0 | 60.1 | -7.9 |
 | sky130_fd_sc_hd__dfxtp_1 | sky130_fd_sc_hd__tt_025C_1v80 | 20-80 % | 0.0375 | 290.9 | 284.0 | 53.3 | 109.0 | -30.7 | -52.1 |
 
 Ours at tt 27 C 1.8 V, the kit's Liberty at tt 25 C 1.8 V.
@@ -43,7 +43,7 @@ cross-checked by `tclsh tests/07_crosscheck.tcl`:
 
 ## Leakage
 
-Liberty (all 8 states of CK, D, Q, 1.8 V, tt 27 C): mean 18.51 pW (`make lib`, cell_leakage_power).
+Liberty (all 8 states of CK, D, Q, 1.8 V, tt 27 C): mean 18.49 pW (`make lib`, cell_leakage_power).
 
 Retention bench (state written, D opposite, CK = VPWR; `make retention`, build/retention/run/results.tcl):
 
@@ -80,7 +80,7 @@ Methods, hold times and the longer-hold study: reports/retention.md.
 | magic_drc_count | 0 |
 | lvs_final | Circuits match uniquely. |
 | sta_setup_wns | 7.5978 |
-| sta_hold_wns | 0.2804 |
+| sta_hold_wns | 0.2790 |
 | sta_slew_viol | 0 |
 | sta_cap_viol | 0 |
 | sta_fanout_viol | 0 |

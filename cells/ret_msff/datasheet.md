@@ -63,6 +63,6 @@ extraction with its resistors merged (sub-ohm supply resistors put fA currents b
 
 ## Timing and energy (tt 27 C 1.8 V, CK and D slew 0.05 ns at 10-90 % of VPWR, Q load 0.002 pF)
 
-CK->Q rise 321.6 ps, fall 303.9 ps; setup D rise -19.1 ps, fall 167.6 ps; hold D rise 60.1 ps, fall -8.0 ps.
+CK->Q rise 321.6 ps, fall 303.9 ps; setup D rise -19.3 ps, fall 168.0 ps; hold D rise 60.1 ps, fall -7.9 ps.
 Energy: CK rise with Q rise 41.7 fJ, Q fall 32.7 fJ, Q unchanged 17.4 fJ; CK fall 23.2 fJ.
 Command: `make lib` (build/lib/estray_canary__tt_027C_1v80.lib and .char.tcl; the slew in the Liberty's own thresholds, as reports/figures.md).
