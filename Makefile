@@ -15,7 +15,8 @@ export PDK ?= $(shell tclsh $(REPO)/tools/spec_get.tcl kit)
 SPEC  := $(REPO)/spec.tcl
 # parallel ngspice runs of the characterisation (results do not depend on it); CI sets nproc
 JOBS  ?= 2
-CELLS := $(shell tclsh $(REPO)/tools/spec_get.tcl cells)
+# the cells whose layout views are built and gated: spec cells + canary_cells (spec cells_views)
+CELLS := $(shell tclsh $(REPO)/tools/spec_get.tcl cells_views)
 
 .PHONY: all kit models test clean unmet
 all: kit models

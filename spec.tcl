@@ -133,6 +133,13 @@ namespace eval spec {
     set S(vret_guard_mv)  100.0           ;# the rule above: vret = worst DRV + guard ...
     set S(vret_round_mv)  50.0            ;# ... rounded up to a multiple of this (gate 08 enforces it)
     set S(ds_max_lines)   70              ;# a datasheet fits one page: at most this many lines
+    # failure spread (make spread, scripts/ret_spread.tcl; gate 08_datasheet): samples per mismatch
+    # section (2 per seed, the first seeds of one fixed list) and the samples re-checked by method 2
+    # (worst, median). CI time (2 cores, issue 7 item 7): tt_mm alone took 463 s with method 1 on the
+    # R+C netlist, where one ss_mm seed took > 5 min of gmin stepping; on the DC netlist a seed takes
+    # 6 s (tt) / 9 s (ss) (ret_spread.tcl job_m1), so both sections at full count took 528 s
+    set S(spread_n)       {tt_mm 40 ss_mm 40}
+    set S(spread_recheck) {tt_mm {worst median} ss_mm {worst median}}
 
     # ---- reported figures (issue 6 item 4: reports/figures.md, datasheet; gate 08_figures) ------
     set S(fig_tol_rel)    0.005           ;# committed figures.md vs regenerated: integers equal, other numbers within 0.5 % (a 1 % error is named)
@@ -238,11 +245,48 @@ namespace eval spec {
     set S(sweep_bis_lo)     0.0            ;# V, assumed lost (no supply holds nothing)
     set S(sweep_bis_hi)     0.256          ;# V, simulated first and must keep
     set S(sweep_bis_nstep)  6              ;# (hi-lo)/2^6 = 4 mV <= ret_res_mv
+    # standby leakage per point (issue 7 item 3): VPWR + VPB current of each state at the hold level,
+    # D opposite, at vdd and at the point's VRET (vret_guard_mv / vret_round_mv rule), by an operating
+    # point of the loop-cut cell with I1's cut gate iterated onto its own fixed point V(XC) = V(N1)
+    # (at most sweep_leak_iter ops; |V(N1) - V(XC)| <= sweep_leak_fp_uv: 10 uV moves a subthreshold
+    # current by < 0.03 %). Cross-check at the CI points against make retention's closed-loop DC
+    # continuation at vdd and spec vret: within sweep_leak_xc_rel, below half of what a x2 (+100 %),
+    # a /2 (-50 %) or swapped states (state 1 / state 0 = 1.7-1.9 at tt and ss 27 C) move it
+    set S(sweep_leak_iter)   40
+    set S(sweep_leak_fp_uv)  10.0
+    set S(sweep_leak_xc_rel) 0.05
     # ngspice's BSIM4 parameter check on the kit's corner cards of nfet_01v8 bin 40 (W 0.64 um, I2N
     # of ret_msff): eta0 < 0 at ff (all three temperatures) and ss 125 C, seen by the sweep only
     lappend S(tool_benign) [list ngspice {^Warning: Eta0 = -0\.\d+ is negative\.$} \
         "BSIM4 parameter check of the kit's ff and ss corner cards of nfet_01v8 bin 40 (W 0.64 um: I2N of ret_msff, L 0.15 um): eta0 < 0 is the kit's binned value (combined/continuous/models_fet.spice nshort_model.40: eta0 -0.748 plus its L/W terms and the corner's shifts, L 0.15-0.18 um, W 0.55-1.0 um); ngspice evaluates the model as the kit defines it; seen at ff -40/27/125 C and ss 125 C by make sweep (issue 7)" \
         [dict create after {^Checking parameters for BSIM 4\.5 model \S+:nshort_model\.40$}]]
+}
+
+# ---- issue 7 item 6: the first canary cell (cells/<c>/, scripts/canary_sizing.tcl, gate 14_canary)
+# A canary is ret_msff made by its generator with only I1 changed (the paper, section IV-A: the hold-0
+# bank lowers I1's P/N, the hold-1 bank raises it). Its state is in its name: canary<s>_c<N> fails to
+# hold s first (spec::canary_state). It must fail in that state above the core at every PVT point.
+namespace eval spec {
+    variable S
+    set S(canary_core)      ret_msff
+    # canaries drawn so far. Not in `cells` until they have a Liberty (gate 05 wants every cell of
+    # `cells` in it): their layout views are built and gated through `cells_views` (make's CELLS;
+    # gates 02 03_lvs 03_pex 06_consistency_lef 09_xor), their retention through `ret_cells`.
+    set S(canary_cells)     {canary0_c2}
+    set S(cells_views)      [concat $S(cells) $S(canary_cells)]
+    lappend S(ret_cells)    {*}$S(canary_cells)
+    # DRV_s(canary) - DRV_s(core) at each of the 15 points, mV (gate 14_canary, method 1 at the hold
+    # level). 5 mV = ret_res_mv, the resolution the spec demands of every DRV: a smaller gap cannot be
+    # told from none at that resolution (method 1 measures both to sweep_fine_mv = 1 mV). Not more:
+    # I1 alone, over the generator's range (I1N <= 1.00 at I1P 0.42), gives at most 9 mV at fs 27 C
+    # (reports/canary_sizing.md: the fs and sf points are set by the latch's gain, not by I1's ratio);
+    # a gap of 2 x ret_agree_mv (20 mV, two methods each within 10 mV) needs more than I1 (issue 9).
+    # Method 2 cross-checks the order at the point between the two DRVs (sweep_canary.tcl).
+    set S(canary_margin_mv) 5.0
+}
+proc spec::canary_state {cell} {
+    if {![regexp {^canary([01])_c([2-9])$} $cell -> s n]} { error "spec: '$cell' is not a canary name (canary<0|1>_c<N>)" }
+    return $s
 }
 
 # ---- deliverables of the product (issue 5) ----------------------------------------------------
@@ -303,9 +347,8 @@ namespace eval spec {
       {figure "ret_msff DRV tt 27C" "<= 80 mV (hold level, worst state and method)" {figure ret_worst_tt <= 80}} \
       {figure "ret_msff imbalance tt -40/125C" "<= ret_balance_mv at tt -40 and 125 C" {figure sweep_imbalance_tt <= 20}} \
       {figure "ret_msff DRV tt 27C both clock levels and droops" "< 121 mV (kit dfxtp_1 on the same bench)" {figure sweep_tt27_any < 121}} \
-      {datasheet "ret_msff leakage per PVT point" "leakage at 1.8 V and at each point's VRET, the 15 points (issue 7 item 3)" {grep cells/ret_msff/datasheet.md {(?n)^## Leakage at \d+ PVT points}}} \
-      {datasheet "ret_msff spread at ss" "mismatch spread at tt and at ss (issue 7 item 3)" {grep cells/ret_msff/datasheet.md {(?n)^## Failure spread, local mismatch \(ss_mm}}} \
-      {usecase "uc1 canary above core" "the first canary fails above ret_msff in its own state at all 15 PVT points by the spec margin" {gate 14_banks}} \
+      {datasheet "ret_msff leakage per PVT point" "leakage at 1.8 V and at each point's VRET, the 15 points (issue 7 item 3)" {grep cells/ret_msff/datasheet.md {(?n)^\| corner \|.* 125 C, leakage 1\.8 V / VRET \|$}}} \
+      {datasheet "ret_msff spread at ss" "mismatch spread at tt and at ss (issue 7 item 3)" {grep cells/ret_msff/datasheet.md {(?n)^## Failure spread, local mismatch \(.*\mss_mm \d+ samples}}} \
       {usecase "uc2 bank0 monotonic" "failure voltage rises strictly with category, core lowest, every gap >= the spec margin, 15 PVT points" {gate 14_banks}} \
       {usecase "uc2 bank1 monotonic" "failure voltage rises strictly with category, core lowest, every gap >= the spec margin, 15 PVT points" {gate 14_banks}} \
       {fault "notch canary_bank0" "I1 of categories 3 and 4 swapped: caught as a notch naming both and the point" {gate 12_damage_banks}} \
@@ -322,6 +365,10 @@ namespace eval spec {
       {view "site LEF" "a committed LEF defines the library's site; OpenROAD reads it without a warning (issue 8)" {grep {lib/*.lef lib/*.tlef} {(?n)^SITE ecsite\s*$}}} \
       {view "clock pins USE CLOCK" "every clock pin USE CLOCK in the LEF, as the kit (issue 8)" {grep cells/ret_msff/ret_msff.lef {PIN CK\s+DIRECTION INPUT ;\s+USE CLOCK ;}}} \
       {view "kit-style Verilog" "zero-delay simulation without X; setuphold check with notifier; USE_POWER_PINS (issue 8)" {grep cells/ret_msff/ret_msff.v {(?n)^\s*\$setuphold\s*\(}}}
+    # use case 1's canary check (issue 7 item 6): measured by make sweep (scripts/sweep_canary.tcl),
+    # gated by tests/14_canary.tcl; the smallest gap of any canary at any point against the margin
+    lappend D [list usecase "uc1 canary above core" "the first canary fails above ret_msff in its own state at all 15 PVT points by the spec margin" \
+        [list figure canary_gap_min >= $S(canary_margin_mv)]]
     return $D
     } ::spec}]
 }

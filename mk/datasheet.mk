@@ -3,13 +3,14 @@
 #                        method-2 re-check of the worst and the median sample (scripts/ret_spread.tcl)
 #   make datasheet       build/datasheet/ret_msff/datasheet.md from the build outputs (scripts/datasheet.tcl)
 #   make datasheet_commit  copy it to cells/ret_msff/datasheet.md (the lead commits)
-# SPREAD_N samples (2 cells per seed), SPREAD_SECTIONS mismatch sections (tt_mm in CI; ss_mm optional).
+# Samples per mismatch section and the re-checked samples: spec spread_n, spread_recheck (tt_mm and
+# ss_mm; SPREAD_N=N overrides the count of every section, for a study only: the gate wants the spec's).
 .PHONY: spread datasheet datasheet_commit
 all: datasheet
 
 SPREAD_NETLIST  ?= $(BUILD)/cells/ret_msff/ret_msff.pex.spice
-SPREAD_N        ?= 40
-SPREAD_SECTIONS ?= tt_mm
+SPREAD_N        ?=
+SPREAD_SECTIONS ?= $(shell tclsh $(REPO)/tools/spec_get.tcl spread_n | tr ' ' '\n' | grep _mm)
 SPREAD_OUT      := $(BUILD)/spread
 DS_OUT          := $(BUILD)/datasheet/ret_msff/datasheet.md
 DS_LIB          := $(BUILD)/lib/$(shell tclsh $(REPO)/tools/spec_get.tcl lib_name)__$(shell tclsh $(REPO)/tools/spec_get.tcl lib_corner_ci).lib
@@ -17,7 +18,7 @@ DS_LIB          := $(BUILD)/lib/$(shell tclsh $(REPO)/tools/spec_get.tcl lib_nam
 spread: $(SPREAD_OUT)/spread.tcl
 $(SPREAD_OUT)/spread.tcl: $(SPREAD_NETLIST) $(REPO)/scripts/ret_spread.tcl $(REPO)/scripts/ret_lib.tcl $(SPEC) | models
 	@rm -f $@
-	tclsh $(REPO)/scripts/ret_spread.tcl -netlist $(SPREAD_NETLIST) -out $(SPREAD_OUT) -n $(SPREAD_N) -sections "$(SPREAD_SECTIONS)"
+	tclsh $(REPO)/scripts/ret_spread.tcl -netlist $(SPREAD_NETLIST) -out $(SPREAD_OUT) $(if $(SPREAD_N),-n $(SPREAD_N)) -sections "$(SPREAD_SECTIONS)"
 	@test -s $@
 
 datasheet: $(DS_OUT)

@@ -36,5 +36,17 @@ $(SWEEP_OUT)/results.tcl: $(BUILD)/cells/$(firstword $(RET_CELLS))/$(firstword $
 	@rm -f $@
 	JOBS=$(JOBS) tclsh $(REPO)/scripts/sweep.tcl -out $(SWEEP_OUT) -cell $(firstword $(RET_CELLS))
 	@test -s $@
+# the canaries of spec ret_cells (after the core, spec canary_cells): scripts/sweep_canary.tcl, method 1
+# at the hold level at the 15 points and the method-2 order check, against the core's results
+# (gate 14_canary); build/sweep/<canary>/results.tcl
+SWEEP_CANARIES := $(filter-out $(firstword $(RET_CELLS)),$(RET_CELLS))
+sweep: $(foreach c,$(SWEEP_CANARIES),$(SWEEP_OUT)/$(c)/results.tcl)
+define sweep_canary
+$(SWEEP_OUT)/$(1)/results.tcl: $(SWEEP_OUT)/results.tcl $(BUILD)/cells/$(1)/$(1).pex.spice $(SWEEP_DEPS) $(REPO)/scripts/sweep_canary.tcl $(REPO)/scripts/canary_lib.tcl | models
+	@rm -f $$@
+	JOBS=$(JOBS) tclsh $(REPO)/scripts/sweep_canary.tcl -cell $(1) -core $(SWEEP_OUT)
+	@test -s $$@
+endef
+$(foreach c,$(SWEEP_CANARIES),$(eval $(call sweep_canary,$(c))))
 sweep_commit: $(SWEEP_OUT)/results.tcl
 	cp $(SWEEP_OUT)/sweep.md $(REPO)/reports/sweep.md

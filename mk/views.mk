@@ -1,10 +1,11 @@
 # Views of every cell in $(CELLS) and the DRC-in-context arrays (owner: library/CAD views).
 #   make gds ext lef lvs drc arrays     all cells; incremental on file dates
 #   make lef_commit                     copy build/cells/<c>/<c>.lef to cells/<c>/<c>.lef
-#   make mag_commit                     copy every generated .mag (ret_msff, tap_slice, fill_slice) to cells/<c>/
+#   make mag_commit                     copy every generated .mag (ret_msff, tap_slice, fill_slice, canaries) to cells/<c>/
 # Per cell (build/cells/<c>/): <c>.mag from cells/<c>/<c>_lay.tcl (generator) or a committed
 # cells/<c>/<c>.mag; <c>.gds (+ pin-on-drawing check); <c>.lvs.spice <c>.pex.spice; <c>.lef;
-# <c>.lvs.ok (netgen verdict). Arrays (build/arrays/): ctx_<c> and arr_abut .mag (Magic, judged by
+# <c>.lvs.ok (netgen verdict). $(CELLS) = spec cells_views (cells + canary_cells). Arrays
+# (build/arrays/): ctx_<c>, arr_abut and arr_abut_<canary> .mag (Magic, judged by
 # drc(full)) and .gds (assembled by KLayout from the cells' own GDS, scripts/arrays_gds.py, judged
 # by the kit's KLayout deck); both verdicts in <a>.drc.ok.
 # A failing step leaves the outputs of the last good run byte-for-byte as they were (the scripts and
@@ -16,7 +17,10 @@
 all: gds ext lef lvs drc
 
 VIEWS_MAGIC  := $(REPO)/tools/magic.sh
-VIEWS_ARRAYS := $(patsubst %,ctx_%,$(CELLS)) arr_abut
+# canaries (spec canary_cells) in $(CELLS) also get an abutment array of their own, arr_abut_<c>
+VIEWS_CANARIES := $(filter $(CELLS),$(shell tclsh $(REPO)/tools/spec_get.tcl canary_cells))
+VIEWS_CORE     := $(shell tclsh $(REPO)/tools/spec_get.tcl canary_core)
+VIEWS_ARRAYS := $(patsubst %,ctx_%,$(CELLS)) arr_abut $(patsubst %,arr_abut_%,$(VIEWS_CANARIES))
 VIEWS_COMMIT_MAG := $(CELLS)
 AB := $(BUILD)/arrays
 
@@ -50,6 +54,9 @@ $$(VB_$(1))/$(1).lvs.ok: $$(VB_$(1))/$(1).lvs.spice $(REPO)/cells/$(1)/$(1).cdl 
 	@touch $$@
 endef
 $(foreach c,$(CELLS),$(eval $(call views_cell,$(c))))
+# a canary's <c>_lay.tcl is a wrapper that runs the core's generator on the canary's CDL: the
+# canary's layout is rebuilt when that generator changes too
+$(foreach c,$(VIEWS_CANARIES),$(eval $(BUILD)/cells/$(c)/$(c).mag: $(REPO)/cells/$(VIEWS_CORE)/$(VIEWS_CORE)_lay.tcl))
 
 mag:  $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(c).mag)
 gds:  $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(c).gds)

@@ -3,6 +3,7 @@
 # (made by `make gds`). Layouts:
 #   ctx_<cell>  for every cell in cells (default spec cells): tap_slice | <cell> | tap_slice
 #               (ctx_ret_msff is the flip-flop between taps)
+#   arr_abut_<canary>  the same for each canary of spec canary_cells among cells (with the core)
 #   arr_abut    three rows sharing rails: row 0 upright, row 1 flipped upside down (VPWR shared at
 #               y=site_h), row 2 upright (VGND shared at 2*site_h); the flip-flop (ff=, default
 #               ret_msff) upright and mirrored left-right next to each other, flipped and rotated in
@@ -120,3 +121,14 @@ build arr_abut [list \
     [list $T - $X N  $X FN $T - $F - $X N  $T - $T - $F - $F -] \
     [list $T - $F - $X FS $T - $X S  $X FS $T - $F -] \
     [list $F - $T - $X FN $T - $X N  $F - $T - $F -]]
+# arr_abut_<canary>, for each canary (spec canary_cells) among the cells: the canary upright, mirrored,
+# flipped and rotated, next to itself (its I1 ends meeting: C FN | C N, where a notched nwell meets
+# its mirror), next to the core flip-flop on both sides (as in a bank) and to taps and fills; every
+# flip-flop touches a tap on one side (LU.2/LU.3 as arr_abut)
+foreach C [spec::get canary_cells] {
+    if {$C ni $P(cells)} continue
+    build arr_abut_$C [list \
+        [list $T - $C FN $C N  $T - $X N  $C FN $T - $F - $F -] \
+        [list $T - $F - $C FS $T - $C S  $X FS $T - $C S  $C FS $T -] \
+        [list $F - $T - $C FN $T - $X N  $C N  $T - $F -]]
+}

@@ -239,7 +239,13 @@ proc cb::cons_sim {dir name kind dedge sd sc off c} {
     set t1 [expr {0.2 + $ri/2}]
     set t2 [expr {$t1 + $Ti}]
     set span [expr {$rd + $rc + 1.0}]   ;# largest |offset| the bench allows
-    set tck [expr {$t2 + $Ti + $span}]
+    if {abs($off) > $span + 1e-12} { error "cons bench: offset $off outside +-$span" }
+    # the deck is as long as this offset needs: idle time before the test edge (D moving early)
+    # and after it (D moving late) only adds steps of the max step (window/300, the same for every
+    # offset of a point, so the reference and the trials keep one accuracy); values equal to
+    # 0.01 ps with the longest layout (span on both sides) at 6 points, 11-20 runs each
+    set dpre  [expr {$kind eq "setup" ? $off : -$off}]
+    set tck [expr {$t2 + $Ti + max($rc/2.0, $dpre)}]
     set ck [list [list $t1 $V $ri] [list $t2 0 $ri] [list $tck $V $rc]]
     if {$kind eq "setup"} {
         # Q starts old: D = old at the init edge
@@ -252,8 +258,8 @@ proc cb::cons_sim {dir name kind dedge sd sc off c} {
         set d [list [list [expr {$t2 + $Ti/2.0}] $oldv $rd] [list [expr {$tck + $off}] $newv $rd]]
         set dv0 $newv
     }
-    # Q has switched within the CK ramp + 0.5 ns; D moves at the latest span after CK
-    set tstop [expr {$tck + $span + 1.0 + 60.0*$c}]
+    # Q has switched within the CK ramp + 0.5 ns; D's late move ends rd/2 after tck - dpre
+    set tstop [expr {$tck + max($rc/2.0, -$dpre + $rd/2.0) + 1.0 + 60.0*$c}]
     set vth [fmt [expr {$C(th)*$V}]]
     set qe [expr {$qwant > 0 ? "rise" : "fall"}]
     set td [fmt [expr {$tck - $rc/2 - 0.001}]]n

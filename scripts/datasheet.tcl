@@ -9,7 +9,7 @@
 # CK->Q / setup / hold at the report slew and load) and its .char.tcl (energy), build/retention/run/
 # results.tcl (nominal DRV by both methods, leakage), build/spread/spread.tcl (mismatch spread),
 # build/sweep/results.tcl (`make sweep`: DRV at the 15 PVT points, both clock levels, VRET per point,
-# the tt 27 C droop rates; issue 7 item 3).
+# the tt 27 C droop rates, the standby leakage per point; issue 7 item 3).
 # `make datasheet` writes it; `make datasheet_commit` copies it to cells/ret_msff/datasheet.md.
 set REPO [file dirname [file dirname [file normalize [info script]]]]
 source [file join $REPO spec.tcl]
@@ -54,12 +54,20 @@ proc ds_compare {a b} {
 # sample its own draw, DRVs differ), DRV0 and DRV1 of a sample on the same draw, and the method-2
 # re-check of the same draw within ret_agree_mv (recomputed here from the two DRVs). A state that
 # method 1 kept down to the sweep's bottom (vbot) agrees when method 2 keeps it at vbot or lower.
+# Sections and sample counts: spec spread_n (every section it names must be there, each with its
+# count); nexp (a dict section -> count) replaces it (damage tests only).
 # returns dict {ok 0|1 lines {FIGURE ...} why {...}}
-proc spread_judge {S nexp} {
+proc spread_judge {S {nexp ""}} {
     set agr [spec::get ret_agree_mv]
     set ok 1; set lines {}; set why {}
     set vbot [dict get $S params vbot]
+    set NE [expr {$nexp eq "" ? [spec::get spread_n] : $nexp}]
+    foreach sec [dict keys $NE] {
+        if {$sec ni [dict get $S sections]} { set ok 0; lappend why "$sec: section missing from the spread (spec spread_n)" }
+    }
     foreach sec [dict get $S sections] {
+        if {![dict exists $NE $sec]} { set ok 0; lappend why "$sec: not a section of spec spread_n"; continue }
+        set nexp [dict get $NE $sec]
         set smp [dict get $S $sec samples]
         set N [llength $smp]
         lappend lines "FIGURE ${sec}_samples = $N count (limit = $nexp, none lost at vtop)"
@@ -198,14 +206,17 @@ append md "| corner | DRV0 method 1 | DRV0 method 2 | DRV1 method 1 | DRV1 metho
 foreach c [dict get $R corners] {
     append md "| $c | [mv [dict get $R $c m1 drv0]] | [mv [dict get $R $c m2 drv0]] | [mv [dict get $R $c m1 drv1]] | [mv [dict get $R $c m2 drv1]] |\n"
 }
-append md "\nExtracted R+C netlist; method 1 loop-cut DC (1 mV steps), method 2 transient (10 s hold) bisection;\n`make retention` (build/retention/run/results.tcl).\n\n"
+append md "\nExtracted R+C netlist; method 1 loop-cut DC (1 mV steps), method 2 transient (10 s hold) bisection; `make retention` (build/retention/run/results.tcl).\n\n"
 # ---- the 15-point sweep (issue 7 item 3): both clock levels, VRET per point, droop rates at tt 27 C
 set W [readf $F(sweep)]
 set lv [spec::get sweep_levels]
 set lvname [dict create high "CK high" low "CK low"]
-append md "## Retention voltage at [llength [sweep::points]] PVT points (method 1, D opposite, DRV0 / DRV1 in mV)\n\n"
+# leakage per point in the same table (issue 7 item 3): the worse state's VPWR + VPB power at vdd and
+# at the point's VRET, standby level (make sweep's loop-cut fixed point)
+append md "## Retention voltage and leakage at [llength [sweep::points]] PVT points (method 1, D opposite, DRV0 / DRV1 in mV; leakage: VPWR + VPB, CK = VPWR, worse state in brackets)\n\n"
 set hdr "| corner |"; set sep "| --- |"
 foreach l $lv { foreach t [spec::get temps] { append hdr " $t C, [dict get $lvname $l] |"; append sep " --- |" } }
+foreach t [spec::get temps] { append hdr " $t C, leakage [format %.1f [spec::get vdd]] V / VRET |"; append sep " --- |" }
 append md "$hdr\n$sep\n"
 set vr {}
 foreach c [spec::get corners] {
@@ -216,11 +227,14 @@ foreach c [spec::get corners] {
             append row " [sweep::_cell $d 0] / [sweep::_cell $d 1] |"
             if {$l eq [lindex $lv 0]} {
                 # VRET by the spec's rule (vret_guard_mv, vret_round_mv) from the point's worst hold-level DRV
-                set w [expr {max([ret::_get $d drv0], [ret::_get $d drv1])*1000.0 + [spec::get vret_guard_mv]}]
-                set r [spec::get vret_round_mv]
-                lappend vrc [format %.0f [expr {ceil($w/$r - 1e-9)*$r}]]
+                lappend vrc [format %.0f [expr {[sweep::vret $d]*1000.0}]]
             }
         }
+    }
+    foreach t [spec::get temps] {
+        set cl {}
+        foreach lab {vdd vret} { lassign [sweep::leak_worse $W [list $c $t] $lab] p st; lappend cl "$p ($st)" }
+        append row " [join $cl { / }] |"
     }
     append md "$row\n"
     lappend vr "$c [join $vrc /]"
@@ -238,41 +252,55 @@ foreach l $lv {
     foreach dr {fast slow} { lappend pr "[sweep::_mv [ret::_get $W bis ${l}_$dr drv0] %.0f]/[sweep::_mv [ret::_get $W bis ${l}_$dr drv1] %.0f]" }
     lappend bl "[dict get $lvname $l] [join $pr { and }]"
 }
-append md "tt 27 C, method 2 bisection, droop 1.8 V -> V in [format %g [expr {[spec::get ret_droop_fast_s]*1e6}]] us and [format %g [expr {[spec::get ret_droop_slow_s]*1e6}]] us, DRV0/DRV1: [join $bl {; }] mV. `make sweep` (reports/sweep.md).\n\n"
-foreach sec [dict get $S sections] {
-    set N [dict get $S $sec stats worst n]
-    set seeds [dict get $S seeds]
-    append md "## Failure spread, local mismatch ($sec, [dict get $S temp] C, $N samples, method 1)\n\n"
-    append md "| figure | mean | sigma | min | max |\n| --- | --- | --- | --- | --- |\n"
-    foreach q {drv0 drv1 worst} lab {DRV0 DRV1 {worst of DRV0, DRV1}} {
-        set t [dict get $S $sec stats $q]
-        append md "| $lab | [mv [dict get $t mean]] | [mv [dict get $t sigma]] | [mv [dict get $t min]] | [mv [dict get $t max]] |\n"
-    }
-    set P [dict get $S params]
-    append md "\nSamples with worst DRV >= vret: [dict get $S $sec above_vret] of $N. States kept down to [mv [dict get $P vbot]] (sweep bottom, counted there): DRV0 [dict get $S $sec censored0], DRV1 [dict get $S $sec censored1].\n"
-    append md "Seeds [lindex $seeds 0] + k * [dict get $P seedstep], k = 0..[expr {[llength $seeds]-1}], two cells per seed (`.option seed`, kit AGAUSS Vth mismatch);\n"
-    append md "method 1 per sample from [mv [dict get $P vtop]] down, 1 mV steps; extracted netlist, devices in canonical order.\n"
-    if {[dict exists $S $sec recheck]} {
-        append md "Method-2 re-check of the same draw, method 1 / method 2 (limit [format %.1f $agr] mV, spec `ret_agree_mv`):"
-        set rc {}
-        foreach r [dict get $S $sec recheck] {
-            set m2 [dict get $r m2]
-            lappend rc "[dict get $r seed][dict get $r pos] ([dict get $r why]) DRV[dict get $r state] [mv [dict get $r m1]] / [expr {$m2 eq "" ? "none" : [mv $m2]}]"
-        }
-        append md " [join $rc {; }].\n"
-    }
-    append md "Command: `make spread` (scripts/ret_spread.tcl, build/spread/spread.tcl).\n\n"
-}
-append md "## Leakage (VPWR + VPB, state written at 1.8 V, D opposite, CK = VPWR)\n\n"
-append md "| corner | state | at 1.8 V | at vret [format %.2f $vret] V |\n| --- | --- | --- | --- |\n"
+append md "tt 27 C, method 2 bisection, droop 1.8 V -> V in [format %g [expr {[spec::get ret_droop_fast_s]*1e6}]] us and [format %g [expr {[spec::get ret_droop_slow_s]*1e6}]] us, DRV0/DRV1: [join $bl {; }] mV. `make sweep` (reports/sweep.md).\n"
+# leakage: how it is measured, and make retention's closed-loop figures at the CI points beside it
+set xl {}
 foreach c [dict get $R corners] {
-    foreach s {0 1} {
-        set L [dict get $R $c leak $s]
-        append md "| $c | $s | [format %.2f [expr {[dict get $L i18_A]*1e12}]] pA = [format %.1f [expr {[dict get $L p18_W]*1e12}]] pW | [format %.2f [expr {[dict get $L iret_A]*1e15}]] fA = [format %.2f [expr {[dict get $L pret_W]*1e15}]] fW |\n"
+    set pt [list $c [dict get $R temp]]
+    set a {}; set b {}
+    foreach {lab rk vk} {vdd i18_A v18_V spec iret_A vret_V} {
+        lappend a "[join [lmap s {0 1} {sweep::pw [dict get $R $c leak $s $rk] [dict get $R $c leak $s $vk]}] { / }]"
+        lappend b "[join [lmap s {0 1} {sweep::pw [ret::_get $W leak $pt $lab $s i_A] [ret::_get $W leak $pt $lab v]}] { / }]"
     }
+    lappend xl "$c [lindex $a 0] and [lindex $a 1] (sweep [lindex $b 0] and [lindex $b 1])"
 }
-append md "\nCommand: `make retention` (build/retention/run/results.tcl): DC supply sweep from the written state on the\n"
-append md "extraction with its resistors merged (sub-ohm supply resistors put fA currents below rounding; reports/figures.md).\n\n"
+append md "Leakage: each state at its operating point (the loop-cut cell at its own fixed point), `make sweep`. Cross-check, `make retention` (closed-loop DC continuation from a written state), state 0 / 1 at [format %.1f [spec::get vdd]] V and vret [format %.2f $vret] V, [dict get $R temp] C:\n"
+append md "[join $xl {; }]; limit [format %g [expr {[spec::get sweep_leak_xc_rel]*100}]] % (spec `sweep_leak_xc_rel`, gate 08_sweep).\n\n"
+# the failure spread: one section, the mismatch sections side by side (the same fixed seeds)
+set secs [dict get $S sections]
+set P [dict get $S params]
+set seeds [dict get $S seeds]
+append md "## Failure spread, local mismatch ([dict get $S temp] C, method 1; [join [lmap sec $secs {set _ "$sec [dict get $S $sec stats worst n] samples"}] {, }])\n\n"
+set hdr "| figure |"; set sep "| --- |"
+foreach sec $secs { append hdr " $sec mean | sigma | min | max |"; append sep " --- | --- | --- | --- |" }
+append md "$hdr\n$sep\n"
+foreach q {drv0 drv1 worst} lab {DRV0 DRV1 {worst of DRV0, DRV1}} {
+    set row "| $lab |"
+    foreach sec $secs {
+        set t [dict get $S $sec stats $q]
+        append row " [mv [dict get $t mean]] | [mv [dict get $t sigma]] | [mv [dict get $t min]] | [mv [dict get $t max]] |"
+    }
+    append md "$row\n"
+}
+append md "\nSamples with worst DRV >= vret: [join [lmap sec $secs {set _ "$sec [dict get $S $sec above_vret] of [dict get $S $sec stats worst n]"}] {, }]. States kept down to [mv [dict get $P vbot]] (sweep bottom, counted there): [join [lmap sec $secs {set _ "$sec DRV0 [dict get $S $sec censored0], DRV1 [dict get $S $sec censored1]"}] {; }].\n"
+set kr {}
+foreach sec $secs {
+    set ns [expr {[dict exists $S $sec seeds] ? [llength [dict get $S $sec seeds]] : [llength $seeds]}]
+    lappend kr "$sec k = 0..[expr {$ns-1}]"
+}
+append md "Seeds [lindex $seeds 0] + k * [dict get $P seedstep], two cells per seed (`.option seed`, kit AGAUSS Vth mismatch): [join $kr {, }] (spec `spread_n`);\n"
+append md "method 1 per sample from [mv [dict get $P vtop]] down, 1 mV steps, extraction with its resistors merged (method 2: R+C), devices in canonical order.\n"
+foreach sec $secs {
+    if {![dict exists $S $sec recheck]} continue
+    append md "Method-2 re-check, $sec, same draw, method 1 / method 2 (limit [format %.1f $agr] mV, spec `ret_agree_mv`):"
+    set rc {}
+    foreach r [dict get $S $sec recheck] {
+        set m2 [dict get $r m2]
+        lappend rc "[dict get $r seed][dict get $r pos] ([dict get $r why]) DRV[dict get $r state] [mv [dict get $r m1]] / [expr {$m2 eq "" ? "none" : [mv $m2]}]"
+    }
+    append md " [join $rc {; }].\n"
+}
+append md "Command: `make spread` (scripts/ret_spread.tcl, build/spread/spread.tcl).\n\n"
 append md "## Timing and energy (tt 27 C 1.8 V, CK and D slew [format %.2f $rs] ns at [dict get $LP thresholds] of VPWR, Q load [format %.3f $rl] pF)\n\n"
 append md "CK->Q rise [ps $T(cell_rise)], fall [ps $T(cell_fall)]; setup D rise [ps $T(setup,rise)], fall [ps $T(setup,fall)]; hold D rise [ps $T(hold,rise)], fall [ps $T(hold,fall)].\n"
 append md "Energy: CK rise with Q rise [fj [dict get $E e4]], Q fall [fj [dict get $E e9]], Q unchanged [fj [dict get $E e6]]; CK fall [fj [dict get $E e5]].\n"

@@ -100,14 +100,14 @@ proc fv::ck_events {} {
     return $ev
 }
 
-# ngspice deck: corner section of build/models, netlist path, load (pF) on Q
-proc fv::spice_deck {corner netlist {cload 0.005}} {
+# ngspice deck: corner section of build/models, netlist path, load (pF) on Q, the subckt (cell)
+proc fv::spice_deck {corner netlist {cload 0.005} {cell ret_msff}} {
     set vdd [spec::get vdd]
     set temp [spec::get ci_temp]
     set m [file join $::REPO build models $corner.spice]
     set ck [fv::pwl 0 [fv::ck_events] $vdd]
     set d [fv::pwl $fv::D0 [fv::d_events] $vdd]
-    set txt "* ret_msff functional vectors, corner $corner, $temp C, $vdd V (scripts/func_vectors.tcl)\n"
+    set txt "* $cell functional vectors, corner $corner, $temp C, $vdd V (scripts/func_vectors.tcl)\n"
     append txt ".include \"$m\"\n.include \"$netlist\"\n.temp $temp\n"
     # gear: with the C-keeping extraction (couplings kept as couplings) the trapezoidal rule gave
     # "Timestep too small" at a CK edge on the D/CK-swapped damage copy (12_damage_function)
@@ -115,7 +115,7 @@ proc fv::spice_deck {corner netlist {cload 0.005}} {
     append txt "VPWR vpwr 0 $vdd\nVGND vgnd 0 0\n"
     append txt "VCK ck 0 PWL([join $ck { }])\n"
     append txt "VD d 0 PWL([join $d { }])\n"
-    append txt "XDUT ck d q vgnd vgnd vpwr vpwr ret_msff\n"
+    append txt "XDUT ck d q vgnd vgnd vpwr vpwr $cell\n"
     append txt "CQ q 0 [expr {$cload*1e3}]f\n"
     append txt ".tran 5p [format %.3f [fv::tstop]]n 0 10p\n"
     foreach s [fv::samples] {
@@ -217,14 +217,14 @@ proc fv::icarus {model out} {
 }
 
 # ngspice decks of the vector set for every CI corner: returns the job list {dir deck} for
-# vu::ngspice_runs (folders OUT/<corner>/).
-proc fv::spice_jobs {netlist out} {
+# vu::ngspice_runs (folders OUT/<corner>/); cell: the subckt of the netlist (a canary: its own).
+proc fv::spice_jobs {netlist out {cell ret_msff}} {
     set jobs {}
     foreach c [spec::get ci_corners] {
         vu::models $c
         set dir [file join $out $c]
         file mkdir $dir
-        vu::write [file join $dir func.spice] [fv::spice_deck $c $netlist]
+        vu::write [file join $dir func.spice] [fv::spice_deck $c $netlist 0.005 $cell]
         lappend jobs [list $dir func.spice]
     }
     return $jobs
@@ -233,13 +233,14 @@ proc fv::spice_jobs {netlist out} {
 # The comparison: for each ngspice result {dir deck rc log}, Q (0 below 20 %, 1 above 80 % of vdd,
 # else X) must equal the Icarus sample (vq) and the expected value at every sample. Reports
 # through figure/check; returns a dict corner -> {r ckq_ns f ckq_ns} (the CK->Q of the bench).
-proc fv::compare {res vq} {
+# pfx: put before the corner in figure names and checks (another cell than ret_msff, e.g. "canary0_c2_")
+proc fv::compare {res vq {pfx ""}} {
     set vdd [spec::get vdd]
     set spq [dict create]
     set samples [fv::samples]
     foreach r $res {
         lassign $r dir deck rc log
-        set c [file tail $dir]
+        set c $pfx[file tail $dir]
         if {![check [expr {$rc == 0}] "ngspice $c ran (exit $rc, $log)"]} continue
         # issue 6: a warning of ngspice not in spec tool_benign fails the bench, naming log and line
         set w [tw::scan ngspice [vu::slurp $log] $log]

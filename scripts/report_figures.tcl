@@ -148,8 +148,13 @@ proc fig::from_datasheet {text} {
             set r [dict merge $r [dict create drv0_${c}_m1_mV $a drv0_${c}_m2_mV $x drv1_${c}_m1_mV $b drv1_${c}_m2_mV $y]]
         }
     }
-    foreach l [fig::section $S Leakage] {
-        if {[regexp "^\\| (\\w+) \\| (\[01\]) \\| \[^|\]* = $N pW \\| \[^|\]* = $N fW \\|" $l -> c s p q]} { dict set r leak_${c}_${s}_pW $p; dict set r leak_${c}_${s}_vret_fW $q }
+    # make retention's leakage per CI corner: the line under the 15-point table (issue 7 item 3),
+    # "<c> <state 0> pW / <state 1> pW and <state 0> fW / <state 1> fW (sweep ...)"
+    foreach l [split $text \n] {
+        foreach {- c p0 p1 q0 q1} [regexp -all -inline "(\\w+) $N pW / $N pW and $N fW / $N fW \\(sweep" $l] {
+            dict set r leak_${c}_0_pW $p0; dict set r leak_${c}_1_pW $p1
+            dict set r leak_${c}_0_vret_fW $q0; dict set r leak_${c}_1_vret_fW $q1
+        }
     }
     set T [fig::section $S Timing]
     foreach l $T {

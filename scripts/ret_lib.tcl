@@ -580,6 +580,8 @@ proc ret::tran_deck {nl corner temp dir name vs th} {
     # probes: the storage nodes of the loop that holds, stored side PN1 > PN2 for state 1
     set v [variant $nl ${name}_c [dict create cut 0 probes [expr {$LEVEL eq "low" ? {q n3} : 1}]]]
     set d "* ret transient $corner $temp C hold [format %g $th] s[expr {$LEVEL eq "low" ? ", CK low" : ""}][expr {$DROOP ne "" ? ", droop $DROOP s" : ""}]\n.include \"[models $corner]\"\n[dict get $v text]\n"
+    # not klu: with KLU a closed-loop hold deck (make sweep's verify, CK low) crept at sub-ns steps
+    # for 11 min (3.8 us of 10 s) where the default solver runs it in seconds
     append d ".temp $temp\n$OPTS\n"
     set tend 0
     # the write: CK low, rises at 5 ns (D captured); high level: CK then follows the supply; low

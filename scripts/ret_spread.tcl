@@ -20,8 +20,9 @@
 #
 # Usage: tclsh scripts/ret_spread.tcl ?-netlist PATH? ?-out DIR? ?-n N? ?-sections {tt_mm ss_mm}?
 #                                     ?-recheck {tt_mm ...}?
-#   defaults: extracted netlist (or env RET_NETLIST), build/spread, n 40 samples (n/2 seeds),
-#   sections tt_mm, recheck = sections
+#   defaults: extracted netlist (or env RET_NETLIST), build/spread, sections = spec spread_n's, n per
+#   section = spec spread_n (-n N: N for every section; n/2 seeds, the same first seeds in every
+#   section), recheck = sections, the samples re-checked per section = spec spread_recheck
 # Output: DIR/spread.tcl (Tcl dict: params, seeds, samples {seed pos drv0 drv1 worst same_draw
 #         kept-to-vbot0 kept-to-vbot1} per section, statistics, re-check), DIR/spread.json,
 #         DIR/netlist.spice (the canonical copy); worker results DIR/<sec>/s<seed>.res, m2_*.res
@@ -32,7 +33,8 @@ set REPO $ret::REPO
 
 # Fixed counts. Seeds: SEED0 + k*SEEDSTEP (a prime step: widely separated, toolchain.md).
 # Method 1: the gate's sweep (scripts/retention.tcl): supply from VTOP down in 10 mV, then 1 mV steps
-# (resolution 1 mV); a state kept down to VBOT has no failure inside the sweep and is counted at VBOT;
+# (resolution 1 mV), on make sweep's DC netlist (ret::dc_netlist, see job_m1; method 2 on the R+C
+# netlist); a state kept down to VBOT has no failure inside the sweep and is counted at VBOT;
 # a sample not kept at VTOP is listed as not found (and fails the gate).
 # Method 2: the gate's transient (hold 10 s, slow ramps 2 s, max step 1 ms), bisection in a window
 # of +-M2WIN around the sample's method-1 DRV (from 0 V for a state kept to VBOT): the top must keep
@@ -107,7 +109,12 @@ proc fp_parse {log inst} {
 # Cell a: DRV0 from f0/X0, DRV1 from f1/X1; cell b: DRV0 from f1/X0, DRV1 from f0/X1.
 proc job_m1 {nlpath sec seed dir outfile} {
     global P
-    set nl [ret::load_netlist $nlpath]
+    # the DC netlist of make sweep's method 1 (ret::dc_netlist: resistors merged, nrd = nrs = 0; at
+    # DC both only drop R x I; gate 08_sweep holds it to the R+C netlist within 1 mV at tt 27 C): on
+    # the R+C netlist one ss_mm seed took > 5 min of gmin and source stepping (tt_mm 24 s). Device
+    # lines and their order are unchanged, so the draw is the same (read back and compared with
+    # method 2's, which stays on the R+C netlist)
+    set nl [ret::dc_netlist [ret::load_netlist $nlpath]]
     file mkdir $dir
     set t0 [clock milliseconds]
     set keys [list $sec.$seed.f0 $sec.$seed.f1]
@@ -228,19 +235,31 @@ if {[lindex $argv 0] eq "job"} {
 set netlist [file join $REPO build cells ret_msff ret_msff.pex.spice]
 if {[info exists ::env(RET_NETLIST)] && $::env(RET_NETLIST) ne ""} { set netlist [file normalize $::env(RET_NETLIST)] }
 set out [file join $REPO build spread]
-set sections {tt_mm}
+set sections [dict keys [spec::get spread_n]]
 set recheck ""
+set nall ""
 for {set i 0} {$i < [llength $argv]} {incr i} {
     switch -- [lindex $argv $i] {
         -netlist  { set netlist [file normalize [lindex $argv [incr i]]] }
         -out      { set out [file normalize [lindex $argv [incr i]]] }
-        -n        { dict set P n [lindex $argv [incr i]] }
+        -n        { set nall [lindex $argv [incr i]] }
         -sections { set sections [lindex $argv [incr i]] }
         -recheck  { set recheck [lindex $argv [incr i]] }
         default   { puts stderr "ret_spread: unknown option [lindex $argv $i]"; exit 2 }
     }
 }
 if {$recheck eq ""} { set recheck $sections }
+# samples per section: spec spread_n, or -n for all; the picks
+# re-checked by method 2 per section: spec spread_recheck (worst, median)
+set NS [dict create]; set PICKS [dict create]
+foreach sec $sections {
+    set nn [expr {$nall ne "" ? $nall : ([dict exists [spec::get spread_n] $sec] ? [dict get [spec::get spread_n] $sec] : "")}]
+    if {![string is integer -strict $nn] || $nn < 2} { puts stderr "ret_spread: no sample count for $sec (spec spread_n or -n)"; exit 2 }
+    dict set NS $sec $nn
+    dict set PICKS $sec [expr {[dict exists [spec::get spread_recheck] $sec] ? [dict get [spec::get spread_recheck] $sec] : {worst median}}]
+    foreach w [dict get $PICKS $sec] { if {$w ni {worst median}} { puts stderr "ret_spread: re-check pick '$w' of $sec is not worst or median"; exit 2 } }
+}
+dict set P n [tcl::mathfunc::max {*}[dict values $NS]]
 if {[catch {spec::check_kit} err]} { puts stderr $err; exit 2 }
 if {![file exists $netlist]} { puts stderr "ret_spread: netlist $netlist not found (make ext)"; exit 1 }
 foreach sec $sections { if {![string match *_mm $sec]} { puts stderr "ret_spread: $sec is not a mismatch section"; exit 2 } ; ret::models $sec }
@@ -253,13 +272,14 @@ set netlist_src $netlist
 set netlist [file join $out netlist.spice]
 canon_netlist $netlist_src $netlist
 ret::identify [ret::load_netlist $netlist]
-# two cells per seed (a, b): n samples -> ceil(n/2) seeds
+# two cells per seed (a, b): n samples -> ceil(n/2) seeds; a section with fewer samples takes the
+# first seeds of the same list (fixed seeds; the draw itself is read back per sample, not assumed)
 set seeds [seeds [expr {([dict get $P n]+1)/2}]]
 set t0 [clock milliseconds]
 set jobs {}
 foreach sec $sections {
     file mkdir [file join $out $sec]
-    foreach sd $seeds {
+    foreach sd [lrange $seeds 0 [expr {([dict get $NS $sec]+1)/2 - 1}]] {
         set fn [file join $out $sec s$sd.res]
         file delete $fn
         lappend jobs [list m1 $netlist $sec $sd [file join $out $sec s$sd] $fn $P]
@@ -273,12 +293,16 @@ set jobs2 {}
 foreach sec $sections {
     # samples: {seed pos drv0 drv1 worst same_draw}; first n of (seed a, seed b, next seed a, ...)
     set samples {}; set bad {}; set draws {}; set sames 1; set abd 1; set secs {}
-    foreach sd $seeds {
+    set sseeds [lrange $seeds 0 [expr {([dict get $NS $sec]+1)/2 - 1}]]
+    dict set res $sec n [dict get $NS $sec]
+    dict set res $sec seeds $sseeds
+    dict set res $sec picks [dict get $PICKS $sec]
+    foreach sd $sseeds {
         set r [readdict [file join $out $sec s$sd.res]]
         set abd [expr {$abd && [dict get $r ab_differ]}]
         lappend secs [dict get $r secs]
         foreach pos {a b} {
-            if {[llength $samples] + [llength $bad] >= [dict get $P n]} break
+            if {[llength $samples] + [llength $bad] >= [dict get $NS $sec]} break
             set a [dict get $r $pos drv0]; set b [dict get $r $pos drv1]
             set sames [expr {$sames && [dict get $r $pos same_draw]}]
             if {$a eq "" || $b eq ""} { lappend bad $sd$pos; continue }
@@ -303,7 +327,10 @@ foreach sec $sections {
     # re-check samples: the worst (highest worst-of-two DRV) and the median one
     if {$sec in $recheck && [llength $samples]} {
         set byw [lsort -real -index 4 $samples]
-        set pick [list [lrange [lindex $byw end] 0 1] worst [lrange [lindex $byw [expr {([llength $byw]-1)/2}]] 0 1] median]
+        set pick {}
+        foreach w [dict get $PICKS $sec] {
+            lappend pick [lrange [lindex $byw [expr {$w eq "worst" ? "end" : ([llength $byw]-1)/2}]] 0 1] $w
+        }
         dict set res $sec recheck_pick $pick
         foreach {sp why} $pick {
             lassign $sp sd pos

@@ -10,6 +10,10 @@
 #   bis  at tt 27 C: bisection (ret::tran_drv) at both clock levels and both droop rates
 #   verify  the uncut cell keeps each state at vdd at each clock level (the cut loops are the ones
 #        that hold)
+#   leak    standby leakage of both states at the hold level at vdd and each point's VRET (spec rule
+#        from method 1's worst DRV), and at spec vret at the CI points: one DC session per corner,
+#        the loop-cut cell at its own fixed point (job_leak); gate 08_sweep compares the CI points with
+#        make retention
 # Jobs run `tclsh scripts/sweep.tcl job ...`, JOBS at a time (one ngspice thread each, one folder each).
 # Usage: tclsh scripts/sweep.tcl ?-out DIR? ?-jobs N? ?-netlist PATH? ?-cell C?
 #        tclsh scripts/sweep.tcl -rewrite DIR   (DIR/sweep.md and drv.svg again from DIR/results.tcl)
@@ -80,6 +84,67 @@ proc job_bis {nlpath level droop outfile dir} {
     set res [dict create secs [expr {([clock milliseconds]-$t0)/1000.0}] droop_s $ret::DROOP]
     foreach s {0 1} { foreach k {drv fail steps} { dict set res $k$s [dict get $r $s $k] } }
     dict set res runs [expr {[llength [dict get $r 0 steps]] > [llength [dict get $r 1 steps]] ? [llength [dict get $r 0 steps]] : [llength [dict get $r 1 steps]]}]
+    writefile $outfile $res
+}
+# Standby leakage (issue 7 item 3): ONE ngspice session per process corner, its three temperatures.
+# The hold level (CK = VPWR), D opposite, both states (own supply ammeter each: VPWR + VPB, as make
+# retention), on the sweep's DC netlist, master loop cut at I1's gate (XC): an op with XC at the
+# stored rail, then XC moved onto V(N1) of the last op until |V(N1) - V(XC)| <= sweep_leak_fp_uv
+# (at most sweep_leak_iter ops): at that fixed point the cut cell is the closed cell, in the stored
+# state, with no write transient and no continuation (make retention's method). XC = rail + d with d
+# a separate source: ngspice's $& prints 6 digits, so d (mV or less) keeps the precision.
+# supplies: list of {label V} per temperature (vdd, the point's VRET, spec vret at the CI points).
+proc job_leak {nlpath corner plan outfile dir} {
+    set nl [ret::dc_netlist [ret::load_netlist $nlpath [cellname]]]
+    ret::spiceinit $dir
+    set dir [file normalize $dir]
+    set v [ret::variant $nl lk_cut {cut I1 probes {n1 n2}}]
+    set tol [expr {[spec::get sweep_leak_fp_uv]*1e-6}]
+    set nit [spec::get sweep_leak_iter]
+    set ctl "* standby leakage, $corner, loop-cut fixed point\n.control\nset noaskquit\n"
+    foreach {t sups} $plan {
+        set d "* leakage $corner $t C\n.include \"[ret::models $corner]\"\n[dict get $v text]\n.temp $t\n$ret::OPTS\n"
+        append d "VS vs 0 1.8\nVR0 xm0 0 0\nVD0 xc0 xm0 0\nVR1 xm1 0 1.8\nVD1 xc1 xm1 0\n"
+        foreach s {0 1} {
+            append d "VA$s vs vp$s 0\n"
+            append d "[ret::inst X$s lk_cut [dict get $v ports] [dict create CK vs D [expr {$s ? 0 : "vs"}] Q q$s VGND 0 VNB 0 VPB vp$s VPWR vp$s XC xc$s PN1 a$s PN2 b$s]]\n"
+        }
+        append d ".end\n"
+        set fn [file join $dir leak_${corner}_$t.cir]
+        writefile $fn $d
+        append ctl "source [file tail $fn]\n"
+        foreach {lab vs} $sups {
+            set vs [format %.4f $vs]
+            append ctl "alter vs dc = $vs\nalter vr1 dc = $vs\nalter vd0 dc = 0\nalter vd1 dc = 0\nset go = 1\nset kk = 0\n"
+            append ctl "while \$go eq 1\n op\n let kv = \$kk + 1\n set kk = \"\$&kv\"\n"
+            append ctl " let r0 = v(a0) - v(xc0)\n let r1 = v(a1) - v(xc1)\n let dn = ((abs(r0) le $tol) and (abs(r1) le $tol)) or (kv ge $nit)\n"
+            append ctl " if dn > 0\n  let i0 = i(va0)\n  let i1 = i(va1)\n  let ix0 = i(vd0)\n  let ix1 = i(vd1)\n"
+            append ctl "  let q0 = v(q0)\n  let n10 = v(a0)\n  let n20 = v(b0)\n  let q1 = v(q1)\n  let n11 = v(a1)\n  let n21 = v(b1)\n"
+            append ctl "  echo LK $t $lab $vs \$&kv \$&i0 \$&i1 \$&r0 \$&r1 \$&q0 \$&n10 \$&n20 \$&q1 \$&n11 \$&n21 \$&ix0 \$&ix1\n  set go = 0\n"
+            append ctl " else\n  let d0 = v(a0)\n  let d1 = v(a1) - $vs\n  set d0s = \"\$&d0\"\n  set d1s = \"\$&d1\"\n  alter vd0 dc = \$d0s\n  alter vd1 dc = \$d1s\n end\n destroy all\nend\n"
+        }
+        append ctl "remcirc\n"
+    }
+    append ctl "quit\n.endc\n.end\n"
+    set fn [file join $dir leak_$corner.sp]
+    writefile $fn $ctl
+    set log [ret::ngspice $dir $fn]
+    if {[regexp -line {^.*(Error|aborted|no such vector).*$} $log m]} { error "leakage ($corner): ngspice reported `$m` (see [file rootname $fn].log)" }
+    set res [dict create]
+    foreach {t sups} $plan {
+        foreach {lab vs} $sups {
+            set vs [format %.4f $vs]
+            if {![regexp -line "^LK $t $lab $vs (.*)\$" $log -> rest] || [llength $rest] != 13} { error "leakage ($corner): no result at $t C, $lab $vs V (see [file rootname $fn].log)" }
+            lassign $rest it i0 i1 r0 r1 q0 a0 b0 q1 a1 b1 ix0 ix1
+            dict set res $t $lab v $vs
+            dict set res $t $lab iter [expr {round($it)}]
+            foreach s {0 1} {
+                set q [set q$s]; set n1 [set a$s]; set n2 [set b$s]
+                dict set res $t $lab $s [dict create i_A [set i$s] resid_uv [format %.4g [expr {[set r$s]*1e6}]] ixc_A [set ix$s] \
+                    ok [ret::leak_kept $s $vs $q $n1 $n2] q $q n1 $n1 n2 $n2]
+            }
+        }
+    }
     writefile $outfile $res
 }
 # the uncut cell holds each state at vdd for 1 us at each clock level (write, D opposite): one run
@@ -153,7 +218,15 @@ proc write_outputs {res out} {
             foreach s {0 1} { set v [ret::_get $d drv$s]; lappend pj "\"[join $pt _]C_${l}_drv$s\": [expr {[ret::_num $v] ? $v : "null"}]" }
         }
     }
-    writefile [file join $out results.json] "{\"cell\": \"[dict get $res cell]\", \"figures_mV\": {[join $js {, }]},\n \"m1_V\": {\n  [join $pj ",\n  "]}\n}\n"
+    set lj {}
+    foreach pt [points] {
+        foreach lab {vdd vret spec} {
+            if {[ret::_get $res leak $pt $lab] eq ""} continue
+            lappend lj "\"[join $pt _]C_${lab}_V\": [ret::_get $res leak $pt $lab v]"
+            foreach s {0 1} { lappend lj "\"[join $pt _]C_${lab}_state${s}_A\": [ret::_get $res leak $pt $lab $s i_A]" }
+        }
+    }
+    writefile [file join $out results.json] "{\"cell\": \"[dict get $res cell]\", \"figures_mV\": {[join $js {, }]},\n \"m1_V\": {\n  [join $pj ",\n  "]},\n \"leak\": {\n  [join $lj ",\n  "]}\n}\n"
     writefile [file join $out drv.svg] [sweep::svg $res]
     # the report goes to DIR; `make sweep_commit` copies it to reports/sweep.md (gate 08_sweep
     # compares the committed copy with this one)
@@ -168,6 +241,7 @@ if {[lindex $argv 0] eq "job"} {
         m2 { job_m2 {*}[lrange $a 1 end] }
         bis { job_bis {*}[lrange $a 1 end] }
         verify { job_verify {*}[lrange $a 1 end] }
+        leak { job_leak {*}[lrange $a 1 end] }
         default { error "unknown job [lindex $a 0]" }
     }
     exit 0
@@ -222,6 +296,17 @@ foreach pt [points] {
     lappend J [list m2_$i {} [list m2 $netlist $c $t $s [dict get $d drv$s] [file join $out m2_$i.res] [file join $out m2_$i]]]
     incr i
 }
+# standby leakage: one session per process corner, at vdd and each point's VRET (needs method 1's
+# DRVs), and at spec vret at the CI points (the cross-check with make retention)
+foreach c [spec::get corners] {
+    set plan {}
+    foreach t [spec::get temps] {
+        set sup [list vdd [spec::get vdd] vret [sweep::vret [dict get $m1h [list $c $t]]]]
+        if {$c in [spec::get ci_corners] && $t == [spec::get ci_temp]} { lappend sup spec [spec::get vret] }
+        lappend plan $t $sup
+    }
+    lappend J [list leak_$c {} [list leak $netlist $c $plan [file join $out leak_$c.res] [file join $out leak_$c]]]
+}
 set failed [run_sched $script $J $jobs]
 if {[llength $failed]} { foreach f $failed { puts stderr "sweep: job [lindex $f 0] failed:\n[lindex $f 1]" }; exit 1 }
 set secs [expr {([clock milliseconds]-$t0)/1000.0}]
@@ -263,6 +348,12 @@ foreach pt [points] {
     incr i
 }
 incr nrun $n2; lappend rt "method-2 checks: $n2"
+foreach c [spec::get corners] {
+    set r [readdict [file join $out leak_$c.res]]
+    foreach t [spec::get temps] { dict set res leak [list $c $t] [dict get $r $t] }
+}
+set nl [llength [spec::get corners]]
+incr nrun $nl; lappend rt "leakage: $nl"
 dict set res ngspice_runs $nrun
 dict set res runs_text [join $rt {, }]
 dict set res secs_total $secs

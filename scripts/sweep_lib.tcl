@@ -21,6 +21,15 @@ proc sweep::points {} {
 }
 # a point's record of one method-1 level: the result dict under m1 LEVEL "c t"
 proc sweep::m1 {res l pt} { return [ret::_get $res m1 $l $pt] }
+# VRET of a point (V) by the spec's rule: its worst hold-level DRV + vret_guard_mv, rounded up to a
+# multiple of vret_round_mv ("" when a DRV is missing). d: the point's method-1 record at the hold level
+proc sweep::vret {d} {
+    set a [ret::_get $d drv0]; set b [ret::_get $d drv1]
+    if {![ret::_num $a] || ![ret::_num $b]} { return "" }
+    set w [expr {max($a, $b)*1000.0 + [spec::get vret_guard_mv]}]
+    set r [spec::get vret_round_mv]
+    return [format %.3f [expr {ceil($w/$r - 1e-9)*$r/1000.0}]]
+}
 # worst state at a point and level: the state with the higher DRV (state 1 on a tie)
 proc sweep::worst_state {d} {
     set a [ret::_get $d drv0]; set b [ret::_get $d drv1]
@@ -73,9 +82,10 @@ proc sweep::figures {res} {
 }
 
 # over: spec keys replacing the spec's values (damage tests only; the gate passes none)
-proc sweep::judge {res {over {}}} {
+# ret: make retention's results (build/retention/run/results.tcl), the leakage cross-check
+proc sweep::judge {res {over {}} {ret ""}} {
     variable EPS_MV
-    foreach k {ret_res_mv ret_agree_mv sweep_fine_mv sweep_settle_uv sweep_settle_s sweep_levels} {
+    foreach k {ret_res_mv ret_agree_mv sweep_fine_mv sweep_settle_uv sweep_settle_s sweep_levels sweep_leak_fp_uv sweep_leak_xc_rel} {
         set S($k) [expr {[dict exists $over $k] ? [dict get $over $k] : [spec::get $k]}]
     }
     set L {}; set W {}
@@ -198,9 +208,78 @@ proc sweep::judge {res {over {}}} {
             }
         }
     }
+    leak_judge $res $ret [array get S] L W
     set F [figures $res]
     foreach k {worst imbalance_tt tt27_any} { lappend L "FIGURE sweep_$k = [dict get $F $k] mV (report; [dict get $F ${k}_at]; targets on the unmet list)" }
     return [dict create ok [expr {![llength $W]}] lines $L why $W]
+}
+# ---- standby leakage (issue 7 item 3), check `leakage`: at every point both states at vdd and at the
+# point's VRET (the rule's value from method 1), positive, the stored state kept (recomputed from the
+# node voltages), the loop-cut fixed point reached (|V(N1) - V(XC)| <= sweep_leak_fp_uv); at the CI
+# points the same current as make retention's closed-loop DC continuation at vdd and spec vret,
+# within sweep_leak_xc_rel, state by state (a x2, a /2 or swapped states fail it)
+proc sweep::leak_judge {res ret SL Lv Wv} {
+    upvar $Lv L $Wv W
+    array set S $SL
+    foreach pt [points] {
+        set e [ret::_get $res leak $pt]
+        if {$e eq ""} { lappend W [_why leakage $pt high all "missing"]; continue }
+        set want [vret [m1 $res high $pt]]
+        set sups [list vdd [spec::get vdd] vret $want]
+        if {[lindex $pt 0] in [spec::get ci_corners] && [lindex $pt 1] == [spec::get ci_temp]} { lappend sups spec [spec::get vret] }
+        foreach {lab v} $sups {
+            set r [ret::_get $e $lab]
+            set rv [ret::_get $r v]
+            if {!([ret::_num $rv] && [ret::_num $v] && abs($rv - $v) < 1e-7)} {
+                lappend W [_why leakage $pt high all "$lab supply '$rv' V, expected [expr {$v eq "" ? "none (no method-1 DRV at the hold level)" : "$v V"}][expr {$lab eq "vret" ? " (the point's VRET by the spec's rule)" : ""}]"]; continue
+            }
+            foreach s {0 1} {
+                set x [ret::_get $r $s]
+                set i [ret::_get $x i_A]; set ru [ret::_get $x resid_uv]
+                if {!([ret::_num $i] && $i > 0)} { lappend W [_why leakage $pt high $s "$lab: current '$i' A not a positive number"]; continue }
+                lappend L [format "FIGURE leak_%sC_%s_state%d = %.4g A (report; at %.3f V; fixed point %.3g uV, limit <= %g sweep_leak_fp_uv)" [join $pt _] $lab $s $i $rv $ru $S(sweep_leak_fp_uv)]
+                set kept [ret::leak_kept $s $rv [ret::_get $x q] [ret::_get $x n1] [ret::_get $x n2]]
+                if {![ret::_num [ret::_get $x q]] || !$kept} { lappend W [_why leakage $pt high $s "$lab: the operating point is not the stored state (Q [ret::_get $x q], N1 [ret::_get $x n1], N2 [ret::_get $x n2] at $rv V)"] }
+                if {[ret::_get $x ok] ne $kept} { lappend W [_why leakage $pt high $s "$lab: recorded state ok '[ret::_get $x ok]', the node voltages give $kept"] }
+                if {!([ret::_num $ru] && abs($ru) <= $S(sweep_leak_fp_uv) + 1e-9)} { lappend W [_why leakage $pt high $s [format "%s: fixed point not reached, |V(N1) - V(XC)| = %s uV > %g uV" $lab [expr {[ret::_num $ru] ? abs($ru) : "'$ru'"}] $S(sweep_leak_fp_uv)]] }
+            }
+        }
+        # cross-check at the CI points: make retention, state by state, at vdd and spec vret
+        if {[lindex $pt 0] ni [spec::get ci_corners] || [lindex $pt 1] != [spec::get ci_temp]} continue
+        set c [lindex $pt 0]
+        if {[ret::_get $ret $c leak] eq ""} { lappend W [_why leakage $pt high all "make retention's leakage missing (build/retention/run/results.tcl): no cross-check"]; continue }
+        foreach {lab rk} {vdd i18_A spec iret_A} {
+            foreach s {0 1} {
+                set a [ret::_get $res leak $pt $lab $s i_A]; set b [ret::_get $ret $c leak $s $rk]
+                set bv [ret::_get $ret $c leak $s [expr {$lab eq "vdd" ? "v18_V" : "vret_V"}]]
+                set av [ret::_get $res leak $pt $lab v]
+                if {!([ret::_num $a] && [ret::_num $b] && $b > 0 && [ret::_num $bv] && [ret::_num $av])} { lappend W [_why leakage $pt high $s "$lab: cross-check values '$a' / '$b' A missing"]; continue }
+                if {abs($bv - $av) > 1e-6} { lappend W [_why leakage $pt high $s "$lab: make retention measured at $bv V, the sweep at $av V"]; continue }
+                set rel [expr {$a/$b - 1.0}]
+                lappend L [format "FIGURE leak_xc_%sC_%s_state%d = %+.2f %% (limit <= %g %% sweep_leak_xc_rel; sweep %.4g A, make retention %.4g A at %.3f V)" [join $pt _] $lab $s [expr {$rel*100}] [expr {$S(sweep_leak_xc_rel)*100}] $a $b $av]
+                if {abs($rel) > $S(sweep_leak_xc_rel) + 1e-12} { lappend W [_why leakage $pt high $s [format "%s: sweep %.4g A vs make retention %.4g A (%+.1f %%, limit %g %%)" $lab $a $b [expr {$rel*100}] [expr {$S(sweep_leak_xc_rel)*100}]]] }
+            }
+        }
+    }
+}
+# a current in A and a supply in V as a power with an SI prefix, 3 significant digits ("n/a" if missing)
+proc sweep::pw {i v} {
+    if {![ret::_num $i] || ![ret::_num $v]} { return n/a }
+    set p [expr {$i*$v}]
+    foreach {f u} {1e-9 nW 1e-12 pW 1e-15 fW 1e-18 aW 1e-21 zW} {
+        if {abs($p) >= $f || $u eq "zW"} {
+            set x [expr {$p/$f}]
+            return "[format [expr {abs($x) >= 100 ? "%.0f" : (abs($x) >= 10 ? "%.1f" : "%.2f")}] $x] $u"
+        }
+    }
+}
+# a point's leakage at a supply label: {power-text worse-state}; the worse state draws more current
+proc sweep::leak_worse {res pt lab} {
+    set e [ret::_get $res leak $pt $lab]
+    set a [ret::_get $e 0 i_A]; set b [ret::_get $e 1 i_A]
+    if {![ret::_num $a] || ![ret::_num $b]} { return {n/a ?} }
+    set s [expr {$b >= $a ? 1 : 0}]
+    return [list [pw [ret::_get $e $s i_A] [ret::_get $e v]] $s]
 }
 
 # ---------------------------------------------------------------- report
@@ -251,6 +330,24 @@ proc sweep::report {res} {
         }
     }
     append md "\nDRV tt 27 C, worst of both clock levels and droops: [dict get $F tt27_any] mV ([dict get $F tt27_any_at]).\n\n"
+    append md "## Standby leakage at the hold level (VPWR + VPB, CK = VPWR, D opposite)\n\n"
+    append md "Operating point of the loop-cut cell (DC netlist as method 1) with I1's cut gate iterated onto its own fixed point\n"
+    append md "(|V(N1) - V(XC)| <= [spec::get sweep_leak_fp_uv] uV, at most [spec::get sweep_leak_iter] ops): the closed cell in the stored state, one ngspice session per corner.\n"
+    append md "VRET = worst hold-level DRV + [format %.0f [spec::get vret_guard_mv]] mV rounded up to [format %.0f [spec::get vret_round_mv]] mV. Power = current x supply.\n\n"
+    append md "| point | VRET | state 0 at [format %.1f [spec::get vdd]] V | state 1 at [format %.1f [spec::get vdd]] V | state 0 at VRET | state 1 at VRET |\n| --- | --- | --- | --- | --- | --- |\n"
+    foreach pt [points] {
+        set e [ret::_get $res leak $pt]
+        set c {}
+        foreach lab {vdd vret} { foreach s {0 1} { lappend c [pw [ret::_get $e $lab $s i_A] [ret::_get $e $lab v]] } }
+        append md "| [lindex $pt 0] [lindex $pt 1] C | [_mv [ret::_get $e vret v] %.0f] mV | [join $c { | }] |\n"
+    }
+    set xl {}
+    foreach c [spec::get ci_corners] {
+        set e [ret::_get $res leak [list $c [spec::get ci_temp]] spec]
+        lappend xl "$c [join [lmap s {0 1} {pw [ret::_get $e $s i_A] [ret::_get $e v]}] { / }]"
+    }
+    append md "\nAt spec vret [format %.2f [spec::get vret]] V, [spec::get ci_temp] C, state 0 / 1: [join $xl {; }] (gate 08_sweep compares them and the [format %.1f [spec::get vdd]] V values with\n"
+    append md "`make retention`'s closed-loop DC continuation, within [format %g [expr {[spec::get sweep_leak_xc_rel]*100}]] %, spec sweep_leak_xc_rel).\n\n"
     append md "Cost: [ret::_get $res ngspice_runs] ngspice runs ([ret::_get $res runs_text]).\n"
     append md "Run time: [format %.0f [ret::_get $res secs_total]] s with JOBS=[ret::_get $res jobs] (printed only: gate 08_sweep compares every other line).\n"
     return $md

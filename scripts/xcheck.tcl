@@ -194,6 +194,8 @@ proc xc::mpw_bounds {} {
 
 # ---------------------------------------------------------------------------------------------
 # deck pieces
+# not klu: KLU halves a mid or mpw deck (every .meas within 0.025 ps) but its .op of the leakage
+# states (nodeset from the transient) landed in other states (Q 1.07 V, 24 uW)
 proc xc::head {title corner netlist} {
     set m [file join $::REPO build models $corner.spice]
     return "* $title (scripts/xcheck.tcl)\n.include \"$m\"\n.include \"$netlist\"\n.temp [spec::get ci_temp]\n.option reltol=1e-4 trtol=1 method=gear\n"

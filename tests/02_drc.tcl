@@ -6,6 +6,8 @@
 # from the plain cell GDS build/cells/<c>/<c>.gds as instances with the .mag's placements
 # (scripts/arrays_gds.py), as the block merge places them: the test checks that the GDS is that
 # assembly (one instance per use in the .mag, no shapes in the top cell).
+# arr_abut_<canary> (each canary of spec canary_cells): the same with the canary beside itself and
+# beside the core. Cells: spec cells_views (cells + canary_cells).
 # Also: every cell's nwell starts at the same height (one continuous nwell when abutted), and
 # arr_abut really holds flipped and mirrored flip-flops.
 # Run: tclsh tests/02_drc.tcl
@@ -15,6 +17,9 @@ set fails {}
 set arrays {}
 foreach c $::CELLS { lappend arrays [expr {$c eq "ret_msff" ? "ctx_ret_msff" : "ctx_$c"}] }
 lappend arrays arr_abut
+# each canary (spec canary_cells among the gated cells) has its own abutment array with the core
+set canaries [lmap c [spec::get canary_cells] { expr {$c in $::CELLS ? $c : [continue]} }]
+foreach c $canaries { lappend arrays arr_abut_$c }
 foreach a $arrays {
     set mag $::REPO/build/arrays/$a.mag; set gds $::REPO/build/arrays/$a.gds
     lassign [magic $::REPO/scripts/drc_magic.tcl $mag $::REPO/build/arrays/$a.drc_magic.txt] rc out
@@ -59,5 +64,17 @@ foreach {- c tr} [regexp -all -inline {use (\S+)\s+\S+[^\n]*\n(?:timestamp[^\n]*
 set kinds [lsort -unique $ori]
 figure arr_abut_ff_orientations [llength $kinds] kinds ">= 4 (N FN FS S)"
 if {[llength $kinds] < 4} { lappend fails "arr_abut holds ret_msff in orientations {$kinds} only" }
+# arr_abut_<canary>: the canary in 4 orientations, next to itself and next to the core
+foreach cn $canaries {
+    set f [open $::REPO/build/arrays/arr_abut_$cn.mag]; set t [read $f]; close $f
+    set ori {}; set ncore 0
+    foreach {- c tr} [regexp -all -inline {use (\S+)\s+\S+[^\n]*\n(?:timestamp[^\n]*\n)?transform ([^\n]*)} $t] {
+        if {$c eq $cn} { lappend ori "[lindex $tr 0] [lindex $tr 4]" }
+        if {$c eq [spec::get canary_core]} { incr ncore }
+    }
+    set kinds [lsort -unique $ori]
+    figure arr_abut_${cn}_orientations [llength $kinds] kinds ">= 4 (N FN FS S; [llength $ori] uses, $ncore of the core beside them)"
+    if {[llength $kinds] < 4 || $ncore < 1} { lappend fails "arr_abut_$cn holds $cn in orientations {$kinds} only, or no core ($ncore)" }
+}
 if {[llength $fails]} { puts "FAIL: [join $fails {; }]"; exit 1 }
 puts PASS

@@ -14,6 +14,8 @@
 # the Liberty table.
 # The Icarus runs, the decks and the sample comparison are procs of scripts/func_vectors.tcl
 # (fv::icarus, fv::spice_jobs, fv::compare), shared with the damage test tests/12_damage_function.tcl.
+# Each canary of spec canary_cells plays the same vectors on its own extraction and Verilog model
+# (samples only: it has no Liberty yet), folder build/func/<canary>/.
 # Run: tclsh tests/04_function.tcl   (folder build/func/; ESTRAY_NETLIST / ESTRAY_ALLOW_CDL=1 for a
 # development run on another netlist, which fails the gate unless ESTRAY_ALLOW_CDL=1)
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
@@ -90,4 +92,22 @@ if {[file exists $libf]} {
         } else { check 0 "tt ngspice CK->Q $k measured" }
     }
 } else { check 0 "committed Liberty $libf missing (model delay check)" }
+
+# ---- canaries (spec canary_cells, issue 7 item 6): the same vectors on each canary's own R+C
+# extraction at the CI corners and on its own Verilog model, sample by sample as above. No Liberty
+# checks: a canary has no Liberty yet (its model carries ret_msff's delays; unmet.tsv).
+foreach cn [spec::get canary_cells] {
+    set cout [file join $out $cn]
+    file mkdir $cout
+    set cnl [file join $::REPO build cells $cn $cn.pex.spice]
+    check [file exists $cnl] "$cn: extraction $cnl exists (make ext)"
+    set cmodel [file join $::REPO cells $cn $cn.v]
+    if {![check [file exists $cmodel] "$cn: Verilog model cells/$cn/$cn.v exists"]} continue
+    puts "canary $cn: netlist $cnl, model $cmodel"
+    if {[catch {fv::icarus $cmodel $cout} CV]} { vu::abort $CV }
+    set t0 [clock milliseconds]
+    set cres [vu::ngspice_runs [fv::spice_jobs $cnl $cout $cn] 2]
+    figure func_${cn}_ngspice_wall [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s "report only"
+    fv::compare $cres [dict get $CV vq] ${cn}_
+}
 finish

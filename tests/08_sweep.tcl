@@ -17,18 +17,23 @@
 #   simplify    method 1's DC netlist (merged R, nrd = nrs = 0) equals the untouched R+C netlist at
 #               tt 27 C within sweep_fine_mv
 #   bisection   tt 27 C, both levels, both droops: found, bracket <= ret_res_mv
+#   leakage     both states at vdd and at each point's VRET (the spec rule's value), positive, in the
+#               stored state, the loop-cut fixed point within sweep_leak_fp_uv; at the CI points equal
+#               to make retention's closed-loop DC continuation (build/retention/run/results.tcl) at
+#               vdd and spec vret within sweep_leak_xc_rel, state by state
 # Also: reports/sweep.md equal to the report the results regenerate (run-time line excepted: times
 # are printed, never compared), and the plot written. Figures sweep_worst, sweep_imbalance_tt,
 # sweep_tt27_any are printed; their targets are deliverables (gate 13_unmet, unmet.tsv).
-# Run: tclsh tests/08_sweep.tcl      (builds through `make sweep`)
+# Run: tclsh tests/08_sweep.tcl      (builds through `make sweep` and `make retention`)
 source [file join [file dirname [info script]] testlib.tcl]
 source $::REPO/scripts/sweep_lib.tcl
-make_target sweep
+make_target sweep retention
 set out $::REPO/build/sweep
 set f [open $out/results.tcl]; set res [read $f]; close $f
+set f [open $::REPO/build/retention/run/results.tcl]; set ret [read $f]; close $f
 puts "cell: [ret::_get $res cell], netlist: [ret::_get $res netlist_rel] (cksum [ret::_get $res netlist_cksum])"
 puts "info: make sweep took [ret::_get $res secs_total] s with JOBS=[ret::_get $res jobs], [ret::_get $res ngspice_runs] ngspice runs (information only, no limit)"
-if {[catch {sweep::judge $res} j]} { puts "FAIL: sweep::judge threw: $j"; exit 1 }
+if {[catch {sweep::judge $res {} $ret} j]} { puts "FAIL: sweep::judge threw: $j"; exit 1 }
 puts [join [dict get $j lines] \n]
 foreach w [dict get $j why] { check 0 $w }
 check [dict get $j ok] "sweep::judge: every check of gate 08_sweep holds"

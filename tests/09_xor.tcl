@@ -1,5 +1,5 @@
 # Gate 9 (no kit cell copied, not even nearly): XOR of diff 65/20, tap 65/44, poly 66/20, li1 67/20
-# and met1 68/20 between each of our cells (spec `cells`, build/cells/<cell>/<cell>.gds) and EVERY
+# and met1 68/20 between each of our cells (spec `cells_views` = cells + canary_cells, build/cells/<cell>/<cell>.gds) and EVERY
 # cell of the kit's sky130_fd_sc_hd GDS, aligned at the lower-left of the full bounding box and of
 # the compared layers' bounding box, our cell in r0 / mirrored in X / mirrored in Y / r180.
 # Per cell: frac = smallest XOR area over all those comparisons / our cell's area on the five
@@ -32,7 +32,7 @@ if {[llength $given]} {
     }
 } else {
     vu::need_make gds
-    foreach c [spec::get cells] {
+    foreach c [spec::get cells_views] {
         set g [file join $::REPO build cells $c $c.gds]
         if {[check [file exists $g] "GDS of $c exists ($g)"]} { lappend ours $g }
     }

@@ -5,11 +5,14 @@
 #   or 0.5 ps after " ps", whichever is larger), committed datasheet against a damaged copy, one
 #   figure per copy, each moved by 1.1 x its tolerance (must FAIL with the line
 #   "number <old> vs <new> in `<line>`") and by 0.9 x (must PASS), both UP and DOWN:
-#     tt DRV0 (1 mV governs), ss DRV0 (1 % governs), spread worst-DRV mean, leakage pA,
+#     tt DRV0 (1 mV governs), ss DRV0 (1 % governs), spread worst-DRV mean, leakage pW (15-point table, tt row),
 #     CK->Q rise (1 % of ps), setup D rise (the 0.5 ps floor), energy fJ, cell width um;
 #   the sample count (an integer) +1 and -1 (must FAIL "integer ..."); a unit mV -> uV (must FAIL
 #   "text differs"); a line deleted (must FAIL "line count"); the committed copy itself (PASS).
-#   spread judge (spread_judge), damaged copies of build/spread/spread.tcl:
+#   spread judge (spread_judge, counts from spec spread_n), damaged copies of build/spread/spread.tcl;
+#   the re-check cases on the first section, the sample cases (no_mismatch .. draw_split, and
+#   section_missing) on every section (tt_mm, ss_mm: names suffixed _ss_mm for the second), and
+#   recheck_up_over/_under and recheck_other_draw on the further sections' first uncensored re-check:
 #     recheck_{up,down}_over   re-check m2 = m1 +- (ret_agree_mv + 0.1 mV)        must FAIL "methods differ"
 #     recheck_{up,down}_under  re-check m2 = m1 +- (ret_agree_mv - 0.1 mV)        must PASS
 #     censored_over / _under   a censored re-check (m1 at the sweep bottom vbot): m2 = vbot + agree
@@ -98,7 +101,7 @@ compare_case ds_control $lines PASS ""
 figure_cases ds_drv_tt      {^\| tt \| [0-9.]+ mV}     {^\| tt \| ([0-9.]+) mV}
 figure_cases ds_drv_ss      {^\| ss \| [0-9.]+ mV}     {^\| ss \| ([0-9.]+) mV}
 figure_cases ds_spread_mean {^\| worst of }            {\| ([0-9.]+) mV}
-figure_cases ds_leak        {^\| tt \| 1 \| }          {\| ([0-9.]+) pA}
+figure_cases ds_leak        {^\| tt \| [0-9<=]+ / .* [pfaz]W} {\| ([0-9.]+) [pfaz]W}
 figure_cases ds_ckq_rise    {^CK->Q rise }             {^CK->Q rise (-?[0-9.]+) ps}
 figure_cases ds_setup_rise  {setup D rise }            {setup D rise (-?[0-9.]+) ps}
 figure_cases ds_energy      {^Energy: }                {Q rise ([0-9.]+) fJ}
@@ -107,7 +110,7 @@ figure_cases ds_width       {^Size }                   {^Size ([0-9.]+) x}
 foreach {dir d} {up 1 down -1} {
     set out {}; set done {}
     foreach l $lines {
-        if {$done eq "" && [regexp -indices {, ([0-9]+) samples, method 1} $l -> ix]} {
+        if {$done eq "" && [regexp -indices {^## Failure spread.* tt_mm ([0-9]+) samples} $l -> ix]} {
             set v [string range $l {*}$ix]; set nv [expr {$v + $d}]
             set done [list $v $nv $l]; set l [string replace $l {*}$ix $nv]
         }
@@ -143,13 +146,12 @@ if {[llength $base] > $mx} { terr "ds_page: the committed datasheet already has 
 
 # ---- spread judge on damaged copies of the real spread
 set f [open $::REPO/build/spread/spread.tcl]; set S [read $f]; close $f
-set n [dict get $S params n]
 set sec [lindex [dict get $S sections] 0]
+set n [dict get [spec::get spread_n] $sec]
 set agr [spec::get ret_agree_mv]
 set vbot [dict get $S params vbot]
 proc judge_case {name S want {pat ""}} {
-    global n
-    set j [spread_judge $S $n]
+    set j [spread_judge $S]
     set why [dict get $j why]
     set got [expr {[dict get $j ok] ? "PASS" : "FAIL"}]
     if {$want eq "PASS"} { set ok [expr {$got eq "PASS"}] } else { set ok [expr {$got eq "FAIL" && [llength [lsearch -all -inline $why $pat]] > 0}] }
@@ -196,32 +198,51 @@ if {$kc < 0} { terr "spread has no censored re-check (state kept down to vbot)" 
     judge_case censored_under [set_r $S $kc m2 [expr {$vbot + ($agr - 0.1)/1000.0}]] PASS
     judge_case censored_below [set_r $S $kc m2 [expr {$vbot - 0.005}]] PASS
 }
-# samples: {seed pos drv0 drv1 worst ...}
+# samples: {seed pos drv0 drv1 worst ...}; every section
+foreach sec [dict get $S sections] {
+set sx [expr {$sec eq [lindex [dict get $S sections] 0] ? "" : "_$sec"}]
+set n [dict get [spec::get spread_n] $sec]
 set smp [dict get $S $sec samples]
 set N [llength $smp]
 set S3 $S
 dict set S3 $sec samples [lmap x $smp {lreplace $x 2 4 0.1 0.1 0.1}]
-judge_case no_mismatch $S3 FAIL "$sec drv0: sigma 0.00 mV, *"
+judge_case no_mismatch$sx $S3 FAIL "$sec drv0: sigma 0.00 mV, *"
 # DRV0 spread with a sample sigma just below / above the 1 mV limit: +-c alternating (mean 0.1 V)
 foreach {name target want} {sigma_under 0.99 FAIL sigma_over 1.01 PASS} {
     set c [expr {$target/1000.0/sqrt(double($N)/($N-1))}]
     if {$N % 2} { terr "$name: odd sample count $N"; continue }
     set i 0
     set S4 $S; dict set S4 $sec samples [lmap x $smp { lreplace $x 2 2 [expr {0.1 + (([incr i] % 2) ? $c : -$c)}] }]
-    judge_case $name $S4 $want "$sec drv0: sigma [format %.2f $target] mV, *"
+    judge_case $name$sx $S4 $want "$sec drv0: sigma [format %.2f $target] mV, *"
 }
 set S5 $S; dict set S5 $sec samples [lrange $smp 0 end-1]
-judge_case count_minus $S5 FAIL "$sec: [expr {$N-1}] samples of $n*"
+judge_case count_minus$sx $S5 FAIL "$sec: [expr {$N-1}] samples of $n*"
 set S5 $S; dict set S5 $sec samples [concat $smp [list [lindex $smp end]]]
-judge_case count_plus $S5 FAIL "$sec: [expr {$N+1}] samples of $n*"
+judge_case count_plus$sx $S5 FAIL "$sec: [expr {$N+1}] samples of $n*"
 set S6 $S; dict set S6 $sec not_found [list [lrange [lindex $smp 0] 0 1]]
-judge_case not_found $S6 FAIL "$sec: $N samples of $n, not kept at vtop: ?*"
+judge_case not_found$sx $S6 FAIL "$sec: $N samples of $n, not kept at vtop: ?*"
 foreach {name d} {draws_minus -1 draws_plus 1} {
     set S7 $S; dict set S7 $sec distinct_draws [expr {[dict get $S $sec distinct_draws] + $d}]
-    judge_case $name $S7 FAIL "$sec: [expr {[dict get $S $sec distinct_draws] + $d}] distinct draws for $N samples"
+    judge_case $name$sx $S7 FAIL "$sec: [expr {[dict get $S $sec distinct_draws] + $d}] distinct draws for $N samples"
 }
 set S8 $S; dict set S8 $sec same_draw_all 0
-judge_case draw_split $S8 FAIL "$sec: DRV0 and DRV1 of a sample came from different draws"
+judge_case draw_split$sx $S8 FAIL "$sec: DRV0 and DRV1 of a sample came from different draws"
+set S9 $S; dict set S9 sections [lsearch -all -inline -not -exact [dict get $S sections] $sec]
+judge_case section_missing$sx $S9 FAIL "$sec: section missing from the spread (spec spread_n)"
+# the re-check of every further section (ss_mm: its worst sample): just past ret_agree_mv / inside
+if {$sx ne ""} {
+    set rc [dict get $S $sec recheck]
+    set k -1
+    for {set i 0} {$i < [llength $rc]} {incr i} { if {![dict get [lindex $rc $i] censored] && $k < 0} { set k $i } }
+    if {$k < 0} { terr "$sec: no uncensored re-check" } else {
+        set r [lindex $rc $k]; set m1 [dict get $r m1]
+        set tag "$sec [dict get $r seed][dict get $r pos] ([dict get $r why]) DRV[dict get $r state]"
+        judge_case recheck_up_over$sx  [set_r $S $k m2 [expr {$m1 + ($agr + 0.1)/1000.0}] bracket 1] FAIL "$tag: methods differ by * mV > [format %g $agr] mV"
+        judge_case recheck_up_under$sx [set_r $S $k m2 [expr {$m1 + ($agr - 0.1)/1000.0}] bracket 1] PASS
+        judge_case recheck_other_draw$sx [set_r $S $k same_draw 0] FAIL "$tag: method 2 ran on another draw"
+    }
+}
+}
 figure datasheet_damage_right $nright/$ncase cases "all (each caught by the line it names, or passed when just inside)"
 if {![llength $::T_FAILS]} { file delete -force $D } else { puts "copies kept in $D" }
 finish

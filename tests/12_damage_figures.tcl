@@ -206,9 +206,10 @@ if {![regexp {slew_lower_threshold_pct_rise\s*:\s*([0-9.]+)} $kt -> klo] || ![re
 set k [lsearch -regexp $FL {^\| ret_msff \| .*%}]
 set f [wfile thr_fig.md [join [lreplace $FL $k $k [string map {{10-90 %} {20-80 %}} [lindex $FL $k]]] \n]\n]
 repeat_case thr_fig $f $dsf $libf FAIL "thresholds: thr_fig.md 20-80 % vs *" {thresholds}
-# a datasheet figure one unit of its last digit off (figures.md or the Liberty holds the other copy)
+# a datasheet figure one unit of its last digit off (figures.md or the Liberty holds the other copy);
+# leak_ss1: the 12th number of the make-retention leakage line (ss, state 1, at vret)
 foreach {name linere col key} {drv_tt {^\| tt \| [0-9.]+ mV} 0 drv0_tt_m1_mV ckq {^CK->Q rise } 0 ckq_rise_ps
-                               energy {^Energy: } 0 e_qrise_fJ leak_ss1 {^\| ss \| 1 \| } 4 leak_ss_1_vret_fW} {
+                               energy {^Energy: } 0 e_qrise_fJ leak_ss1 {^tt [0-9.]+ pW / } 11 leak_ss_1_vret_fW} {
     foreach {dir s} {up 1 down -1} {
         set r [edit_num $DL $linere $col [list shifted $s]]
         if {$r eq ""} { terr "ds_${name}_$dir: no datasheet line $linere"; continue }

@@ -25,15 +25,31 @@
 #   simplify_over/_at   the untouched netlist's DRV0 +-(sweep_fine_mv + 0.5 mV) away (FAIL) / +-sweep_fine_mv (PASS)
 #   report_stale        the committed report with one DRV changed: sweep::report_diff finds it; the
 #                       run-time line changed only: equal (times are never compared)
-# Run: tclsh tests/12_damage_sweep.tcl   (needs build/sweep/results.tcl: make sweep)
+#   leakage (check `leakage`; the CI points against make retention, build/retention/run/results.tcl):
+#   leak_x2 / leak_half the sweep's tt 27 C state-0 current at vdd x2 / ss 27 C state-1 at spec vret /2 (FAIL)
+#   leak_swap_tt/_ss    the two states' currents swapped at tt / ss 27 C (vdd and spec vret)      (FAIL)
+#   leak_ret_x2         make retention's tt state-0 current at vret x2                          (FAIL)
+#   leak_band_over/_at  the sweep's current at make retention's x (1 +- (sweep_leak_xc_rel + 0.1 %)) (FAIL)
+#                       / x (1 +- (sweep_leak_xc_rel - 0.1 %)) (PASS)
+#   leak_fp_over/_at    the fixed-point residual sweep_leak_fp_uv + 0.5 uV (FAIL) / sweep_leak_fp_uv (PASS)
+#   leak_vret_wrong     a point's VRET supply 50 mV off the spec rule's (FAIL); leak_state_flag: a
+#                       recorded state flag that the node voltages contradict (FAIL); leak_not_kept:
+#                       the state's nodes swapped (FAIL); leak_missing: a point missing (FAIL);
+#                       leak_no_ret: make retention's leakage missing (FAIL)
+# Run: tclsh tests/12_damage_sweep.tcl   (needs build/sweep/results.tcl and build/retention/run/results.tcl)
 source [file join [file dirname [info script]] testlib.tcl]
 source $::REPO/scripts/sweep_lib.tcl
-make_target sweep
+make_target sweep retention
 set f [open $::REPO/build/sweep/results.tcl]; set R [read $f]; close $f
+set f [open $::REPO/build/retention/run/results.tcl]; set RET [read $f]; close $f
+# the gate's judge with make retention's results (the leakage cross-check); ret: another copy
+proc jret {ret res} { return [sweep::judge $res {} $ret] }
 set agr [spec::get ret_agree_mv]; set rmv [spec::get ret_res_mv]; set fine [spec::get sweep_fine_mv]
 set suv [spec::get sweep_settle_uv]
 
-proc jcase {name data want {pat ""} {also {}}} { judge_case $name sweep::judge $data $want $pat $also }
+proc jcase {name data want {pat ""} {also {}} {ret ""}} {
+    judge_case $name [list jret [expr {$ret eq "" ? $::RET : $ret}]] $data $want $pat $also
+}
 
 jcase undamaged $R PASS
 # a valid point with a lose run, and an invalid one (if any)
@@ -63,7 +79,7 @@ set D $R; dict set D m2 $vp keep kept 0; jcase agr_keep_lost $D FAIL "agreement:
 set D $R; dict set D m2 $vp lose kept 1; jcase agr_lose_kept $D FAIL "agreement: point $vp, *"
 # missing points
 set D $R; dict unset D m1 high {tt 27}
-jcase miss_high $D FAIL "points: point tt 27, level high, *" {"agreement: point tt 27,*" "state: point tt 27,*" "simplify: *" "validity: point tt 27,*"}
+jcase miss_high $D FAIL "points: point tt 27, level high, *" {"agreement: point tt 27,*" "state: point tt 27,*" "simplify: *" "validity: point tt 27,*" "leakage: point tt 27, level high, state all: vret supply *"}
 set D $R; dict unset D m1 low {sf 125}
 jcase miss_low $D FAIL "points: point sf 125, level low, *"
 set D $R; dict unset D m2 $vp
@@ -121,6 +137,43 @@ foreach {nm mv want} [list over [expr {$fine + 0.5}] FAIL at $fine PASS neg_over
     set D $R; dict set D m1ref drv0 [expr {[dict get $R m1ref drv0] + $mv/1000.0}]
     jcase simplify_$nm $D $want "simplify: point tt 27, level high, state 0: *"
 }
+# ---- standby leakage
+set xr [spec::get sweep_leak_xc_rel]; set fpu [spec::get sweep_leak_fp_uv]
+set D $R; dict set D leak {tt 27} vdd 0 i_A [expr {2.0*[dict get $R leak {tt 27} vdd 0 i_A]}]
+jcase leak_x2 $D FAIL "leakage: point tt 27, level high, state 0: vdd: sweep * vs make retention *"
+set D $R; dict set D leak {ss 27} spec 1 i_A [expr {0.5*[dict get $R leak {ss 27} spec 1 i_A]}]
+jcase leak_half $D FAIL "leakage: point ss 27, level high, state 1: spec: sweep * vs make retention *"
+foreach c {tt ss} {
+    set D $R
+    foreach lab {vdd spec} {
+        dict set D leak [list $c 27] $lab 0 i_A [dict get $R leak [list $c 27] $lab 1 i_A]
+        dict set D leak [list $c 27] $lab 1 i_A [dict get $R leak [list $c 27] $lab 0 i_A]
+    }
+    jcase leak_swap_$c $D FAIL "leakage: point $c 27, level high, state ?: *: sweep * vs make retention *"
+}
+set RT $RET; dict set RT tt leak 0 iret_A [expr {2.0*[dict get $RET tt leak 0 iret_A]}]
+jcase leak_ret_x2 $R FAIL "leakage: point tt 27, level high, state 0: spec: sweep * vs make retention *" {} $RT
+foreach {nm f want} [list over_up [expr {1 + $xr + 0.001}] FAIL at_up [expr {1 + $xr - 0.001}] PASS \
+                         over_down [expr {1 - $xr - 0.001}] FAIL at_down [expr {1 - $xr + 0.001}] PASS] {
+    set D $R; dict set D leak {tt 27} vdd 1 i_A [expr {$f*[dict get $RET tt leak 1 i18_A]}]
+    jcase leak_band_$nm $D $want "leakage: point tt 27, level high, state 1: vdd: sweep * vs make retention *"
+}
+foreach {nm uv want} [list over [expr {$fpu + 0.5}] FAIL at $fpu PASS neg_over [expr {-$fpu - 0.5}] FAIL] {
+    set D $R; dict set D leak {fs 125} vret 0 resid_uv $uv
+    jcase leak_fp_$nm $D $want "leakage: point fs 125, level high, state 0: vret: fixed point not reached*"
+}
+set D $R; dict set D leak {sf -40} vret v [format %.4f [expr {[dict get $R leak {sf -40} vret v] + 0.05}]]
+jcase leak_vret_wrong $D FAIL "leakage: point sf -40, level high, state all: vret supply *"
+set D $R; dict set D leak {ff 27} vdd 1 ok 0
+jcase leak_state_flag $D FAIL "leakage: point ff 27, level high, state 1: vdd: recorded state ok *"
+set D $R
+dict set D leak {ff 27} vret 1 n1 [dict get $R leak {ff 27} vret 1 n2]
+dict set D leak {ff 27} vret 1 n2 [dict get $R leak {ff 27} vret 1 n1]
+jcase leak_not_kept $D FAIL "leakage: point ff 27, level high, state 1: vret: *" 
+set D $R; dict unset D leak {fs -40}
+jcase leak_missing $D FAIL "leakage: point fs -40, level high, state all: missing"
+set RT $RET; dict unset RT ss leak
+jcase leak_no_ret $R FAIL "leakage: point ss 27, level high, state all: make retention's leakage missing*" {} $RT
 # the committed report goes stale when one number changes; a changed run time alone is no change
 set rep [sweep::report $R]
 set d0 [dict get $R m1 high {tt 27} drv0]

@@ -6,6 +6,8 @@
 # pass once `tools/unmet.tcl -write` (make unmet) has added its row; a deliverable built while its
 # row is listed (stale), a row whose measured value is not today's, and a dropped row must fail,
 # each named by the gate's own line; the undamaged copy is UNMET (listed), not failed.
+# The datasheet probes of issue 7 item 3 (per-point leakage, spread at ss) on datasheets with and
+# without the lines they look for.
 # Run: tclsh tests/12_damage_unmet.tcl
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 set cases {
@@ -22,6 +24,27 @@ foreach c $cases {
     set v [unmet::judge $code $said $rows]
     check [string match $want* $v] "judge: $what -> $v"
 }
+# the two datasheet probes of issue 7 item 3 (spec deliverables): met by the lines scripts/datasheet.tcl
+# writes, not by the datasheet before them nor by a table without the 125 C leakage column or a spread
+# without ss_mm
+set pd $::REPO/build/damage/unmet/probe_[pid]
+set P [dict create]
+foreach dl [spec::get deliverables] { dict set P [lindex $dl 1] [lindex $dl 3] }
+foreach {name dlv text want} {
+    leak_table    "ret_msff leakage per PVT point" "| corner | -40 C, CK high | 27 C, CK high | 125 C, CK high | -40 C, CK low | 27 C, CK low | 125 C, CK low | -40 C, leakage 1.8 V / VRET | 27 C, leakage 1.8 V / VRET | 125 C, leakage 1.8 V / VRET |" 1
+    leak_old      "ret_msff leakage per PVT point" "## Leakage (VPWR + VPB, state written at 1.8 V, D opposite, CK = VPWR)" 0
+    leak_no125    "ret_msff leakage per PVT point" "| corner | -40 C, CK high | 27 C, CK high | 125 C, CK high | -40 C, leakage 1.8 V / VRET | 27 C, leakage 1.8 V / VRET |" 0
+    spread_ss     "ret_msff spread at ss" "## Failure spread, local mismatch (27 C, method 1; tt_mm 40 samples, ss_mm 40 samples)" 1
+    spread_tt     "ret_msff spread at ss" "## Failure spread, local mismatch (tt_mm, 27 C, 40 samples, method 1)" 0
+    spread_nocount "ret_msff spread at ss" "## Failure spread, local mismatch (27 C, method 1; tt_mm 40 samples, ss_mm)" 0
+} {
+    file delete -force $pd; file mkdir $pd/cells/ret_msff
+    set f [open $pd/cells/ret_msff/datasheet.md w]; puts $f "# ret_msff datasheet\n\n$text\n"; close $f
+    lassign [unmet::probe $pd [dict get $P $dlv]] ok measured
+    figure unmet_probe_$name $ok bool "= $want (deliverable '$dlv')"
+    check [expr {$ok == $want}] "probe of '$dlv' on a datasheet with `[string range $text 0 60]...`: [expr {$ok ? "met" : "not met"}], must be [expr {$want ? "met" : "not met"}]"
+}
+file delete -force $pd
 # end to end: the real runner on a scratch repository whose only test passes but is listed
 set d $::REPO/build/damage/unmet/run_[pid]
 file delete -force $d
@@ -56,6 +79,11 @@ proc scratch {e} {
     # the sweep's committed report and results (issue 7: deliverable uc1, figure readers sweep_*)
     if {[file exists $::REPO/reports/sweep.md]} { file mkdir $e/reports; file copy $::REPO/reports/sweep.md $e/reports/ }
     if {[file exists $::REPO/build/sweep/results.tcl]} { file mkdir $e/build/sweep; file copy $::REPO/build/sweep/results.tcl $e/build/sweep/ }
+    # the canaries' sweep results (issue 7 item 6: deliverable uc1 canary above core, reader canary_*)
+    foreach r [glob -nocomplain $::REPO/build/sweep/*/results.tcl] {
+        set c [file tail [file dirname $r]]
+        file mkdir $e/build/sweep/$c; file copy $r $e/build/sweep/$c/
+    }
     # gate 07's interpolation result (figure reader xc_interp_worst), when 07 has run
     if {[file exists $::REPO/build/xcheck/tt/interp.tcl]} {
         file mkdir $e/build/xcheck/tt

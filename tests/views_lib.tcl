@@ -2,7 +2,9 @@
 # Builds on tests/testlib.tcl (figure, run, make_target, finish).
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 cd $::REPO
-set ::CELLS [spec::get cells]
+# spec cells_views: spec cells + canary_cells (canaries gated for their layout views before they
+# have a Liberty)
+set ::CELLS [spec::get cells_views]
 proc make_targets {args} {
     lassign [run make -s -C $::REPO {*}$args] rc out
     if {$rc} { puts $out; puts "FAIL: make $args failed"; exit 1 }

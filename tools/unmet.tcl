@@ -63,7 +63,11 @@ proc unmet::probe {repo probe} {
             set c [lindex $args 0]
             if {![file isdirectory $repo/cells/$c]} { return {0 "not built"} }
             set miss {}
-            if {$c ni [spec::get cells]} { lappend miss "not in spec cells (not gated)" }
+            if {$c ni [spec::get cells]} {
+                # a canary in cells_views: its layout views, function and retention are gated, but it
+                # has no Liberty (gate 05 wants every cell of `cells` in the Liberty)
+                lappend miss [expr {$c in [spec::get cells_views] ? "not in spec cells (gated so far: DRC, LVS, pex, LEF, XOR, function tt/ss, sweep)" : "not in spec cells (not gated)"}]
+            }
             foreach v [list $c.cdl $c.lef $c.v] { if {![file exists $repo/cells/$c/$v]} { lappend miss $v } }
             if {![file exists $repo/cells/$c/$c.mag] && ![file exists $repo/cells/$c/${c}_lay.tcl]} { lappend miss "layout" }
             set lib $repo/lib/[spec::get lib_name]__[spec::get lib_corner_ci].lib
@@ -127,12 +131,28 @@ proc unmet::reader_source {reader} {
         ret_*   { return build/retention/run/results.tcl }
         xc_interp_worst { return build/xcheck/tt/interp.tcl }
         sweep_* { return build/sweep/results.tcl }
+        canary_* { return build/sweep/[lindex [spec::get canary_cells] 0]/results.tcl }
         default { error "unmet: unknown figure reader '$reader'" }
     }
 }
 proc unmet::read_figure {repo reader} {
     set src $repo/[unmet::reader_source $reader]
     if {![file exists $src]} { return "" }
+    if {[string match canary_* $reader]} {
+        # the canaries' sweep results (scripts/sweep_canary.tcl) carry the figure by name (mV); the
+        # smallest over every canary of spec canary_cells ("" when one is not built)
+        set k [string range $reader 7 end]
+        set w ""
+        foreach c [spec::get canary_cells] {
+            if {![file exists $repo/build/sweep/$c/results.tcl]} { return "" }
+            set r [slurp $repo/build/sweep/$c/results.tcl]
+            if {![dict exists $r figures $k]} { error "unmet: build/sweep/$c/results.tcl has no figure '$k'" }
+            set v [dict get $r figures $k]
+            if {$v eq ""} { return "" }
+            if {$w eq "" || $v < $w} { set w $v }
+        }
+        return $w
+    }
     set res [slurp $src]
     switch -glob -- $reader {
         ret_worst_* {

@@ -25,8 +25,8 @@ module ret_msff (
     // CK->Q at CK transition 0.05 ns, load 0.002 pF; setup/hold at D = CK transition 0.05 ns
     localparam real T_SETUP_RISE = -0.019283;
     localparam real T_SETUP_FALL = 0.167983;
-    localparam real T_HOLD_RISE  = 0.060066;
-    localparam real T_HOLD_FALL  = -0.007869;
+    localparam real T_HOLD_RISE  = 0.060068;
+    localparam real T_HOLD_FALL  = -0.007871;
     specify
         (CK => Q) = (0.321605, 0.303912);
     endspecify

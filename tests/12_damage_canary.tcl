@@ -1,0 +1,125 @@
+# Damage cases for gate 14_canary (issue 7 item 6, use case 1). A case counts as caught only when
+# canary::judge (the gate's own judge, scripts/canary_lib.tcl) fails FOR THE REASON the case names
+# (its check and point); every other reason must be one the case allows (a cascade). A judge that
+# throws is a TEST ERROR, never "caught". Each case damages a copy of the REAL results (`make sweep`:
+# build/sweep/results.tcl, build/sweep/<canary>/results.tcl) of the first canary of spec canary_cells:
+#   undamaged                                                                       must PASS
+#   margin_over / margin_at / margin_under   the spec margin set to the smallest measured gap + 0.5 mV
+#                       (FAIL margin at that point; other points of the same gap allowed) / = the
+#                       gap (PASS) / - 0.5 mV (PASS)
+#   gap_below / gap_at  the canary's DRV at the smallest-gap point moved so that the gap is the spec
+#                       margin - 0.5 mV (FAIL margin there; the order supply then lies outside the
+#                       DRVs: order allowed) / exactly the margin (PASS); its trace edited to match
+#   below_core          the canary's DRV at tt 27 C 10 mV BELOW the core's (FAIL margin naming tt 27)
+#   core_above          the core's DRV at ss 27 C raised 1 mV above the canary's (FAIL margin ss 27)
+#   miss_point          a point missing from the canary's method 1 (FAIL points)
+#   not_found           the canary lost its state already at the sweep's top at sf -40 C (FAIL found)
+#   bracket_over        the canary's highest lost supply ret_res_mv + 0.5 mV below its DRV (FAIL found)
+#   state_flip          the recorded state flipped (FAIL cell); not_canary: the cell renamed (FAIL cell)
+#   core_wrong          the core results of another cell (FAIL cell)
+#   settings            the canary's method-1 step twice the core's (FAIL settings)
+#   order_canary_kept / order_core_lost   method 2 at one valid point: the canary kept the state /
+#                       the core lost it (FAIL order naming the point)
+#   order_missing       the order check of one point dropped (FAIL order)
+#   order_unsettled     every order run drifted past sweep_settle_uv (FAIL order all: none valid)
+#   cdl_*               the CDL judge: undamaged (PASS); I3N's width or T1P's length changed (FAIL:
+#                       more than I1 differs); I1's P/N 0.005 um past the core's on the wrong side,
+#                       and equal to the core's (FAIL: not the paper's way)
+# Run: tclsh tests/12_damage_canary.tcl   (needs make sweep)
+source [file join [file dirname [info script]] testlib.tcl]
+source $::REPO/scripts/canary_lib.tcl
+make_target sweep
+proc slurp {fn} { set f [open $fn]; set t [read $f]; close $f; return $t }
+set can [lindex [spec::get canary_cells] 0]
+set CR [slurp $::REPO/build/sweep/results.tcl]
+set R [slurp $::REPO/build/sweep/$can/results.tcl]
+set st [spec::canary_state $can]
+set marg [spec::get canary_margin_mv]; set rmv [spec::get ret_res_mv]; set suv [spec::get sweep_settle_uv]
+# judges: the canary's results damaged (JK OVER DATA), the core's damaged (JC DATA)
+proc JK {over data} { canary::judge $::CR $data $over }
+proc JC {data} { canary::judge $data $::R }
+proc kcase {name data want {pat ""} {also {}}} { judge_case $name [list JK {}] $data $want $pat $also }
+# the canary's DRV at a point set to v (V), its failure 1 mV below, the trace edited to match
+proc setdrv {d pt v} {
+    global st
+    set f [expr {$v - 0.001}]
+    set tr {}
+    foreach p [dict get $d m1 high $pt trace$st] { lassign $p x k; if {abs($x - $v) < 1e-9 || abs($x - $f) < 1e-9} continue; if {$k && $x < $v} continue; if {!$k && $x > $f} continue; lappend tr $p }
+    lappend tr [list [format %.4f $v] 1] [list [format %.4f $f] 0]
+    dict set d m1 high $pt drv$st [format %.4f $v]
+    dict set d m1 high $pt fail$st [format %.4f $f]
+    dict set d m1 high $pt trace$st [lsort -real -decreasing -index 0 $tr]
+    return $d
+}
+kcase undamaged $R PASS
+set j [canary::judge $CR $R]
+set gmin [dict get $j figures gap_min]; set gat [string range [dict get $j figures gap_min_at] 0 end-2]
+puts "smallest gap $gmin mV at $gat"
+set gpt [split $gat { }]
+# the spec margin just past the smallest gap, at it, below it
+# (other points with the same smallest gap fail with it: allowed)
+set tie {}
+foreach pt [sweep::points] {
+    if {abs(([canary::drv $R $pt $st] - [canary::drv $CR $pt $st])*1000.0 - $gmin) < 1e-6 && [join $pt { }] ne $gat} { lappend tie "margin: point [join $pt { }]: *" }
+}
+foreach {nm m want} [list over [expr {$gmin + 0.5}] FAIL at $gmin PASS under [expr {$gmin - 0.5}] PASS] {
+    judge_case margin_$nm [list JK [dict create canary_margin_mv $m]] $R $want "margin: point $gat: *" $tie
+}
+# the data: the gap at that point just below the spec margin / at it
+set dc [canary::drv $CR $gpt $st]
+foreach {nm g want} [list below [expr {$marg - 0.5}] FAIL at $marg PASS] {
+    kcase gap_$nm [setdrv $R $gpt [expr {$dc + $g/1000.0}]] $want "margin: point $gat: *" [list "order: point $gat: *"]
+}
+# a canary below the core at one point: named
+set D [setdrv $R {tt 27} [expr {[canary::drv $CR {tt 27} $st] - 0.010}]]
+kcase below_core $D FAIL "margin: point tt 27: *" {"order: point tt 27: *"}
+set D $CR; dict set D m1 high {ss 27} drv$st [expr {[canary::drv $R {ss 27} $st] + 0.001}]
+judge_case core_above [list JC] $D FAIL "margin: point ss 27: *" {"order: point ss 27: *"}
+# structure
+set D $R; dict unset D m1 high {ff 125}
+kcase miss_point $D FAIL "points: point ff 125: *" {"order: point ff 125: *"}
+set D $R; dict set D m1 high {sf -40} drv$st ""
+kcase not_found $D FAIL "found: point sf -40: *"
+set D $R; set v [dict get $R m1 high {tt 125} drv$st]; set f [expr {$v - ($rmv + 0.5)/1000.0}]
+dict set D m1 high {tt 125} fail$st [format %.4f $f]
+dict set D m1 high {tt 125} trace$st [lsort -real -decreasing -index 0 [concat [lmap p [dict get $R m1 high {tt 125} trace$st] { expr {[lindex $p 1] == 0 ? [continue] : $p} }] [list [list [format %.4f $f] 0]]]]
+kcase bracket_over $D FAIL "found: point tt 125: *"
+set D $R; dict set D state [expr {1 - $st}]
+kcase state_flip $D FAIL "cell: point all: *"
+set D $R; dict set D cell ret_msff
+kcase not_canary $D FAIL "cell: point all: *"
+set D $CR; dict set D cell $can
+judge_case core_wrong [list JC] $D FAIL "cell: point all: *"
+set D $R; dict set D params fine [expr {2*[dict get $R params fine]}]
+kcase settings $D FAIL "settings: point all: *"
+# the CDL (canary::cdl_judge, also gate 14_canary): only I1 may differ, and the paper's way
+set coretxt [slurp $::REPO/cells/[spec::get canary_core]/[spec::get canary_core].cdl]
+set cantxt [slurp $::REPO/cells/$can/$can.cdl]
+proc JD {txt} { canary::cdl_judge $::coretxt $txt [spec::get canary_core] $::can }
+judge_case cdl_undamaged [list JD] $cantxt PASS
+set D [regsub -line {^(XI3N .*\mw=)([0-9.]+)} $cantxt {\10.43}]
+judge_case cdl_i3_changed [list JD] $D FAIL "cdl: $can differs from *"
+set D [regsub -line {^(XT1P .*\ml=)([0-9.]+)} $cantxt {\10.18}]
+judge_case cdl_t1_length [list JD] $D FAIL "cdl: $can differs from *"
+# I1 moved the other way: P/N just past the core's on the wrong side / equal to it
+regexp -line {^XI1P .*\mw=([0-9.]+)} $coretxt -> p0; regexp -line {^XI1N .*\mw=([0-9.]+)} $coretxt -> n0
+set pw [expr {$st ? $p0 : $p0 + 0.005}]; set nw [expr {$st ? $n0 + 0.005 : $n0}]
+set D [regsub -line {^(XI1N .*\mw=)([0-9.]+)} $cantxt "\\1$nw"]; set D [regsub -line {^(XI1P .*\mw=)([0-9.]+)} $D "\\1$pw"]
+judge_case cdl_i1_wrong_way [list JD] $D FAIL "cdl: I1 P/N of $can *"
+set D [regsub -line {^(XI1N .*\mw=)([0-9.]+)} $cantxt "\\1$n0"]; set D [regsub -line {^(XI1P .*\mw=)([0-9.]+)} $D "\\1$p0"]
+judge_case cdl_i1_as_core [list JD] $D FAIL "cdl: I1 P/N of $can *"
+# method 2 order: one valid point
+set op ""
+foreach pt [sweep::points] { if {[ret::_get $R order $pt] ne "" && $op eq ""} { set op $pt } }
+if {$op eq ""} { check 0 "the results have no method-2 order point (nothing to damage)"; finish }
+set opn [join $op { }]
+set D $R; dict set D order $op canary kept 1
+kcase order_canary_kept $D FAIL "order: point $opn: *"
+set D $R; dict set D order $op core kept 0
+kcase order_core_lost $D FAIL "order: point $opn: *"
+set D $R; dict unset D order $op
+kcase order_missing $D FAIL "order: point $opn: *"
+set D $R
+foreach pt [dict keys [dict get $R order]] { foreach who {core canary} { dict set D order $pt $who drift_uv [expr {$suv + 0.5}] } }
+kcase order_unsettled $D FAIL "order: point all: *"
+finish

@@ -49,5 +49,32 @@ Supply 1.8 V -> V in the droop time, hold 10.0 s, slow restore; 6-step bisection
 
 DRV tt 27 C, worst of both clock levels and droops: 120.0 mV (CK low, fast droop, DRV1).
 
-Cost: 63 ngspice runs (method 1: 2 sessions + 1 reference, tt 27 C bisections: 28, closed-loop check: 2, method-2 checks: 30).
-Run time: 95 s with JOBS=6 (printed only: gate 08_sweep compares every other line).
+## Standby leakage at the hold level (VPWR + VPB, CK = VPWR, D opposite)
+
+Operating point of the loop-cut cell (DC netlist as method 1) with I1's cut gate iterated onto its own fixed point
+(|V(N1) - V(XC)| <= 10.0 uV, at most 40 ops): the closed cell in the stored state, one ngspice session per corner.
+VRET = worst hold-level DRV + 100 mV rounded up to 50 mV. Power = current x supply.
+
+| point | VRET | state 0 at 1.8 V | state 1 at 1.8 V | state 0 at VRET | state 1 at VRET |
+| --- | --- | --- | --- | --- | --- |
+| tt -40 C | 250 mV | 13.4 pW | 22.8 pW | 2.86 aW | 8.06 aW |
+| tt 27 C | 200 mV | 13.6 pW | 23.3 pW | 4.72 fW | 7.71 fW |
+| tt 125 C | 300 mV | 369 pW | 399 pW | 36.7 pW | 39.4 pW |
+| ss -40 C | 300 mV | 13.9 pW | 25.8 pW | 31.5 aW | 31.1 aW |
+| ss 27 C | 250 mV | 14.0 pW | 25.9 pW | 2.04 fW | 3.41 fW |
+| ss 125 C | 350 mV | 201 pW | 238 pW | 34.7 pW | 37.2 pW |
+| ff -40 C | 200 mV | 13.1 pW | 19.7 pW | 52.7 aW | 89.6 aW |
+| ff 27 C | 200 mV | 16.6 pW | 24.3 pW | 36.0 fW | 59.8 fW |
+| ff 125 C | 250 mV | 3.33 nW | 2.40 nW | 78.9 pW | 94.0 pW |
+| sf -40 C | 500 mV | 13.4 pW | 22.8 pW | 730 aW | 1.08 fW |
+| sf 27 C | 450 mV | 17.5 pW | 28.7 pW | 222 fW | 318 fW |
+| sf 125 C | 400 mV | 731 pW | 953 pW | 69.4 pW | 83.0 pW |
+| fs -40 C | 350 mV | 13.4 pW | 22.8 pW | 14.8 aW | 54.4 aW |
+| fs 27 C | 400 mV | 15.3 pW | 26.1 pW | 128 fW | 245 fW |
+| fs 125 C | 450 mV | 2.41 nW | 2.82 nW | 246 pW | 324 pW |
+
+At spec vret 0.25 V, 27 C, state 0 / 1: tt 6.36 fW / 10.6 fW; ss 2.04 fW / 3.41 fW (gate 08_sweep compares them and the 1.8 V values with
+`make retention`'s closed-loop DC continuation, within 5 %, spec sweep_leak_xc_rel).
+
+Cost: 68 ngspice runs (method 1: 2 sessions + 1 reference, tt 27 C bisections: 28, closed-loop check: 2, method-2 checks: 30, leakage: 5).
+Run time: 254 s with JOBS=4 (printed only: gate 08_sweep compares every other line).

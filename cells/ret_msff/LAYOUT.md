@@ -91,4 +91,7 @@ Wiring is li1 and poly only (no internal met1). Horizontal levels in the band be
   alone only nwell.4/LU.2/LU.3 (plus nwell.1 on the 0.42 edge strip of notched variants). I1N=0.91 with I1P=1.50 is refused
   by the script (I1N + I1P limit above).
 - Repo gates with this cell: `tclsh tests/02_drc.tcl` PASS, `tclsh tests/03_lvs.tcl` PASS.
+- Canaries: `canary0_c2` (I1N 1.00, I1P 0.42, the notched-nwell variant) is drawn by this generator
+  through `cells/canary0_c2/canary0_c2_lay.tcl` (its own CDL) and gated like this cell (02: its
+  ctx and `arr_abut_canary0_c2`, beside ret_msff and itself; 03; 06; 09): cells/canary0_c2/README.md.
 - Reproducible: two generations give the same md5.

@@ -17,49 +17,39 @@ Size 9.660 x 3.400 um = 32.84 um2, site ecsite (`make lef`, cells/ret_msff/ret_m
 | tt | 93.0 mV | 93.0 mV | 98.0 mV | 98.4 mV |
 | ss | 147.0 mV | 145.3 mV | 147.0 mV | 145.3 mV |
 
-Extracted R+C netlist; method 1 loop-cut DC (1 mV steps), method 2 transient (10 s hold) bisection;
-`make retention` (build/retention/run/results.tcl).
+Extracted R+C netlist; method 1 loop-cut DC (1 mV steps), method 2 transient (10 s hold) bisection; `make retention` (build/retention/run/results.tcl).
 
-## Retention voltage at 15 PVT points (method 1, D opposite, DRV0 / DRV1 in mV)
+## Retention voltage and leakage at 15 PVT points (method 1, D opposite, DRV0 / DRV1 in mV; leakage: VPWR + VPB, CK = VPWR, worse state in brackets)
 
-| corner | -40 C, CK high | 27 C, CK high | 125 C, CK high | -40 C, CK low | 27 C, CK low | 125 C, CK low |
-| --- | --- | --- | --- | --- | --- | --- |
-| tt | 117 / 122 | 93 / 98 | 157 / 156 | <=1 / 181 | <=1 / 120 | 142 / <=1 |
-| ss | 164 / <=1 | 147 / 147 | <=1 / 245 | <=1 / 217 | <=1 / 167 | 207 / <=1 |
-| ff | 87 / 98 | 77 / 91 | 149 / 145 | <=1 / 171 | <=1 / 119 | 123 / 155 |
-| sf | 359 / 357 | 307 / 278 | 240 / 259 | 366 / 230 | 322 / 123 | 265 / 126 |
-| fs | 203 / 196 | 262 / 252 | 346 / 328 | <=1 / 217 | <=1 / 273 | 80 / 352 |
+| corner | -40 C, CK high | 27 C, CK high | 125 C, CK high | -40 C, CK low | 27 C, CK low | 125 C, CK low | -40 C, leakage 1.8 V / VRET | 27 C, leakage 1.8 V / VRET | 125 C, leakage 1.8 V / VRET |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 117 / 122 | 93 / 98 | 157 / 156 | <=1 / 181 | <=1 / 120 | 142 / <=1 | 22.8 pW (1) / 8.06 aW (1) | 23.3 pW (1) / 7.71 fW (1) | 399 pW (1) / 39.4 pW (1) |
+| ss | 164 / <=1 | 147 / 147 | <=1 / 245 | <=1 / 217 | <=1 / 167 | 207 / <=1 | 25.8 pW (1) / 31.5 aW (0) | 25.9 pW (1) / 3.41 fW (1) | 238 pW (1) / 37.2 pW (1) |
+| ff | 87 / 98 | 77 / 91 | 149 / 145 | <=1 / 171 | <=1 / 119 | 123 / 155 | 19.7 pW (1) / 89.6 aW (1) | 24.3 pW (1) / 59.8 fW (1) | 3.33 nW (0) / 94.0 pW (1) |
+| sf | 359 / 357 | 307 / 278 | 240 / 259 | 366 / 230 | 322 / 123 | 265 / 126 | 22.8 pW (1) / 1.08 fW (1) | 28.7 pW (1) / 318 fW (1) | 953 pW (1) / 83.0 pW (1) |
+| fs | 203 / 196 | 262 / 252 | 346 / 328 | <=1 / 217 | <=1 / 273 | 80 / 352 | 22.8 pW (1) / 54.4 aW (1) | 26.1 pW (1) / 245 fW (1) | 2.82 nW (1) / 324 pW (1) |
 
 CK high (= VPWR, the master loop holds) is the standby level; CK low: the slave loop holds. "<=1": kept down to 1 mV (the latch's preferred state).
 Method 2 (transient, 10 s hold) confirms the worst standby-level state within 10 mV at the 9 of 15 points where its storage nodes settle (not: tt -40 C, ss -40 C, ss 27 C, ff -40 C, sf -40 C, fs -40 C).
 VRET per point (worst standby DRV + 100 mV, rounded up to 50 mV), -40/27/125 C: tt 250/200/300; ss 300/250/350; ff 200/200/250; sf 500/450/400; fs 350/400/450 mV.
 tt 27 C, method 2 bisection, droop 1.8 V -> V in 1 us and 100 us, DRV0/DRV1: CK high 96/100 and 96/100; CK low 4/120 and 4/120 mV. `make sweep` (reports/sweep.md).
+Leakage: each state at its operating point (the loop-cut cell at its own fixed point), `make sweep`. Cross-check, `make retention` (closed-loop DC continuation from a written state), state 0 / 1 at 1.8 V and vret 0.25 V, 27 C:
+tt 13.6 pW / 23.3 pW and 6.37 fW / 10.6 fW (sweep 13.6 pW / 23.3 pW and 6.36 fW / 10.6 fW); ss 14.0 pW / 25.9 pW and 2.05 fW / 3.42 fW (sweep 14.0 pW / 25.9 pW and 2.04 fW / 3.41 fW); limit 5 % (spec `sweep_leak_xc_rel`, gate 08_sweep).
 
-## Failure spread, local mismatch (tt_mm, 27 C, 40 samples, method 1)
+## Failure spread, local mismatch (27 C, method 1; tt_mm 40 samples, ss_mm 40 samples)
 
-| figure | mean | sigma | min | max |
-| --- | --- | --- | --- | --- |
-| DRV0 | 112.0 mV | 45.8 mV | 20.0 mV | 222.0 mV |
-| DRV1 | 104.4 mV | 50.1 mV | 20.0 mV | 212.0 mV |
-| worst of DRV0, DRV1 | 137.9 mV | 32.2 mV | 75.0 mV | 222.0 mV |
+| figure | tt_mm mean | sigma | min | max | ss_mm mean | sigma | min | max |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| DRV0 | 112.0 mV | 45.8 mV | 20.0 mV | 222.0 mV | 119.2 mV | 66.0 mV | 20.0 mV | 214.0 mV |
+| DRV1 | 104.4 mV | 50.1 mV | 20.0 mV | 212.0 mV | 140.5 mV | 55.0 mV | 20.0 mV | 214.0 mV |
+| worst of DRV0, DRV1 | 137.9 mV | 32.2 mV | 75.0 mV | 222.0 mV | 171.9 mV | 19.0 mV | 138.0 mV | 214.0 mV |
 
-Samples with worst DRV >= vret: 0 of 40. States kept down to 20.0 mV (sweep bottom, counted there): DRV0 3, DRV1 7.
-Seeds 1000003 + k * 104729, k = 0..19, two cells per seed (`.option seed`, kit AGAUSS Vth mismatch);
-method 1 per sample from 400.0 mV down, 1 mV steps; extracted netlist, devices in canonical order.
-Method-2 re-check of the same draw, method 1 / method 2 (limit 10.0 mV, spec `ret_agree_mv`): 2989854a (worst) DRV0 222.0 mV / 222.0 mV; 2989854a (worst) DRV1 128.0 mV / 128.0 mV; 2466209b (median) DRV0 134.0 mV / 134.0 mV; 2466209b (median) DRV1 20.0 mV / 1.1 mV.
+Samples with worst DRV >= vret: tt_mm 0 of 40, ss_mm 0 of 40. States kept down to 20.0 mV (sweep bottom, counted there): tt_mm DRV0 3, DRV1 7; ss_mm DRV0 9, DRV1 3.
+Seeds 1000003 + k * 104729, two cells per seed (`.option seed`, kit AGAUSS Vth mismatch): tt_mm k = 0..19, ss_mm k = 0..19 (spec `spread_n`);
+method 1 per sample from 400.0 mV down, 1 mV steps, extraction with its resistors merged (method 2: R+C), devices in canonical order.
+Method-2 re-check, tt_mm, same draw, method 1 / method 2 (limit 10.0 mV, spec `ret_agree_mv`): 2989854a (worst) DRV0 222.0 mV / 222.0 mV; 2989854a (worst) DRV1 128.0 mV / 128.0 mV; 2466209b (median) DRV0 134.0 mV / 134.0 mV; 2466209b (median) DRV1 20.0 mV / 1.1 mV.
+Method-2 re-check, ss_mm, same draw, method 1 / method 2 (limit 10.0 mV, spec `ret_agree_mv`): 2989854a (worst) DRV0 214.0 mV / 213.0 mV; 2989854a (worst) DRV1 178.0 mV / 177.0 mV; 1209461a (median) DRV0 29.0 mV / 29.0 mV; 1209461a (median) DRV1 167.0 mV / 167.0 mV.
 Command: `make spread` (scripts/ret_spread.tcl, build/spread/spread.tcl).
-
-## Leakage (VPWR + VPB, state written at 1.8 V, D opposite, CK = VPWR)
-
-| corner | state | at 1.8 V | at vret 0.25 V |
-| --- | --- | --- | --- |
-| tt | 0 | 7.56 pA = 13.6 pW | 25.49 fA = 6.37 fW |
-| tt | 1 | 12.93 pA = 23.3 pW | 42.28 fA = 10.57 fW |
-| ss | 0 | 7.75 pA = 14.0 pW | 8.22 fA = 2.05 fW |
-| ss | 1 | 14.41 pA = 25.9 pW | 13.69 fA = 3.42 fW |
-
-Command: `make retention` (build/retention/run/results.tcl): DC supply sweep from the written state on the
-extraction with its resistors merged (sub-ohm supply resistors put fA currents below rounding; reports/figures.md).
 
 ## Timing and energy (tt 27 C 1.8 V, CK and D slew 0.05 ns at 10-90 % of VPWR, Q load 0.002 pF)
 
