@@ -15,6 +15,7 @@ export PDK ?= $(shell tclsh $(REPO)/tools/spec_get.tcl kit)
 SPEC  := $(REPO)/spec.tcl
 # parallel ngspice runs of the characterisation (results do not depend on it); CI sets nproc
 JOBS  ?= 2
+export JOBS
 # the cells whose layout views are built and gated: spec cells + canary_cells (spec cells_views)
 CELLS := $(shell tclsh $(REPO)/tools/spec_get.tcl cells_views)
 

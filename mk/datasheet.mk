@@ -34,3 +34,8 @@ $(DS_LIB).char.tcl: $(DS_LIB) ;
 
 datasheet_commit: datasheet
 	cp $(DS_OUT) $(REPO)/cells/ret_msff/datasheet.md
+# the spread again at a gmin ten times lower (issue 14, make gmin_check in mk/retention.mk)
+$(BUILD)/gmin/spread/spread.tcl: $(SPREAD_NETLIST) $(REPO)/scripts/ret_spread.tcl $(REPO)/scripts/ret_lib.tcl $(SPEC) | models
+	@rm -f $@
+	RET_GMIN=$(shell tclsh $(REPO)/tools/spec_get.tcl ret_gmin_lo) tclsh $(REPO)/scripts/ret_spread.tcl -netlist $(SPREAD_NETLIST) -out $(BUILD)/gmin/spread $(if $(SPREAD_N),-n $(SPREAD_N)) -sections "$(SPREAD_SECTIONS)"
+	@test -s $@

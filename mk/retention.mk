@@ -50,3 +50,28 @@ endef
 $(foreach c,$(SWEEP_CANARIES),$(eval $(call sweep_canary,$(c))))
 sweep_commit: $(SWEEP_OUT)/results.tcl
 	cp $(SWEEP_OUT)/sweep.md $(REPO)/reports/sweep.md
+# Issue 14: every retention figure again at a gmin ten times lower (spec ret_gmin / ret_gmin_check),
+# the same benches and settings otherwise (RET_GMIN in the environment; scripts/ret_lib.tcl), in
+# build/gmin/{sweep,sweep/<canary>,retention,spread}; gate 08_gmin compares them with make sweep,
+# make retention and make spread (scripts/gmin_lib.tcl). Not part of make all: a check, not a view.
+.PHONY: gmin_check
+GMIN_OUT := $(BUILD)/gmin
+GMIN_LO  := $(shell tclsh $(REPO)/tools/spec_get.tcl ret_gmin_lo)
+GMIN_ENV := RET_GMIN=$(GMIN_LO) JOBS=$(JOBS)
+gmin_check: $(GMIN_OUT)/sweep/results.tcl $(foreach c,$(SWEEP_CANARIES),$(GMIN_OUT)/sweep/$(c)/results.tcl) \
+            $(GMIN_OUT)/retention/results.tcl $(GMIN_OUT)/spread/spread.tcl
+$(GMIN_OUT)/sweep/results.tcl: $(BUILD)/cells/$(firstword $(RET_CELLS))/$(firstword $(RET_CELLS)).pex.spice $(SWEEP_DEPS) | models
+	@rm -f $@
+	$(GMIN_ENV) tclsh $(REPO)/scripts/sweep.tcl -out $(GMIN_OUT)/sweep -cell $(firstword $(RET_CELLS))
+	@test -s $@
+define gmin_canary
+$(GMIN_OUT)/sweep/$(1)/results.tcl: $(GMIN_OUT)/sweep/results.tcl $(BUILD)/cells/$(1)/$(1).pex.spice $(SWEEP_DEPS) $(REPO)/scripts/sweep_canary.tcl $(REPO)/scripts/canary_lib.tcl | models
+	@rm -f $$@
+	$(GMIN_ENV) tclsh $(REPO)/scripts/sweep_canary.tcl -cell $(1) -core $(GMIN_OUT)/sweep
+	@test -s $$@
+endef
+$(foreach c,$(SWEEP_CANARIES),$(eval $(call gmin_canary,$(c))))
+$(GMIN_OUT)/retention/results.tcl: $(RET_NETLIST) $(RET_DEPS) | models
+	@rm -f $@
+	$(GMIN_ENV) tclsh $(REPO)/scripts/retention.tcl -netlist $(RET_NETLIST) -out $(GMIN_OUT)/retention
+	@test -s $@

@@ -206,7 +206,8 @@ append md "| corner | DRV0 method 1 | DRV0 method 2 | DRV1 method 1 | DRV1 metho
 foreach c [dict get $R corners] {
     append md "| $c | [mv [dict get $R $c m1 drv0]] | [mv [dict get $R $c m2 drv0]] | [mv [dict get $R $c m1 drv1]] | [mv [dict get $R $c m2 drv1]] |\n"
 }
-append md "\nExtracted R+C netlist; method 1 loop-cut DC (1 mV steps), method 2 transient (10 s hold) bisection; `make retention` (build/retention/run/results.tcl).\n\n"
+append md "\nExtracted R+C netlist; method 1 loop-cut DC (1 mV steps), method 2 transient (10 s hold) bisection; `make retention` (build/retention/run/results.tcl).\n"
+append md "Solver gmin [dict get $R gmin] S (spec `ret_gmin`) for every retention and leakage figure on this page; each is the same at gmin [spec::get ret_gmin_lo] within its resolution (gate 08_gmin, `make gmin_check`).\n\n"
 # ---- the 15-point sweep (issue 7 item 3): both clock levels, VRET per point, droop rates at tt 27 C
 set W [readf $F(sweep)]
 set lv [spec::get sweep_levels]

@@ -10,7 +10,7 @@
 #  ret::leakage ...                supply current per state at 1.8 V and at the retention supply
 #  ret::judge FIGS                 pass/fail of the DRVs alone (corner set, found, balance, agreement)
 #  ret::judge_results RES          the whole gate 08 on a results dict of scripts/retention.tcl
-#  ret::run_jobs SCRIPT JOBS       run `tclsh SCRIPT job ...` for each job, 2 at a time
+#  ret::run_jobs SCRIPT JOBS       run `tclsh SCRIPT job ...` for each job, env JOBS (default 2) at a time
 source [file join [file dirname [file normalize [info script]]] .. spec.tcl]
 source [file join [file dirname [file normalize [info script]]] .. tools toolwarn.tcl]
 # refuse any kit but the embedded default before any tool starts (also when run directly)
@@ -23,8 +23,25 @@ namespace eval ret {
     # every junction leaks a fixed 1e-14 A). Contacted diffusion beside a gate: 0.29 um
     # (licon 0.17 + 2 x 0.06 poly/licon spacing and enclosure), as Magic extracts single fingers.
     variable DIFF_EXT 0.29
-    # solver options for leakage-level work (toolchain.md)
-    variable OPTS ".option gmin=1e-18 abstol=1e-18 chgtol=1e-18 reltol=1e-4 vntol=1e-7 itl1=500 itl2=500 itl4=100"
+    # solver options for leakage-level work (toolchain.md). gmin = spec ret_gmin (issue 14:
+    # 1e-18 left a shunt on every node as large as the aA currents that decide a latch at -40 C).
+    # RET_GMIN in the environment replaces it for gate 08_gmin's convergence run (make gmin_check)
+    # only; every result records the gmin it ran with (ret::gmin) and the gates check it.
+    variable GMIN ""
+    variable OPTS ""
+}
+# the gmin (S) this process's benches run with, and the solver options that carry it
+proc ret::gmin {} { variable GMIN; return $GMIN }
+proc ret::set_gmin {g} {
+    variable GMIN; variable OPTS
+    if {![string is double -strict $g] || $g <= 0} { error "ret: gmin '$g' is not a positive number" }
+    set GMIN $g
+    set OPTS ".option gmin=$g abstol=[spec::get ret_abstol] chgtol=1e-18 reltol=1e-4 vntol=1e-7 itl1=500 itl2=500 itl4=100"
+}
+if {[info exists ::env(RET_GMIN)] && $::env(RET_GMIN) ne ""} {
+    if {[catch {ret::set_gmin $::env(RET_GMIN)} err]} { error "ret: RET_GMIN: $err" }
+} else {
+    ret::set_gmin [spec::get ret_gmin]
 }
 
 # ---------------------------------------------------------------- netlist parsing
@@ -1034,8 +1051,10 @@ proc ret::figs_of {res} {
 proc ret::run_jobs {script jobs} {
     set running {}
     set failed {}
+    # JOBS at a time (one folder and one ngspice thread each; results do not depend on it), default 2
+    set n [expr {[info exists ::env(JOBS)] && [string is integer -strict $::env(JOBS)] && $::env(JOBS) > 0 ? $::env(JOBS) : 2}]
     while {[llength $jobs] || [llength $running]} {
-        while {[llength $running] < 2 && [llength $jobs]} {
+        while {[llength $running] < $n && [llength $jobs]} {
             set j [lindex $jobs 0]; set jobs [lrange $jobs 1 end]
             lappend running [list [open "|tclsh $script job $j 2>@1"] $j]
         }

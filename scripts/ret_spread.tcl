@@ -288,7 +288,7 @@ foreach sec $sections {
 set failed [ret::run_jobs [info script] $jobs]
 if {[llength $failed]} { puts stderr "ret_spread: job failed:\n[join $failed \n]"; exit 1 }
 set secs_m1 [expr {([clock milliseconds]-$t0)/1000.0}]
-set res [dict create netlist [string map [list $REPO/ {}] $netlist_src] netlist_cksum $cks params $P seeds $seeds sections $sections  temp [dict get $P temp] secs_m1 $secs_m1]
+set res [dict create gmin [ret::gmin] netlist [string map [list $REPO/ {}] $netlist_src] netlist_cksum $cks params $P seeds $seeds sections $sections  temp [dict get $P temp] secs_m1 $secs_m1]
 set jobs2 {}
 foreach sec $sections {
     # samples: {seed pos drv0 drv1 worst same_draw}; first n of (seed a, seed b, next seed a, ...)

@@ -206,7 +206,7 @@ proc write_report {res out} {
     append md "Widths found by topology (um): [dict get $res widths].\n"
     append md "Conditions: [join [dict get $res corners] {, }] at [dict get $res temp] C; hold-0 = Q (N1) stores 0, hold-1 = stores 1;\n"
     append md "D opposite to the stored state (D follows VPWR when high), CK at its hold level (CK = VPWR), VPB = VPWR, VNB = VGND = 0;\n"
-    append md "`.option gmin=1e-18 abstol=1e-18 chgtol=1e-18 reltol=1e-4`. DRV = lowest supply at which the state is kept.\n\n"
+    append md "`.option gmin=[ret::_get $res gmin] abstol=[ret::_get $res gmin] chgtol=1e-18 reltol=1e-4` (spec ret_gmin). DRV = lowest supply at which the state is kept.\n\n"
     append md "Command: `make retention_report` = `tclsh scripts/retention.tcl -netlist $nlrel -out build/retention/report -report -snapshot`\n"
     append md "(the CI gate: `tclsh tests/08_retention.tcl` runs `make retention`, same methods without the study).\n\n"
     append md "## DRV by two methods\n\n"
@@ -381,7 +381,7 @@ if {$report} {
     if {[llength $failed]} { puts stderr "retention: study job failed:\n[join $failed \n]"; exit 1 }
 }
 set m1 [readdict [file join $out m1.res]]
-set res [dict create netlist $netlist_src netlist_cksum $cks netlist_run $netlist junctions_in_netlist $hasj widths $widths corners $corners temp $temp \
+set res [dict create gmin [ret::gmin] netlist $netlist_src netlist_cksum $cks netlist_run $netlist junctions_in_netlist $hasj widths $widths corners $corners temp $temp \
              vret $vret params $P secs_total [expr {([clock milliseconds]-$t0)/1000.0}] secs_m1 [dict get $m1 secs_m1]]
 foreach c $corners {
     set m2 [readdict [file join $out m2_$c.res]]

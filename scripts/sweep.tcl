@@ -311,7 +311,7 @@ set failed [run_sched $script $J $jobs]
 if {[llength $failed]} { foreach f $failed { puts stderr "sweep: job [lindex $f 0] failed:\n[lindex $f 1]" }; exit 1 }
 set secs [expr {([clock milliseconds]-$t0)/1000.0}]
 # ---- collect
-set res [dict create cell $cell netlist $netlist netlist_rel [string map [list $REPO/ {}] $netlist] netlist_cksum [lindex [exec cksum $netlist] 0]]
+set res [dict create gmin [ret::gmin] cell $cell netlist $netlist netlist_rel [string map [list $REPO/ {}] $netlist] netlist_cksum [lindex [exec cksum $netlist] 0]]
 dict set res points [points]
 dict set res params [dict create vtop [spec::get sweep_vtop] vbot [spec::get sweep_vbot] coarse [expr {[spec::get sweep_coarse_mv]/1000.0}] \
     fine [expr {[spec::get sweep_fine_mv]/1000.0}] nx [spec::get sweep_nx] hold [spec::get sweep_hold_s] settle_s [spec::get sweep_settle_s] \

@@ -117,7 +117,7 @@ for {set g 0} {$g < $ng} {incr g} {
 }
 set failed [run_jobs $J $jobs]
 if {[llength $failed]} { puts stderr "sweep_canary: method 1 failed:\n[join $failed \n]"; exit 1 }
-set res [dict create cell $cell state $st core $core netlist_rel [string map [list $REPO/ {}] $netlist] netlist_cksum [lindex [exec cksum $netlist] 0] \
+set res [dict create gmin [ret::gmin] cell $cell state $st core $core netlist_rel [string map [list $REPO/ {}] $netlist] netlist_cksum [lindex [exec cksum $netlist] 0] \
     core_netlist_cksum [lindex [exec cksum $corenl] 0]]
 dict set res params [dict create vtop [spec::get sweep_vtop] vbot [spec::get sweep_vbot] coarse [expr {[spec::get sweep_coarse_mv]/1000.0}] \
     fine [expr {[spec::get sweep_fine_mv]/1000.0}] nx [spec::get sweep_nx] hold [spec::get sweep_hold_s] settle_s [spec::get sweep_settle_s] settle_uv [spec::get sweep_settle_uv]]
