@@ -10,10 +10,11 @@
 #                     at 30.2/59.9 ps (devices) -> 31.4/62.6 (C) -> 35.5/70.6 ps (R+C), so the wire
 #                     resistance is a real part of the delays the Liberty must carry. Gate 03_pex
 #                     compares each net's total C with a C-only extraction of its own (2 %).
-# Both .subckt headers carry the ports in the CDL's order (default cells/<cell>/<cell>.cdl):
-# the header is reordered by name (the body refers to nets by name, so this is exact) and the
-# script fails if the extracted port set is not the CDL's. ` **FLOATING` marks (ngspice
-# rejects them) are stripped. Stale .ext/.sim/.nodes/.res.ext are deleted first.
+# Every .subckt header keeps the layout's port order, as Magic's ext2spice writes it (the .mag's
+# port indices); the script fails if the extracted port set is not the CDL's (default
+# cells/<cell>/<cell>.cdl). The order is not rewritten to the CDL's (issue 15: that hid a layout
+# whose ports are in another order); scripts/lvs.tcl judges it against the CDL's. ` **FLOATING`
+# marks (ngspice rejects them) are stripped. Stale .ext/.sim/.nodes/.res.ext are deleted first.
 # The .mag and its subcells pass tools/maglint.tcl before anything is touched (Magic drops a
 # malformed line without a word); both netlists are written to temporary names and renamed only
 # when both are complete, so a failed run leaves existing <cell>.lvs.spice/.pex.spice as they were.
@@ -42,7 +43,8 @@ proc cdl_ports {cdl cell} {
     }
     error "ext: no .subckt $cell in $cdl"
 }
-# rewrite a spice file: CDL port order on the cell's .subckt, no **FLOATING marks
+# rewrite a spice file: the cell's .subckt must carry the CDL's ports (in Magic's order), no
+# **FLOATING marks
 proc fix_spice {file cell ports} {
     set f [open $file]; set txt [read $f]; close $f
     regsub -all {\n\+} $txt { } txt
@@ -56,7 +58,7 @@ proc fix_spice {file cell ports} {
             if {[lsort $have] ne [lsort $ports]} {
                 error "ext: $file: extracted ports {$have} are not the CDL's {$ports}"
             }
-            set line ".subckt $cell [join $ports { }]"
+            set line ".subckt $cell [join $have { }]"
             incr seen
         }
         lappend out $line

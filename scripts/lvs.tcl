@@ -10,6 +10,12 @@
 # non-zero. A cell with no elements at all (fill_slice) is "Not checked" by netgen: it passes only
 # if both netlists have no elements and the same ports, each its own net (the extraction writes
 # joined ports as resistors, so a short would be an element).
+# Port order (issue 15): netgen matches ports by name, so two ports swapped in one `.subckt` line
+# never reach its report; yet the order is the cell's interface to every netlist that instantiates
+# it by position. The layout's order is the one Magic's ext2spice writes: the .mag's port indices.
+# Every cell (with devices or none) fails unless both `.subckt <cell>` lines list the same ports in
+# the same order (SPICE is case-insensitive, as netgen reads it); the first position that differs
+# and its two ports are named.
 # netgen's own complaints about the netlists it read (missing .ENDS, a call to a subcircuit that is
 # not one of the spec's devices, an ignored line, a parameter mismatch, any error or warning) are
 # only in its console log, and netgen still says "match" after them: every log line is judged by
@@ -125,24 +131,78 @@ proc elements {file cell} {
     }
     return $n
 }
+# the `.subckt CELL` line(s) of a netlist: {count ports} (continuation lines joined, parameters
+# (name=value, after PARAMS:) dropped, the first definition's ports)
+proc subckt_ports {file cell} {
+    set f [open $file]; set t [read $f]; close $f
+    regsub -all {\n\+} $t { } t   ;# as netgen: a "+" in column 1 continues the line
+    set n 0; set ports {}
+    foreach l [split $t \n] {
+        set w [regexp -all -inline {\S+} $l]
+        if {[llength $w] < 2 || ![string equal -nocase [lindex $w 0] .subckt]
+            || ![string equal -nocase [lindex $w 1] $cell]} { continue }
+        if {[incr n] > 1} { continue }
+        foreach p [lrange $w 2 end] {
+            if {[string first = $p] >= 0 || [string match -nocase params: $p]} { break }
+            lappend ports $p
+        }
+    }
+    return [list $n $ports]
+}
+# layout vs schematic port order: list of failure reasons (empty: same ports, same order)
+proc port_order {lay cdl cell} {
+    set out {}
+    lassign [subckt_ports $lay $cell] nl pl
+    lassign [subckt_ports $cdl $cell] ns ps
+    foreach {side file n} [list layout $lay $nl schematic $cdl $ns] {
+        if {$n == 0} { lappend out "port order: the $side netlist $file has no .subckt $cell line" }
+        if {$n > 1} { lappend out "port order: the $side netlist $file defines .subckt $cell $n times" }
+    }
+    if {[llength $out]} { return [list $out -1] }
+    set k -1; set ndiff 0
+    for {set i 0} {$i < max([llength $pl], [llength $ps])} {incr i} {
+        if {![string equal -nocase [lindex $pl $i] [lindex $ps $i]]} {
+            incr ndiff
+            if {$k < 0} { set k $i }
+        }
+    }
+    if {$k < 0} { return [list {} 0] }
+    set a [expr {$k < [llength $pl] ? [lindex $pl $k] : "(none)"}]
+    set b [expr {$k < [llength $ps] ? [lindex $ps $k] : "(none)"}]
+    set what [expr {[lsort [string tolower $pl]] eq [lsort [string tolower $ps]] ? "port order" : "port list"}]
+    lappend out "$what: position [expr {$k + 1}] is $a in the layout and $b in the schematic (layout: .subckt $cell $pl, schematic: .subckt $cell $ps)"
+    return [list $out $ndiff]
+}
+lassign [port_order $lay $cdl $cell] said ndiff
+puts "FIGURE lvs_${cell}_port_positions_differing = $ndiff count (limit = 0)"
+lappend fails {*}$said
 set nlay [elements $lay $cell]; set nsch [elements $cdl $cell]
 puts "FIGURE lvs_${cell}_elements_layout = $nlay count (limit = schematic $nsch)"
 if {$nlay != $nsch} { lappend fails "element count layout $nlay vs schematic $nsch" }
-foreach bad {{**Mismatch**} {(no matching pin)} {(no matching net)} {Property errors}
+foreach bad {{**Mismatch**} {(no matching pin)} {(no matching net)}
              {do not match} {failed pin matching} {altered to match} {no matching instance}} {
     if {[string first $bad $txt] >= 0} { lappend fails "report has '$bad'" }
+}
+# property errors, each named: "<model>:<layout device> vs. <model>:<schematic device>:" then one
+# line per property " w circuit1: 0.44   circuit2: 0.445   (delta=1.13%, cutoff=1%)"
+if {[string first {Property errors} $txt] >= 0} {
+    set n 0; set dev ""
+    foreach l [split $txt \n] {
+        if {[regexp {^(\S+) vs\. (\S+):$} $l -> d1 d2]} { set dev "layout $d1 vs schematic $d2"; continue }
+        if {$dev ne "" && [regexp {^\s+(\S+) circuit1: (\S+)\s+circuit2: (\S+)\s*(.*)$} $l -> p v1 v2 rest]} {
+            if {[incr n] <= 5} { lappend fails "property error: $dev: $p $v1 vs $v2 [string trim $rest]" }
+            continue
+        }
+        set dev ""
+    }
+    if {$n > 5} { lappend fails "[expr {$n - 5}] more property error(s) in $rpt" }
+    if {$n == 0} { lappend fails "property errors (report has 'Property errors', none named in it)" }
 }
 if {$nsch == 0 && $nlay == 0} {
     # netgen does not compare element-free cells; judge the pin table and the port lists
     if {![string match "*has no elements*Not checked*" $final]} { lappend fails "final result '$final'" }
     if {[string first "Cell pin lists are equivalent." $txt] < 0} { lappend fails "pin lists not equivalent" }
-    foreach {file} [list $lay $cdl] {
-        set f [open $file]; set t [read $f]; close $f
-        regsub -all {\n\+} $t { } t
-        regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s+(.*)\$" $t -> p
-        lappend plist [lsort $p]
-    }
-    if {[lindex $plist 0] ne [lindex $plist 1]} { lappend fails "ports [lindex $plist 0] vs [lindex $plist 1]" }
+    # the ports and their order: port_order above
 } else {
     if {$final ne "Circuits match uniquely."} { lappend fails "final result '$final'" }
     if {[string first "Cell pin lists are equivalent." $txt] < 0} { lappend fails "pin lists not equivalent" }

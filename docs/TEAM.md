@@ -31,7 +31,9 @@
   - build/cells/<cell>/<cell>.lvs.spice    (make ext; devices only, for LVS)
   - build/cells/<cell>/<cell>.pex.spice    (make ext; extresist's R network with the C-only
                                             extraction's capacitors (tools/capmerge.tcl), for simulation;
-                                            .subckt port order = the CDL's: CK D Q VGND VNB VPB VPWR)
+                                            .subckt port order = the layout's (the .mag's port
+                                            indices, as Magic writes it), which LVS holds equal to
+                                            the CDL's: CK D Q VGND VNB VPB VPWR)
   - cells/<cell>/<cell>.lef (committed) and build/cells/<cell>/<cell>.lef (regenerated)  (make lef)
   - cells/<cell>/<cell>.cdl                (hand-written schematic, source of device sizes)
   - lib/estray_canary__tt_027C_1v80.lib (committed) and build/lib/ same name (make lib)
