@@ -145,6 +145,14 @@ namespace eval spec {
     set S(fig_tol_rel)    0.005           ;# committed figures.md vs regenerated: integers equal, other numbers within 0.5 % (a 1 % error is named)
     set S(fig_repeat_ulp) 0.5             ;# a figure repeated in figures.md / datasheet / Liberty: each printed copy within this many units of its last digit of the Liberty's value (two printed copies: within the sum, i.e. equal at equal digits)
 
+    # ---- LVS damage (gate 12_damage_lvs, issue 15) ---------------------------------------------
+    # One device's W or L moved, up and down, by these multiples of the tolerance the kit's netgen
+    # setup gives its model (sky130A: 1 % on w and l; netgen compares |a - b| with the tolerance times
+    # the mean of a and b, measured: 0.44 vs 0.444422 passes, vs 0.444423 fails). Past must fail LVS on
+    # that property, inside must pass.
+    set S(lvs_prop_past)   1.1
+    set S(lvs_prop_inside) 0.7
+
     # ---- layout (ret_msff) -------------------------------------------------------------------
     # nwell lower edge of every cell in the row (tap_slice, fill_slice, ret_msff read it). 1.485 fits
     # p-diffusion up to 1.50 (I1P canaries: top 3.165, bottom >= nwell + 0.18) and n up to 0.91;

@@ -57,7 +57,7 @@ simulations between their indices, `reports/cons_interp.md`).
 |---|---|
 | `01_kit` | every entry point refuses an unknown kit with `nokit`; bad input gets a clear error and changes nothing |
 | `02_drc` | Magic `drc(full)` = 0 and KLayout deck = 0 on each cell between taps and on the abutment array |
-| `03_lvs` | netgen LVS of each extracted cell vs its CDL (final result, pin table, properties) |
+| `03_lvs` | netgen LVS of each extracted cell vs its CDL (final result, pin table, properties, each property error named) and, for every cell, the port order of the two `.subckt` lines (netgen matches ports by name and passes a swap; the layout's order is Magic's, from the .mag's port indices, and the extraction keeps it) |
 | `03_pex` | the simulation netlist keeps the layout's capacitance: each net's total C in `<cell>.pex.spice` within 2 % (spec `pex_cap_tol_rel`) of a C-only extraction made by a Magic run of its own (`scripts/cap_only.tcl`) |
 | `04_function` | ngspice on the R+C netlist at tt and ss equals Icarus on the Verilog model, cycle by cycle |
 | `05_liberty` | OpenSTA reads the Liberty with no warning, values read back, a small netlist timed under the spec's SDC |
@@ -71,7 +71,7 @@ simulations between their indices, `reports/cons_interp.md`).
 | `10_block` | the routed block: KLayout 0, Magic 0, LVS match, no timing or limit violation |
 | `11_spec` | the block's SDC, derates, limits and corner-RC pairs equal the spec's |
 | `14_canary` | use case 1 (issue 7 item 6): each canary of spec `canary_cells` fails in its own state above the core at every one of the 15 points by at least spec `canary_margin_mv` (method 1, `make sweep`; method 2 confirms the order between the two DRVs where it is valid); its CDL is the core's with only I1's widths changed the paper's way; its layout comes from the core's generator |
-| `12_damage_*` | damaged copies and just-past-the-limit cases that each gate must catch |
+| `12_damage_*` | damaged copies and just-past-the-limit cases that each gate must catch (`12_damage_lvs`: layout damages of ret_msff, its .mag port indices swapped among them; on every cell's netlists two ports swapped on each side and one device's W and L each 1.1x netgen's tolerance off up and down, 0.7x must pass; the case `tests/fixtures/c-lvs-ports`) |
 | `13_unmet` | every deliverable of spec `deliverables` is met or is a row of `unmet.tsv` exactly as derived (target, measured now); every built cell has all its views (the runner fails a stale or unlisted row) |
 
 How the gates judge (issue 5): a damage case counts as caught only when the check it names fails,
