@@ -150,6 +150,30 @@ namespace eval spec {
     # p-diffusion up to 1.50 (I1P canaries: top 3.165, bottom >= nwell + 0.18) and n up to 0.91;
     # ret_msff raises its own nwell locally (a notch >= 1.27 wide at its I1 end) for I1N > 0.91.
     set S(nwell_ylo)      1.485
+
+    # ---- row cells without logic (issue 18; gate 04_function_rowcells, scripts/rowcells.tcl) ------
+    # The cells of cells_views whose CDL has no device get a DC test on their Magic extraction
+    # instead of a function bench. Their rail pins (name, rail: top = y site_h, bottom = y 0, on
+    # layer_power within rail_w) and well pins (name, the well Magic must put them on; in the DC
+    # bench each well pin sits at the rail of its well: VPB at VPWR, VNB at VGND, as in a row)
+    set S(rail_pins)      {VPWR top VGND bottom}
+    set S(well_pins)      {VPB nwell VPWR VNB pwell VGND}
+    # no DC path: the current VPWR (+ VPB) draws at vdd, tt 27 C, A. tap_slice and fill_slice carry
+    # cell_leakage_power 0 in the Liberty; this allows them at most 1 % of one ret_msff's smaller
+    # standby current at 1.8 V (13.6 pW / 1.8 V = 7.6 pA, tt 27 C, cells/ret_msff/datasheet.md),
+    # i.e. 0.076 pA, rounded down. A device-free extraction draws 0; a rail short draws amperes.
+    set S(rowcell_idd_max) 5e-14
+    # well tie of a WELLTAP cell (LEFclass CORE WELLTAP): the resistance from its rail to the far edge
+    # of a one-site piece of the row's n-well (VPWR) and p-well (VGND) abutted on each side, by
+    # Magic's extresist (test layout in build/, scripts/rowcells_magic.tcl). Bound: the kit's latch-up
+    # rule (LU.2/LU.3 in Magic's drc(full)) accepts a diffusion 15 um from its tap, i.e. a tie through
+    # 15 um of the row's well: Magic's sheet resistance (kit tech: nwell 950, pwell 4400 ohm/sq) x
+    # 15 um / the well's height in the row (n-well nwell_ylo..site_h+0.19 = 2.105 um, p-well
+    # 0..nwell_ylo = 1.485 um) = 6.77 and 44.4 kOhm, rounded down. A tap that ties its own
+    # neighbour worse than that ties it worse than the rule's farthest tap would. Ohm. (Measured:
+    # tap_slice 533 / 2381 ohm; extresist adds 451 / 2551 ohm per um of piece, so the bounds are
+    # reached with pieces of 14.13 / 16.78 um: tests/12_damage_function_rowcells.tcl.)
+    set S(tap_tie_r_max)  {nwell 6700 pwell 44000}
 }
 
 # ---- tool warnings (issue 6 item 6) --------------------------------------------------------

@@ -4,7 +4,8 @@ Standard cells and test structures for SKY130 (`sky130A`) for a university shutt
 retention-voltage and random-bit experiments. This first spine carries one central cell,
 `ret_msff` (the master-slave flip-flop of Calhoun & Chandrakasan's canary paper, Fig. 4, T1-T4 and
 I1-I4, re-sized for SKY130 so its hold-0 and hold-1 failure voltages balance), through every
-sign-off step, with the row cells `tap_slice` and `fill_slice` it needs, and the first canary,
+sign-off step, with the row cells `tap_slice` and `fill_slice` it needs (no logic, so a DC test on
+their extraction, gate `04_function_rowcells`, stands in for a function bench), and the first canary,
 `canary0_c2` (ret_msff with only I1 changed, I1N 0.44 -> 1.00 um: it loses a stored 0 above the core
 at all 15 PVT points; layout, LVS, extraction, LEF, XOR, function and the sweep so far, no Liberty
 yet: `cells/canary0_c2/README.md`). Everything of the product
@@ -59,7 +60,8 @@ simulations between their indices, `reports/cons_interp.md`).
 | `02_drc` | Magic `drc(full)` = 0 and KLayout deck = 0 on each cell between taps and on the abutment array |
 | `03_lvs` | netgen LVS of each extracted cell vs its CDL (final result, pin table, properties) |
 | `03_pex` | the simulation netlist keeps the layout's capacitance: each net's total C in `<cell>.pex.spice` within 2 % (spec `pex_cap_tol_rel`) of a C-only extraction made by a Magic run of its own (`scripts/cap_only.tcl`) |
-| `04_function` | ngspice on the R+C netlist at tt and ss equals Icarus on the Verilog model, cycle by cycle |
+| `04_function` | ngspice on the R+C netlist at tt and ss equals Icarus on the Verilog model, cycle by cycle (`ret_msff` and each canary) |
+| `04_function_rowcells` | each cell of spec `cells_views` with no device in its CDL (`tap_slice`, `fill_slice`; `scripts/rowcells.tcl`), on its Magic extraction: pins on their nets (VPWR on the top and VGND on the bottom met1 rail, distinct nets; VPB on the n-well, VNB on the p-well); no DC path (ngspice op at 1.8 V, wells at their rails: current <= spec `rowcell_idd_max` 0.05 pA); a well tap (LEFclass `CORE WELLTAP`) ties its neighbours' wells: with a one-site piece of the row's n-well and p-well on each side, Magic's `extresist` network from VPWR to the n-well's and from VGND to the p-well's far edge, solved by ngspice with a 1 uA test current, <= spec `tap_tie_r_max` (6.7 / 44 kOhm: 15 um of the row's well, the kit's latch-up distance; measured 533 / 2381 Ohm) |
 | `05_liberty` | OpenSTA reads the Liberty with no warning, values read back, a small netlist timed under the spec's SDC |
 | `06_consistency_lef`, `06_consistency_lib` | committed LEF/.mag equal the regenerated ones, LEF pins on their shapes; committed Liberty within 1 % / 0.5 ps of the regenerated one; Verilog specify = Liberty |
 | `07_crosscheck` | every Liberty entry type against benches that share no code or number with the writer (`scripts/xcheck.tcl`, each deck in its own folder): delay and transition (report point 5 % / 2 ps, table corners, inverter-driven benches), setup and hold at table points (within 5 % / 2 ps of a direct scan) and at the centres of the table cells (their bilinear interpolation against a direct scan: written to `build/xcheck/tt/interp.tcl` and judged as the deliverable figure "constraint tables interpolation", <= 1.00 x the 5 % / 2 ps limit; `make cons_interp` checks all 1290 midpoints and centres of the 10 x 12 tables: worst 0.91 x, `reports/cons_interp.md`), min_pulse_width (the cell works at the Liberty's width, high and low, D = 0 and 1; a measured entry also near the cell's own limit), pin capacitance by AC admittance in four bias states, leakage per state by DC operating point, internal power per arc and edge (Q rise and fall each, and their difference); leakage at vret by an operating point on the C-only netlist against the retention bench. A deck whose text and included netlist and models equal one already simulated takes that run's outputs from `build/xcheck/cache/` (12_damage_xcheck evaluates its damaged copies on gate 07's decks that way) |
