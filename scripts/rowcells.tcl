@@ -24,7 +24,7 @@
 # A Magic or ngspice run that does not complete, or warns about anything else, is an error (thrown:
 # judge_case counts it as a test error, never a catch).
 if {![info exists ::REPO]} { set ::REPO [file dirname [file dirname [file normalize [info script]]]] }
-source [file join $::REPO spec.tcl]
+source [file join $::REPO tools kitcheck.tcl]
 source [file join $::REPO tools toolwarn.tcl]
 source [file join $::REPO tools magflat.tcl]
 namespace eval rc { variable QUIET 0 }
