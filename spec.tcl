@@ -71,6 +71,12 @@ namespace eval spec {
     set S(resim_tol_abs_ns) 0.002         ;# ... or 2 ps, whichever is larger
     set S(pex_cap_tol_rel) 0.02           ;# gate 03_pex: each net's total C in the simulation netlist vs a C-only extraction
 
+    # ---- function gate (tests/04_function.tcl, judged by fv::judge in scripts/func_vectors.tcl)
+    set S(func_q_lo_frac)  0.2            ;# an ngspice Q sample reads 0 below this fraction of vdd ...
+    set S(func_q_hi_frac)  0.8            ;# ... and 1 above this one (between: X, a wrong sample)
+    set S(func_min_edges)  12             ;# rising CK edges the vector set must have at least
+    set S(func_ckq_tol_rel) 0.10          ;# the tt ngspice CK->Q of the function bench vs the Liberty table (an independent bench)
+
     # ---- XOR (gate 09): a kit cell whose XOR with one of ours (diff tap poly li1 met1) is below this
     # fraction of our cell's area on those layers counts as a copy (a near-copy is a copy too)
     set S(xor_min_frac)   0.02

@@ -1,7 +1,7 @@
 # The functional vector set of ret_msff, and the two benches made from it: an ngspice deck
 # (transistor level, any netlist) and an Icarus testbench (the Verilog model). Both are made from
 # the one list in tests/cases/ret_msff_vectors.tcl, so they play the same sequence; tests/04_function.tcl compares them with the
-# procs fv::icarus / fv::spice_jobs / fv::compare at the end of this file (tests/12_damage_function.tcl
+# procs fv::icarus / fv::spice_jobs / fv::gather / fv::judge at the end of this file (tests/12_damage_function.tcl
 # judges its damaged copies with the same procs).
 #
 # Timing (ns): rising CK edge k (k = 0..N-1) at t = T0 + k*PER (50 % crossing), falling edge at
@@ -166,9 +166,10 @@ proc fv::verilog_tb {mod pwr} {
     return $t
 }
 
-# ---- the function gate's comparison (tests/04_function.tcl; tests/12_damage_function.tcl judges
-# its damaged copies with the same procs). Need scripts/verif_util.tcl (vu::) and the gate's
-# check/figure (tests/testlib.tcl).
+# ---- the function gate's verdict (tests/04_function.tcl; tests/12_damage_function.tcl judges
+# its damaged copies and changed results with the same procs): fv::icarus and fv::spice_jobs run
+# the benches, fv::gather collects their outputs, fv::judge gives the verdict, fv::report prints it.
+# Need scripts/verif_util.tcl (vu::) and the gate's check/figure (tests/testlib.tcl).
 
 # Icarus on a Verilog model, twice (as is and with -DUSE_POWER_PINS, supply ports tied 1/0).
 # Module name and ports come from the preprocessed model. Returns a dict:
@@ -230,43 +231,174 @@ proc fv::spice_jobs {netlist out {cell ret_msff}} {
     return $jobs
 }
 
-# The comparison: for each ngspice result {dir deck rc log}, Q (0 below 20 %, 1 above 80 % of vdd,
-# else X) must equal the Icarus sample (vq) and the expected value at every sample. Reports
-# through figure/check; returns a dict corner -> {r ckq_ns f ckq_ns} (the CK->Q of the bench).
-# pfx: put before the corner in figure names and checks (another cell than ret_msff, e.g. "canary0_c2_")
-proc fv::compare {res vq {pfx ""}} {
-    set vdd [spec::get vdd]
-    set spq [dict create]
-    set samples [fv::samples]
+# The Liberty figures the gate holds the benches to (arc CK -> Q rising_edge of CELL in the Liberty
+# file LIBF): dict {report {r NS f NS} bench {r NS f NS}}: cell_rise (r) / cell_fall (f) at the
+# spec's report point, and at this bench's point (CK slew 0.8 RAMP 10-90 %, 5 fF on Q).
+proc fv::liberty_ckq {libf cell} {
+    if {[info commands ::lr::parse] eq ""} { uplevel #0 [list source [file join $::REPO scripts libread.tcl]] }
+    set root [lr::parse [vu::slurp $libf]]
+    set L [lindex [lr::find $root library] 0]
+    set TP [lr::templates $L]
+    set C [lindex [lr::find $L cell $cell] 0]
+    set Qp [lindex [lr::find $C pin Q] 0]
+    set arc ""
+    foreach tm [lr::find $Qp timing] { if {[lr::attr $tm timing_type ""] eq "rising_edge"} { set arc $tm } }
+    if {$arc eq ""} { error "$libf: no rising_edge arc on $cell/Q" }
+    variable RAMP
+    set out [dict create]
+    foreach {k grp} {r cell_rise f cell_fall} {
+        set tab [lr::table [lindex [lr::find $arc $grp] 0] $TP]
+        dict set out report $k [lr::lookup $tab [dict create input_net_transition [spec::get report_slew] total_output_net_capacitance [spec::get report_load]]]
+        dict set out bench $k [lr::lookup $tab [dict create input_net_transition [expr {0.8*$RAMP}] total_output_net_capacitance 0.005]]
+    }
+    return $out
+}
+
+# The gate's outputs in one dict, the input of fv::judge (tests/12_damage_function.tcl feeds the
+# judge copies of it with one value changed):
+#   spice   corner -> {rc N log PATH warnings {..} meas {q_<sample> V ckq_r S ckq_f S}}
+#           (res: the list {dir deck rc log} of vu::ngspice_runs; corner = the run folder's name)
+#   icarus  the dict of fv::icarus (vq vdel vdel_0 vdel_1)
+#   lib     the dict of fv::liberty_ckq, or {} (no Liberty)
+#   edges   rising CK edges of the vector set
+proc fv::gather {res icarus {lib {}}} {
+    set sp [dict create]
     foreach r $res {
         lassign $r dir deck rc log
-        set c $pfx[file tail $dir]
-        if {![check [expr {$rc == 0}] "ngspice $c ran (exit $rc, $log)"]} continue
-        # issue 6: a warning of ngspice not in spec tool_benign fails the bench, naming log and line
-        set w [tw::scan ngspice [vu::slurp $log] $log]
+        set txt [expr {[file exists $log] ? [vu::slurp $log] : ""}]
+        set meas [expr {[file exists $log] ? [vu::meas $log] : [dict create]}]
+        dict set sp [file tail $dir] [dict create rc $rc log $log warnings [tw::scan ngspice $txt $log] meas $meas]
+    }
+    return [dict create spice $sp icarus $icarus lib $lib edges [fv::ncyc]]
+}
+
+# THE verdict of gate 04 on a fv::gather dict (the gate and tests/12_damage_function.tcl call it).
+# opts: pfx (put before the corner in names and reasons: a canary), lib 1|0 (judge the Liberty
+# terms; 0 for a canary, which has no Liberty yet). Returns dict
+#   ok      1 when every term holds
+#   why     one reason per failed term, "<term>: corner <c>: ..." for a per-corner term:
+#             corners  the ngspice corners are exactly spec ci_corners
+#             ran      ngspice exit 0 at corner c          warn   no ngspice warning outside tool_benign
+#             meas     every Q sample measured at c
+#             samples  at c, ngspice Q (0 below func_q_lo_frac, 1 above func_q_hi_frac of vdd, else X)
+#                      equals the Icarus Q and the expected Q at every sample ("ngspice wrong at
+#                      N/M (names)", "icarus wrong at N/M (names)")
+#             edges    the vector set has >= func_min_edges rising edges
+#             icarus_delay  Icarus shows a non-zero CK->Q (specify honoured)
+#             icarus_lib    Icarus cell_rise / cell_fall equal the Liberty's at the report point
+#                           (lib_tol_rel or lib_tol_abs_ns)
+#             ckq / ckq_band  at the Liberty's corner (spec lib_corner_ci's process), the bench
+#                           CK->Q rise and fall measured and within func_ckq_tol_rel of the Liberty
+#             liberty  the Liberty figures are there
+#   checks  list of {cond message} for the gate's printout; figures list of {name value unit limit};
+#   tables  corner -> the printed sample table
+proc fv::judge {data {opts {}}} {
+    set pfx [expr {[dict exists $opts pfx] ? [dict get $opts pfx] : ""}]
+    set withlib [expr {[dict exists $opts lib] ? [dict get $opts lib] : 1}]
+    set vdd [spec::get vdd]
+    set lo [expr {[spec::get func_q_lo_frac]*$vdd}]
+    set hi [expr {[spec::get func_q_hi_frac]*$vdd}]
+    set samples [fv::samples]
+    set ns [llength $samples]
+    set vq [dict get $data icarus vq]
+    set checks {}; set why {}; set figs {}; set tables [dict create]
+    # one term: cond, the message of the check line, the reason when it fails
+    set T {{cond msg reason} { upvar checks checks why why; lappend checks [list $cond $msg]; if {!$cond} { lappend why $reason }; return $cond }}
+    set ci [spec::get ci_corners]
+    set ran [lsort [dict keys [dict get $data spice]]]
+    apply $T [expr {$ran eq [lsort $ci]}] "ngspice ran exactly the CI corners {$ci} ($ran)" \
+        "corners: ngspice results for {$ran}, not the CI corners {$ci}"
+    set libc [lindex [split [spec::get lib_corner_ci] _] 0]
+    foreach c $ci {
+        if {![dict exists $data spice $c]} continue
+        set S [dict get $data spice $c]
+        set log [dict get $S log]
+        set rc [dict get $S rc]
+        if {![apply $T [expr {$rc == 0}] "ngspice $pfx$c ran (exit $rc, $log)" "ran: corner $pfx$c: ngspice exit $rc ($log)"]} continue
+        set w [dict get $S warnings]
         foreach x $w { puts "TOOLWARN $x" }
-        if {![check [expr {[llength $w] == 0}] "ngspice $c: [llength $w] warning(s) not in spec tool_benign"]} continue
-        set m [vu::meas $log]
-        set nok 0; set nspice 0; set nver 0
+        if {![apply $T [expr {[llength $w] == 0}] "ngspice $pfx$c: [llength $w] warning(s) not in spec tool_benign" \
+            "warn: corner $pfx$c: [llength $w] ngspice warning(s) not in spec tool_benign ([lindex $w 0])"]} continue
+        set m [dict get $S meas]
+        set bads {}; set badi {}; set unm {}; set nok 0
         set rows [format "  %-4s %-9s %-4s %-8s %-6s %-5s" sample t_ns exp "ngspice" icarus ok]
         foreach s $samples {
             lassign $s n t e
             set v [expr {[dict exists $m q_$n] ? [dict get $m q_$n] : "failed"}]
-            if {$v eq "failed"} { set sq ? } elseif {$v > 0.8*$vdd} { set sq 1 } elseif {$v < 0.2*$vdd} { set sq 0 } else { set sq X }
+            if {![string is double -strict $v]} { set sq ?; lappend unm $n } elseif {$v > $hi} { set sq 1 } elseif {$v < $lo} { set sq 0 } else { set sq X }
             set iq [expr {[dict exists $vq $n] ? [dict get $vq $n] : "?"}]
             set ok [expr {$sq eq $iq && $sq eq $e}]
             incr nok $ok
-            incr nspice [expr {$sq eq $e}]
-            incr nver [expr {$iq eq $e}]
-            append rows \n [format "  %-4s %-9.3f %-4s %-8s %-6s %-5s" $n $t $e [expr {$v eq "failed" ? $v : [format "%s(%.3f)" $sq $v]}] $iq [expr {$ok ? "ok" : "BAD"}]]
+            if {$sq ne $e && $sq ne "?"} { lappend bads $n }
+            if {$iq ne $e} { lappend badi $n }
+            append rows \n [format "  %-4s %-9.3f %-4s %-8s %-6s %-5s" $n $t $e [expr {$sq eq "?" ? "failed" : [format "%s(%.3f)" $sq $v]}] $iq [expr {$ok ? "ok" : "BAD"}]]
         }
-        puts "corner $c: Q samples (V in brackets)\n$rows"
-        set ns [llength $samples]
-        figure func_${c}_samples_equal $nok/$ns samples "$ns/$ns ngspice == icarus == expected"
-        check [expr {$nok == $ns}] "$c: ngspice Q equals Icarus Q and the expected Q at all $ns samples ($nspice spice ok, $nver icarus ok)"
-        foreach k {r f} { if {[dict exists $m ckq_$k] && [dict get $m ckq_$k] ne "failed"} { dict set spq $c $k [expr {[dict get $m ckq_$k]*1e9}]; figure func_${c}_ckq_$k [format %.4f [expr {[dict get $m ckq_$k]*1e9}]] ns "info (CK 50 % -> Q 50 %, 5 fF, first Q [expr {$k eq "r" ? "rise" : "fall"}])" } }
+        dict set tables $pfx$c $rows
+        lappend figs [list func_${pfx}${c}_samples_equal $nok/$ns samples "$ns/$ns ngspice == icarus == expected"]
+        apply $T [expr {![llength $unm]}] "$pfx$c: ngspice measured Q at all $ns samples" \
+            "meas: corner $pfx$c: ngspice Q not measured at [llength $unm]/$ns samples ($unm)"
+        set parts {}
+        if {[llength $bads]} { lappend parts "ngspice wrong at [llength $bads]/$ns ($bads)" }
+        if {[llength $badi]} { lappend parts "icarus wrong at [llength $badi]/$ns ($badi)" }
+        apply $T [expr {![llength $bads] && ![llength $badi]}] \
+            "$pfx$c: ngspice Q equals Icarus Q and the expected Q at all $ns samples ([expr {$ns-[llength $bads]-[llength $unm]}] spice ok, [expr {$ns-[llength $badi]}] icarus ok)" \
+            "samples: corner $pfx$c: [join $parts {; }]"
+        foreach k {r f} {
+            if {[dict exists $m ckq_$k] && [string is double -strict [dict get $m ckq_$k]]} {
+                lappend figs [list func_${pfx}${c}_ckq_$k [format %.4f [expr {[dict get $m ckq_$k]*1e9}]] ns "info (CK 50 % -> Q 50 %, 5 fF, first Q [expr {$k eq "r" ? "rise" : "fall"}])"]
+            }
+        }
     }
-    return $spq
+    set ne [dict get $data edges]
+    set me [spec::get func_min_edges]
+    lappend figs [list func_${pfx}rising_edges $ne edges ">= $me"]
+    apply $T [expr {$ne >= $me}] "at least $me rising edges ($ne)" "edges: the vectors have $ne rising edges < $me"
+    if {!$withlib} { return [dict create ok [expr {![llength $why]}] why $why checks $checks figures $figs tables $tables] }
+    # ---- the model's delay and the Liberty (ret_msff; a canary has no Liberty yet)
+    set vd [lsort -real -unique [dict get $data icarus vdel]]
+    lappend figs [list func_icarus_ckq [expr {[llength $vd] ? [join $vd ,] : "none"}] ns "> 0 (specify honoured)"]
+    apply $T [expr {[llength $vd] && [lindex $vd 0] > 0}] "Icarus shows a non-zero CK->Q delay ($vd ns)" \
+        "icarus_delay: no non-zero CK->Q delay in the Icarus run ({$vd} ns): specify not honoured"
+    set lib [dict get $data lib]
+    if {![apply $T [expr {[dict exists $lib report r] && [dict exists $lib bench r]}] "the Liberty's CK->Q figures are there" \
+        "liberty: no CK->Q figures from the committed Liberty"]} {
+        return [dict create ok 0 why $why checks $checks figures $figs tables $tables]
+    }
+    # the model's specify delays come from the Liberty (report point): Icarus CK->Q rise / fall
+    # equal the Liberty's cell_rise / cell_fall there within lib_tol (1 % or 0.5 ps)
+    foreach {k dir grp} {r 1 cell_rise f 0 cell_fall} {
+        set lv [dict get $lib report $k]
+        set vv [lsort -real -unique [dict get $data icarus vdel_$dir]]
+        set lim [expr {max([spec::get lib_tol_rel]*$lv, [spec::get lib_tol_abs_ns])}]
+        lappend figs [list func_icarus_$grp [join $vv ,] ns [format "Liberty %.5f +- %.4f (report point)" $lv $lim]]
+        apply $T [expr {[llength $vv] == 1 && abs([lindex $vv 0] - $lv) <= $lim}] "Icarus $grp ($vv ns) equals the Liberty $lv ns at the report point" \
+            [format "icarus_lib: %s: Icarus {%s} ns vs the Liberty %.5f ns +- %.4f (report point)" $grp $vv $lv $lim]
+    }
+    # the transistor-level CK->Q of this bench at the Liberty's corner against the Liberty table:
+    # func_ckq_tol_rel (an independent bench and history)
+    set tol [spec::get func_ckq_tol_rel]
+    foreach {k grp} {r cell_rise f cell_fall} {
+        set lv [dict get $lib bench $k]
+        if {![dict exists $data spice $libc]} continue
+        set S [dict get $data spice $libc]
+        if {[dict get $S rc] != 0 || [llength [dict get $S warnings]]} continue  ;# that corner's reason is given above
+        set m [dict get $S meas]
+        if {![apply $T [expr {[dict exists $m ckq_$k] && [string is double -strict [dict get $m ckq_$k]]}] "$libc ngspice CK->Q $grp measured" \
+            "ckq: corner $libc: $grp not measured"]} continue
+        set sv [expr {[dict get $m ckq_$k]*1e9}]
+        set d [expr {($sv-$lv)/$lv}]
+        lappend figs [list func_${libc}_ckq_${k}_vs_liberty [format %.4f $sv] ns [format "Liberty %.4f +- %g %% (CK slew 0.1 ns, 5 fF)" $lv [expr {100*$tol}]]]
+        apply $T [expr {abs($sv-$lv) <= $tol*$lv}] [format "%s ngspice CK->Q %s %.4f ns within %g %% of the Liberty %.4f ns (%+.2f %%)" $libc $grp $sv [expr {100*$tol}] $lv [expr {100*$d}]] \
+            [format "ckq_band: corner %s: %s: ngspice %.4f ns vs the Liberty %.4f ns: %+.2f %%, outside %g %%" $libc $grp $sv $lv [expr {100*$d}] [expr {100*$tol}]]
+    }
+    return [dict create ok [expr {![llength $why]}] why $why checks $checks figures $figs tables $tables]
+}
+
+# Print a fv::judge verdict through the gate's figure/check (tests/testlib.tcl).
+proc fv::report {j} {
+    dict for {c rows} [dict get $j tables] { puts "corner $c: Q samples (V in brackets)\n$rows" }
+    foreach f [dict get $j figures] { figure {*}$f }
+    foreach c [dict get $j checks] { check {*}$c }
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

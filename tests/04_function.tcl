@@ -6,14 +6,15 @@
 #   - Icarus Verilog (iverilog -gspecify) on the Verilog model cells/ret_msff/ret_msff.v, with a
 #     testbench generated from the same vector list.
 # Q is sampled before every falling and every rising edge (34 samples). Pass: at each corner the
-# ngspice Q (0 below 20 %, 1 above 80 % of vdd, else fail) equals the Icarus Q sample by sample,
-# and both equal the expected value (D at the last rising edge). Icarus runs twice (as is and with
-# -DUSE_POWER_PINS, supplies tied). The Icarus run must show a non-zero CK->Q delay (specify
-# honoured) equal to the committed Liberty's cell_rise/cell_fall at the report point (lib_tol: 1 %
-# or 0.5 ps), and the tt ngspice CK->Q of this bench (0.1 ns slew, 5 fF) must lie within 10 % of
-# the Liberty table.
-# The Icarus runs, the decks and the sample comparison are procs of scripts/func_vectors.tcl
-# (fv::icarus, fv::spice_jobs, fv::compare), shared with the damage test tests/12_damage_function.tcl.
+# ngspice Q (0 below spec func_q_lo_frac = 20 %, 1 above func_q_hi_frac = 80 % of vdd, else X)
+# equals the Icarus Q sample by sample, and both equal the expected value (D at the last rising
+# edge). Icarus runs twice (as is and with -DUSE_POWER_PINS, supplies tied). The Icarus run must
+# show a non-zero CK->Q delay (specify honoured) equal to the committed Liberty's
+# cell_rise/cell_fall at the report point (lib_tol: 1 % or 0.5 ps), and the tt ngspice CK->Q of
+# this bench (0.1 ns slew, 5 fF) must lie within spec func_ckq_tol_rel (10 %) of the Liberty table.
+# The Icarus runs and the decks are procs of scripts/func_vectors.tcl (fv::icarus, fv::spice_jobs);
+# the verdict is ONE proc, fv::judge, on the outputs fv::gather collects (written to
+# build/func/judge_data.tcl), shared with the damage test tests/12_damage_function.tcl.
 # Each canary of spec canary_cells plays the same vectors on its own extraction and Verilog model
 # (samples only: it has no Liberty yet), folder build/func/<canary>/.
 # Run: tclsh tests/04_function.tcl   (folder build/func/; ESTRAY_NETLIST / ESTRAY_ALLOW_CDL=1 for a
@@ -43,8 +44,6 @@ if {![file exists $model]} {
 puts "model: $model"
 # Icarus twice (as is and with -DUSE_POWER_PINS, supplies tied): scripts/func_vectors.tcl fv::icarus
 if {[catch {fv::icarus $model $out} V]} { vu::abort $V }
-set vq [dict get $V vq]
-foreach k {vdel vdel_0 vdel_1} { set $k [dict get $V $k] }
 
 # ---- ngspice, both CI corners, at most 2 at a time ------------------------------------------
 set jobs [fv::spice_jobs $netlist $out]
@@ -52,46 +51,19 @@ set t0 [clock milliseconds]
 set res [vu::ngspice_runs $jobs 2]
 figure func_ngspice_wall [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s "report only"
 
-# ---- compare (fv::compare: also used by tests/12_damage_function.tcl) -------------------------
-set spq [fv::compare $res $vq]
-if {[dict size $spq]} { set ::spq $spq }
-figure func_rising_edges [fv::ncyc] edges ">= 12"
-check [expr {[fv::ncyc] >= 12}] "at least 12 rising edges"
-set vd [lsort -real -unique $vdel]
-figure func_icarus_ckq [expr {[llength $vd] ? [join $vd ,] : "none"}] ns "> 0 (specify honoured)"
-check [expr {[llength $vd] && [lindex $vd 0] > 0}] "Icarus shows a non-zero CK->Q delay ($vd ns)"
-# The model's specify delays come from the Liberty (report point): Icarus CK->Q rise / fall must
-# equal the committed Liberty's cell_rise / cell_fall at (report_slew, report_load) within the
-# spec's lib_tol (1 % or 0.5 ps).
+# ---- the verdict: ONE proc, fv::judge (scripts/func_vectors.tcl), on the gathered outputs; the
+# damage test (tests/12_damage_function.tcl) feeds the same proc copies of them with one value
+# changed. The Liberty figures come from the committed Liberty (lib/).
 set libf [file join $::REPO lib [spec::get lib_name]__[spec::get lib_corner_ci].lib]
-if {[file exists $libf]} {
-    source [file join $::REPO scripts libread.tcl]
-    set root [lr::parse [vu::slurp $libf]]
-    set L [lindex [lr::find $root library] 0]
-    set TP [lr::templates $L]
-    set C [lindex [lr::find $L cell $cell] 0]
-    set Qp [lindex [lr::find $C pin Q] 0]
-    foreach tm [lr::find $Qp timing] { if {[lr::attr $tm timing_type ""] eq "rising_edge"} { set arc $tm } }
-    foreach {dir grp} {1 cell_rise 0 cell_fall} {
-        set tab [lr::table [lindex [lr::find $arc $grp] 0] $TP]
-        set lv [lr::lookup $tab [dict create input_net_transition [spec::get report_slew] total_output_net_capacitance [spec::get report_load]]]
-        set vv [lsort -unique [set vdel_$dir]]
-        set lim [expr {max([spec::get lib_tol_rel]*$lv, [spec::get lib_tol_abs_ns])}]
-        figure func_icarus_$grp [join $vv ,] ns [format "Liberty %.5f +- %.4f (report point)" $lv $lim]
-        check [expr {[llength $vv] == 1 && abs([lindex $vv 0] - $lv) <= $lim}] "Icarus $grp ($vv ns) equals the Liberty $lv ns at the report point"
-    }
-    # and the tt transistor-level CK->Q of this bench (CK slew 0.1 ns 10-90, 5 fF, in the middle
-    # of the vector sequence) against the Liberty table: 10 % (an independent bench and history)
-    foreach {k grp} {r cell_rise f cell_fall} {
-        set tab [lr::table [lindex [lr::find $arc $grp] 0] $TP]
-        set lv [lr::lookup $tab [dict create input_net_transition [expr {0.8*$fv::RAMP}] total_output_net_capacitance 0.005]]
-        if {[info exists ::spq] && [dict exists $::spq tt $k]} {
-            set sv [dict get $::spq tt $k]
-            figure func_tt_ckq_${k}_vs_liberty [format %.4f $sv] ns [format "Liberty %.4f +- 10 %% (CK slew 0.1 ns, 5 fF)" $lv]
-            check [expr {abs($sv-$lv) <= 0.10*$lv}] "tt ngspice CK->Q $grp [format %.4f $sv] ns within 10 % of the Liberty [format %.4f $lv] ns"
-        } else { check 0 "tt ngspice CK->Q $k measured" }
-    }
-} else { check 0 "committed Liberty $libf missing (model delay check)" }
+set lib {}
+if {![file exists $libf]} {
+    puts "committed Liberty $libf missing"
+} elseif {[catch {fv::liberty_ckq $libf $cell} lib]} { puts "Liberty $libf: $lib"; set lib {} }
+set data [fv::gather $res $V $lib]
+vu::write [file join $out judge_data.tcl] $data
+if {[catch {fv::judge $data} j]} { vu::abort "fv::judge threw: $j" }
+fv::report $j
+check [dict get $j ok] "fv::judge: every term of gate 04 holds[expr {[dict get $j ok] ? "" : " ([join [dict get $j why] {; }])"}]"
 
 # ---- canaries (spec canary_cells, issue 7 item 6): the same vectors on each canary's own R+C
 # extraction at the CI corners and on its own Verilog model, sample by sample as above. No Liberty
@@ -108,6 +80,8 @@ foreach cn [spec::get canary_cells] {
     set t0 [clock milliseconds]
     set cres [vu::ngspice_runs [fv::spice_jobs $cnl $cout $cn] 2]
     figure func_${cn}_ngspice_wall [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s "report only"
-    fv::compare $cres [dict get $CV vq] ${cn}_
+    if {[catch {fv::judge [fv::gather $cres $CV] [dict create pfx ${cn}_ lib 0]} cj]} { check 0 "$cn: fv::judge threw: $cj"; continue }
+    fv::report $cj
+    check [dict get $cj ok] "$cn: fv::judge (samples only): every term holds[expr {[dict get $cj ok] ? "" : " ([join [dict get $cj why] {; }])"}]"
 }
 finish

@@ -1,30 +1,44 @@
-# Damage cases for gate 4 (function): damaged copies of the two inputs of the gate (under
-# build/func/damage/) must each make the gate's own ngspice-vs-Icarus comparison fail
-# (scripts/func_vectors.tcl fv::icarus / fv::spice_jobs / fv::compare, the procs that
-# tests/04_function.tcl runs), and the undamaged inputs must pass it:
-#   Verilog model cells/ret_msff/ret_msff.v (Icarus), compared with ngspice on the good extraction:
+# Damage cases for gate 4 (function). Every case is judged by the gate's own verdict, fv::judge
+# (scripts/func_vectors.tcl; tests/04_function.tcl calls the same proc on fv::gather's dict of its
+# outputs), through testlib's judge_case: a case counts as caught only when the judge fails for the
+# reason it names (term and corner: "samples: corner ss: ngspice wrong at ...", "ckq_band: corner
+# tt: cell_fall: ...") and for no other reason than those the case allows.
+# A. Damaged copies of the two inputs (under build/damage/function/run_<pid>), simulated by the
+#    gate's procs (fv::icarus, fv::spice_jobs):
+#   Verilog model cells/ret_msff/ret_msff.v (Icarus), with ngspice on the good extraction: must fail
+#   "samples: ... icarus wrong" (the Icarus delay terms may fail with them):
 #     negedge   the capturing always block fires on the falling CK edge
 #     qinv      Q inverted (the output buf -> not)
 #     drop      one capture ignored: Q holds its old value at the 5th rising edge that changes Q
 #               (a dropped capture of an unchanged value is invisible by nature)
-#   R+C extraction build/cells/ret_msff/ret_msff.pex.spice (ngspice, tt and ss), compared with
-#   Icarus on the good model:
+#   R+C extraction build/cells/ret_msff/ret_msff.pex.spice (ngspice, tt and ss), with Icarus on the
+#   good model: must fail "samples: ... ngspice wrong" (the tt CK->Q terms may fail with them):
 #     swap_ckd  D and CK exchanged in the .subckt port list
 #     cut_n3    inner node N3 (the slave node: the net on the gates of the Q driver) cut: the
 #               N3 terminal of the slave pass gate's nfet (T3N: source/drain on N3, the other on
 #               N2, gate on the clock) renamed to a new node that connects to nothing else
+#     <copy>_only_<corner>  the same copy for ONE CI corner, the others from the good netlist (no
+#               new simulation): must fail at that corner alone
+#     cut_t3p   the same cut at T3P instead: the samples stay right at every corner (half a
+#               transmission gate still passes the level), the tt CK->Q fall leaves the 10 % band:
+#               must fail "ckq_band: corner tt: cell_fall" alone
 #   (the gate's vu::netlist port-order check also stops swap_ckd before any simulation; here the
-#   simulation comparison must catch it by itself).
-# A case counts as caught only when fv::compare reports a sample mismatch on the side that was
-# damaged (Icarus samples wrong for a model copy, ngspice samples wrong for a netlist copy). A tool
-# that fails (iverilog/vvp error, ngspice exit != 0, a corner not run, a Q sample not measured) is a
-# TEST ERROR: the test fails, the case is not caught. Two harness probes prove that rule: a model
-# copy with a syntax error and a netlist copy without the cell's .subckt must be classed as tool
-# errors (they are expected to be, and are not counted as catches or as failures).
-# Seen (not judged here): a cut of N3 at only T3P, T4N or T4P is NOT visible in the samples (half a
-# transmission gate still passes the level; the keeper restores it); T3P's cut shows in 04's CK->Q
-# vs Liberty check (tt fall 0.598 vs 0.331 ns), the T4 halves in nothing of gate 4 (CK->Q -1..-3 %).
-# Run: tclsh tests/12_damage_function.tcl   (ngspice 8 runs, 2 at a time; copies in
+#   judge must catch it by itself).
+#   A tool that fails (iverilog/vvp error, ngspice exit != 0, a corner not run, a Q sample not
+#   measured) on a copy is a TEST ERROR, never a catch. Two harness probes prove that rule: a model
+#   copy with a syntax error and a netlist copy without the cell's .subckt are classed as tool errors.
+# B. The undamaged run's outputs with one value changed (no simulation), each term and each CI
+#    corner alone, just past and just inside each limit: a Q sample of one corner flipped; a 1 at
+#    func_q_hi_frac x vdd -/+ 1 mV and a 0 at func_q_lo_frac x vdd +/- 1 mV (past: X, inside: right);
+#    a sample not measured, ngspice exit 1, an ngspice warning, a corner missing or extra; one Icarus
+#    sample wrong; the tt CK->Q rise and fall at the Liberty x (1 +/- (func_ckq_tol_rel +/- 0.1 %)),
+#    slower and faster, and not measured; the Icarus CK->Q at the report point's Liberty value +/-
+#    (lib_tol +/- 0.01 ps), and two different values; no Icarus delay; func_min_edges - 1 and
+#    func_min_edges rising edges; no Liberty figures. The band judges only the Liberty's corner
+#    (tt): the ss CK->Q doubled must pass.
+# Seen (not judged here): a cut of N3 at only T4N or T4P shows in nothing of gate 4 (CK->Q
+# -1..-3 %).
+# Run: tclsh tests/12_damage_function.tcl   (ngspice 10 runs, 2 at a time; copies in
 # build/damage/function/run_<pid>, removed when the test passes)
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 source [file join $::REPO scripts verif_util.tcl]
@@ -100,32 +114,35 @@ foreach f $fets {
     if {"Q" in $ds && ("VPWR" in $ds || "VGND" in $ds)} { lappend n3 [net [dict get $f g]] }
 }
 set n3 [lsort -unique $n3]
-# T3N: nfet with one diffusion terminal on N3, the other not a rail, gate not N3's ... the T3/T4
-# pass nfets both touch N3; T3's other side (N2) drives I3 (a gate net), T4's other side (N4) is
-# driven by I4 whose gate is Q: T3N = the pass nfet whose other side is NOT driven by a Q-gated fet
-set t3n ""
-if {[llength $n3] == 1} {
+# T3N / T3P: the pass fets with one diffusion terminal on N3 ... the T3/T4 pass fets all touch N3;
+# T3's other side (N2) drives I3 (a gate net), T4's other side (N4) is driven by I4 whose gate is
+# Q: T3 = the pass fet whose other side is NOT driven by a Q-gated fet
+proc t3_of {ty} {
+    if {[llength $::n3] != 1} { return "" }
     set qdriven {}
-    foreach f $fets { if {[net [dict get $f g]] eq "Q"} { foreach t {d s} { lappend qdriven [net [dict get $f $t]] } } }
-    foreach f $fets {
-        if {[dict get $f ty] ne "n"} continue
+    foreach f $::fets { if {[net [dict get $f g]] eq "Q"} { foreach t {d s} { lappend qdriven [net [dict get $f $t]] } } }
+    set hit ""
+    foreach f $::fets {
+        if {[dict get $f ty] ne $ty} continue
         foreach {t o} {d s s d} {
             set tn [net [dict get $f $t]]; set on [net [dict get $f $o]]
-            if {$tn eq $n3 && $on ni {VPWR VGND Q} && $on ni $qdriven} { set t3n [list $f $t] }
+            if {$tn eq $::n3 && $on ni {VPWR VGND Q} && $on ni $qdriven} { set hit [list $f $t] }
         }
     }
+    return $hit
 }
-if {$t3n eq ""} {
-    check 0 "cut_n3: N3 ($n3) or T3N not identified in the extraction"
-} else {
-    lassign $t3n f t
+# cut_n3 (T3N's N3 terminal) and cut_t3p (T3P's N3 terminal, the band case) renamed to a new node
+foreach {case ty} {cut_n3 n cut_t3p p} {
+    set t3 [t3_of $ty]
+    if {$t3 eq ""} { check 0 "$case: N3 ($n3) or T3[string toupper $ty] not identified in the extraction"; continue }
+    lassign $t3 f t
     set old [dict get $f line]
     set toks [regexp -all -inline {\S+} $old]
     set idx [expr {$t eq "d" ? 1 : 3}]
     set node [lindex $toks $idx]
-    lset toks $idx dmg_cut_n3
-    puts "cut_n3: N3 = $n3; [dict get $f name] ($t = $node) -> dmg_cut_n3"
-    dict set ncases cut_n3 [edit $ntxt $old [join $toks " "] cut_n3]
+    lset toks $idx dmg_$case
+    puts "$case: N3 = $n3; [dict get $f name] ($t = $node) -> dmg_$case"
+    dict set ncases $case [edit $ntxt $old [join $toks " "] $case]
 }
 # harness probe: a netlist copy without the cell (its .subckt renamed): ngspice cannot run the deck
 if {[regexp -nocase -line "^\\.subckt\\s+$cell\\s.*\$" $ntxt line]} {
@@ -182,56 +199,143 @@ proc tool_errors {mc nc} {
     }
     return $errs
 }
-set cases {}
-foreach c [dict keys $mcases] { lappend cases [list model $c] }
-foreach c [dict keys $ncases] { if {$c ne "good"} { lappend cases [list netlist $c] } }
-set ns [llength [fv::samples]]
-set ncaught 0; set ndamage 0; set nerr 0
-foreach cs $cases {
-    lassign $cs kind c
-    set mc [expr {$kind eq "model" ? $c : "good"}]
-    set nc [expr {$kind eq "netlist" ? $c : "good"}]
-    set tag [expr {$c eq "good" ? "good" : "${kind}_$c"}]
-    set probe [string match probe_* $c]
-    puts "---- case $tag: model copy $mc, netlist copy $nc"
+# ---- A. the damaged copies, judged by the gate's own fv::judge ---------------------------------
+# the Liberty figures the gate reads (committed lib/)
+set libf [file join $::REPO lib [spec::get lib_name]__[spec::get lib_corner_ci].lib]
+if {[catch {fv::liberty_ckq $libf $cell} LIB]} { vu::abort "Liberty $libf: $LIB" }
+# the gate's data for model copy mc, netlist copy nc; per: corner -> netlist copy for that corner
+# only (a copy changed for one corner: the other corners keep nc's results)
+proc data_of {mc nc {per {}}} {
+    set res {}
+    foreach r [res_of $nc] {
+        set c [file tail [lindex $r 0]]
+        if {[dict exists $per $c]} { set r [lsearch -inline -index 0 [res_of [dict get $per $c]] "*/$c"] }
+        lappend res $r
+    }
+    return [fv::gather $res [dict get $::V $mc] $::LIB]
+}
+proc J {data} { fv::judge $data }
+set ncase 0; set nerr 0
+# every case: fv::judge (the gate's verdict) through testlib's judge_case
+proc jc {name data want {pat ""} {also {}}} { incr ::ncase; judge_case $name J $data $want $pat $also }
+proc real_case {name mc nc want {pat ""} {also {}} {per {}}} {
+    puts "---- case $name: model copy $mc, netlist copy $nc[expr {[llength $per] ? ", at {[dict keys $per]} netlist copy {[dict values $per]}" : ""}]"
     set errs [tool_errors $mc $nc]
-    if {$probe} {
-        figure func_damage_${tag}_tool_errors [llength $errs] count ">= 1 (harness probe: a broken copy is a tool error, never a catch)"
-        check [expr {[llength $errs] > 0}] "probe $tag is classed as a tool error ([join $errs { | }])"
-        continue
-    }
-    if {$c ne "good"} { incr ndamage }
+    dict for {c x} $per { lappend errs {*}[tool_errors $mc $x] }
     if {[llength $errs]} {
-        incr nerr
-        foreach e $errs { check 0 "TEST ERROR ($tag): $e" }
-        continue
+        incr ::nerr
+        foreach e $errs { check 0 "TEST ERROR ($name): $e" }
+        return
     }
-    # the gate's comparison; its verdict lines are taken back from the failure list
-    set n0 [llength $::T_FAILS]
-    fv::compare [res_of $nc] [dict get $V $mc vq]
-    set flags [lrange $::T_FAILS $n0 end]
-    set ::T_FAILS [lrange $::T_FAILS 0 [expr {$n0-1}]]
-    # mismatch lines: "<corner>: ngspice Q equals Icarus Q and the expected Q at all N samples (S spice ok, I icarus ok)"
-    set mism {}; set other {}
-    foreach f $flags {
-        if {[regexp {^(\S+): ngspice Q equals Icarus Q and the expected Q at all \d+ samples \((\d+) spice ok, (\d+) icarus ok\)$} $f -> corner sok iok]} {
-            lappend mism [list $corner $sok $iok]
-        } else { lappend other $f }
-    }
-    foreach f $other { check 0 "$tag: unexpected failure outside the sample compare: $f" }
-    # the damaged side must be the one that disagrees with the expected Q
-    set side [expr {$kind eq "model" ? 2 : 1}]
-    set hit [lsearch -all -inline -regexp [lmap x $mism { expr {[lindex $x $side] < $ns ? [lindex $x 0] : "-"} }] {^[^-]}]
-    figure func_damage_${tag}_mismatch_corners [llength $hit] corners [expr {$c eq "good" ? "0 (no false alarm)" : ">= 1 (fv::compare: [expr {$kind eq "model" ? "Icarus" : "ngspice"}] samples differ)"}]
-    if {$c eq "good"} {
-        check [expr {[llength $flags] == 0}] "undamaged model and netlist pass the comparison"
-    } else {
-        set ok [expr {[llength $hit] > 0 && [llength $other] == 0}]
-        if {$ok} { incr ncaught }
-        check $ok "damage '$tag' caught by the sample compare at {$hit}: [join [lmap x $mism { format "%s %d/%d spice ok %d/%d icarus ok" [lindex $x 0] [lindex $x 1] $ns [lindex $x 2] $ns }] {; }]"
+    jc $name [data_of $mc $nc $per] $want $pat $also
+}
+set mcs [lsearch -all -inline -not -glob [dict keys $mcases] probe_*]
+set ncs [lsearch -all -inline -not -glob [dict keys $ncases] probe_*]
+set libc [lindex [split [spec::get lib_corner_ci] _] 0]
+set bad_ckq "ckq*: corner $libc: *"   ;# a netlist that breaks Q also moves or loses the CK->Q
+real_case good good good PASS
+foreach c $mcs {
+    if {$c eq "good"} continue
+    # Icarus is the same at every corner: the model's samples are wrong at all of them; a model
+    # that fires on the wrong edge also loses its CK->Q delay after the rising edge
+    real_case model_$c $c good FAIL "samples: corner *: icarus wrong at *" {"icarus_*"}
+}
+foreach c $ncs {
+    if {$c eq "good" || $c eq "cut_t3p"} continue
+    real_case netlist_$c good $c FAIL "samples: corner *: ngspice wrong at *" [list $bad_ckq]
+    # the same copy simulated for ONE corner only, the other corners from the good netlist: the
+    # judge must name that corner alone
+    foreach k [spec::get ci_corners] {
+        real_case netlist_${c}_only_$k good good FAIL "samples: corner $k: ngspice wrong at *" \
+            [expr {$k eq $libc ? [list $bad_ckq] : {}}] [dict create $k $c]
     }
 }
-figure func_damage_caught $ncaught/$ndamage cases "all, each by an fv::compare sample mismatch"
+# T3P cut: the samples stay right at every corner, the CK->Q at the Liberty's corner leaves the band
+if {"cut_t3p" in $ncs} { real_case netlist_cut_t3p good cut_t3p FAIL "ckq_band: corner $libc: *" }
+# harness probes: a broken copy is a tool error, never a catch
+foreach {kind c} {model probe_syntax netlist probe_nosubckt} {
+    set errs [expr {$kind eq "model" ? [tool_errors $c good] : [tool_errors good $c]}]
+    figure func_damage_${kind}_${c}_tool_errors [llength $errs] count ">= 1 (harness probe: a broken copy is a tool error, never a catch)"
+    check [expr {[llength $errs] > 0}] "probe ${kind}_$c is classed as a tool error ([join $errs { | }])"
+}
+
+# ---- B. the gate's outputs with one value changed (no simulation): each term and each corner
+# alone, just past and just inside each limit ---------------------------------------------------
+if {[llength [tool_errors good good]]} { vu::abort "the undamaged outputs are not complete: no data cases" }
+set D0 [data_of good good]
+set vdd [spec::get vdd]
+set lo [expr {[spec::get func_q_lo_frac]*$vdd}]
+set hi [expr {[spec::get func_q_hi_frac]*$vdd}]
+set eps_v 0.001   ;# 1 mV past / inside a logic threshold
+set sm [fv::samples]
+# a mid-sequence sample expecting 1 and one expecting 0
+foreach want {1 0} {
+    set cand {}
+    foreach s $sm { if {[lindex $s 2] == $want} { lappend cand [lindex $s 0] } }
+    set smp$want [lindex $cand [expr {[llength $cand]/2}]]
+}
+puts "data cases: sample $smp1 (expects 1), $smp0 (expects 0); thresholds $lo / $hi V"
+proc with {data path value} { dict set data {*}$path $value; return $data }
+proc D {args} { with $::D0 {*}$args }
+proc without {data args} { dict unset data {*}$args; return $data }
+jc data_good $D0 PASS
+foreach c [spec::get ci_corners] {
+    set v1 [dict get $D0 spice $c meas q_$smp1]
+    set v0 [dict get $D0 spice $c meas q_$smp0]
+    # one sample of this corner alone flipped (Q reads the other level), the other corners as run
+    jc ${c}_flip_1 [D [list spice $c meas q_$smp1] [expr {$vdd - $v1}]] FAIL "samples: corner $c: ngspice wrong at 1/* ($smp1)"
+    jc ${c}_flip_0 [D [list spice $c meas q_$smp0] [expr {$vdd - $v0}]] FAIL "samples: corner $c: ngspice wrong at 1/* ($smp0)"
+    # the logic thresholds: a 1 just below func_q_hi_frac reads X, just above reads 1; a 0 just
+    # above func_q_lo_frac reads X, just below reads 0
+    jc ${c}_hi_past   [D [list spice $c meas q_$smp1] [expr {$hi - $eps_v}]] FAIL "samples: corner $c: ngspice wrong at 1/* ($smp1)"
+    jc ${c}_hi_inside [D [list spice $c meas q_$smp1] [expr {$hi + $eps_v}]] PASS
+    jc ${c}_lo_past   [D [list spice $c meas q_$smp0] [expr {$lo + $eps_v}]] FAIL "samples: corner $c: ngspice wrong at 1/* ($smp0)"
+    jc ${c}_lo_inside [D [list spice $c meas q_$smp0] [expr {$lo - $eps_v}]] PASS
+    jc ${c}_unmeasured [D [list spice $c meas q_$smp1] failed] FAIL "meas: corner $c: *"
+    jc ${c}_exit       [D [list spice $c rc] 1] FAIL "ran: corner $c: *"
+    jc ${c}_warning    [D [list spice $c warnings] [list "func.log:1: Warning: made up"]] FAIL "warn: corner $c: *"
+    jc ${c}_missing [without $D0 spice $c] FAIL "corners: *"
+}
+jc corner_extra [D [list spice ff] [dict get $D0 spice [lindex [spec::get ci_corners] 0]]] FAIL "corners: *"
+# one Icarus sample wrong: the model is the same at every corner, so every corner names it
+jc icarus_flip [D [list icarus vq $smp1] 0] FAIL "samples: corner *: icarus wrong at 1/* ($smp1)"
+# the CK->Q band at the Liberty's corner: just past and just inside func_ckq_tol_rel, slower and
+# faster, rise and fall, the samples as run (right)
+set tol [spec::get func_ckq_tol_rel]
+set eps_r 0.001   ;# 0.1 % of the Liberty value past / inside the band
+foreach {k grp} {r cell_rise f cell_fall} {
+    set lv [dict get $LIB bench $k]
+    foreach {side sg} {slow 1 fast -1} {
+        jc ckq_${k}_${side}_past   [D [list spice $libc meas ckq_$k] [expr {$lv*(1 + $sg*($tol + $eps_r))*1e-9}]] FAIL "ckq_band: corner $libc: $grp: *"
+        jc ckq_${k}_${side}_inside [D [list spice $libc meas ckq_$k] [expr {$lv*(1 + $sg*($tol - $eps_r))*1e-9}]] PASS
+    }
+    jc ckq_${k}_unmeasured [D [list spice $libc meas ckq_$k] failed] FAIL "ckq: corner $libc: $grp not measured"
+}
+# the band holds the bench to the Liberty's corner only (the Liberty has no other corner): a CK->Q
+# far off at another corner is not judged by this term
+foreach c [spec::get ci_corners] {
+    if {$c eq $libc} continue
+    jc ckq_${c}_not_judged [D [list spice $c meas ckq_r] [expr {2*[dict get $D0 spice $c meas ckq_r]}]] PASS
+}
+# the model's delays against the Liberty at the report point: lib_tol (1 % or 0.5 ps) each side
+set eps_ns 0.00001
+foreach {k dir grp} {r 1 cell_rise f 0 cell_fall} {
+    set lv [dict get $LIB report $k]
+    set lim [expr {max([spec::get lib_tol_rel]*$lv, [spec::get lib_tol_abs_ns])}]
+    foreach {side sg} {slow 1 fast -1} {
+        jc icarus_${k}_${side}_past   [D [list icarus vdel_$dir] [list [expr {$lv + $sg*($lim + $eps_ns)}]]] FAIL "icarus_lib: $grp: *"
+        jc icarus_${k}_${side}_inside [D [list icarus vdel_$dir] [list [expr {$lv + $sg*($lim - $eps_ns)}]]] PASS
+    }
+    jc icarus_${k}_two_values [D [list icarus vdel_$dir] [list $lv [expr {$lv + 2*$lim}]]] FAIL "icarus_lib: $grp: *"
+}
+jc icarus_no_delay   [D [list icarus vdel] {}] FAIL "icarus_delay: *"
+jc icarus_zero_delay [D [list icarus vdel] {0.0000}] FAIL "icarus_delay: *"
+set me [spec::get func_min_edges]
+jc edges_past   [D edges [expr {$me - 1}]] FAIL "edges: *"
+jc edges_inside [D edges $me] PASS
+jc no_liberty   [D lib {}] FAIL "liberty: *"
+
+figure func_damage_cases $ncase cases "each caught for its reason, or passes when it must"
 figure func_damage_test_errors $nerr cases "0"
 figure func_damage_time [format %.1f [expr {([clock milliseconds]-$t00)/1000.0}]] s "info only"
 if {![llength $::T_FAILS]} { file delete -force $out } else { puts "copies kept in $out" }
