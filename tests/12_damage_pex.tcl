@@ -10,7 +10,9 @@
 #   plus_in       the same with (tol - 0.1 %)                                  must PASS
 #   minus_out     N's substrate capacitors scaled down by (tol + 0.1 %) of N's total  must FAIL naming N
 #   minus_in      the same with (tol - 0.1 %)                                  must PASS
-# A case is caught only when the comparison names N (or, for old_recipe, finds N off); a Magic run
+# A case is caught only when the comparison names N (or, for old_recipe, finds N off) and, for the
+# one-net cases (plus_out, minus_out; nosub with the substrate net it also changes), no other net:
+# one net fails while every other net passes. A Magic run
 # that does not complete or a netlist the comparison cannot read is a TEST ERROR, never a catch.
 # Run: tclsh tests/12_damage_pex.tcl
 source [file join [file dirname [info script]] views_lib.tcl]
@@ -123,7 +125,11 @@ dict for {name cw} $cases {
     lassign $res rows bad
     set devN ""
     foreach r $rows { if {[lindex $r 0] eq $N && [lindex $r 3] ne ""} { set devN [format %+.2f%% [expr {100*[lindex $r 3]}]] } }
-    set caught [expr {$N in $bad}]
+    # one net changed: N must be named and no net but N (and, for nosub, the substrate net whose
+    # total loses the same capacitors) may fail; the rest of the nets pass
+    set allowed [expr {$name in {plus_out minus_out} ? [list $N] : ($name eq "nosub" ? [list $N $subnet] : "*")}]
+    set stray [expr {$allowed eq "*" ? {} : [lmap b $bad { expr {$b in $allowed ? [continue] : $b} }]}]
+    set caught [expr {$N in $bad && ![llength $stray]}]
     set verdict [expr {$want eq "fail" ? ($caught ? "caught" : "MISSED") : ([llength $bad] ? "FALSE ALARM" : "passes")}]
     puts [format "  %-11s want %-4s  %s: %s off %s" $name $want $verdict $N $devN][expr {[llength $bad] ? "  (nets off: [join $bad {, }])" : ""}]
     figure damage_pex_$name [expr {$verdict in {caught passes}}] bool "= 1"
