@@ -19,6 +19,13 @@
 # line, consistent with its exit status), exactly ONE rect is bad (the damaged one) and lefcheck's
 # message names that pin and RECT with the reason "not on drawn <layer>" or "not on net <pin>".
 # A lefcheck that did not run or gave no verdict is a test error.
+# Plus the gate's verdict over cells (lefj::judge, scripts/lef_judge.tcl, the proc
+# tests/06_consistency_lef.tcl calls) on the gate's outputs (build/lefcheck_results.tcl, measured
+# again when missing or older than the views) with one cell's value changed: its committed LEF
+# replaced by the step_<pin>_px copy with lefcheck's real verdict on it; each term alone (the text
+# differs; lefcheck fails on the committed or the regenerated LEF); no committed LEF; the committed
+# .mag with one coordinate one unit off, or missing; one cell left out. Each must fail naming that
+# cell alone.
 # Run: tclsh tests/12_damage_lef.tcl
 source [file join [file dirname [info script]] views_lib.tcl]
 make_targets lef
@@ -101,6 +108,8 @@ foreach c $::CELLS {
             continue
         }
         set pass [expr {$rc == 0}]
+        # the one-grid-step copy and its lefcheck verdict, for the gate-level cases below
+        if {$k eq "step_${victim}_px"} { set real($c) [dict create text [join $ls \n] rc $rc n $nbad out $out] }
         if {$must eq "pass"} {
             figure lef_damage_${c}_${k}_passes $pass bool "= 1 ([expr {$k eq "untouched" ? "unchanged" : "on the drawn shape, just inside"}])"
             if {!$pass} { lappend fails "$c: $k (legal) fails the check" }
@@ -121,6 +130,46 @@ foreach c $::CELLS {
         }
     }
 }
+# ---- the gate's verdict over cells (lefj::judge, scripts/lef_judge.tcl) on the gate's own outputs
+# with one cell's value changed (no new lefcheck run) -------------------------------------------
+source $::REPO/scripts/lef_judge.tcl
+set rf $::REPO/build/lefcheck_results.tcl
+set newest 0
+foreach c $::CELLS { foreach f [list build/cells/$c/$c.lef build/cells/$c/$c.mag cells/$c/$c.lef cells/$c/$c.mag] { if {[file exists $::REPO/$f]} { set newest [expr {max($newest, [file mtime $::REPO/$f])}] } } }
+if {[file exists $rf] && [file mtime $rf] >= $newest} {
+    set f [open $rf]; set G [read $f]; close $f
+    puts "gate 06 (LEF) outputs: $rf"
+} else {
+    puts "gate 06 (LEF) outputs missing or older than the views: measuring them (lefj::collect)"
+    set G [lefj::collect]
+}
+proc J {data} { lefj::judge $data }
+proc G {args} { set d $::G; dict set d {*}[lrange $args 0 end-1] [lindex $args end]; return $d }
+proc Gx {args} { set d $::G; dict unset d {*}$args; return $d }
+judge_case gate_outputs J $G PASS
+foreach c $::CELLS {
+    if {![info exists real($c)]} { lappend fails "TEST ERROR: no one-grid-step copy of $c for the gate-level cases"; continue }
+    set R $real($c)
+    set chk [dict create rc [dict get $R rc] n [dict get $R n] out [dict get $R out]]
+    # the committed LEF = this test's copy with one RECT one grid step off, lefcheck's real verdict on it
+    judge_case lef_step_$c J [G $c [dict merge [dict get $G $c] [dict create lef_comm [dict get $R text] check_comm $chk]]] \
+        FAIL "lef: cell $c: *" [list "pins: cell $c: committed *"]
+    # each term of it alone: the text differs (lefcheck as measured); lefcheck fails (text as committed)
+    judge_case lef_text_$c J [G $c lef_comm [dict get $R text]] FAIL "lef: cell $c: *"
+    judge_case pins_comm_$c J [G $c check_comm $chk] FAIL "pins: cell $c: committed cells/*"
+    judge_case pins_built_$c J [G $c check_built $chk] FAIL "pins: cell $c: regenerated build/cells/*"
+    judge_case lef_missing_$c J [Gx $c lef_comm] FAIL "lef: cell $c: no committed *"
+    # the committed .mag with one coordinate one unit off, or missing
+    set m [dict get $G $c mag_comm]
+    if {![regexp -indices {rect -?\d+ -?\d+ -?\d+ (-?\d+)} $m -> ix]} { lappend fails "TEST ERROR: no rect in $c.mag"; continue }
+    lassign $ix i0 i1
+    set m2 [string replace $m $i0 $i1 [expr {[string range $m $i0 $i1] + 1}]]
+    judge_case mag_rect_$c J [G $c mag_comm $m2] FAIL "mag: cell $c: *"
+    judge_case mag_missing_$c J [Gx $c mag_comm] FAIL "mag: cell $c: no committed *"
+}
+judge_case cell_missing J [Gx [lindex $::CELLS end]] FAIL "cells: *"
+foreach f $::T_FAILS { lappend fails $f }
+
 if {[llength $fails]} { puts "FAIL: [join $fails {; }]"; exit 1 }
 file delete -force $D
 puts PASS
