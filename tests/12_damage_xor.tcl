@@ -12,6 +12,8 @@
 #   ctrl_below    met1 added so that frac = xor_min_frac * 0.99 -> copy      (just past the limit)
 #   ctrl_above    met1 added so that frac = xor_min_frac * 1.01 -> not a copy (just inside)
 # The limit cases must also MEASURE within 2 % of the limit on their side (nearest = dfxtp_1).
+# Then the gate on our own cells (spec cells_views) with ctrl_below and ctrl_above among them: it
+# must fail for ctrl_below alone (one BAD line) while each of our cells and ctrl_above pass.
 # Run: tclsh tests/12_damage_xor.tcl
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 cd $::REPO
@@ -86,5 +88,23 @@ check [expr {$flagged == $nexp}] "gate 09 flagged exactly the $nexp copies ($fla
 regexp -line {^XOR_NEQUAL (\d+)} $txt -> neq
 figure xor_ctrl_equal_pairs [expr {[info exists neq] ? $neq : -1}] pairs "6 (r0, mx, licon: each in 2 alignments)"
 check [expr {[info exists neq] && $neq == 6}] "exactly the expected equal pairs"
+# ---- one cell alone: the gate on our own cells (spec cells_views) with ctrl_below (just past) and
+# ctrl_above (just inside) among them must fail for ctrl_below alone: every other cell passes
+make_target gds
+set mine [lmap c [spec::get cells_views] { file join $::REPO build cells $c $c.gds }]
+set set2 [concat $mine [list $out/ctrl_below.gds $out/ctrl_above.gds]]
+lassign [run tclsh tests/09_xor.tcl -gds [join $set2 ,] -out $out/one] grc2 txt2
+puts [regsub -all -line {^} $txt2 {  09| }]
+puts "---- gate 09 on our cells + ctrl_below + ctrl_above exited $grc2"
+must [expr {[regexp -line {^ok   xor\.py completed \(exit 0\)$} $txt2] && [regexp -line "^ok   one result per cell \\([llength $set2] of [llength $set2]\\)$" $txt2]}] \
+    "gate 09 ran to a verdict for each of the [llength $set2] cells"
+set bads [regexp -all -inline -line {^BAD  .*$} $txt2]
+figure xor_damage_one_cell_bad_lines [llength $bads] lines "= 1 (ctrl_below is a copy; nothing else)"
+check [expr {$grc2 == 1 && [llength $bads] == 1 && [regexp "^BAD  ctrl_below is a copy: " [lindex $bads 0]]}] \
+    "gate 09 fails for ctrl_below alone ([join $bads { | }])"
+foreach g [concat $mine [list $out/ctrl_above.gds]] {
+    set n [file rootname [file tail $g]]
+    check [regexp -line "^ok   $n is not a copy: " $txt2] "$n passes beside the copy"
+}
 if {![llength $::T_FAILS]} { file delete -force $out }
 finish
