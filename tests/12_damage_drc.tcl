@@ -14,6 +14,14 @@
 # (nwell.4, LU.*) and add no other rule over the undamaged copy dmg_base_ff (the KLayout deck has
 # no such rules, so it is not asked). A tool that did not run is a test error, never "caught".
 # All copies in build/damage/drc/run_<pid>.
+# Plus the gate's verdict over arrays, tools and cells (drcj::judge, scripts/drc_judge.tcl, the
+# proc tests/02_drc.tcl calls) on the gate's own outputs (build/arrays/drc_results.tcl, measured
+# again when missing or older than the arrays) with one value changed: for each array alone one
+# Magic error, one KLayout item, a tool without its count line, one GDS instance missing; one
+# array left out; one array given the counts this test's tools found on a damaged copy (li1
+# spacing, met1 width one grid step past: FAIL; at the limit: PASS) and the tapless row's; each
+# cell's nwell bottom one grid step up or down, or missing; arr_abut / arr_abut_<canary> with 3
+# orientations, the canary array without the core. Each must fail naming that array or cell alone.
 # Plus the block's abutment failure mode (implant/Vt layers stopping short of the cell edge, seen
 # only with plain cell GDS instances): a copy of build/cells/ret_msff/ret_msff.gds with hvtp (or
 # psdm, nsdm) clipped 0.06 um inside the cell box, assembled into arr_abut by scripts/arrays_gds.py
@@ -188,7 +196,7 @@ foreach {n tag kind} $names {
             lappend fails "TEST ERROR: $n: $rules"
             continue
         }
-        set res($tl,$n) $rules
+        set res($tl,$n) $rules; set ncnt($tl,$n) $cnt
         switch $tag {
             base {
                 figure drc_${tl}_$n $cnt errors "= 0 (undamaged flattened copy, the reference)"
@@ -281,6 +289,59 @@ foreach {kind ld rule okpull} {hvtp 78/44 hvtp.2 0.00 psdm 94/20 psdm.1 -0.19 ns
         if {$tag eq "ok" && $k != 0} { puts $out; lappend fails "$n (legal) flagged by KLayout ($k)" }
     }
 }
+# ---- the gate's verdict (drcj::judge, scripts/drc_judge.tcl) on the gate's own outputs with one
+# value changed: one array, one tool, one cell alone (no new tool run) -----------------------------
+source $::REPO/scripts/drc_judge.tcl
+set rf $::REPO/build/arrays/drc_results.tcl
+if {[file exists $rf] && [file mtime $rf] >= [file mtime $::REPO/build/arrays/.arrays.stamp]} {
+    set f [open $rf]; set G [read $f]; close $f
+    puts "gate 02 outputs: $rf"
+} else {
+    puts "gate 02 outputs missing or older than the arrays: measuring them (drcj::collect)"
+    set G [drcj::collect]
+}
+proc J {data} { drcj::judge $data }
+proc G {args} { set d $::G; dict set d {*}[lrange $args 0 end-1] [lindex $args end]; return $d }
+judge_case gate_outputs J $G PASS
+foreach a [drcj::arrays] {
+    # one error more than the limit (= 0) in one tool on one array, the rest as measured
+    judge_case magic_$a    J [G arrays $a [dict merge [dict get $G arrays $a] {magic 1 magic_rc 1}]] FAIL "magic: array $a: 1 errors *"
+    judge_case klayout_$a  J [G arrays $a [dict merge [dict get $G arrays $a] {klayout 1 klayout_rc 1}]] FAIL "klayout: array $a: 1 items *"
+    judge_case magic_norun_$a   J [G arrays $a magic ""] FAIL "magic: array $a: Magic DRC did not run*"
+    judge_case klayout_norun_$a J [G arrays $a klayout ""] FAIL "klayout: array $a: KLayout DRC did not run*"
+    judge_case assembly_$a J [G arrays $a inst [expr {[dict get $G arrays $a uses] - 1}]] FAIL "assembly: array $a: *"
+}
+set d $G; dict unset d arrays arr_abut
+judge_case array_missing J $d FAIL "arrays: *"
+# real damage in one array: the counts the tools gave on this test's damaged copies put in place
+# of one array's (just past: the one-grid-step copy; just inside: the copy at the limit)
+foreach {a bad ok} {ctx_tap_slice dmg_li_space_bad dmg_li_space_ok ctx_tap_slice dmg_m1_width_bad dmg_m1_width_ok ctx_ret_msff dmg_notap_bad dmg_base_ff} {
+    if {$a ni [drcj::arrays]} continue
+    foreach {tag n} [list past $bad inside $ok] {
+        if {![info exists ncnt(magic,$n)]} { lappend fails "TEST ERROR: no Magic result of $n for the gate-level case"; continue }
+        set A [dict merge [dict get $G arrays $a] [dict create magic $ncnt(magic,$n) magic_rc [expr {$ncnt(magic,$n) > 0}]]]
+        if {[info exists ncnt(klayout,$n)]} { dict set A klayout $ncnt(klayout,$n); dict set A klayout_rc [expr {$ncnt(klayout,$n) > 0}] }
+        if {$tag eq "past"} {
+            judge_case ${a}_as_${n} J [G arrays $a $A] FAIL "magic: array $a: *" [list "klayout: array $a: *"]
+        } else {
+            judge_case ${a}_as_${n} J [G arrays $a $A] PASS
+        }
+    }
+}
+# the nwell of one cell one grid step off the row's, or missing
+foreach c $::CELLS {
+    set y [dict get $G nwell $c]
+    judge_case nwell_up_$c   J [G nwell $c [format %.3f [expr {$y + $grid}]]] FAIL "nwell: cell $c: *"
+    judge_case nwell_down_$c J [G nwell $c [format %.3f [expr {$y - $grid}]]] FAIL "nwell: cell $c: *"
+    judge_case nwell_none_$c J [G nwell $c ""] FAIL "nwell: cell $c: no nwell"
+}
+# orientations: one kind fewer than 4 (just past); the canary without the core beside it
+dict for {a O} [dict get $G orient] {
+    judge_case orient_three_$a J [G orient $a kinds [lrange [dict get $O kinds] 0 2]] FAIL "orient: array $a: *"
+    if {[dict get $O core] ne ""} { judge_case orient_nocore_$a J [G orient $a core 0] FAIL "orient: array $a: *" }
+}
+foreach f $::T_FAILS { lappend fails $f }
+
 if {[llength $fails]} { puts "FAIL: [join $fails {; }]"; exit 1 }
 file delete -force $D
 puts PASS
