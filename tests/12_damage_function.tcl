@@ -36,9 +36,12 @@
 #    (lib_tol +/- 0.01 ps), and two different values; no Icarus delay; func_min_edges - 1 and
 #    func_min_edges rising edges; no Liberty figures. The band judges only the Liberty's corner
 #    (tt): the ss CK->Q doubled must pass.
+# C. Each canary of spec canary_cells, which the gate judges with the same proc (samples only, its
+#    own extraction and model, 2 more ngspice runs): its undamaged run passes, one sample of one
+#    corner flipped fails naming that cell and corner alone.
 # Seen (not judged here): a cut of N3 at only T4N or T4P shows in nothing of gate 4 (CK->Q
 # -1..-3 %).
-# Run: tclsh tests/12_damage_function.tcl   (ngspice 10 runs, 2 at a time; copies in
+# Run: tclsh tests/12_damage_function.tcl   (ngspice 12 runs, 2 at a time; copies in
 # build/damage/function/run_<pid>, removed when the test passes)
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 source [file join $::REPO scripts verif_util.tcl]
@@ -334,6 +337,26 @@ set me [spec::get func_min_edges]
 jc edges_past   [D edges [expr {$me - 1}]] FAIL "edges: *"
 jc edges_inside [D edges $me] PASS
 jc no_liberty   [D lib {}] FAIL "liberty: *"
+
+# ---- C. each canary (spec canary_cells): the gate judges it with the same proc on its own
+# extraction and model (samples only, no Liberty yet); its undamaged run must pass and one sample of
+# one corner flipped must fail at that corner of that cell alone (ret_msff's verdict above passes)
+foreach cn [spec::get canary_cells] {
+    set cnl [file join $::REPO build cells $cn $cn.pex.spice]
+    set cmodel [file join $::REPO cells $cn $cn.v]
+    if {![file exists $cnl] || ![file exists $cmodel]} { check 0 "TEST ERROR: $cn: $cnl or $cmodel missing"; incr nerr; continue }
+    if {[catch {fv::icarus $cmodel [file join $out can_$cn]} CV]} { check 0 "TEST ERROR: $cn: Icarus: $CV"; incr nerr; continue }
+    set cres [vu::ngspice_runs [fv::spice_jobs $cnl [file join $out can_$cn] $cn] 2]
+    if {[lsearch -index 2 -not -exact $cres 0] >= 0} { check 0 "TEST ERROR: $cn: an ngspice run failed ($cres)"; incr nerr; continue }
+    set CD [fv::gather $cres $CV]
+    proc JC$cn {data} "fv::judge \$data {pfx ${cn}_ lib 0}"
+    incr ncase; judge_case ${cn}_good JC$cn $CD PASS
+    foreach c [spec::get ci_corners] {
+        set v1 [dict get $CD spice $c meas q_$smp1]
+        set d $CD; dict set d spice $c meas q_$smp1 [expr {$vdd - $v1}]
+        incr ncase; judge_case ${cn}_${c}_flip_1 JC$cn $d FAIL "samples: corner ${cn}_$c: ngspice wrong at 1/* ($smp1)"
+    }
+}
 
 figure func_damage_cases $ncase cases "each caught for its reason, or passes when it must"
 figure func_damage_test_errors $nerr cases "0"
