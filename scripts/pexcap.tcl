@@ -32,8 +32,9 @@ proc pc::totals {file} {
 }
 # compare netlist dut with the C-only reference ref; returns {rows bad}: one row per net
 # {net ref dut rel ok}, bad = the nets outside tol (relative) or present on one side only
-proc pc::compare {ref dut tol} {
-    set R [pc::totals $ref]; set D [pc::totals $dut]
+proc pc::compare {ref dut tol} { pc::compare_totals [pc::totals $ref] [pc::totals $dut] $tol }
+# the same on two dicts net -> total C (fF)
+proc pc::compare_totals {R D tol} {
     set rows {}; set bad {}
     foreach n [lsort [lsort -unique [concat [dict keys $R] [dict keys $D]]]] {
         set r [expr {[dict exists $R $n] ? [dict get $R $n] : ""}]
@@ -47,4 +48,36 @@ proc pc::compare {ref dut tol} {
         if {!$ok} { lappend bad $n }
     }
     return [list $rows $bad]
+}
+# THE verdict of gate 03_pex over cells (tests/03_pex.tcl; tests/12_damage_pex.tcl feeds it the
+# gate's outputs with one cell's net changed): data = cell -> {ref TOTALS dut TOTALS} (pc::totals of
+# the C-only extraction and of the simulation netlist), cells = the cells that must be there.
+# Returns {ok why checks figures rows}; one reason per net off, naming cell and net:
+#   "cells: ..."  the cells judged are exactly CELLS
+#   "pex: cell C: net N: pex D fF vs C-only R fF: +x.xx %, outside T %"   or "... on one side only"
+proc pc::judge {data cells tol} {
+    set checks {}; set why {}; set figs {}; set allrows [dict create]
+    set have [dict keys $data]
+    lappend checks [list [expr {[lsort $have] eq [lsort $cells]}] "the cells judged are {$cells}"]
+    if {[lsort $have] ne [lsort $cells]} { lappend why "cells: judged {$have}, not {$cells}" }
+    foreach c $cells {
+        if {![dict exists $data $c]} continue
+        lassign [pc::compare_totals [dict get $data $c ref] [dict get $data $c dut] $tol] rows bad
+        dict set allrows $c $rows
+        set worst 0.0
+        foreach r $rows {
+            lassign $r n ref dut rel ok
+            if {$rel ne ""} { set worst [expr {max($worst, abs($rel))}] }
+            if {$ok} continue
+            if {$rel eq ""} {
+                lappend why [format "pex: cell %s: net %s on one side only (C-only %s, pex %s)" $c $n [expr {$ref eq "" ? "-" : [format "%.4f fF" $ref]}] [expr {$dut eq "" ? "-" : [format "%.4f fF" $dut]}]]
+            } else {
+                lappend why [format "pex: cell %s: net %s: pex %.4f fF vs C-only %.4f fF: %+.2f %%, outside %g %%" $c $n $dut $ref [expr {100*$rel}] [expr {100*$tol}]]
+            }
+        }
+        lappend figs [list pex_cap_worst_dev_$c [format %.3f [expr {100*$worst}]] % "<= [expr {100*$tol}] % on every net"]
+        lappend figs [list pex_cap_nets_$c [llength $rows] count]
+        lappend checks [list [expr {[llength $bad] == 0}] "$c: every net's total C within [expr {100*$tol}] % of the C-only extraction[expr {[llength $bad] ? " (off: [join $bad {, }])" : ""}]"]
+    }
+    return [dict create ok [expr {![llength $why]}] why $why checks $checks figures $figs rows $allrows]
 }

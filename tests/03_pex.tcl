@@ -5,31 +5,36 @@
 # (scripts/cap_only.tcl, folder build/pexcheck/<c>/). A net on one side only fails too.
 # Why: Magic's extresist alone drops the substrate capacitance of every net it splits (the master
 # storage net of ret_msff had 1.47 fF against 2.30 fF), and every delay, energy and retention
-# transient stands on this netlist. Damage cases: tests/12_damage_pex.tcl.
+# transient stands on this netlist. Judged by ONE proc, pc::judge (scripts/pexcap.tcl), on the
+# measured totals (written to build/pexcheck/results.tcl). Damage cases: tests/12_damage_pex.tcl.
 # Run: tclsh tests/03_pex.tcl
 source [file join [file dirname [info script]] views_lib.tcl]
 source $::REPO/scripts/pexcap.tcl
 make_targets ext
 set tol [spec::get pex_cap_tol_rel]
+# measure: each cell's net totals on both sides (a test error stops the gate)
+set data [dict create]
 foreach c $::CELLS {
     set out $::REPO/build/pexcheck/$c
     file delete -force $out
     lassign [magic $::REPO/scripts/cap_only.tcl $::REPO/build/cells/$c/$c.mag $out] rc log
     if {$rc || ![regexp -line "^CAP_ONLY_DONE $c " $log]} { puts $log; puts "FAIL: C-only extraction of $c did not complete (test error)"; exit 1 }
-    if {[catch {pc::compare $out/$c.cref.spice $::REPO/build/cells/$c/$c.pex.spice $tol} res]} { puts "FAIL: $res (test error)"; exit 1 }
-    lassign $res rows bad
-    set worst 0.0
+    if {[catch {dict create ref [pc::totals $out/$c.cref.spice] dut [pc::totals $::REPO/build/cells/$c/$c.pex.spice]} e]} { puts "FAIL: $e (test error)"; exit 1 }
+    dict set data $c $e
+}
+set f [open $::REPO/build/pexcheck/results.tcl w]; puts -nonewline $f $data; close $f
+# judge: ONE proc, pc::judge (scripts/pexcap.tcl), also fed by tests/12_damage_pex.tcl
+if {[catch {pc::judge $data $::CELLS $tol} j]} { puts "FAIL: pc::judge threw: $j (test error)"; exit 1 }
+dict for {c rows} [dict get $j rows] {
     foreach r $rows {
         lassign $r n ref dut rel ok
         if {$rel ne ""} {
             puts [format "  %-10s %-12s C-only %8.4f fF  pex %8.4f fF  %+6.2f %%" $c $n $ref $dut [expr {100*$rel}]]
-            set worst [expr {max($worst, abs($rel))}]
         } else {
             puts [format "  %-10s %-12s C-only %s  pex %s  (net on one side only)" $c $n [expr {$ref eq "" ? "-" : $ref}] [expr {$dut eq "" ? "-" : $dut}]]
         }
     }
-    figure pex_cap_worst_dev_$c [format %.3f [expr {100*$worst}]] % "<= [expr {100*$tol}] % on every net"
-    figure pex_cap_nets_$c [llength $rows] count
-    check [expr {[llength $bad] == 0}] "$c: every net's total C within [expr {100*$tol}] % of the C-only extraction[expr {[llength $bad] ? " (off: [join $bad {, }])" : ""}]"
 }
+foreach fg [dict get $j figures] { figure {*}$fg }
+foreach ck [dict get $j checks] { check {*}$ck }
 finish

@@ -14,6 +14,12 @@
 # one-net cases (plus_out, minus_out; nosub with the substrate net it also changes), no other net:
 # one net fails while every other net passes. A Magic run
 # that does not complete or a netlist the comparison cannot read is a TEST ERROR, never a catch.
+# Plus the gate's verdict over cells (pc::judge, the proc tests/03_pex.tcl calls) on the gate's
+# outputs (build/pexcheck/results.tcl; measured again when missing or older than the netlists) with
+# one cell's net changed: each cell's largest net at (1 +- (tol + 0.1 %)) x its C-only total (FAIL)
+# and (1 +- (tol - 0.1 %)) (PASS), that net gone from the simulation netlist (FAIL), ret_msff's
+# netlist replaced by the plus_out copy (FAIL), one cell left out (FAIL); each failure must name
+# that cell and net alone.
 # Run: tclsh tests/12_damage_pex.tcl
 source [file join [file dirname [info script]] views_lib.tcl]
 source $::REPO/scripts/pexcap.tcl
@@ -135,6 +141,45 @@ dict for {name cw} $cases {
     figure damage_pex_$name [expr {$verdict in {caught passes}}] bool "= 1"
     if {$verdict ni {caught passes}} { lappend fails "$name: $verdict" }
 }
+# ---- the gate's verdict over cells (pc::judge) on the gate's own outputs with one cell's net
+# changed (no new extraction when build/pexcheck/results.tcl is newer than the netlists) ----------
+set rf $::REPO/build/pexcheck/results.tcl
+set newest 0
+foreach c $::CELLS { foreach x {pex.spice mag} { set fx $::REPO/build/cells/$c/$c.$x; if {[file exists $fx]} { set newest [expr {max($newest, [file mtime $fx])}] } } }
+if {[file exists $rf] && [file mtime $rf] >= $newest} {
+    set G [slurp $rf]; puts "gate 03_pex outputs: $rf"
+} else {
+    puts "gate 03_pex outputs missing or older than the netlists: measuring them"
+    set G [dict create]
+    foreach c $::CELLS {
+        lassign [magic $::REPO/scripts/cap_only.tcl $::REPO/build/cells/$c/$c.mag $D/gate_$c] rc log
+        if {$rc || ![regexp -line "^CAP_ONLY_DONE $c " $log]} { puts $log; terr "C-only extraction of $c did not complete" }
+        dict set G $c [dict create ref [pc::totals $D/gate_$c/$c.cref.spice] dut [pc::totals $::REPO/build/cells/$c/$c.pex.spice]]
+    }
+}
+proc J {data} { pc::judge $data $::CELLS [spec::get pex_cap_tol_rel] }
+judge_case gate_outputs J $G PASS
+foreach c $::CELLS {
+    # the net with the largest total C of that cell, set just past / just inside the tolerance
+    set Rc [dict get $G $c ref]
+    set n ""; set best 0
+    dict for {k v} $Rc { if {$v > $best} { set n $k; set best $v } }
+    foreach {side sg} {up 1 down -1} {
+        foreach {tag d want} [list past [expr {$tol + 0.001}] FAIL inside [expr {$tol - 0.001}] PASS] {
+            set d2 $G; dict set d2 $c dut $n [expr {$best * (1 + $sg*$d)}]
+            judge_case cell_${c}_${side}_$tag J $d2 $want "pex: cell $c: net $n: *"
+        }
+    }
+    set d2 $G; dict unset d2 $c dut $n
+    judge_case cell_${c}_net_gone J $d2 FAIL "pex: cell $c: net $n on one side only*"
+}
+# real damage in one cell: ret_msff's simulation netlist replaced by this test's plus_out copy
+set d2 $G; dict set d2 $cell dut [pc::totals $D/plus_out.spice]
+judge_case cell_${cell}_as_plus_out J $d2 FAIL "pex: cell $cell: net $N: *"
+set d2 $G; dict unset d2 [lindex $::CELLS end]
+judge_case cell_missing J $d2 FAIL "cells: *"
+foreach f $::T_FAILS { lappend fails $f }
+
 if {[llength $fails]} { puts "FAIL: [join $fails {; }]"; exit 1 }
 file delete -force $D
 puts PASS
