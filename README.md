@@ -56,12 +56,12 @@ simulations between their indices, `reports/cons_interp.md`).
 | test | holds |
 |---|---|
 | `01_kit` | every entry point refuses an unknown kit with `nokit`; bad input gets a clear error and changes nothing |
-| `02_drc` | Magic `drc(full)` = 0 and KLayout deck = 0 on each cell between taps and on the abutment array |
+| `02_drc` | Magic `drc(full)` = 0 and KLayout deck = 0 on each cell between taps and on the abutment array; one verdict, `drcj::judge` (`scripts/drc_judge.tcl`) |
 | `03_lvs` | netgen LVS of each extracted cell vs its CDL (final result, pin table, properties) |
-| `03_pex` | the simulation netlist keeps the layout's capacitance: each net's total C in `<cell>.pex.spice` within 2 % (spec `pex_cap_tol_rel`) of a C-only extraction made by a Magic run of its own (`scripts/cap_only.tcl`) |
+| `03_pex` | the simulation netlist keeps the layout's capacitance: each net's total C in `<cell>.pex.spice` within 2 % (spec `pex_cap_tol_rel`) of a C-only extraction made by a Magic run of its own (`scripts/cap_only.tcl`); one verdict, `pc::judge` (`scripts/pexcap.tcl`) |
 | `04_function` | ngspice on the R+C netlist at tt and ss equals Icarus on the Verilog model, cycle by cycle; the Icarus CK->Q equals the Liberty's at the report point, the tt bench CK->Q lies within spec `func_ckq_tol_rel` (10 %) of it. One verdict, `fv::judge`: `12_damage_function` feeds it damaged copies (one also for a single corner) and the gate's outputs with one value changed (each corner alone; each limit just past and just inside, CK->Q faster and slower) |
 | `05_liberty` | OpenSTA reads the Liberty with no warning, values read back, a small netlist timed under the spec's SDC |
-| `06_consistency_lef`, `06_consistency_lib` | committed LEF/.mag equal the regenerated ones, LEF pins on their shapes; committed Liberty within 1 % / 0.5 ps of the regenerated one; Verilog specify = Liberty |
+| `06_consistency_lef`, `06_consistency_lib` | committed LEF/.mag equal the regenerated ones, LEF pins on their shapes (one verdict, `lefj::judge`, `scripts/lef_judge.tcl`); committed Liberty within 1 % / 0.5 ps of the regenerated one; Verilog specify = Liberty |
 | `07_crosscheck` | every Liberty entry type against benches that share no code or number with the writer (`scripts/xcheck.tcl`, each deck in its own folder): delay and transition (report point 5 % / 2 ps, table corners, inverter-driven benches), setup and hold at table points (within 5 % / 2 ps of a direct scan) and at the centres of the table cells (their bilinear interpolation against a direct scan: written to `build/xcheck/tt/interp.tcl` and judged as the deliverable figure "constraint tables interpolation", <= 1.00 x the 5 % / 2 ps limit; `make cons_interp` checks all 1290 midpoints and centres of the 10 x 12 tables: worst 0.91 x, `reports/cons_interp.md`), min_pulse_width (the cell works at the Liberty's width, high and low, D = 0 and 1; a measured entry also near the cell's own limit), pin capacitance by AC admittance in four bias states, leakage per state by DC operating point, internal power per arc and edge (Q rise and fall each, and their difference); leakage at vret by an operating point on the C-only netlist against the retention bench. A deck whose text and included netlist and models equal one already simulated takes that run's outputs from `build/xcheck/cache/` (12_damage_xcheck evaluates its damaged copies on gate 07's decks that way) |
 | `08_retention` | DRV0/DRV1 at exactly the CI corners by both methods: found and inside the search range, resolution and hold convergence within `ret_res_mv`, agreement, balance within the margin, `vret` equal to the spec's rule (worst DRV + 100 mV rounded up to 50 mV), leakage at 1.8 V and `vret` by a DC supply sweep from the written state (every point keeps the state) |
 | `08_sweep` | the 15-point sweep (issue 7): 15 points x 2 states x 2 clock levels present, 1 mV resolution and brackets, each DRV equal to its own trace, method 2 agreement at every point where it is valid (settled nodes), the closed loops hold at vdd, the DC netlist equals the R+C one at tt 27 C, the tt 27 C bisections, the leakage per point (stored state, fixed point; at tt and ss 27 C within `sweep_leak_xc_rel` of `make retention`); `reports/sweep.md` equal to the report the results regenerate (run-time line excepted) |
@@ -77,7 +77,14 @@ simulations between their indices, `reports/cons_interp.md`).
 How the gates judge (issue 5): a damage case counts as caught only when the check it names fails,
 for the reason it names (rule, key, pin, entry); a tool that does not run or gives no verdict is a
 test error, never a catch. Every limit has a case just past it on each side and one just inside
-that must pass. Limits are counts and values, never wall-clock times (times are printed only).
+that must pass. Where a gate judges several corners, cells, arrays, nets or points, a case makes
+one of them alone fail, its reason naming it, while the rest pass (issue 19): 02_drc, 03_pex,
+04_function and 06_consistency_lef give their verdict from one judge proc, which their damage test
+also feeds the gate's own outputs with one value changed; 09_xor runs on our cells with one
+near-copy among them; 06_consistency_lib, 08_retention, 08_sweep and 14_canary had such cases. Not
+yet: 07_crosscheck (a case counts when the checks it names fail, whether or not others do) and
+08_datasheet (a tt_mm case does not require ss_mm to pass). Limits are counts and values, never
+wall-clock times (times are printed only).
 A tool's complaint about its input (a malformed `.mag` line, a netgen message about a netlist)
 stops the step with the file and line and leaves the previous outputs untouched.
 So does any warning of Magic, netgen, KLayout, ngspice or OpenSTA while a view is built (issue 6,
