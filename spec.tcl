@@ -62,13 +62,15 @@ namespace eval spec {
     set S(ret_res_mv)     5.0             ;# required resolution of the supply sweep, mV (or finer)
     set S(ret_agree_mv)   10.0            ;# DC sweep vs transient bisection agreement, mV
     set S(ret_leak_step_mv) 1.0           ;# leakage bench: largest supply step of its DC continuation vdd -> vret (10 mV jumped state on the C-only netlist at tt, 2 mV did not)
-    # solver gmin (S) of every retention bench (ret::OPTS: methods 1 and 2, leakage, spread,
-    # canary). Issue 14: at ss -40 C method 1 gave DRV0/DRV1 164/<=1 mV at 1e-18, 124/<=1 at 1e-19,
-    # 115/57 at 1e-20 and 114/63 from 1e-21 to 1e-24 (the cell's standby current there is ~0.1 fA;
-    # a 1e-18 S shunt per node carries 0.1 aA at 100 mV); CK low sf -40 C DRV1 230 -> 135 mV.
+    # solver gmin (S) of every retention bench (ret::OPTS: methods 1 and 2, leakage, spread, canary).
+    # Issue 14: at ss -40 C method 1 gave DRV0/DRV1 164/<=1 mV at 1e-18, 124/<=1 at 1e-19, 115/57 at
+    # 1e-20 and 114/63 from 1e-21 to 1e-24 (the cell's standby current there is ~0.1 fA; a 1e-18 S
+    # shunt per node carries 0.1 aA at 100 mV); CK low sf -40 C DRV1 230 mV at 1e-18, 135 from 1e-21.
+    # The standby current at fs -40 C, VRET 350 mV, state 0 needs more: 6.56e-18 A at 1e-21,
+    # 2.480e-17 at 1e-22, 2.458e-17 at 1e-23, 2.4556e-17 at 1e-24, 2.4554e-17 at 1e-25 and 1e-26.
     # Gate 08_gmin reruns every retention figure at ret_gmin / ret_gmin_check and fails when one moves
     # by more than its resolution (DRV: sweep_fine_mv, bisection: its step; leakage: ret_gmin_leak_rel).
-    set S(ret_gmin)       1e-21
+    set S(ret_gmin)       1e-24
     # abstol (A) of the same benches: below 1e-18 every method-2 transient stops at its initial timepoint
     # ("Timestep too small", 1e-20 and 1e-21 tried); method 1 gave the same DRV at all 15 points and both
     # levels with abstol 1e-18 and 1e-21 (gmin 1e-21): gmin, not abstol, decided the ss -40 C figure

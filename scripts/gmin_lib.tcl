@@ -107,7 +107,7 @@ proc gmin::judge {A B {over {}}} {
     foreach {k ra rb} $parts {
         set a [ret::_get $ra gmin]; set b [ret::_get $rb gmin]
         if {![ret::_num $a] || abs($a - $gref) > 1e-6*$gref} { lappend W "gmin: setting: $k ran at gmin '$a', not spec ret_gmin $gref" }
-        if {![ret::_num $b] || $b > $glo*(1 + 1e-6)} { lappend W "gmin: setting: $k check ran at gmin '$b', not <= ret_gmin / ret_gmin_check = $glo" }
+        if {![ret::_num $b] || $b > $glo*(1 + 1e-6)} { lappend W "gmin: setting: $k check ran at gmin '$b', not <= ret_gmin / ret_gmin_check = [format %.6g $glo]" }
         if {$ga eq ""} { set ga $a; set gb $b }
     }
     set fine $S(sweep_fine_mv)

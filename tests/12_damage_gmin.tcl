@@ -67,7 +67,7 @@ jcase verify $D FAIL "gmin: sweep closed-loop check at vdd, level high, state 0:
 set vp ""
 foreach pt [sweep::points] { if {[ret::_get $L sweep m2 $pt vlose] ne "" && $vp eq ""} { set vp $pt } }
 set st [dict get $L sweep m2 $vp state]
-set pat "gmin: sweep method 2, point [gmin::_pt $vp], level high, state $st: *"
+set pat "gmin: sweep method 2, point [gmin::_pt $vp], level high, state $st:"
 set D $L; dict set D sweep m2 $vp keep kept [expr {1 - [dict get $L sweep m2 $vp keep kept]}]
 jcase m2_keep $D FAIL "$pat kept at DRV + *"
 set D $L; dict set D sweep m2 $vp lose kept [expr {1 - [dict get $L sweep m2 $vp lose kept]}]

@@ -49,10 +49,12 @@ Any kit other than `sky130A` (`PDK=...`) stops every entry point with an error t
 
 Checks that are not part of `make all`: `make gmin_check` (issue 14: the retention benches again at a
 gmin ten times lower than spec `ret_gmin`, `build/gmin/`; gate `08_gmin` compares them with the figures).
-The retention benches run with gmin 1e-21 (spec `ret_gmin`): at 1e-18 the shunt gmin puts on each node
+The retention benches run with gmin 1e-24 (spec `ret_gmin`): at 1e-18 the shunt gmin puts on each node
 decided the latch at ss -40 C (method 1 DRV0 / DRV1 164 / <=1 mV there, 114 / 63 mV from 1e-21 down to
-1e-24); abstol stays 1e-18 (spec `ret_abstol`: below it every method-2 transient stops at its initial
-timepoint; method 1 gives the same DRVs with abstol 1e-18 and 1e-21).
+1e-24; CK low sf -40 C DRV1 230 mV at 1e-18, 135 mV from 1e-21), and the standby current at fs -40 C
+(VRET 350 mV, state 0: 6.6 aA at 1e-21, 24.8 aA at 1e-22, 24.56 aA at 1e-24 and 1e-25) settles only
+below 1e-22. abstol stays 1e-18 (spec `ret_abstol`: below it every method-2 transient stops at its
+initial timepoint; method 1 and the leakage give the same figures with abstol 1e-18 and 1e-21).
 
 Studies that are not part of `make all` (long): `make sizing` (the I1 width sweep that chose the
 sizes, `reports/sizing.md`), `make retention_report` (hold-time study, `reports/retention.md`) and
@@ -74,7 +76,7 @@ simulations between their indices, `reports/cons_interp.md`).
 | `07_crosscheck` | every Liberty entry type against benches that share no code or number with the writer (`scripts/xcheck.tcl`, each deck in its own folder): delay and transition (report point 5 % / 2 ps, table corners, inverter-driven benches), setup and hold at table points (within 5 % / 2 ps of a direct scan) and at the centres of the table cells (their bilinear interpolation against a direct scan: written to `build/xcheck/tt/interp.tcl` and judged as the deliverable figure "constraint tables interpolation", <= 1.00 x the 5 % / 2 ps limit; `make cons_interp` checks all 1290 midpoints and centres of the 10 x 12 tables: worst 0.91 x, `reports/cons_interp.md`), min_pulse_width (the cell works at the Liberty's width, high and low, D = 0 and 1; a measured entry also near the cell's own limit), pin capacitance by AC admittance in four bias states, leakage per state by DC operating point, internal power per arc and edge (Q rise and fall each, and their difference); leakage at vret by an operating point on the C-only netlist against the retention bench. A deck whose text and included netlist and models equal one already simulated takes that run's outputs from `build/xcheck/cache/` (12_damage_xcheck evaluates its damaged copies on gate 07's decks that way) |
 | `08_retention` | DRV0/DRV1 at exactly the CI corners by both methods: found and inside the search range, resolution and hold convergence within `ret_res_mv`, agreement, balance within the margin, `vret` equal to the spec's rule (worst DRV + 100 mV rounded up to 50 mV), leakage at 1.8 V and `vret` by a DC supply sweep from the written state (every point keeps the state) |
 | `08_sweep` | the 15-point sweep (issue 7): 15 points x 2 states x 2 clock levels present, 1 mV resolution and brackets, each DRV equal to its own trace, method 2 agreement at every point where it is valid (settled nodes), the closed loops hold at vdd, the DC netlist equals the R+C one at tt 27 C, the tt 27 C bisections, the leakage per point (stored state, fixed point; at tt and ss 27 C within `sweep_leak_xc_rel` of `make retention`); `reports/sweep.md` equal to the report the results regenerate (run-time line excepted) |
-| `08_gmin` | issue 14: every retention figure converged in the solver's gmin. `make gmin_check` reruns make sweep (method 1 at both levels and the 15 points, method-2 checks, tt 27 C bisections, closed-loop check, leakage per point), the canaries, make retention and make spread at spec `ret_gmin` / `ret_gmin_check` (1e-22; the committed figures run at `ret_gmin` 1e-21) into `build/gmin/`; `gmin::judge` (`scripts/gmin_lib.tcl`) fails when a DRV moves by more than its resolution (method 1: 1 mV; a bisection: its step), a kept/lost verdict changes or a current moves by more than `ret_gmin_leak_rel` (0.5 %), naming the bench, point and state, and when a result did not run at the spec's gmin. `12_damage_gmin` runs the case `c-drv-gmin` (ss -40 C: 164 / <=1 mV at 1e-18, 124 / <=1 at 1e-19, 114 / 63 from 1e-21) |
+| `08_gmin` | issue 14: every retention figure converged in the solver's gmin. `make gmin_check` reruns make sweep (method 1 at both levels and the 15 points, method-2 checks, tt 27 C bisections, closed-loop check, leakage per point), the canaries, make retention and make spread at spec `ret_gmin` / `ret_gmin_check` (1e-25; the committed figures run at `ret_gmin` 1e-24) into `build/gmin/`; `gmin::judge` (`scripts/gmin_lib.tcl`) fails when a DRV moves by more than its resolution (method 1: 1 mV; a bisection: its step), a kept/lost verdict changes or a current moves by more than `ret_gmin_leak_rel` (0.5 %), naming the bench, point and state, and when a result did not run at the spec's gmin. `12_damage_gmin` feeds it the real pair with one item changed (each bench, level, side; just past and just inside each resolution) and runs the case `c-drv-gmin` (ss -40 C: 164 / <=1 mV at 1e-18, 124 / <=1 at 1e-19, 114 / 63 from 1e-21; the pair 1e-18 / 1e-19 must fail naming ss -40 C state 0) |
 | `08_datasheet` | the mismatch spread at tt_mm and ss_mm (draws applied, repeatable, method-2 re-check) and the committed datasheet equal to the regenerated one |
 | `08_figures` | the committed `reports/figures.md` equal to the regenerated one number by number (spec `fig_tol_rel`); the figures it shares with the datasheet and the committed Liberty agree (CK->Q, setup, hold at the report point with each library's slew in its own thresholds, area, leakage, DRV, energy); every section names its command |
 | `09_xor` | no cell of `sky130_fd_sc_hd` equals or nearly equals any of ours: the smallest XOR (diff, tap, poly, li1, met1; 4 orientations, 2 alignments) over every kit cell is at least spec `xor_min_frac` (2 %) of our area on those layers |

@@ -18,23 +18,24 @@ Size 9.660 x 3.400 um = 32.84 um2, site ecsite (`make lef`, cells/ret_msff/ret_m
 | ss | 147.0 mV | 145.3 mV | 147.0 mV | 145.3 mV |
 
 Extracted R+C netlist; method 1 loop-cut DC (1 mV steps), method 2 transient (10 s hold) bisection; `make retention` (build/retention/run/results.tcl).
+Solver gmin 1e-24 S (spec `ret_gmin`) for every retention and leakage figure on this page; each is the same at gmin 1e-25 within its resolution (gate 08_gmin, `make gmin_check`).
 
 ## Retention voltage and leakage at 15 PVT points (method 1, D opposite, DRV0 / DRV1 in mV; leakage: VPWR + VPB, CK = VPWR, worse state in brackets)
 
 | corner | -40 C, CK high | 27 C, CK high | 125 C, CK high | -40 C, CK low | 27 C, CK low | 125 C, CK low | -40 C, leakage 1.8 V / VRET | 27 C, leakage 1.8 V / VRET | 125 C, leakage 1.8 V / VRET |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 117 / 122 | 93 / 98 | 157 / 156 | <=1 / 181 | <=1 / 120 | 142 / <=1 | 22.8 pW (1) / 8.06 aW (1) | 23.3 pW (1) / 7.71 fW (1) | 399 pW (1) / 39.4 pW (1) |
-| ss | 164 / <=1 | 147 / 147 | <=1 / 245 | <=1 / 217 | <=1 / 167 | 207 / <=1 | 25.8 pW (1) / 31.5 aW (0) | 25.9 pW (1) / 3.41 fW (1) | 238 pW (1) / 37.2 pW (1) |
-| ff | 87 / 98 | 77 / 91 | 149 / 145 | <=1 / 171 | <=1 / 119 | 123 / 155 | 19.7 pW (1) / 89.6 aW (1) | 24.3 pW (1) / 59.8 fW (1) | 3.33 nW (0) / 94.0 pW (1) |
-| sf | 359 / 357 | 307 / 278 | 240 / 259 | 366 / 230 | 322 / 123 | 265 / 126 | 22.8 pW (1) / 1.08 fW (1) | 28.7 pW (1) / 318 fW (1) | 953 pW (1) / 83.0 pW (1) |
-| fs | 203 / 196 | 262 / 252 | 346 / 328 | <=1 / 217 | <=1 / 273 | 80 / 352 | 22.8 pW (1) / 54.4 aW (1) | 26.1 pW (1) / 245 fW (1) | 2.82 nW (1) / 324 pW (1) |
+| tt | 116 / 122 | 93 / 98 | 157 / 156 | <=1 / 181 | <=1 / 120 | 142 / <=1 | 22.8 pW (1) / 11.5 aW (1) | 23.3 pW (1) / 7.71 fW (1) | 399 pW (1) / 39.4 pW (1) |
+| ss | 114 / 63 | 147 / 147 | <=1 / 245 | <=1 / 207 | <=1 / 167 | 207 / <=1 | 25.8 pW (1) / 7.07 aW (0) | 25.9 pW (1) / 3.42 fW (1) | 238 pW (1) / 37.2 pW (1) |
+| ff | 87 / 98 | 77 / 91 | 149 / 145 | <=1 / 171 | <=1 / 119 | 123 / 155 | 19.7 pW (1) / 87.5 aW (1) | 24.3 pW (1) / 59.8 fW (1) | 3.33 nW (0) / 94.0 pW (1) |
+| sf | 359 / 357 | 307 / 278 | 240 / 259 | 366 / 135 | 322 / 123 | 265 / 126 | 22.8 pW (1) / 1.09 fW (1) | 28.7 pW (1) / 318 fW (1) | 953 pW (1) / 83.0 pW (1) |
+| fs | 203 / 196 | 262 / 252 | 346 / 328 | <=1 / 217 | <=1 / 273 | 80 / 352 | 22.8 pW (1) / 40.6 aW (1) | 26.1 pW (1) / 245 fW (1) | 2.82 nW (1) / 324 pW (1) |
 
 CK high (= VPWR, the master loop holds) is the standby level; CK low: the slave loop holds. "<=1": kept down to 1 mV (the latch's preferred state).
 Method 2 (transient, 10 s hold) confirms the worst standby-level state within 10 mV at the 9 of 15 points where its storage nodes settle (not: tt -40 C, ss -40 C, ss 27 C, ff -40 C, sf -40 C, fs -40 C).
-VRET per point (worst standby DRV + 100 mV, rounded up to 50 mV), -40/27/125 C: tt 250/200/300; ss 300/250/350; ff 200/200/250; sf 500/450/400; fs 350/400/450 mV.
+VRET per point (worst standby DRV + 100 mV, rounded up to 50 mV), -40/27/125 C: tt 250/200/300; ss 250/250/350; ff 200/200/250; sf 500/450/400; fs 350/400/450 mV.
 tt 27 C, method 2 bisection, droop 1.8 V -> V in 1 us and 100 us, DRV0/DRV1: CK high 96/100 and 96/100; CK low 4/120 and 4/120 mV. `make sweep` (reports/sweep.md).
 Leakage: each state at its operating point (the loop-cut cell at its own fixed point), `make sweep`. Cross-check, `make retention` (closed-loop DC continuation from a written state), state 0 / 1 at 1.8 V and vret 0.25 V, 27 C:
-tt 13.6 pW / 23.3 pW and 6.37 fW / 10.6 fW (sweep 13.6 pW / 23.3 pW and 6.36 fW / 10.6 fW); ss 14.0 pW / 25.9 pW and 2.05 fW / 3.42 fW (sweep 14.0 pW / 25.9 pW and 2.04 fW / 3.41 fW); limit 5 % (spec `sweep_leak_xc_rel`, gate 08_sweep).
+tt 13.6 pW / 23.3 pW and 6.37 fW / 10.6 fW (sweep 13.6 pW / 23.3 pW and 6.36 fW / 10.6 fW); ss 14.0 pW / 25.9 pW and 2.06 fW / 3.42 fW (sweep 14.0 pW / 25.9 pW and 2.05 fW / 3.42 fW); limit 5 % (spec `sweep_leak_xc_rel`, gate 08_sweep).
 
 ## Failure spread, local mismatch (27 C, method 1; tt_mm 40 samples, ss_mm 40 samples)
 
