@@ -133,6 +133,20 @@ namespace eval spec {
     set S(vret_guard_mv)  100.0           ;# the rule above: vret = worst DRV + guard ...
     set S(vret_round_mv)  50.0            ;# ... rounded up to a multiple of this (gate 08 enforces it)
     set S(ds_max_lines)   70              ;# a datasheet fits one page: at most this many lines
+    # method 2's supply profile (scripts/ret_lib.tcl ret::_pwl_supply), a condition of every method-2
+    # DRV and stated with it (issue 17). Slow profile: vdd -> V + ret_ramp_dv in ret_ramp_fast_s, -> V
+    # in ret_ramp_slow_s, hold, and the slow restore back the same way (near V the ramp's displacement
+    # currents stay below the cell's leakage). Fast restore: V -> vdd in one linear ramp of
+    # ret_restore_fast_s (a supply switched back on): at tt 27 C it loses a stored 0 about 15 mV above
+    # the slow restore's DRV0 (tests/fixtures/c-drv-restore); make retention gives both at the CI
+    # corners. vret (rule above) is set on the slow restore; gate 08 prints the rule over both
+    set S(ret_ramp_dv)        0.2         ;# V
+    set S(ret_ramp_slow_s)    2.0         ;# s
+    set S(ret_ramp_fast_s)    10e-6       ;# s
+    set S(ret_restore_fast_s) 1e-6        ;# s
+    # restore cases taken from elsewhere, run as their READMEs say (tests/fixtures/<case>/README.md,
+    # scripts/ret_case.tcl, make retention_case, gate 08_retention)
+    set S(ret_restore_cases)  {c-drv-restore}
     # failure spread (make spread, scripts/ret_spread.tcl; gate 08_datasheet): samples per mismatch
     # section (2 per seed, the first seeds of one fixed list) and the samples re-checked by method 2
     # (worst, median). CI time (2 cores, issue 7 item 7): tt_mm alone took 463 s with method 1 on the

@@ -14,7 +14,20 @@ RET_DEPS    := $(REPO)/scripts/retention.tcl $(REPO)/scripts/ret_lib.tcl $(SPEC)
 retention: $(RET_OUT)/results.tcl
 $(RET_OUT)/results.tcl: $(RET_NETLIST) $(RET_DEPS) | models
 	@rm -f $@
-	tclsh $(REPO)/scripts/retention.tcl -netlist $(RET_NETLIST) -out $(RET_OUT)
+	JOBS=$(JOBS) tclsh $(REPO)/scripts/retention.tcl -netlist $(RET_NETLIST) -out $(RET_OUT)
+	@test -s $@
+
+# Retention cases taken from elsewhere (spec ret_restore_cases: tests/fixtures/<case>/README.md, issue 17): each
+# row of the README's table as a transient bench with the README's stimulus (scripts/ret_case.tcl),
+# build/retention/case/<case>/results.tcl; gate 08_retention judges them with the README's readings.
+.PHONY: retention_case
+all: retention_case
+RET_CASES := $(shell tclsh $(REPO)/tools/spec_get.tcl ret_restore_cases)
+retention_case: $(foreach k,$(RET_CASES),$(BUILD)/retention/case/$(k)/results.tcl)
+$(BUILD)/retention/case/%/results.tcl: $(REPO)/tests/fixtures/%/README.md $(BUILD)/cells/ret_msff/ret_msff.pex.spice \
+        $(REPO)/scripts/ret_case.tcl $(REPO)/scripts/ret_lib.tcl $(SPEC) | models
+	@rm -f $@
+	JOBS=$(JOBS) tclsh $(REPO)/scripts/ret_case.tcl -case $(REPO)/tests/fixtures/$*/README.md -out $(BUILD)/retention/case/$*
 	@test -s $@
 
 retention_report: $(RET_NETLIST) $(RET_DEPS) | models

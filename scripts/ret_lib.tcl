@@ -525,30 +525,40 @@ proc ret::sweep_dc {nl points level dir {vtop 0.60} {vbot 0.02} {coarse 0.05} {f
 # high) ramps down in TR to V, holds TH, ramps back to 1.8 V in TR, Q is read 1 us later; N1 and N2
 # are measured at the end of the hold. Kept = both nodes on the stored side AND Q right (ret::m2_judge).
 # PWL corners every TR/50 on the ramps; max step TMAX (<= 1 ms) in the hold.
-namespace eval ret { variable TR 10e-6 }
+namespace eval ret { variable TR [spec::get ret_ramp_fast_s] }
 namespace eval ret { variable TMAX 1e-3 }
 # Supply profile: 1.8 V -> V+VQ in TR (fast), V+VQ -> V in TQ (slow: in the weak-latch range the
 # ramp's displacement currents C dV/dt must stay below the leakage currents, or the ramp itself writes
 # the latch: with a 10 us restore the extracted cell read its power-up preference after any droop),
 # hold TH at V, V -> V+VQ in TQ, -> 1.8 V in TR, read 1 us later. PWL corners every segment/50.
 # returns {pwl-points t_end t_hold_end}
-namespace eval ret { variable TQ 5.0; variable VQ 0.2 }
+# TQ, VQ and TR are the spec's (ret_ramp_slow_s, ret_ramp_dv, ret_ramp_fast_s); a script may study
+# other values, and then states them with its figures.
+namespace eval ret { variable TQ [spec::get ret_ramp_slow_s]; variable VQ [spec::get ret_ramp_dv] }
 # issue 7: DROOP > 0 replaces the way down by one linear ramp 1.8 V -> V in DROOP s (the droop-rate
-# study: fast 1 us, slow 100 us); the restore stays slow (see above). LEVEL: the clock level of the
+# study: fast 1 us, slow 100 us). LEVEL: the clock level of the
 # hold (high: CK = VPWR, the master holds; low: CK = 0 after the write, the slave holds).
 # SETTLE_S > 0: the storage nodes are also measured SETTLE_S before the end of the hold (HOLDPRE
 # line), to tell whether they still move (ret::m2_settled).
-namespace eval ret { variable DROOP ""; variable LEVEL high; variable SETTLE_S 0 }
+# issue 17: the restore is a condition of every method-2 DRV, as the droop is. RESTORE "" = the slow
+# restore above (V -> V+VQ in TQ, then -> 1.8 V in TR); RESTORE > 0 = one linear ramp V -> 1.8 V in
+# RESTORE s (spec ret_restore_fast_s: a supply switched back on). At tt 27 C a 1 us restore lost a
+# stored 0 below about 109 mV where the slow one keeps it down to 93 mV (tests/fixtures/c-drv-restore):
+# the 0 is lost while the supply comes back (the nodes at the end of the hold were still on the 0
+# side), not during the hold. ret::profile_text states the profile in use.
+namespace eval ret { variable DROOP ""; variable LEVEL high; variable SETTLE_S 0; variable RESTORE "" }
 proc ret::_pwl_supply {v th} {
-    variable TR; variable TQ; variable VQ; variable DROOP
+    variable TR; variable TQ; variable VQ; variable DROOP; variable RESTORE
     set vq [expr {min($v + $VQ, 1.8)}]
     set t 20e-9
     set pts [list 0 1.8 $t 1.8]
+    if {$RESTORE ne "" && !($RESTORE > 0)} { error "ret::_pwl_supply: RESTORE '$RESTORE' is not a positive time" }
+    set up [expr {$RESTORE ne "" ? [list [list $RESTORE 1.8]] : [list [list $TQ $vq] [list $TR 1.8]]}]
     if {$DROOP ne "" && $DROOP > 0} {
-        set segs [list [list $DROOP $v] [list $th $v] [list $TQ $vq] [list $TR 1.8] [list 1e-6 1.8]]
+        set segs [list [list $DROOP $v] [list $th $v] {*}$up [list 1e-6 1.8]]
         set ih 1
     } else {
-        set segs [list [list $TR $vq] [list $TQ $v] [list $th $v] [list $TQ $vq] [list $TR 1.8] [list 1e-6 1.8]]
+        set segs [list [list $TR $vq] [list $TQ $v] [list $th $v] {*}$up [list 1e-6 1.8]]
         set ih 2
     }
     set cur 1.8
@@ -566,6 +576,21 @@ proc ret::_pwl_supply {v th} {
     }
     return [list $pts $t $thend]
 }
+# the supply profile of method 2 in words (stated with every method-2 figure): "droop ..., restore ..."
+proc ret::profile_text {} {
+    variable TR; variable TQ; variable VQ; variable DROOP
+    set dn [expr {$DROOP ne "" && $DROOP > 0 ? "1.8 V -> V in [_t $DROOP]" : "1.8 V -> V+[_v $VQ] in [_t $TR], -> V in [_t $TQ]"}]
+    return "droop $dn, restore [restore_text]"
+}
+proc ret::restore_text {} {
+    variable TR; variable TQ; variable VQ; variable RESTORE
+    return [expr {$RESTORE ne "" ? "V -> 1.8 V in [_t $RESTORE]" : "V -> V+[_v $VQ] in [_t $TQ], -> 1.8 V in [_t $TR]"}]
+}
+proc ret::_t {s} {
+    foreach {f u} {1 s 1e-3 ms 1e-6 us 1e-9 ns} { if {$s >= $f*0.999999} { return "[format %g [expr {$s/$f}]] $u" } }
+    return "[format %g $s] s"
+}
+proc ret::_v {v} { return [expr {$v < 1 ? "[format %g [expr {$v*1000}]] mV" : "[format %g $v] V"}] }
 proc ret::_pwl_fmt {pts} {
     set o {}
     # 12 digits: a 100 s hold puts ramp points 0.2 us apart near t = 102 s, which 9 digits merged
@@ -857,18 +882,20 @@ proc ret::judge {figs} {
 # Checks (each failure gives one reason naming check, corner, method, state):
 #   corners      the corner set (the `corners` list and the corners that carry data) = spec ci_corners
 #   temp         temp = spec ci_temp
-#   found        every DRV (corner x method x state) found and numeric
+#   found        every DRV (corner x method x state) found and numeric; methods m1, m2 (slow restore)
+#                and m2f (method 2 with the fast restore, issue 17)
+#   restore      m2f ran with the fast restore of the spec (ret_restore_fast_s), per corner
 #   range        inside the search range: m1 vbot <= fail < DRV < vtop (a failure seen in the sweep);
-#                m2 lo < fail < DRV < hi (lo is only assumed lost, so a failure must have been simulated)
+#                m2, m2f lo < fail < DRV < hi (lo is only assumed lost, so a failure must have been simulated)
 #   bracket      per DRV: lowest kept - highest lost supply <= ret_res_mv (what the search achieved)
 #   resolution   m1 fine step, m2 (hi-lo)/2^nstep <= ret_res_mv (what the method can achieve)
-#   imbalance    |DRV1-DRV0| <= ret_balance_mv per corner and method
+#   imbalance    |DRV1-DRV0| <= ret_balance_mv per corner and method (m1, m2; m2f reported only)
 #   agreement    |m1-m2| <= ret_agree_mv per corner and state
-#   holdlong     the long hold (holdlong s at m2 DRV + holdlong_dv) keeps every state at every corner
+#   holdlong     the long hold (holdlong s at m2 / m2f DRV + holdlong_dv) keeps every state at every corner
 #   holdlong_dv  0 <= holdlong_dv <= ret_res_mv (a longer hold moves the answer by less than the
 #                resolution: "converged")
 #   holdlong_len holdlong > hold (simulated seconds: a long hold must be longer than the bisection's)
-#   vret         spec vret = ceil((worst DRV over CI corners, states, both methods + vret_guard_mv)
+#   vret         spec vret = ceil((worst DRV over CI corners, states, m1 and m2 + vret_guard_mv)
 #                / vret_round_mv) x vret_round_mv, exactly (too low and too high fail)
 #   leakage      the leakage bench ran at spec vret, held each state there, currents positive; its DC
 #                continuation ran from spec vdd to spec vret in steps <= ret_leak_step_mv with every
@@ -876,7 +903,7 @@ proc ret::judge {figs} {
 #                ret_leak_rdrop_uv (sum of R x the state's current at vdd)
 proc ret::judge_results {res {over {}}} {
     variable EPS_MV
-    foreach k {ci_corners ci_temp ret_balance_mv ret_agree_mv ret_res_mv vret vret_guard_mv vret_round_mv vdd ret_leak_step_mv ret_leak_rdrop_uv} {
+    foreach k {ci_corners ci_temp ret_balance_mv ret_agree_mv ret_res_mv vret vret_guard_mv vret_round_mv vdd ret_leak_step_mv ret_leak_rdrop_uv ret_restore_fast_s} {
         set S($k) [expr {[dict exists $over $k] ? [dict get $over $k] : [spec::get $k]}]
     }
     set L {}; set W {}
@@ -932,23 +959,30 @@ proc ret::judge_results {res {over {}}} {
         if {!($hl > $hold)} { lappend W [_why holdlong_len all m2 all "long hold $hl s is not longer than the bisection's hold $hold s"] }
     } else { lappend W [_why holdlong_len all m2 all "params hold/holdlong missing ('$hold' '$hl')"] }
     # ---- per corner (the spec's CI corners; a missing one is the corner check's failure)
-    set tops [dict create m1 [list [_get $P vbot] [_get $P vtop] vbot vtop] m2 [list $lo $hi lo hi]]
-    set worst ""; set wat ""; set nmiss 0
+    # m2f: method 2 with the fast restore (issue 17), the same bisection (lo, hi, nstep) and hold check
+    set tops [dict create m1 [list [_get $P vbot] [_get $P vtop] vbot vtop] m2 [list $lo $hi lo hi] m2f [list $lo $hi lo hi]]
+    set worst ""; set wat ""; set nmiss 0; set worstf ""; set watf ""
     foreach c $ci {
         if {![dict exists $res $c] || $c ni $data} { incr nmiss; continue }
         set d [dict get $res $c]
-        foreach m {m1 m2} {
+        # the restore m2f ran with: the spec's fast restore (a figure with no stated restore is no figure)
+        set rs [_get $d m2f restore_s]
+        lappend L "FIGURE ${c}_m2f_restore = [_mv $rs %.3f 1e6] us (limit = spec ret_restore_fast_s [_mv $S(ret_restore_fast_s) %.3f 1e6] us: supply V -> vdd in one ramp)"
+        if {!([_num $rs] && abs($rs - $S(ret_restore_fast_s)) <= 1e-12)} { lappend W [_why restore $c m2f all "fast restore '$rs' s, not spec ret_restore_fast_s $S(ret_restore_fast_s) s"] }
+        foreach m {m1 m2 m2f} {
             lassign [dict get $tops $m] bot top nbot ntop
             foreach s {0 1} {
                 set v [_get $d $m drv$s]; set f [_get $d $m fail$s]
                 lappend L "FIGURE ${c}_${m}_drv$s = [_mv $v] mV (limit found, $nbot [_mv $bot] [expr {$m eq "m1" ? "<=" : "<"}] fail < DRV < $ntop [_mv $top] mV)"
                 if {![_num $v]} { incr nmiss; lappend W [_why found $c $m $s "DRV$s not found ('$v')"]; continue }
-                if {$worst eq "" || $v > $worst} { set worst $v; set wat "$c $m DRV$s" }
+                # the rule: m1 and m2 (the slow restore); with the fast restore reported beside it
+                if {$m ne "m2f" && ($worst eq "" || $v > $worst)} { set worst $v; set wat "$c $m DRV$s" }
+                if {$worstf eq "" || $v > $worstf} { set worstf $v; set watf "$c $m DRV$s" }
                 if {!([_num $bot] && [_num $top])} { lappend W [_why range $c $m $s "search range $nbot/$ntop missing"]; continue }
                 if {![_num $f]} { lappend W [_why range $c $m $s "no failing supply found down to $nbot [_mv $bot] mV"]; continue }
                 set bad {}
                 if {$m eq "m1" && !($f >= $bot - 1e-9)} { lappend bad "fail [_mv $f] mV below vbot [_mv $bot] mV" }
-                if {$m eq "m2" && !($f > $bot + 1e-9)} { lappend bad "fail [_mv $f] mV not above lo [_mv $bot] mV (lo is only assumed lost)" }
+                if {$m ne "m1" && !($f > $bot + 1e-9)} { lappend bad "fail [_mv $f] mV not above lo [_mv $bot] mV (lo is only assumed lost)" }
                 if {!($v < $top - 1e-9)} { lappend bad "DRV [_mv $v] mV not below $ntop [_mv $top] mV" }
                 if {!($f < $v)} { lappend bad "fail [_mv $f] mV not below DRV [_mv $v] mV" }
                 if {[llength $bad]} { lappend W [_why range $c $m $s [join $bad {; }]]; continue }
@@ -957,16 +991,24 @@ proc ret::judge_results {res {over {}}} {
                 if {!($br <= $S(ret_res_mv) + $EPS_MV)} { lappend W [_why bracket $c $m $s [format "lowest kept - highest lost %.2f mV > %g mV" $br $S(ret_res_mv)]] }
             }
             set d0 [_get $d $m drv0]; set d1 [_get $d $m drv1]
-            if {[_num $d0] && [_num $d1]} { _chk_imbalance $c $m $d0 $d1 $S(ret_balance_mv) L W }
+            # the balance is a sizing rule of the static DRV (methods 1 and 2 agree on it); the fast
+            # restore disturbs the latch towards its power-up state: its imbalance is reported only
+            if {[_num $d0] && [_num $d1]} {
+                if {$m eq "m2f"} {
+                    lappend L [format "FIGURE %s_m2f_imbalance = %.2f mV (report only: fast restore, DRV1-DRV0 %+.2f mV)" $c [expr {abs($d1-$d0)*1000.0}] [expr {($d1-$d0)*1000.0}]]
+                } else { _chk_imbalance $c $m $d0 $d1 $S(ret_balance_mv) L W }
+            }
         }
         foreach s {0 1} {
             set a [_get $d m1 drv$s]; set b [_get $d m2 drv$s]
             if {[_num $a] && [_num $b]} { _chk_agreement $c $s $a $b $S(ret_agree_mv) L W }
-            # hold-time convergence: the long hold at m2 DRV + holdlong_dv keeps the state
-            set k [_get $d m2 holdlong_kept$s]
-            set at "m2 DRV + [_mv $dv] mV"
-            lappend L "FIGURE ${c}_holdlong_kept$s = [expr {$k eq "" ? "none" : $k}] bool (limit = 1: a $hl s hold at $at keeps the state, dv <= $S(ret_res_mv) mV)"
-            if {$k ne "1"} { lappend W [_why holdlong $c m2 $s [expr {$k eq "" ? "long hold not run" : "a $hl s hold at $at lost the state ($k)"}]] }
+            # hold-time convergence: the long hold at m2 (m2f) DRV + holdlong_dv keeps the state
+            foreach m {m2 m2f} {
+                set k [_get $d $m holdlong_kept$s]
+                set at "$m DRV + [_mv $dv] mV"
+                lappend L "FIGURE ${c}_[expr {$m eq "m2" ? "" : "m2f_"}]holdlong_kept$s = [expr {$k eq "" ? "none" : $k}] bool (limit = 1: a $hl s hold at $at keeps the state, dv <= $S(ret_res_mv) mV)"
+                if {$k ne "1"} { lappend W [_why holdlong $c $m $s [expr {$k eq "" ? "long hold not run" : "a $hl s hold at $at lost the state ($k)"}]] }
+            }
         }
     }
     # ---- the vret rule (spec): vret = worst DRV + guard, rounded up to a multiple of round
@@ -979,6 +1021,13 @@ proc ret::judge_results {res {over {}}} {
         set req [expr {ceil(($wmv + $S(vret_guard_mv) - $EPS_MV)/$S(vret_round_mv))*$S(vret_round_mv)}]
         lappend L [format "FIGURE worst_drv = %.2f mV (%s; over CI corners, states, both methods; report only)" $wmv $wat]
         lappend L [format "FIGURE vret = %.1f mV (limit = %.1f mV: worst DRV %.2f + %g mV, rounded up to %g mV)" $vmv $req $wmv $S(vret_guard_mv) $S(vret_round_mv)]
+        # issue 17: the same rule over the fast restore too. Not enforced: it moves vret (ss 27 C
+        # DRV0 153.9 mV with a 1 us restore: 300 mV), which feeds the leakage figures, the cross-checks
+        # and the datasheet; spec vret is the lead's to move. Printed with the rule's value.
+        set fmv [expr {$worstf*1000.0}]
+        set reqf [expr {ceil(($fmv + $S(vret_guard_mv) - $EPS_MV)/$S(vret_round_mv))*$S(vret_round_mv)}]
+        lappend L [format "FIGURE vret_fast_restore_rule = %.1f mV (report only, not enforced: worst DRV with the fast restore too %.2f mV at %s + %g mV, rounded up to %g mV; spec vret %.1f mV%s)" \
+            $reqf $fmv $watf $S(vret_guard_mv) $S(vret_round_mv) $vmv [expr {abs($reqf - $vmv) > $EPS_MV ? ": would move it" : ""}]]
         if {abs($vmv - $req) > $EPS_MV} {
             lappend W [_why vret all all all [format "spec vret %.1f mV %s the rule's %.1f mV (worst DRV %.2f mV at %s + %g, rounded up to %g)" \
                 $vmv [expr {$vmv < $req ? "too low for" : "too high for"}] $req $wmv $wat $S(vret_guard_mv) $S(vret_round_mv)]]
@@ -1029,13 +1078,13 @@ proc ret::figs_of {res} {
     return $figs
 }
 
-# Run `tclsh SCRIPT job <args>` for each job (a list of args), at most 2 at a time (the team's
-# limit of heavy processes); returns the failed jobs with their output.
-proc ret::run_jobs {script jobs} {
+# Run `tclsh SCRIPT job <args>` for each job (a list of args), at most N at a time (default 2, the
+# team's limit of heavy processes; make retention passes JOBS); returns the failed jobs with their output.
+proc ret::run_jobs {script jobs {n 2}} {
     set running {}
     set failed {}
     while {[llength $jobs] || [llength $running]} {
-        while {[llength $running] < 2 && [llength $jobs]} {
+        while {[llength $running] < $n && [llength $jobs]} {
             set j [lindex $jobs 0]; set jobs [lrange $jobs 1 end]
             lappend running [list [open "|tclsh $script job $j 2>@1"] $j]
         }

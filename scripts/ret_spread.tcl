@@ -42,7 +42,7 @@ set REPO $ret::REPO
 # unless a halving point was already lost.
 set P [dict create n 40 seed0 1000003 seedstep 104729 temp [spec::get ci_temp] \
            vtop 0.40 vbot 0.02 coarse 0.010 fine 0.001 nx 100 \
-           hold 10.0 tq 2.0 tr 10e-6 tmax 1e-3 m2win 0.016 m2step 5]
+           hold 10.0 tq [spec::get ret_ramp_slow_s] tr [spec::get ret_ramp_fast_s] tmax 1e-3 m2win 0.016 m2step 5]
 set ret::TQ [dict get $P tq]; set ret::TR [dict get $P tr]; set ret::TMAX [dict get $P tmax]
 
 proc seeds {n} {

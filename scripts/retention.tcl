@@ -18,12 +18,18 @@ source [file join $HERE ret_lib.tcl]
 set REPO $ret::REPO
 
 # fixed counts (CI run time): method 2 bisection 9 steps on [0, 0.40] V -> 0.78 mV
-# method 2: hold 10 s at V, slow ramps (TQ) between V and V+0.2 V, fast (TR) above, max step 1 ms;
-# hold check at DRV + 2 mV with HOLDLONG 30 s (a 3x longer hold moves the answer by < 2 mV);
-# the report also bisects with 1 s and 100 s holds
-set P [dict create hold 10.0 holdlong 30.0 lo 0.0 hi 0.40 nstep 9 holdlong_dv 0.002 tq 2.0 tr 10e-6 tmax 1e-3 \
+# method 2: hold 10 s at V, slow ramps (TQ) between V and V+0.2 V, fast (TR) above, max step 1 ms
+# (spec ret_ramp_*); hold check at DRV + 2 mV with HOLDLONG 30 s (a 3x longer hold moves the answer
+# by < 2 mV); the report also bisects with 1 s and 100 s holds.
+# m2f (issue 17): method 2 again with the fast restore (V -> 1.8 V in spec ret_restore_fast_s, the
+# droop unchanged), same bisection and hold check: the restore is a condition of the DRV (a stored 0
+# is lost while the supply comes back); gate 08 prints the vret rule over both restores (the spec's
+# vret is set on the slow one: the rule over the fast one would move it, the lead's call)
+set P [dict create hold 10.0 holdlong 30.0 lo 0.0 hi 0.40 nstep 9 holdlong_dv 0.002 \
+           tq [spec::get ret_ramp_slow_s] tr [spec::get ret_ramp_fast_s] vq [spec::get ret_ramp_dv] tmax 1e-3 \
+           restore "" restore_fast [spec::get ret_restore_fast_s] \
            vtop 0.40 vbot 0.02 coarse 0.010 fine 0.001 nx 100 leak_step 0.0005]
-set ret::TQ [dict get $P tq]; set ret::TR [dict get $P tr]; set ret::TMAX [dict get $P tmax]
+set ret::TQ [dict get $P tq]; set ret::TR [dict get $P tr]; set ret::VQ [dict get $P vq]; set ret::TMAX [dict get $P tmax]
 
 proc default_netlist {} {
     global REPO
@@ -142,6 +148,7 @@ proc apply_overrides {ov} {
     set ret::TMAX [dict get $P tmax]
     set ret::TQ [dict get $P tq]
     set ret::TR [dict get $P tr]
+    set ret::RESTORE [dict get $P restore]
 }
 proc job_m2 {nlpath corner temp dir outfile vret {ov {}} {extra 1}} {
     global P
@@ -150,7 +157,8 @@ proc job_m2 {nlpath corner temp dir outfile vret {ov {}} {extra 1}} {
     file mkdir $dir
     set t0 [clock milliseconds]
     set r [ret::tran_drv $nl $corner $temp $dir [dict get $P hold] [dict get $P lo] [dict get $P hi] [dict get $P nstep] m2]
-    set res [dict create corner $corner hold_s [dict get $P hold] tmax_s $ret::TMAX tq_s $ret::TQ nstep [dict get $P nstep]]
+    set res [dict create corner $corner hold_s [dict get $P hold] tmax_s $ret::TMAX tq_s $ret::TQ nstep [dict get $P nstep] \
+                 restore_s $ret::RESTORE profile [ret::profile_text]]
     foreach s {0 1} { dict set res drv$s [dict get $r $s drv]; dict set res fail$s [dict get $r $s fail]; dict set res steps$s [dict get $r $s steps] }
     if {$extra} {
         # hold check: HOLDLONG_DV above the lowest kept supply, a HOLDLONG hold must still keep the
@@ -326,6 +334,8 @@ if {$snapshot} {
 set cks [lindex [exec cksum $netlist] 0]
 set corners [spec::get ci_corners]
 set temp [spec::get ci_temp]
+# ngspice runs at a time (make passes JOBS; one thread each)
+set njobs [expr {[info exists ::env(JOBS)] && [string is integer -strict $::env(JOBS)] && $::env(JOBS) > 0 ? $::env(JOBS) : 2}]
 set vret [expr {[info exists spec::S(vret)] ? [spec::get vret] : ""}]
 file mkdir $out
 ret::spiceinit $out
@@ -341,6 +351,12 @@ foreach c $corners {
     file delete [file join $out m2_$c.res]
     lappend jobs [list m2 $netlist $c $temp [file join $out m2_$c] [file join $out m2_$c.res] $vret [dict filter $P key hold holdlong]]
 }
+# the fast restore (no leakage bench: the same cell at the same vret)
+foreach c $corners {
+    file delete [file join $out m2f_$c.res]
+    lappend jobs [list m2 $netlist $c $temp [file join $out m2f_$c] [file join $out m2f_$c.res] {} \
+        [dict create hold [dict get $P hold] holdlong [dict get $P holdlong] restore [dict get $P restore_fast]]]
+}
 file delete [file join $out m1.res]
 lappend jobs [list m1 $netlist $corners $temp [file join $out m1] [file join $out m1.res]]
 # report mode: a 1 s hold bisection (does a shorter hold move the answer?)
@@ -350,7 +366,7 @@ if {$report} {
         lappend jobs [list m2 $netlist $c $temp [file join $out m2_${c}_h1] [file join $out m2_${c}_h1.res] {} {hold 1.0} 0]
     }
 }
-set failed [ret::run_jobs [info script] $jobs]
+set failed [ret::run_jobs [info script] $jobs $njobs]
 if {[llength $failed]} { puts stderr "retention: job failed:\n[join $failed \n]"; exit 1 }
 # report mode, second round (needs method 2's DRV):
 #   bisection with a 100 s hold in [DRV10 - 2 mV, DRV10 + 14 mV] (5 steps, 0.5 mV; a state lost with
@@ -377,12 +393,14 @@ if {$report} {
             }
         }
     }
-    set failed [ret::run_jobs [info script] $jobs2]
+    set failed [ret::run_jobs [info script] $jobs2 $njobs]
     if {[llength $failed]} { puts stderr "retention: study job failed:\n[join $failed \n]"; exit 1 }
 }
 set m1 [readdict [file join $out m1.res]]
+dict set P profile_m2 [ret::profile_text]
+set ret::RESTORE [dict get $P restore_fast]; dict set P profile_m2f [ret::profile_text]; set ret::RESTORE [dict get $P restore]
 set res [dict create netlist $netlist_src netlist_cksum $cks netlist_run $netlist junctions_in_netlist $hasj widths $widths corners $corners temp $temp \
-             vret $vret params $P secs_total [expr {([clock milliseconds]-$t0)/1000.0}] secs_m1 [dict get $m1 secs_m1]]
+             vret $vret params $P secs_total [expr {([clock milliseconds]-$t0)/1000.0}] secs_m1 [dict get $m1 secs_m1] jobs $njobs]
 foreach c $corners {
     set m2 [readdict [file join $out m2_$c.res]]
     foreach s {0 1} {
@@ -396,12 +414,18 @@ foreach c $corners {
     }
     if {[dict exists $m2 leak]} { dict set res $c leak [dict get $m2 leak] }
     dict set res $c secs_m2 [dict get $m2 secs_m2]
+    set m2f [readdict [file join $out m2f_$c.res]]
+    foreach s {0 1} {
+        foreach k {drv fail steps holdlong_kept} { if {[dict exists $m2f $k$s]} { dict set res $c m2f $k$s [dict get $m2f $k$s] } }
+    }
+    dict set res $c m2f restore_s [dict get $m2f restore_s]
+    dict set res $c secs_m2f [dict get $m2f secs_m2]
 }
 set f [open [file join $out results.tcl] w]; puts $f $res; close $f
 # JSON (flat figures)
 set js {}
 foreach c $corners {
-    foreach m {m1 m2} { foreach s {0 1} {
+    foreach m {m1 m2 m2f} { foreach s {0 1} {
         set v [dict get $res $c $m drv$s]
         lappend js "\"${c}_${m}_drv$s\": [expr {$v eq "" ? "null" : $v}]"
     } }
@@ -414,8 +438,8 @@ puts $f "{\"netlist\": \"$netlist\", \"vret\": [expr {$vret eq "" ? "null" : $vr
 close $f
 puts "retention: results in $out/results.tcl ([format %.0f [dict get $res secs_total]] s)"
 foreach c $corners {
-    puts [format "  %s  method1 DRV0 %s DRV1 %s   method2 DRV0 %s DRV1 %s" $c \
-        [dict get $res $c m1 drv0] [dict get $res $c m1 drv1] [dict get $res $c m2 drv0] [dict get $res $c m2 drv1]]
+    puts [format "  %s  method1 DRV0 %s DRV1 %s   method2 DRV0 %s DRV1 %s   method2, fast restore DRV0 %s DRV1 %s" $c \
+        [dict get $res $c m1 drv0] [dict get $res $c m1 drv1] [dict get $res $c m2 drv0] [dict get $res $c m2 drv1] [dict get $res $c m2f drv0] [dict get $res $c m2f drv1]]
 }
 if {$report} {
     set st {}

@@ -7,7 +7,8 @@
 #   m2   transient write / droop / hold / restore / read (ret::tran_run) of the worst state of every
 #        point at the hold level, at DRV_m1 + ret_agree_mv (must keep) and DRV_m1 - ret_agree_mv (must
 #        lose), with the storage nodes' drift over the end of the hold (validity, spec sweep_settle_*)
-#   bis  at tt 27 C: bisection (ret::tran_drv) at both clock levels and both droop rates
+#   bis  at tt 27 C: bisection (ret::tran_drv) at both clock levels and both droop rates, and with
+#        the fast droop and the fast restore (issue 17)
 #   verify  the uncut cell keeps each state at vdd at each clock level (the cut loops are the ones
 #        that hold)
 #   leak    standby leakage of both states at the hold level at vdd and each point's VRET (spec rule
@@ -23,8 +24,8 @@ set HERE [file dirname [file normalize [info script]]]
 source [file join $HERE sweep_lib.tcl]
 set REPO $ret::REPO
 
-# method 2's waveform constants as scripts/retention.tcl (slow ramps TQ near V, TR above, max step)
-set ret::TQ 2.0; set ret::TR 10e-6; set ret::TMAX 1e-3
+# method 2's waveform constants as scripts/retention.tcl (slow ramps TQ near V, TR above: spec ret_ramp_*; max step)
+set ret::TQ [spec::get ret_ramp_slow_s]; set ret::TR [spec::get ret_ramp_fast_s]; set ret::TMAX 1e-3
 proc cellname {} { return [expr {[info exists ::env(SWEEP_CELL)] ? $::env(SWEEP_CELL) : [lindex [spec::get ret_cells] 0]}] }
 proc readdict {fn} { set f [open $fn]; set d [read $f]; close $f; return $d }
 proc writefile {fn txt} { set f [open $fn w]; puts -nonewline $f $txt; close $f }
@@ -75,13 +76,16 @@ proc job_m2 {nlpath corner temp s drv outfile dir} {
     dict set res valid $valid
     writefile $outfile $res
 }
+# droop fast / slow (spec ret_droop_*_s) with the slow restore; rfast: the fast droop with the fast
+# restore (spec ret_restore_fast_s, issue 17: the stimulus of tests/fixtures/c-drv-restore)
 proc job_bis {nlpath level droop outfile dir} {
     set nl [ret::load_netlist $nlpath [cellname]]
     set ret::LEVEL $level
-    set ret::DROOP [spec::get ret_droop_${droop}_s]
+    set ret::DROOP [spec::get ret_droop_[expr {$droop eq "rfast" ? "fast" : $droop}]_s]
+    if {$droop eq "rfast"} { set ret::RESTORE [spec::get ret_restore_fast_s] }
     set t0 [clock milliseconds]
     set r [ret::tran_drv $nl tt 27 $dir [spec::get sweep_hold_s] [spec::get sweep_bis_lo] [spec::get sweep_bis_hi] [spec::get sweep_bis_nstep] b_${level}_$droop]
-    set res [dict create secs [expr {([clock milliseconds]-$t0)/1000.0}] droop_s $ret::DROOP]
+    set res [dict create secs [expr {([clock milliseconds]-$t0)/1000.0}] droop_s $ret::DROOP restore_s $ret::RESTORE profile [ret::profile_text]]
     foreach s {0 1} { foreach k {drv fail steps} { dict set res $k$s [dict get $r $s $k] } }
     dict set res runs [expr {[llength [dict get $r 0 steps]] > [llength [dict get $r 1 steps]] ? [llength [dict get $r 0 steps]] : [llength [dict get $r 1 steps]]}]
     writefile $outfile $res
@@ -278,7 +282,7 @@ set t0 [clock milliseconds]
 set script [file normalize [info script]]
 # phase 1: the tt 27 C bisections (longest first), method 1 (both levels, the reference), verify
 set J {}
-foreach l [spec::get sweep_levels] { foreach dr {fast slow} { lappend J [list bis_${l}_$dr {} [list bis $netlist $l $dr [file join $out bis_${l}_$dr.res] [file join $out bis_${l}_$dr]]] } }
+foreach l [spec::get sweep_levels] { foreach dr {fast slow rfast} { lappend J [list bis_${l}_$dr {} [list bis $netlist $l $dr [file join $out bis_${l}_$dr.res] [file join $out bis_${l}_$dr]]] } }
 foreach l [spec::get sweep_levels] { lappend J [list m1_$l {} [list m1 $netlist $l [file join $out m1_$l.res] [file join $out m1_$l]]] }
 lappend J [list m1ref {} [list m1 $netlist high [file join $out m1ref.res] [file join $out m1ref] 1]]
 lappend J [list verify {} [list verify $netlist [file join $out verify.res] [file join $out verify]]]
@@ -316,7 +320,8 @@ dict set res points [points]
 dict set res params [dict create vtop [spec::get sweep_vtop] vbot [spec::get sweep_vbot] coarse [expr {[spec::get sweep_coarse_mv]/1000.0}] \
     fine [expr {[spec::get sweep_fine_mv]/1000.0}] nx [spec::get sweep_nx] hold [spec::get sweep_hold_s] settle_s [spec::get sweep_settle_s] \
     settle_uv [spec::get sweep_settle_uv] droop_fast [spec::get ret_droop_fast_s] droop_slow [spec::get ret_droop_slow_s] \
-    bis_lo [spec::get sweep_bis_lo] bis_hi [spec::get sweep_bis_hi] bis_nstep [spec::get sweep_bis_nstep] agree_mv [spec::get ret_agree_mv]]
+    bis_lo [spec::get sweep_bis_lo] bis_hi [spec::get sweep_bis_hi] bis_nstep [spec::get sweep_bis_nstep] agree_mv [spec::get ret_agree_mv] \
+    profile_m2 [ret::profile_text] restore [ret::restore_text] restore_fast [spec::get ret_restore_fast_s]]
 set nrun 0; set rt {}
 foreach l [spec::get sweep_levels] {
     set r [readdict [file join $out m1_$l.res]]
@@ -329,7 +334,7 @@ incr nrun
 lappend rt "method 1: [expr {[llength [spec::get sweep_levels]]}] sessions + 1 reference"
 set nb 0
 foreach l [spec::get sweep_levels] {
-    foreach dr {fast slow} {
+    foreach dr {fast slow rfast} {
         set r [readdict [file join $out bis_${l}_$dr.res]]
         dict set res bis ${l}_$dr $r
         incr nb [dict get $r runs]

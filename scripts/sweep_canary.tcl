@@ -20,7 +20,7 @@ set HERE [file dirname [file normalize [info script]]]
 source [file join $HERE canary_lib.tcl]
 set REPO $ret::REPO
 # method 2's waveform constants as scripts/sweep.tcl
-set ret::TQ 2.0; set ret::TR 10e-6; set ret::TMAX 1e-3
+set ret::TQ [spec::get ret_ramp_slow_s]; set ret::TR [spec::get ret_ramp_fast_s]; set ret::TMAX 1e-3
 proc readfile {fn} { set f [open $fn]; set d [read $f]; close $f; return $d }
 proc writefile {fn txt} { set f [open $fn w]; puts -nonewline $f $txt; close $f }
 

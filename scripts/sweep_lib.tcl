@@ -12,6 +12,7 @@ source [file join [file dirname [file normalize [info script]]] ret_lib.tcl]
 namespace eval sweep { variable EPS_MV 1e-6 }
 
 proc sweep::_why {check pt l s detail} { return "$check: point $pt, level $l, state $s: $detail" }
+proc sweep::_t {s} { return [expr {[ret::_num $s] ? [ret::_t $s] : "n/a"}] }
 proc sweep::_mv {v {fmt %.1f}} { if {![ret::_num $v]} { return none }; return [format $fmt [expr {$v*1000.0}]] }
 # the spec's 15 points, in order
 proc sweep::points {} {
@@ -195,9 +196,10 @@ proc sweep::judge {res {over {}} {ret ""}} {
         lappend L [format "FIGURE simplify_drv%d = %.2f mV (limit <= %g sweep_fine_mv; untouched R+C %s vs sweep netlist %s mV)" $s $df $S(sweep_fine_mv) [_mv $a] [_mv $b]]
         if {$df > $S(sweep_fine_mv) + $EPS_MV} { lappend W [_why simplify "tt 27" high $s [format "untouched R+C netlist %s mV, the sweep's DC netlist %s mV" [_mv $a] [_mv $b]]] }
     }
-    # ---- tt 27 C bisections: both levels, both droops
+    # ---- tt 27 C bisections: both levels, both droops (slow restore), and the fast droop with the
+    # fast restore (rfast, issue 17)
     foreach l $S(sweep_levels) {
-        foreach dr {fast slow} {
+        foreach dr {fast slow rfast} {
             set b [ret::_get $res bis ${l}_$dr]
             foreach s {0 1} {
                 set v [ret::_get $b drv$s]; set f [ret::_get $b fail$s]
@@ -296,7 +298,7 @@ proc sweep::report {res} {
     append md "all 15 points, supply from [_mv [dict get $P vtop] %.0f] mV down in [_mv [dict get $P coarse] %.0f] mV steps, then bisection to [_mv [dict get $P fine] %.0f] mV. DC netlist: the R+C\n"
     append md "extraction with every resistor merged and the devices' nrd = nrs = 0 (at DC both only drop R x I; unmerged, one sweep at\n"
     append md "-40 C took 5-17 s of gmin stepping instead of 0.1 s); at tt 27 C the untouched R+C netlist gives DRV0/DRV1 [_mv [ret::_get $res m1ref drv0] %.0f]/[_mv [ret::_get $res m1ref drv1] %.0f] mV.\n"
-    append md "Method 2 (m2, R+C netlist): transient write / droop / [dict get $P hold] s hold / restore / read of the worst state at\n"
+    append md "Method 2 (m2, R+C netlist): transient write / droop / [dict get $P hold] s hold / restore / read (supply: [ret::_get $P profile_m2]) of the worst state at\n"
     append md "DRV_m1 + $agr mV (must keep) and DRV_m1 - $agr mV (must lose; ret_agree_mv). Valid where the storage nodes settled: their\n"
     append md "difference moved by <= [dict get $P settle_uv] uV over the last [dict get $P settle_s] s of the hold in both runs (at -40 C aA leakage leaves a latch\n"
     append md "that lost bistability holding its charge; there method 1 alone decides). \"<=1\" = kept down to 1 mV (lost only at 0 V,\n"
@@ -319,17 +321,18 @@ proc sweep::report {res} {
         append md "| [lindex $pt 0] [lindex $pt 1] C | [join $c { | }] |\n"
     }
     append md "\nWorst point (hold level, worst state): [dict get $F worst] mV at [dict get $F worst_at]. Largest imbalance at tt -40/125 C: [dict get $F imbalance_tt] mV ([dict get $F imbalance_tt_at]).\n\n"
-    append md "## tt 27 C: both clock levels, both droop rates (method 2 bisection)\n\n"
-    append md "Supply 1.8 V -> V in the droop time, hold [dict get $P hold] s, slow restore; [dict get $P bis_nstep]-step bisection on \[[_mv [dict get $P bis_lo] %.0f], [_mv [dict get $P bis_hi] %.0f]\] mV\n"
+    append md "## tt 27 C: both clock levels, both droop rates, both restores (method 2 bisection)\n\n"
+    append md "Supply 1.8 V -> V in the droop time, hold [dict get $P hold] s, restore slow ([ret::_get $P restore]) or fast (V -> 1.8 V in [_t [ret::_get $P restore_fast]], spec ret_restore_fast_s); [dict get $P bis_nstep]-step bisection on \[[_mv [dict get $P bis_lo] %.0f], [_mv [dict get $P bis_hi] %.0f]\] mV\n"
     append md "([format %.0f [expr {([dict get $P bis_hi]-[dict get $P bis_lo])/pow(2,[dict get $P bis_nstep])*1000}]] mV; lowest kept supply).\n\n"
-    append md "| clock level | droop | DRV0 | DRV1 |\n| --- | --- | --- | --- |\n"
+    append md "| clock level | droop | restore | DRV0 | DRV1 |\n| --- | --- | --- | --- | --- |\n"
     foreach l [spec::get sweep_levels] {
-        foreach dr {fast slow} {
+        foreach dr {fast slow rfast} {
             set b [ret::_get $res bis ${l}_$dr]
-            append md "| [expr {$l eq "high" ? "CK high (hold)" : "CK low"}] | $dr ([format %g [expr {[dict get $P droop_$dr]*1e6}]] us) | [_mv [ret::_get $b drv0] %.0f] | [_mv [ret::_get $b drv1] %.0f] |\n"
+            set d [expr {$dr eq "rfast" ? "fast" : $dr}]
+            append md "| [expr {$l eq "high" ? "CK high (hold)" : "CK low"}] | $d ([format %g [expr {[dict get $P droop_$d]*1e6}]] us) | [expr {$dr eq "rfast" ? "fast ([_t [ret::_get $P restore_fast]])" : "slow"}] | [_mv [ret::_get $b drv0] %.0f] | [_mv [ret::_get $b drv1] %.0f] |\n"
         }
     }
-    append md "\nDRV tt 27 C, worst of both clock levels and droops: [dict get $F tt27_any] mV ([dict get $F tt27_any_at]).\n\n"
+    append md "\nDRV tt 27 C, worst of both clock levels and droops (slow restore): [dict get $F tt27_any] mV ([dict get $F tt27_any_at]).\n\n"
     append md "## Standby leakage at the hold level (VPWR + VPB, CK = VPWR, D opposite)\n\n"
     append md "Operating point of the loop-cut cell (DC netlist as method 1) with I1's cut gate iterated onto its own fixed point\n"
     append md "(|V(N1) - V(XC)| <= [spec::get sweep_leak_fp_uv] uV, at most [spec::get sweep_leak_iter] ops): the closed cell in the stored state, one ngspice session per corner.\n"

@@ -16,7 +16,8 @@
 #   verify      the uncut cell keeps each state at vdd at each clock level
 #   simplify    method 1's DC netlist (merged R, nrd = nrs = 0) equals the untouched R+C netlist at
 #               tt 27 C within sweep_fine_mv
-#   bisection   tt 27 C, both levels, both droops: found, bracket <= ret_res_mv
+#   bisection   tt 27 C, both levels, both droops (slow restore) and the fast droop with the fast
+#               restore (spec ret_restore_fast_s, issue 17): found, bracket <= ret_res_mv
 #   leakage     both states at vdd and at each point's VRET (the spec rule's value), positive, in the
 #               stored state, the loop-cut fixed point within sweep_leak_fp_uv; at the CI points equal
 #               to make retention's closed-loop DC continuation (build/retention/run/results.tcl) at

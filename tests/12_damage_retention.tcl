@@ -47,9 +47,15 @@
 #                  simulated by method 1 (loop-cut sweep, every CI corner, one ngspice session);
 #                  the judge must fail on imbalance                                      must FAIL
 #                  (method 2 is not re-run here for run time: its figures are set to method 1's)
+# A (issue 17) also: m2f (the fast restore) missing at a corner, run with another restore (x2, +0.1 %,
+#    none: FAIL; the spec's: PASS), its long hold lost / not run, its range, its bracket
+# E. each retention case of spec ret_restore_cases (c-drv-restore): ret_case::judge on damaged copies of the
+#    real run: a row reading the other way (100 mV / 1 us read "kept"), just past / just inside half
+#    the supply, state not written, row missing / twice / not the README's, stimulus or netlist changed
 # Run: tclsh tests/12_damage_retention.tcl   (netlist: RET_NETLIST or the extracted one)
 source [file join [file dirname [info script]] testlib.tcl]
 source $::REPO/scripts/ret_lib.tcl
+source $::REPO/scripts/ret_case.tcl
 set bal [spec::get ret_balance_mv]; set agr [spec::get ret_agree_mv]; set rmv [spec::get ret_res_mv]
 set corners [spec::get ci_corners]
 
@@ -69,6 +75,9 @@ proc setdrv {resv c m s mv} {
     dict set R $c $m drv$s $nv
     dict set R $c $m fail$s [expr {$nv - ($v - $f)}]
 }
+# the methods of a corner: m1, m2 (slow restore) and m2f (fast restore, issue 17); the vret rule's:
+# m1 and m2 (the fast restore's rule is printed, not enforced: it would move spec vret)
+set METHODS {m1 m2 m2f}
 proc cmax {res c} {
     set x ""
     foreach m {m1 m2} { foreach s {0 1} { set v [dmv $res $c $m $s]; if {$x eq "" || $v > $x} { set x $v } } }
@@ -77,7 +86,7 @@ proc cmax {res c} {
 # shift every DRV (and failure) of a corner by d mV
 proc shiftc {resv c d} {
     upvar $resv R
-    foreach m {m1 m2} { foreach s {0 1} { setdrv R $c $m $s [expr {[dmv $R $c $m $s] + $d}] } }
+    foreach m $::METHODS { foreach s {0 1} { setdrv R $c $m $s [expr {[dmv $R $c $m $s] + $d}] } }
 }
 # keep corner c's worst DRV where it was (vret rule untouched by a case about something else)
 proc keepmax {resv c mx} { upvar $resv R; shiftc R $c [expr {$mx - [cmax $R $c]}] }
@@ -149,6 +158,15 @@ foreach c $corners {
 }
 set R $REAL; dict unset R [lindex $corners 0] m2 holdlong_kept1
 jcase hold_not_run_[lindex $corners 0]_1 $J $R FAIL "holdlong: corner [lindex $corners 0], method m2, state 1: long hold not run"
+# the same for the fast restore's long hold
+foreach c $corners {
+    foreach s {0 1} {
+        set R $REAL; dict set R $c m2f holdlong_kept$s 0
+        jcase hold_lost_m2f_${c}_$s $J $R FAIL "holdlong: corner $c, method m2f, state $s: * lost the state*"
+    }
+}
+set R $REAL; dict unset R [lindex $corners end] m2f holdlong_kept0
+jcase hold_not_run_m2f_[lindex $corners end]_0 $J $R FAIL "holdlong: corner [lindex $corners end], method m2f, state 0: long hold not run"
 proc withp {res args} { set P [dict get $res params]; foreach {k v} $args { dict set P $k $v }; return [dict replace $res params $P] }
 jcase hold_dv_over     $J [withp $REAL holdlong_dv [expr {($rmv + 0.5)/1000.0}]] FAIL "holdlong_dv: corner all, method m2, state all:*"
 jcase hold_dv_at_limit $J [withp $REAL holdlong_dv [expr {$rmv/1000.0}]] PASS
@@ -163,7 +181,7 @@ set n2 [expr {pow(2,[dict get $PR nstep])}]
 jcase res_m2_over     $J [withp $REAL hi [expr {[dict get $PR lo] + ($rmv + 0.5)/1000.0*$n2}]] FAIL "resolution: corner all, method m2, state all:*"
 jcase res_m2_at_limit $J [withp $REAL hi [expr {[dict get $PR lo] + $rmv/1000.0*$n2}]] PASS
 foreach c $corners {
-    foreach m {m1 m2} {
+    foreach m $METHODS {
         foreach s {0 1} {
             foreach {x tn want} [list [expr {$rmv + 0.5}] over FAIL $rmv at_limit PASS] {
                 set R $REAL
@@ -198,7 +216,7 @@ jcase temp_plus1  $J [dict replace $REAL temp [expr {$t + 1}]] FAIL "temp: corne
 jcase temp_minus1 $J [dict replace $REAL temp [expr {$t - 1}]] FAIL "temp: corner all, method all, state all:*"
 # ---- every DRV found and inside its search range
 foreach c $corners {
-    foreach m {m1 m2} {
+    foreach m $METHODS {
         foreach s {0 1} {
             set R $REAL; dict set R $c $m drv$s ""
             jcase found_${c}_${m}_$s $J $R FAIL "found: corner $c, method $m, state $s:*" {{vret: *}}
@@ -210,27 +228,45 @@ set R $REAL; dict set R $c0 m1 fail0 ""
 jcase range_m1_no_failure $J $R FAIL "range: corner $c0, method m1, state 0: no failing supply*"
 set R $REAL; dict set R $c0 m2 fail0 [dict get $PR lo]
 jcase range_m2_failure_only_assumed $J $R FAIL "range: corner $c0, method m2, state 0: *not above lo*"
-# top and bottom of each method's range moved onto the DRVs / failures (and 0.5 mV clear of them)
-foreach m {m1 m2} {
+# the fast restore's range: no failure above lo (only assumed lost)
+set R $REAL; dict set R $c0 m2f fail1 [dict get $PR lo]
+jcase range_m2f_failure_only_assumed $J $R FAIL "range: corner $c0, method m2f, state 1: *not above lo*"
+# top and bottom of each method's range moved onto the DRVs / failures (and 0.5 mV clear of them);
+# m2 and m2f share their bisection's lo and hi
+foreach {m ms} {m1 m1 m2 {m2 m2f}} {
     set top [expr {$m eq "m1" ? "vtop" : "hi"}]; set bot [expr {$m eq "m1" ? "vbot" : "lo"}]
     set vmax ""; set wc ""; set fmin ""; set fc ""
     foreach c $corners {
-        foreach s {0 1} {
-            set v [dict get $REAL $c $m drv$s]; set f [dict get $REAL $c $m fail$s]
-            if {$vmax eq "" || $v > $vmax} { set vmax $v; set wc $c }
-            if {$fmin eq "" || $f < $fmin} { set fmin $f; set fc $c }
+        foreach mm $ms {
+            foreach s {0 1} {
+                set v [dict get $REAL $c $mm drv$s]; set f [dict get $REAL $c $mm fail$s]
+                if {$vmax eq "" || $v > $vmax} { set vmax $v; set wc "$c, method $mm" }
+                if {$fmin eq "" || $f < $fmin} { set fmin $f; set fc "$c, method $mm" }
+            }
         }
     }
-    jcase range_${m}_${top}_at_drv   $J [withp $REAL $top $vmax] FAIL "range: corner $wc, method $m, state *: *not below $top*"
+    jcase range_${m}_${top}_at_drv   $J [withp $REAL $top $vmax] FAIL "range: corner $wc, state *: *not below $top*"
     jcase range_${m}_${top}_above    $J [withp $REAL $top [expr {$vmax + 0.0005}]] PASS
     if {$m eq "m1"} {
-        jcase range_m1_vbot_above_fail $J [withp $REAL vbot [expr {$fmin + 0.0005}]] FAIL "range: corner $fc, method m1, state *: *below vbot*"
+        jcase range_m1_vbot_above_fail $J [withp $REAL vbot [expr {$fmin + 0.0005}]] FAIL "range: corner $fc, state *: *below vbot*"
         jcase range_m1_vbot_at_fail    $J [withp $REAL vbot $fmin] PASS
     } else {
-        jcase range_m2_lo_at_fail      $J [withp $REAL lo $fmin] FAIL "range: corner $fc, method m2, state *: *not above lo*"
+        jcase range_m2_lo_at_fail      $J [withp $REAL lo $fmin] FAIL "range: corner $fc, state *: *not above lo*"
         jcase range_m2_lo_below_fail   $J [withp $REAL lo [expr {$fmin - 0.0005}]] PASS
     }
 }
+# ---- the fast restore (issue 17): missing at a corner; run with another restore than the spec's
+foreach c $corners {
+    set R $REAL; dict unset R $c m2f
+    jcase m2f_missing_$c $J $R FAIL "found: corner $c, method m2f, state ?: DRV? not found*" \
+        [list "restore: corner $c, method m2f, *" "holdlong: corner $c, method m2f, *" "vret: *"]
+}
+set rf [spec::get ret_restore_fast_s]
+foreach {x tn want} [list [expr {$rf*2}] x2 FAIL [expr {$rf*1.001}] over_0.1pct FAIL "" none FAIL $rf at PASS] {
+    set R $REAL; dict set R $c0 m2f restore_s $x
+    jcase m2f_restore_$tn $J $R $want "restore: corner $c0, method m2f, state all: *"
+}
+
 # ---- leakage bench
 foreach c $corners {
     foreach s {0 1} {
@@ -360,6 +396,57 @@ m2case m2_noise_floor 1 {0.00000 1 -3.52973E-17 -4.63115E-17 1.8} 0
 set rc [catch {ret::tran_parse "QEND 0 -2.89563E-08\n" {0} synthetic} e]
 figure damage_m2_no_nodes $rc bool "= 1 (missing hold nodes must be an error)"
 check $rc "m2_no_nodes: a log without HOLDNODES is an error ($e)"
+# ==== E. the retention cases taken from elsewhere (spec ret_restore_cases; issue 17): ret_case::judge (the
+# gate's own) on damaged copies of the real run (build/retention/case/<case>/results.tcl). For each
+# case: undamaged PASS; each row's reading moved to the other side (a lost row reading "kept", e.g.
+# c-drv-restore's 100 mV / 1 us, and a kept row reading "lost") FAIL; each row's reading just past
+# half the supply from the README's value (FAIL) and just inside (PASS); a row whose state was not
+# written (Q before the droop on the other side) FAIL; a row missing, run twice, or not the README's
+# (FAIL); the stimulus changed (a T_RESTORE, the hold) or another netlist (FAIL).
+make_target retention_case
+proc cjudge {casefile res} { return [ret_case::judge $res $casefile] }
+foreach k [spec::get ret_restore_cases] {
+    set cf $::REPO/tests/fixtures/$k/README.md
+    set f [open $::REPO/build/retention/case/$k/results.tcl]; set CR [read $f]; close $f
+    set CJ [list cjudge $cf]
+    set vdd [dict get [ret_case::parse $cf] stim vdd]; set half [expr {$vdd/2.0}]
+    set st [dict get [ret_case::parse $cf] stim state]
+    jcase case_${k}_undamaged $CJ $CR PASS
+    set rows [dict get $CR rows]
+    set i 0
+    foreach r $rows {
+        lassign [dict get $r row] vh tr qe lab
+        set tag [string map {{ } {} / _} $lab]
+        set other [expr {abs($qe) < $half ? $vdd : 0.0}]
+        set toward [expr {$other > $qe ? 1 : -1}]
+        set meaning [expr {abs($qe - ($st ? $vdd : 0.0)) < $half ? "kept" : "lost"}]
+        set R $CR; lset rows $i [dict replace $r q_read $other]; dict set R rows $rows; set rows [dict get $CR rows]
+        jcase case_${k}_${tag}_reads_[expr {$meaning eq "kept" ? "lost" : "kept"}] $CJ $R FAIL "reading: row $lab: *the README gives*"
+        foreach {dq tn want} [list 0.001 just_past FAIL -0.001 just_inside PASS] {
+            set R $CR; lset rows $i [dict replace $r q_read [expr {$qe + $toward*($half + $dq)}]]; dict set R rows $rows; set rows [dict get $CR rows]
+            jcase case_${k}_${tag}_read_$tn $CJ $R $want "reading: row $lab: *"
+        }
+        set R $CR; lset rows $i [dict replace $r q_written [expr {$st ? 0.0 : $vdd}]]; dict set R rows $rows; set rows [dict get $CR rows]
+        jcase case_${k}_${tag}_not_written $CJ $R FAIL "written: row $lab: *not written*"
+        set R $CR; dict set R rows [lreplace $rows $i $i]
+        jcase case_${k}_${tag}_missing $CJ $R FAIL "rows: row $lab: run 0 times*"
+        set R $CR; dict set R rows [linsert $rows $i $r]
+        jcase case_${k}_${tag}_twice $CJ $R FAIL "rows: row $lab: run 2 times*"
+        incr i
+    }
+    # a row that is not the README's (its T_RESTORE 1 ms longer)
+    set r [lindex $rows 0]; set rr [dict get $r row]; lset rr 1 [format %.6g [expr {[lindex $rr 1] + 1e-3}]]
+    set R $CR; dict set R rows [lreplace $rows 0 0 [dict replace $r row $rr]]
+    jcase case_${k}_row_not_readme $CJ $R FAIL "rows: row *" {}
+    # the run's stimulus or netlist is not the README's
+    set R $CR; dict set R stim hold [expr {[dict get $CR stim hold]/10.0}]
+    jcase case_${k}_stim_hold $CJ $R FAIL "stimulus: row all: hold *"
+    set R $CR; dict set R stim droop [expr {[dict get $CR stim droop]*100}]
+    jcase case_${k}_stim_droop $CJ $R FAIL "stimulus: row all: droop *"
+    set R $CR; dict set R netlist_rel build/cells/ret_msff/ret_msff.lvs.spice
+    jcase case_${k}_netlist $CJ $R FAIL "netlist: row all: *"
+}
+
 # ==== D. real simulation of an unbalanced copy (a tool error is a test error, never "caught")
 set nlpath [expr {[info exists ::env(RET_NETLIST)] && $::env(RET_NETLIST) ne "" ? $::env(RET_NETLIST) : "$::REPO/build/cells/ret_msff/ret_msff.pex.spice"}]
 if {![file exists $nlpath]} { make_target $nlpath }

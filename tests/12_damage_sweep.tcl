@@ -23,6 +23,7 @@
 #                       (FAIL validity) / +-sweep_settle_uv (PASS)
 #   verify_lost         the closed loop lost a state at CK low                        (FAIL verify)
 #   simplify_over/_at   the untouched netlist's DRV0 +-(sweep_fine_mv + 0.5 mV) away (FAIL) / +-sweep_fine_mv (PASS)
+#   bis_rfast_missing_<level>  the tt 27 C bisection with the fast restore missing     (FAIL bisection)
 #   report_stale        the committed report with one DRV changed: sweep::report_diff finds it; the
 #                       run-time line changed only: equal (times are never compared)
 #   leakage (check `leakage`; the CI points against make retention, build/retention/run/results.tcl):
@@ -136,6 +137,11 @@ jcase verify_lost $D FAIL "verify: point tt 27, level low, state 1: *"
 foreach {nm mv want} [list over [expr {$fine + 0.5}] FAIL at $fine PASS neg_over [expr {-$fine - 0.5}] FAIL neg_at [expr {-$fine}] PASS] {
     set D $R; dict set D m1ref drv0 [expr {[dict get $R m1ref drv0] + $mv/1000.0}]
     jcase simplify_$nm $D $want "simplify: point tt 27, level high, state 0: *"
+}
+# the tt 27 C bisection with the fast droop and the fast restore (issue 17) missing at a level
+foreach l [spec::get sweep_levels] {
+    set D $R; dict unset D bis ${l}_rfast
+    jcase bis_rfast_missing_$l $D FAIL "bisection: point tt 27, level $l rfast, state ?: missing"
 }
 # ---- standby leakage
 set xr [spec::get sweep_leak_xc_rel]; set fpu [spec::get sweep_leak_fp_uv]

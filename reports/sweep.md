@@ -9,7 +9,7 @@ Method 1 (m1): loop-cut stability (hold level: I1's gate cut; CK low: I4's gate 
 all 15 points, supply from 600 mV down in 50 mV steps, then bisection to 1 mV. DC netlist: the R+C
 extraction with every resistor merged and the devices' nrd = nrs = 0 (at DC both only drop R x I; unmerged, one sweep at
 -40 C took 5-17 s of gmin stepping instead of 0.1 s); at tt 27 C the untouched R+C netlist gives DRV0/DRV1 93/98 mV.
-Method 2 (m2, R+C netlist): transient write / droop / 10.0 s hold / restore / read of the worst state at
+Method 2 (m2, R+C netlist): transient write / droop / 10.0 s hold / restore / read (supply: droop 1.8 V -> V+200 mV in 10 us, -> V in 2 s, restore V -> V+200 mV in 2 s, -> 1.8 V in 10 us) of the worst state at
 DRV_m1 + 10.0 mV (must keep) and DRV_m1 - 10.0 mV (must lose; ret_agree_mv). Valid where the storage nodes settled: their
 difference moved by <= 100.0 uV over the last 1.0 s of the hold in both runs (at -40 C aA leakage leaves a latch
 that lost bistability holding its charge; there method 1 alone decides). "<=1" = kept down to 1 mV (lost only at 0 V,
@@ -35,19 +35,21 @@ assumed): the latch's preferred state, not retention.
 
 Worst point (hold level, worst state): 359.0 mV at sf -40 C DRV0. Largest imbalance at tt -40/125 C: 5.0 mV (tt -40 C).
 
-## tt 27 C: both clock levels, both droop rates (method 2 bisection)
+## tt 27 C: both clock levels, both droop rates, both restores (method 2 bisection)
 
-Supply 1.8 V -> V in the droop time, hold 10.0 s, slow restore; 6-step bisection on [0, 256] mV
+Supply 1.8 V -> V in the droop time, hold 10.0 s, restore slow (V -> V+200 mV in 2 s, -> 1.8 V in 10 us) or fast (V -> 1.8 V in 1 us, spec ret_restore_fast_s); 6-step bisection on [0, 256] mV
 (4 mV; lowest kept supply).
 
-| clock level | droop | DRV0 | DRV1 |
-| --- | --- | --- | --- |
-| CK high (hold) | fast (1 us) | 96 | 100 |
-| CK high (hold) | slow (100 us) | 96 | 100 |
-| CK low | fast (1 us) | 4 | 120 |
-| CK low | slow (100 us) | 4 | 120 |
+| clock level | droop | restore | DRV0 | DRV1 |
+| --- | --- | --- | --- | --- |
+| CK high (hold) | fast (1 us) | slow | 96 | 100 |
+| CK high (hold) | slow (100 us) | slow | 96 | 100 |
+| CK high (hold) | fast (1 us) | fast (1 us) | 112 | 100 |
+| CK low | fast (1 us) | slow | 4 | 120 |
+| CK low | slow (100 us) | slow | 4 | 120 |
+| CK low | fast (1 us) | fast (1 us) | 4 | 120 |
 
-DRV tt 27 C, worst of both clock levels and droops: 120.0 mV (CK low, fast droop, DRV1).
+DRV tt 27 C, worst of both clock levels and droops (slow restore): 120.0 mV (CK low, fast droop, DRV1).
 
 ## Standby leakage at the hold level (VPWR + VPB, CK = VPWR, D opposite)
 
@@ -76,5 +78,5 @@ VRET = worst hold-level DRV + 100 mV rounded up to 50 mV. Power = current x supp
 At spec vret 0.25 V, 27 C, state 0 / 1: tt 6.36 fW / 10.6 fW; ss 2.04 fW / 3.41 fW (gate 08_sweep compares them and the 1.8 V values with
 `make retention`'s closed-loop DC continuation, within 5 %, spec sweep_leak_xc_rel).
 
-Cost: 68 ngspice runs (method 1: 2 sessions + 1 reference, tt 27 C bisections: 28, closed-loop check: 2, method-2 checks: 30, leakage: 5).
-Run time: 254 s with JOBS=4 (printed only: gate 08_sweep compares every other line).
+Cost: 82 ngspice runs (method 1: 2 sessions + 1 reference, tt 27 C bisections: 42, closed-loop check: 2, method-2 checks: 30, leakage: 5).
+Run time: 294 s with JOBS=2 (printed only: gate 08_sweep compares every other line).
