@@ -208,7 +208,9 @@ append md "Positive-edge D flip-flop: Q = D captured at CK rise (Liberty ff: nex
 set RP [dict get $R params]
 set vf [ds_vret_rule [lmap c [dict get $R corners] {list [dict get $R $c m1 drv0] [dict get $R $c m1 drv1] [dict get $R $c m2 drv0] [dict get $R $c m2 drv1] [dict get $R $c m2f drv0] [dict get $R $c m2f drv1]}]]
 append md "Retention: the whole cell runs from [spec::get vret_pin] (spec `vret_pin`); hold CK at its hold level (CK = [spec::get vret_pin]) and lower [spec::get vret_pin] to vret = [format %.2f $vret] V (spec `vret`, set at tt and ss 27 C; each PVT point's VRET is below).\n"
-append md "Bring [spec::get vret_pin] back slowly: the retention figures assume the restore [ret::_get $RP profile_m2]; a fast restore (V -> 1.8 V in [format %g [expr {[dict get $RP restore_fast]*1e6}]] us, spec `ret_restore_fast_s`) loses a stored 0 higher (below), and vret by the same rule over it would be [format %.2f $vf] V.\n\n"
+# the slow restore in words, from the parameters make retention ran with
+set ret::TQ [dict get $RP tq]; set ret::TR [dict get $RP tr]; set ret::VQ [dict get $RP vq]; set ret::RESTORE [dict get $RP restore]
+append md "Bring [spec::get vret_pin] back slowly: the DRVs below assume the restore [ret::restore_text] (method 2; method 1 is a DC limit); a fast restore (V -> 1.8 V in [format %g [expr {[dict get $RP restore_fast]*1e6}]] us, spec `ret_restore_fast_s`) loses a stored 0 higher (table below), and vret by the same rule over it would be [format %.2f $vf] V.\n\n"
 append md "Pins (direction, use): [join [lmap {p d u} $pins {set _ "$p $d $u"}] {; }].\n"
 append md "Size [format %.3f $W] x [format %.3f $H] um = [format %.2f [expr {$W*$H}]] um2, site [spec::get site] (`make lef`, cells/ret_msff/ret_msff.lef).\n\n"
 append md "## Retention voltage, nominal ([join [dict get $R corners] {, }], [dict get $R temp] C, D opposite, CK = VPWR)\n\n"
