@@ -28,7 +28,7 @@ proc ret_case::parse {path} {
         cell    "Cell: (\\S+), netlist (\\S+) \\(make ext\\), models (\\S+), $N C\\." \
         load    "$N fF on Q" \
         write   "Supply at $N V\\. Write a (\[01\]): D = (\[01\]), CK rises at $N ns \\($N ps edge\\) and stays high" \
-        dopp    "D goes to the supply \\(opposite to the state\\) at $N ns and follows the supply from then on; CK follows the supply" \
+        dopp    "D goes to (the supply|0 V) \\(opposite to the state\\) at $N ns and (?:follows the supply|stays there) from then on; CK follows the supply" \
         droop   "At $N ns the supply ramps linearly from $N V to V_HOLD in $N us, stays at V_HOLD for $N s, then ramps linearly back to $N V in T_RESTORE" \
         read    "Q is read $N us after $N V is reached"]
     set st [dict create]
@@ -38,12 +38,13 @@ proc ret_case::parse {path} {
             cell  { dict set st cell $a; dict set st netlist $b; dict set st corner $c; dict set st temp $d }
             load  { dict set st cload [_si $a fF] }
             write { dict set st vdd $a; dict set st state $b; dict set st d_write $c; dict set st t_ck [_si $d ns]; dict set st edge [_si $e ps] }
-            dopp  { dict set st t_d [_si $a ns] }
+            dopp  { dict set st d_opp [expr {$a eq "0 V" ? 0 : 1}]; dict set st t_d [_si $b ns] }
             droop { dict set st t_droop [_si $a ns]; dict set st v_from $b; dict set st droop [_si $c us]; dict set st hold $d; dict set st v_back $e }
             read  { dict set st t_read [_si $a us]; dict set st v_read $b }
         }
     }
     if {[dict get $st state] != [dict get $st d_write]} { error "ret_case: $path: writes state [dict get $st state] with D = [dict get $st d_write]" }
+    if {[dict get $st d_opp] == [dict get $st state]} { error "ret_case: $path: D after the write is not opposite to state [dict get $st state]" }
     foreach k {v_from v_back v_read} { if {[dict get $st $k] != [dict get $st vdd]} { error "ret_case: $path: $k [dict get $st $k] V is not the supply [dict get $st vdd] V" } }
     # the table: | V_HOLD | T_RESTORE | Q read back ... | meaning |
     set rows {}
@@ -69,11 +70,12 @@ proc ret_case::deck {stim nlpath row} {
     set tread [expr {$t2 + $tr + $t_read}]
     lappend sup $tread $vdd
     # CK rises once (the write) and then follows the supply; D (the README gives no edge for it: the
-    # CK edge) goes to the supply and follows it. Both before the droop, on the flat supply.
+    # CK edge) goes opposite to the state: to the supply and follows it (state 0), or to 0 V (state 1).
+    # Both before the droop, on the flat supply.
     set dw [expr {$d_write ? $vdd : 0}]
     set ck [list 0 0 $t_ck 0 [expr {$t_ck + $edge}] $vdd]
-    set dd [list 0 $dw $t_d $dw [expr {$t_d + $edge}] $vdd]
-    foreach {t v} $sup { if {$t > $t_d + $edge} { lappend ck $t $v; lappend dd $t $v } }
+    set dd [list 0 $dw $t_d $dw [expr {$t_d + $edge}] [expr {$d_opp ? $vdd : 0}]]
+    foreach {t v} $sup { if {$t > $t_d + $edge} { lappend ck $t $v; if {$d_opp} { lappend dd $t $v } } }
     set d "* case row V_HOLD [format %g $vh] V, T_RESTORE [format %g $tr] s: $cell $corner $temp C\n"
     append d ".include \"[ret::models $corner]\"\n.include \"$nlpath\"\n.temp $temp\n$ret::OPTS\n"
     append d "VP vp 0 PWL([ret::_pwl_fmt $sup])\nVC ck 0 PWL([ret::_pwl_fmt $ck])\nVD d 0 PWL([ret::_pwl_fmt $dd])\n"
