@@ -149,9 +149,11 @@ namespace eval spec {
     set S(xc_mpw_short)     0.5            ;# a measured min_pulse_width must fail or push CK->Q out at this fraction
 
     # ---- retention (circuit: scripts/retention.tcl) ------------------------------------------
-    # Datasheet retention supply: worst DRV over states and CI corners + 100 mV, rounded up to 50 mV
-    # (extracted ret_msff: 147 mV at ss 27 C, reports/retention.md).
-    set S(vret)           0.25            ;# V; leakage is reported at 1.8 V and at vret
+    # Datasheet retention supply: worst DRV over states, CI corners and methods, with the slow and
+    # the fast restore (issue 17), + 100 mV, rounded up to 50 mV (extracted ret_msff: 153.9 mV, ss 27 C
+    # DRV0 with a 1 us restore; 147 mV with the slow one would give 250 mV, which a supply switched
+    # back on in 1 us does not guard by 100 mV).
+    set S(vret)           0.30            ;# V; leakage is reported at 1.8 V and at vret
     set S(vret_guard_mv)  100.0           ;# the rule above: vret = worst DRV + guard ...
     set S(vret_round_mv)  50.0            ;# ... rounded up to a multiple of this (gate 08 enforces it)
     set S(ds_max_lines)   70              ;# a datasheet fits one page: at most this many lines

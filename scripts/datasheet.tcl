@@ -210,7 +210,7 @@ set vf [ds_vret_rule [lmap c [dict get $R corners] {list [dict get $R $c m1 drv0
 append md "Retention: the whole cell runs from [spec::get vret_pin] (spec `vret_pin`); hold CK at its hold level (CK = [spec::get vret_pin]) and lower [spec::get vret_pin] to vret = [format %.2f $vret] V (spec `vret`, set at tt and ss 27 C; each PVT point's VRET is below).\n"
 # the slow restore in words, from the parameters make retention ran with
 set ret::TQ [dict get $RP tq]; set ret::TR [dict get $RP tr]; set ret::VQ [dict get $RP vq]; set ret::RESTORE [dict get $RP restore]
-append md "Bring [spec::get vret_pin] back slowly: the DRVs below assume the restore [ret::restore_text] (method 2; method 1 is a DC limit); a fast restore (V -> 1.8 V in [format %g [expr {[dict get $RP restore_fast]*1e6}]] us, spec `ret_restore_fast_s`) loses a stored 0 higher (table below), and vret by the same rule over it would be [format %.2f $vf] V.\n\n"
+append md "Restore: method-2 DRVs are given for the slow restore [ret::restore_text] and for a fast one (V -> 1.8 V in [format %g [expr {[dict get $RP restore_fast]*1e6}]] us, spec `ret_restore_fast_s`), which loses a stored 0 higher (table below); method 1 is a DC limit. vret guards both (the rule over both restores: [format %.2f $vf] V).\n\n"
 append md "Pins (direction, use): [join [lmap {p d u} $pins {set _ "$p $d $u"}] {; }].\n"
 append md "Size [format %.3f $W] x [format %.3f $H] um = [format %.2f [expr {$W*$H}]] um2, site [spec::get site] (`make lef`, cells/ret_msff/ret_msff.lef).\n\n"
 append md "## Retention voltage, nominal ([join [dict get $R corners] {, }], [dict get $R temp] C, D opposite, CK = VPWR)\n\n"

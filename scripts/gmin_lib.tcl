@@ -121,13 +121,16 @@ proc gmin::judge {A B {over {}}} {
         }
         set p [ret::_get $ra params]
         set bstep [expr {([ret::_get $p bis_hi] - [ret::_get $p bis_lo]) / 2.0**[ret::_get $p bis_nstep] * 1000.0}]
-        foreach l $S(sweep_levels) {
-            foreach dr {fast slow} {
-                foreach s {0 1} {
-                    _drv "sweep bisection (method 2), point tt 27 C, level $l, droop $dr, state $s" \
-                        [ret::_get $ra bis ${l}_$dr drv$s] [ret::_get $rb bis ${l}_$dr drv$s] $bstep $ga $gb L W M
-                }
+        # every bisection the results hold (level_droop: fast, slow; rfast: fast droop and restore)
+        set bk [lsort -unique [concat [dict keys [ret::_get $ra bis]] [dict keys [ret::_get $rb bis]]]]
+        foreach k $bk {
+            lassign [split $k _] l dr
+            foreach s {0 1} {
+                _drv "sweep bisection (method 2), point tt 27 C, level $l, droop $dr, state $s" \
+                    [ret::_get $ra bis $k drv$s] [ret::_get $rb bis $k drv$s] $bstep $ga $gb L W M
             }
+        }
+        foreach l $S(sweep_levels) {
             foreach s {0 1} {
                 _flag "sweep closed-loop check at vdd, level $l, state $s" kept [ret::_get $ra verify $l $s] [ret::_get $rb verify $l $s] $ga $gb W M
             }
@@ -181,10 +184,16 @@ proc gmin::judge {A B {over {}}} {
         set b2 [expr {([ret::_get $p hi] - [ret::_get $p lo]) / 2.0**[ret::_get $p nstep] * 1000.0}]
         set t [ret::_get $ra temp]
         foreach c [ret::_get $ra corners] {
+            # every method the results hold: m1 (DC, fine step), m2 and m2f (bisections: slow and fast restore)
+            set ms [lsort -unique [concat [lsearch -all -inline -regexp [dict keys [ret::_get $ra $c]] {^m\d}] \
+                                         [lsearch -all -inline -regexp [dict keys [ret::_get $rb $c]] {^m\d}]]]
             foreach s {0 1} {
-                _drv "retention method 1, point $c $t C, level high, state $s" [ret::_get $ra $c m1 drv$s] [ret::_get $rb $c m1 drv$s] $f1 $ga $gb L W M
-                _drv "retention method 2, point $c $t C, level high, state $s" [ret::_get $ra $c m2 drv$s] [ret::_get $rb $c m2 drv$s] $b2 $ga $gb L W M
-                _flag "retention method 2 long hold, point $c $t C, state $s" kept [ret::_get $ra $c m2 holdlong_kept$s] [ret::_get $rb $c m2 holdlong_kept$s] $ga $gb W M
+                foreach m $ms {
+                    _drv "retention method $m, point $c $t C, level high, state $s" [ret::_get $ra $c $m drv$s] [ret::_get $rb $c $m drv$s] \
+                        [expr {$m eq "m1" ? $f1 : $b2}] $ga $gb L W M
+                    if {$m eq "m1"} continue
+                    _flag "retention method $m long hold, point $c $t C, state $s" kept [ret::_get $ra $c $m holdlong_kept$s] [ret::_get $rb $c $m holdlong_kept$s] $ga $gb W M
+                }
                 foreach k {i18_A iret_A} {
                     _leak "retention leakage $k, point $c $t C, state $s" [ret::_get $ra $c leak $s $k] [ret::_get $rb $c leak $s $k] $S(ret_gmin_leak_rel) $ga $gb W M
                 }

@@ -912,7 +912,7 @@ proc ret::judge {figs} {
 #   holdlong_dv  0 <= holdlong_dv <= ret_res_mv (a longer hold moves the answer by less than the
 #                resolution: "converged")
 #   holdlong_len holdlong > hold (simulated seconds: a long hold must be longer than the bisection's)
-#   vret         spec vret = ceil((worst DRV over CI corners, states, m1 and m2 + vret_guard_mv)
+#   vret         spec vret = ceil((worst DRV over CI corners, states, m1, m2 and m2f + vret_guard_mv)
 #                / vret_round_mv) x vret_round_mv, exactly (too low and too high fail)
 #   leakage      the leakage bench ran at spec vret, held each state there, currents positive; its DC
 #                continuation ran from spec vdd to spec vret in steps <= ret_leak_step_mv with every
@@ -978,7 +978,7 @@ proc ret::judge_results {res {over {}}} {
     # ---- per corner (the spec's CI corners; a missing one is the corner check's failure)
     # m2f: method 2 with the fast restore (issue 17), the same bisection (lo, hi, nstep) and hold check
     set tops [dict create m1 [list [_get $P vbot] [_get $P vtop] vbot vtop] m2 [list $lo $hi lo hi] m2f [list $lo $hi lo hi]]
-    set worst ""; set wat ""; set nmiss 0; set worstf ""; set watf ""
+    set worst ""; set wat ""; set nmiss 0
     foreach c $ci {
         if {![dict exists $res $c] || $c ni $data} { incr nmiss; continue }
         set d [dict get $res $c]
@@ -992,9 +992,8 @@ proc ret::judge_results {res {over {}}} {
                 set v [_get $d $m drv$s]; set f [_get $d $m fail$s]
                 lappend L "FIGURE ${c}_${m}_drv$s = [_mv $v] mV (limit found, $nbot [_mv $bot] [expr {$m eq "m1" ? "<=" : "<"}] fail < DRV < $ntop [_mv $top] mV)"
                 if {![_num $v]} { incr nmiss; lappend W [_why found $c $m $s "DRV$s not found ('$v')"]; continue }
-                # the rule: m1 and m2 (the slow restore); with the fast restore reported beside it
-                if {$m ne "m2f" && ($worst eq "" || $v > $worst)} { set worst $v; set wat "$c $m DRV$s" }
-                if {$worstf eq "" || $v > $worstf} { set worstf $v; set watf "$c $m DRV$s" }
+                # the rule: m1, m2 (slow restore) and m2f (fast restore): vret must hold for both (issue 17)
+                if {$worst eq "" || $v > $worst} { set worst $v; set wat "$c $m DRV$s" }
                 if {!([_num $bot] && [_num $top])} { lappend W [_why range $c $m $s "search range $nbot/$ntop missing"]; continue }
                 if {![_num $f]} { lappend W [_why range $c $m $s "no failing supply found down to $nbot [_mv $bot] mV"]; continue }
                 set bad {}
@@ -1036,15 +1035,8 @@ proc ret::judge_results {res {over {}}} {
     } else {
         set wmv [expr {$worst*1000.0}]
         set req [expr {ceil(($wmv + $S(vret_guard_mv) - $EPS_MV)/$S(vret_round_mv))*$S(vret_round_mv)}]
-        lappend L [format "FIGURE worst_drv = %.2f mV (%s; over CI corners, states, both methods; report only)" $wmv $wat]
+        lappend L [format "FIGURE worst_drv = %.2f mV (%s; over CI corners, states, methods 1 and 2, slow and fast restore; report only)" $wmv $wat]
         lappend L [format "FIGURE vret = %.1f mV (limit = %.1f mV: worst DRV %.2f + %g mV, rounded up to %g mV)" $vmv $req $wmv $S(vret_guard_mv) $S(vret_round_mv)]
-        # issue 17: the same rule over the fast restore too. Not enforced: it moves vret (ss 27 C
-        # DRV0 153.9 mV with a 1 us restore: 300 mV), which feeds the leakage figures, the cross-checks
-        # and the datasheet; spec vret is the lead's to move. Printed with the rule's value.
-        set fmv [expr {$worstf*1000.0}]
-        set reqf [expr {ceil(($fmv + $S(vret_guard_mv) - $EPS_MV)/$S(vret_round_mv))*$S(vret_round_mv)}]
-        lappend L [format "FIGURE vret_fast_restore_rule = %.1f mV (report only, not enforced: worst DRV with the fast restore too %.2f mV at %s + %g mV, rounded up to %g mV; spec vret %.1f mV%s)" \
-            $reqf $fmv $watf $S(vret_guard_mv) $S(vret_round_mv) $vmv [expr {abs($reqf - $vmv) > $EPS_MV ? ": would move it" : ""}]]
         if {abs($vmv - $req) > $EPS_MV} {
             lappend W [_why vret all all all [format "spec vret %.1f mV %s the rule's %.1f mV (worst DRV %.2f mV at %s + %g, rounded up to %g)" \
                 $vmv [expr {$vmv < $req ? "too low for" : "too high for"}] $req $wmv $wat $S(vret_guard_mv) $S(vret_round_mv)]]

@@ -23,8 +23,7 @@ set REPO $ret::REPO
 # by < 2 mV); the report also bisects with 1 s and 100 s holds.
 # m2f (issue 17): method 2 again with the fast restore (V -> 1.8 V in spec ret_restore_fast_s, the
 # droop unchanged), same bisection and hold check: the restore is a condition of the DRV (a stored 0
-# is lost while the supply comes back); gate 08 prints the vret rule over both restores (the spec's
-# vret is set on the slow one: the rule over the fast one would move it, the lead's call)
+# is lost while the supply comes back); gate 08 holds spec vret to the rule over both restores
 set P [dict create hold 10.0 holdlong 30.0 lo 0.0 hi 0.40 nstep 9 holdlong_dv 0.002 \
            tq [spec::get ret_ramp_slow_s] tr [spec::get ret_ramp_fast_s] vq [spec::get ret_ramp_dv] tmax 1e-3 \
            restore "" restore_fast [spec::get ret_restore_fast_s] \

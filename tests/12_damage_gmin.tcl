@@ -6,12 +6,13 @@
 #   m1_<level>_up/_down_over/_at  one method-1 DRV of make sweep at the check gmin moved by
 #                       sweep_fine_mv + 0.5 mV (FAIL, naming point, level and state) / by sweep_fine_mv (PASS)
 #   m1_lost / m1_bottom a DRV found at one gmin only / "kept down to the sweep's bottom" at one only (FAIL)
-#   m1ref, bis_over/_at, verify, m2_keep, m2_lose, m2_valid, m2_state   the other sweep figures (FAIL;
-#                       a bisection by its step + 0.5 mV FAIL, by its step PASS)
+#   m1ref, bis_over/_at, bis_<level>_<droop> (each bisection), verify, m2_keep, m2_lose, m2_valid,
+#                       m2_state   the other sweep figures (FAIL; a bisection by its step + 0.5 mV FAIL,
+#                       by its step PASS)
 #   leak_up/_down_over/_at   a standby current at a -40 C point x (1 +- (ret_gmin_leak_rel + 0.1 %)) (FAIL)
 #                       / x (1 +- (ret_gmin_leak_rel - 0.1 %)) (PASS); leak_vret: the point's VRET moved (FAIL)
 #   canary_m1, canary_order   the canary's DRV moved past the resolution / an order run flipped (FAIL)
-#   ret_m1, ret_m2, ret_hold, ret_leak   make retention's figures (FAIL)
+#   ret_m1, ret_m2, ret_hold, ret_m2f, ret_hold_m2f (the fast restore), ret_leak   make retention's figures (FAIL)
 #   spread_m1, spread_recheck, spread_missing   make spread's figures (FAIL)
 #   set_ref             the results at "spec gmin" ran at 1e-18 (FAIL setting)
 #   set_lo_9 / set_lo_same   the check ran at ret_gmin / 9 or at ret_gmin itself (FAIL setting)
@@ -61,6 +62,12 @@ foreach {nm off want} [list over [expr {$bstep + 0.5}] FAIL at $bstep PASS] {
     set D $L; dict set D sweep bis low_fast drv1 [expr {[dict get $L sweep bis low_fast drv1] - $off/1000.0}]
     jcase bis_$nm $D $want "gmin: sweep bisection (method 2), point tt 27 C, level low, droop fast, state 1: *"
 }
+# every bisection of the results, e.g. the fast droop and restore (rfast): one moved past its step
+foreach k [dict keys [dict get $L sweep bis]] {
+    lassign [split $k _] l dr
+    set D $L; dict set D sweep bis $k drv0 [expr {[dict get $L sweep bis $k drv0] + ($bstep + 0.5)/1000.0}]
+    jcase bis_${k} $D FAIL "gmin: sweep bisection (method 2), point tt 27 C, level $l, droop $dr, state 0: *"
+}
 set D $L; dict set D sweep verify high 0 [expr {1 - [dict get $L sweep verify high 0]}]
 jcase verify $D FAIL "gmin: sweep closed-loop check at vdd, level high, state 0: *"
 # method 2 at a point where it has a lose run
@@ -102,11 +109,18 @@ foreach c [dict keys [dict get $L canary]] {
 # ---- make retention (CI corners)
 set rc [lindex [dict get $L retention corners] end]; set rt [dict get $L retention temp]
 set D $L; dict set D retention $rc m1 drv0 [expr {[dict get $L retention $rc m1 drv0] + ($fine + 0.5)/1000.0}]
-jcase ret_m1 $D FAIL "gmin: retention method 1, point $rc $rt C, level high, state 0: *"
+jcase ret_m1 $D FAIL "gmin: retention method m1, point $rc $rt C, level high, state 0: *"
 set D $L; dict set D retention $rc m2 drv1 [expr {[dict get $L retention $rc m2 drv1] - 0.0015}]
-jcase ret_m2 $D FAIL "gmin: retention method 2, point $rc $rt C, level high, state 1: *"
+jcase ret_m2 $D FAIL "gmin: retention method m2, point $rc $rt C, level high, state 1: *"
 set D $L; dict set D retention $rc m2 holdlong_kept1 [expr {1 - [dict get $L retention $rc m2 holdlong_kept1]}]
-jcase ret_hold $D FAIL "gmin: retention method 2 long hold, point $rc $rt C, state 1: *"
+jcase ret_hold $D FAIL "gmin: retention method m2 long hold, point $rc $rt C, state 1: *"
+# the fast restore (issue 17): its bisection and long hold
+if {[dict exists $L retention $rc m2f]} {
+    set D $L; dict set D retention $rc m2f drv0 [expr {[dict get $L retention $rc m2f drv0] + 0.0015}]
+    jcase ret_m2f $D FAIL "gmin: retention method m2f, point $rc $rt C, level high, state 0: *"
+    set D $L; dict set D retention $rc m2f holdlong_kept0 [expr {1 - [dict get $L retention $rc m2f holdlong_kept0]}]
+    jcase ret_hold_m2f $D FAIL "gmin: retention method m2f long hold, point $rc $rt C, state 0: *"
+} else { check 0 "make retention's results carry the fast restore (m2f) at $rc" }
 set D $L; dict set D retention $rc leak 0 iret_A [expr {[dict get $A retention $rc leak 0 iret_A] * (1 + $tol + 0.001)}]
 jcase ret_leak $D FAIL "gmin: retention leakage iret_A, point $rc $rt C, state 0: *"
 # ---- make spread

@@ -76,11 +76,11 @@ proc setdrv {resv c m s mv} {
     dict set R $c $m fail$s [expr {$nv - ($v - $f)}]
 }
 # the methods of a corner: m1, m2 (slow restore) and m2f (fast restore, issue 17); the vret rule's:
-# m1 and m2 (the fast restore's rule is printed, not enforced: it would move spec vret)
+# m1, m2 and m2f (vret must guard the fast restore too)
 set METHODS {m1 m2 m2f}
 proc cmax {res c} {
     set x ""
-    foreach m {m1 m2} { foreach s {0 1} { set v [dmv $res $c $m $s]; if {$x eq "" || $v > $x} { set x $v } } }
+    foreach m $::METHODS { foreach s {0 1} { set v [dmv $res $c $m $s]; if {$x eq "" || $v > $x} { set x $v } } }
     return $x
 }
 # shift every DRV (and failure) of a corner by d mV

@@ -4,6 +4,8 @@ Command: `make sweep` (= `tclsh scripts/sweep.tcl -out build/sweep -cell ret_msf
 `make sweep_commit` copies build/sweep/sweep.md here). Netlist: `build/cells/ret_msff/ret_msff.pex.spice` (cksum 1822455807). Plot: `build/sweep/drv.svg`.
 D opposite to the state; DRV = lowest supply that keeps it (mV). Hold level = CK high (the master loop holds,
 the standby level); other level = CK low (the slave loop holds).
+Solver: gmin 1e-24 S, abstol 1e-18 A (spec ret_gmin, ret_abstol) in every bench below; gate `tests/08_gmin.tcl`
+reruns them all at gmin 1e-25 (`make gmin_check`): no DRV moves by more than its resolution, no current by more than 0.5 %.
 
 Method 1 (m1): loop-cut stability (hold level: I1's gate cut; CK low: I4's gate cut), one ngspice session per level for
 all 15 points, supply from 600 mV down in 50 mV steps, then bisection to 1 mV. DC netlist: the R+C
@@ -17,23 +19,23 @@ assumed): the latch's preferred state, not retention.
 
 | point | m1 DRV0 | m1 DRV1 | imbalance | CK low DRV0 | CK low DRV1 | m2 state | m2 at +10.0 / -10.0 mV | m2 valid |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt -40 C | 117 | 122 | 5 | <=1 | 181 | hold-1 | kept / KEPT | no: drift -1828.2 / -2015.2 uV |
+| tt -40 C | 116 | 122 | 6 | <=1 | 181 | hold-1 | kept / KEPT | no: drift -1770.7 / -1948.8 uV |
 | tt 27 C | 93 | 98 | 5 | <=1 | 120 | hold-1 | kept / lost | yes |
 | tt 125 C | 157 | 156 | 1 | 142 | <=1 | hold-0 | kept / lost | yes |
-| ss -40 C | 164 | <=1 | 163 | <=1 | 217 | hold-0 | kept / KEPT | no: drift 1521.0 / 1551.8 uV |
-| ss 27 C | 147 | 147 | 0 | <=1 | 167 | hold-1 | kept / lost | no: drift 0.0 / -429.6 uV |
+| ss -40 C | 114 | 63 | 51 | <=1 | 207 | hold-0 | kept / KEPT | no: drift 1667.2 / 1830.9 uV |
+| ss 27 C | 147 | 147 | 0 | <=1 | 167 | hold-1 | kept / lost | no: drift 0.0 / -430.5 uV |
 | ss 125 C | <=1 | 245 | 244 | 207 | <=1 | hold-1 | kept / lost | yes |
-| ff -40 C | 87 | 98 | 11 | <=1 | 171 | hold-1 | kept / KEPT | no: drift -158.1 / -3925.1 uV |
+| ff -40 C | 87 | 98 | 11 | <=1 | 171 | hold-1 | kept / KEPT | no: drift -135.0 / -3902.1 uV |
 | ff 27 C | 77 | 91 | 14 | <=1 | 119 | hold-1 | kept / lost | yes |
 | ff 125 C | 149 | 145 | 4 | 123 | 155 | hold-0 | kept / lost | yes |
-| sf -40 C | 359 | 357 | 2 | 366 | 230 | hold-0 | kept / KEPT | no: drift 4847.5 / 11730.1 uV |
+| sf -40 C | 359 | 357 | 2 | 366 | 135 | hold-0 | kept / KEPT | no: drift 4857.5 / 11788.1 uV |
 | sf 27 C | 307 | 278 | 29 | 322 | 123 | hold-0 | kept / lost | yes |
 | sf 125 C | 240 | 259 | 19 | 265 | 126 | hold-1 | kept / lost | yes |
-| fs -40 C | 203 | 196 | 7 | <=1 | 217 | hold-0 | kept / KEPT | no: drift 2185.1 / 7359.0 uV |
+| fs -40 C | 203 | 196 | 7 | <=1 | 217 | hold-0 | kept / KEPT | no: drift 2175.7 / 7375.0 uV |
 | fs 27 C | 262 | 252 | 10 | <=1 | 273 | hold-0 | kept / lost | yes |
 | fs 125 C | 346 | 328 | 18 | 80 | 352 | hold-0 | kept / lost | yes |
 
-Worst point (hold level, worst state): 359.0 mV at sf -40 C DRV0. Largest imbalance at tt -40/125 C: 5.0 mV (tt -40 C).
+Worst point (hold level, worst state): 359.0 mV at sf -40 C DRV0. Largest imbalance at tt -40/125 C: 6.0 mV (tt -40 C).
 
 ## tt 27 C: both clock levels, both droop rates, both restores (method 2 bisection)
 
@@ -59,24 +61,24 @@ VRET = worst hold-level DRV + 100 mV rounded up to 50 mV. Power = current x supp
 
 | point | VRET | state 0 at 1.8 V | state 1 at 1.8 V | state 0 at VRET | state 1 at VRET |
 | --- | --- | --- | --- | --- | --- |
-| tt -40 C | 250 mV | 13.4 pW | 22.8 pW | 2.86 aW | 8.06 aW |
-| tt 27 C | 200 mV | 13.6 pW | 23.3 pW | 4.72 fW | 7.71 fW |
+| tt -40 C | 250 mV | 13.4 pW | 22.8 pW | 7.46 aW | 11.5 aW |
+| tt 27 C | 200 mV | 13.6 pW | 23.3 pW | 4.71 fW | 7.71 fW |
 | tt 125 C | 300 mV | 369 pW | 399 pW | 36.7 pW | 39.4 pW |
-| ss -40 C | 300 mV | 13.9 pW | 25.8 pW | 31.5 aW | 31.1 aW |
-| ss 27 C | 250 mV | 14.0 pW | 25.9 pW | 2.04 fW | 3.41 fW |
+| ss -40 C | 250 mV | 13.9 pW | 25.8 pW | 7.07 aW | 4.43 aW |
+| ss 27 C | 250 mV | 14.0 pW | 25.9 pW | 2.05 fW | 3.42 fW |
 | ss 125 C | 350 mV | 201 pW | 238 pW | 34.7 pW | 37.2 pW |
-| ff -40 C | 200 mV | 13.1 pW | 19.7 pW | 52.7 aW | 89.6 aW |
+| ff -40 C | 200 mV | 13.1 pW | 19.7 pW | 52.9 aW | 87.5 aW |
 | ff 27 C | 200 mV | 16.6 pW | 24.3 pW | 36.0 fW | 59.8 fW |
 | ff 125 C | 250 mV | 3.33 nW | 2.40 nW | 78.9 pW | 94.0 pW |
-| sf -40 C | 500 mV | 13.4 pW | 22.8 pW | 730 aW | 1.08 fW |
+| sf -40 C | 500 mV | 13.4 pW | 22.8 pW | 735 aW | 1.09 fW |
 | sf 27 C | 450 mV | 17.5 pW | 28.7 pW | 222 fW | 318 fW |
 | sf 125 C | 400 mV | 731 pW | 953 pW | 69.4 pW | 83.0 pW |
-| fs -40 C | 350 mV | 13.4 pW | 22.8 pW | 14.8 aW | 54.4 aW |
+| fs -40 C | 350 mV | 13.4 pW | 22.8 pW | 8.59 aW | 40.6 aW |
 | fs 27 C | 400 mV | 15.3 pW | 26.1 pW | 128 fW | 245 fW |
 | fs 125 C | 450 mV | 2.41 nW | 2.82 nW | 246 pW | 324 pW |
 
-At spec vret 0.25 V, 27 C, state 0 / 1: tt 6.36 fW / 10.6 fW; ss 2.04 fW / 3.41 fW (gate 08_sweep compares them and the 1.8 V values with
+At spec vret 0.30 V, 27 C, state 0 / 1: tt 8.22 fW / 13.8 fW; ss 2.47 fW / 4.27 fW (gate 08_sweep compares them and the 1.8 V values with
 `make retention`'s closed-loop DC continuation, within 5 %, spec sweep_leak_xc_rel).
 
 Cost: 82 ngspice runs (method 1: 2 sessions + 1 reference, tt 27 C bisections: 42, closed-loop check: 2, method-2 checks: 30, leakage: 5).
-Run time: 294 s with JOBS=2 (printed only: gate 08_sweep compares every other line).
+Run time: 181 s with JOBS=6 (printed only: gate 08_sweep compares every other line).
