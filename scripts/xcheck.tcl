@@ -51,6 +51,8 @@
 #   arc kinds / edges  Q rising_edge from CK, D setup_rising/hold_rising, ff clocked_on CK.
 #
 # Use: source after scripts/verif_util.tcl and scripts/libread.tcl; xc::run LIB NETLIST OUTDIR FAMILIES
+# (xc::simulate, then the verdict xc::judge LIB M FAMILIES: gate 07's, also fed damaged copies by
+# tests/12_damage_xcheck.tcl)
 # Run alone: tclsh scripts/xcheck.tcl [-lib L] [-families "delay energy cap capac leak sh mid mpw leakret"]
 if {![info exists ::REPO]} { set ::REPO [file dirname [file dirname [file normalize [info script]]]] }
 source [file join $::REPO spec.tcl]
@@ -69,8 +71,11 @@ namespace eval xc {
         energy_qd_rel [spec::get xc_energy_qd_rel] energy_qd_abs [spec::get xc_energy_qd_abs] \
         cap_ac_rel [spec::get xc_cap_ac_rel] mpw_short [spec::get xc_mpw_short]]
     variable results [dict create]
+    variable quiet 0   ;# xc::judge ... quiet: the evaluation's notes are not printed
     variable scans [dict create]   ;# scan id -> what its deck holds (sh, mid, mpw)
 }
+
+proc xc::say {msg} { if {!$xc::quiet} { puts $msg } }
 
 # ---------------------------------------------------------------------------------------------
 # Liberty access
@@ -335,6 +340,7 @@ proc xc::eval_delay {m} {
             }
             set ld [xc::arc $arcd $slew $load]
             set lt [xc::arc $arct $slew $load]
+            dict set xc::results ${n}_point_$ev [list $slew $load]
             dict set xc::results ${n}_$arcd [list $d $ld]
             dict set xc::results ${n}_$arct [list $tr $lt]
             set where [format "%s, CK slew %.4g ns (pin %.4g), load %.4g pF" $n $slew $cks $load]
@@ -388,6 +394,9 @@ proc xc::eval_energy {m} {
         set where [format "%s, CK slew %.4g ns, load %.4g pF" $n $slew $load]
         # CK pin energy with Q still, measured on this bench (mean of D = Q = 0 and 1)
         set eck [expr {($E(ck1)+$E(ck0))/2}]
+        dict set xc::results energy_${n}_ck [list $eck [expr {($E(ckf1)+$E(ckf0))/2}]]
+        dict set xc::results energy_${n}_point [list $slew $load]
+        dict set xc::results energy_${n}_d [list $E(dr) $E(df)]
         xc::check_band xc_energy_${n}_ck_rise $eck $ckr $rel $abs pJ "CK.rise_power, Q still (mean D=Q=0/1: [format %.4g/%.4g $E(ck0) $E(ck1)]); $where"
         xc::check_band xc_energy_${n}_ck_fall [expr {($E(ckf1)+$E(ckf0))/2}] $ckf $rel $abs pJ "CK.fall_power (mean Q=0/1: [format %.4g/%.4g $E(ckf0) $E(ckf1)]); $where"
         # Q internal power PER EDGE (the Liberty's Q power excludes the CK pin part): the Q-toggling
@@ -476,6 +485,8 @@ proc xc::eval_cap {m} {
             set Crc(${n}_$e) [expr {[dict get $m ${n}_$e]*$k}]
             # charge through R (0 V ammeter in series): integral of i / vdd -> pF
             set Cq(${n}_$e) [expr {abs([dict get $m ${n}_c$e])/$vdd*1e12}]
+            dict set xc::results cap_q_${n}_$e $Cq(${n}_$e)
+            dict set xc::results cap_rc_${n}_$e $Crc(${n}_$e)
         }
     }
     foreach e {r f} {
@@ -807,6 +818,7 @@ proc xc::eval_leak {lastT opraw} {
     set sum 0.0
     foreach st [xc::states] { lassign $st ck d iq; set sum [expr {$sum + [dict get $xc::results leak_[join [list [expr {$ck ? "CK" : "!CK"}] [expr {$d ? "D" : "!D"}] [expr {$iq ? "IQ" : "!IQ"}]] &]]}] }
     variable CELL
+    dict set xc::results leak_cell [expr {$sum/8}]
     xc::check_band xc_leak_cell [expr {$sum/8}] [lr::attr $CELL cell_leakage_power] [dict get $tol leak_rel] [dict get $tol leak_abs] nW "mean of the 8 states"
 }
 
@@ -883,7 +895,7 @@ proc xc::eval_leakret {M resfile} {
     set vdd [spec::get vdd]; set vr [spec::get vret]
     set rel [dict get $tol leakret_rel]
     if {[catch {xc::ret_results_load $resfile} R]} { check 0 $R; return }
-    puts "  retention results: $resfile"
+    xc::say "  retention results: $resfile"
     check [expr {[dict exists $R vret] && abs([dict get $R vret] - $vr) < 1e-9}] "retention results are at spec vret = $vr V ([expr {[dict exists $R vret] ? [dict get $R vret] : "none"}])"
     check [expr {[dict exists $R temp] && [dict get $R temp] == [spec::get ci_temp]}] "retention results at ci_temp [spec::get ci_temp] C"
     if {[info exists xc::netlist_now] && [dict exists $R netlist_cksum]} {
@@ -908,6 +920,7 @@ proc xc::eval_leakret {M resfile} {
             # at least Q and the two storage pairs (master N1/N2, slave) at a logic level: never a vacuous check
             check [expr {$nl >= 5 && [llength $bad] == 0}] "leakret $c state $s: op keeps the written state ($nl logic nodes checked[expr {[llength $bad] ? ", wrong: [join [lrange $bad 0 4] { }]" : ""}])"
             set p($c,$s) [expr {-[dict get $op i(vp_r$s)]*$vr}]
+            dict set xc::results leakret_${c}_$s $p($c,$s)
             if {![dict exists $R $c leak $s pret_W]} { check 0 "retention results: no $c leak $s pret_W"; set b($c,$s) ""; continue }
             set b($c,$s) [dict get $R $c leak $s pret_W]
             set err [expr {$b($c,$s) - $p($c,$s)}]
@@ -1146,7 +1159,7 @@ proc xc::eval_sh {id m} {
     set lim [xc::band $lib]
     set p [xc::p10 $rows]
     set cl [expr {$xc::cliff ne "" ? [format " (a cliff between %.4f and %.4f ns: their middle)" {*}$xc::cliff] : ""}]
-    puts "  $key: Liberty [format %.4f $lib] ns; scan offset ps : push-out (or FAIL):[xc::curve_txt $rows]"
+    xc::say "  $key: Liberty [format %.4f $lib] ns; scan offset ps : push-out (or FAIL):[xc::curve_txt $rows]"
     if {$kind eq "grid"} {
         set bad 0; set lastfail ""
         foreach r $rows { lassign $r x pass; if {$x >= $lib - 1e-9 && !$pass} { incr bad }; if {$x < $lib - 1e-9 && !$pass} { set lastfail $x } }
@@ -1198,7 +1211,7 @@ proc xc::eval_mpw {level slew inst m} {
     foreach nv {1 0} {
         lassign [xc::curve $m $inst $nv] refok d0 rows
         if {![check $refok "$key D=$nv: reference pulse ([format %.3f [expr {$slew/0.8 + 2.0}]] ns) passes"]} return
-        puts "  $key D=$nv: Liberty [format %.4f $v] ns; scan width ps : push-out (or FAIL):[xc::curve_txt $rows]"
+        xc::say "  $key D=$nv: Liberty [format %.4f $v] ns; scan width ps : push-out (or FAIL):[xc::curve_txt $rows]"
         # works at the Liberty's width: the widest scanned pulse within the resim band above it (5 %
         # or 2 ps, the tolerance of every other comparison with another bench: at a capture cliff
         # two benches differ by a ps); whether the pulse of exactly that width works is printed
@@ -1248,7 +1261,7 @@ proc xc::eval_mpw {level slew inst m} {
     }
     if {$hit eq ""} {
         # only a copy judged on another copy's scan (tests/12): gate 07's scan holds xc_mpw_short x value
-        puts [format "  %s: no pulse scanned at or above %.4f ns: the short-pulse check is not judged on this scan" $key $ws]
+        xc::say [format "  %s: no pulse scanned at or above %.4f ns: the short-pulse check is not judged on this scan" $key $ws]
         return
     }
     check $anybad [format "%s: a pulse of %.4f ns (%g x Liberty, or the next scanned above) fails or pushes CK->Q out by more than %g %%" $key $hit [dict get $tol mpw_short] [expr {100*[spec::get char_degrade]}]]
@@ -1522,13 +1535,46 @@ proc xc::evaluate {lib M families} {
             "info: min_pulse_width entries the Liberty marks as bounds (high: [dict get $b high]; low: [dict get $b low])"
     }
 }
+# The verdict of gate 07 on one Liberty and one set of measurements (xc::simulate's dict): every
+# check of xc::evaluate, collected. Returns dict ok (1 when no check failed), why (the failed checks'
+# messages, each naming its entry, scenario, point or state). Gate 07 and tests/12_damage_xcheck
+# both call it: the damage test feeds it damaged Liberty copies and damaged retention results with
+# the gate's own measurements. quiet: the passing checks and the figures are not printed. resfile:
+# the retention bench's results judged by the leakret family (default xc::ret_results). A Tcl error
+# in the evaluation is thrown (a test error, never a verdict).
+proc xc::judge {lib M families {quiet 0} {resfile ""}} {
+    set n0 [llength $::T_FAILS]
+    set xc::results [dict create]
+    set xc::interp {}
+    set keep $xc::ret_results
+    if {$resfile ne ""} { set xc::ret_results $resfile }
+    if {$quiet} {
+        rename ::check ::xc_check_loud; rename ::figure ::xc_figure_loud
+        proc ::figure {args} {}
+        proc ::check {cond msg} { if {!$cond} { lappend ::T_FAILS $msg }; return $cond }
+        set xc::quiet 1
+    }
+    set rc [catch {xc::evaluate $lib $M $families} err opts]
+    if {$quiet} {
+        set xc::quiet 0
+        rename ::check {}; rename ::figure {}
+        rename ::xc_check_loud ::check; rename ::xc_figure_loud ::figure
+    }
+    set xc::ret_results $keep
+    set why [lrange $::T_FAILS $n0 end]
+    set ::T_FAILS [lrange $::T_FAILS 0 [expr {$n0-1}]]
+    if {$rc} { return -options $opts $err }
+    return [dict create ok [expr {![llength $why]}] why $why]
+}
 proc xc::run {lib netlist out families {corner tt}} {
     # snapshot: a Liberty rewritten by a concurrent `make lib` cannot change under the run
     file mkdir $out
     file copy -force $lib [file join $out checked.lib]
     set lib [file join $out checked.lib]
     set M [xc::simulate $lib $netlist $out $families $corner]
-    xc::evaluate $lib $M $families
+    set j [xc::judge $lib $M $families]
+    # the judge's failures are the gate's (each was printed as a BAD line)
+    foreach w [dict get $j why] { lappend ::T_FAILS $w }
     return $M
 }
 

@@ -30,6 +30,9 @@
 #   arc kinds / edges   rising_edge, setup_rising, hold_rising, ff clocked_on CK
 # One run folder per ngspice deck (build/xcheck/tt/<family>/<deck>/), one thread each, 2 at a time;
 # a deck already simulated with the same text, netlist and models is taken from build/xcheck/cache.
+# The verdict is one proc, xc::judge (every check of xc::evaluate on the Liberty and the measurements),
+# which tests/12_damage_xcheck.tcl feeds the gate's measurements with one Liberty entry (or one
+# retention figure) changed: each case must fail naming that entry alone, or pass just inside.
 # Checked Liberty: the committed lib/<lib_name>__tt_027C_1v80.lib (built by `make lib`, committed by
 # `make lib_commit`). Damage cases: tests/12_damage_xcheck.tcl.
 # Run: tclsh tests/07_crosscheck.tcl   (ESTRAY_ALLOW_CDL=1 for a development run on the CDL)

@@ -16,14 +16,28 @@
 #   power CK     rise+fall_power    rise <-> fall             rise = a CK edge where Q toggles
 #   power D      rise+fall_power    rise <-> fall             D edges with CK high (master closed)
 #   power Q      rise+fall_power    rise <-> fall             the CK pin part not excluded
-# A case counts as caught only when every check it names fails, and only if those checks PASS on
-# the undamaged copy (else it is "unproven" and fails the test). Where the Liberty's own rise/fall
+# A case counts as caught only when every check it names fails, no check of another entry type fails
+# (the damaged type alone: issue 19), and only if the named checks PASS on the undamaged copy (else
+# it is "unproven" and fails the test). Every verdict is gate 07's own judge (xc::judge) on the
+# gate's measurements (simulated once; build/xcheck/cache). Where the Liberty's own rise/fall
 # (or state) difference is below twice the check's band, a swap is no defect by nature: the case
 # says so with the figure and is not counted. The undamaged copy must pass every check.
 # Leakage at the retention supply (xc::eval_leakret, not a Liberty entry): copies of the retention
 # bench's results (build/retention/run/results.tcl) with every pret_W doubled (ret_double), halved
 # (ret_half), scaled just past the band (ret_out_hi/lo) or the states exchanged (ret_swap), caught by
 # the vret leakage comparison (ret_swap also by the order); scaled just inside (ret_in_hi/lo) passes.
+# One entry alone (issue 19): one number of the Liberty moved to just past (must FAIL naming that
+# entry's checks alone) and just inside (must PASS) the edge its checks allow, up and down, the
+# edge stated here from the measurements and the bands: Q cell_rise, cell_fall, rise_ and
+# fall_transition at the report point (resim 5 % / 2 ps), cell_rise at the table corner 1.5 ns /
+# 0.1 pF (8 %), fall_transition at 0.01 ns / 0.5 fF (10 %), the table points weighing most in the
+# inverter-driven benches' lookups (b1 cell_rise 15 %, b2 fall_transition 20 %), setup and hold
+# rise/fall at the first grid point (push-out 5 % / 2 ps and the Q-correct criterion), the first
+# min_pulse_width entry high and low (push-out, works at the Liberty width, short pulse), D
+# capacitance (AC 8 %, charge 10 %), CK fall_capacitance (and RC time 30 %), one leakage state and
+# cell_leakage_power (10 %), CK rise_power and D fall_power (10 % / 0.5 fJ), Q rise_ and fall_power
+# (4 % / 0.3 fJ and their difference 25 %); and the retention bench's leakage at vret of one corner
+# and state (5 % of the op value), the other three unchanged.
 # An evaluation error, a missing simulation or a failed measurement is a TEST ERROR (never a catch).
 # Run: tclsh tests/12_damage_xcheck.tcl     (folder build/xcheck/damage/run_<pid>/)
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
@@ -119,11 +133,10 @@ if {!$simok} {
 }
 set M [dict remove $MA leakret]
 puts "---- Liberty copy: good (undamaged)"
-set n0 [llength $::T_FAILS]
-set xc::results [dict create]
-if {[catch {xc::evaluate $out/good.lib $M $FAMS} err]} { lappend ::T_FAILS "evaluation error (good): $err" }
-set GOODFAILS [lrange $::T_FAILS $n0 end]
-set ::T_FAILS [lrange $::T_FAILS 0 [expr {$n0-1}]]
+# every verdict below is gate 07's own (xc::judge: the checks of xc::evaluate, collected) on the
+# gate's measurements M with one input changed
+proc xjudge {lib} { xc::judge $lib $::M $::FAMS 1 }
+if {[catch {xjudge $out/good.lib} j]} { set GOODFAILS [list "evaluation error (good): $j"] } else { set GOODFAILS [dict get $j why] }
 set RG $xc::results
 
 # ---- the damaged copies ----------------------------------------------------------------------
@@ -266,7 +279,21 @@ case qpow_state "power Q" "wrong state (CK pin part not excluded)" [tmap $t1 [ip
 set toolerr {{^measurement \S+ failed$} {^energy \S+ failed$} {^cap measurement} {^cap AC measurement} {rawfile missing}
              {wrote no rawfile} {^ngspice \S+ ran} {not simulated} {^evaluation error} {missing \(make }
              {^leak(ret)? \S+ state .*: op (keeps|equals|Q = )} {reference \(D 1.5 ns from the edge\) passes}
-             {reference pulse} {^cap AC \S+: (every bias|one operating|the two halves|C\(V\))} {^energy bench dh}}
+             {reference pulse} {^cap AC \S+: (every bias|one operating|the two halves|C\(V\))} {^energy bench dh} {^TEST ERROR}}
+# the checks of each entry type (issue 19: a damaged type must fail its own checks and no other's)
+set TYPECHK [dict create \
+    delay        {{^xc_(resim_)?(r1|r2|r3|b1|b2)_cell_(rise|fall): } {^(r1|r2|r3|b1|b2) order cell_rise } {^Q arc from CK is rising_edge$} {^delay comparison: }} \
+    transition   {{^xc_(resim_)?(r1|r2|r3|b1|b2)_(rise|fall)_transition: } {^(r1|r2|r3|b1|b2) order rise_transition }} \
+    setup        {{^(xc_)?(mid_)?setup_}} \
+    hold         {{^(xc_)?(mid_)?hold_}} \
+    setup+hold   {{^(xc_)?(mid_)?(setup|hold)_}} \
+    mpw          {{^(xc_)?mpw_}} \
+    capacitance  {{^xc_cap_(CK|D)_} {D capacitance is the}} \
+    leakage      {{^xc_leak_}} \
+    {power CK}   {{^xc_energy_\S+_ck_(rise|fall): }} \
+    {power D}    {{^xc_energy_\S+_d_(rise|fall): } {^D (rise|fall)_power is the CK-low case}} \
+    {power Q}    {{^xc_energy_\S+_q_(rise|fall|rise_minus_fall): }} \
+    {leakage at vret} {{^leakret }}]
 set nerr 0; set ncaught 0; set nmiss 0; set ninv 0; set TABLE {}
 proc judge {c type kind fails need vis why} {
     global toolerr nerr ncaught nmiss ninv GOODFAILS TABLE
@@ -291,7 +318,14 @@ proc judge {c type kind fails need vis why} {
         set hit [lsearch -regexp -inline $fails $re]
         if {$hit eq ""} { lappend miss $re } else { lappend by $hit }
     }
-    figure xc_damage_${c}_named_checks_failed [llength $by] checks [format "%d named; %d checks failed in all" [llength $need] [llength $fails]]
+    # a check of another entry type failed too: the damage is not caught by its own entry alone
+    set stray {}
+    foreach m $fails {
+        set own 0
+        foreach re [dict get $::TYPECHK $type] { if {[regexp -- $re $m]} { set own 1; break } }
+        if {!$own} { lappend stray $m }
+    }
+    figure xc_damage_${c}_named_checks_failed [llength $by] checks [format "%d named; %d checks failed in all, %d of another entry type" [llength $need] [llength $fails] [llength $stray]]
     if {[llength $pre]} {
         incr nmiss
         check 0 "damage '$c' unproven: its named check(s) /[join $pre {/, /}]/ already fail on the undamaged copy"
@@ -300,6 +334,10 @@ proc judge {c type kind fails need vis why} {
         incr nmiss
         check 0 "damage '$c' NOT caught by its named check(s) /[join $miss {/, /}]/ (failed instead: [join [lrange $fails 0 2] { | }])"
         lappend TABLE [list $type $kind "NOT CAUGHT" [join $miss " "]]
+    } elseif {[llength $stray]} {
+        incr nmiss
+        check 0 "damage '$c' ($type) not caught by its own entry type alone: [llength $stray] check(s) of another type failed too: [join [lrange $stray 0 2] { | }]"
+        lappend TABLE [list $type $kind "NOT ALONE" [regsub {:.*$} [lindex $stray 0] {}]]
     } else {
         incr ncaught
         check 1 "damage '$c' caught by its named check(s): [lindex $by 0][if {[llength $by] > 1} { string cat " (+[expr {[llength $by]-1}] more)" }]"
@@ -311,27 +349,300 @@ proc judge {c type kind fails need vis why} {
 figure xc_damage_good_flags [llength $GOODFAILS] checks "0 (no false alarm)"
 foreach m $GOODFAILS { puts "  undamaged copy fails: $m" }
 check [expr {[llength $GOODFAILS] == 0}] "undamaged copy passes the comparison[expr {[llength $GOODFAILS] ? ": [lindex $GOODFAILS 0]" : ""}]"
-# evaluate each damaged copy quietly (its failures are collected, its passes not printed)
-rename ::check ::check_loud; rename ::figure ::figure_loud
-proc ::figure {args} {}
-proc ::check {cond msg} { if {!$cond} { lappend ::T_FAILS $msg }; return $cond }
-set quiet_puts {}
+# evaluate each damaged copy quietly (gate 07's judge: its failures are collected, its passes not printed)
 foreach cs $CASES {
     lassign $cs c type kind t need vis why
     vu::write $out/$c.lib $t
-    set n0 [llength $::T_FAILS]
-    if {$t eq $txt} { lappend ::T_FAILS "TEST ERROR: damaged copy $c equals the Liberty" }
-    if {[catch {xc::evaluate $out/$c.lib $M $FAMS} err]} { lappend ::T_FAILS "evaluation error ($c): $err" }
-    set caught [lrange $::T_FAILS $n0 end]
-    set ::T_FAILS [lrange $::T_FAILS 0 [expr {$n0-1}]]
-    rename ::check ::check_q; rename ::figure ::figure_q; rename ::check_loud ::check; rename ::figure_loud ::figure
+    set caught {}
+    if {$t eq $txt} { lappend caught "TEST ERROR: damaged copy $c equals the Liberty" }
+    if {[catch {xjudge $out/$c.lib} j]} { lappend caught "evaluation error ($c): $j" } else { lappend caught {*}[dict get $j why] }
     puts "---- Liberty copy: $c ($type, $kind)"
     judge $c $type $kind $caught $need $vis $why
-    rename ::check ::check_loud; rename ::figure ::figure_loud; rename ::check_q ::check; rename ::figure_q ::figure
 }
-rename ::check ::check_q; rename ::figure ::figure_q; rename ::check_loud ::check; rename ::figure_loud ::figure
+
+# ---- one entry alone, just past and just inside its band on each side (issue 19) --------------
+# One number of the Liberty (a table point that a check looks up exactly, or an attribute) is moved
+# to just past the edge of what its checks allow, up and down: gate 07's judge must fail naming a
+# check of that entry and no other (judge_case: every reason names one of the entry's checks);
+# moved to just inside, the judge must pass. The edges are stated here from the undamaged run's
+# measurements (xc::results) and the bands of xc::tol / spec: a check passes while |measured -
+# Liberty| <= max(rel x |Liberty|, abs). A check that interpolates between table points moves with
+# the entry by its weight, read through the gate's lookup on a copy with the entry moved a little.
+# The entry's edge is where the first of its checks stops passing (bisection on the rule as stated
+# here, never on the judge); just past / just inside = the edge +- 2 % of that check's band.
+set NE 0
+proc terr1 {msg} { incr ::nerr; check 0 "TEST ERROR: $msg" }
+# position {first last} of the number at row i, column j of table group g inside span
+proc tpos {txt span g i j} {
+    lassign $span a b
+    set k [string first "$g (" $txt $a]
+    if {$k < 0 || $k > $b} { error "no $g in span" }
+    lassign [gspan $txt $k] ga gb
+    set v [string first "values" $txt $ga]
+    set e [string first ";" $txt $v]
+    set r [lindex [regexp -all -indices -inline {"[^"]*"} [string range $txt $v $e]] $i]
+    if {$r eq ""} { error "$g: no row $i" }
+    set r0 [expr {$v + [lindex $r 0]}]
+    set n [lindex [regexp -all -indices -inline {[-+0-9.eE]+} [string range $txt $r0 [expr {$v + [lindex $r 1]}]]] $j]
+    if {$n eq ""} { error "$g: no column $j in row $i" }
+    list [expr {$r0 + [lindex $n 0]}] [expr {$r0 + [lindex $n 1]}]
+}
+# position of attribute NAME's number inside span; of the leakage value of state W
+proc apos {txt span name} {
+    lassign $span a b
+    if {![regexp -indices -start $a "\\m$name : (\[-+0-9.eE\]+);" $txt all num] || [lindex $num 1] > $b} { error "no $name in span" }
+    return $num
+}
+proc lpos {txt w} {
+    lassign [cellspan $txt] a b
+    if {![regexp -indices -start $a "when : \"$w\";\\s*value : (\[-+0-9.eE\]+);" $txt all num] || [lindex $num 1] > $b} { error "no leakage state $w" }
+    return $num
+}
+# {row column} of the table entry at the lookup point vals (dict variable -> value), by the reader
+proc tij {grp name vals} {
+    set t [xc::tab $grp $name]
+    set i [lsearch -exact -real [dict get $t idx1] [dict get $vals [dict get $t var1]]]
+    if {$i < 0} { error "$name: [dict get $vals [dict get $t var1]] is not an index_1 value" }
+    if {[dict get $t var2] eq "" || [llength [dict get $t idx2]] <= 1} { return [list 0 $i] }
+    set j [lsearch -exact -real [dict get $t idx2] [dict get $vals [dict get $t var2]]]
+    if {$j < 0} { error "$name: [dict get $vals [dict get $t var2]] is not an index_2 value" }
+    list $i $j
+}
+# the rules (check names) that fail at entry value L. R: {name base weight measured rel abs} for a
+# band, {name scan lambda rel abs} for a criterion on the scan's rows (lambda {L} -> 1 when met;
+# rel/abs: the band that sets its step, for the 2 % margin)
+proc rfail {R L L0} {
+    set out {}
+    foreach r $R {
+        if {[lindex $r 1] eq "scan"} {
+            if {![apply [lindex $r 2] $L]} { lappend out [lindex $r 0] }
+            continue
+        }
+        lassign $r nm b w m rel abs
+        set v [expr {$b + $w*($L - $L0)}]
+        if {abs($m - $v) > max($rel*abs($v), $abs)} { lappend out $nm }
+    }
+    return $out
+}
+# rows {x pass push-out} of the gate's own scans: setup/hold grid scan of (type, what, ds, cs); the
+# min_pulse_width scan of (level, slew) for data value nv (xc::curve reads the scan's measurements)
+proc sh_rows {ty wh ds cs} {
+    dict for {id S} [dict get $::M scanmeta] {
+        if {[dict get $S kind] eq "grid" && [dict get $S type] eq $ty && [dict get $S what] eq $wh && [dict get $S dslew] == $ds && [dict get $S ckslew] == $cs} {
+            return [lindex [xc::curve [dict get $::M scans $id] [dict get $S inst]] 2]
+        }
+    }
+    error "no grid scan of $ty $wh $ds $cs"
+}
+proc mpw_rows {level slew nv} {
+    dict for {id S} [dict get $::M scanmeta] {
+        if {[dict get $S kind] eq "mpw" && [dict get $S level] eq $level && [dict get $S slew] == $slew && [dict get $S nv] == $nv} {
+            return [lindex [xc::curve [dict get $::M scans $id] [dict get $S inst] $nv] 2]
+        }
+    }
+    error "no min_pulse_width scan of $level $slew D=$nv"
+}
+# ename: case name; what: the entry in words; pos: the number's position in the Liberty text;
+# rules: {check-name lookup-script measured rel abs} for every check that may look the entry up;
+# more: globs of further checks of the same entry that may fail with it (not band checks)
+# minw: the weight at least one check must give the entry (1: a check looks it up exactly; a
+# table point weighed into an interpolated lookup: that weight)
+proc entry_cases {ename what pos rules {more {}} {minw 1.0}} {
+    global txt out
+    set L0 [string range $txt {*}$pos]
+    if {![string is double -strict $L0]} { terr1 "$ename: '$L0' at the entry's position is not a number"; return }
+    incr ::NE
+    xc::load_lib $out/good.lib
+    set base [lmap r $rules { expr {[lindex $r 1] eq "scan" ? 0 : [uplevel #0 [lindex $r 1]]} }]
+    set h [expr {max(abs($L0)*1e-3, 1e-7)}]
+    vu::write $out/w_$ename.lib [string replace $txt {*}$pos [format %.12g [expr {$L0 + $h}]]]
+    xc::load_lib $out/w_$ename.lib
+    set R {}; set exact 0
+    foreach r $rules b $base {
+        lassign $r nm look m rel abs
+        if {$look eq "scan"} { lappend R $r; continue }
+        set w [expr {([uplevel #0 $look] - $b)/$h}]
+        if {abs($w - 1.0) < 1e-6 || ($minw < 1.0 && abs($w) >= $minw)} { incr exact }
+        if {abs($w) > 1e-6} { lappend R [list $nm $b $w $m $rel $abs] }
+    }
+    xc::load_lib $out/good.lib
+    if {!$exact} { terr1 "$ename: no check looks this entry up [expr {$minw < 1.0 ? "with weight >= $minw" : "exactly"}] (weights [lmap r $R {format %.3g [lindex $r 2]}])"; return }
+    if {[llength [rfail $R $L0 $L0]]} { terr1 "$ename: the undamaged value already fails [rfail $R $L0 $L0]"; return }
+    puts "---- entry $ename: $what = [format %.6g $L0]; its checks: [join [lmap r $R { expr {[lindex $r 1] eq "scan" ? "[lindex $r 0] (scan criterion)" : [format "%s (weight %.3g, measured %.6g, band %g / %g)" [lindex $r 0] [lindex $r 2] [lindex $r 3] [lindex $r 4] [lindex $r 5]]} }] {; }]"
+    # a band rule's check prints "NAME: ..."; a scan rule's name is the glob of its message
+    set also [concat [lmap r $R { expr {[lindex $r 1] eq "scan" ? [lindex $r 0] : "[lindex $r 0]: *"} }] $more]
+    foreach {dir s} {up 1 down -1} {
+        # bracket, then bisect the distance from L0 to the edge on this side
+        set ok 0.0; set d [expr {max(abs($L0), 1e-3)*1e-3}]
+        while {![llength [rfail $R [expr {$L0 + $s*$d}] $L0]]} {
+            set ok $d; set d [expr {2*$d}]
+            if {$d > 1e3*max(abs($L0), 1.0)} { terr1 "$ename $dir: no edge"; return }
+        }
+        set bad $d
+        for {set k 0} {$k < 100} {incr k} {
+            set mid [expr {($ok + $bad)/2}]
+            if {[llength [rfail $R [expr {$L0 + $s*$mid}] $L0]]} { set bad $mid } else { set ok $mid }
+        }
+        set bind [lindex [rfail $R [expr {$L0 + $s*$bad}] $L0] 0]
+        set r [lindex $R [lsearch -exact -index 0 $R $bind]]
+        if {[lindex $r 1] eq "scan"} {
+            lassign $r nm - - rel abs
+            set m "scan"; set ve [expr {$L0 + $s*$ok}]; set w 1.0
+        } else { lassign $r nm b w m rel abs; set ve [expr {$b + $w*$s*$ok}] }
+        set dl [expr {0.02*max($rel*abs($ve), $abs)/abs($w)}]
+        set Lp [expr {$L0 + $s*($ok + $dl)}]; set Li [expr {$L0 + $s*($ok - $dl)}]
+        if {![llength [rfail $R $Lp $L0]] || [llength [rfail $R $Li $L0]]} { terr1 "$ename $dir: past/inside not on their sides"; continue }
+        foreach {kind L want} [list past $Lp FAIL inside $Li PASS] {
+            set c ${ename}_${dir}_$kind
+            vu::write $out/$c.lib [string replace $txt {*}$pos [format %.12g $L]]
+            puts "case $c: $what [format %.6g $L0] -> [format %.9g $L] (edge [format %.9g [expr {$L0 + $s*$ok}]], set by $bind: measured [expr {$m eq "scan" ? "scan rows" : [format %.6g $m]}], band [format %.4g [expr {max($rel*abs($ve), $abs)}]]; [expr {$want eq "FAIL" ? "2 % of it past" : "2 % of it inside"}])"
+            judge_case $c xjudge $out/$c.lib $want [expr {$m eq "scan" ? $bind : "$bind: *"}] $also
+        }
+    }
+}
+xc::load_lib $out/good.lib
+set tl $xc::tol
+set s0 [spec::get report_slew]; set c0 [spec::get report_load]
+# CK->Q tables: every scenario's check looks its point up (r1 report point, r2/r3 table corners,
+# b1/b2 at the measured pin slew and load); an entry moves the ones whose point it weighs
+proc arc_rules {what} {
+    set ev [expr {$what in {cell_rise rise_transition} ? "qr" : "qf"}]
+    set dk [expr {[string match cell_* $what] ? "delay" : "tran"}]
+    set R {}
+    foreach n {r1 r2 r3 b1 b2} {
+        lassign [dict get $::RG ${n}_point_$ev] slew load
+        set m [lindex [dict get $::RG ${n}_$what] 0]
+        switch $n {
+            r1 { set nm xc_resim_r1_$what; set rel [dict get $::tl resim_rel]; set abs [dict get $::tl resim_abs] }
+            r2 - r3 { set nm xc_${n}_$what; set rel [dict get $::tl corner_$dk]; set abs 0.002 }
+            default { set nm xc_${n}_$what; set rel [dict get $::tl shaped_$dk]; set abs 0.002 }
+        }
+        lappend R [list $nm [list xc::arc $what $slew $load] $m $rel $abs]
+    }
+    return $R
+}
+set qg [xc::timing Q CK rising_edge]
+foreach {what slew load} [list cell_rise $s0 $c0 cell_fall $s0 $c0 rise_transition $s0 $c0 fall_transition $s0 $c0 cell_rise 1.5 0.1 fall_transition 0.01 0.0005] {
+    if {[catch {
+        set ij [tij $qg $what [dict create input_net_transition $slew total_output_net_capacitance $load]]
+        set pos [tpos $txt [timspan $txt Q rising_edge] $what {*}$ij]
+    } err]} { terr1 "Q $what at $slew/$load: $err"; continue }
+    entry_cases q_${what}_[xc::pt $slew]_[xc::pt $load] "Q $what at CK slew $slew ns, load $load pF" $pos [arc_rules $what]
+}
+# the inverter-driven benches (b1, b2) look the tables up between points (measured pin slew and
+# load): the table point with the largest bilinear weight at b1's CK->Q rise and b2's Q fall, alone
+foreach {n what} {b1 cell_rise b2 fall_transition} {
+    set ev [expr {$what in {cell_rise rise_transition} ? "qr" : "qf"}]
+    lassign [dict get $RG ${n}_point_$ev] slew load
+    set t [xc::tab $qg $what]
+    lassign [lr::seg [dict get $t idx1] $slew] a0 a1 f1
+    lassign [lr::seg [dict get $t idx2] $load] b0 b1 f2
+    set ps [lindex [dict get $t idx1] [expr {$f1 < 0.5 ? $a0 : $a1}]]
+    set pl [lindex [dict get $t idx2] [expr {$f2 < 0.5 ? $b0 : $b1}]]
+    set wt [expr {($f1 < 0.5 ? 1-$f1 : $f1)*($f2 < 0.5 ? 1-$f2 : $f2)}]
+    if {[catch {
+        set pos [tpos $txt [timspan $txt Q rising_edge] $what {*}[tij $qg $what [dict create input_net_transition $ps total_output_net_capacitance $pl]]]
+    } err]} { terr1 "Q $what at $ps/$pl: $err"; continue }
+    entry_cases q_${what}_[xc::pt $ps]_[xc::pt $pl] "Q $what at CK slew $ps ns, load $pl pF (weight [format %.3f $wt] in $n's lookup at [format %.4g/%.4g $slew $load])" \
+        $pos [arc_rules $what] {} [expr {0.9*$wt}]
+}
+# setup / hold at the first grid point (a table point the scan re-measures)
+lassign [lindex [xc::sh_points] 0] ds cs
+foreach ty {setup_rising hold_rising} {
+    foreach wh {rise_constraint fall_constraint} {
+        set key "[xc::tag $ty $wh]_[xc::pt $ds]_[xc::pt $cs]"
+        if {![dict exists $RG xc_${key}_pushout10]} { terr1 "$key: no push-out point measured"; continue }
+        if {[catch {
+            set ij [tij [xc::timing D CK $ty] $wh [dict create constrained_pin_transition $ds related_pin_transition $cs]]
+            set pos [tpos $txt [timspan $txt D $ty] $wh {*}$ij]
+        } err]} { terr1 "$key: $err"; continue }
+        # the Q-correct criterion, as stated: the Liberty value and every larger scanned offset capture
+        set qc [list L [format {expr {![llength [lmap r {%s} { expr {[lindex $r 0] >= $L - 1e-9 && ![lindex $r 1] ? 1 : [continue]} }]]}} [sh_rows $ty $wh $ds $cs]]]
+        entry_cases $key "D $ty $wh at D slew $ds, CK slew $cs ns" $pos \
+            [list [list xc_${key}_pushout10 [list xc::cons $ty $wh $ds $cs] [lindex [dict get $RG xc_${key}_pushout10] 0] [dict get $tl resim_rel] [dict get $tl resim_abs]] \
+                  [list "$key: *" scan $qc [dict get $tl resim_rel] [dict get $tl resim_abs]]] \
+            [list "$key: *"]
+    }
+}
+# min_pulse_width: the first measured entry of each level
+foreach level {high low} {
+    set sl ""
+    foreach x [xc::mpw_idx $level] { if {[dict exists $RG xc_mpw_${level}_[xc::pt $x]_pushout10]} { set sl $x; break } }
+    if {$sl eq ""} { terr1 "mpw $level: no measured entry"; continue }
+    set key mpw_${level}_[xc::pt $sl]
+    if {[catch { set pos [tpos $txt [timspan $txt CK min_pulse_width] [xc::mpw_what $level] {*}[tij [xc::mpw_grp] [xc::mpw_what $level] [dict create related_pin_transition $sl]]] } err]} { terr1 "$key: $err"; continue }
+    # as stated: the widest scanned pulse within the band above the Liberty value captures and keeps
+    # D (both data values); the first scanned pulse at or above xc_mpw_short x the value fails or is
+    # pushed out by more than char_degrade (either data value)
+    set rows [dict create 1 [mpw_rows $level $sl 1] 0 [mpw_rows $level $sl 0]]
+    set works [list L [format {
+        foreach nv {1 0} {
+            set wb [expr {$L + max(%s*abs($L), %s)}]; set at ""
+            foreach r [dict get {%s} $nv] { if {[lindex $r 0] <= $wb*(1+1e-9)} { set at $r } }
+            if {$at eq "" || ![lindex $at 1]} { return 0 }
+        }
+        return 1 } [dict get $tl resim_rel] [dict get $tl resim_abs] $rows]]
+    set short [list L [format {
+        set ws [expr {%s*$L}]; set bad 0
+        foreach nv {1 0} {
+            set at ""
+            foreach r [dict get {%s} $nv] { if {[lindex $r 0] >= $ws*(1-1e-9)} { set at $r; break } }
+            if {$at eq ""} { return 1 }
+            if {![lindex $at 1] || [lindex $at 2] > %s} { set bad 1 }
+        }
+        return $bad } [dict get $tl mpw_short] $rows [spec::get char_degrade]]]
+    entry_cases $key "CK min_pulse_width $level at CK slew $sl ns" $pos \
+        [list [list xc_${key}_pushout10 [list xc::mpw_val $level $sl] [lindex [dict get $RG xc_${key}_pushout10] 0] [dict get $tl resim_rel] [dict get $tl resim_abs]] \
+              [list "$key D=*" scan $works [dict get $tl resim_rel] [dict get $tl resim_abs]] \
+              [list "$key: a pulse*" scan $short [dict get $tl resim_rel] [dict get $tl resim_abs]]] \
+        [list "$key D=*" "$key: *"]
+}
+# pin capacitance: D capacitance (AC, charge mean), CK fall_capacitance (AC, charge, RC time)
+set cd [expr {([dict get $RG cap_q_dlo_r] + [dict get $RG cap_q_dlo_f])/2}]
+entry_cases cap_D_capacitance "D capacitance" [apos $txt [pinspan $txt D] capacitance] [list \
+    [list xc_cap_D_capacitance_ac {lr::attr [xc::pin D] capacitance} [dict get $RG cap_ac_dlo] [dict get $tl cap_ac_rel] 0] \
+    [list xc_cap_D_capacitance {lr::attr [xc::pin D] capacitance} $cd [dict get $tl cap_rel] 0]] {{D capacitance is the*} {second opinion (charge): D capacitance*}}
+set cck [expr {([dict get $RG cap_ac_ck0] + [dict get $RG cap_ac_ck1])/2}]
+entry_cases cap_CK_fall_capacitance "CK fall_capacitance" [apos $txt [pinspan $txt CK] fall_capacitance] [list \
+    [list xc_cap_CK_fall_capacitance_ac {lr::attr [xc::pin CK] fall_capacitance} $cck [dict get $tl cap_ac_rel] 0] \
+    [list xc_cap_CK_fall_capacitance {lr::attr [xc::pin CK] fall_capacitance} [dict get $RG cap_q_ck_f] [dict get $tl cap_rel] 0] \
+    [list xc_cap_CK_fall_capacitance_rctime {lr::attr [xc::pin CK] fall_capacitance} [dict get $RG cap_rc_ck_f] [dict get $tl cap_rc_rel] 0]]
+# leakage: one state, and the cell value
+set w CK&D&IQ
+entry_cases leak_[lkey $w] "leakage_power when $w" [lpos $txt $w] \
+    [list [list xc_leak_[lkey $w] [list xc::leak $w] [dict get $RG leak_$w] [dict get $tl leak_rel] [dict get $tl leak_abs]]]
+entry_cases leak_cell "cell_leakage_power" [apos $txt [cellspan $txt] cell_leakage_power] \
+    [list [list xc_leak_cell {lr::attr $xc::CELL cell_leakage_power} [dict get $RG leak_cell] [dict get $tl leak_rel] [dict get $tl leak_abs]]]
+# internal power: CK rise_power at the report slew, D fall_power at the D benches' 0.1 ns, Q rise and
+# fall_power at the report point (the Q checks: each edge, and their difference)
+proc epoint {n} { dict get $::RG energy_${n}_point }
+set R {}
+foreach n {r1 r2 b1} { lassign [epoint $n] sl ld; lappend R [list xc_energy_${n}_ck_rise [list xc::power CK "" rise_power $sl] [lindex [dict get $RG energy_${n}_ck] 0] [dict get $tl energy_rel] [dict get $tl energy_abs]] }
+if {![catch { set pos [tpos $txt [ipspan $txt CK] rise_power {*}[tij [lindex [lr::find [xc::pin CK] internal_power] 0] rise_power [dict create input_transition_time $s0]]] } err]} {
+    entry_cases ckpow_rise_[xc::pt $s0] "CK rise_power at slew $s0 ns" $pos $R
+} else { terr1 "CK rise_power: $err" }
+set R {}
+foreach n {r1 b1} { lappend R [list xc_energy_${n}_d_fall {xc::power D "" fall_power 0.1} [lindex [dict get $RG energy_${n}_d] 1] [dict get $tl energy_rel] [dict get $tl energy_abs]] }
+if {![catch { set pos [tpos $txt [ipspan $txt D] fall_power {*}[tij [lindex [lr::find [xc::pin D] internal_power] 0] fall_power [dict create input_transition_time 0.1]]] } err]} {
+    entry_cases dpow_fall_0p1 "D fall_power at slew 0.1 ns" $pos $R {{D fall_power is the CK-low case*}}
+} else { terr1 "D fall_power: $err" }
+foreach e {rise fall} {
+    set R {}
+    foreach n {r1 r2 b1} {
+        lassign [epoint $n] sl ld
+        lassign [dict get $RG energy_${n}_q] qr qf
+        lappend R [list xc_energy_${n}_q_$e [list xc::power Q CK ${e}_power $sl $ld] [expr {$e eq "rise" ? $qr : $qf}] [dict get $tl energy_q_rel] [dict get $tl energy_q_abs]]
+        lappend R [list xc_energy_${n}_q_rise_minus_fall "expr {\[xc::power Q CK rise_power $sl $ld\] - \[xc::power Q CK fall_power $sl $ld\]}" [expr {$qr - $qf}] [dict get $tl energy_qd_rel] [dict get $tl energy_qd_abs]]
+    }
+    if {![catch { set pos [tpos $txt [ipspan $txt Q] ${e}_power {*}[tij [lindex [lr::find [xc::pin Q] internal_power] 0] ${e}_power [dict create input_transition_time $s0 total_output_net_capacitance $c0]]] } err]} {
+        entry_cases qpow_${e}_[xc::pt $s0]_[xc::pt $c0] "Q ${e}_power at CK slew $s0 ns, load $c0 pF" $pos $R
+    } else { terr1 "Q ${e}_power: $err" }
+}
+figure xc_damage_entries_alone $NE entries "cases just past (must FAIL naming the entry alone) and just inside (must PASS), up and down"
 
 # ---- leakage at vret: damaged copies of the retention results ---------------------------------
+# judged by gate 07's judge (family leakret) with the gate's measurements and the results copy
+proc xjudge_ret {f} { xc::judge $::out/good.lib [dict create leakret [dict get $::MA leakret]] {leakret} 1 $f }
 set rfile $xc::ret_results
 if {![file exists $rfile]} { vu::abort "TEST ERROR: retention results $rfile missing (make retention)" }
 set R [vu::slurp $rfile]
@@ -348,13 +659,13 @@ foreach c [spec::get ci_corners] {
     lappend rswap "^leakret $c: state order equal "
 }
 puts "---- retention results copy: ret_good"
-set n0 [llength $::T_FAILS]
-if {[catch {xc::eval_leakret [dict get $MA leakret] [set f $out/results_ret_good.tcl; vu::write $f $R; set f]} err]} { lappend ::T_FAILS "evaluation error (ret_good): $err" }
-set GOODFAILS [lrange $::T_FAILS $n0 end]
-set ::T_FAILS [lrange $::T_FAILS 0 [expr {$n0-1}]]
+set f $out/results_ret_good.tcl; vu::write $f $R
+if {[catch {xjudge_ret $f} j]} { set GOODFAILS [list "evaluation error (ret_good): $j"] } else { set GOODFAILS [dict get $j why] }
+set RR $xc::results
 check [expr {[llength $GOODFAILS] == 0}] "undamaged retention results pass the vret leakage comparison[expr {[llength $GOODFAILS] ? ": [lindex $GOODFAILS 0]" : ""}]"
-# just past the band on each side (bench scaled by 1 +- (leakret_rel + 2 %): fails) and just inside
-# (1 +- (leakret_rel - 2 %): passes); the undamaged bench sits within 1 % of the op
+# every corner and state scaled at once: x2, /2, just past the band on each side (bench scaled by
+# 1 +- (leakret_rel + 2 %): fails) and just inside (1 +- (leakret_rel - 2 %): passes); the
+# undamaged bench sits within 1 % of the op
 set lrel [dict get $xc::tol leakret_rel]
 foreach {nm f} [list ret_half 0.5 ret_out_hi [expr {1+$lrel+0.02}] ret_out_lo [expr {1-$lrel-0.02}] ret_in_hi [expr {1+$lrel-0.02}] ret_in_lo [expr {1-$lrel+0.02}]] {
     set T $R
@@ -364,23 +675,37 @@ foreach {nm f} [list ret_half 0.5 ret_out_hi [expr {1+$lrel+0.02}] ret_out_lo [e
 foreach nm {ret_in_hi ret_in_lo} {
     set f [file join $out results_$nm.tcl]
     vu::write $f $RS($nm)
-    set n0 [llength $::T_FAILS]
     puts "---- retention results copy: $nm (inside the band: must pass)"
-    if {[catch {xc::eval_leakret [dict get $MA leakret] $f} err]} { lappend ::T_FAILS "evaluation error ($nm): $err" }
-    set got [lrange $::T_FAILS $n0 end]
-    set ::T_FAILS [lrange $::T_FAILS 0 [expr {$n0-1}]]
+    if {[catch {xjudge_ret $f} j]} { set got [list "evaluation error ($nm): $j"] } else { set got [dict get $j why] }
     check [expr {[llength $got] == 0}] "$nm: bench x [format %.3f [expr {$nm eq "ret_in_hi" ? 1+$lrel-0.02 : 1-$lrel+0.02}]] passes the vret leakage comparison[expr {[llength $got] ? ": [lindex $got 0]" : ""}]"
 }
 foreach {c t need kind} [list ret_double $Rd $rneed x2 ret_half $RS(ret_half) $rneed "/2" ret_out_hi $RS(ret_out_hi) $rneed "band + 2 %" ret_out_lo $RS(ret_out_lo) $rneed "band - 2 %" ret_swap $Rs [concat $rneed $rswap] "swap (states)"] {
     set f [file join $out results_$c.tcl]
     vu::write $f $t
     check [expr {$t ne $R}] "damaged results copy $c differs from the results"
-    set n0 [llength $::T_FAILS]
     puts "---- retention results copy: $c"
-    if {[catch {xc::eval_leakret [dict get $MA leakret] $f} err]} { lappend ::T_FAILS "evaluation error ($c): $err" }
-    set caught [lrange $::T_FAILS $n0 end]
-    set ::T_FAILS [lrange $::T_FAILS 0 [expr {$n0-1}]]
+    if {[catch {xjudge_ret $f} j]} { set caught [list "evaluation error ($c): $j"] } else { set caught [dict get $j why] }
     judge $c "leakage at vret" $kind $caught $need 1 ""
+}
+# one corner and state alone (issue 19): its bench figure pret_W moved to just past the band of the
+# op value, up and down (|bench - op| = 1.02 x leakret_rel x op: must FAIL naming that corner and
+# state alone), and to just inside (0.98 x: must PASS); the other three stay as they are
+foreach c [spec::get ci_corners] {
+    foreach st {0 1} {
+        if {![dict exists $RR leakret_${c}_$st]} { terr1 "leakret $c state $st: no op value from the undamaged run"; continue }
+        set p [dict get $RR leakret_${c}_$st]
+        foreach {dir sg} {up 1 down -1} {
+            foreach {kind fac want} {past 1.02 FAIL inside 0.98 PASS} {
+                set nm ret_${c}_s${st}_${dir}_$kind
+                set T $R
+                dict set T $c leak $st pret_W [expr {$p*(1 + $sg*$fac*$lrel)}]
+                set f [file join $out results_$nm.tcl]
+                vu::write $f $T
+                puts "case $nm: retention bench $c state $st [format %.5g [expr {[dict get $R $c leak $st pret_W]*1e15}]] -> [format %.5g [expr {$p*(1 + $sg*$fac*$lrel)*1e15}]] fW (op [format %.5g [expr {$p*1e15}]] fW, band [expr {100*$lrel}] % of it)"
+                judge_case $nm xjudge_ret $f $want "leakret $c state $st: op *"
+            }
+        }
+    }
 }
 
 # ---- the table: entry type x damage kind -> the check that caught it -------------------------
