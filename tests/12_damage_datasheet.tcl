@@ -10,9 +10,10 @@
 #   the sample count (an integer) +1 and -1 (must FAIL "integer ..."); a unit mV -> uV (must FAIL
 #   "text differs"); a line deleted (must FAIL "line count"); the committed copy itself (PASS).
 #   spread judge (spread_judge, counts from spec spread_n), damaged copies of build/spread/spread.tcl;
-#   the re-check cases on the first section, the sample cases (no_mismatch .. draw_split, and
-#   section_missing) on every section (tt_mm, ss_mm: names suffixed _ss_mm for the second), and
-#   recheck_up_over/_under and recheck_other_draw on the further sections' first uncensored re-check:
+#   every case on every section (tt_mm, ss_mm: names suffixed _ss_mm for the second; the censored
+#   cases where the section has a censored re-check). A FAIL case counts only when every reason
+#   names the damaged re-check (its tag), or the damaged section for a section-wide damage, and
+#   none names another section: the other section passes (issue 19):
 #     recheck_{up,down}_over   re-check m2 = m1 +- (ret_agree_mv + 0.1 mV)        must FAIL "methods differ"
 #     recheck_{up,down}_under  re-check m2 = m1 +- (ret_agree_mv - 0.1 mV)        must PASS
 #     censored_over / _under   a censored re-check (m1 at the sweep bottom vbot): m2 = vbot + agree
@@ -145,30 +146,36 @@ if {[llength $base] > $mx} { terr "ds_page: the committed datasheet already has 
 }
 
 # ---- spread judge on damaged copies of the real spread
+# A FAIL case counts only when every reason the judge gives names the damaged item (the re-check's
+# tag, or the section for a section-wide damage: `also`) and none names another section: the other
+# section(s) must pass (issue 19: a tt_mm case shows that ss_mm passes, and the other way round).
 set f [open $::REPO/build/spread/spread.tcl]; set S [read $f]; close $f
-set sec [lindex [dict get $S sections] 0]
-set n [dict get [spec::get spread_n] $sec]
+set SECS [dict get $S sections]
 set agr [spec::get ret_agree_mv]
 set vbot [dict get $S params vbot]
-proc judge_case {name S want {pat ""}} {
+proc judge_case {name S want {pat ""} {also {}}} {
     set j [spread_judge $S]
     set why [dict get $j why]
     set got [expr {[dict get $j ok] ? "PASS" : "FAIL"}]
-    if {$want eq "PASS"} { set ok [expr {$got eq "PASS"}] } else { set ok [expr {$got eq "FAIL" && [llength [lsearch -all -inline $why $pat]] > 0}] }
+    set stray {}
+    if {$want eq "PASS"} { set ok [expr {$got eq "PASS"}] } else {
+        foreach w $why {
+            if {[string match $pat $w]} continue
+            set allowed 0
+            foreach a $also { if {[string match $a $w]} { set allowed 1 } }
+            if {!$allowed} { lappend stray $w }
+        }
+        set ok [expr {$got eq "FAIL" && [llength [lsearch -all -glob $why $pat]] > 0 && ![llength $stray]}]
+    }
+    # the sections the reasons name: for a FAIL case, the others must have passed
+    set named [lsort -unique [lmap w $why { lindex [split $w " :"] 0 }]]
+    set others [lmap x $::SECS { expr {$x in $named ? [continue] : $x} }]
     tally $ok
-    puts "case $name: judge $got ([join $why {; }])"
-    figure damage_$name [expr {$ok ? 1 : 0}] bool "= 1 (judge must $want[expr {$want eq "FAIL" ? " with `$pat`" : ""}])"
-    check $ok "$name: judge says $got, must $want[expr {$want eq "FAIL" ? " naming `$pat`" : ""}]"
+    puts "case $name: judge $got ([join $why {; }])[expr {$want eq "FAIL" ? "; sections that pass: [expr {[llength $others] ? [join $others {, }] : "none"}]" : ""}]"
+    figure damage_$name [expr {$ok ? 1 : 0}] bool "= 1 (judge must $want[expr {$want eq "FAIL" ? " with `$pat` alone[expr {[llength $also] ? " (or `[join $also {`, `}]`)" : ""}], the other sections passing" : ""}])"
+    check $ok "$name: judge says $got, must $want[expr {$want eq "FAIL" ? " naming `$pat`[expr {[llength $stray] ? "; other reasons: [join $stray {; }]" : ""}]" : ""}]"
 }
 judge_case spread_control $S PASS
-set rc [dict get $S $sec recheck]
-# the first re-check entry that is not censored and the first that is
-set k -1; set kc -1
-for {set i 0} {$i < [llength $rc]} {incr i} {
-    set cen [dict get [lindex $rc $i] censored]
-    if {!$cen && $k < 0} { set k $i }
-    if {$cen && $kc < 0} { set kc $i }
-}
 proc set_r {S i args} {
     global sec
     set rc [dict get $S $sec recheck]
@@ -178,35 +185,47 @@ proc set_r {S i args} {
     dict set S $sec recheck $rc
     return $S
 }
-if {$k < 0} { terr "spread has no uncensored re-check" } else {
+set ncens 0
+foreach sec $SECS {
+# case names: unsuffixed for the first section, _<section> for the others
+set sx [expr {$sec eq [lindex $SECS 0] ? "" : "_$sec"}]
+set n [dict get [spec::get spread_n] $sec]
+set SEC [list "$sec\[ :\]*"]
+# re-checks: the first entry that is not censored and the first that is
+set rc [dict get $S $sec recheck]
+set k -1; set kc -1
+for {set i 0} {$i < [llength $rc]} {incr i} {
+    set cen [dict get [lindex $rc $i] censored]
+    if {!$cen && $k < 0} { set k $i }
+    if {$cen && $kc < 0} { set kc $i }
+}
+if {$k < 0} { terr "$sec: no uncensored re-check" } else {
     set r [lindex $rc $k]; set m1 [dict get $r m1]
     set tag "$sec [dict get $r seed][dict get $r pos] ([dict get $r why]) DRV[dict get $r state]"
     foreach {dir sg} {up 1 down -1} {
-        judge_case recheck_${dir}_over  [set_r $S $k m2 [expr {$m1 + $sg*($agr + 0.1)/1000.0}] bracket 1] FAIL "$tag: methods differ by * mV > [format %g $agr] mV"
-        judge_case recheck_${dir}_under [set_r $S $k m2 [expr {$m1 + $sg*($agr - 0.1)/1000.0}] bracket 1] PASS
+        judge_case recheck_${dir}_over$sx  [set_r $S $k m2 [expr {$m1 + $sg*($agr + 0.1)/1000.0}] bracket 1] FAIL "$tag: methods differ by * mV > [format %g $agr] mV"
+        judge_case recheck_${dir}_under$sx [set_r $S $k m2 [expr {$m1 + $sg*($agr - 0.1)/1000.0}] bracket 1] PASS
     }
-    judge_case recheck_other_draw [set_r $S $k same_draw 0] FAIL "$tag: method 2 ran on another draw"
-    judge_case recheck_no_m2      [set_r $S $k m2 ""] FAIL "$tag: method 2 found no DRV"
-    judge_case recheck_window     [set_r $S $k bracket 0] FAIL "$tag: method 2 outside its window"
+    judge_case recheck_other_draw$sx [set_r $S $k same_draw 0] FAIL "$tag: method 2 ran on another draw"
+    judge_case recheck_no_m2$sx      [set_r $S $k m2 ""] FAIL "$tag: method 2 found no DRV"
+    judge_case recheck_window$sx     [set_r $S $k bracket 0] FAIL "$tag: method 2 outside its window"
     set S1 $S; dict set S1 $sec recheck [list $r]
-    judge_case recheck_one $S1 FAIL "$sec: no method-2 re-check"
+    judge_case recheck_one$sx $S1 FAIL "$sec: no method-2 re-check"
 }
-if {$kc < 0} { terr "spread has no censored re-check (state kept down to vbot)" } else {
+if {$kc < 0} { puts "note: $sec has no censored re-check (state kept down to vbot): its censored cases are not made" } else {
+    incr ncens
     set r [lindex $rc $kc]
     set tag "$sec [dict get $r seed][dict get $r pos] ([dict get $r why]) DRV[dict get $r state]"
-    judge_case censored_over  [set_r $S $kc m2 [expr {$vbot + ($agr + 0.1)/1000.0}]] FAIL "$tag: methods differ by * mV > [format %g $agr] mV"
-    judge_case censored_under [set_r $S $kc m2 [expr {$vbot + ($agr - 0.1)/1000.0}]] PASS
-    judge_case censored_below [set_r $S $kc m2 [expr {$vbot - 0.005}]] PASS
+    judge_case censored_over$sx  [set_r $S $kc m2 [expr {$vbot + ($agr + 0.1)/1000.0}]] FAIL "$tag: methods differ by * mV > [format %g $agr] mV"
+    judge_case censored_under$sx [set_r $S $kc m2 [expr {$vbot + ($agr - 0.1)/1000.0}]] PASS
+    judge_case censored_below$sx [set_r $S $kc m2 [expr {$vbot - 0.005}]] PASS
 }
-# samples: {seed pos drv0 drv1 worst ...}; every section
-foreach sec [dict get $S sections] {
-set sx [expr {$sec eq [lindex [dict get $S sections] 0] ? "" : "_$sec"}]
-set n [dict get [spec::get spread_n] $sec]
+# samples: {seed pos drv0 drv1 worst ...}
 set smp [dict get $S $sec samples]
 set N [llength $smp]
 set S3 $S
 dict set S3 $sec samples [lmap x $smp {lreplace $x 2 4 0.1 0.1 0.1}]
-judge_case no_mismatch$sx $S3 FAIL "$sec drv0: sigma 0.00 mV, *"
+judge_case no_mismatch$sx $S3 FAIL "$sec drv0: sigma 0.00 mV, *" $SEC
 # DRV0 spread with a sample sigma just below / above the 1 mV limit: +-c alternating (mean 0.1 V)
 foreach {name target want} {sigma_under 0.99 FAIL sigma_over 1.01 PASS} {
     set c [expr {$target/1000.0/sqrt(double($N)/($N-1))}]
@@ -216,9 +235,9 @@ foreach {name target want} {sigma_under 0.99 FAIL sigma_over 1.01 PASS} {
     judge_case $name$sx $S4 $want "$sec drv0: sigma [format %.2f $target] mV, *"
 }
 set S5 $S; dict set S5 $sec samples [lrange $smp 0 end-1]
-judge_case count_minus$sx $S5 FAIL "$sec: [expr {$N-1}] samples of $n*"
+judge_case count_minus$sx $S5 FAIL "$sec: [expr {$N-1}] samples of $n*" $SEC
 set S5 $S; dict set S5 $sec samples [concat $smp [list [lindex $smp end]]]
-judge_case count_plus$sx $S5 FAIL "$sec: [expr {$N+1}] samples of $n*"
+judge_case count_plus$sx $S5 FAIL "$sec: [expr {$N+1}] samples of $n*" $SEC
 set S6 $S; dict set S6 $sec not_found [list [lrange [lindex $smp 0] 0 1]]
 judge_case not_found$sx $S6 FAIL "$sec: $N samples of $n, not kept at vtop: ?*"
 foreach {name d} {draws_minus -1 draws_plus 1} {
@@ -227,22 +246,10 @@ foreach {name d} {draws_minus -1 draws_plus 1} {
 }
 set S8 $S; dict set S8 $sec same_draw_all 0
 judge_case draw_split$sx $S8 FAIL "$sec: DRV0 and DRV1 of a sample came from different draws"
-set S9 $S; dict set S9 sections [lsearch -all -inline -not -exact [dict get $S sections] $sec]
+set S9 $S; dict set S9 sections [lsearch -all -inline -not -exact $SECS $sec]
 judge_case section_missing$sx $S9 FAIL "$sec: section missing from the spread (spec spread_n)"
-# the re-check of every further section (ss_mm: its worst sample): just past ret_agree_mv / inside
-if {$sx ne ""} {
-    set rc [dict get $S $sec recheck]
-    set k -1
-    for {set i 0} {$i < [llength $rc]} {incr i} { if {![dict get [lindex $rc $i] censored] && $k < 0} { set k $i } }
-    if {$k < 0} { terr "$sec: no uncensored re-check" } else {
-        set r [lindex $rc $k]; set m1 [dict get $r m1]
-        set tag "$sec [dict get $r seed][dict get $r pos] ([dict get $r why]) DRV[dict get $r state]"
-        judge_case recheck_up_over$sx  [set_r $S $k m2 [expr {$m1 + ($agr + 0.1)/1000.0}] bracket 1] FAIL "$tag: methods differ by * mV > [format %g $agr] mV"
-        judge_case recheck_up_under$sx [set_r $S $k m2 [expr {$m1 + ($agr - 0.1)/1000.0}] bracket 1] PASS
-        judge_case recheck_other_draw$sx [set_r $S $k same_draw 0] FAIL "$tag: method 2 ran on another draw"
-    }
 }
-}
+if {!$ncens} { terr "no section has a censored re-check (state kept down to vbot)" }
 figure datasheet_damage_right $nright/$ncase cases "all (each caught by the line it names, or passed when just inside)"
 if {![llength $::T_FAILS]} { file delete -force $D } else { puts "copies kept in $D" }
 finish
