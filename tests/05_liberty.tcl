@@ -19,14 +19,20 @@
 #      min_pulse_width entries, the D/CK pin capacitance.
 #   4. a 3-flop chain timed under the spec SDC (period, in/out delay, load, input and clock
 #      transition, derates early/late) has no setup/hold/pulse-width/slew/capacitance violation.
+# Verdict per file: "FILE <file>: ok" or "FILE <file>: FAIL (n check(s))", and the final FAIL line
+# names every failing file (tests/12_damage_lib.tcl hands it a damaged copy beside an undamaged one:
+# the damaged file alone must fail).
 set REPO [file dirname [file dirname [file normalize [info script]]]]
 cd $REPO
 source spec.tcl
 source scripts/liberty.tcl
 if {[catch {spec::check_kit} err]} { puts "FAIL: $err"; exit 1 }
 
+# every failed check belongs to the file being checked (::curfile; "" before the first): the
+# verdict names each failing file, and a file with no failed check is said to pass
 set fails {}
-proc fail {msg} { lappend ::fails $msg; puts "  check failed: $msg" }
+set curfile ""
+proc fail {msg} { lappend ::fails [list $::curfile $msg]; puts "  check failed: $msg" }
 proc figure {name val unit limit} { puts "FIGURE $name = $val $unit (limit $limit)" }
 proc near {a b {rel 1e-5} {abs 1e-9}} { expr {abs($a - $b) <= max($abs, $rel*abs($b))} }
 proc isnum {x} { string is double -strict $x }
@@ -359,12 +365,21 @@ proc run_sta {file} {
 
 foreach file $files {
     puts "== $file"
-    if {![file exists $file]} { fail "$file missing"; continue }
+    set curfile $file
     set n0 [llength $fails]
-    if {[catch {check_structure $file} err]} { fail "$file: structure check stopped: $err" }
-    if {[catch {run_sta $file} err]} { fail "$file: OpenSTA check stopped: $err" }
-    if {[llength $fails] == $n0} { puts "  ok" }
+    if {![file exists $file]} { fail "$file missing" } else {
+        if {[catch {check_structure $file} err]} { fail "$file: structure check stopped: $err" }
+        if {[catch {run_sta $file} err]} { fail "$file: OpenSTA check stopped: $err" }
+    }
+    set n [expr {[llength $fails] - $n0}]
+    # one verdict line per file (tests/12_damage_lib.tcl reads them: a damaged file must fail, the
+    # other must pass)
+    puts "FILE $file: [expr {$n ? "FAIL ($n check(s))" : "ok"}]"
 }
-if {[llength $fails]} { puts "FAIL: [llength $fails] check(s): [lindex $fails 0]"; exit 1 }
+if {[llength $fails]} {
+    set bad [lsort -unique [lmap x $fails { expr {[lindex $x 0] eq "" ? "(build)" : [lindex $x 0]} }]]
+    puts "FAIL: [llength $fails] check(s) in [join $bad {, }]: [lindex $fails 0 1]"
+    exit 1
+}
 puts PASS
 exit 0

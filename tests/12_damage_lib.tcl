@@ -20,7 +20,9 @@
 #    damaged entry (its group path), the damaged and original numbers and the limit kind;
 #    an exit other than 0/1, or no PASS/FAIL verdict, is a TEST ERROR.
 # B. One delay halved (gate 06); gate-05 structural cases, each matched on the check that must
-#    fail; Verilog specify not from the Liberty (gate 06 -verilog).
+#    fail, each handed to gate 05 beside an undamaged copy (first and second: gate 05 judges two
+#    files) and caught only when the gate fails naming the damaged file alone, the other ok;
+#    Verilog specify not from the Liberty (gate 06 -verilog).
 set REPO [file dirname [file dirname [file normalize [info script]]]]
 cd $REPO
 source spec.tcl
@@ -304,23 +306,62 @@ if {$rk eq ""} { lappend bad "no Q cell_rise table" } else {
 }
 expect undamaged_compare pass {} tests/06_consistency_lib.tcl -compare [write same.lib $orig] $regen
 
-# gate 05 (OpenSTA accepts some of these silently): each must fail on its own check
+# gate 05 (OpenSTA accepts some of these silently): each must fail on its own check. Gate 05
+# judges two files (build/lib and the committed lib/); each damaged copy is handed to it beside an
+# undamaged one, first and second: the gate must fail naming the damaged file alone (its verdict
+# line FAIL, the undamaged file's ok, every failed check inside the damaged file's section, the
+# final line naming that file only), and fail on the check named (issue 19)
+# expect2: both orders; need = regexps each matching a failed check of the damaged file
+proc expect2 {case need dmg good} {
+    foreach {tag files} [list first [list $dmg $good] second [list $good $dmg]] {
+        set c ${case}_$tag
+        lassign [run tests/05_liberty.tcl {*}$files] code out
+        set v [verdict $code $out]
+        set last [lindex [lines $out] end]
+        if {$v eq ""} { testerror $c "no verdict (exit $code): $last"; continue }
+        # the failed checks per file section ("== FILE" headers) and the files' verdict lines
+        set cur ""; set F [dict create $dmg {} $good {}]; set V [dict create]
+        foreach l [lines $out] {
+            if {[regexp {^== (.*)$} $l -> cur]} continue
+            if {[regexp {^FILE (.*): (ok|FAIL.*)$} $l -> f fv]} { dict set V $f $fv; continue }
+            if {[regexp {^\s*check failed: (.*)$} $l -> m]} { dict lappend F [expr {$cur eq "" ? "(build)" : $cur}] $m }
+        }
+        set why {}
+        if {$v ne "fail"} { lappend why "the gate passed" }
+        if {![dict exists $V $dmg] || ![string match FAIL* [dict get $V $dmg]]} { lappend why "no FAIL verdict line for the damaged file" }
+        if {![dict exists $V $good] || [dict get $V $good] ne "ok"} { lappend why "the undamaged file is not ok ([expr {[dict exists $V $good] ? [dict get $V $good] : "no verdict line"}])" }
+        dict for {f ms} $F { if {$f ne $dmg && [llength $ms]} { lappend why "[llength $ms] failed check(s) of [file tail $f]: [lindex $ms 0]" } }
+        if {![string match "FAIL: * check(s) in $dmg: *" $last]} { lappend why "final line does not name the damaged file alone: $last" }
+        foreach re $need {
+            set hit [lsearch -regexp -inline [dict get $F $dmg] $re]
+            if {$hit eq ""} { lappend why "no failed check /$re/ of the damaged file" } else { set by $hit }
+        }
+        if {[llength $why]} {
+            puts "FIGURE damage_$c = not_caught_alone (limit fail naming [file tail $dmg] alone) -- [join $why {; }]"
+            lappend ::bad "$c: [join $why {; }]"
+        } else {
+            puts "FIGURE damage_$c = fail (limit fail naming [file tail $dmg] alone, [file tail $good] ok) -- caught by: $by"
+        }
+    }
+}
 expect sta_undamaged pass {} tests/05_liberty.tcl [write ok05.lib $orig]
+expect sta_undamaged_two pass {} tests/05_liberty.tcl $dir/ok05.lib [write ok05b.lib $orig]
+set good05 $dir/ok05.lib
 set t [regsub {\n\s*delay_model : "table_lookup";} $orig ""]
-expect no_delay_model fail {{check failed: delay_model = '', expected table_lookup$}} tests/05_liberty.tcl [write nodm.lib $t]
+expect2 no_delay_model {{^delay_model = '', expected table_lookup$}} [write nodm.lib $t] $good05
 set p [string first {cell_rise ("del_7x7")} $orig]; set p [string first "values(" $orig $p]
 set t [regsub {^(values\("[^,]*), [^,]*,} [string range $orig $p end] {\1,}]
-expect row_short fail {{check failed: Q cell_rise: row of 6 values, expected 7$}} tests/05_liberty.tcl [write short.lib "[string range $orig 0 [expr {$p-1}]]$t"]
+expect2 row_short {{^Q cell_rise: row of 6 values, expected 7$}} [write short.lib "[string range $orig 0 [expr {$p-1}]]$t"] $good05
 regexp {pin \("D"\)[^\}]*?rise_capacitance : ([-0-9.eE+]+);} $orig -> o
-expect non_numeric fail [list "check failed: .*/pin\\(D\\)/rise_capacitance: '${o}x' is not a number\$"] tests/05_liberty.tcl [write nonnum.lib [string map [list "rise_capacitance : $o;" "rise_capacitance : ${o}x;"] $orig]]
+expect2 non_numeric [list "/pin\\(D\\)/rise_capacitance: '${o}x' is not a number\$"] [write nonnum.lib [string map [list "rise_capacitance : $o;" "rise_capacitance : ${o}x;"] $orig]] $good05
 set t [regsub {ff \("IQ", "IQN"\) \{[^\}]*\}} $orig ""]
-expect no_ff fail {{check failed: ff \(IQ,IQN\) missing$}} tests/05_liberty.tcl [write noff.lib $t]
+expect2 no_ff {{^ff \(IQ,IQN\) missing$}} [write noff.lib $t] $good05
 set t [regsub {leakage_power \(\) \{[^\}]*\}} $orig ""]
-expect leak_state_missing fail {{check failed: leakage states .* != all 8 \(CK,D,IQ\)$}} tests/05_liberty.tcl [write noleak.lib $t]
+expect2 leak_state_missing {{^leakage states .* != all 8 \(CK,D,IQ\)$}} [write noleak.lib $t] $good05
 set t [regsub {timing_type : "hold_rising";} $orig {timing_type : "setup_falling";}]
-expect no_hold fail {{check failed: D: 0 hold_rising arcs$}} tests/05_liberty.tcl [write nohold.lib $t]
+expect2 no_hold {{^D: 0 hold_rising arcs$}} [write nohold.lib $t] $good05
 set t [string map {{slew_lower_threshold_pct_rise : 10;} {slew_lower_threshold_pct_rise : 20;}} $orig]
-expect wrong_threshold fail {{check failed: slew_lower_threshold_pct_rise = '20', spec 10}} tests/05_liberty.tcl [write thr.lib $t]
+expect2 wrong_threshold {{^slew_lower_threshold_pct_rise = '20', spec 10}} [write thr.lib $t] $good05
 
 # Verilog specify not from the Liberty
 set vf cells/ret_msff/ret_msff.v
