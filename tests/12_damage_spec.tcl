@@ -1,6 +1,7 @@
 # Gate 12 (damaged cases for gate 11, the block spec compare): each damaged copy must FAIL
 # scripts/block_spec_check.tcl with a DIFF line that names what was damaged (the spec key for a
-# value), and the undamaged copies must pass (positive control). A checker that did not complete
+# value) and no DIFF line of another item (issue 19: a corner-table case may name only the damaged
+# process corner's row), and the undamaged copies must pass (positive control). A checker that did not complete
 # (no SPEC_CHECK verdict line) is a TEST ERROR, never a catch.
 #  - the block SDC with one value moved just past the spec value, in BOTH directions (the one that
 #    loosens sign-off and the one that tightens it), one value per copy; the same value written in
@@ -39,16 +40,26 @@ proc spec_check {args} {
     }
     return [list [expr {$verdict eq "OK" ? "pass" : "fail"}] $rc $diffs]
 }
-# A damaged case: caught only when the checker fails AND some DIFF line matches every pattern of
-# `want` (glob patterns: the key / item it must name).
+# A damaged case: caught only when the checker fails, some DIFF line matches `want` (a glob: the
+# key / item it must name) and every DIFF line names the damaged item: it matches `want` or one of
+# the globs of ::ALSO (set by the caller for a damage that moves several values of one item; issue
+# 19: the other items must still pass).
+set ::ALSO {}
 proc must_fail {what want args} {
     incr ::n
     lassign [spec_check {*}$args] v rc diffs
     if {$v eq "error"} { incr ::nerr; check 0 "TEST ERROR: $what: block_spec_check gave no verdict (exit $rc)"; return }
     set named [lsearch -all -inline $diffs $want]
-    set ok [expr {$v eq "fail" && [llength $named] > 0}]
+    set stray {}
+    foreach d $diffs {
+        if {[string match $want $d]} continue
+        set hit 0
+        foreach a $::ALSO { if {[string match $a $d]} { set hit 1 } }
+        if {!$hit} { lappend stray $d }
+    }
+    set ok [expr {$v eq "fail" && [llength $named] > 0 && ![llength $stray]}]
     if {$ok} { incr ::caught }
-    check $ok "$what caught, DIFF names `$want` ([join $diffs {; }])"
+    check $ok "$what caught, DIFF names `$want`[expr {[llength $stray] ? ", but also other items: [join $stray {; }]" : " alone"}] ([join $diffs {; }])"
 }
 proc must_pass {what args} {
     lassign [spec_check {*}$args] v rc diffs
@@ -136,8 +147,11 @@ set rcs [lsort -unique [lmap {p r} [spec::get rc_pairs] {set r}]]
 foreach r $rcs { foreach line $rct { set l [split $line \t]; if {[lindex $l 1] eq $r} { set RCROW($r) [lrange $l 1 end] } } }
 foreach r $rcs { if {![info exists RCROW($r)]} { check 0 "TEST ERROR: corner table has no row of RC corner $r"; incr nerr } }
 must_pass "control: corner table" -rc $rcfile
+# the item of a corner-table case is the process corner's row: its name, rules, tech LEF and sheet
+# resistances may all be named; a DIFF of another corner's row is not allowed
 # a) each process corner paired with each other RC corner, consistently (name, files, ohm/sq)
 foreach p [spec::get corners] {
+    set ::ALSO [list "$p *"]
     set row [row_of $rct $p]
     foreach r $rcs {
         if {$r eq [lindex $row 1] || ![info exists RCROW($r)]} continue
@@ -148,10 +162,12 @@ foreach p [spec::get corners] {
 }
 set ss [row_of $rct ss]; set ff [row_of $rct ff]; set tt [row_of $rct tt]
 # b) ss and ff swapped (both moved at once)
+set ::ALSO {{ss *} {ff *}}
 set f $D/rc_pair_swap_ss_ff.tsv
 wr $f [join [set_row [set_row $rct ss [concat ss [lrange $ff 1 end]]] ff [concat ff [lrange $ss 1 end]]] \n]\n
 must_fail "corner table: ss and ff pairs swapped" "ff -> RC [lindex $ss 1] (spec [lindex $ff 1])" -rc $f
 # c) only the rules file / only the tech LEF of tt moved to each other RC corner
+set ::ALSO {{tt *}}
 foreach r $rcs {
     if {$r eq [lindex $tt 1] || ![info exists RCROW($r)]} continue
     set f $D/rc_tt_rules_$r.tsv
@@ -162,12 +178,14 @@ foreach r $rcs {
     must_fail "corner table: tt tech LEF of $r" "tt tech LEF [file tail [lindex $RCROW($r) 2]] *" -rc $f
 }
 # d) only the RC name swapped between ss and ff (files unchanged)
+set ::ALSO {{ss *} {ff *}}
 set f $D/rc_rcname_swap.tsv
 wr $f [join [set_row [set_row $rct ss [lreplace $ss 1 1 [lindex $ff 1]]] ff [lreplace $ff 1 1 [lindex $ss 1]]] \n]\n
 must_fail "corner table: RC names of ss and ff swapped" "ss -> RC [lindex $ff 1] (spec [lindex $ss 1])" -rc $f
 # e) sheet resistance of every corner, li1 and met1, just past the kit value both ways
 array set rpsq_key {4 {li1 rc_li1_rpsq 0.01} 5 {met1 rc_met1_rpsq 0.001}}
 foreach p [spec::get corners] {
+    set ::ALSO [list "$p *"]
     set row [row_of $rct $p]
     foreach col {4 5} {
         lassign $rpsq_key($col) layer key d
@@ -180,6 +198,7 @@ foreach p [spec::get corners] {
         }
     }
 }
+set ::ALSO {}
 # ---- platform: the CI corner's tech LEF and rules replaced by another corner's
 set cir [lindex $citr 1]
 foreach r $rcs {
