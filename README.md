@@ -69,9 +69,9 @@ simulations between their indices, `reports/cons_interp.md`).
 | `03_pex` | the simulation netlist keeps the layout's capacitance: each net's total C in `<cell>.pex.spice` within 2 % (spec `pex_cap_tol_rel`) of a C-only extraction made by a Magic run of its own (`scripts/cap_only.tcl`); one verdict, `pc::judge` (`scripts/pexcap.tcl`) |
 | `04_function` | ngspice on the R+C netlist at tt and ss equals Icarus on the Verilog model, cycle by cycle; the Icarus CK->Q equals the Liberty's at the report point, the tt bench CK->Q lies within spec `func_ckq_tol_rel` (10 %) of it. One verdict, `fv::judge`: `12_damage_function` feeds it damaged copies (one also for a single corner) and the gate's outputs with one value changed (each corner alone; each limit just past and just inside, CK->Q faster and slower) |
 | `04_function_rowcells` | each cell of spec `cells_views` with no device in its CDL (`tap_slice`, `fill_slice`; `scripts/rowcells.tcl`), on its Magic extraction: pins on their nets (VPWR on the top and VGND on the bottom met1 rail, distinct nets; VPB on the n-well, VNB on the p-well); no DC path (ngspice op at 1.8 V, wells at their rails: current <= spec `rowcell_idd_max` 0.05 pA); a well tap (LEFclass `CORE WELLTAP`) ties its neighbours' wells: with a one-site piece of the row's n-well and p-well on each side, Magic's `extresist` network from VPWR to the n-well's and from VGND to the p-well's far edge, solved by ngspice with a 1 uA test current, <= spec `tap_tie_r_max` (6.7 / 44 kOhm: 15 um of the row's well, the kit's latch-up distance; measured 533 / 2381 Ohm) |
-| `05_liberty` | OpenSTA reads the Liberty with no warning, values read back, a small netlist timed under the spec's SDC |
+| `05_liberty` | OpenSTA reads the Liberty with no warning, values read back, a small netlist timed under the spec's SDC; for the regenerated and the committed Liberty each, with a verdict per file |
 | `06_consistency_lef`, `06_consistency_lib` | committed LEF/.mag equal the regenerated ones, LEF pins on their shapes (one verdict, `lefj::judge`, `scripts/lef_judge.tcl`); committed Liberty within 1 % / 0.5 ps of the regenerated one; Verilog specify = Liberty |
-| `07_crosscheck` | every Liberty entry type against benches that share no code or number with the writer (`scripts/xcheck.tcl`, each deck in its own folder): delay and transition (report point 5 % / 2 ps, table corners, inverter-driven benches), setup and hold at table points (within 5 % / 2 ps of a direct scan) and at the centres of the table cells (their bilinear interpolation against a direct scan: written to `build/xcheck/tt/interp.tcl` and judged as the deliverable figure "constraint tables interpolation", <= 1.00 x the 5 % / 2 ps limit; `make cons_interp` checks all 1290 midpoints and centres of the 10 x 12 tables: worst 0.91 x, `reports/cons_interp.md`), min_pulse_width (the cell works at the Liberty's width, high and low, D = 0 and 1; a measured entry also near the cell's own limit), pin capacitance by AC admittance in four bias states, leakage per state by DC operating point, internal power per arc and edge (Q rise and fall each, and their difference); leakage at vret by an operating point on the C-only netlist against the retention bench. A deck whose text and included netlist and models equal one already simulated takes that run's outputs from `build/xcheck/cache/` (12_damage_xcheck evaluates its damaged copies on gate 07's decks that way) |
+| `07_crosscheck` | every Liberty entry type against benches that share no code or number with the writer (`scripts/xcheck.tcl`, each deck in its own folder): delay and transition (report point 5 % / 2 ps, table corners, inverter-driven benches), setup and hold at table points (within 5 % / 2 ps of a direct scan) and at the centres of the table cells (their bilinear interpolation against a direct scan: written to `build/xcheck/tt/interp.tcl` and judged as the deliverable figure "constraint tables interpolation", <= 1.00 x the 5 % / 2 ps limit; `make cons_interp` checks all 1290 midpoints and centres of the 10 x 12 tables: worst 0.91 x, `reports/cons_interp.md`), min_pulse_width (the cell works at the Liberty's width, high and low, D = 0 and 1; a measured entry also near the cell's own limit), pin capacitance by AC admittance in four bias states, leakage per state by DC operating point, internal power per arc and edge (Q rise and fall each, and their difference); leakage at vret by an operating point on the C-only netlist against the retention bench. A deck whose text and included netlist and models equal one already simulated takes that run's outputs from `build/xcheck/cache/` (12_damage_xcheck evaluates its damaged copies on gate 07's decks that way). One verdict, `xc::judge` (`scripts/xcheck.tcl`) |
 | `08_retention` | DRV0/DRV1 at exactly the CI corners by both methods: found and inside the search range, resolution and hold convergence within `ret_res_mv`, agreement, balance within the margin, `vret` equal to the spec's rule (worst DRV + 100 mV rounded up to 50 mV), leakage at 1.8 V and `vret` by a DC supply sweep from the written state (every point keeps the state) |
 | `08_sweep` | the 15-point sweep (issue 7): 15 points x 2 states x 2 clock levels present, 1 mV resolution and brackets, each DRV equal to its own trace, method 2 agreement at every point where it is valid (settled nodes), the closed loops hold at vdd, the DC netlist equals the R+C one at tt 27 C, the tt 27 C bisections, the leakage per point (stored state, fixed point; at tt and ss 27 C within `sweep_leak_xc_rel` of `make retention`); `reports/sweep.md` equal to the report the results regenerate (run-time line excepted) |
 | `08_gmin` | issue 14: every retention figure converged in the solver's gmin. `make gmin_check` reruns make sweep (method 1 at both levels and the 15 points, method-2 checks, tt 27 C bisections, closed-loop check, leakage per point), the canaries, make retention and make spread at spec `ret_gmin` / `ret_gmin_check` (1e-22; the committed figures run at `ret_gmin` 1e-21) into `build/gmin/`; `gmin::judge` (`scripts/gmin_lib.tcl`) fails when a DRV moves by more than its resolution (method 1: 1 mV; a bisection: its step), a kept/lost verdict changes or a current moves by more than `ret_gmin_leak_rel` (0.5 %), naming the bench, point and state, and when a result did not run at the spec's gmin. `12_damage_gmin` runs the case `c-drv-gmin` (ss -40 C: 164 / <=1 mV at 1e-18, 124 / <=1 at 1e-19, 114 / 63 from 1e-21) |
@@ -89,12 +89,22 @@ for the reason it names (rule, key, pin, entry); a tool that does not run or giv
 test error, never a catch. Every limit has a case just past it on each side and one just inside
 that must pass. Where a gate judges several corners, cells, arrays, nets or points, a case makes
 one of them alone fail, its reason naming it, while the rest pass (issue 19): 02_drc, 03_pex,
-04_function and 06_consistency_lef give their verdict from one judge proc, which their damage test
-also feeds the gate's own outputs with one value changed; 09_xor runs on our cells with one
-near-copy among them; 06_consistency_lib, 08_retention, 08_sweep and 14_canary had such cases. Not
-yet: 07_crosscheck (a case counts when the checks it names fail, whether or not others do) and
-08_datasheet (a tt_mm case does not require ss_mm to pass). Limits are counts and values, never
-wall-clock times (times are printed only).
+04_function, 06_consistency_lef and 07_crosscheck give their verdict from one judge proc, which their
+damage test also feeds the gate's own outputs with one value changed (07: `xc::judge` on the gate's
+measurements with one Liberty number, a table point or attribute of every entry type, or one
+corner and state of the retention leakage, moved just past and just inside the edge its checks
+allow, up and down, failing that entry's checks alone; a whole entry type damaged fails no check
+of another type); 05_liberty judges two files and its cases hand it a damaged copy beside an
+undamaged one, caught only when the damaged file alone fails; 08_datasheet's spread cases count
+only when every reason names the damaged re-check or section and the other section passes (each
+case on tt_mm and on ss_mm); 08_figures' and 11_spec's only when every difference names the
+damaged figure or item (11_spec: the damaged process corner's row); 09_xor runs on our cells with
+one near-copy among them; 06_consistency_lib, 08_retention, 08_sweep and 14_canary had such cases.
+10_block judges one block at one corner: its setup and hold cases fail that check alone and its
+met1-space cases by the one rule broken (KLayout m1.2, Magic met1.2), but the removed tap_slice
+adds nwell.2a and hvi.5 errors beside LU.2/LU.3 (the case requires the latch-up rules among them,
+not alone) and its LVS cases name no bit (netgen's verdict on the whole block). Limits are counts
+and values, never wall-clock times (times are printed only).
 A tool's complaint about its input (a malformed `.mag` line, a netgen message about a netlist)
 stops the step with the file and line and leaves the previous outputs untouched.
 So does any warning of Magic, netgen, KLayout, ngspice or OpenSTA while a view is built (issue 6,
