@@ -47,12 +47,12 @@ Liberty (all 8 states of CK, D, Q, 1.8 V, tt 27 C): mean 18.49 pW (`make lib`, c
 
 Retention bench (state written, D opposite, CK = VPWR; `make retention`, build/retention/run/results.tcl):
 
-| corner | state | at 1.8 V pW | at vret 0.25 V fW |
+| corner | state | at 1.8 V pW | at vret 0.30 V fW |
 |---|---|---|---|
-| tt | 0 | 13.6 | 6.37 |
-| tt | 1 | 23.3 | 10.57 |
-| ss | 0 | 14.0 | 2.05 |
-| ss | 1 | 25.9 | 3.42 |
+| tt | 0 | 13.6 | 8.21 |
+| tt | 1 | 23.3 | 13.83 |
+| ss | 0 | 14.0 | 2.48 |
+| ss | 1 | 25.9 | 4.27 |
 
 Method (issue 6): each state is written at 1.8 V, then the supply is swept by `.dc` from 1.8 V to vret (0.5 mV steps,
 every point checked to keep the state) on the extraction with its resistors merged. With the sub-ohm supply
