@@ -455,7 +455,10 @@ file delete -force $D; file mkdir $D
 set nl [ret::load_netlist $nlpath]
 set v [ret::variant $nl ret_msff {junctions 1 probes 0 cut 0 widths {I1P 0.42 I1N 1.00}}]
 set f [open $D/ret_msff_unbal.spice w]; puts -nonewline $f [dict get $v text]; close $f
-set nlu [ret::load_netlist $D/ret_msff_unbal.spice]
+# method 1 on make sweep's DC netlist of the copy (resistors merged, nrd = nrs = 0; gate 08_sweep holds
+# it equal to the R+C netlist within 1 mV): the unmerged R+C copy needed 623 gmin/source steppings and
+# 540 s at spec ret_gmin 1e-24, the DC netlist 3 s
+set nlu [ret::dc_netlist [ret::load_netlist $D/ret_msff_unbal.spice]]
 puts "unbalanced copy: $D/ret_msff_unbal.spice widths [ret::widths $nlu]"
 if {[catch {ret::dc_drv $nlu $corners [spec::get ci_temp] $D/m1 unbal} r1]} {
     figure damage_unbalanced 0 bool "= 1 (method 1 did not run: test error)"
