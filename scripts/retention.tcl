@@ -213,7 +213,7 @@ proc write_report {res out} {
     append md "Widths found by topology (um): [dict get $res widths].\n"
     append md "Conditions: [join [dict get $res corners] {, }] at [dict get $res temp] C; hold-0 = Q (N1) stores 0, hold-1 = stores 1;\n"
     append md "D opposite to the stored state (D follows VPWR when high), CK at its hold level (CK = VPWR), VPB = VPWR, VNB = VGND = 0;\n"
-    append md "`.option gmin=[ret::_get $res gmin] abstol=[ret::_get $res gmin] chgtol=1e-18 reltol=1e-4` (spec ret_gmin). DRV = lowest supply at which the state is kept.\n\n"
+    append md "`.option gmin=[ret::_get $res gmin] abstol=[spec::get ret_abstol] chgtol=1e-18 reltol=1e-4` (spec ret_gmin, ret_abstol). DRV = lowest supply at which the state is kept.\n\n"
     append md "Command: `make retention_report` = `tclsh scripts/retention.tcl -netlist $nlrel -out build/retention/report -report -snapshot`\n"
     append md "(the CI gate: `tclsh tests/08_retention.tcl` runs `make retention`, same methods without the study).\n\n"
     append md "## DRV by two methods\n\n"
@@ -292,7 +292,7 @@ proc write_report {res out} {
         }
     }
     append md "\nvret = worst DRV over states, corners and methods + 100 mV, rounded up to 50 mV.\n"
-    append md "Run time of this report: [format %.0f [dict get $res secs_total]] s (2 ngspice processes).\n"
+    append md "Run time of this report: [format %.0f [dict get $res secs_total]] s ([expr {[dict exists $res jobs] ? [dict get $res jobs] : 2}] ngspice processes at a time).\n"
     set f [open [file join $REPO reports retention.md] w]; puts -nonewline $f $md; close $f
     puts "retention: reports/retention.md written"
 }

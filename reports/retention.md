@@ -1,10 +1,10 @@
 # ret_msff retention (DRV0 / DRV1) and leakage
 
-Netlist: `build/cells/ret_msff/ret_msff.pex.spice` (cksum 1723528201; run on a copy taken at the start: `build/retention/report/netlist.spice`).
+Netlist: `build/cells/ret_msff/ret_msff.pex.spice` (cksum 1822455807; run on a copy taken at the start: `build/retention/report/netlist.spice`).
 Widths found by topology (um): I1P 0.42 I1N 0.44 I2P 1 I2N 0.64 I3P 0.42 I3N 0.42.
 Conditions: tt, ss at 27 C; hold-0 = Q (N1) stores 0, hold-1 = stores 1;
 D opposite to the stored state (D follows VPWR when high), CK at its hold level (CK = VPWR), VPB = VPWR, VNB = VGND = 0;
-`.option gmin=1e-18 abstol=1e-18 chgtol=1e-18 reltol=1e-4`. DRV = lowest supply at which the state is kept.
+`.option gmin=1e-24 abstol=1e-18 chgtol=1e-18 reltol=1e-4` (spec ret_gmin, ret_abstol). DRV = lowest supply at which the state is kept.
 
 Command: `make retention_report` = `tclsh scripts/retention.tcl -netlist build/cells/ret_msff/ret_msff.pex.spice -out build/retention/report -report -snapshot`
 (the CI gate: `tclsh tests/08_retention.tcl` runs `make retention`, same methods without the study).
@@ -47,20 +47,20 @@ Point checks use the gate's DRV (lowest kept supply): kept at +2 mV and lost at 
 
 | corner | run | hold-0 (DRV0 mV or state) | hold-1 (DRV1 mV or state) | run s |
 | --- | --- | --- | --- | --- |
-| tt | bisection, hold 1 s | 93.0 | 97.7 | 79 |
-| tt | bisection, hold 10.0 s (the gate) | 93.0 | 98.4 | 173 |
-| tt | bisection, hold 100 s (5 steps from DRV10 -2/+14 mV) | 93.0 | 98.3 | 488 |
-| tt | tq 10.0, hold 10.0 s, at DRV+2 mV | kept | kept | 37 |
-| tt | tq 10.0, hold 10.0 s, at DRV-1 mV | lost | lost | 38 |
-| tt | tmax 1e-4, hold 10.0 s, at DRV+2 mV | kept | kept | 129 |
-| tt | tmax 1e-4, hold 10.0 s, at DRV-1 mV | lost | lost | 125 |
-| ss | bisection, hold 1 s | 126.6 | 118.8 | 86 |
-| ss | bisection, hold 10.0 s (the gate) | 145.3 | 145.3 | 192 |
-| ss | bisection, hold 100 s (5 steps from DRV10 -2/+14 mV) | 146.8 | 146.8 | 499 |
-| ss | tq 10.0, hold 10.0 s, at DRV+2 mV | kept | kept | 41 |
-| ss | tq 10.0, hold 10.0 s, at DRV-1 mV | lost | lost | 43 |
-| ss | tmax 1e-4, hold 10.0 s, at DRV+2 mV | kept | kept | 152 |
-| ss | tmax 1e-4, hold 10.0 s, at DRV-1 mV | lost | lost | 159 |
+| tt | bisection, hold 1 s | 93.0 | 97.7 | 52 |
+| tt | bisection, hold 10.0 s (the gate) | 93.0 | 98.4 | 139 |
+| tt | bisection, hold 100 s (5 steps from DRV10 -2/+14 mV) | 93.0 | 98.3 | 355 |
+| tt | tq 10.0, hold 10.0 s, at DRV+2 mV | kept | kept | 28 |
+| tt | tq 10.0, hold 10.0 s, at DRV-1 mV | lost | lost | 31 |
+| tt | tmax 1e-4, hold 10.0 s, at DRV+2 mV | kept | kept | 105 |
+| tt | tmax 1e-4, hold 10.0 s, at DRV-1 mV | lost | lost | 103 |
+| ss | bisection, hold 1 s | 126.6 | 118.8 | 60 |
+| ss | bisection, hold 10.0 s (the gate) | 145.3 | 145.3 | 147 |
+| ss | bisection, hold 100 s (5 steps from DRV10 -2/+14 mV) | 146.8 | 146.8 | 365 |
+| ss | tq 10.0, hold 10.0 s, at DRV+2 mV | kept | kept | 24 |
+| ss | tq 10.0, hold 10.0 s, at DRV-1 mV | lost | lost | 25 |
+| ss | tmax 1e-4, hold 10.0 s, at DRV+2 mV | kept | kept | 96 |
+| ss | tmax 1e-4, hold 10.0 s, at DRV-1 mV | lost | lost | 98 |
 
 Largest change over the states: tt: 1 s vs 10 s 0.8 mV, 10 s vs 100 s 0.1 mV, 100 s vs method 1 0.3 mV; ss: 1 s vs 10 s 26.6 mV, 10 s vs 100 s 1.5 mV, 100 s vs method 1 0.2 mV.
 A too short hold reads low; from 10 s on the transient converges from below onto the loop-cut stability limit
@@ -72,17 +72,17 @@ The gate also holds 30.0 s at DRV + 2.0 mV per state and corner: tt hold-0 kept,
 ## Leakage (VPWR + VPB current, state written at 1.8 V, D opposite, CK = VPWR)
 
 DC supply continuation: the state written at 1.8 V (transient), then `dc` of VPWR = VPB = CK (= D when high) from 1.8 V down to
-vret = 0.25 V (spec key `vret`) in 0.5 mV steps from the written state, every point checked on the stored state
+vret = 0.3 V (spec key `vret`) in 0.5 mV steps from the written state, every point checked on the stored state
 (Q and the master's storage nodes); the current at 1.8 V and at vret. On the netlist with every resistor merged
 (`ret::dc_merge`; a DC short: sum of R x current < 10.0 uV): its sub-ohm supply resistors bias fA currents
 (the old 10 s transient average on the R+C netlist read ss state 0 at 10.3 fA, the C-only extraction 8.2 fA; see leak_run).
 
 | corner | state | I at 1.8 V pA | P at 1.8 V pW | I at vret pA | P at vret pW | state at vret |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0 | 7.56 | 13.6 | 0.0255 | 0.00637 | kept |
-| tt | 1 | 12.9 | 23.3 | 0.0423 | 0.0106 | kept |
-| ss | 0 | 7.75 | 14 | 0.00822 | 0.00205 | kept |
-| ss | 1 | 14.4 | 25.9 | 0.0137 | 0.00342 | kept |
+| tt | 0 | 7.56 | 13.6 | 0.0274 | 0.00821 | kept |
+| tt | 1 | 12.9 | 23.3 | 0.0461 | 0.0138 | kept |
+| ss | 0 | 7.75 | 14 | 0.00827 | 0.00248 | kept |
+| ss | 1 | 14.4 | 25.9 | 0.0142 | 0.00427 | kept |
 
 vret = worst DRV over states, corners and methods + 100 mV, rounded up to 50 mV.
-Run time of this report: 1161 s (2 ngspice processes).
+Run time of this report: 664 s (6 ngspice processes at a time).
