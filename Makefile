@@ -1,5 +1,6 @@
 # estray-canary: every view of every cell, then sign-off. Targets name the views.
-#   make all     build and sign off every cell (the main job)
+#   make all     build and sign off every cell (the main job: exactly the targets of README's main-job
+#                table, held by gate 15_mainjob; each mk/<area>.mk adds its own to `all:`)
 #   make test    run the gates (tests/run.tcl), after building what they need
 # Each area keeps its targets in mk/<area>.mk; all of them read spec.tcl.
 SHELL := /bin/bash

@@ -10,6 +10,7 @@ BLOCK_CELL_VIEWS := $(foreach c,$(BLOCK_CELLS),$(if $(wildcard $(REPO)/cells/$(c
 export NUM_CORES ?= 2
 
 .PHONY: block block_signoff
+all: block block_signoff
 block: $(BLOCK_CELL_VIEWS) | kit
 	tclsh $(REPO)/scripts/block_flow.tcl
 

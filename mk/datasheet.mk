@@ -6,7 +6,7 @@
 # Samples per mismatch section and the re-checked samples: spec spread_n, spread_recheck (tt_mm and
 # ss_mm; SPREAD_N=N overrides the count of every section, for a study only: the gate wants the spec's).
 .PHONY: spread datasheet datasheet_commit
-all: datasheet
+all: spread datasheet
 
 SPREAD_NETLIST  ?= $(BUILD)/cells/ret_msff/ret_msff.pex.spice
 SPREAD_N        ?=

@@ -6,6 +6,8 @@
 # block_signoff is phony (it keeps its own input checksum and rewrites summary.tsv only when its
 # inputs change), so it runs first and the file rule is then judged by a second make.
 .PHONY: figures figures_build
+# make all runs figures_build (build/ only); figures writes the committed reports/figures.md, so it stays out
+all: figures_build
 
 FIG_OUT    := $(BUILD)/figures/figures.md
 FIG_LIBN   := $(shell tclsh $(REPO)/tools/spec_get.tcl lib_name)__$(shell tclsh $(REPO)/tools/spec_get.tcl lib_corner_ci)
@@ -17,8 +19,15 @@ FIG_DEPS   := $(BUILD)/lib/$(FIG_LIBN).lib $(BUILD)/lib/$(FIG_LIBN).lib.char.tcl
               $(REPO)/scripts/report_figures.tcl $(REPO)/scripts/compare_ff.tcl $(REPO)/scripts/datasheet.tcl \
               $(REPO)/scripts/liberty.tcl $(REPO)/tools/kitcheck.tcl $(SPEC)
 
-figures_build: block_signoff
+# lib and retention too: the sub-make would build them itself, and a parallel make all must not
+# build them twice at once
+figures_build: block_signoff lib retention
 	$(MAKE) --no-print-directory -f $(REPO)/Makefile $(FIG_OUT)
+
+# the block's sign-off summary is written by block_signoff (run before the sub-make); a rule that only
+# checks it is there, so a dry run (make -n all) goes on past it and a missing one says what to run
+$(BUILD)/block/signoff/summary.tsv:
+	@test -s $@ || { echo "figures: $@ missing: run make block_signoff" >&2; exit 1; }
 
 $(FIG_OUT): $(FIG_DEPS)
 	tclsh $(REPO)/scripts/report_figures.tcl -out $@

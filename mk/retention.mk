@@ -5,7 +5,7 @@
 # RET_NETLIST selects the netlist (default: the Magic R+C extraction); e.g. before the layout exists
 #   make retention RET_NETLIST=$(REPO)/cells/ret_msff/ret_msff.cdl   (junction areas are added)
 .PHONY: retention retention_report sizing
-all: retention
+all: retention sweep
 
 RET_NETLIST ?= $(BUILD)/cells/ret_msff/ret_msff.pex.spice
 RET_OUT     := $(BUILD)/retention/run

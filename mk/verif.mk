@@ -2,10 +2,13 @@
 # damage cases tests/12_damage_xcheck, tests/12_damage_xor). Each test builds what it needs
 # through the other areas' targets (models ext lib gds); run folders build/func, build/xcheck,
 # build/xor.
-#   make verif         the three gates
-#   make verif_damage  their damage cases
+#   make verif         the three gates (part of make all)
+#   make verif_damage  their damage cases (not part of make all; make test runs them)
+# verif's prerequisites are what the three gates make through `make` themselves (vu::need_make): built
+# first, so the gates' own makes find them up to date and a parallel make all never builds them twice.
 .PHONY: verif verif_damage
-verif: | kit
+all: verif
+verif: models gds ext lib retention | kit
 	tclsh $(REPO)/tests/04_function.tcl
 	tclsh $(REPO)/tests/07_crosscheck.tcl
 	tclsh $(REPO)/tests/09_xor.tcl

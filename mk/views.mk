@@ -14,7 +14,7 @@
 # handed to Magic passes tools/maglint.tcl first ("FILE:LINE: what is wrong: the line"). A warning of
 # Magic, netgen or KLayout not in spec tool_benign fails the step (tools/toolwarn.tcl, issue 6).
 .PHONY: gds ext lef lef_commit mag_commit lvs drc arrays mag
-all: gds ext lef lvs drc
+all: mag gds ext lef lvs arrays drc
 
 VIEWS_MAGIC  := $(REPO)/tools/magic.sh
 # canaries (spec canary_cells) in $(CELLS) also get an abutment array of their own, arr_abut_<c>

@@ -16,7 +16,7 @@ use-case acceptances and planted faults, figures not met, views) is on the unmet
 ## Set-up on a fresh machine: two commands
 
 ```
-make all      # the main job: build every view of every cell and sign them off (kit sky130A)
+make all      # the main job: every target of the table below (views, sign-off, block, benches, figures; kit sky130A)
 make test     # the gates, in CI order; ends with "N passed, N failed"
 ```
 
@@ -30,10 +30,13 @@ Any kit other than `sky130A` (`PDK=...`) stops every entry point with an error t
 
 ## What the main job makes (`make all`), and where
 
+`make all` runs exactly the targets of the first table (gate `15_mainjob` holds it against make's own
+database); the second table lists every other target and the command that runs it.
+
 | target | makes | where |
 |---|---|---|
 | `kit`, `models` | the kit check (`nokit`), fast ngspice model files from the kit | `build/models/` |
-| `gds` | Magic layout from each cell's Tcl generator, GDS | `build/cells/<cell>/<cell>.{mag,gds}` |
+| `mag`, `gds` | Magic layout from each cell's Tcl generator, GDS | `build/cells/<cell>/<cell>.{mag,gds}` |
 | `ext` | Magic extraction: devices only (LVS); C only (`.c.spice`, every net's substrate and coupling C); for simulation (`.pex.spice`) the resistor network of Magic's `extresist` carrying the C-only capacitors, spread over each net's sub-nodes by extresist's own weights (`tools/capmerge.tcl`: extresist alone drops every split net's substrate C and turns couplings into ground C); R/C lines in one sorted order (Magic's own order changes from run to run and moved the leakage at vret) | `build/cells/<cell>/<cell>.{lvs,c,pex}.spice` |
 | `lef` | LEF (`lef write -toplayer`); `make lef_commit` copies it to `cells/<cell>/` | `build/cells/<cell>/<cell>.lef` |
 | `lvs` | netgen LVS of every cell against its hand-written CDL | `build/cells/<cell>/<cell>.lvs.txt` |
@@ -41,26 +44,32 @@ Any kit other than `sky130A` (`PDK=...`) stops every entry point with an error t
 | `lib` | ngspice characterisation of the extracted R+C netlist at tt 27 C 1.8 V, Liberty; `make lib_commit` copies it to `lib/` and rewrites the Verilog model's specify block from it | `build/lib/` |
 | `retention` | DRV0/DRV1 at tt and ss 27 C by a DC loop-cut sweep and a transient droop-hold-restore bisection, the latter with the slow restore (spec `ret_ramp_*`) and with the fast one (V -> 1.8 V in spec `ret_restore_fast_s`, 1 us); leakage at 1.8 V and at `vret` | `build/retention/run/` |
 | `retention_case` | each restore case taken from elsewhere (spec `ret_restore_cases`: `tests/fixtures/c-drv-restore/README.md`), its rows as transient benches with the README's stimulus on the extracted netlist (`scripts/ret_case.tcl`) | `build/retention/case/<case>/` |
-| `sweep`, `sweep_commit` | issue 7: DRV0/DRV1 of each spec `ret_cells` cell at the 15 points (spec corners x temps), D opposite, at the hold level (CK high) and CK low: loop-cut DC (one ngspice session per clock level, 1 mV), the worst state of every point re-checked by the transient method at DRV +- `ret_agree_mv` (valid where the storage nodes settled), tt 27 C bisections at both levels and both droop rates (slow restore) and with the fast droop and the fast restore; the standby leakage of both states at 1.8 V and at each point's VRET (loop-cut fixed point, one DC session per corner); results, plot and report (`JOBS` runs at a time); `make sweep_commit` copies the report to `reports/sweep.md` | `build/sweep/{results.tcl,results.json,drv.svg,sweep.md}` |
+| `sweep` | issue 7: DRV0/DRV1 of each spec `ret_cells` cell at the 15 points (spec corners x temps), D opposite, at the hold level (CK high) and CK low: loop-cut DC (one ngspice session per clock level, 1 mV), the worst state of every point re-checked by the transient method at DRV +- `ret_agree_mv` (valid where the storage nodes settled), tt 27 C bisections at both levels and both droop rates (slow restore) and with the fast droop and the fast restore; the standby leakage of both states at 1.8 V and at each point's VRET (loop-cut fixed point, one DC session per corner); results, plot and report (`JOBS` runs at a time); `make sweep_commit` copies the report to `reports/sweep.md` | `build/sweep/{results.tcl,results.json,drv.svg,sweep.md}` |
 | `block`, `block_signoff` | OpenROAD place and route of a 16-bit `ret_msff` shift register with `tap_slice`/`fill_slice` on a platform of our own site; KLayout + Magic DRC, netgen LVS, OpenSTA with the routed SPEF | `build/block/` |
-| `verif` | the function, cross-check and XOR benches | `build/func/`, `build/xcheck/`, `build/xor/` |
+| `verif` | the function, cross-check and XOR benches: runs gates `04_function`, `07_crosscheck` and `09_xor` (after `models gds ext lib retention`) | `build/func/`, `build/xcheck/`, `build/xor/` |
 | `spread`, `datasheet` | Monte Carlo of DRV0/DRV1 under local mismatch (tt_mm and ss_mm, fixed seeds, 40 samples each, spec `spread_n`) with a method-2 re-check; the one-page datasheet (it also gives the sweep's DRV at the 15 points and both clock levels, VRET per point, the standby leakage per point and the tt 27 C droop and restore rates, from `make sweep`; the nominal DRV with the slow and the fast restore, from `make retention`); `make datasheet_commit` copies it to `cells/ret_msff/datasheet.md` | `build/spread/`, `build/datasheet/` |
-| `figures` | the closing-note figures with their commands (`figures_build` writes `build/figures/figures.md`; `figures` copies it) | `reports/figures.md` |
-| `unmet` | the unmet list derived from spec `deliverables` (not part of `make all`; gate 13 checks the committed copy) | `unmet.tsv` |
+| `figures_build` | the closing-note figures with their commands (after `block_signoff`, `lib`, `retention`) | `build/figures/figures.md` |
 
-Checks that are not part of `make all`: `make gmin_check` (issue 14: the retention benches again at a
-gmin ten times lower than spec `ret_gmin`, `build/gmin/`; gate `08_gmin` compares them with the figures).
+Not part of `make all` (each writes committed files, repeats a gate or is a long study):
+
+| target | makes | run by |
+|---|---|---|
+| `test` | the gates, in CI order | `make test` (`.ci/run`) |
+| `clean` | removes `build/` | `make clean` |
+| `figures` | `figures_build`, then copies `build/figures/figures.md` to `reports/figures.md` | `make figures` |
+| `lef_commit`, `mag_commit`, `lib_commit`, `lib_commit_ss`, `sweep_commit`, `datasheet_commit` | copy the built LEF, `.mag`, Liberty (and the Verilog specify block), sweep report, datasheet onto the committed files (rows above) | `make <target>` |
+| `unmet` | the unmet list derived from spec `deliverables` (gate 13 checks the committed copy) | `make unmet` -> `unmet.tsv` |
+| `lib_ss` | the Liberty at the other CI corner, ss 27 C (optional) | `make lib_ss` -> `build/lib/` |
+| `gmin_check` | issue 14: the retention benches again at a gmin ten times lower than spec `ret_gmin` (a check, not a view; gate `08_gmin` compares them with the figures) | `make gmin_check` -> `build/gmin/` |
+| `verif_damage` | the damage cases of the `verif` gates (`12_damage_xcheck`, `12_damage_xor`) | `make verif_damage`; `make test` |
+| `sizing`, `retention_report`, `cons_interp` | studies (long): the I1 width sweep that chose the sizes (`reports/sizing.md`), the hold-time study (`reports/retention.md`), the interpolation of the setup/hold/min_pulse_width tables against direct simulations between their indices (`reports/cons_interp.md`) | `make <target>` |
+
 The retention benches run with gmin 1e-24 (spec `ret_gmin`): at 1e-18 the shunt gmin puts on each node
 decided the latch at ss -40 C (method 1 DRV0 / DRV1 164 / <=1 mV there, 114 / 63 mV from 1e-21 down to
 1e-24; CK low sf -40 C DRV1 230 mV at 1e-18, 135 mV from 1e-21), and the standby current at fs -40 C
 (VRET 350 mV, state 0: 6.6 aA at 1e-21, 24.8 aA at 1e-22, 24.56 aA at 1e-24 and 1e-25) settles only
 below 1e-22. abstol stays 1e-18 (spec `ret_abstol`: below it every method-2 transient stops at its
 initial timepoint; method 1 and the leakage give the same figures with abstol 1e-18 and 1e-21).
-
-Studies that are not part of `make all` (long): `make sizing` (the I1 width sweep that chose the
-sizes, `reports/sizing.md`), `make retention_report` (hold-time study, `reports/retention.md`) and
-`make cons_interp` (interpolation of the setup/hold/min_pulse_width tables against direct
-simulations between their indices, `reports/cons_interp.md`).
 
 ## The gates (`make test`, in this order)
 
@@ -86,6 +95,7 @@ simulations between their indices, `reports/cons_interp.md`).
 | `14_canary` | use case 1 (issue 7 item 6): each canary of spec `canary_cells` fails in its own state above the core at every one of the 15 points by at least spec `canary_margin_mv` (method 1, `make sweep`; method 2 confirms the order between the two DRVs where it is valid); its CDL is the core's with only I1's widths changed the paper's way; its layout comes from the core's generator |
 | `12_damage_*` | damaged copies and just-past-the-limit cases that each gate must catch (`12_damage_lvs`: layout damages of ret_msff, its .mag port indices swapped among them; on every cell's netlists two ports swapped on each side and one device's W and L each 1.1x netgen's tolerance off up and down, 0.7x must pass; the case `tests/fixtures/c-lvs-ports`) |
 | `13_unmet` | every deliverable of spec `deliverables` is met or is a row of `unmet.tsv` exactly as derived (target, measured now); every built cell has all its views (the runner fails a stale or unlisted row) |
+| `15_mainjob` | `make all` runs what the README says: every target of the main-job table is reached from `all` in make's own database (`make -p`, through prerequisites), every prerequisite of `all` is in that table, no target of the not-part table is reached, and every phony target that does something is in one of the two tables (`tools/mainjob.tcl`) |
 
 How the gates judge (issue 5): a damage case counts as caught only when the check it names fails,
 for the reason it names (rule, key, pin, entry); a tool that does not run or gives no verdict is a
