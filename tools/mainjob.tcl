@@ -123,3 +123,18 @@ proc mainjob::make_db {dir} {
         --eval {__mainjob_db__: ; @:} __mainjob_db__ 2>@1} out]
     return [list $rc $out]
 }
+
+# Run directly (tclsh tools/mainjob.tcl): the check on this repo, as gate 15_mainjob runs it; like
+# every entry point it refuses an unknown kit first.
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    set repo [file dirname [file dirname [file normalize [info script]]]]
+    source [file join $repo spec.tcl]
+    if {[catch {spec::check_kit} err]} { puts stderr $err; exit 1 }
+    lassign [mainjob::make_db $repo] rc db
+    if {$rc} { puts stderr "mainjob: make -p failed (exit $rc)"; exit 1 }
+    set fh [open [file join $repo README.md]]; set readme [read $fh]; close $fh
+    set j [mainjob::judge [dict create readme $readme db $db]]
+    foreach w [dict get $j why] { puts $w }
+    puts "MAINJOB [expr {[dict get $j ok] ? "OK" : "DIFF [llength [dict get $j why]]"}]"
+    exit [expr {[dict get $j ok] ? 0 : 1}]
+}
