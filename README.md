@@ -46,7 +46,7 @@ database); the second table lists every other target and the command that runs i
 | `retention_case` | each restore case taken from elsewhere (spec `ret_restore_cases`: `tests/fixtures/c-drv-restore/README.md`), its rows as transient benches with the README's stimulus on the extracted netlist (`scripts/ret_case.tcl`) | `build/retention/case/<case>/` |
 | `sweep` | issue 7: DRV0/DRV1 of each spec `ret_cells` cell at the 15 points (spec corners x temps), D opposite, at the hold level (CK high) and CK low: loop-cut DC (one ngspice session per clock level, 1 mV), the worst state of every point re-checked by the transient method at DRV +- `ret_agree_mv` (valid where the storage nodes settled), tt 27 C bisections at both levels and both droop rates (slow restore) and with the fast droop and the fast restore; the standby leakage of both states at 1.8 V and at each point's VRET (loop-cut fixed point, one DC session per corner); results, plot and report (`JOBS` runs at a time); `make sweep_commit` copies the report to `reports/sweep.md` | `build/sweep/{results.tcl,results.json,drv.svg,sweep.md}` |
 | `block`, `block_signoff` | OpenROAD place and route of a 16-bit `ret_msff` shift register with `tap_slice`/`fill_slice` on a platform of our own site; KLayout + Magic DRC, netgen LVS, OpenSTA with the routed SPEF | `build/block/` |
-| `verif` | the function, cross-check and XOR benches: runs gates `04_function`, `07_crosscheck` and `09_xor` (after `models gds ext lib retention`) | `build/func/`, `build/xcheck/`, `build/xor/` |
+| `verif` | the function, cross-check and XOR benches: runs gates `04_function`, `04_function_rowcells`, `07_crosscheck` and `09_xor` (after `models gds ext lib retention`) | `build/func/` (row cells: `build/func/rowcells/`), `build/xcheck/`, `build/xor/` |
 | `spread`, `datasheet` | Monte Carlo of DRV0/DRV1 under local mismatch (tt_mm and ss_mm, fixed seeds, 40 samples each, spec `spread_n`) with a method-2 re-check; the one-page datasheet (it also gives the sweep's DRV at the 15 points and both clock levels, VRET per point, the standby leakage per point and the tt 27 C droop and restore rates, from `make sweep`; the nominal DRV with the slow and the fast restore, from `make retention`); `make datasheet_commit` copies it to `cells/ret_msff/datasheet.md` | `build/spread/`, `build/datasheet/` |
 | `figures_build` | the closing-note figures with their commands (after `block_signoff`, `lib`, `retention`) | `build/figures/figures.md` |
 
