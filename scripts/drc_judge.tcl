@@ -2,6 +2,8 @@
 # tests/02_drc.tcl and tests/12_damage_drc.tcl call the same judge: the gate on its own outputs, the
 # damage test on copies of them with one value changed (one array, tool or cell alone).
 # Sourced after tests/views_lib.tcl (magic, run, tagged, figure, check; ::CELLS).
+# refuse any kit but the spec's first, as every script (gate 01_kit runs each with PDK=nokit)
+source [file join [file dirname [file normalize [info script]]] .. tools kitcheck.tcl]
 namespace eval drcj {}
 
 # The arrays the gate judges: ctx_<cell> for every cell (spec cells_views), arr_abut, and

@@ -2,6 +2,8 @@
 # apart, so that tests/06_consistency_lef.tcl and tests/12_damage_lef.tcl call the same judge: the
 # gate on its own outputs, the damage test on copies of them with one cell's value changed.
 # Sourced after tests/views_lib.tcl (run, figure, check; ::CELLS).
+# refuse any kit but the spec's first, as every script (gate 01_kit runs each with PDK=nokit)
+source [file join [file dirname [file normalize [info script]]] .. tools kitcheck.tcl]
 namespace eval lefj {}
 proc lefj::slurp {f} { set h [open $f]; fconfigure $h -translation binary; set t [read $h]; close $h; return $t }
 # lefcheck (scripts/lefcheck.tcl) of one LEF against the cell's layout: {rc N out TEXT}
