@@ -414,7 +414,7 @@ namespace eval spec {
       {layout "met3 word lines" "clock and data of the banks and puf_array on met3 word lines" {gate 14_banks}} \
       {usecase "uc1 15-point sweep" "make sweep: DRV0/DRV1 at tt ss ff sf fs x -40 27 125 C, both clock levels, two methods agree; reports/sweep.md" {file reports/sweep.md}} \
       {figure "ret_msff worst DRV over 15 PVT" "<= 200 mV (hold level)" {figure sweep_worst <= 200}} \
-      {figure "ret_msff DRV tt 27C" "<= 80 mV (hold level, worst state and method)" {figure ret_worst_tt <= 80}} \
+      {figure "ret_msff DRV tt 27C" "<= 80 mV (hold level, worst state and method, slow or fast restore)" {figure ret_worst_tt <= 80}} \
       {figure "ret_msff imbalance tt -40/125C" "<= ret_balance_mv at tt -40 and 125 C" {figure sweep_imbalance_tt <= 20}} \
       {figure "ret_msff DRV tt 27C both clock levels and droops" "< 121 mV (kit dfxtp_1 on the same bench)" {figure sweep_tt27_any < 121}} \
       {datasheet "ret_msff leakage per PVT point" "leakage at 1.8 V and at each point's VRET, the 15 points (issue 7 item 3)" {grep cells/ret_msff/datasheet.md {(?n)^\| corner \|.* 125 C, leakage 1\.8 V / VRET \|$}}} \

@@ -156,10 +156,11 @@ proc unmet::read_figure {repo reader} {
     set res [slurp $src]
     switch -glob -- $reader {
         ret_worst_* {
-            # worst DRV over both states and both methods at one corner (27 C), mV
+            # worst DRV over both states and every method at one corner (27 C), mV: m1, m2 (slow
+            # restore) and m2f (fast restore, issue 17) where the results carry it
             set c [string range $reader 10 end]
             set w ""
-            foreach m {m1 m2} { foreach s {0 1} {
+            foreach m [expr {[dict exists $res $c m2f] ? {m1 m2 m2f} : {m1 m2}}] { foreach s {0 1} {
                 set v [dict get $res $c $m drv$s]
                 if {$v eq ""} { error "unmet: $src: no $c $m DRV$s" }
                 if {$w eq "" || $v > $w} { set w $v }
