@@ -237,5 +237,15 @@ proc gmin::judge {A B {over {}}} {
     lappend L [format "FIGURE gmin_leak_moved_max = %.3f %% (limit <= %.2f %% ret_gmin_leak_rel; at %s)" [expr {$M(leak)*100}] [expr {$S(ret_gmin_leak_rel)*100}] $M(leak_at)]
     return [dict create ok [expr {![llength $W]}] lines $L why $W figures [dict create compared $M(n) drv_max $M(drv) leak_max $M(leak)]]
 }
+# the results of one gmin for gmin::judge: SWEEP/results.tcl (make sweep), SWEEP/<canary>/results.tcl
+# for each canary of spec canary_cells in ret_cells, RET (make retention), SPREAD (make spread)
+proc gmin::results_at {sweep ret spread} {
+    set r [dict create sweep [_readf $sweep/results.tcl] retention [_readf $ret] spread [_readf $spread]]
+    foreach c [spec::get canary_cells] {
+        if {$c in [spec::get ret_cells]} { dict set r canary $c [_readf $sweep/$c/results.tcl] }
+    }
+    return $r
+}
+proc gmin::_readf {fn} { set f [open $fn]; set d [read $f]; close $f; return $d }
 # a canary's method-1 DRV (the canary's results have the same layout as the core's hold level)
 proc gmin::canary_drv {res pt s} { return [ret::_get $res m1 high $pt drv$s] }

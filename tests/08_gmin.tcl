@@ -14,18 +14,9 @@
 source [file join [file dirname [info script]] testlib.tcl]
 source $::REPO/scripts/gmin_lib.tcl
 make_target sweep retention spread gmin_check
-proc readf {fn} { set f [open $fn]; set d [read $f]; close $f; return $d }
-# the results of one gmin: ROOT/sweep[/<canary>]/results.tcl, RET, SPREAD
-proc results_at {sweep ret spread} {
-    set r [dict create sweep [readf $sweep/results.tcl] retention [readf $ret] spread [readf $spread]]
-    foreach c [spec::get canary_cells] {
-        if {$c in [spec::get ret_cells]} { dict set r canary $c [readf $sweep/$c/results.tcl] }
-    }
-    return $r
-}
 set B $::REPO/build
-set A [results_at $B/sweep $B/retention/run/results.tcl $B/spread/spread.tcl]
-set L [results_at $B/gmin/sweep $B/gmin/retention/results.tcl $B/gmin/spread/spread.tcl]
+set A [gmin::results_at $B/sweep $B/retention/run/results.tcl $B/spread/spread.tcl]
+set L [gmin::results_at $B/gmin/sweep $B/gmin/retention/results.tcl $B/gmin/spread/spread.tcl]
 puts "gmin: spec ret_gmin [spec::get ret_gmin], the check at [spec::get ret_gmin_lo] (ret_gmin / ret_gmin_check [spec::get ret_gmin_check]); abstol [spec::get ret_abstol]"
 if {[catch {gmin::judge $A $L} j]} { puts "FAIL: gmin::judge threw: $j"; exit 1 }
 puts [join [dict get $j lines] \n]

@@ -26,14 +26,9 @@ source [file join [file dirname [info script]] testlib.tcl]
 source $::REPO/scripts/gmin_lib.tcl
 make_target sweep retention spread gmin_check
 proc readf {fn} { set f [open $fn]; set d [read $f]; close $f; return $d }
-proc results_at {sweep ret spread} {
-    set r [dict create sweep [readf $sweep/results.tcl] retention [readf $ret] spread [readf $spread]]
-    foreach c [spec::get canary_cells] { if {$c in [spec::get ret_cells]} { dict set r canary $c [readf $sweep/$c/results.tcl] } }
-    return $r
-}
 set B $::REPO/build
-set A [results_at $B/sweep $B/retention/run/results.tcl $B/spread/spread.tcl]
-set L [results_at $B/gmin/sweep $B/gmin/retention/results.tcl $B/gmin/spread/spread.tcl]
+set A [gmin::results_at $B/sweep $B/retention/run/results.tcl $B/spread/spread.tcl]
+set L [gmin::results_at $B/gmin/sweep $B/gmin/retention/results.tcl $B/gmin/spread/spread.tcl]
 proc jlow {a b} { return [gmin::judge $a $b] }
 # damage the check run's copy (L) unless told to damage A
 proc jcase {name data want {pat ""} {also {}}} { judge_case $name [list jlow $::A] $data $want $pat $also }
