@@ -293,13 +293,7 @@ foreach {kind ld rule okpull} {hvtp 78/44 hvtp.2 0.00 psdm 94/20 psdm.1 -0.19 ns
 # value changed: one array, one tool, one cell alone (no new tool run) -----------------------------
 source $::REPO/scripts/drc_judge.tcl
 set rf $::REPO/build/arrays/drc_results.tcl
-if {[file exists $rf] && [file mtime $rf] >= [file mtime $::REPO/build/arrays/.arrays.stamp]} {
-    set f [open $rf]; set G [read $f]; close $f
-    puts "gate 02 outputs: $rf"
-} else {
-    puts "gate 02 outputs missing or older than the arrays: measuring them (drcj::collect)"
-    set G [drcj::collect]
-}
+set G [gate_outputs 02_drc $rf [list $::REPO/build/arrays/.arrays.stamp] {drcj::collect}]
 proc J {data} { drcj::judge $data }
 proc G {args} { set d $::G; dict set d {*}[lrange $args 0 end-1] [lindex $args end]; return $d }
 judge_case gate_outputs J $G PASS

@@ -134,15 +134,7 @@ foreach c $::CELLS {
 # with one cell's value changed (no new lefcheck run) -------------------------------------------
 source $::REPO/scripts/lef_judge.tcl
 set rf $::REPO/build/lefcheck_results.tcl
-set newest 0
-foreach c $::CELLS { foreach f [list build/cells/$c/$c.lef build/cells/$c/$c.mag cells/$c/$c.lef cells/$c/$c.mag] { if {[file exists $::REPO/$f]} { set newest [expr {max($newest, [file mtime $::REPO/$f])}] } } }
-if {[file exists $rf] && [file mtime $rf] >= $newest} {
-    set f [open $rf]; set G [read $f]; close $f
-    puts "gate 06 (LEF) outputs: $rf"
-} else {
-    puts "gate 06 (LEF) outputs missing or older than the views: measuring them (lefj::collect)"
-    set G [lefj::collect]
-}
+set G [gate_outputs 06_consistency_lef $rf [concat {*}[lmap c $::CELLS {lmap f [list build/cells/$c/$c.lef build/cells/$c/$c.mag cells/$c/$c.lef cells/$c/$c.mag] {string cat $::REPO/ $f}}]] {lefj::collect}]
 proc J {data} { lefj::judge $data }
 proc G {args} { set d $::G; dict set d {*}[lrange $args 0 end-1] [lindex $args end]; return $d }
 proc Gx {args} { set d $::G; dict unset d {*}$args; return $d }

@@ -144,19 +144,15 @@ dict for {name cw} $cases {
 # ---- the gate's verdict over cells (pc::judge) on the gate's own outputs with one cell's net
 # changed (no new extraction when build/pexcheck/results.tcl is newer than the netlists) ----------
 set rf $::REPO/build/pexcheck/results.tcl
-set newest 0
-foreach c $::CELLS { foreach x {pex.spice mag} { set fx $::REPO/build/cells/$c/$c.$x; if {[file exists $fx]} { set newest [expr {max($newest, [file mtime $fx])}] } } }
-if {[file exists $rf] && [file mtime $rf] >= $newest} {
-    set G [slurp $rf]; puts "gate 03_pex outputs: $rf"
-} else {
-    puts "gate 03_pex outputs missing or older than the netlists: measuring them"
+set G [gate_outputs 03_pex $rf [concat {*}[lmap c $::CELLS {list $::REPO/build/cells/$c/$c.pex.spice $::REPO/build/cells/$c/$c.mag}]] {
     set G [dict create]
     foreach c $::CELLS {
         lassign [magic $::REPO/scripts/cap_only.tcl $::REPO/build/cells/$c/$c.mag $D/gate_$c] rc log
         if {$rc || ![regexp -line "^CAP_ONLY_DONE $c " $log]} { puts $log; terr "C-only extraction of $c did not complete" }
         dict set G $c [dict create ref [pc::totals $D/gate_$c/$c.cref.spice] dut [pc::totals $::REPO/build/cells/$c/$c.pex.spice]]
     }
-}
+    set G
+}]
 proc J {data} { pc::judge $data $::CELLS [spec::get pex_cap_tol_rel] }
 judge_case gate_outputs J $G PASS
 foreach c $::CELLS {

@@ -65,3 +65,17 @@ proc finish {} {
     if {$::T_UNMET} { puts "UNMET: $::T_UNMET figure(s) not met yet (listed in unmet.tsv)"; exit 3 }
     puts PASS; exit 0
 }
+# A damage test that judges a gate's own outputs with one value changed: the outputs the gate wrote
+# (RF, a Tcl dict) when RF is at least as new as every existing file of INPUTS (a list of paths),
+# else measured again by COLLECT (a script run at global level, returning the dict). Says which.
+proc gate_outputs {gate rf inputs collect} {
+    set newest 0
+    foreach x $inputs { if {[file exists $x]} { set newest [expr {max($newest, [file mtime $x])}] } }
+    if {[file exists $rf] && [file mtime $rf] >= $newest} {
+        set f [open $rf]; set d [read $f]; close $f
+        puts "gate $gate outputs: $rf"
+        return $d
+    }
+    puts "gate $gate outputs missing or older than their inputs: measuring them"
+    return [uplevel #0 $collect]
+}
