@@ -309,6 +309,10 @@ namespace eval spec {
     # settled (aA leakage at -40 C) and the transient says nothing about bistability there
     set S(sweep_settle_s)   1.0
     set S(sweep_settle_uv)  100.0
+    # method 2 runs on the DC netlist (issue 22, ret::m2_netlist); make sweep's m2ref runs the tt 27 C
+    # pair on the untouched R+C netlist: same verdicts, storage nodes at the end of the hold within
+    # this (seen 1.5 uV; a stored level is 60-200 mV there, a lost one moves it by tens of mV)
+    set S(sweep_m2ref_uv)   50.0
     # droop rates of the tt 27 C bisection (1.8 V -> V in this time; the restore stays slow)
     set S(ret_droop_fast_s) 1e-6
     set S(ret_droop_slow_s) 100e-6

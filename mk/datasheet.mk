@@ -16,7 +16,7 @@ DS_OUT          := $(BUILD)/datasheet/ret_msff/datasheet.md
 DS_LIB          := $(BUILD)/lib/$(shell tclsh $(REPO)/tools/spec_get.tcl lib_name)__$(shell tclsh $(REPO)/tools/spec_get.tcl lib_corner_ci).lib
 
 spread: $(SPREAD_OUT)/spread.tcl
-$(SPREAD_OUT)/spread.tcl: $(SPREAD_NETLIST) $(REPO)/scripts/ret_spread.tcl $(REPO)/scripts/ret_lib.tcl $(SPEC) | models
+$(SPREAD_OUT)/spread.tcl: $(SPREAD_NETLIST) $(REPO)/scripts/ret_spread.tcl $(REPO)/scripts/ret_lib.tcl $(REPO)/scripts/models_lib.tcl $(SPEC) | models
 	@rm -f $@
 	tclsh $(REPO)/scripts/ret_spread.tcl -netlist $(SPREAD_NETLIST) -out $(SPREAD_OUT) $(if $(SPREAD_N),-n $(SPREAD_N)) -sections "$(SPREAD_SECTIONS)"
 	@test -s $@
@@ -35,7 +35,7 @@ $(DS_LIB).char.tcl: $(DS_LIB) ;
 datasheet_commit: datasheet
 	cp $(DS_OUT) $(REPO)/cells/ret_msff/datasheet.md
 # the spread again at a gmin ten times lower (issue 14, make gmin_check in mk/retention.mk)
-$(BUILD)/gmin/spread/spread.tcl: $(SPREAD_NETLIST) $(REPO)/scripts/ret_spread.tcl $(REPO)/scripts/ret_lib.tcl $(SPEC) | models
+$(BUILD)/gmin/spread/spread.tcl: $(SPREAD_NETLIST) $(REPO)/scripts/ret_spread.tcl $(REPO)/scripts/ret_lib.tcl $(REPO)/scripts/models_lib.tcl $(SPEC) $(SPREAD_OUT)/spread.tcl | models
 	@rm -f $@
-	RET_GMIN=$(shell tclsh $(REPO)/tools/spec_get.tcl ret_gmin_lo) tclsh $(REPO)/scripts/ret_spread.tcl -netlist $(SPREAD_NETLIST) -out $(BUILD)/gmin/spread $(if $(SPREAD_N),-n $(SPREAD_N)) -sections "$(SPREAD_SECTIONS)"
+	RET_GMIN=$(shell tclsh $(REPO)/tools/spec_get.tcl ret_gmin_lo) RET_HINT_FROM=$(SPREAD_OUT)/spread.tcl tclsh $(REPO)/scripts/ret_spread.tcl -netlist $(SPREAD_NETLIST) -out $(BUILD)/gmin/spread $(if $(SPREAD_N),-n $(SPREAD_N)) -sections "$(SPREAD_SECTIONS)"
 	@test -s $@

@@ -21,7 +21,7 @@ LIB_PEX     := $(BUILD)/cells/ret_msff/ret_msff.pex.spice
 LIB_NETLIST ?= $(LIB_PEX)
 LIB_CANON   := $(BUILD)/lib/ret_msff.netlist.canon
 LIB_JOBS    ?= $(JOBS)
-LIB_DEPS    := $(REPO)/scripts/char_lib.tcl $(REPO)/scripts/char_bench.tcl $(SPEC) $(LIB_CANON) \
+LIB_DEPS    := $(REPO)/scripts/char_lib.tcl $(REPO)/scripts/char_bench.tcl $(REPO)/scripts/models_lib.tcl $(SPEC) $(LIB_CANON) \
                $(wildcard $(foreach c,ret_msff tap_slice fill_slice,$(REPO)/cells/$(c)/$(c).lef $(BUILD)/cells/$(c)/$(c).lef))
 
 .PHONY: lib lib_ss lib_commit lib_commit_ss cons_interp

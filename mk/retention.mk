@@ -9,7 +9,7 @@ all: retention sweep
 
 RET_NETLIST ?= $(BUILD)/cells/ret_msff/ret_msff.pex.spice
 RET_OUT     := $(BUILD)/retention/run
-RET_DEPS    := $(REPO)/scripts/retention.tcl $(REPO)/scripts/ret_lib.tcl $(SPEC)
+RET_DEPS    := $(REPO)/scripts/retention.tcl $(REPO)/scripts/ret_lib.tcl $(REPO)/scripts/models_lib.tcl $(SPEC)
 
 retention: $(RET_OUT)/results.tcl
 $(RET_OUT)/results.tcl: $(RET_NETLIST) $(RET_DEPS) | models
@@ -25,7 +25,7 @@ all: retention_case
 RET_CASES := $(shell tclsh $(REPO)/tools/spec_get.tcl ret_restore_cases)
 retention_case: $(foreach k,$(RET_CASES),$(BUILD)/retention/case/$(k)/results.tcl)
 $(BUILD)/retention/case/%/results.tcl: $(REPO)/tests/fixtures/%/README.md $(BUILD)/cells/ret_msff/ret_msff.pex.spice \
-        $(REPO)/scripts/ret_case.tcl $(REPO)/scripts/ret_lib.tcl $(SPEC) | models
+        $(REPO)/scripts/ret_case.tcl $(REPO)/scripts/ret_lib.tcl $(REPO)/scripts/models_lib.tcl $(SPEC) | models
 	@rm -f $@
 	JOBS=$(JOBS) tclsh $(REPO)/scripts/ret_case.tcl -case $(REPO)/tests/fixtures/$*/README.md -out $(BUILD)/retention/case/$*
 	@test -s $@
@@ -43,7 +43,7 @@ sizing: $(REPO)/scripts/ret_sizing.tcl $(REPO)/scripts/ret_lib.tcl | models
 .PHONY: sweep sweep_commit
 RET_CELLS   := $(shell tclsh $(REPO)/tools/spec_get.tcl ret_cells)
 SWEEP_OUT   := $(BUILD)/sweep
-SWEEP_DEPS  := $(REPO)/scripts/sweep.tcl $(REPO)/scripts/sweep_lib.tcl $(REPO)/scripts/ret_lib.tcl $(SPEC)
+SWEEP_DEPS  := $(REPO)/scripts/sweep.tcl $(REPO)/scripts/sweep_lib.tcl $(REPO)/scripts/ret_lib.tcl $(REPO)/scripts/models_lib.tcl $(SPEC)
 sweep: $(SWEEP_OUT)/results.tcl
 $(SWEEP_OUT)/results.tcl: $(BUILD)/cells/$(firstword $(RET_CELLS))/$(firstword $(RET_CELLS)).pex.spice $(SWEEP_DEPS) | models
 	@rm -f $@
@@ -64,7 +64,9 @@ $(foreach c,$(SWEEP_CANARIES),$(eval $(call sweep_canary,$(c))))
 sweep_commit: $(SWEEP_OUT)/results.tcl
 	cp $(SWEEP_OUT)/sweep.md $(REPO)/reports/sweep.md
 # Issue 14: every retention figure again at a gmin ten times lower (spec ret_gmin / ret_gmin_check),
-# the same benches and settings otherwise (RET_GMIN in the environment; scripts/ret_lib.tcl), in
+# the same benches and settings otherwise (RET_GMIN in the environment; scripts/ret_lib.tcl); each
+# method-2 bisection starts from its answer at ret_gmin (RET_HINT_FROM, issue 22: both ends of that
+# bracket simulated; the whole bisection where either verdict differs), in
 # build/gmin/{sweep,sweep/<canary>,retention,spread}; gate 08_gmin compares them with make sweep,
 # make retention and make spread (scripts/gmin_lib.tcl). Not part of make all: a check, not a view.
 .PHONY: gmin_check
@@ -73,9 +75,9 @@ GMIN_LO  := $(shell tclsh $(REPO)/tools/spec_get.tcl ret_gmin_lo)
 GMIN_ENV := RET_GMIN=$(GMIN_LO) JOBS=$(JOBS)
 gmin_check: $(GMIN_OUT)/sweep/results.tcl $(foreach c,$(SWEEP_CANARIES),$(GMIN_OUT)/sweep/$(c)/results.tcl) \
             $(GMIN_OUT)/retention/results.tcl $(GMIN_OUT)/spread/spread.tcl
-$(GMIN_OUT)/sweep/results.tcl: $(BUILD)/cells/$(firstword $(RET_CELLS))/$(firstword $(RET_CELLS)).pex.spice $(SWEEP_DEPS) | models
+$(GMIN_OUT)/sweep/results.tcl: $(BUILD)/cells/$(firstword $(RET_CELLS))/$(firstword $(RET_CELLS)).pex.spice $(SWEEP_DEPS) $(SWEEP_OUT)/results.tcl | models
 	@rm -f $@
-	$(GMIN_ENV) tclsh $(REPO)/scripts/sweep.tcl -out $(GMIN_OUT)/sweep -cell $(firstword $(RET_CELLS))
+	$(GMIN_ENV) RET_HINT_FROM=$(SWEEP_OUT)/results.tcl tclsh $(REPO)/scripts/sweep.tcl -out $(GMIN_OUT)/sweep -cell $(firstword $(RET_CELLS))
 	@test -s $@
 define gmin_canary
 $(GMIN_OUT)/sweep/$(1)/results.tcl: $(GMIN_OUT)/sweep/results.tcl $(BUILD)/cells/$(1)/$(1).pex.spice $(SWEEP_DEPS) $(REPO)/scripts/sweep_canary.tcl $(REPO)/scripts/canary_lib.tcl | models
@@ -84,7 +86,7 @@ $(GMIN_OUT)/sweep/$(1)/results.tcl: $(GMIN_OUT)/sweep/results.tcl $(BUILD)/cells
 	@test -s $$@
 endef
 $(foreach c,$(SWEEP_CANARIES),$(eval $(call gmin_canary,$(c))))
-$(GMIN_OUT)/retention/results.tcl: $(RET_NETLIST) $(RET_DEPS) | models
+$(GMIN_OUT)/retention/results.tcl: $(RET_NETLIST) $(RET_DEPS) $(RET_OUT)/results.tcl | models
 	@rm -f $@
-	$(GMIN_ENV) tclsh $(REPO)/scripts/retention.tcl -netlist $(RET_NETLIST) -out $(GMIN_OUT)/retention
+	$(GMIN_ENV) RET_HINT_FROM=$(RET_OUT)/results.tcl tclsh $(REPO)/scripts/retention.tcl -netlist $(RET_NETLIST) -out $(GMIN_OUT)/retention
 	@test -s $@

@@ -13,6 +13,7 @@
 #   - one run folder per task, `set num_threads=1` in its .spiceinit.
 source [file join [file dirname [file normalize [info script]]] .. tools kitcheck.tcl]
 source [file join [file dirname [file normalize [info script]]] .. tools toolwarn.tcl] ;# issue 6 (H4 hook)
+source [file join [file dirname [file normalize [info script]]] models_lib.tcl] ;# issue 22
 
 namespace eval cb {
     variable C
@@ -34,6 +35,10 @@ proc cb::init {repo netlist corner temp rundir} {
     set C(th)      [spec::get delay_th]
     set C(slew_min) [tcl::mathfunc::min {*}[spec::get char_slews]]
     set C(models)  [file normalize [file join $repo build models $corner.spice]]
+    if {[file exists $C(models)] && [file exists $netlist]} {
+        # the size bins of the DUT's devices only (scripts/models_lib.tcl: same results, less set-up)
+        set C(models) [mdl::for $corner [mdl::slurp $netlist]]
+    }
     set C(netlist) [file normalize $netlist]
     set C(rundir)  [file normalize $rundir]
     file mkdir $C(rundir)
@@ -361,7 +366,17 @@ proc cb::cons_test {dir kind dedge sd sc c lim off} {
 # pred: the expected answer (a neighbouring point's, or the table's interpolation), searched first
 # within pred +- bracket; "" = the whole range the bench allows (+-span).
 # ref: the reference CK->Q when already simulated with this point's deck; "" = run it.
-proc cb::cons {dir kind dedge sd sc c degrade res {pred ""} {bracket 0.01} {ref ""}} {
+# hint (issue 22): the committed Liberty's value of this point, printed to 6 digits (%.6g); the
+# search then starts with the bracket [hint + q - 0.999 res, hint + q], q = half a unit of the
+# printed last digit (the search's answer is often within femtoseconds of the edge, and the printed
+# value may lie just below it): both ends simulated. When the upper end passes and the lower end
+# fails, the answer is the edge within res and it is reported as the printed hint (q is 1e-6 of res
+# or less); otherwise the search widens from there as from any first guess.
+proc cb::hint_q {v} {
+    if {$v == 0} { return 1e-12 }
+    return [expr {0.5*pow(10, floor(log10(abs($v))) - 5)}]
+}
+proc cb::cons {dir kind dedge sd sc c degrade res {pred ""} {bracket 0.01} {ref ""} {hint ""}} {
     variable C
     set rd [ramp $sd]; set rc [ramp $sc]
     set span [expr {$rd + $rc + 1.0}]
@@ -372,12 +387,15 @@ proc cb::cons {dir kind dedge sd sc c degrade res {pred ""} {bracket 0.01} {ref 
         set nref 1
     }
     set lim [expr {(1.0+$degrade)*$ref}]
-    if {$pred eq ""} { set lo [expr {-$span}]; set hi $span } else {
+    if {$hint ne ""} {
+        set hi [expr {$hint + [hint_q $hint]}]; set lo [expr {$hi - 0.999*$res}]
+    } elseif {$pred eq ""} { set lo [expr {-$span}]; set hi $span } else {
         set lo [expr {$pred - $bracket}]; set hi [expr {$pred + $bracket}]
     }
     set r [search [list cb::cons_test $dir $kind $dedge $sd $sc $c $lim] $lo $hi [expr {-$span}] $span $res \
                [list $span 1 [expr {$ref - $lim}]]]
     if {[dict get $r bound]} { error "cons $kind $dedge: offset -$span still passes ($dir)" }
+    if {$hint ne "" && [dict get $r value] == $hi && [dict get $r lo] == $lo} { dict set r value $hint }
     return [dict create value [dict get $r value] ref $ref n [expr {[dict get $r n] + $nref}] lo [dict get $r lo]]
 }
 
@@ -389,7 +407,8 @@ proc cb::cons {dir kind dedge sd sc c degrade res {pred ""} {bracket 0.01} {ref 
 # (window/300), and a reference from another point's deck moved a hold entry by 1.5 ps (hold rise
 # at D 1.5 / CK 0.05 ns: the reference differed by 0.13 ps, and CK->Q rises slowly there).
 # Returns a list of {i j result}.
-proc cb::cons_table {dir kind dedge sds scs c degrade res bracket} {
+# hints: "" or the committed table (rows = D slews, columns = CK slews; cb::cons's hint)
+proc cb::cons_table {dir kind dedge sds scs c degrade res bracket {hints ""}} {
     set out {}
     for {set j 0} {$j < [llength $scs]} {incr j} {
         for {set i 0} {$i < [llength $sds]} {incr i} {
@@ -402,7 +421,8 @@ proc cb::cons_table {dir kind dedge sds scs c degrade res bracket} {
                 set pred [expr {[dict get $V([expr {$i-1}],$j) value] + [dict get $V($i,[expr {$j-1}]) value]
                                 - [dict get $V([expr {$i-1}],[expr {$j-1}]) value]}]
             }
-            set r [cons [file join $dir p${i}_$j] $kind $dedge [lindex $sds $i] [lindex $scs $j] $c $degrade $res $pred $bracket]
+            set h [expr {$hints eq "" ? "" : [lindex $hints $i $j]}]
+            set r [cons [file join $dir p${i}_$j] $kind $dedge [lindex $sds $i] [lindex $scs $j] $c $degrade $res $pred $bracket "" $h]
             set V($i,$j) $r
             lappend out [list $i $j $r]
         }
@@ -500,7 +520,8 @@ proc cb::mpw_test {dir level sc c lims w} {
 }
 # returns dict value ref n lo bound ramp: bound 1 = even the narrowest pulse tried (wmin) passes,
 # so value is an upper bound; ramp = the 0-100 % ramp time at sc (a full-swing pulse is >= ramp).
-proc cb::mpw {dir level sc c degrade res {pred ""} {bracket 0.01} {wmin 0.001}} {
+# hint: as cb::cons's (none for an entry that was an upper bound: wmin passed)
+proc cb::mpw {dir level sc c degrade res {pred ""} {bracket 0.01} {wmin 0.001} {hint ""}} {
     set rc [ramp $sc]
     set big [expr {$rc + 3.0}]
     set lims {}; set refs {}; set g0 ""
@@ -512,18 +533,23 @@ proc cb::mpw {dir level sc c degrade res {pred ""} {bracket 0.01} {wmin 0.001}} 
         set g0 [expr {$g0 eq "" ? $gi : max($g0, $gi)}]
     }
     set ref [lindex $refs 0]
-    if {$pred eq ""} { set lo $wmin; set hi $big } else {
+    set usehint [expr {$hint ne "" && $hint + [hint_q $hint] - 0.999*$res > $wmin}]
+    if {$usehint} {
+        set hi [expr {$hint + [hint_q $hint]}]; set lo [expr {$hi - 0.999*$res}]
+    } elseif {$pred eq ""} { set lo $wmin; set hi $big } else {
         set lo [expr {$pred - $bracket}]; set hi [expr {$pred + $bracket}]
     }
     set r [search [list cb::mpw_test $dir $level $sc $c $lims] $lo $hi $wmin $big $res [list $big 1 $g0]]
+    if {$usehint && ![dict get $r bound] && [dict get $r value] == $hi && [dict get $r lo] == $lo} { dict set r value $hint }
     return [dict create value [dict get $r value] ref $ref ref0 [lindex $refs 1] n [expr {2*[dict get $r n] + 2}] lo [dict get $r lo] \
                 bound [dict get $r bound] ramp $rc]
 }
-proc cb::mpw_row {dir level scs c degrade res bracket wmin} {
+proc cb::mpw_row {dir level scs c degrade res bracket wmin {hints ""}} {
     set out {}
     for {set i 0} {$i < [llength $scs]} {incr i} {
         set pred [row_pred $scs $out $i]
-        lappend out [mpw [file join $dir p$i] $level [lindex $scs $i] $c $degrade $res $pred $bracket $wmin]
+        set h [expr {$hints eq "" ? "" : [lindex $hints $i]}]
+        lappend out [mpw [file join $dir p$i] $level [lindex $scs $i] $c $degrade $res $pred $bracket $wmin $h]
     }
     return $out
 }

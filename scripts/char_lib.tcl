@@ -102,6 +102,60 @@ proc taskkey {{study 0}} {
     return $::TASKKEY($study)
 }
 
+# Search hints (issue 22): the committed Liberty's constraint and min_pulse_width tables start each
+# point's search at its committed value (cb::cons / cb::mpw: both ends of the bracket [value - 0.999
+# res, value] simulated; a value that is not the edge within res is searched again from there, so
+# the result is the edge of the current netlist whatever the file says). The master writes them to
+# <rundir>/hints.tcl: dict {cons setup rise} rows, {mpw high} list; a task's key holds its own
+# part, so a changed committed value re-runs that task. -hints none: every search from its
+# neighbours' answers (the first characterisation; a table whose indices differ from the spec's
+# gets none).
+proc hints_read {path} {
+    if {$path eq "none" || ![file exists $path]} { return {} }
+    uplevel #0 [list source [file join $::REPO scripts liberty.tcl]]
+    set f [open $path]; set t [read $f]; close $f
+    if {[catch {lib::flatten [lib::parse $t]} fl]} { return {} }
+    set H [dict create]
+    set pre ""
+    foreach {k v} $fl {
+        if {[regexp {/cell\(ret_msff\)/pin\((D|CK)\)/(timing\(\)(?:#\d+)?)/timing_type$} $k -> pin tg]} { set TT($pin,$tg) $v }
+    }
+    foreach {k v} $fl {
+        if {![regexp {/cell\(ret_msff\)/pin\((D|CK)\)/(timing\(\)(?:#\d+)?)/(rise|fall)_constraint\([^)]*\)/values$} $k -> pin tg e]} continue
+        if {![info exists TT($pin,$tg)]} continue
+        set base [string range $k 0 end-7]
+        set i1 [expr {[dict exists $fl $base/index_1] ? [dict get $fl $base/index_1] : ""}]
+        set i2 [expr {[dict exists $fl $base/index_2] ? [dict get $fl $base/index_2] : ""}]
+        switch -- $TT($pin,$tg) {
+            setup_rising - hold_rising {
+                set kind [expr {$TT($pin,$tg) eq "setup_rising" ? "setup" : "hold"}]
+                set nd [llength $::consd]; set nk [llength $::consk]
+                if {![same_idx $i1 $::consd] || ![same_idx $i2 $::consk] || [llength $v] != $nd*$nk} continue
+                set rows {}
+                for {set i 0} {$i < $nd} {incr i} { lappend rows [lrange $v [expr {$i*$nk}] [expr {$i*$nk + $nk - 1}]] }
+                dict set H [list cons $kind $e] $rows
+            }
+            min_pulse_width {
+                if {![same_idx $i1 $::consk] || [llength $v] != [llength $::consk]} continue
+                dict set H [list mpw [expr {$e eq "rise" ? "high" : "low"}]] $v
+            }
+        }
+    }
+    return $H
+}
+proc same_idx {a b} {
+    if {[llength $a] != [llength $b]} { return 0 }
+    foreach x $a y $b { if {![string is double -strict $x] || abs($x - $y) > 1e-9*max(1.0, abs($y))} { return 0 } }
+    return 1
+}
+# a task's part of the hints (in its key)
+proc task_hints {task} {
+    set hf [file join $::rundir hints.tcl]
+    if {![file exists $hf]} { return "" }
+    set f [open $hf]; set H [read $f]; close $f
+    return [expr {[dict exists $H $task] ? [dict get $H $task] : ""}]
+}
+
 # ---------------------------------------------------------------------------------------------
 # canon mode: tclsh char_lib.tcl -canon NETLIST STAMP
 # Writes STAMP = path + canonical netlist, only when that differs from STAMP's content, so that a
@@ -150,8 +204,8 @@ if {$ti >= 0} {
     if {[catch {
         switch -- [lindex $task 0] {
             ckq    { lassign $task - i j; set r [cb::ckq $dir [lindex $slews $i] [lindex $loads $j]] }
-            cons   { lassign $task - kind e; set r [cb::cons_table $dir $kind $e $consd $consk $cl $deg $res $brk] }
-            mpw    { lassign $task - lvl; set r [cb::mpw_row $dir $lvl $consk $cl $deg $res $brk [spec::get char_mpw_min_ns]] }
+            cons   { lassign $task - kind e; set r [cb::cons_table $dir $kind $e $consd $consk $cl $deg $res $brk [task_hints $task]] }
+            mpw    { lassign $task - lvl; set r [cb::mpw_row $dir $lvl $consk $cl $deg $res $brk [spec::get char_mpw_min_ns] [task_hints $task]] }
             conspt { lassign $task - kind e sd sc pred; set r [cb::cons $dir $kind $e $sd $sc $cl $deg $res $pred $brk] }
             mpwpt  { lassign $task - lvl sc pred; set r [cb::mpw $dir $lvl $sc $cl $deg $res $pred $brk [spec::get char_mpw_min_ns]] }
             leak   { lassign $task - ck d q; set r [cb::leak $dir $ck $d $q] }
@@ -162,7 +216,7 @@ if {$ti >= 0} {
         exit 1
     }
     set cost [list $::cb::nsim [expr {$::cb::sim_ms/1000.0}]]
-    set f [open [file join $dir result.tcl] w]; puts $f [list [taskkey [expr {[lindex $task 0] in {conspt mpwpt}}]] $r $cost]; close $f
+    set f [open [file join $dir result.tcl] w]; puts $f [list [concat [taskkey [expr {[lindex $task 0] in {conspt mpwpt}}]] [list hints [task_hints $task]]] $r $cost]; close $f
     puts "COST $cost"
     puts "RESULT [list $r]"
     exit 0
@@ -250,13 +304,20 @@ proc onread {ch task} {
     incr ::running -1
     set ::tick 1
 }
+# the committed Liberty of this corner gives the searches their first brackets (hints_read)
+set hsrc [opt -hints [file join $REPO lib $libname.lib]]
+set H [hints_read $hsrc]
+file mkdir $rundir
+set f [open [file join $rundir hints.tcl.tmp] w]; puts $f $H; close $f
+file rename -force [file join $rundir hints.tcl.tmp] [file join $rundir hints.tcl]
+puts "char_lib: search hints from [expr {[dict size $H] ? $hsrc : "none"}] ([dict size $H] of 6 tables)"
 set queue {}
 set reuse [opt -reuse 0]
 foreach task $tasks {
     set rf [file join $rundir [join $task _] result.tcl]
     if {$reuse && [file exists $rf]} {
         set f [open $rf]; set kr [read $f]; close $f
-        if {[lindex $kr 0] eq [taskkey]} {
+        if {[lindex $kr 0] eq [concat [taskkey] [list hints [task_hints $task]]]} {
             set ::R($task) [lindex $kr 1]; rowpoints $task
             if {[llength $kr] > 2} { set ::COST($task) [lindex $kr 2] }
             continue

@@ -220,7 +220,7 @@ append md "| corner | DRV0 method 1 | DRV0 method 2 | DRV1 method 1 | DRV1 metho
 foreach c [dict get $R corners] {
     append md "| $c | [mv [dict get $R $c m1 drv0]] | [mv [dict get $R $c m2 drv0]] | [mv [dict get $R $c m1 drv1]] | [mv [dict get $R $c m2 drv1]] | [mv [dict get $R $c m2f drv0]] | [mv [dict get $R $c m2f drv1]] |\n"
 }
-append md "\nExtracted R+C netlist; method 1 loop-cut DC (1 mV steps), method 2 transient (10 s hold) bisection, supply [ret::_get $RP profile_m2]; with the fast restore: [ret::_get $RP profile_m2f]; `make retention` (build/retention/run/results.tcl).\n"
+append md "\nExtracted R+C netlist, for both methods with its wire resistors merged (every capacitor kept; gate 08_sweep holds both methods to the untouched R+C netlist at tt 27 C); method 1 loop-cut DC (1 mV steps), method 2 transient (10 s hold) bisection, supply [ret::_get $RP profile_m2]; with the fast restore: [ret::_get $RP profile_m2f]; `make retention` (build/retention/run/results.tcl).\n"
 append md "Solver gmin [dict get $R gmin] S (spec `ret_gmin`) for every retention and leakage figure on this page; each is the same at gmin [spec::get ret_gmin_lo] within its resolution (gate 08_gmin, `make gmin_check`).\n\n"
 # ---- the 15-point sweep (issue 7 item 3): both clock levels, VRET per point, droop rates at tt 27 C
 set W [readf $F(sweep)]
@@ -306,7 +306,7 @@ foreach sec $secs {
     lappend kr "$sec k = 0..[expr {$ns-1}]"
 }
 append md "Seeds [lindex $seeds 0] + k * [dict get $P seedstep], two cells per seed (`.option seed`, kit AGAUSS Vth mismatch): [join $kr {, }] (spec `spread_n`);\n"
-append md "method 1 per sample from [mv [dict get $P vtop]] down, 1 mV steps, extraction with its resistors merged (method 2: R+C), devices in canonical order.\n"
+append md "method 1 per sample from [mv [dict get $P vtop]] down, 1 mV steps, extraction with its resistors merged (method 2 too), devices in canonical order.\n"
 foreach sec $secs {
     if {![dict exists $S $sec recheck]} continue
     append md "Method-2 re-check, $sec, same draw, method 1 / method 2 (limit [format %.1f $agr] mV, spec `ret_agree_mv`):"

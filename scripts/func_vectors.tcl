@@ -15,6 +15,7 @@
 # Usage as a script: tclsh scripts/func_vectors.tcl  -> prints the vector table (kit check first).
 if {![info exists ::REPO]} { set ::REPO [file dirname [file dirname [file normalize [info script]]]] }
 source [file join $::REPO spec.tcl]
+source [file join $::REPO scripts models_lib.tcl]
 if {[catch {spec::check_kit} err]} { puts stderr $err; puts $err; exit 2 }
 
 # the vector list itself is a test input the project writes: tests/cases/ret_msff_vectors.tcl
@@ -104,7 +105,9 @@ proc fv::ck_events {} {
 proc fv::spice_deck {corner netlist {cload 0.005} {cell ret_msff}} {
     set vdd [spec::get vdd]
     set temp [spec::get ci_temp]
+    # the size bins of the netlist's devices only (scripts/models_lib.tcl: same results, less set-up)
     set m [file join $::REPO build models $corner.spice]
+    if {[file exists $m] && [file exists $netlist]} { set m [mdl::for $corner [mdl::slurp $netlist]] }
     set ck [fv::pwl 0 [fv::ck_events] $vdd]
     set d [fv::pwl $fv::D0 [fv::d_events] $vdd]
     set txt "* $cell functional vectors, corner $corner, $temp C, $vdd V (scripts/func_vectors.tcl)\n"

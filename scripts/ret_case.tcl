@@ -77,7 +77,7 @@ proc ret_case::deck {stim nlpath row} {
     set dd [list 0 $dw $t_d $dw [expr {$t_d + $edge}] [expr {$d_opp ? $vdd : 0}]]
     foreach {t v} $sup { if {$t > $t_d + $edge} { lappend ck $t $v; if {$d_opp} { lappend dd $t $v } } }
     set d "* case row V_HOLD [format %g $vh] V, T_RESTORE [format %g $tr] s: $cell $corner $temp C\n"
-    append d ".include \"[ret::models $corner]\"\n.include \"$nlpath\"\n.temp $temp\n$ret::OPTS\n"
+    append d ".include \"[ret::models $corner [mdl::slurp $nlpath]]\"\n.include \"$nlpath\"\n.temp $temp\n$ret::OPTS\n"
     append d "VP vp 0 PWL([ret::_pwl_fmt $sup])\nVC ck 0 PWL([ret::_pwl_fmt $ck])\nVD d 0 PWL([ret::_pwl_fmt $dd])\n"
     append d "X1 ck d q 0 0 vp vp $cell\nCQ q 0 [format %g $cload]\n"
     append d ".control\nset noaskquit\ntran 1n [format %.12g $tread] 0 [format %g $ret::TMAX]\n"

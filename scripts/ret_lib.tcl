@@ -13,6 +13,7 @@
 #  ret::run_jobs SCRIPT JOBS       run `tclsh SCRIPT job ...` for each job, env JOBS (default 2) at a time
 source [file join [file dirname [file normalize [info script]]] .. spec.tcl]
 source [file join [file dirname [file normalize [info script]]] .. tools toolwarn.tcl]
+source [file join [file dirname [file normalize [info script]]] models_lib.tcl]
 # refuse any kit but the embedded default before any tool starts (also when run directly)
 if {[catch {spec::check_kit} err]} { puts stderr $err; exit 2 }
 
@@ -313,12 +314,15 @@ proc ret::spiceinit {dir} {
     set f [open [file join $dir .spiceinit] w]; puts $f "set num_threads=1"; close $f
 }
 
-proc ret::models {corner} {
+# the models file of CORNER; with TEXTS (the deck's netlists), the one holding only their devices'
+# size bins (scripts/models_lib.tcl: same results, less set-up per ngspice run)
+proc ret::models {corner args} {
     variable REPO
     set m [file join $REPO build models $corner.spice]
     if {![file exists $m]} {
         if {[catch {exec make -C $REPO models >@ stdout 2>@ stderr} e]} { error "make models failed: $e" }
     }
+    if {[llength $args]} { return [mdl::for $corner {*}$args] }
     return $m
 }
 
@@ -358,7 +362,7 @@ proc ret::warnings {dir deck text} {
 proc ret::dc_deck {nlvar corner temp dir tag} {
     variable OPTS
     set v [ret::variant $nlvar ${tag}_cut {cut 1 probes 1}]
-    set m [models $corner]
+    set m [models $corner [dict get $v text]]
     set d "* ret loop-cut $corner $temp C\n.include \"$m\"\n[dict get $v text]\n"
     append d ".temp $temp\n$OPTS\n"
     append d "VDD vpwr 0 0.5\nVX xc 0 0\n"
@@ -465,7 +469,7 @@ proc ret::sweep_deck {nl level corner temp dir name} {
     } elseif {$level eq "low"} {
         set v [variant $nl ${name}_cut {cut I4 probes {q n3}}]; set ck 0
     } else { error "ret::sweep_deck: level '$level' is not high or low" }
-    set d "* ret loop-cut sweep $corner $temp C, clock $level\n.include \"[models $corner]\"\n[dict get $v text]\n"
+    set d "* ret loop-cut sweep $corner $temp C, clock $level\n.include \"[models $corner [dict get $v text]]\"\n[dict get $v text]\n"
     append d ".temp $temp\n$OPTS\nVDD vpwr 0 0.5\nVX xc 0 0\n"
     # hold-0: D opposite = 1 = VPWR ; hold-1: D = 0
     append d "[inst X0 ${name}_cut [dict get $v ports] [dict create CK $ck D vpwr Q q0 VGND 0 VNB 0 VPB vpwr VPWR vpwr XC xc PN1 a0 PN2 b0]]\n"
@@ -563,7 +567,21 @@ namespace eval ret { variable TQ [spec::get ret_ramp_slow_s]; variable VQ [spec:
 # stored 0 below about 109 mV where the slow one keeps it down to 93 mV (tests/fixtures/c-drv-restore):
 # the 0 is lost while the supply comes back (the nodes at the end of the hold were still on the 0
 # side), not during the hold. ret::profile_text states the profile in use.
-namespace eval ret { variable DROOP ""; variable LEVEL high; variable SETTLE_S 0; variable RESTORE "" }
+namespace eval ret { variable DROOP ""; variable LEVEL high; variable SETTLE_S 0; variable RESTORE ""
+    variable M2_RC [expr {[info exists ::env(RET_M2_RC)] && $::env(RET_M2_RC) eq "1"}] }
+# Method 2's netlist (issue 22): an extraction with resistors runs as ret::dc_netlist gives it (every
+# wire resistor merged, every capacitor kept, nrd = nrs = 0; method 1's netlist): the wires' RC
+# constants are picoseconds against microsecond droops and second holds, and the run is 3x faster
+# (tt 27 C, both states at 94 mV: 10.3 s -> 3.1 s; the storage nodes within 1.5 uV). M2_RC 1 runs
+# the untouched R+C netlist: make sweep's m2ref job, held equal by gate 08_sweep; env RET_M2_RC=1
+# makes every method-2 run do so (the comparison in the README). A netlist without resistors (a
+# CDL for the sizing study) runs as it is.
+proc ret::m2_netlist {nl} {
+    variable M2_RC
+    if {$M2_RC || [dict exists $nl nmerged]} { return $nl }
+    foreach l [dict get $nl body] { if {[regexp -nocase {^r} $l]} { return [dc_netlist $nl] } }
+    return $nl
+}
 proc ret::_pwl_supply {v th} {
     variable TR; variable TQ; variable VQ; variable DROOP; variable RESTORE
     set vq [expr {min($v + $VQ, 1.8)}]
@@ -619,9 +637,10 @@ proc ret::_pwl_fmt {pts} {
 proc ret::tran_deck {nl corner temp dir name vs th} {
     variable OPTS; variable TMAX; variable LEVEL; variable SETTLE_S; variable DROOP
     if {$LEVEL ni {high low}} { error "ret::tran_deck: LEVEL '$LEVEL' is not high or low" }
+    set nl [m2_netlist $nl]
     # probes: the storage nodes of the loop that holds, stored side PN1 > PN2 for state 1
     set v [variant $nl ${name}_c [dict create cut 0 probes [expr {$LEVEL eq "low" ? {q n3} : 1}]]]
-    set d "* ret transient $corner $temp C hold [format %g $th] s[expr {$LEVEL eq "low" ? ", CK low" : ""}][expr {$DROOP ne "" ? ", droop $DROOP s" : ""}]\n.include \"[models $corner]\"\n[dict get $v text]\n"
+    set d "* ret transient $corner $temp C hold [format %g $th] s[expr {$LEVEL eq "low" ? ", CK low" : ""}][expr {$DROOP ne "" ? ", droop $DROOP s" : ""}]\n.include \"[models $corner [dict get $v text]]\"\n[dict get $v text]\n"
     # not klu: with KLU a closed-loop hold deck (make sweep's verify, CK low) crept at sub-ns steps
     # for 11 min (3.8 us of 10 s) where the default solver runs it in seconds
     append d ".temp $temp\n$OPTS\n"
@@ -716,8 +735,22 @@ proc ret::tran_run {nl corner temp dir name vs th} {
 # bisection, both states at once: lo assumed lost, hi checked first. steps fixed.
 # returns dict state -> {drv V(lowest kept) fail V(highest lost) steps {{V kept n1 n2 q} ...}}
 # (kept per ret::m2_judge: hold nodes on the stored side AND Q read right; n1 n2 = N1 N2 at the hold end)
+# HINT (issue 22, make gmin_check): dict state -> {drv V fail V}, the answer of the same bisection at
+# another solver setting (env RET_HINT_FROM names its results; ret::hint_from). When both states'
+# brackets lie on this bisection's grid (fail + (hi - lo)/2^nstep = drv), each state is simulated
+# at its hinted drv (must keep) and fail (must lose; not simulated when fail = lo, which the
+# bisection assumes lost too): if every verdict holds, the bisection's answer is that bracket (the
+# verdict is monotonic in the supply, which the bisection itself assumes) and it is returned with
+# those two runs as its steps; otherwise the whole bisection runs. Cleared after each use.
+namespace eval ret { variable HINT "" }
 proc ret::tran_drv {nl corner temp dir th {lo 0.0} {hi 0.40} {nstep 8} {name tr}} {
+    variable HINT
     spiceinit $dir
+    set hint $HINT; set HINT ""
+    if {$hint ne ""} {
+        set r [_tran_drv_hinted $nl $corner $temp $dir $th $lo $hi $nstep $name $hint]
+        if {$r ne ""} { return $r }
+    }
     set r [tran_run $nl $corner $temp $dir ${name}_${corner}_hi [dict create 0 $hi 1 $hi] $th]
     foreach s {0 1} {
         set L($s) $lo; set H($s) $hi
@@ -738,6 +771,49 @@ proc ret::tran_drv {nl corner temp dir th {lo 0.0} {hi 0.40} {nstep 8} {name tr}
     set out [dict create]
     foreach s {0 1} { dict set out $s [dict create drv $H($s) fail $L($s) steps $hist($s)] }
     return $out
+}
+
+proc ret::_tran_drv_hinted {nl corner temp dir th lo hi nstep name hint} {
+    set step [expr {($hi - $lo)/2.0**$nstep}]
+    set top {}; set bot {}
+    foreach s {0 1} {
+        if {![dict exists $hint $s drv] || ![dict exists $hint $s fail]} { return "" }
+        set d [dict get $hint $s drv]; set f [dict get $hint $s fail]
+        if {![_num $d] || ![_num $f]} { return "" }
+        set k [expr {($d - $lo)/$step}]
+        if {abs($d - $f - $step) > 1e-9 || abs($k - round($k)) > 1e-6 || $d > $hi + 1e-12 || $f < $lo - 1e-12} { return "" }
+        dict set top $s $d
+        if {$f > $lo + 1e-12} { dict set bot $s $f }
+    }
+    set r [tran_run $nl $corner $temp $dir ${name}_${corner}_hint_keep $top $th]
+    foreach s {0 1} {
+        if {![dict get $r $s kept]} { return "" }
+        set hist($s) [list [list [format %.5f [dict get $top $s]] 1 [dict get $r $s n1] [dict get $r $s n2] [dict get $r $s q]]]
+    }
+    if {[dict size $bot]} {
+        set r [tran_run $nl $corner $temp $dir ${name}_${corner}_hint_lose $bot $th]
+        dict for {s v} $bot {
+            if {[dict get $r $s kept]} { return "" }
+            lappend hist($s) [list [format %.5f $v] 0 [dict get $r $s n1] [dict get $r $s n2] [dict get $r $s q]]
+        }
+    }
+    set out [dict create]
+    foreach s {0 1} { dict set out $s [dict create drv [dict get $hint $s drv] fail [dict get $hint $s fail] steps $hist($s) hinted 1] }
+    return $out
+}
+# the hint for one bisection from the results file named by env RET_HINT_FROM: PATH is a key path
+# into it whose dict holds drv0 drv1 fail0 fail1; "" when there is none
+proc ret::hint_from {args} {
+    if {![info exists ::env(RET_HINT_FROM)] || $::env(RET_HINT_FROM) eq "" || ![file exists $::env(RET_HINT_FROM)]} { return "" }
+    set f [open $::env(RET_HINT_FROM)]; set d [read $f]; close $f
+    if {![dict exists $d {*}$args]} { return "" }
+    set e [dict get $d {*}$args]
+    set h [dict create]
+    foreach s {0 1} {
+        if {![dict exists $e drv$s] || ![dict exists $e fail$s]} { return "" }
+        dict set h $s [dict create drv [dict get $e drv$s] fail [dict get $e fail$s]]
+    }
+    return $h
 }
 
 # ---------------------------------------------------------------- leakage (DC)

@@ -33,7 +33,8 @@ set REPO $ret::REPO
 
 # Fixed counts. Seeds: SEED0 + k*SEEDSTEP (a prime step: widely separated, toolchain.md).
 # Method 1: the gate's sweep (scripts/retention.tcl): supply from VTOP down in 10 mV, then 1 mV steps
-# (resolution 1 mV), on make sweep's DC netlist (ret::dc_netlist, see job_m1; method 2 on the R+C
+# (resolution 1 mV), on make sweep's DC netlist (ret::dc_netlist, see job_m1; method 2 on it too,
+# ret::m2_netlist; before issue 22 on the R+C
 # netlist); a state kept down to VBOT has no failure inside the sweep and is counted at VBOT;
 # a sample not kept at VTOP is listed as not found (and fails the gate).
 # Method 2: the gate's transient (hold 10 s, slow ramps 2 s, max step 1 ms), bisection in a window
@@ -61,7 +62,7 @@ proc ret::dc_deck {nlvar key temp dir tag} {
     variable OPTS
     lassign [split $key .] sec seed first
     set v [ret::variant $nlvar ${tag}_cut {cut 1 probes 1}]
-    set m [models $sec]
+    set m [models $sec [dict get $v text]]
     set d "* ret loop-cut $sec seed $seed $temp C\n.option seed=$seed\n.include \"$m\"\n[dict get $v text]\n"
     append d ".temp $temp\n$OPTS\n"
     append d "VDD vpwr 0 0.5\nVX xc 0 0\n"
@@ -113,7 +114,7 @@ proc job_m1 {nlpath sec seed dir outfile} {
     # DC both only drop R x I; gate 08_sweep holds it to the R+C netlist within 1 mV at tt 27 C): on
     # the R+C netlist one ss_mm seed took > 5 min of gmin and source stepping (tt_mm 24 s). Device
     # lines and their order are unchanged, so the draw is the same (read back and compared with
-    # method 2's, which stays on the R+C netlist)
+    # method 2's, which runs on the same DC netlist: ret::m2_netlist)
     set nl [ret::dc_netlist [ret::load_netlist $nlpath]]
     file mkdir $dir
     set t0 [clock milliseconds]
@@ -170,6 +171,21 @@ proc job_m2 {nlpath sec seed pos s lo hi dir outfile} {
         lappend steps [list [format %.5f $v] $k]
         return $k
     }}
+    # issue 22 (make gmin_check): the same re-check's bracket at ret_gmin (env RET_HINT_FROM): on
+    # this bisection's grid, its two ends simulated (drv must keep, fail must lose) give the answer
+    # the bisection would (the verdict is monotonic in the supply, as the bisection assumes);
+    # otherwise the whole bisection below runs
+    set hint [spread_hint $sec $seed $pos $s $lo $hi [dict get $P m2step]]
+    if {$hint ne ""} {
+        lassign $hint hd hf
+        if {[apply $run $hd hint_keep] && ![apply $run $hf hint_lose]} {
+            set res [dict create section $sec seed $seed pos $pos state $s lo $lo hi $hi bracket 1 drv $hd fail $hf steps $steps fp $fp \
+                         hold_s $th secs [expr {([clock milliseconds]-$t0)/1000.0}] hinted 1]
+            writefile $outfile $res
+            return
+        }
+        set steps {}
+    }
     # the top must keep the state; the bottom must lose it: simulated unless a bisection point below
     # the answer was already lost (then the bottom, lower still, is lost with it)
     set khi [apply $run $hi hi]
@@ -189,6 +205,28 @@ proc job_m2 {nlpath sec seed pos s lo hi dir outfile} {
     writefile $outfile $res
 }
 
+
+# {drv fail} of the same re-check (section, seed, position, state) in the results named by env
+# RET_HINT_FROM, when it lies on this bisection's grid (lo, hi, nstep); "" otherwise. fail: the
+# highest lost supply below drv among its steps (the bottom lo when it was simulated lost).
+proc spread_hint {sec seed pos s lo hi nstep} {
+    if {![info exists ::env(RET_HINT_FROM)] || ![file exists $::env(RET_HINT_FROM)]} { return "" }
+    set d [readdict $::env(RET_HINT_FROM)]
+    if {![dict exists $d $sec recheck]} { return "" }
+    foreach e [dict get $d $sec recheck] {
+        if {[dict get $e seed] != $seed || [dict get $e pos] ne $pos || [dict get $e state] != $s} continue
+        set drv [dict get $e m2]
+        if {![string is double -strict $drv] || ![dict get $e bracket]} { return "" }
+        set f ""
+        foreach st [dict get $e steps] { lassign $st v k; if {!$k && $v < $drv && ($f eq "" || $v > $f)} { set f $v } }
+        if {$f eq ""} { return "" }
+        set step [expr {($hi - $lo)/2.0**$nstep}]
+        set k [expr {($drv - $lo)/$step}]
+        if {abs($drv - $f - $step) > 1e-6 || abs($k - round($k)) > 1e-3} { return "" }
+        return [list $drv $f]
+    }
+    return ""
+}
 
 # Canonical device order. ngspice draws the devices' mismatch in the order of the netlist lines, and
 # Magic may renumber or reorder a re-extraction (toolchain.md): the spread runs on a copy whose

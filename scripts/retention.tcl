@@ -84,7 +84,7 @@ proc leak_run {nl corner temp dir vret step} {
     ret::spiceinit $dir
     set lk [ret::dc_merge $nl]
     set v [ret::variant $lk lk_c {cut 0 probes 1}]
-    set head "* ret leakage $corner $temp C\n.include \"[ret::models $corner]\"\n[dict get $v text]\n.temp $temp\n$ret::OPTS\n"
+    set head "* ret leakage $corner $temp C\n.include \"[ret::models $corner [dict get $v text]]\"\n[dict get $v text]\n.temp $temp\n$ret::OPTS\n"
     # (1) write
     set d $head
     foreach s {0 1} {
@@ -155,6 +155,8 @@ proc job_m2 {nlpath corner temp dir outfile vret {ov {}} {extra 1}} {
     set nl [ret::load_netlist $nlpath]
     file mkdir $dir
     set t0 [clock milliseconds]
+    # make gmin_check (issue 22): the bisection starts from its answer at ret_gmin (ret::HINT)
+    if {[regexp {^(m2f?)_(.+)$} [file rootname [file tail $outfile]] -> mk c] && $c eq $corner} { set ret::HINT [ret::hint_from $corner $mk] }
     set r [ret::tran_drv $nl $corner $temp $dir [dict get $P hold] [dict get $P lo] [dict get $P hi] [dict get $P nstep] m2]
     set res [dict create corner $corner hold_s [dict get $P hold] tmax_s $ret::TMAX tq_s $ret::TQ nstep [dict get $P nstep] \
                  restore_s $ret::RESTORE profile [ret::profile_text]]

@@ -6,7 +6,9 @@
 #        session on the untouched R+C netlist at tt 27 C checks that simplification
 #   m2   transient write / droop / hold / restore / read (ret::tran_run) of the worst state of every
 #        point at the hold level, at DRV_m1 + ret_agree_mv (must keep) and DRV_m1 - ret_agree_mv (must
-#        lose), with the storage nodes' drift over the end of the hold (validity, spec sweep_settle_*)
+#        lose), with the storage nodes' drift over the end of the hold (validity, spec sweep_settle_*);
+#        every method-2 run (also bis, verify) on the DC netlist (ret::m2_netlist, issue 22); m2ref: the
+#        tt 27 C pair again on the untouched R+C netlist (gate 08_sweep holds the two equal)
 #   bis  at tt 27 C: bisection (ret::tran_drv) at both clock levels and both droop rates, and with
 #        the fast droop and the fast restore (issue 17)
 #   verify  the uncut cell keeps each state at vdd at each clock level (the cut loops are the ones
@@ -59,7 +61,9 @@ proc m2_run {nl corner temp dir name s v} {
     dict set r v $v
     return $r
 }
-proc job_m2 {nlpath corner temp s drv outfile dir} {
+# ref 1: on the untouched R+C netlist (ret::M2_RC; the m2ref job: method 2's DC netlist held to it)
+proc job_m2 {nlpath corner temp s drv outfile dir {ref 0}} {
+    if {$ref} { set ret::M2_RC 1 }
     set nl [ret::load_netlist $nlpath [cellname]]
     ret::spiceinit $dir
     set agr [expr {[spec::get ret_agree_mv]/1000.0}]
@@ -84,6 +88,8 @@ proc job_bis {nlpath level droop outfile dir} {
     set ret::DROOP [spec::get ret_droop_[expr {$droop eq "rfast" ? "fast" : $droop}]_s]
     if {$droop eq "rfast"} { set ret::RESTORE [spec::get ret_restore_fast_s] }
     set t0 [clock milliseconds]
+    # make gmin_check (issue 22): the bisection starts from its answer at ret_gmin (ret::HINT)
+    set ret::HINT [ret::hint_from bis ${level}_$droop]
     set r [ret::tran_drv $nl tt 27 $dir [spec::get sweep_hold_s] [spec::get sweep_bis_lo] [spec::get sweep_bis_hi] [spec::get sweep_bis_nstep] b_${level}_$droop]
     set res [dict create secs [expr {([clock milliseconds]-$t0)/1000.0}] droop_s $ret::DROOP restore_s $ret::RESTORE profile [ret::profile_text]]
     foreach s {0 1} { foreach k {drv fail steps} { dict set res $k$s [dict get $r $s $k] } }
@@ -107,7 +113,7 @@ proc job_leak {nlpath corner plan outfile dir} {
     set nit [spec::get sweep_leak_iter]
     set ctl "* standby leakage, $corner, loop-cut fixed point\n.control\nset noaskquit\n"
     foreach {t sups} $plan {
-        set d "* leakage $corner $t C\n.include \"[ret::models $corner]\"\n[dict get $v text]\n.temp $t\n$ret::OPTS\n"
+        set d "* leakage $corner $t C\n.include \"[ret::models $corner [dict get $v text]]\"\n[dict get $v text]\n.temp $t\n$ret::OPTS\n"
         append d "VS vs 0 1.8\nVR0 xm0 0 0\nVD0 xc0 xm0 0\nVR1 xm1 0 1.8\nVD1 xc1 xm1 0\n"
         foreach s {0 1} {
             append d "VA$s vs vp$s 0\n"
@@ -298,6 +304,10 @@ foreach pt [points] {
     if {$s eq ""} { puts stderr "sweep: no method-1 DRV at $pt"; exit 1 }
     lassign $pt c t
     lappend J [list m2_$i {} [list m2 $netlist $c $t $s [dict get $d drv$s] [file join $out m2_$i.res] [file join $out m2_$i]]]
+    # issue 22: the same runs at tt 27 C on the untouched R+C netlist (method 2 runs on the DC netlist)
+    if {$pt eq {tt 27}} {
+        lappend J [list m2ref {} [list m2 $netlist $c $t $s [dict get $d drv$s] [file join $out m2ref.res] [file join $out m2ref] 1]]
+    }
     incr i
 }
 # standby leakage: one session per process corner, at vdd and each point's VRET (needs method 1's
@@ -353,6 +363,10 @@ foreach pt [points] {
     incr i
 }
 incr nrun $n2; lappend rt "method-2 checks: $n2"
+set r [readdict [file join $out m2ref.res]]
+dict set res m2ref $r
+set nr [expr {[dict exists $r lose] ? 2 : 1}]
+incr nrun $nr; lappend rt "method-2 reference on the R+C netlist: $nr"
 foreach c [spec::get corners] {
     set r [readdict [file join $out leak_$c.res]]
     foreach t [spec::get temps] { dict set res leak [list $c $t] [dict get $r $t] }

@@ -84,9 +84,21 @@ proc sweep::figures {res} {
 
 # over: spec keys replacing the spec's values (damage tests only; the gate passes none)
 # ret: make retention's results (build/retention/run/results.tcl), the leakage cross-check
+# the largest storage-node difference (uV) between the m2ref runs (untouched R+C) and method 2's
+# tt 27 C runs (DC netlist); "" when either is missing
+proc sweep::m2ref_uv {res} {
+    set ra [ret::_get $res m2ref]; set rb [ret::_get $res m2 {tt 27}]
+    if {$ra eq "" || $rb eq ""} { return "" }
+    set d 0.0
+    foreach k {keep lose} { foreach n {n1 n2} {
+        set a [ret::_get $ra $k $n]; set b [ret::_get $rb $k $n]
+        if {[ret::_num $a] && [ret::_num $b]} { set d [expr {max($d, abs($a-$b)*1e6)}] }
+    } }
+    return $d
+}
 proc sweep::judge {res {over {}} {ret ""}} {
     variable EPS_MV
-    foreach k {ret_res_mv ret_agree_mv sweep_fine_mv sweep_settle_uv sweep_settle_s sweep_levels sweep_leak_fp_uv sweep_leak_xc_rel} {
+    foreach k {ret_res_mv ret_agree_mv sweep_fine_mv sweep_settle_uv sweep_settle_s sweep_levels sweep_leak_fp_uv sweep_leak_xc_rel sweep_m2ref_uv} {
         set S($k) [expr {[dict exists $over $k] ? [dict get $over $k] : [spec::get $k]}]
     }
     set L {}; set W {}
@@ -196,6 +208,33 @@ proc sweep::judge {res {over {}} {ret ""}} {
         lappend L [format "FIGURE simplify_drv%d = %.2f mV (limit <= %g sweep_fine_mv; untouched R+C %s vs sweep netlist %s mV)" $s $df $S(sweep_fine_mv) [_mv $a] [_mv $b]]
         if {$df > $S(sweep_fine_mv) + $EPS_MV} { lappend W [_why simplify "tt 27" high $s [format "untouched R+C netlist %s mV, the sweep's DC netlist %s mV" [_mv $a] [_mv $b]]] }
     }
+    # ---- method 2's DC netlist against the untouched R+C netlist (issue 22): the tt 27 C pair of
+    # method-2 runs again on the R+C netlist (m2ref): the same verdicts, storage nodes within
+    # spec sweep_m2ref_uv at the end of the hold
+    set ra [ret::_get $res m2ref]; set rb [ret::_get $res m2 {tt 27}]
+    set s [ret::_get $rb state]
+    if {$ra eq "" || $rb eq ""} {
+        lappend W [_why simplify "tt 27" high $s "method-2 reference on the R+C netlist '[expr {$ra eq "" ? "missing" : "ok"}]' / sweep '[expr {$rb eq "" ? "missing" : "ok"}]'"]
+    } else {
+        if {[ret::_get $ra state] ne $s || [ret::_get $ra vkeep] ne [ret::_get $rb vkeep] || [ret::_get $ra vlose] ne [ret::_get $rb vlose]} {
+            lappend W [_why simplify "tt 27" high $s "method-2 reference ran state [ret::_get $ra state] at [ret::_get $ra vkeep] / [ret::_get $ra vlose] V, the sweep state $s at [ret::_get $rb vkeep] / [ret::_get $rb vlose] V"]
+        }
+        set dmax 0.0
+        foreach k {keep lose} {
+            if {![dict exists $rb $k] && ![dict exists $ra $k]} continue
+            set ka [ret::_get $ra $k kept]; set kb [ret::_get $rb $k kept]
+            lappend L "FIGURE simplify_m2_$k = [expr {$ka eq $kb ? "same" : "DIFFERENT"}] verdict (limit same; untouched R+C '$ka', the DC netlist '$kb')"
+            if {$ka ne $kb} { lappend W [_why simplify "tt 27" high $s "method 2 at the $k supply: untouched R+C netlist kept '$ka', the DC netlist '$kb'"] }
+            foreach n {n1 n2} {
+                set a [ret::_get $ra $k $n]; set b [ret::_get $rb $k $n]
+                if {!([ret::_num $a] && [ret::_num $b])} { lappend W [_why simplify "tt 27" high $s "method 2 at the $k supply: $n '$a' / '$b' not a number"]; continue }
+                set d [expr {abs($a-$b)*1e6}]
+                if {$d > $dmax} { set dmax $d }
+                if {$d > $S(sweep_m2ref_uv) + 1e-9} { lappend W [_why simplify "tt 27" high $s [format "method 2 at the %s supply: %s %.6f V on the untouched R+C netlist, %.6f V on the DC netlist (%.1f uV > %g uV)" $k $n $a $b $d $S(sweep_m2ref_uv)]] }
+            }
+        }
+        lappend L [format "FIGURE simplify_m2_nodes = %.2f uV (limit <= %g sweep_m2ref_uv; storage nodes at the end of the hold, untouched R+C vs DC netlist)" $dmax $S(sweep_m2ref_uv)]
+    }
     # ---- tt 27 C bisections: both levels, both droops (slow restore), and the fast droop with the
     # fast restore (rfast, issue 17)
     foreach l $S(sweep_levels) {
@@ -300,7 +339,7 @@ proc sweep::report {res} {
     append md "all 15 points, supply from [_mv [dict get $P vtop] %.0f] mV down in [_mv [dict get $P coarse] %.0f] mV steps, then bisection to [_mv [dict get $P fine] %.0f] mV. DC netlist: the R+C\n"
     append md "extraction with every resistor merged and the devices' nrd = nrs = 0 (at DC both only drop R x I; unmerged, one sweep at\n"
     append md "-40 C took 5-17 s of gmin stepping instead of 0.1 s); at tt 27 C the untouched R+C netlist gives DRV0/DRV1 [_mv [ret::_get $res m1ref drv0] %.0f]/[_mv [ret::_get $res m1ref drv1] %.0f] mV.\n"
-    append md "Method 2 (m2, R+C netlist): transient write / droop / [dict get $P hold] s hold / restore / read (supply: [ret::_get $P profile_m2]) of the worst state at\n"
+    append md "Method 2 (m2, the same DC netlist: wire RC constants are picoseconds; at tt 27 C the pair of runs on the untouched R+C netlist gives the same verdicts, storage nodes within [format %.1f [m2ref_uv $res]] uV): transient write / droop / [dict get $P hold] s hold / restore / read (supply: [ret::_get $P profile_m2]) of the worst state at\n"
     append md "DRV_m1 + $agr mV (must keep) and DRV_m1 - $agr mV (must lose; ret_agree_mv). Valid where the storage nodes settled: their\n"
     append md "difference moved by <= [dict get $P settle_uv] uV over the last [dict get $P settle_s] s of the hold in both runs (at -40 C aA leakage leaves a latch\n"
     append md "that lost bistability holding its charge; there method 1 alone decides). \"<=1\" = kept down to 1 mV (lost only at 0 V,\n"

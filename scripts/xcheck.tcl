@@ -199,11 +199,13 @@ proc xc::mpw_bounds {} {
 
 # ---------------------------------------------------------------------------------------------
 # deck pieces
-# not klu: KLU halves a mid or mpw deck (every .meas within 0.025 ps) but its .op of the leakage
-# states (nodeset from the transient) landed in other states (Q 1.07 V, 24 uW)
-proc xc::head {title corner netlist} {
+# klu only for the scans (sh, mid, mpw: many DUT copies in one circuit): KLU halves such a deck
+# (issue 22: 12.0 -> 5.8 s a sh deck, 8.9 -> 4.2 s a mpw deck; every .meas within 0.025 ps); not
+# for the rest: with KLU the .op of the leakage states (nodeset from the transient) landed in
+# other states (Q 1.07 V, 24 uW)
+proc xc::head {title corner netlist {solver ""}} {
     set m [file join $::REPO build models $corner.spice]
-    return "* $title (scripts/xcheck.tcl)\n.include \"$m\"\n.include \"$netlist\"\n.temp [spec::get ci_temp]\n.option reltol=1e-4 trtol=1 method=gear\n"
+    return "* $title (scripts/xcheck.tcl)\n.include \"$m\"\n.include \"$netlist\"\n.temp [spec::get ci_temp]\n.option reltol=1e-4 trtol=1 method=gear[expr {$solver eq "klu" ? " klu" : ""}]\n"
 }
 proc xc::inv_subckt {} {
     # own inverters (same device types as the cell): x1 = n 0.42/p 0.64, x2 = n 0.64/p 1.0
@@ -998,7 +1000,7 @@ proc xc::sh_deck {corner netlist id kind dslew ckslew type what offs} {
     variable TE
     set vdd [spec::get vdd]
     set rd [expr {$dslew/0.8}]
-    set t [xc::head "setup/hold scan $id: $type $what, D slew $dslew, CK slew $ckslew" $corner $netlist]
+    set t [xc::head "setup/hold scan $id: $type $what, D slew $dslew, CK slew $ckslew" $corner $netlist klu]
     append t "VCK ck 0 [xc::pwl 0 [list {1 1} {3.5 0} [list $TE 1]] [expr {$ckslew/0.8}] $vdd]\nVP vp 0 $vdd\n"
     set inst {}
     set i 0
@@ -1049,7 +1051,7 @@ proc xc::mpw_deck {corner netlist id level slew centre nv} {
     variable MPWF
     set vdd [spec::get vdd]; set h [expr {$vdd/2}]
     set r [expr {$slew/0.8}]; set T [expr {$r + 2.0}]
-    set t [xc::head "min_pulse_width scan $id: CK $level pulse, CK slew $slew, D = $nv" $corner $netlist]
+    set t [xc::head "min_pulse_width scan $id: CK $level pulse, CK slew $slew, D = $nv" $corner $netlist klu]
     append t "VP vp 0 $vdd\n"
     set inst {}
     set ws [lmap f $MPWF {expr {$f*$centre}}]

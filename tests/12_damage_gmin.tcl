@@ -16,6 +16,11 @@
 #   spread_m1, spread_recheck, spread_missing   make spread's figures (FAIL)
 #   set_ref             the results at "spec gmin" ran at 1e-18 (FAIL setting)
 #   set_lo_9 / set_lo_same   the check ran at ret_gmin / 9 or at ret_gmin itself (FAIL setting)
+#   hint_true / hint_up_one_step (issue 22: make gmin_check's bisections start from their answer at
+#                       ret_gmin): make sweep's tt 27 C bisection (hold level, slow droop) from its own
+#                       bracket: two runs, the same bracket; from the bracket one step up: the whole
+#                       bisection, the same bracket (a hint never becomes the answer); spread_hint gives
+#                       the re-check's bracket on its grid and nothing off it
 # The case c-drv-gmin (tests/fixtures/c-drv-gmin/README.md, from shared/cases): ret_msff, ss -40 C,
 # the hold level, method 1 of make sweep (ret::sweep_dc on ret::dc_netlist, spec sweep_* settings)
 # at each gmin of its table and at spec ret_gmin and ret_gmin_lo: every figure the README gives is
@@ -172,6 +177,61 @@ foreach g $gl {
     }
 }
 ret::set_gmin [spec::get ret_gmin]
+
+# ---- issue 22: make gmin_check starts each method-2 bisection from its answer at ret_gmin
+# (ret::HINT, RET_HINT_FROM). A hint that is not the answer must not become it: make sweep's
+# bisection (tt 27 C, hold level, slow droop), at spec ret_gmin, from its bracket moved one step up
+# (the lose run at the true drv keeps the state): the whole bisection runs and gives make sweep's
+# bracket; from the true bracket: two runs, the same bracket. spread_hint (make spread's re-check)
+# gives no hint off its grid.
+set ret::LEVEL high; set ret::DROOP [spec::get ret_droop_slow_s]; set ret::RESTORE ""
+set ret::TQ [spec::get ret_ramp_slow_s]; set ret::TR [spec::get ret_ramp_fast_s]; set ret::TMAX 1e-3
+set bref [dict get $A sweep bis high_slow]
+set bp [dict get $A sweep params]
+set blo [dict get $bp bis_lo]; set bhi [dict get $bp bis_hi]; set bn [dict get $bp bis_nstep]
+set bst [expr {($bhi - $blo)/2.0**$bn}]
+set nlb [ret::load_netlist $B/cells/ret_msff/ret_msff.pex.spice ret_msff]
+foreach {nm up wantruns} [list true 0 2 up_one_step 1 [expr {$bn + 1}]] {
+    set h [dict create]
+    foreach st {0 1} { dict set h $st [dict create drv [expr {[dict get $bref drv$st] + $up*$bst}] fail [expr {[dict get $bref fail$st] + $up*$bst}]] }
+    set dir $B/damage/gmin/hint_$nm
+    file delete -force $dir; file mkdir $dir
+    set ret::HINT $h
+    set r [ret::tran_drv $nlb tt 27 $dir [spec::get sweep_hold_s] $blo $bhi $bn hint]
+    set ok 1; set txt {}
+    foreach st {0 1} {
+        set same [expr {abs([dict get $r $st drv] - [dict get $bref drv$st]) < 1e-9 && abs([dict get $r $st fail] - [dict get $bref fail$st]) < 1e-9}]
+        set nrun [llength [dict get $r $st steps]]
+        lappend txt "state $st: [format %.5f [dict get $r $st drv]] / [format %.5f [dict get $r $st fail]] V in $nrun runs (make sweep: [format %.5f [dict get $bref drv$st]] / [format %.5f [dict get $bref fail$st]])"
+        if {!$same} { set ok 0 }
+    }
+    set hinted [dict exists $r 0 hinted]
+    puts "hint $nm: [join $txt {; }][expr {$hinted ? " (the hint held)" : " (the whole bisection ran)"}]"
+    figure hint_$nm [expr {$ok && $hinted == ($up == 0)}] bool "= 1 (the bracket of make sweep's bisection; [expr {$up ? "the whole bisection" : "two runs"}])"
+    check [expr {$ok && $hinted == ($up == 0)}] "hint $nm: [join $txt {; }]"
+}
+set ::env(RET_HINT_FROM) $B/spread/spread.tcl
+namespace eval ::sp {}
+proc readdict {fn} { set f [open $fn]; set d [read $f]; close $f; return $d }
+# spread_hint alone (scripts/ret_spread.tcl's proc, read from the file: its main body is not run)
+set body ""
+foreach line [split [readf $::REPO/scripts/ret_spread.tcl] \n] {
+    if {$body eq "" && ![string match "proc spread_hint *" $line]} continue
+    append body $line \n
+    if {[info complete $body]} break
+}
+if {$body eq ""} { check 0 "spread_hint not found in scripts/ret_spread.tcl" } else {
+    eval $body
+    set e [lindex [dict get $A spread tt_mm recheck] 0]
+    set sp [dict get $A spread params]
+    set c [dict get $e m1]; set lo [expr {$c - [dict get $sp m2win]}]; set hi [expr {$c + [dict get $sp m2win]}]
+    set h1 [spread_hint tt_mm [dict get $e seed] [dict get $e pos] [dict get $e state] $lo $hi [dict get $sp m2step]]
+    set h2 [spread_hint tt_mm [dict get $e seed] [dict get $e pos] [dict get $e state] [expr {$lo + 0.0003}] [expr {$hi + 0.0003}] [dict get $sp m2step]]
+    puts "spread_hint: on the grid '$h1', the grid moved 0.3 mV '$h2'"
+    check [expr {[llength $h1] == 2 && abs([lindex $h1 0] - [dict get $e m2]) < 1e-9}] "spread_hint: the re-check's own grid gives its bracket ('$h1')"
+    check [expr {$h2 eq ""}] "spread_hint: a grid 0.3 mV off gives no hint ('$h2')"
+}
+unset ::env(RET_HINT_FROM)
 set g18 [lindex [lsort -real [dict keys $rows]] end]
 set g19 [lindex [lsort -real [dict keys $rows]] end-1]
 judge_case case_${g18}_vs_$g19 [list apply {{a b} { gmin::judge_m1 $a $b high [list {ss -40}] }} [dict get $R $g18]] [dict get $R $g19] FAIL \

@@ -23,6 +23,8 @@
 #    fail, each handed to gate 05 beside an undamaged copy (first and second: gate 05 judges two
 #    files) and caught only when the gate fails naming the damaged file alone, the other ok;
 #    Verilog specify not from the Liberty (gate 06 -verilog).
+# C. The committed values only start make lib's searches (issue 22): one setup entry searched from
+#    its own value and from 5 ps above and below returns the edge within char_cons_res_ns.
 set REPO [file dirname [file dirname [file normalize [info script]]]]
 cd $REPO
 source spec.tcl
@@ -373,6 +375,41 @@ if {[regexp {\(CK => Q\) = \(([0-9.]+), } $g -> r]} {
     set t [string map [list "(CK => Q) = ($r," "(CK => Q) = ([format %.6f [expr {$r + 0.001}]],"] $g]
     expect verilog_rise_1ps_off fail {{timing block differs from the one generated from}} tests/06_consistency_lib.tcl -verilog $regen [write bad.v $t]
 } else { lappend bad "no specify line in generated model" }
+
+# C. issue 22: make lib starts each constraint search at the committed Liberty's value (the hint,
+#    scripts/char_bench.tcl cb::cons); a committed value that is not the edge must not come back. The
+#    setup rise entry at the report point (D and CK slew report_slew, its CK index), searched again
+#    on the same netlist from its own value (2 runs plus the reference; the same value back) and from
+#    the value moved 5 ps up and 5 ps down: the search gives the edge within char_cons_res_ns, so a
+#    committed copy so damaged differs from the regenerated Liberty (gate 06 names the entry).
+source scripts/char_bench.tcl
+cb::init $REPO [file normalize build/cells/ret_msff/ret_msff.pex.spice] tt [spec::get ci_temp] $dir/hint
+set consd [spec::get char_cons_slews_d]; set consk [spec::get char_cons_slews_ck]
+set ri [lsearch -exact -real $consd [spec::get report_slew]]; set rj [lsearch -exact -real $consk [spec::get report_slew]]
+if {$ri < 0} { set ri 1 }
+if {$rj < 0} { set rj 2 }
+set v0 ""
+set fl [lib::flatten [lib::parse $orig]]
+foreach {k v} $fl {
+    if {[regexp {/cell\(ret_msff\)/pin\(D\)/(timing\(\)(?:#\d+)?)/timing_type$} $k -> tg] && $v eq "setup_rising"} {
+        foreach {k2 v2} $fl {
+            if {[string match "*/pin(D)/$tg/rise_constraint(*)/values" $k2]} { set v0 [lindex $v2 [expr {$ri*[llength $consk] + $rj}]] }
+        }
+    }
+}
+if {![string is double -strict $v0]} { lappend bad "hint: no setup_rising rise_constraint entry ($ri, $rj) in $regen" ; set v0 0.0 }
+set res [spec::get char_cons_res_ns]
+foreach {nm dv} {own 0 up5ps 0.005 down5ps -0.005} {
+    set h [expr {$v0 + $dv}]
+    set r [cb::cons [file join $dir hint $nm] setup rise [lindex $consd $ri] [lindex $consk $rj] [spec::get char_cons_load] \
+               [spec::get char_degrade] $res "" [spec::get char_cons_bracket_ns] "" [format %.6g $h]]
+    set got [dict get $r value]
+    set ok [expr {abs($got - $v0) <= $res + 1e-9}]
+    puts "hint $nm: setup rise (D [lindex $consd $ri], CK [lindex $consk $rj] ns) from [format %.6g $h] ns: [format %.6g $got] ns in [dict get $r n] runs (regenerated [format %.6g $v0])"
+    puts "FIGURE damage_lib_hint_$nm = [format %.3f [expr {abs($got - $v0)*1000}]] ps (limit <= [expr {$res*1000}] ps char_cons_res_ns from the regenerated entry)"
+    if {!$ok} { lappend bad "hint $nm: the search from [format %.6g $h] ns returned [format %.6g $got] ns, the regenerated entry is [format %.6g $v0] ns" }
+    if {$nm eq "own" && $got != [format %.6g $v0]} { lappend bad "hint own: its own value came back as [format %.6g $got], not [format %.6g $v0]" }
+}
 
 puts "FIGURE damage_lib_cases = [expr {$ncase + 4}] compare cases on [llength $entries] entries (limit all as expected)"
 puts "FIGURE damage_lib_test_errors = $nerr (limit 0)"

@@ -23,6 +23,10 @@
 #                       (FAIL validity) / +-sweep_settle_uv (PASS)
 #   verify_lost         the closed loop lost a state at CK low                        (FAIL verify)
 #   simplify_over/_at   the untouched netlist's DRV0 +-(sweep_fine_mv + 0.5 mV) away (FAIL) / +-sweep_fine_mv (PASS)
+#   simplify_m2_<run>_over/_at  method 2's reference on the untouched R+C netlist (m2ref, issue 22): a
+#                       storage node +-(sweep_m2ref_uv + 0.5 uV) from the DC netlist's (FAIL) / +-sweep_m2ref_uv
+#                       (PASS); simplify_m2_verdict: its keep run lost; _supply: run at another supply;
+#                       _missing: no reference (FAIL simplify)
 #   bis_rfast_missing_<level>  the tt 27 C bisection with the fast restore missing     (FAIL bisection)
 #   report_stale        the committed report with one DRV changed: sweep::report_diff finds it; the
 #                       run-time line changed only: equal (times are never compared)
@@ -53,9 +57,11 @@ proc jcase {name data want {pat ""} {also {}} {ret ""}} {
 }
 
 jcase undamaged $R PASS
-# a valid point with a lose run, and an invalid one (if any)
+# a valid point with a lose run, and an invalid one (if any); not tt 27 C, where method 2's
+# reference on the R+C netlist (m2ref, issue 22) is compared with the point's runs
 set vp ""; set ip ""
 foreach pt [sweep::points] {
+    if {$pt eq {tt 27}} continue
     set e [dict get $R m2 $pt]
     if {[dict get $e valid] == 1 && [dict get $e vlose] ne "" && $vp eq ""} { set vp $pt }
     if {[dict get $e valid] == 0 && $ip eq ""} { set ip $pt }
@@ -138,6 +144,24 @@ foreach {nm mv want} [list over [expr {$fine + 0.5}] FAIL at $fine PASS neg_over
     set D $R; dict set D m1ref drv0 [expr {[dict get $R m1ref drv0] + $mv/1000.0}]
     jcase simplify_$nm $D $want "simplify: point tt 27, level high, state 0: *"
 }
+# method 2 on the DC netlist against the untouched R+C netlist (issue 22, m2ref): a storage node of
+# the reference moved by +-(sweep_m2ref_uv + 0.5 uV) (FAIL) / +-sweep_m2ref_uv (PASS) from the
+# DC netlist's; the reference's verdict flipped; the reference run at another supply; missing
+set m2u [spec::get sweep_m2ref_uv]
+set s27 [dict get $R m2 {tt 27} state]
+foreach {nm uv want} [list over [expr {$m2u + 0.5}] FAIL at $m2u PASS neg_over [expr {-$m2u - 0.5}] FAIL neg_at [expr {-$m2u}] PASS] {
+    foreach k {keep lose} {
+        if {![dict exists $R m2ref $k]} continue
+        set D $R; dict set D m2ref $k n1 [expr {[dict get $R m2 {tt 27} $k n1] + $uv*1e-6}]
+        jcase simplify_m2_${k}_$nm $D $want "simplify: point tt 27, level high, state $s27: method 2 at the $k supply: n1 *"
+    }
+}
+set D $R; dict set D m2ref keep kept 0
+jcase simplify_m2_verdict $D FAIL "simplify: point tt 27, level high, state $s27: method 2 at the keep supply: untouched R+C netlist kept '0'*"
+set D $R; dict set D m2ref vkeep [format %.4f [expr {[dict get $R m2ref vkeep] + 0.001}]]
+jcase simplify_m2_supply $D FAIL "simplify: point tt 27, level high, state $s27: method-2 reference ran *"
+set D $R; dict unset D m2ref
+jcase simplify_m2_missing $D FAIL "simplify: point tt 27, level high, state *: method-2 reference on the R+C netlist 'missing'*"
 # the tt 27 C bisection with the fast droop and the fast restore (issue 17) missing at a level
 foreach l [spec::get sweep_levels] {
     set D $R; dict unset D bis ${l}_rfast

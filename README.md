@@ -41,10 +41,10 @@ database); the second table lists every other target and the command that runs i
 | `lef` | LEF (`lef write -toplayer`); `make lef_commit` copies it to `cells/<cell>/` | `build/cells/<cell>/<cell>.lef` |
 | `lvs` | netgen LVS of every cell against its hand-written CDL | `build/cells/<cell>/<cell>.lvs.txt` |
 | `drc`, `arrays` | Magic `drc(full)` and the kit's KLayout deck (FEOL, BEOL, off-grid) on each cell between taps and on a flipped-row abutment array assembled from the cell GDS | `build/arrays/` |
-| `lib` | ngspice characterisation of the extracted R+C netlist at tt 27 C 1.8 V, Liberty; `make lib_commit` copies it to `lib/` and rewrites the Verilog model's specify block from it | `build/lib/` |
-| `retention` | DRV0/DRV1 at tt and ss 27 C by a DC loop-cut sweep and a transient droop-hold-restore bisection, the latter with the slow restore (spec `ret_ramp_*`) and with the fast one (V -> 1.8 V in spec `ret_restore_fast_s`, 1 us); leakage at 1.8 V and at `vret` | `build/retention/run/` |
+| `lib` | ngspice characterisation of the extracted R+C netlist at tt 27 C 1.8 V, Liberty; each setup, hold and min_pulse_width search starts at the committed `lib/` value of its point (both ends of that one-step bracket simulated; a committed value that is not the edge of the current netlist within `char_cons_res_ns` is searched again from there, `12_damage_lib` case C); `make lib_commit` copies it to `lib/` and rewrites the Verilog model's specify block from it | `build/lib/` |
+| `retention` | DRV0/DRV1 at tt and ss 27 C by a DC loop-cut sweep and a transient droop-hold-restore bisection (both on the extraction with its wire resistors merged, every capacitor kept: see below), the latter with the slow restore (spec `ret_ramp_*`) and with the fast one (V -> 1.8 V in spec `ret_restore_fast_s`, 1 us); leakage at 1.8 V and at `vret` | `build/retention/run/` |
 | `retention_case` | each restore case taken from elsewhere (spec `ret_restore_cases`: `tests/fixtures/c-drv-restore/README.md`), its rows as transient benches with the README's stimulus on the extracted netlist (`scripts/ret_case.tcl`) | `build/retention/case/<case>/` |
-| `sweep` | issue 7: DRV0/DRV1 of each spec `ret_cells` cell at the 15 points (spec corners x temps), D opposite, at the hold level (CK high) and CK low: loop-cut DC (one ngspice session per clock level, 1 mV), the worst state of every point re-checked by the transient method at DRV +- `ret_agree_mv` (valid where the storage nodes settled), tt 27 C bisections at both levels and both droop rates (slow restore) and with the fast droop and the fast restore; the standby leakage of both states at 1.8 V and at each point's VRET (loop-cut fixed point, one DC session per corner); results, plot and report (`JOBS` runs at a time); `make sweep_commit` copies the report to `reports/sweep.md` | `build/sweep/{results.tcl,results.json,drv.svg,sweep.md}` |
+| `sweep` | issue 7: DRV0/DRV1 of each spec `ret_cells` cell at the 15 points (spec corners x temps), D opposite, at the hold level (CK high) and CK low: loop-cut DC (one ngspice session per clock level, 1 mV), the worst state of every point re-checked by the transient method at DRV +- `ret_agree_mv` (valid where the storage nodes settled; at tt 27 C also on the untouched R+C netlist, `m2ref`), tt 27 C bisections at both levels and both droop rates (slow restore) and with the fast droop and the fast restore; the standby leakage of both states at 1.8 V and at each point's VRET (loop-cut fixed point, one DC session per corner); results, plot and report (`JOBS` runs at a time); `make sweep_commit` copies the report to `reports/sweep.md` | `build/sweep/{results.tcl,results.json,drv.svg,sweep.md}` |
 | `block`, `block_signoff` | OpenROAD place and route of a 16-bit `ret_msff` shift register with `tap_slice`/`fill_slice` on a platform of our own site; KLayout + Magic DRC, netgen LVS, OpenSTA with the routed SPEF | `build/block/` |
 | `verif` | the function, cross-check and XOR benches: runs gates `04_function`, `04_function_rowcells`, `07_crosscheck` and `09_xor` (after `models gds ext lib retention`) | `build/func/` (row cells: `build/func/rowcells/`), `build/xcheck/`, `build/xor/` |
 | `spread`, `datasheet` | Monte Carlo of DRV0/DRV1 under local mismatch (tt_mm and ss_mm, fixed seeds, 40 samples each, spec `spread_n`) with a method-2 re-check; the one-page datasheet (it also gives the sweep's DRV at the 15 points and both clock levels, VRET per point, the standby leakage per point and the tt 27 C droop and restore rates, from `make sweep`; the nominal DRV with the slow and the fast restore, from `make retention`); `make datasheet_commit` copies it to `cells/ret_msff/datasheet.md` | `build/spread/`, `build/datasheet/` |
@@ -60,7 +60,7 @@ Not part of `make all` (each writes committed files, repeats a gate or is a long
 | `lef_commit`, `mag_commit`, `lib_commit`, `lib_commit_ss`, `sweep_commit`, `datasheet_commit` | copy the built LEF, `.mag`, Liberty (and the Verilog specify block), sweep report, datasheet onto the committed files (rows above) | `make <target>` |
 | `unmet` | the unmet list derived from spec `deliverables` (gate 13 checks the committed copy) | `make unmet` -> `unmet.tsv` |
 | `lib_ss` | the Liberty at the other CI corner, ss 27 C (optional) | `make lib_ss` -> `build/lib/` |
-| `gmin_check` | issue 14: the retention benches again at a gmin ten times lower than spec `ret_gmin` (a check, not a view; gate `08_gmin` compares them with the figures) | `make gmin_check` -> `build/gmin/` |
+| `gmin_check` | issue 14: the retention benches again at a gmin ten times lower than spec `ret_gmin` (a check, not a view; gate `08_gmin` compares them with the figures); each method-2 bisection starts from its answer at `ret_gmin` (`RET_HINT_FROM`: both ends of that bracket simulated, the whole bisection where either verdict differs) | `make gmin_check` -> `build/gmin/` |
 | `verif_damage` | the damage cases of the `verif` gates (`12_damage_xcheck`, `12_damage_xor`) | `make verif_damage`; `make test` |
 | `sizing`, `retention_report`, `cons_interp` | studies (long): the I1 width sweep that chose the sizes (`reports/sizing.md`), the hold-time study (`reports/retention.md`), the interpolation of the setup/hold/min_pulse_width tables against direct simulations between their indices (`reports/cons_interp.md`) | `make <target>` |
 
@@ -70,6 +70,21 @@ decided the latch at ss -40 C (method 1 DRV0 / DRV1 164 / <=1 mV there, 114 / 63
 (VRET 350 mV, state 0: 6.6 aA at 1e-21, 24.8 aA at 1e-22, 24.56 aA at 1e-24 and 1e-25) settles only
 below 1e-22. abstol stays 1e-18 (spec `ret_abstol`: below it every method-2 transient stops at its
 initial timepoint; method 1 and the leakage give the same figures with abstol 1e-18 and 1e-21).
+
+Method 2 (the transient droop-hold-restore) runs, since issue 22, on the same netlist as method 1:
+the extraction with every wire resistor merged and every capacitor kept (`ret::m2_netlist`, nrd =
+nrs = 0; a netlist without resistors, such as a CDL, runs as it is). The wires' RC constants are
+picoseconds against microsecond droops and second-long holds; the run is 3.3x faster. Measured:
+the results of commit f5ab810 (method 2 on the untouched R+C netlist, as `RET_M2_RC=1` runs it now)
+against this netlist, gmin 1e-24: make retention, every figure identical (DRV0/DRV1 of both methods and both restores,
+holds, leakage); make sweep, all 174 DRVs, brackets and kept/lost/valid verdicts identical, the
+storage nodes at the end of the hold within 4 uV at tt 27 C, 18-82 uV at ss 27 C and up to 2.4 mV
+at -40 C (charge that has not settled: those points are judged by method 1); make spread, every
+sample and re-check identical. `make sweep` holds it on every run (`m2ref`, gate `08_sweep`).
+
+## What a CI run costs
+
+(to be measured on a clean clone)
 
 ## The gates (`make test`, in this order)
 
@@ -85,8 +100,8 @@ initial timepoint; method 1 and the leakage give the same figures with abstol 1e
 | `06_consistency_lef`, `06_consistency_lib` | committed LEF/.mag equal the regenerated ones, LEF pins on their shapes (one verdict, `lefj::judge`, `scripts/lef_judge.tcl`); committed Liberty within 1 % / 0.5 ps of the regenerated one; Verilog specify = Liberty |
 | `07_crosscheck` | every Liberty entry type against benches that share no code or number with the writer (`scripts/xcheck.tcl`, each deck in its own folder): delay and transition (report point 5 % / 2 ps, table corners, inverter-driven benches), setup and hold at table points (within 5 % / 2 ps of a direct scan) and at the centres of the table cells (their bilinear interpolation against a direct scan: written to `build/xcheck/tt/interp.tcl` and judged as the deliverable figure "constraint tables interpolation", <= 1.00 x the 5 % / 2 ps limit; `make cons_interp` checks all 1290 midpoints and centres of the 10 x 12 tables: worst 0.91 x, `reports/cons_interp.md`), min_pulse_width (the cell works at the Liberty's width, high and low, D = 0 and 1; a measured entry also near the cell's own limit), pin capacitance by AC admittance in four bias states, leakage per state by DC operating point, internal power per arc and edge (Q rise and fall each, and their difference); leakage at vret by an operating point on the C-only netlist against the retention bench. A deck whose text and included netlist and models equal one already simulated takes that run's outputs from `build/xcheck/cache/` (12_damage_xcheck evaluates its damaged copies on gate 07's decks that way). One verdict, `xc::judge` (`scripts/xcheck.tcl`) |
 | `08_retention` | DRV0/DRV1 at exactly the CI corners by both methods: found and inside the search range, resolution and hold convergence within `ret_res_mv`, agreement, balance within the margin, `vret` equal to the spec's rule (worst DRV of both methods and both restores + 100 mV rounded up to 50 mV), leakage at 1.8 V and `vret` by a DC supply sweep from the written state (every point keeps the state); method 2 with the fast restore (found, range, bracket, hold convergence; `vret`'s rule runs over it too: 153.9 mV at ss 27 C gives 300 mV); the restore case `c-drv-restore` (100 mV / 1 us lost, 100 mV / 1 ms kept, 120 mV / 1 us kept) as its README reads |
-| `08_sweep` | the 15-point sweep (issue 7): 15 points x 2 states x 2 clock levels present, 1 mV resolution and brackets, each DRV equal to its own trace, method 2 agreement at every point where it is valid (settled nodes), the closed loops hold at vdd, the DC netlist equals the R+C one at tt 27 C, the tt 27 C bisections (both droops, and the fast restore), the leakage per point (stored state, fixed point; at tt and ss 27 C within `sweep_leak_xc_rel` of `make retention`); `reports/sweep.md` equal to the report the results regenerate (run-time line excepted) |
-| `08_gmin` | issue 14: every retention figure converged in the solver's gmin. `make gmin_check` reruns make sweep (method 1 at both levels and the 15 points, method-2 checks, tt 27 C bisections, closed-loop check, leakage per point), the canaries, make retention and make spread at spec `ret_gmin` / `ret_gmin_check` (1e-25; the committed figures run at `ret_gmin` 1e-24) into `build/gmin/`; `gmin::judge` (`scripts/gmin_lib.tcl`) fails when a DRV moves by more than its resolution (method 1: 1 mV; a bisection: its step), a kept/lost verdict changes or a current moves by more than `ret_gmin_leak_rel` (0.5 %), naming the bench, point and state, and when a result did not run at the spec's gmin. `12_damage_gmin` feeds it the real pair with one item changed (each bench, level, side; just past and just inside each resolution) and runs the case `c-drv-gmin` (ss -40 C: 164 / <=1 mV at 1e-18, 124 / <=1 at 1e-19, 114 / 63 from 1e-21; the pair 1e-18 / 1e-19 must fail naming ss -40 C state 0) |
+| `08_sweep` | the 15-point sweep (issue 7): 15 points x 2 states x 2 clock levels present, 1 mV resolution and brackets, each DRV equal to its own trace, method 2 agreement at every point where it is valid (settled nodes), the closed loops hold at vdd, the DC netlist equals the R+C one at tt 27 C (method 1: DRV within 1 mV; method 2, `m2ref`: the same verdicts, storage nodes within `sweep_m2ref_uv` 50 uV), the tt 27 C bisections (both droops, and the fast restore), the leakage per point (stored state, fixed point; at tt and ss 27 C within `sweep_leak_xc_rel` of `make retention`); `reports/sweep.md` equal to the report the results regenerate (run-time line excepted) |
+| `08_gmin` | issue 14: every retention figure converged in the solver's gmin. `make gmin_check` reruns make sweep (method 1 at both levels and the 15 points, method-2 checks, tt 27 C bisections, closed-loop check, leakage per point), the canaries, make retention and make spread at spec `ret_gmin` / `ret_gmin_check` (1e-25; the committed figures run at `ret_gmin` 1e-24) into `build/gmin/`, each method-2 bisection from its answer at `ret_gmin` (both ends of that bracket: the bisection's answer on its grid where both verdicts hold, the whole bisection where one differs; `12_damage_gmin` cases hint_true / hint_up_one_step); `gmin::judge` (`scripts/gmin_lib.tcl`) fails when a DRV moves by more than its resolution (method 1: 1 mV; a bisection: its step), a kept/lost verdict changes or a current moves by more than `ret_gmin_leak_rel` (0.5 %), naming the bench, point and state, and when a result did not run at the spec's gmin. `12_damage_gmin` feeds it the real pair with one item changed (each bench, level, side; just past and just inside each resolution) and runs the case `c-drv-gmin` (ss -40 C: 164 / <=1 mV at 1e-18, 124 / <=1 at 1e-19, 114 / 63 from 1e-21; the pair 1e-18 / 1e-19 must fail naming ss -40 C state 0) |
 | `08_datasheet` | the mismatch spread at tt_mm and ss_mm (draws applied, repeatable, method-2 re-check) and the committed datasheet equal to the regenerated one |
 | `08_figures` | the committed `reports/figures.md` equal to the regenerated one number by number (spec `fig_tol_rel`); the figures it shares with the datasheet and the committed Liberty agree (CK->Q, setup, hold at the report point with each library's slew in its own thresholds, area, leakage, DRV, energy); every section names its command |
 | `09_xor` | no cell of `sky130_fd_sc_hd` equals or nearly equals any of ours: the smallest XOR (diff, tap, poly, li1, met1; 4 orientations, 2 alignments) over every kit cell is at least spec `xor_min_frac` (2 %) of our area on those layers |
@@ -165,4 +180,10 @@ netgen 1.5.321, KLayout 0.30.8 (the kit's `sky130A_mr.drc` deck), ngspice 45, Ic
 OpenSTA 3.1.0 (`sta`), OpenROAD 26Q2 with OpenROAD-flow-scripts (`$FLOW_HOME`), Yosys 0.69,
 Tcl 8.6 with tcllib. The kit is `sky130A` under `$PDK_ROOT`. The ngspice model files are made at build time from the kit's
 `libs.tech/combined/sky130.lib.spice` sections without its legacy RF/SONOS lines
-(`tools/models.tcl`; same results, 30x faster load).
+(`tools/models.tcl`; same results, 30x faster load). A deck of the nominal sections includes a copy
+whose FET subcircuits hold only the size bins of the deck's own devices (`scripts/models_lib.tcl`:
+ngspice copies every bin card into every instance; a constraint run 0.47 -> 0.39 s, the Liberty and
+every retention figure bit-identical); the mismatch sections (`*_mm`) stay whole, because their
+AGAUSS draws per instance change with the bins a subcircuit holds. Gate 07's scan decks (`sh`,
+`mid`, `mpw`: many cell copies in one circuit) use ngspice's KLU solver (half the time; every
+`.meas` within 0.025 ps); its other decks do not (KLU's leakage `.op` landed in other states).

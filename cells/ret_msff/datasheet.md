@@ -18,7 +18,7 @@ Size 9.660 x 3.400 um = 32.84 um2, site ecsite (`make lef`, cells/ret_msff/ret_m
 | tt | 93.0 mV | 93.0 mV | 98.0 mV | 98.4 mV | 109.4 mV | 98.4 mV |
 | ss | 147.0 mV | 145.3 mV | 147.0 mV | 145.3 mV | 153.9 mV | 145.3 mV |
 
-Extracted R+C netlist; method 1 loop-cut DC (1 mV steps), method 2 transient (10 s hold) bisection, supply droop 1.8 V -> V+200 mV in 10 us, -> V in 2 s, restore V -> V+200 mV in 2 s, -> 1.8 V in 10 us; with the fast restore: droop 1.8 V -> V+200 mV in 10 us, -> V in 2 s, restore V -> 1.8 V in 1 us; `make retention` (build/retention/run/results.tcl).
+Extracted R+C netlist, for both methods with its wire resistors merged (every capacitor kept; gate 08_sweep holds both methods to the untouched R+C netlist at tt 27 C); method 1 loop-cut DC (1 mV steps), method 2 transient (10 s hold) bisection, supply droop 1.8 V -> V+200 mV in 10 us, -> V in 2 s, restore V -> V+200 mV in 2 s, -> 1.8 V in 10 us; with the fast restore: droop 1.8 V -> V+200 mV in 10 us, -> V in 2 s, restore V -> 1.8 V in 1 us; `make retention` (build/retention/run/results.tcl).
 Solver gmin 1e-24 S (spec `ret_gmin`) for every retention and leakage figure on this page; each is the same at gmin 1e-25 within its resolution (gate 08_gmin, `make gmin_check`).
 
 ## Retention voltage and leakage at 15 PVT points (method 1, D opposite, DRV0 / DRV1 in mV; leakage: VPWR + VPB, CK = VPWR, worse state in brackets)
@@ -49,7 +49,7 @@ tt 13.6 pW / 23.3 pW and 8.21 fW / 13.8 fW (sweep 13.6 pW / 23.3 pW and 8.22 fW 
 
 Samples with worst DRV >= vret: tt_mm 0 of 40, ss_mm 0 of 40. States kept down to 20.0 mV (sweep bottom, counted there): tt_mm DRV0 3, DRV1 7; ss_mm DRV0 9, DRV1 3.
 Seeds 1000003 + k * 104729, two cells per seed (`.option seed`, kit AGAUSS Vth mismatch): tt_mm k = 0..19, ss_mm k = 0..19 (spec `spread_n`);
-method 1 per sample from 400.0 mV down, 1 mV steps, extraction with its resistors merged (method 2: R+C), devices in canonical order.
+method 1 per sample from 400.0 mV down, 1 mV steps, extraction with its resistors merged (method 2 too), devices in canonical order.
 Method-2 re-check, tt_mm, same draw, method 1 / method 2 (limit 10.0 mV, spec `ret_agree_mv`): 2989854a (worst) DRV0 222.0 mV / 222.0 mV; 2989854a (worst) DRV1 128.0 mV / 128.0 mV; 2466209b (median) DRV0 134.0 mV / 134.0 mV; 2466209b (median) DRV1 20.0 mV / 1.1 mV.
 Method-2 re-check, ss_mm, same draw, method 1 / method 2 (limit 10.0 mV, spec `ret_agree_mv`): 2989854a (worst) DRV0 214.0 mV / 213.0 mV; 2989854a (worst) DRV1 178.0 mV / 177.0 mV; 1209461a (median) DRV0 29.0 mV / 29.0 mV; 1209461a (median) DRV1 167.0 mV / 167.0 mV.
 Command: `make spread` (scripts/ret_spread.tcl, build/spread/spread.tcl).
