@@ -18,8 +18,10 @@
 # Use: source scripts/models_lib.tcl; mdl::for tt $deck_text [read netlist] ...
 namespace eval mdl {
     variable REPO [file dirname [file dirname [file normalize [info script]]]]
-    variable FETS {}
 }
+# any kit but the spec's stops here with "nokit" (gate 01_kit), also when run alone
+if {![namespace exists ::spec]} { source [file join $mdl::REPO spec.tcl] }
+if {[catch {spec::check_kit} err]} { puts stderr $err; puts $err; exit 2 }
 
 # {type w l nf} of every kit FET instance line of TEXT (w, l in um as the netlists give them);
 # returns "full" when a size is not a plain number
