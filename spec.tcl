@@ -302,6 +302,15 @@ namespace eval spec {
     set S(sweep_coarse_mv)  50.0
     set S(sweep_fine_mv)    1.0            ;# the method-1 resolution (<= ret_res_mv)
     set S(sweep_nx)         100            ;# points of the cut input per dc analysis
+    set S(sweep_nx_fine)    1000           ;# issue 23: the same near the edge (the first failure re-checked; ret::_fine_recheck)
+    # issue 23: method 1 against the uncut cell (ret::cont_drv: supply stepped down from the stored
+    # state, 1 mV) at every point, level and state: equal within this (measured: equal)
+    set S(sweep_uncut_mv)   1.0
+    # the cases of the retention sweep (issue 23: tests/fixtures/<case>/README.md, make sweep_case,
+    # gate 08_sweep): node voltages against the README's 4 decimals, V(N1) - x against its 2-4
+    set S(sweep_cases)      {c-drv-branch}
+    set S(case_node_mv)     1.0
+    set S(case_g_mv)        0.05
     # method 2 (transient, hold 10 s as gate 08): the worst state of each point at DRV_m1 +- ret_agree_mv
     set S(sweep_hold_s)     10.0
     # validity of method 2 at a point (issue 7 item 4): the storage nodes' difference must move by at

@@ -61,6 +61,18 @@ $(SWEEP_OUT)/$(1)/results.tcl: $(SWEEP_OUT)/results.tcl $(BUILD)/cells/$(1)/$(1)
 	@test -s $$@
 endef
 $(foreach c,$(SWEEP_CANARIES),$(eval $(call sweep_canary,$(c))))
+# Issue 23: the sweep's cases taken from elsewhere (spec sweep_cases: tests/fixtures/<case>/README.md),
+# every row and the last table's figures (scripts/ret_branch_case.tcl), after make sweep (it reads the
+# sweep's and the canaries' method 1); build/sweepcase/<case>/results.tcl, judged by gate 08_sweep
+.PHONY: sweep_case
+all: sweep_case
+SWEEP_CASES := $(shell tclsh $(REPO)/tools/spec_get.tcl sweep_cases)
+sweep_case: $(foreach k,$(SWEEP_CASES),$(BUILD)/sweepcase/$(k)/results.tcl)
+$(BUILD)/sweepcase/%/results.tcl: $(REPO)/tests/fixtures/%/README.md $(SWEEP_OUT)/results.tcl $(foreach c,$(SWEEP_CANARIES),$(SWEEP_OUT)/$(c)/results.tcl) \
+        $(foreach c,$(RET_CELLS),$(BUILD)/cells/$(c)/$(c).c.spice $(BUILD)/cells/$(c)/$(c).pex.spice) $(REPO)/scripts/ret_branch_case.tcl $(SWEEP_DEPS) | models
+	@rm -f $@
+	tclsh $(REPO)/scripts/ret_branch_case.tcl -case $(REPO)/tests/fixtures/$*/README.md -out $(BUILD)/sweepcase/$*
+	@test -s $@
 sweep_commit: $(SWEEP_OUT)/results.tcl
 	cp $(SWEEP_OUT)/sweep.md $(REPO)/reports/sweep.md
 # Issue 14: every retention figure again at a gmin ten times lower (spec ret_gmin / ret_gmin_check),

@@ -30,7 +30,7 @@ proc canary::drv {res pt s} { return [ret::_get $res m1 high $pt drv$s] }
 
 proc canary::judge {core can {over {}}} {
     variable EPS_MV
-    foreach k {canary_margin_mv ret_res_mv sweep_settle_uv sweep_settle_s canary_cells canary_core} {
+    foreach k {canary_margin_mv ret_res_mv sweep_settle_uv sweep_settle_s canary_cells canary_core sweep_uncut_mv} {
         set S($k) [expr {[dict exists $over $k] ? [dict get $over $k] : [spec::get $k]}]
     }
     set L {}; set W {}; set F [dict create gap_min "" gap_min_at ""]
@@ -80,6 +80,25 @@ proc canary::judge {core can {over {}}} {
         if {$gmin eq "" || $g < $gmin} { set gmin $g; set gat $ptn }
     }
     if {$gmin ne ""} { dict set F gap_min [format %.1f $gmin]; dict set F gap_min_at "$gat C" }
+    # ---- issue 23: the canary's method 1 against the uncut canary (m1u, ret::cont_drv) in its state
+    set umax 0.0; set uat none
+    foreach pt [sweep::points] {
+        set ptn [join $pt { }]
+        set u [ret::_get $can m1u high $pt]; set d [ret::_get $can m1 high $pt]
+        if {$u eq ""} { lappend W [_why uncut $ptn "the uncut canary's result missing"]; continue }
+        if {[ret::_get $u stepping$st] ne "" && [ret::_get $u stepping$st] > 0} { lappend W [_why uncut $ptn "the uncut canary's continuation jumped ([ret::_get $u stepping$st] gmin/source stepping)"] }
+        set ua [ret::_get $u assumed$st]; set ma [ret::_get $d assumed$st]
+        if {$ua eq "1" || $ma eq "1"} {
+            if {$ua ne $ma} { lappend W [_why uncut $ptn "DRV$st kept down to the sweep's bottom: method 1 '$ma', the uncut canary '$ua'"] }
+            continue
+        }
+        set a [ret::_get $d drv$st]; set b [ret::_get $u drv$st]
+        if {!([ret::_num $a] && [ret::_num $b])} { lappend W [_why uncut $ptn "DRV$st method 1 '$a', the uncut canary '$b'"]; continue }
+        set df [expr {abs($a - $b)*1000.0}]
+        if {$df > $umax} { set umax $df; set uat "$ptn C" }
+        if {$df > $S(sweep_uncut_mv) + $EPS_MV} { lappend W [_why uncut $ptn [format "DRV%d method 1 %s mV, the uncut canary %s mV (%.1f mV > %g mV sweep_uncut_mv)" $st [sweep::_mv $a] [sweep::_mv $b] $df $S(sweep_uncut_mv)]] }
+    }
+    lappend L [format "FIGURE canary_uncut_drv_max = %.1f mV (limit <= %g sweep_uncut_mv; method 1 against the uncut canary, DRV%d at the 15 points; at %s)" $umax $S(sweep_uncut_mv) $st $uat]
     lappend L "FIGURE canary_gap_min = [expr {$gmin eq "" ? "none" : [format %.1f $gmin]}] mV (limit >= $S(canary_margin_mv) canary_margin_mv; at [expr {$gat eq "" ? "none" : "$gat C"}]; $np of [llength [sweep::points]] points)"
     # ---- order by method 2 at the points where the core's own method 2 was valid
     set nval 0; set nrun 0

@@ -369,6 +369,8 @@ proc ret::dc_deck {nlvar corner temp dir tag} {
     # hold-0: D opposite = 1 = VPWR ; hold-1: D = 0
     append d "[inst X0 ${tag}_cut [dict get $v ports] {CK vpwr D vpwr Q q0 VGND 0 VNB 0 VPB vpwr VPWR vpwr XC xc PN1 a0 PN2 b0}]\n"
     append d "[inst X1 ${tag}_cut [dict get $v ports] {CK vpwr D 0 Q q1 VGND 0 VNB 0 VPB vpwr VPWR vpwr XC xc PN1 a1 PN2 b1}]\n"
+    # issue 23: Q on its stored state's side at the first point of each x sweep (ret::sweep_deck)
+    append d ".nodeset v(q0)=0 v(q1)=[spec::get sweep_vtop]\n"
     append d ".end\n"
     set fn [file join $dir dc_${corner}.cir]
     set f [open $fn w]; puts -nonewline $f $d; close $f
@@ -381,30 +383,89 @@ proc ret::dc_deck {nlvar corner temp dir tag} {
 # At each supply the cut input XC is swept 0..V in nx steps (one dc analysis, both states).
 # Returns dict corner -> {drv0 drv1 fail0 fail1 trace0 trace1}; drv = lowest supply kept above the
 # first failure (resolution = fine); "" if it failed already at vtop; vbot flagged by fail "".
-proc ret::_classify {s nx} {
-    # k<s> = 1 if a stable point (f crossing the diagonal downward) lies on side s (N1>N2 for s=1)
+proc ret::_classify {s nx {dir up} {sfx ""} {qside 0}} {
+    # k<s><sfx> = 1 if a stable point (f crossing the diagonal downward as x rises) lies on side s
+    # (N1>N2 for s=1); dir: the order of the dc sweep's points (up: x rising, down: x falling)
     set c [expr {$s == 1 ? "gt" : "lt"}]
+    set k k$s$sfx
     set t ""
     append t "let g$s = v(a$s) - v(xc)\nlet n = length(g$s)\nlet nm2 = n - 2\nlet nm1 = n - 1\n"
     append t "let gp = g$s\[0,\$&nm2\]\nlet gn = g$s\[1,\$&nm1\]\n"
     append t "let am = (v(a$s)\[0,\$&nm2\] + v(a$s)\[1,\$&nm1\])/2\nlet bm = (v(b$s)\[0,\$&nm2\] + v(b$s)\[1,\$&nm1\])/2\n"
-    append t "let cc = (gp gt 0) and (gn le 0) and (am $c bm)\nlet k$s = vecmax(cc)\n"
-    # stable point at the end of the range (N1 pinned at the rail)
-    if {$s == 1} {
-        append t "let ee = (g$s\[\$&nm1\] ge -1e-9) and (v(a$s)\[\$&nm1\] gt v(b$s)\[\$&nm1\])\n"
-    } else {
-        append t "let ee = (g$s\[0\] le 1e-9) and (v(a$s)\[0\] lt v(b$s)\[0\])\n"
+    # qside (the hold level): the fixed point must also have Q on the stored state's side (the slave
+    # latch holding what the whole cell holds in state s), else it is a point of the other branch
+    set qc ""
+    if {$qside} {
+        append t "let qm = (v(q$s)\[0,\$&nm2\] + v(q$s)\[1,\$&nm1\])/2\nlet vh = tmpx / 2\n"
+        set qc " and (qm $c vh)"
     }
-    append t "let k$s = k$s or ee\n"
+    if {$dir eq "up"} {
+        append t "let cc = (gp gt 0) and (gn le 0) and (am $c bm)$qc\nlet $k = vecmax(cc)\n"
+    } else {
+        append t "let cc = (gp le 0) and (gn gt 0) and (am $c bm)$qc\nlet $k = vecmax(cc)\n"
+    }
+    # stable point at the end of the range (N1 pinned at the rail): x = V is the last point of an
+    # upward sweep, the first of a downward one
+    lassign [expr {$dir eq "up" ? {nm1 0} : {0 nm1}}] top bot
+    set top [expr {$top eq "0" ? "0" : "\$&$top"}]; set bot [expr {$bot eq "0" ? "0" : "\$&$bot"}]
+    if {$s == 1} {
+        append t "let ee = (g$s\[$top\] ge -1e-9) and (v(a$s)\[$top\] gt v(b$s)\[$top\])[expr {$qside ? " and (v(q1)\[$top\] gt tmpx / 2)" : ""}]\n"
+    } else {
+        append t "let ee = (g$s\[$bot\] le 1e-9) and (v(a$s)\[$bot\] lt v(b$s)\[$bot\])[expr {$qside ? " and (v(q0)\[$bot\] lt tmpx / 2)" : ""}]\n"
+    }
+    append t "let $k = $k or ee\n"
     return $t
 }
+# Issue 23: the cut circuit can have two DC branches for one x (the slave latch, which reaches N2
+# through T3, holding a 1 or a 0), and one sweep of x follows one of them: at fs 27 C the upward
+# sweep from x = 0 (slave holding 0) met the stored 1's fixed point only above 252 mV, where the
+# whole cell keeps it down to 239 mV. So each state's sweep starts on its own stored side and
+# follows the branch that state is on: state 0 from x = 0 upwards, state 1 from x = V downwards,
+# the deck's .nodeset putting Q (the other latch) on the state's side at the first point
+# (ret::sweep_deck, ret::dc_deck). Measured against the uncut cell (ret::cont_drv) at the 15 points,
+# both levels and states: equal to 1 mV with the x grid of spec sweep_nx_fine near the edge
+# (ret::_fine_recheck). Keeping a state where either sweep finds its point (the union) gave the
+# same figures there; each state's own side is what the cell follows from its stored state.
+# Returns the control text of one supply: both sweeps, then k0 k1 (vectors) for the point.
+# ret::M1_UPONLY 1: method 1 as it was before issue 23 (one upward sweep for both states, no
+# .nodeset): only for the case c-drv-branch, which reproduces that fault (scripts/ret_branch_case.tcl)
+namespace eval ret { variable M1_UPONLY 0 }
+proc ret::_classify_both {vexpr nx {qside 0}} {
+    variable M1_UPONLY
+    if {$M1_UPONLY} {
+        return "let st = $vexpr / $nx\ndc vx 0 \$&tmpx \$&st\n[_classify 0 $nx up][_classify 1 $nx up]"
+    }
+    set t "let st = $vexpr / $nx\nlet nst = -st\n"
+    append t "dc vx 0 \$&tmpx \$&st\n[_classify 0 $nx up u $qside]"
+    append t "set k0uv = \"\$&k0u\"\n"
+    append t "dc vx \$&tmpx 0 \$&nst\n[_classify 1 $nx down d $qside]"
+    append t "let k0 = \$k0uv gt 0\nlet k1 = k1d gt 0\n"
+    return $t
+}
+# Issue 23: near the edge the 100-point x grid can miss a fixed point that just still exists (the
+# crossing narrower than a grid step): method 1 then lost a state 1-2 mV above the uncut cell. The
+# first failure (cf) is simulated again on the x grid of spec sweep_nx_fine (1000 points) and, while
+# that keeps the state, the supply goes on down by one step. A coarse grid can only miss a crossing,
+# never make one, so only the failure needs it. runf: the control text of one supply on the fine
+# grid; vexpr: the supply in volts for the trace; unit: one step of vv; lowest: vv below which the
+# state counts as kept to 0 V (assumed, as the coarse search does).
+proc ret::_fine_recheck {s runf echo vexpr unit lowest} {
+    set t "if \$f$s eq 1\n set vv = \$cf$s\n set go = 1\n while \$go eq 1\n$runf"
+    append t "  echo $echo $s $vexpr \$&k$s\n"
+    append t "  if k$s > 0\n   set kl$s = \$vv\n   let tmpv = \$vv - $unit\n   set vv = \"\$&tmpv\"\n"
+    append t "   if tmpv lt $lowest\n    set go = 0\n    set f$s = 2\n    set cf$s = 0\n   end\n"
+    append t "  else\n   set cf$s = \$vv\n   set go = 0\n  end\n  destroy all\n end\nend\n"
+    return $t
+}
+proc ret::nx_fine {} { return [expr {[info exists spec::S(sweep_nx_fine)] ? [spec::get sweep_nx_fine] : 1000}] }
 proc ret::dc_drv {nl corners temp dir {tag ret_msff} {vtop 0.40} {vbot 0.02} {coarse 0.01} {fine 0.001} {nx 100}} {
     spiceinit $dir
     set dir [file normalize $dir]
     set ctl "* method 1: loop-cut stability, supply swept down, one ngspice session for $corners\n.control\nset noaskquit\n"
     foreach c $corners {
         set deck [dc_deck $nl $c $temp $dir $tag]
-        set run "alter vdd dc = \$vv\nlet st = \$vv / $nx\ndc vx 0 \$vv \$&st\n[_classify 0 $nx][_classify 1 $nx]"
+        set run "alter vdd dc = \$vv\nlet tmpx = \$vv\n[_classify_both tmpx $nx 0]"
+        set runf "alter vdd dc = \$vv\nlet tmpx = \$vv\n[_classify_both tmpx [nx_fine] 0]"
         append ctl "source [file tail $deck]\n"
         append ctl "set vv = $vtop\nset f0 = 0\nset f1 = 0\nset kl0 = -1\nset kl1 = -1\nset cf0 = -1\nset cf1 = -1\nset go = 1\n"
         append ctl "while \$go eq 1\n$run"
@@ -420,6 +481,7 @@ proc ret::dc_drv {nl corners temp dir {tag ret_msff} {vtop 0.40} {vbot 0.02} {co
             append ctl "  let tmpv = \$kl$s - $fine\n  set vv = \"\$&tmpv\"\n  set go = 1\n  if tmpv le (\$cf$s + 1e-6)\n   set go = 0\n  end\n"
             append ctl "  while \$go eq 1\n$run  echo PT $c $s \$vv \$&k$s\n"
             append ctl "   if k$s > 0\n    set kl$s = \$vv\n    let tmpv = \$vv - $fine\n    set vv = \"\$&tmpv\"\n    if tmpv le (\$cf$s + 1e-6)\n     set go = 0\n    end\n   else\n    set cf$s = \$vv\n    set go = 0\n   end\n   destroy all\n  end\n end\nend\n"
+            if {!$ret::M1_UPONLY} { append ctl [_fine_recheck $s $runf "PT $c" "\$vv" $fine [expr {$fine/2.0}]] }
             append ctl "echo RES $c $s \$kl$s \$f$s \$cf$s\n"
         }
         append ctl "remcirc\n"
@@ -474,6 +536,9 @@ proc ret::sweep_deck {nl level corner temp dir name} {
     # hold-0: D opposite = 1 = VPWR ; hold-1: D = 0
     append d "[inst X0 ${name}_cut [dict get $v ports] [dict create CK $ck D vpwr Q q0 VGND 0 VNB 0 VPB vpwr VPWR vpwr XC xc PN1 a0 PN2 b0]]\n"
     append d "[inst X1 ${name}_cut [dict get $v ports] [dict create CK $ck D 0 Q q1 VGND 0 VNB 0 VPB vpwr VPWR vpwr XC xc PN1 a1 PN2 b1]]\n"
+    # issue 23: Q (the other latch at the hold level) starts on its stored state's side, so that the
+    # first point of each x sweep lies on the branch the whole cell holds (_classify_both)
+    if {!$ret::M1_UPONLY} { append d ".nodeset v(q0)=0 v(q1)=[spec::get sweep_vtop]\n" }
     append d ".end\n"
     set fn [file join $dir $name.cir]
     set f [open $fn w]; puts -nonewline $f $d; close $f
@@ -484,7 +549,8 @@ proc ret::sweep_dc {nl points level dir {vtop 0.60} {vbot 0.02} {coarse 0.05} {f
     set dir [file normalize $dir]
     # integer grid in units of `fine`
     foreach k {vtop vbot coarse} { set g($k) [expr {round([set $k]/$fine)}] }
-    set run "let tmpv = \$vv * $fine\nalter vdd dc = \$&tmpv\nlet st = tmpv / $nx\ndc vx 0 \$&tmpv \$&st\n[_classify 0 $nx][_classify 1 $nx]"
+    set run "let tmpv = \$vv * $fine\nalter vdd dc = \$&tmpv\nlet tmpx = \$vv * $fine\n[_classify_both tmpx $nx 0]"
+    set runf "let tmpv = \$vv * $fine\nalter vdd dc = \$&tmpv\nlet tmpx = \$vv * $fine\n[_classify_both tmpx [nx_fine] 0]"
     set ctl "* method 1 over PVT points, clock $level: loop-cut stability, one ngspice session\n.control\nset noaskquit\n"
     set i -1
     foreach pt $points {
@@ -514,6 +580,7 @@ proc ret::sweep_dc {nl points level dir {vtop 0.60} {vbot 0.02} {coarse 0.05} {f
             append ctl "  if \$kl$s gt 0\n   if \$vv lt \$kl$s\n    if \$vv gt \$cf$s\n     echo PT $i $s \$&tmpv \$&k$s\n     if k$s > 0\n      set kl$s = \$vv\n     else\n      set cf$s = \$vv\n     end\n    end\n   end\n  end\n"
         }
         append ctl "  destroy all\n end\nend\n"
+        if {!$ret::M1_UPONLY} { foreach s {0 1} { append ctl [_fine_recheck $s $runf "PT $i" "\$&tmpv" 1 0.5] } }
         foreach s {0 1} { append ctl "echo RES $i $s \$kl$s \$f$s \$cf$s\n" }
         append ctl "remcirc\n"
     }
@@ -536,6 +603,64 @@ proc ret::sweep_dc {nl points level dir {vtop 0.60} {vbot 0.02} {coarse 0.05} {f
             dict set res $i assumed$s [expr {$fl == 2}]
             dict set res $i trace$s [lsort -real -decreasing -index 0 -unique $tr]
         }
+    }
+    return $res
+}
+
+# ---------------------------------------------------------------- the uncut cell (issue 23)
+# Method 1's check: the whole cell, no loop cut, each state set by .nodeset at vtop (the storage
+# nodes of the loop that holds at this level on the stored side, Q with them at the hold level),
+# then the supply stepped down by `fine` in ONE ngspice dc analysis (each point starts from the
+# previous solution: the stored state's DC branch followed until it ends). Kept at V: the storage
+# nodes still on the stored side (PN1 > PN2 for state 1). DRV = lowest supply of the unbroken run
+# of kept points from vtop; kept down to vbot: assumed lost at 0 V (as method 1). One session for
+# all points. A point whose log shows gmin or source stepping (a jump, not a continuation) is
+# flagged (stepping > 0) and the gate fails it.
+# Returns dict index -> {drv0 drv1 fail0 fail1 assumed0 assumed1 stepping n}.
+proc ret::cont_drv {nl points level dir {vtop 0.60} {vbot 0.02} {fine 0.001}} {
+    variable OPTS
+    spiceinit $dir
+    set dir [file normalize $dir]
+    set v [variant $nl cont_c [dict create cut 0 probes [expr {$level eq "low" ? {q n3} : 1}]]]
+    set ck [expr {$level eq "high" ? "vpwr" : ($level eq "low" ? "0" : [error "ret::cont_drv: level '$level' is not high or low"])}]
+    set res [dict create]
+    set i -1
+    foreach pt $points {
+        incr i
+        lassign $pt c t
+        foreach s {0 1} {
+            # one state per circuit and per ngspice run: a Newton failure of one bench cannot move the
+            # other, and the log's stepping notes belong to this run
+            set d "* uncut cell $c $t C, clock $level, state $s\n.include \"[models $c [dict get $v text]]\"\n[dict get $v text]\n.temp $t\n$OPTS\nVDD vpwr 0 $vtop\n"
+            append d "[inst X$s cont_c [dict get $v ports] [dict create CK $ck D [expr {$s ? 0 : "vpwr"}] Q q VGND 0 VNB 0 VPB vpwr VPWR vpwr PN1 a PN2 b]]\n"
+            append d ".nodeset v(a)=[expr {$s ? $vtop : 0}] v(b)=[expr {$s ? 0 : $vtop}]"
+            if {$level eq "high"} { append d " v(q)=[expr {$s ? $vtop : 0}]" }
+            append d "\n.control\nset noaskquit\ndc vdd $vtop [expr {$vbot - $fine/2}] -$fine\nlet dd = v(a) - v(b)\nprint dd > cont_${level}_${i}_$s.txt\nquit\n.endc\n.end\n"
+            set fn [file join $dir cont_${level}_${i}_$s.cir]
+            set f [open $fn w]; puts -nonewline $f $d; close $f
+            set log [ngspice $dir $fn]
+            if {[regexp -line {^.*(Error|aborted|no such vector).*$} $log m]} { error "uncut cell ($level): ngspice reported `$m` (see [file rootname $fn].log)" }
+            # the first point's operating point may step (from the nodeset); a later one means a jump
+            set stepping [expr {max(0, [llength [regexp -all -inline -line {^Note: Starting.*stepping} $log]] - 1)}]
+            set tf [file join $dir cont_${level}_${i}_$s.txt]
+            if {![file exists $tf]} { error "uncut cell ($level): no output for point $i ($pt) state $s (see [file rootname $fn].log)" }
+            set f [open $tf]; set txt [read $f]; close $f
+            set rows {}
+            foreach line [split $txt \n] {
+                if {[regexp {^\s*\d+\s+(\S+)\s+(\S+)\s*$} $line -> vv dd] && [string is double -strict $vv]} { lappend rows [list $vv $dd] }
+            }
+            if {[llength $rows] < 2} { error "uncut cell ($level): point $i ($pt) state $s: [llength $rows] rows in $tf" }
+            set kl ""; set cf ""
+            foreach r $rows {
+                lassign $r vv dd
+                if {$s ? $dd > 0 : $dd < 0} { set kl $vv } else { set cf $vv; break }
+            }
+            dict set res $i drv$s [expr {$kl eq "" ? "" : [format %.4f $kl]}]
+            dict set res $i fail$s [expr {$cf eq "" ? "" : [format %.4f $cf]}]
+            dict set res $i assumed$s [expr {$kl ne "" && $cf eq ""}]
+            dict set res $i stepping$s $stepping
+        }
+        dict set res $i n [llength $rows]
     }
     return $res
 }

@@ -13,6 +13,8 @@
 #        the fast droop and the fast restore (issue 17)
 #   verify  the uncut cell keeps each state at vdd at each clock level (the cut loops are the ones
 #        that hold)
+#   m1u  issue 23: the uncut cell, supply stepped down from each stored state (ret::cont_drv), at
+#        every point and both levels: gate 08_sweep holds method 1 to it (spec sweep_uncut_mv)
 #   leak    standby leakage of both states at the hold level at vdd and each point's VRET (spec rule
 #        from method 1's worst DRV), and at spec vret at the CI points: one DC session per corner,
 #        the loop-cut cell at its own fixed point (job_leak); gate 08_sweep compares the CI points with
@@ -44,6 +46,17 @@ proc job_m1 {nlpath level outfile dir {ref 0}} {
     set out [dict create]
     set i 0
     foreach pt $pts { dict set out $pt [dict get $r $i]; incr i }
+    writefile $outfile [dict create secs [expr {([clock milliseconds]-$t0)/1000.0}] results $out]
+}
+# issue 23: the uncut cell at every point of one level (ret::cont_drv on the same DC netlist):
+# method 1's check (gate 08_sweep, spec sweep_uncut_mv)
+proc job_m1u {nlpath level outfile dir} {
+    set nl [ret::dc_netlist [ret::load_netlist $nlpath [cellname]]]
+    set t0 [clock milliseconds]
+    set r [ret::cont_drv $nl [points] $level $dir [spec::get sweep_vtop] [spec::get sweep_vbot] [expr {[spec::get sweep_fine_mv]/1000.0}]]
+    set out [dict create]
+    set i 0
+    foreach pt [points] { dict set out $pt [dict get $r $i]; incr i }
     writefile $outfile [dict create secs [expr {([clock milliseconds]-$t0)/1000.0}] results $out]
 }
 # one method-2 run of state s at supply v: {kept q n1 n2 n1p n2p drift_uv}
@@ -249,6 +262,7 @@ if {[lindex $argv 0] eq "job"} {
     switch -- [lindex $a 0] {
         m1 { job_m1 {*}[lrange $a 1 end] }
         m2 { job_m2 {*}[lrange $a 1 end] }
+        m1u { job_m1u {*}[lrange $a 1 end] }
         bis { job_bis {*}[lrange $a 1 end] }
         verify { job_verify {*}[lrange $a 1 end] }
         leak { job_leak {*}[lrange $a 1 end] }
@@ -291,6 +305,7 @@ set J {}
 foreach l [spec::get sweep_levels] { foreach dr {fast slow rfast} { lappend J [list bis_${l}_$dr {} [list bis $netlist $l $dr [file join $out bis_${l}_$dr.res] [file join $out bis_${l}_$dr]]] } }
 foreach l [spec::get sweep_levels] { lappend J [list m1_$l {} [list m1 $netlist $l [file join $out m1_$l.res] [file join $out m1_$l]]] }
 lappend J [list m1ref {} [list m1 $netlist high [file join $out m1ref.res] [file join $out m1ref] 1]]
+foreach l [spec::get sweep_levels] { lappend J [list m1u_$l {} [list m1u $netlist $l [file join $out m1u_$l.res] [file join $out m1u_$l]]] }
 lappend J [list verify {} [list verify $netlist [file join $out verify.res] [file join $out verify]]]
 set failed [run_sched $script $J $jobs]
 if {[llength $failed]} { foreach f $failed { puts stderr "sweep: job [lindex $f 0] failed:\n[lindex $f 1]" }; exit 1 }
@@ -342,6 +357,13 @@ set r [readdict [file join $out m1ref.res]]
 foreach s {0 1} { dict set res m1ref drv$s [dict get $r results {tt 27} drv$s] }
 incr nrun
 lappend rt "method 1: [expr {[llength [spec::get sweep_levels]]}] sessions + 1 reference"
+set nu 0
+foreach l [spec::get sweep_levels] {
+    set r [readdict [file join $out m1u_$l.res]]
+    dict set res m1u $l [dict get $r results]
+    incr nu [expr {2*[llength [points]]}]
+}
+incr nrun $nu; lappend rt "the uncut cell: $nu"
 set nb 0
 foreach l [spec::get sweep_levels] {
     foreach dr {fast slow rfast} {

@@ -5,6 +5,8 @@
 #          level (CK = VPWR, the standby level) at the 15 PVT points, with the core's settings (spec
 #          sweep_*); the points are split over JOBS ngspice sessions (each point is its own circuit of
 #          a session: the grouping does not change a result)
+#   m1u    issue 23: the uncut canary (ret::cont_drv: supply stepped down from each stored state) at
+#          the hold level and the 15 points; canary::judge holds method 1 to it (spec sweep_uncut_mv)
 #   order  method 2 (the core's transient bench: write, droop, 10 s hold, restore, read; ret::tran_deck)
 #          at the supply halfway between the core's and the canary's method-1 DRV in the canary's
 #          state, at every point where the core's own method 2 was valid: one run of the core and one
@@ -36,6 +38,15 @@ proc job_m1 {nlpath cell i0 i1 outfile dir} {
     foreach pt $pts { dict set out $pt [dict get $r $i]; incr i }
     writefile $outfile [dict create secs [expr {([clock milliseconds]-$t0)/1000.0}] results $out]
 }
+# issue 23: the uncut canary at the hold level, all points (ret::cont_drv, as scripts/sweep.tcl m1u)
+proc job_m1u {nlpath cell outfile dir} {
+    set nl [ret::dc_netlist [ret::load_netlist $nlpath $cell]]
+    set r [ret::cont_drv $nl [sweep::points] high $dir [spec::get sweep_vtop] [spec::get sweep_vbot] [expr {[spec::get sweep_fine_mv]/1000.0}]]
+    set out [dict create]
+    set i 0
+    foreach pt [sweep::points] { dict set out $pt [dict get $r $i]; incr i }
+    writefile $outfile [dict create results $out]
+}
 # one method-2 run of state s at supply v (as scripts/sweep.tcl m2_run): {kept q n1 n2 drift_uv v}
 proc job_m2 {nlpath cell corner temp s v outfile dir} {
     set nl [ret::load_netlist $nlpath $cell]
@@ -57,6 +68,7 @@ if {[lindex $argv 0] eq "job"} {
     switch -- [lindex $a 0] {
         m1 { job_m1 {*}[lrange $a 1 end] }
         m2 { job_m2 {*}[lrange $a 1 end] }
+        m1u { job_m1u {*}[lrange $a 1 end] }
         default { error "unknown job [lindex $a 0]" }
     }
     exit 0
@@ -115,6 +127,7 @@ for {set g 0} {$g < $ng} {incr g} {
     set i0 [expr {$g*$np/$ng}]; set i1 [expr {($g+1)*$np/$ng - 1}]
     lappend J [list m1 $netlist $cell $i0 $i1 [file join $out m1_$g.res] [file join $out m1_$g]]
 }
+lappend J [list m1u $netlist $cell [file join $out m1u.res] [file join $out m1u]]
 set failed [run_jobs $J $jobs]
 if {[llength $failed]} { puts stderr "sweep_canary: method 1 failed:\n[join $failed \n]"; exit 1 }
 set res [dict create gmin [ret::gmin] cell $cell state $st core $core netlist_rel [string map [list $REPO/ {}] $netlist] netlist_cksum [lindex [exec cksum $netlist] 0] \
@@ -127,6 +140,7 @@ for {set g 0} {$g < $ng} {incr g} {
     dict for {pt d} [dict get $r results] { dict set res m1 high $pt $d }
     set m1secs [expr {$m1secs + [dict get $r secs]}]
 }
+dict set res m1u high [dict get [readfile [file join $out m1u.res]] results]
 # phase 2: the order check where the core's method 2 was valid
 set J {}; set i 0; set opts {}
 foreach pt [sweep::points] {
@@ -149,7 +163,7 @@ foreach o $opts {
     foreach who {core canary} { dict set res order $pt $who [readfile [file join $out o${i}_$who.res]] }
 }
 set secs [expr {([clock milliseconds]-$t0)/1000.0}]
-dict set res ngspice_runs [expr {$ng + 2*[llength $opts]}]
+dict set res ngspice_runs [expr {$ng + 2*[llength [sweep::points]] + 2*[llength $opts]}]
 dict set res secs_total $secs
 dict set res m1_core_secs $m1secs
 dict set res jobs $jobs

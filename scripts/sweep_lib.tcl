@@ -84,6 +84,16 @@ proc sweep::figures {res} {
 
 # over: spec keys replacing the spec's values (damage tests only; the gate passes none)
 # ret: make retention's results (build/retention/run/results.tcl), the leakage cross-check
+# the largest |method 1 - uncut cell| DRV difference (mV) over points, levels, states (both found)
+proc sweep::uncut_max {res} {
+    set d 0.0
+    foreach l [spec::get sweep_levels] { foreach pt [points] { foreach s {0 1} {
+        set a [ret::_get [m1 $res $l $pt] drv$s]; set b [ret::_get $res m1u $l $pt drv$s]
+        if {[ret::_get [m1 $res $l $pt] assumed$s] eq "1" || [ret::_get $res m1u $l $pt assumed$s] eq "1"} continue
+        if {[ret::_num $a] && [ret::_num $b]} { set d [expr {max($d, abs($a-$b)*1000.0)}] }
+    } } }
+    return $d
+}
 # the largest storage-node difference (uV) between the m2ref runs (untouched R+C) and method 2's
 # tt 27 C runs (DC netlist); "" when either is missing
 proc sweep::m2ref_uv {res} {
@@ -98,7 +108,7 @@ proc sweep::m2ref_uv {res} {
 }
 proc sweep::judge {res {over {}} {ret ""}} {
     variable EPS_MV
-    foreach k {ret_res_mv ret_agree_mv sweep_fine_mv sweep_settle_uv sweep_settle_s sweep_levels sweep_leak_fp_uv sweep_leak_xc_rel sweep_m2ref_uv} {
+    foreach k {ret_res_mv ret_agree_mv sweep_fine_mv sweep_settle_uv sweep_settle_s sweep_levels sweep_leak_fp_uv sweep_leak_xc_rel sweep_m2ref_uv sweep_uncut_mv} {
         set S($k) [expr {[dict exists $over $k] ? [dict get $over $k] : [spec::get $k]}]
     }
     set L {}; set W {}
@@ -208,6 +218,31 @@ proc sweep::judge {res {over {}} {ret ""}} {
         lappend L [format "FIGURE simplify_drv%d = %.2f mV (limit <= %g sweep_fine_mv; untouched R+C %s vs sweep netlist %s mV)" $s $df $S(sweep_fine_mv) [_mv $a] [_mv $b]]
         if {$df > $S(sweep_fine_mv) + $EPS_MV} { lappend W [_why simplify "tt 27" high $s [format "untouched R+C netlist %s mV, the sweep's DC netlist %s mV" [_mv $a] [_mv $b]]] }
     }
+    # ---- method 1 against the uncut cell (issue 23, m1u: ret::cont_drv, the supply stepped down from
+    # each stored state) at every point, level and state: the same DRV within sweep_uncut_mv, both
+    # kept down to the sweep's bottom or neither, no jump of the continuation (gmin/source stepping)
+    set umax 0.0; set uat none; set nu 0
+    foreach l $S(sweep_levels) {
+        foreach pt [points] {
+            set u [ret::_get $res m1u $l $pt]; set m [m1 $res $l $pt]
+            foreach s {0 1} {
+                if {$u eq "" || [ret::_get $u drv$s] eq "" && [ret::_get $u assumed$s] eq ""} { lappend W [_why uncut $pt $l $s "the uncut cell's result missing"]; continue }
+                incr nu
+                if {[ret::_get $u stepping$s] ne "" && [ret::_get $u stepping$s] > 0} { lappend W [_why uncut $pt $l $s "the uncut cell's continuation jumped ([ret::_get $u stepping$s] gmin/source stepping)"] }
+                set ua [ret::_get $u assumed$s]; set ma [ret::_get $m assumed$s]
+                if {$ua eq "1" || $ma eq "1"} {
+                    if {$ua ne $ma} { lappend W [_why uncut $pt $l $s "kept down to the sweep's bottom: method 1 '$ma', the uncut cell '$ua' (DRV [_mv [ret::_get $m drv$s]] / [_mv [ret::_get $u drv$s]] mV)"] }
+                    continue
+                }
+                set a [ret::_get $m drv$s]; set b [ret::_get $u drv$s]
+                if {!([ret::_num $a] && [ret::_num $b])} { lappend W [_why uncut $pt $l $s "DRV method 1 '$a', the uncut cell '$b'"]; continue }
+                set d [expr {abs($a - $b)*1000.0}]
+                if {$d > $umax} { set umax $d; set uat "[join $pt { }] C, $l, state $s" }
+                if {$d > $S(sweep_uncut_mv) + $EPS_MV} { lappend W [_why uncut $pt $l $s [format "method 1 %s mV, the uncut cell %s mV (%.1f mV > %g mV sweep_uncut_mv)" [_mv $a] [_mv $b] $d $S(sweep_uncut_mv)]] }
+            }
+        }
+    }
+    lappend L [format "FIGURE uncut_drv_max = %.1f mV (limit <= %g sweep_uncut_mv; method 1 against the uncut cell, %d DRVs; at %s)" $umax $S(sweep_uncut_mv) $nu $uat]
     # ---- method 2's DC netlist against the untouched R+C netlist (issue 22): the tt 27 C pair of
     # method-2 runs again on the R+C netlist (m2ref): the same verdicts, storage nodes within
     # spec sweep_m2ref_uv at the end of the hold
@@ -339,6 +374,9 @@ proc sweep::report {res} {
     append md "all 15 points, supply from [_mv [dict get $P vtop] %.0f] mV down in [_mv [dict get $P coarse] %.0f] mV steps, then bisection to [_mv [dict get $P fine] %.0f] mV. DC netlist: the R+C\n"
     append md "extraction with every resistor merged and the devices' nrd = nrs = 0 (at DC both only drop R x I; unmerged, one sweep at\n"
     append md "-40 C took 5-17 s of gmin stepping instead of 0.1 s); at tt 27 C the untouched R+C netlist gives DRV0/DRV1 [_mv [ret::_get $res m1ref drv0] %.0f]/[_mv [ret::_get $res m1ref drv1] %.0f] mV.\n"
+    append md "Each state's x sweep starts on its own stored side (state 0 from x = 0 up, state 1 from x = V down, Q set to the state's side), the first\n"
+    append md "failure re-checked on a [spec::get sweep_nx_fine]-point x grid (issue 23); every DRV is held to the uncut cell (the supply stepped down from the stored\n"
+    append md "state in [_mv [expr {[spec::get sweep_fine_mv]/1000.0}] %.0f] mV steps, each point from the previous solution): largest difference [format %.1f [uncut_max $res]] mV over the 15 points, both levels and states.\n"
     append md "Method 2 (m2, the same DC netlist: wire RC constants are picoseconds; at tt 27 C the pair of runs on the untouched R+C netlist gives the same verdicts, storage nodes within [format %.1f [m2ref_uv $res]] uV): transient write / droop / [dict get $P hold] s hold / restore / read (supply: [ret::_get $P profile_m2]) of the worst state at\n"
     append md "DRV_m1 + $agr mV (must keep) and DRV_m1 - $agr mV (must lose; ret_agree_mv). Valid where the storage nodes settled: their\n"
     append md "difference moved by <= [dict get $P settle_uv] uV over the last [dict get $P settle_s] s of the hold in both runs (at -40 C aA leakage leaves a latch\n"
@@ -484,4 +522,119 @@ proc sweep::svg {res} {
     append o "<text x=\"[expr {$x0+$pw-4}]\" y=\"54\" text-anchor=\"end\" fill=\"#555\">points at 0: kept down to 1 mV (preferred state); circles CK high, squares CK low</text>\n"
     append o "</svg>\n"
     return $o
+}
+
+# ---------------------------------------------------------------- the case c-drv-branch (issue 23)
+# sweep::branch_parse README -> dict: row1 {v {mV...} n1 {V...} n2 {V...}}, row2 {{mV hold_s n1 n2 held|lost} ...},
+# row3 {{V x Q n2 g_mV} ...}, table {wc_fs27 old_fs27_100 old_fs27_1000 wc_fs125 old_fs125}, holds
+# {{mV hold_s n1 n2} ...}, canary {cell corner mV hold_s n1_mV n2_mV m1_drv0}. Every item must be
+# found: a README that says something else is an error, never a default.
+proc sweep::branch_parse {path} {
+    set f [open $path]; set txt [read $f]; close $f
+    set P [dict create]
+    set N {(-?[0-9.]+)}
+    # row 1 table
+    foreach {k lab} {v {V \(mV\)} n1 {N1 \(V\)} n2 {N2 \(V\)}} {
+        if {![regexp -line "^\\|\\s*$lab\\s*\\|(.*)\\|\\s*$" $txt -> cells]} { error "branch case $path: row 1 line '$lab' not found" }
+        dict set P row1 $k [lmap c [split $cells |] { if {![regexp {(-?[0-9.]+)} $c -> x]} { error "branch case $path: row 1 '$lab' cell '$c' holds no number" }; set x }]
+    }
+    # row 2: held at ... (N1, N2) and lost at ... (N1, N2), the hold length
+    regsub -all {\s+} $txt " " t
+    if {![regexp "10\\^(\\d+) s of hold: the 1 is still held at V = $N mV \\(N1 $N V, N2 $N V at the end\\) and lost at $N mV \\(N1 $N V, N2 $N V\\)" $t -> e v1 a1 b1 v2 a2 b2]} { error "branch case $path: row 2 sentence not found" }
+    dict set P row2 [list [list $v1 [expr {10.0**$e}] $a1 $b1 held] [list $v2 [expr {10.0**$e}] $a2 $b2 lost]]
+    # row 3 table: | V | x | Q | N2 | V(N1) - x | ... |
+    set r3 {}
+    foreach {m v x q n2 g} [regexp -all -line -inline "^\\|\\s*$N V\\s*\\|\\s*$N V\\s*\\|\\s*$N V\[^|\]*\\|\\s*$N V\\s*\\|\\s*$N mV\\s*\\|" $txt] { lappend r3 [list $v $x $q $n2 $g] }
+    if {[llength $r3] != 2} { error "branch case $path: row 3 table: [llength $r3] rows, 2 expected" }
+    dict set P row3 $r3
+    # the last table
+    set T [dict create]
+    if {![regexp "DRV1, fs 27 C, hold level, whole cell \\(rows 1 and 2\\) \\| $N mV" $t -> x]} { error "branch case $path: table row 'whole cell fs 27' not found" }
+    dict set T wc_fs27 $x
+    if {![regexp "\\(method 1, (\\d+) points of x\\) \\| $N mV" $t -> n x]} { error "branch case $path: table row 'method 1, points of x' not found" }
+    dict set T old_nx $n; dict set T old_fs27 $x
+    if {![regexp "the same method with (\\d+) or (\\d+) points of x \\| $N mV" $t -> n1 n2 x]} { error "branch case $path: table row 'the same method with' not found" }
+    dict set T old_nx_fine [list $n1 $n2]; dict set T old_fs27_fine $x
+    if {![regexp "DRV1, fs 125 C, hold level: whole cell \\(row 1's bench\\) / method 1 \\| $N / $N mV" $t -> a b]} { error "branch case $path: table row 'fs 125' not found" }
+    dict set T wc_fs125 $a; dict set T old_fs125 $b
+    dict set P table $T
+    if {![regexp "state 1 held 10\\^(\\d+) s at $N and $N mV \\(row 2's bench\\) \\| held \\(N1 $N / $N V, N2 $N / $N V\\)" $t -> e va vb na nb ma mb]} { error "branch case $path: table row 'held 10^N s' not found" }
+    dict set P holds [list [list $va [expr {10.0**$e}] $na $ma] [list $vb [expr {10.0**$e}] $nb $mb]]
+    if {![regexp "(canary\\S+), (\\S+) 27 C, hold level, state 0 \\(D = VPWR\\): row 2's bench, 10\\^(\\d+) s at $N mV \\| held \\(N1 $N mV, N2 $N mV\\); method 1 gives DRV0 $N mV" $t -> c cc e v n1 n2 d0]} { error "branch case $path: table row 'canary' not found" }
+    dict set P canary [list $c $cc $v [expr {10.0**$e}] $n1 $n2 $d0]
+    return $P
+}
+# sweep::branch_judge RESULTS README -> {ok lines why}: every row and figure of the case against the
+# README (node voltages within spec case_node_mv, a supply within sweep_fine_mv, V(N1) - x within
+# case_g_mv), and the mended figure: make sweep's method-1 DRV1 at fs 27 C and fs 125 C equal to the
+# whole cell's within sweep_fine_mv. The README's own figures of the old method (252 / 249 / 328 mV)
+# are reproduced with ret::M1_UPONLY. canary0_c2 at ss 27 C: method 1's DRV0 as the README gives
+# it, and the uncut cell's DC verdict at the hold's supply (kept only above that DRV0) must be the
+# transient's (the README's transient kept the 0 at 194 mV for 10^6 s; this bench loses it: see
+# the README of the project). A reason reads "branch case: <row>: <detail>".
+proc sweep::branch_judge {R path} {
+    set P [branch_parse $path]
+    set tn [spec::get case_node_mv]; set tg [spec::get case_g_mv]; set tv [spec::get sweep_fine_mv]
+    set L {}; set W {}
+    set near {{a b tol} { expr {[string is double -strict $a] && [string is double -strict $b] && abs($a - $b) <= $tol + 1e-9} }}
+    # row 1
+    set r1 [ret::_get $R row1]
+    foreach vv [dict get $P row1 v] n1 [dict get $P row1 n1] n2 [dict get $P row1 n2] {
+        set e [lsearch -inline -index 0 [ret::_get $r1 at] $vv]
+        set a [lindex $e 1]; set b [lindex $e 2]
+        set ok [expr {[apply $near [expr {$a*1000}] [expr {$n1*1000}] $tn] && [apply $near [expr {$b*1000}] [expr {$n2*1000}] $tn]}]
+        lappend L [format "FIGURE case_row1_%s = N1 %s N2 %s V (README %s / %s; limit %g mV)" $vv $a $b $n1 $n2 $tn]
+        if {!$ok} { lappend W "branch case: row 1: at $vv mV N1 / N2 $a / $b V, the README $n1 / $n2 V" }
+    }
+    set wc [ret::_get $r1 drv]
+    if {[ret::_get $r1 stepping] ne "0"} { lappend W "branch case: row 1: the continuation jumped ([ret::_get $r1 stepping] gmin/source stepping)" }
+    # row 2
+    foreach e [dict get $P row2] r [ret::_get $R row2] {
+        lassign $e vmv th n1 n2 word
+        set got [expr {[ret::_get $r held] eq "1" ? "held" : "lost"}]
+        set ok [expr {$got eq $word && abs([ret::_get $r v]*1000 - $vmv) < 1e-6 && [apply $near [expr {[ret::_get $r n1]*1000}] [expr {$n1*1000}] $tn] && [apply $near [expr {[ret::_get $r n2]*1000}] [expr {$n2*1000}] $tn]}]
+        lappend L "FIGURE case_row2_$vmv = $got (N1 [ret::_get $r n1], N2 [ret::_get $r n2] V after [ret::_get $r hold_s] s; README $word, $n1 / $n2 V)"
+        if {!$ok} { lappend W "branch case: row 2: at $vmv mV $got (N1 / N2 [ret::_get $r n1] / [ret::_get $r n2] V), the README $word ($n1 / $n2 V)" }
+    }
+    # row 3
+    foreach e [dict get $P row3] r [ret::_get $R row3] {
+        lassign $e vv xx q n2 g
+        set ok [expr {[apply $near [expr {[ret::_get $r q]*1000}] [expr {$q*1000}] $tn] && [apply $near [expr {[ret::_get $r n2]*1000}] [expr {$n2*1000}] $tn] && [apply $near [ret::_get $r g_mv] $g $tg]}]
+        lappend L [format "FIGURE case_row3_q%s = V(N1) - x %.4f mV (Q %s, N2 %s V; README %s mV, Q %s, N2 %s V)" $q [ret::_get $r g_mv] [ret::_get $r q] [ret::_get $r n2] $g $q $n2]
+        if {!$ok} { lappend W "branch case: row 3: Q $q V: V(N1) - x [ret::_get $r g_mv] mV, Q [ret::_get $r q], N2 [ret::_get $r n2] V, the README $g mV, $q, $n2 V" }
+    }
+    # the last table
+    set T [dict get $P table]; set RT [ret::_get $R table]
+    foreach {k lab exp} [list wc_fs27 "DRV1 fs 27 C, the whole cell" [dict get $T wc_fs27] wc_fs125 "DRV1 fs 125 C, the whole cell" [dict get $T wc_fs125] \
+                              old_fs27_[dict get $T old_nx] "DRV1 fs 27 C, method 1 before issue 23, [dict get $T old_nx] points" [dict get $T old_fs27] \
+                              old_fs27_[lindex [dict get $T old_nx_fine] 0] "DRV1 fs 27 C, method 1 before issue 23, [lindex [dict get $T old_nx_fine] 0] points" [dict get $T old_fs27_fine] \
+                              old_fs125_[dict get $T old_nx] "DRV1 fs 125 C, method 1 before issue 23" [dict get $T old_fs125]] {
+        set v [ret::_get $RT $k]
+        set ok [apply $near [expr {[string is double -strict $v] ? $v*1000 : "x"}] $exp $tv]
+        lappend L "FIGURE case_$k = [sweep::_mv $v %.0f] mV (README $exp mV; $lab)"
+        if {!$ok} { lappend W "branch case: table: $lab [sweep::_mv $v %.0f] mV, the README $exp mV" }
+    }
+    foreach k {fs27 fs125} {
+        set a [ret::_get $RT sweep_$k]; set b [ret::_get $RT wc_$k]
+        set ok [apply $near [expr {[string is double -strict $a] ? $a*1000 : "x"}] [expr {[string is double -strict $b] ? $b*1000 : "y"}] $tv]
+        lappend L "FIGURE case_sweep_$k = [sweep::_mv $a %.0f] mV (limit = the whole cell's [sweep::_mv $b %.0f] mV within $tv mV: make sweep's method 1, the mended figure)"
+        if {!$ok} { lappend W "branch case: table: make sweep's DRV1 at [string range $k 2 end] C [sweep::_mv $a %.0f] mV, the whole cell [sweep::_mv $b %.0f] mV" }
+    }
+    foreach e [dict get $P holds] r [ret::_get $R holds] {
+        lassign $e vmv th n1 n2
+        set ok [expr {[ret::_get $r held] eq "1" && [apply $near [expr {[ret::_get $r n1]*1000}] [expr {$n1*1000}] $tn] && [apply $near [expr {[ret::_get $r n2]*1000}] [expr {$n2*1000}] $tn]}]
+        lappend L "FIGURE case_hold_$vmv = [expr {[ret::_get $r held] eq "1" ? "held" : "lost"}] (N1 [ret::_get $r n1], N2 [ret::_get $r n2] V after [ret::_get $r hold_s] s; README held, $n1 / $n2 V)"
+        if {!$ok} { lappend W "branch case: table: state 1 at $vmv mV for $th s: [expr {[ret::_get $r held] eq "1" ? "held" : "lost"}] (N1 / N2 [ret::_get $r n1] / [ret::_get $r n2] V), the README held ($n1 / $n2 V)" }
+    }
+    lassign [dict get $P canary] cc ccor cv cth cn1 cn2 cd0
+    set rc [ret::_get $R canary]
+    set m1 [ret::_get $rc m1_drv0]
+    set ok [apply $near [expr {[string is double -strict $m1] ? $m1*1000 : "x"}] $cd0 $tv]
+    lappend L "FIGURE case_canary_m1 = [sweep::_mv $m1 %.0f] mV ($cc $ccor 27 C DRV0, make sweep's canary method 1; README $cd0 mV)"
+    if {!$ok} { lappend W "branch case: table: $cc DRV0 at $ccor 27 C [sweep::_mv $m1 %.0f] mV, the README $cd0 mV" }
+    set dcheld [expr {[string is double -strict $m1] && $cv/1000.0 >= $m1 - 1e-9}]
+    set th [expr {[ret::_get $rc held] eq "1"}]
+    lappend L "FIGURE case_canary_hold = [expr {$th ? "held" : "lost"}] at $cv mV after [ret::_get $rc hold_s] s (N1 [ret::_get $rc n1], N2 [ret::_get $rc n2] V; the uncut cell's DC: [expr {$dcheld ? "kept" : "no state-0 equilibrium"}] there; README held, N1 $cn1 / N2 $cn2 mV: not reproduced)"
+    if {$th != $dcheld} { lappend W "branch case: table: $cc at $cv mV: the transient [expr {$th ? "held" : "lost"}] the 0, the DC says [expr {$dcheld ? "kept" : "lost"}]" }
+    return [dict create ok [expr {![llength $W]}] lines $L why $W]
 }

@@ -22,13 +22,19 @@
 #               stored state, the loop-cut fixed point within sweep_leak_fp_uv; at the CI points equal
 #               to make retention's closed-loop DC continuation (build/retention/run/results.tcl) at
 #               vdd and spec vret within sweep_leak_xc_rel, state by state
+#   uncut       issue 23: every method-1 DRV (15 points x 2 levels x 2 states) equal to the uncut
+#               cell's (the supply stepped down from the stored state, ret::cont_drv) within
+#               sweep_uncut_mv, no jump of that continuation
+#   case        issue 23: each case of spec sweep_cases (make sweep_case, scripts/ret_branch_case.tcl)
+#               judged by sweep::branch_judge against its README: c-drv-branch's rows 1-3 and its last
+#               table, and make sweep's DRV1 at fs 27 / 125 C equal to the whole cell's
 # Also: reports/sweep.md equal to the report the results regenerate (run-time line excepted: times
 # are printed, never compared), and the plot written. Figures sweep_worst, sweep_imbalance_tt,
 # sweep_tt27_any are printed; their targets are deliverables (gate 13_unmet, unmet.tsv).
 # Run: tclsh tests/08_sweep.tcl      (builds through `make sweep` and `make retention`)
 source [file join [file dirname [info script]] testlib.tcl]
 source $::REPO/scripts/sweep_lib.tcl
-make_target sweep retention
+make_target sweep retention sweep_case
 set out $::REPO/build/sweep
 set f [open $out/results.tcl]; set res [read $f]; close $f
 set f [open $::REPO/build/retention/run/results.tcl]; set ret [read $f]; close $f
@@ -60,4 +66,14 @@ figure plot_lines $np count "= [expr {4*$nc}] (DRV0/DRV1 x two clock levels, one
 check [expr {[string match "<svg *" $svg] && [string match "*</svg>*" $svg] && $np == 4*$nc}] "build/sweep/drv.svg written with 4 series"
 set F [ret::_get $res figures]
 foreach k {worst imbalance_tt tt27_any} { figure sweep_$k [dict get $F $k] mV "report; [dict get $F ${k}_at]; the target is a deliverable (13_unmet)" }
+# the cases (issue 23)
+foreach c [spec::get sweep_cases] {
+    set fn $::REPO/build/sweepcase/$c/results.tcl
+    if {![file exists $fn]} { check 0 "case $c: $fn missing (make sweep_case)"; continue }
+    set f [open $fn]; set cr [read $f]; close $f
+    if {[catch {sweep::branch_judge $cr $::REPO/tests/fixtures/$c/README.md} j]} { check 0 "case $c: sweep::branch_judge threw: $j"; continue }
+    puts [join [dict get $j lines] \n]
+    foreach w [dict get $j why] { check 0 "case $c: $w" }
+    check [dict get $j ok] "case $c: every row and figure of tests/fixtures/$c/README.md"
+}
 finish

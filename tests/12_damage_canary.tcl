@@ -22,6 +22,9 @@
 #                       the core lost it (FAIL order naming the point)
 #   order_missing       the order check of one point dropped (FAIL order)
 #   order_unsettled     every order run drifted past sweep_settle_uv (FAIL order all: none valid)
+#   uncut_over/_at/_jump  issue 23: the uncut canary's DRV at tt 27 C +-(sweep_uncut_mv + 0.5 mV) from
+#                       method 1's (FAIL uncut) / +-sweep_uncut_mv (PASS); its continuation jumped (FAIL)
+#                       (the cases above that move the canary's method-1 DRV move the uncut one with it)
 #   cdl_*               the CDL judge: undamaged (PASS); I3N's width or T1P's length changed (FAIL:
 #                       more than I1 differs); I1's P/N 0.005 um past the core's on the wrong side,
 #                       and equal to the core's (FAIL: not the paper's way)
@@ -38,7 +41,25 @@ set marg [spec::get canary_margin_mv]; set rmv [spec::get ret_res_mv]; set suv [
 # judges: the canary's results damaged (JK OVER DATA), the core's damaged (JC DATA)
 proc JK {over data} { canary::judge $::CR $data $over }
 proc JC {data} { canary::judge $data $::R }
-proc kcase {name data want {pat ""} {also {}}} { judge_case $name [list JK {}] $data $want $pat $also }
+# a case that moves the canary's method-1 DRV moves the uncut canary's with it (issue 23: both
+# benches see the damaged canary), so that only the check the case names fails
+proc ksync {data} {
+    foreach pt [sweep::points] {
+        if {![dict exists $data m1 high $pt drv$::st] || ![dict exists $::R m1 high $pt drv$::st] || ![dict exists $data m1u high $pt]} continue
+        set a [dict get $data m1 high $pt drv$::st]
+        if {$a ne [dict get $::R m1 high $pt drv$::st] && [string is double -strict $a]} { dict set data m1u high $pt drv$::st $a }
+    }
+    return $data
+}
+proc kcase {name data want {pat ""} {also {}}} {
+    # a point whose method-1 DRV the case removed has no number to compare with the uncut canary: that
+    # cascade is allowed
+    foreach pt [sweep::points] {
+        set a [expr {[dict exists $data m1 high $pt drv$::st] ? [dict get $data m1 high $pt drv$::st] : ""}]
+        if {![string is double -strict $a]} { lappend also "uncut: point [join $pt { }]: *" }
+    }
+    judge_case $name [list JK {}] [ksync $data] $want $pat $also
+}
 # the canary's DRV at a point set to v (V), its failure 1 mV below, the trace edited to match
 proc setdrv {d pt v} {
     global st
@@ -96,6 +117,16 @@ kcase settings $D FAIL "settings: point all: *"
 set coretxt [slurp $::REPO/cells/[spec::get canary_core]/[spec::get canary_core].cdl]
 set cantxt [slurp $::REPO/cells/$can/$can.cdl]
 proc JD {txt} { canary::cdl_judge $::coretxt $txt [spec::get canary_core] $::can }
+# issue 23: the canary's method 1 against the uncut canary at tt 27 C: the uncut DRV moved by
+# +-(sweep_uncut_mv + 0.5 mV) (FAIL uncut) / +-sweep_uncut_mv (PASS); its continuation jumped (FAIL)
+set um [spec::get sweep_uncut_mv]
+set ub [dict get $R m1 high {tt 27} drv$st]
+foreach {nm mv want} [list over [expr {$um + 0.5}] FAIL at $um PASS neg_over [expr {-$um - 0.5}] FAIL neg_at [expr {-$um}] PASS] {
+    set D $R; dict set D m1u high {tt 27} drv$st [format %.4f [expr {$ub + $mv/1000.0}]]
+    judge_case uncut_$nm [list JK {}] $D $want "uncut: point tt 27: DRV$st method 1 *"
+}
+set D $R; dict set D m1u high {tt 27} stepping$st 2
+judge_case uncut_jump [list JK {}] $D FAIL "uncut: point tt 27: the uncut canary's continuation jumped*"
 judge_case cdl_undamaged [list JD] $cantxt PASS
 set D [regsub -line {^(XI3N .*\mw=)([0-9.]+)} $cantxt {\10.43}]
 judge_case cdl_i3_changed [list JD] $D FAIL "cdl: $can differs from *"

@@ -28,6 +28,13 @@
 #                       (PASS); simplify_m2_verdict: its keep run lost; _supply: run at another supply;
 #                       _missing: no reference (FAIL simplify)
 #   bis_rfast_missing_<level>  the tt 27 C bisection with the fast restore missing     (FAIL bisection)
+#   uncut_<level>_over/_at     issue 23: the uncut cell's DRV at fs 27 C +-(sweep_uncut_mv + 0.5 mV) from
+#                       method 1's (FAIL) / +-sweep_uncut_mv (PASS); _jump: its continuation stepped;
+#                       _bottom: kept to the bottom by it alone; uncut_missing (FAIL uncut)
+#   branch_*            the case c-drv-branch (make sweep_case) judged by sweep::branch_judge: undamaged
+#                       PASS; row 1 N1 +1.5 mV FAIL / +0.9 mV PASS; row 2's verdict, row 3's V(N1) - x,
+#                       make sweep's DRV1 at fs 27 C back at 252 mV, the old method's figure, a long
+#                       hold lost, the canary's transient "held" against its DC (each FAIL naming it)
 #   report_stale        the committed report with one DRV changed: sweep::report_diff finds it; the
 #                       run-time line changed only: equal (times are never compared)
 #   leakage (check `leakage`; the CI points against make retention, build/retention/run/results.tcl):
@@ -44,7 +51,7 @@
 # Run: tclsh tests/12_damage_sweep.tcl   (needs build/sweep/results.tcl and build/retention/run/results.tcl)
 source [file join [file dirname [info script]] testlib.tcl]
 source $::REPO/scripts/sweep_lib.tcl
-make_target sweep retention
+make_target sweep retention sweep_case
 set f [open $::REPO/build/sweep/results.tcl]; set R [read $f]; close $f
 set f [open $::REPO/build/retention/run/results.tcl]; set RET [read $f]; close $f
 # the gate's judge with make retention's results (the leakage cross-check); ret: another copy
@@ -162,6 +169,54 @@ set D $R; dict set D m2ref vkeep [format %.4f [expr {[dict get $R m2ref vkeep] +
 jcase simplify_m2_supply $D FAIL "simplify: point tt 27, level high, state $s27: method-2 reference ran *"
 set D $R; dict unset D m2ref
 jcase simplify_m2_missing $D FAIL "simplify: point tt 27, level high, state *: method-2 reference on the R+C netlist 'missing'*"
+# method 1 against the uncut cell (issue 23): one level/point/state's uncut DRV moved by
+# +-(sweep_uncut_mv + 0.5 mV) (FAIL) / +-sweep_uncut_mv (PASS); a jump of the continuation; a state
+# kept down to the bottom by one of the two only; missing
+set um [spec::get sweep_uncut_mv]
+set upt {fs 27}
+foreach l [spec::get sweep_levels] {
+    set s [expr {[dict get $R m1 $l $upt assumed1] eq "1" ? 0 : 1}]
+    set b [dict get $R m1 $l $upt drv$s]
+    foreach {nm mv want} [list over [expr {$um + 0.5}] FAIL at $um PASS neg_over [expr {-$um - 0.5}] FAIL neg_at [expr {-$um}] PASS] {
+        set D $R; dict set D m1u $l $upt drv$s [format %.4f [expr {$b + $mv/1000.0}]]
+        jcase uncut_${l}_$nm $D $want "uncut: point $upt, level $l, state $s: method 1 *"
+    }
+    set D $R; dict set D m1u $l $upt stepping$s 1
+    jcase uncut_${l}_jump $D FAIL "uncut: point $upt, level $l, state $s: the uncut cell's continuation jumped*"
+    set D $R; dict set D m1u $l $upt assumed$s 1
+    jcase uncut_${l}_bottom $D FAIL "uncut: point $upt, level $l, state $s: kept down to the sweep's bottom*"
+}
+set D $R; dict unset D m1u high
+jcase uncut_missing $D FAIL "uncut: point *, level high, state ?: the uncut cell's result missing"
+# the case c-drv-branch (issue 23): make sweep_case's results with one figure moved must fail naming it
+set cfn $::REPO/build/sweepcase/c-drv-branch/results.tcl
+set crd $::REPO/tests/fixtures/c-drv-branch/README.md
+if {![file exists $cfn]} { check 0 "case c-drv-branch: $cfn missing (make sweep_case)" } else {
+    set f [open $cfn]; set CR [read $f]; close $f
+    proc bj {r} { return [sweep::branch_judge $r $::crd] }
+    judge_case branch_undamaged bj $CR PASS
+    # row 1: N1 at 245 mV 1.5 mV off (FAIL) / 0.9 mV (PASS); the branch's end one step lower
+    set at [dict get $CR row1 at]
+    set i [lsearch -index 0 $at 245]
+    foreach {nm dv want} {over 0.0015 FAIL at 0.0009 PASS} {
+        set e [lindex $at $i]; lset e 1 [expr {[lindex $e 1] + $dv}]
+        set D $CR; dict set D row1 at [lreplace $at $i $i $e]
+        judge_case branch_row1_$nm bj $D $want "branch case: row 1: at 245 mV *"
+    }
+    set D $CR; dict set D row2 [lreplace [dict get $CR row2] 0 0 [dict merge [lindex [dict get $CR row2] 0] {held 0}]]
+    judge_case branch_row2_verdict bj $D FAIL "branch case: row 2: at 238.3 mV lost*"
+    set D $CR; dict set D row3 [lreplace [dict get $CR row3] 1 1 [dict merge [lindex [dict get $CR row3] 1] {g_mv -8.40}]]
+    judge_case branch_row3_g bj $D FAIL "branch case: row 3: Q 0.0268 V:*"
+    # the mended figure: make sweep's DRV1 at fs 27 C back at the old method's 252 mV
+    set D $CR; dict set D table sweep_fs27 0.252
+    judge_case branch_sweep_fs27 bj $D FAIL "branch case: table: make sweep's DRV1 at 27 C *"
+    set D $CR; dict set D table old_fs27_100 0.240
+    judge_case branch_old_fs27 bj $D FAIL "branch case: table: DRV1 fs 27 C, method 1 before issue 23, 100 points *"
+    set D $CR; dict set D holds [lreplace [dict get $CR holds] 1 1 [dict merge [lindex [dict get $CR holds] 1] {held 0}]]
+    judge_case branch_hold_240 bj $D FAIL "branch case: table: state 1 at 240 mV *"
+    set D $CR; dict set D canary held 1
+    judge_case branch_canary_ghost bj $D FAIL "branch case: table: canary0_c2 at 194 mV: the transient held the 0, the DC says lost"
+}
 # the tt 27 C bisection with the fast droop and the fast restore (issue 17) missing at a level
 foreach l [spec::get sweep_levels] {
     set D $R; dict unset D bis ${l}_rfast

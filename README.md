@@ -44,7 +44,8 @@ database); the second table lists every other target and the command that runs i
 | `lib` | ngspice characterisation of the extracted R+C netlist at tt 27 C 1.8 V, Liberty; each setup, hold and min_pulse_width search starts at the committed `lib/` value of its point (both ends of that one-step bracket simulated; a committed value that is not the edge of the current netlist within `char_cons_res_ns` is searched again from there, `12_damage_lib` case C); `make lib_commit` copies it to `lib/` and rewrites the Verilog model's specify block from it | `build/lib/` |
 | `retention` | DRV0/DRV1 at tt and ss 27 C by a DC loop-cut sweep and a transient droop-hold-restore bisection (both on the extraction with its wire resistors merged, every capacitor kept: see below), the latter with the slow restore (spec `ret_ramp_*`) and with the fast one (V -> 1.8 V in spec `ret_restore_fast_s`, 1 us); leakage at 1.8 V and at `vret` | `build/retention/run/` |
 | `retention_case` | each restore case taken from elsewhere (spec `ret_restore_cases`: `tests/fixtures/c-drv-restore/README.md`), its rows as transient benches with the README's stimulus on the extracted netlist (`scripts/ret_case.tcl`) | `build/retention/case/<case>/` |
-| `sweep` | issue 7: DRV0/DRV1 of each spec `ret_cells` cell at the 15 points (spec corners x temps), D opposite, at the hold level (CK high) and CK low: loop-cut DC (one ngspice session per clock level, 1 mV), the worst state of every point re-checked by the transient method at DRV +- `ret_agree_mv` (valid where the storage nodes settled; at tt 27 C also on the untouched R+C netlist, `m2ref`), tt 27 C bisections at both levels and both droop rates (slow restore) and with the fast droop and the fast restore; the standby leakage of both states at 1.8 V and at each point's VRET (loop-cut fixed point, one DC session per corner); results, plot and report (`JOBS` runs at a time); `make sweep_commit` copies the report to `reports/sweep.md` | `build/sweep/{results.tcl,results.json,drv.svg,sweep.md}` |
+| `sweep` | issue 7: DRV0/DRV1 of each spec `ret_cells` cell at the 15 points (spec corners x temps), D opposite, at the hold level (CK high) and CK low: loop-cut DC (one ngspice session per clock level, 1 mV; each state's cut-input sweep starts on its own stored side, the first failure re-checked on a 1000-point grid: issue 23), held to the uncut cell stepped down from each stored state (`m1u`), the worst state of every point re-checked by the transient method at DRV +- `ret_agree_mv` (valid where the storage nodes settled; at tt 27 C also on the untouched R+C netlist, `m2ref`), tt 27 C bisections at both levels and both droop rates (slow restore) and with the fast droop and the fast restore; the standby leakage of both states at 1.8 V and at each point's VRET (loop-cut fixed point, one DC session per corner); results, plot and report (`JOBS` runs at a time); `make sweep_commit` copies the report to `reports/sweep.md` | `build/sweep/{results.tcl,results.json,drv.svg,sweep.md}` |
+| `sweep_case` | issue 23: each case of spec `sweep_cases` (`tests/fixtures/c-drv-branch/README.md`): its rows (the uncut cell stepped down from a stored 1, a 10^4 s hold from it, the two DC solutions of the loop-cut deck) and its last table's figures (the whole cell's DRV1 at fs 27 and 125 C, method 1 as it was before issue 23 at 100 and 1000 points of x, 10^6 s holds, canary0_c2 at ss 27 C) on the extraction (`scripts/ret_branch_case.tcl`, after `sweep`) | `build/sweepcase/<case>/` |
 | `block`, `block_signoff` | OpenROAD place and route of a 16-bit `ret_msff` shift register with `tap_slice`/`fill_slice` on a platform of our own site; KLayout + Magic DRC, netgen LVS, OpenSTA with the routed SPEF | `build/block/` |
 | `verif` | the function, cross-check and XOR benches: runs gates `04_function`, `04_function_rowcells`, `07_crosscheck` and `09_xor` (after `models gds ext lib retention`) | `build/func/` (row cells: `build/func/rowcells/`), `build/xcheck/`, `build/xor/` |
 | `spread`, `datasheet` | Monte Carlo of DRV0/DRV1 under local mismatch (tt_mm and ss_mm, fixed seeds, 40 samples each, spec `spread_n`) with a method-2 re-check; the one-page datasheet (it also gives the sweep's DRV at the 15 points and both clock levels, VRET per point, the standby leakage per point and the tt 27 C droop and restore rates, from `make sweep`; the nominal DRV with the slow and the fast restore, from `make retention`); `make datasheet_commit` copies it to `cells/ret_msff/datasheet.md` | `build/spread/`, `build/datasheet/` |
@@ -82,6 +83,28 @@ storage nodes at the end of the hold within 4 uV at tt 27 C, 18-82 uV at ss 27 C
 at -40 C (charge that has not settled: those points are judged by method 1); make spread, every
 sample and re-check identical. `make sweep` holds it on every run (`m2ref`, gate `08_sweep`).
 
+Method 1 (the loop-cut DC) and the uncut cell (issue 23): the cut deck keeps the other latch (the
+slave, which reaches N2 through T3 at the hold level), and for one value of the cut input it can have
+two DC branches; one upward sweep of the input from 0 followed the slave holding 0 and met the
+stored 1's fixed point at fs 27 C only above 252 mV, where the whole cell keeps the 1 down to 239 mV
+(case `c-drv-branch`). Now each state's sweep starts on its own stored side (state 0 from the input
+at 0 upwards, state 1 from V downwards, Q set to the state's side by `.nodeset`), and the first
+failure is re-checked on a 1000-point grid of the input (the 100-point grid lost a state 1-2 mV
+early where the crossing is narrower than a step). Every method-1 DRV is held to the uncut cell:
+the whole cell, each state set at 0.6 V, the supply stepped down by 1 mV in one `.dc`, one bench
+per circuit and per ngspice run (two benches in one circuit jumped together when Newton failed at
+tt -40 C). Measured (`make sweep`, 15 points x 2 levels x 2 states): largest difference 1.0 mV
+(three DRVs; 57 equal); the canary's 15 DRV0s all equal. Figures that moved: hold level fs 27 C
+DRV1 252 -> 239 mV, fs 125 C 328 -> 324, fs -40 C 196 -> 186, sf 27 C 307 / 278 -> 306 / 276, sf
+-40 C DRV0 359 -> 358 (the worst point; its unmet row); CK low sf 27 C 322 / 123 -> 321 / 122, fs
+27 C DRV1 273 -> 272; the spread's DRV1 mean and sigma by <= 0.5 mV. The case's rows all reproduce
+(row 1's nodes within 0.1 mV, row 2 held / lost as it says, row 3's V(N1) - x -0.0006 / -8.49 mV,
+the old method's 252 / 249 / 328 mV with `ret::M1_UPONLY`) except one line: canary0_c2 at ss 27 C,
+10^6 s at 194 mV, which the README reports held; this bench loses the 0 there (N1 186 mV, N2 0.1
+mV), and the DC says the same (no state-0 equilibrium below the canary's 196 mV, method 1 and the
+uncut canary alike): near the fold such a hold depends on the initial conditions. The gate checks
+that the transient agrees with the DC there and prints the disagreement with the README.
+
 ## What a CI run costs
 
 (to be measured on a clean clone)
@@ -100,14 +123,14 @@ sample and re-check identical. `make sweep` holds it on every run (`m2ref`, gate
 | `06_consistency_lef`, `06_consistency_lib` | committed LEF/.mag equal the regenerated ones, LEF pins on their shapes (one verdict, `lefj::judge`, `scripts/lef_judge.tcl`); committed Liberty within 1 % / 0.5 ps of the regenerated one; Verilog specify = Liberty |
 | `07_crosscheck` | every Liberty entry type against benches that share no code or number with the writer (`scripts/xcheck.tcl`, each deck in its own folder): delay and transition (report point 5 % / 2 ps, table corners, inverter-driven benches), setup and hold at table points (within 5 % / 2 ps of a direct scan) and at the centres of the table cells (their bilinear interpolation against a direct scan: written to `build/xcheck/tt/interp.tcl` and judged as the deliverable figure "constraint tables interpolation", <= 1.00 x the 5 % / 2 ps limit; `make cons_interp` checks all 1290 midpoints and centres of the 10 x 12 tables: worst 0.91 x, `reports/cons_interp.md`), min_pulse_width (the cell works at the Liberty's width, high and low, D = 0 and 1; a measured entry also near the cell's own limit), pin capacitance by AC admittance in four bias states, leakage per state by DC operating point, internal power per arc and edge (Q rise and fall each, and their difference); leakage at vret by an operating point on the C-only netlist against the retention bench. A deck whose text and included netlist and models equal one already simulated takes that run's outputs from `build/xcheck/cache/` (12_damage_xcheck evaluates its damaged copies on gate 07's decks that way). One verdict, `xc::judge` (`scripts/xcheck.tcl`) |
 | `08_retention` | DRV0/DRV1 at exactly the CI corners by both methods: found and inside the search range, resolution and hold convergence within `ret_res_mv`, agreement, balance within the margin, `vret` equal to the spec's rule (worst DRV of both methods and both restores + 100 mV rounded up to 50 mV), leakage at 1.8 V and `vret` by a DC supply sweep from the written state (every point keeps the state); method 2 with the fast restore (found, range, bracket, hold convergence; `vret`'s rule runs over it too: 153.9 mV at ss 27 C gives 300 mV); the restore case `c-drv-restore` (100 mV / 1 us lost, 100 mV / 1 ms kept, 120 mV / 1 us kept) as its README reads |
-| `08_sweep` | the 15-point sweep (issue 7): 15 points x 2 states x 2 clock levels present, 1 mV resolution and brackets, each DRV equal to its own trace, method 2 agreement at every point where it is valid (settled nodes), the closed loops hold at vdd, the DC netlist equals the R+C one at tt 27 C (method 1: DRV within 1 mV; method 2, `m2ref`: the same verdicts, storage nodes within `sweep_m2ref_uv` 50 uV), the tt 27 C bisections (both droops, and the fast restore), the leakage per point (stored state, fixed point; at tt and ss 27 C within `sweep_leak_xc_rel` of `make retention`); `reports/sweep.md` equal to the report the results regenerate (run-time line excepted) |
+| `08_sweep` | the 15-point sweep (issue 7): 15 points x 2 states x 2 clock levels present, 1 mV resolution and brackets, each DRV equal to its own trace, method 2 agreement at every point where it is valid (settled nodes), the closed loops hold at vdd, the DC netlist equals the R+C one at tt 27 C (method 1: DRV within 1 mV; method 2, `m2ref`: the same verdicts, storage nodes within `sweep_m2ref_uv` 50 uV), every method-1 DRV (15 points x 2 levels x 2 states) equal to the uncut cell's within `sweep_uncut_mv` 1 mV (issue 23), the case `c-drv-branch` (`make sweep_case`: its rows and last table against its README, and make sweep's DRV1 at fs 27 / 125 C equal to the whole cell's), the tt 27 C bisections (both droops, and the fast restore), the leakage per point (stored state, fixed point; at tt and ss 27 C within `sweep_leak_xc_rel` of `make retention`); `reports/sweep.md` equal to the report the results regenerate (run-time line excepted) |
 | `08_gmin` | issue 14: every retention figure converged in the solver's gmin. `make gmin_check` reruns make sweep (method 1 at both levels and the 15 points, method-2 checks, tt 27 C bisections, closed-loop check, leakage per point), the canaries, make retention and make spread at spec `ret_gmin` / `ret_gmin_check` (1e-25; the committed figures run at `ret_gmin` 1e-24) into `build/gmin/`, each method-2 bisection from its answer at `ret_gmin` (both ends of that bracket: the bisection's answer on its grid where both verdicts hold, the whole bisection where one differs; `12_damage_gmin` cases hint_true / hint_up_one_step); `gmin::judge` (`scripts/gmin_lib.tcl`) fails when a DRV moves by more than its resolution (method 1: 1 mV; a bisection: its step), a kept/lost verdict changes or a current moves by more than `ret_gmin_leak_rel` (0.5 %), naming the bench, point and state, and when a result did not run at the spec's gmin. `12_damage_gmin` feeds it the real pair with one item changed (each bench, level, side; just past and just inside each resolution) and runs the case `c-drv-gmin` (ss -40 C: 164 / <=1 mV at 1e-18, 124 / <=1 at 1e-19, 114 / 63 from 1e-21; the pair 1e-18 / 1e-19 must fail naming ss -40 C state 0) |
 | `08_datasheet` | the mismatch spread at tt_mm and ss_mm (draws applied, repeatable, method-2 re-check) and the committed datasheet equal to the regenerated one |
 | `08_figures` | the committed `reports/figures.md` equal to the regenerated one number by number (spec `fig_tol_rel`); the figures it shares with the datasheet and the committed Liberty agree (CK->Q, setup, hold at the report point with each library's slew in its own thresholds, area, leakage, DRV, energy); every section names its command |
 | `09_xor` | no cell of `sky130_fd_sc_hd` equals or nearly equals any of ours: the smallest XOR (diff, tap, poly, li1, met1; 4 orientations, 2 alignments) over every kit cell is at least spec `xor_min_frac` (2 %) of our area on those layers |
 | `10_block` | the routed block: KLayout 0, Magic 0, LVS match, no timing or limit violation |
 | `11_spec` | the block's SDC, derates, limits and corner-RC pairs equal the spec's |
-| `14_canary` | use case 1 (issue 7 item 6): each canary of spec `canary_cells` fails in its own state above the core at every one of the 15 points by at least spec `canary_margin_mv` (method 1, `make sweep`; method 2 confirms the order between the two DRVs where it is valid); its CDL is the core's with only I1's widths changed the paper's way; its layout comes from the core's generator |
+| `14_canary` | use case 1 (issue 7 item 6): each canary of spec `canary_cells` fails in its own state above the core at every one of the 15 points by at least spec `canary_margin_mv` (method 1, `make sweep`, held to the uncut canary within `sweep_uncut_mv`; method 2 confirms the order between the two DRVs where it is valid); its CDL is the core's with only I1's widths changed the paper's way; its layout comes from the core's generator |
 | `12_damage_*` | damaged copies and just-past-the-limit cases that each gate must catch (`12_damage_lvs`: layout damages of ret_msff, its .mag port indices swapped among them; on every cell's netlists two ports swapped on each side and one device's W and L each 1.1x netgen's tolerance off up and down, 0.7x must pass; the case `tests/fixtures/c-lvs-ports`) |
 | `13_unmet` | every deliverable of spec `deliverables` is met or is a row of `unmet.tsv` exactly as derived (target, measured now); every built cell has all its views (the runner fails a stale or unlisted row) |
 | `15_mainjob` | `make all` runs what the README says: every target of the main-job table is reached from `all` in make's own database (`make -p`, through prerequisites), every prerequisite of `all` is in that table, no target of the not-part table is reached, and every phony target that does something is in one of the two tables (`tools/mainjob.tcl`) |

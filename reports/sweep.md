@@ -11,6 +11,9 @@ Method 1 (m1): loop-cut stability (hold level: I1's gate cut; CK low: I4's gate 
 all 15 points, supply from 600 mV down in 50 mV steps, then bisection to 1 mV. DC netlist: the R+C
 extraction with every resistor merged and the devices' nrd = nrs = 0 (at DC both only drop R x I; unmerged, one sweep at
 -40 C took 5-17 s of gmin stepping instead of 0.1 s); at tt 27 C the untouched R+C netlist gives DRV0/DRV1 93/98 mV.
+Each state's x sweep starts on its own stored side (state 0 from x = 0 up, state 1 from x = V down, Q set to the state's side), the first
+failure re-checked on a 1000-point x grid (issue 23); every DRV is held to the uncut cell (the supply stepped down from the stored
+state in 1 mV steps, each point from the previous solution): largest difference 1.0 mV over the 15 points, both levels and states.
 Method 2 (m2, the same DC netlist: wire RC constants are picoseconds; at tt 27 C the pair of runs on the untouched R+C netlist gives the same verdicts, storage nodes within 3.8 uV): transient write / droop / 10.0 s hold / restore / read (supply: droop 1.8 V -> V+200 mV in 10 us, -> V in 2 s, restore V -> V+200 mV in 2 s, -> 1.8 V in 10 us) of the worst state at
 DRV_m1 + 10.0 mV (must keep) and DRV_m1 - 10.0 mV (must lose; ret_agree_mv). Valid where the storage nodes settled: their
 difference moved by <= 100.0 uV over the last 1.0 s of the hold in both runs (at -40 C aA leakage leaves a latch
@@ -28,14 +31,14 @@ assumed): the latch's preferred state, not retention.
 | ff -40 C | 87 | 98 | 11 | <=1 | 171 | hold-1 | kept / KEPT | no: drift -163.2 / -3954.7 uV |
 | ff 27 C | 77 | 91 | 14 | <=1 | 119 | hold-1 | kept / lost | yes |
 | ff 125 C | 149 | 145 | 4 | 123 | 155 | hold-0 | kept / lost | yes |
-| sf -40 C | 359 | 357 | 2 | 366 | 135 | hold-0 | kept / KEPT | no: drift 4865.5 / 11787.5 uV |
-| sf 27 C | 307 | 278 | 29 | 322 | 123 | hold-0 | kept / lost | yes |
+| sf -40 C | 358 | 357 | 1 | 366 | 135 | hold-0 | kept / KEPT | no: drift 5234.0 / 12187.1 uV |
+| sf 27 C | 306 | 276 | 30 | 321 | 122 | hold-0 | kept / lost | yes |
 | sf 125 C | 240 | 259 | 19 | 265 | 126 | hold-1 | kept / lost | yes |
-| fs -40 C | 203 | 196 | 7 | <=1 | 217 | hold-0 | kept / KEPT | no: drift 2131.1 / 7255.4 uV |
-| fs 27 C | 262 | 252 | 10 | <=1 | 273 | hold-0 | kept / lost | yes |
-| fs 125 C | 346 | 328 | 18 | 80 | 352 | hold-0 | kept / lost | yes |
+| fs -40 C | 203 | 186 | 17 | <=1 | 217 | hold-0 | kept / KEPT | no: drift 2131.1 / 7255.4 uV |
+| fs 27 C | 262 | 239 | 23 | <=1 | 272 | hold-0 | kept / lost | yes |
+| fs 125 C | 346 | 324 | 22 | 80 | 352 | hold-0 | kept / lost | yes |
 
-Worst point (hold level, worst state): 359.0 mV at sf -40 C DRV0. Largest imbalance at tt -40/125 C: 6.0 mV (tt -40 C).
+Worst point (hold level, worst state): 358.0 mV at sf -40 C DRV0. Largest imbalance at tt -40/125 C: 6.0 mV (tt -40 C).
 
 ## tt 27 C: both clock levels, both droop rates, both restores (method 2 bisection)
 
@@ -80,5 +83,5 @@ VRET = worst hold-level DRV + 100 mV rounded up to 50 mV. Power = current x supp
 At spec vret 0.30 V, 27 C, state 0 / 1: tt 8.22 fW / 13.8 fW; ss 2.47 fW / 4.27 fW (gate 08_sweep compares them and the 1.8 V values with
 `make retention`'s closed-loop DC continuation, within 5 %, spec sweep_leak_xc_rel).
 
-Cost: 84 ngspice runs (method 1: 2 sessions + 1 reference, tt 27 C bisections: 42, closed-loop check: 2, method-2 checks: 30, method-2 reference on the R+C netlist: 2, leakage: 5).
-Run time: 39 s with JOBS=6 (printed only: gate 08_sweep compares every other line).
+Cost: 144 ngspice runs (method 1: 2 sessions + 1 reference, the uncut cell: 60, tt 27 C bisections: 42, closed-loop check: 2, method-2 checks: 30, method-2 reference on the R+C netlist: 2, leakage: 5).
+Run time: 56 s with JOBS=6 (printed only: gate 08_sweep compares every other line).

@@ -28,8 +28,8 @@ Solver gmin 1e-24 S (spec `ret_gmin`) for every retention and leakage figure on 
 | tt | 116 / 122 | 93 / 98 | 157 / 156 | <=1 / 181 | <=1 / 120 | 142 / <=1 | 22.8 pW (1) / 11.5 aW (1) | 23.3 pW (1) / 7.71 fW (1) | 399 pW (1) / 39.4 pW (1) |
 | ss | 114 / 63 | 147 / 147 | <=1 / 245 | <=1 / 207 | <=1 / 167 | 207 / <=1 | 25.8 pW (1) / 7.07 aW (0) | 25.9 pW (1) / 3.42 fW (1) | 238 pW (1) / 37.2 pW (1) |
 | ff | 87 / 98 | 77 / 91 | 149 / 145 | <=1 / 171 | <=1 / 119 | 123 / 155 | 19.7 pW (1) / 87.5 aW (1) | 24.3 pW (1) / 59.8 fW (1) | 3.33 nW (0) / 94.0 pW (1) |
-| sf | 359 / 357 | 307 / 278 | 240 / 259 | 366 / 135 | 322 / 123 | 265 / 126 | 22.8 pW (1) / 1.09 fW (1) | 28.7 pW (1) / 318 fW (1) | 953 pW (1) / 83.0 pW (1) |
-| fs | 203 / 196 | 262 / 252 | 346 / 328 | <=1 / 217 | <=1 / 273 | 80 / 352 | 22.8 pW (1) / 40.6 aW (1) | 26.1 pW (1) / 245 fW (1) | 2.82 nW (1) / 324 pW (1) |
+| sf | 358 / 357 | 306 / 276 | 240 / 259 | 366 / 135 | 321 / 122 | 265 / 126 | 22.8 pW (1) / 1.09 fW (1) | 28.7 pW (1) / 318 fW (1) | 953 pW (1) / 83.0 pW (1) |
+| fs | 203 / 186 | 262 / 239 | 346 / 324 | <=1 / 217 | <=1 / 272 | 80 / 352 | 22.8 pW (1) / 40.6 aW (1) | 26.1 pW (1) / 245 fW (1) | 2.82 nW (1) / 324 pW (1) |
 
 CK high (= VPWR, the master loop holds) is the standby level; CK low: the slave loop holds. "<=1": kept down to 1 mV (the latch's preferred state).
 Method 2 (transient, 10 s hold) confirms the worst standby-level state within 10 mV at the 9 of 15 points where its storage nodes settle (not: tt -40 C, ss -40 C, ss 27 C, ff -40 C, sf -40 C, fs -40 C).
@@ -44,8 +44,8 @@ tt 13.6 pW / 23.3 pW and 8.21 fW / 13.8 fW (sweep 13.6 pW / 23.3 pW and 8.22 fW 
 | figure | tt_mm mean | sigma | min | max | ss_mm mean | sigma | min | max |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | DRV0 | 112.0 mV | 45.8 mV | 20.0 mV | 222.0 mV | 119.2 mV | 66.0 mV | 20.0 mV | 214.0 mV |
-| DRV1 | 104.4 mV | 50.1 mV | 20.0 mV | 212.0 mV | 140.5 mV | 55.0 mV | 20.0 mV | 214.0 mV |
-| worst of DRV0, DRV1 | 137.9 mV | 32.2 mV | 75.0 mV | 222.0 mV | 171.9 mV | 19.0 mV | 138.0 mV | 214.0 mV |
+| DRV1 | 103.9 mV | 49.9 mV | 20.0 mV | 212.0 mV | 140.3 mV | 55.0 mV | 20.0 mV | 214.0 mV |
+| worst of DRV0, DRV1 | 137.7 mV | 32.4 mV | 75.0 mV | 222.0 mV | 171.8 mV | 19.1 mV | 138.0 mV | 214.0 mV |
 
 Samples with worst DRV >= vret: tt_mm 0 of 40, ss_mm 0 of 40. States kept down to 20.0 mV (sweep bottom, counted there): tt_mm DRV0 3, DRV1 7; ss_mm DRV0 9, DRV1 3.
 Seeds 1000003 + k * 104729, two cells per seed (`.option seed`, kit AGAUSS Vth mismatch): tt_mm k = 0..19, ss_mm k = 0..19 (spec `spread_n`);
