@@ -92,6 +92,10 @@ namespace eval spec {
     set S(func_q_hi_frac)  0.8            ;# ... and 1 above this one (between: X, a wrong sample)
     set S(func_min_edges)  12             ;# rising CK edges the vector set must have at least
     set S(func_ckq_tol_rel) 0.10          ;# the tt ngspice CK->Q of the function bench vs the Liberty table (an independent bench)
+    # issue 24: at every corner gate 04 signs off, its CK->Q against an independent bench of the same
+    # corner (vu::ckq_ref_deck, the corner's own full models file): measured within 0.2 % (tt 365.9 /
+    # 365.4 ps, ss 461.2 / 461.3 ps); tt's figures run as ss are 21 % off
+    set S(func_ref_tol_rel) 0.02
 
     # ---- XOR (gate 09): a kit cell whose XOR with one of ours (diff tap poly li1 met1) is below this
     # fraction of our cell's area on those layers counts as a copy (a near-copy is a copy too)

@@ -230,6 +230,9 @@ proc fv::spice_jobs {netlist out {cell ret_msff}} {
         file mkdir $dir
         vu::write [file join $dir func.spice] [fv::spice_deck $c $netlist 0.005 $cell]
         lappend jobs [list $dir func.spice]
+        # issue 24: the corner's independent CK->Q figure (its own deck in the same folder)
+        vu::write [file join $dir ref.spice] [vu::ckq_ref_deck $c $netlist $cell]
+        lappend jobs [list $dir ref.spice]
     }
     return $jobs
 }
@@ -265,14 +268,21 @@ proc fv::liberty_ckq {libf cell} {
 #   lib     the dict of fv::liberty_ckq, or {} (no Liberty)
 #   edges   rising CK edges of the vector set
 proc fv::gather {res icarus {lib {}}} {
-    set sp [dict create]
+    set sp [dict create]; set ref [dict create]
     foreach r $res {
         lassign $r dir deck rc log
         set txt [expr {[file exists $log] ? [vu::slurp $log] : ""}]
         set meas [expr {[file exists $log] ? [vu::meas $log] : [dict create]}]
-        dict set sp [file tail $dir] [dict create rc $rc log $log warnings [tw::scan ngspice $txt $log] meas $meas]
+        set e [dict create rc $rc log $log warnings [tw::scan ngspice $txt $log] meas $meas]
+        # issue 24: the process corner of the models the deck included (its parameters_fet file)
+        set dk [file join $dir [file tail $deck]]
+        set inc ""
+        if {[file exists $dk]} { regexp -line {^\.include\s+"([^"]*)"} [vu::slurp $dk] -> inc }
+        dict set e models $inc
+        dict set e models_corner [vu::models_corner $inc]
+        if {[file tail $deck] eq "ref.spice"} { dict set ref [file tail $dir] $e } else { dict set sp [file tail $dir] $e }
     }
-    return [dict create spice $sp icarus $icarus lib $lib edges [fv::ncyc]]
+    return [dict create spice $sp ref $ref icarus $icarus lib $lib edges [fv::ncyc]]
 }
 
 # THE verdict of gate 04 on a fv::gather dict (the gate and tests/12_damage_function.tcl call it).
@@ -350,6 +360,27 @@ proc fv::judge {data {opts {}}} {
             if {[dict exists $m ckq_$k] && [string is double -strict [dict get $m ckq_$k]]} {
                 lappend figs [list func_${pfx}${c}_ckq_$k [format %.4f [expr {[dict get $m ckq_$k]*1e9}]] ns "info (CK 50 % -> Q 50 %, 5 fF, first Q [expr {$k eq "r" ? "rise" : "fall"}])"]
             }
+        }
+        # issue 24: the run is of this corner: its models (the parameters_fet file of the models
+        # file its deck includes) and its CK->Q within func_ckq_tol_rel of the corner's independent
+        # bench (vu::ckq_ref_deck: own deck, the corner's full models file)
+        set mc [expr {[dict exists $S models_corner] ? [dict get $S models_corner] : ""}]
+        apply $T [expr {$mc eq $c}] "$pfx$c: the deck's models are the $c section ([expr {[dict exists $S models] ? [dict get $S models] : "?"}])" \
+            "models: corner $pfx$c: the deck includes the models of '$mc' ([expr {[dict exists $S models] ? [dict get $S models] : "?"}]), not $c"
+        set tolr [spec::get func_ref_tol_rel]
+        if {![apply $T [dict exists $data ref $c] "$pfx$c: the independent CK->Q bench ran" "ckq_ref: corner $pfx$c: the independent CK->Q bench is missing"]} continue
+        set RF [dict get $data ref $c]
+        if {![apply $T [expr {[dict get $RF rc] == 0 && ![llength [dict get $RF warnings]] && [dict get $RF models_corner] eq $c}] "$pfx$c: the independent bench ran clean on the $c models" \
+            "ckq_ref: corner $pfx$c: the independent bench: exit [dict get $RF rc], [llength [dict get $RF warnings]] warning(s), models of '[dict get $RF models_corner]'"]} continue
+        foreach {k grp} {r cell_rise f cell_fall} {
+            set rv [expr {[dict exists $RF meas ckq_$k] ? [dict get $RF meas ckq_$k] : "failed"}]
+            set fvv [expr {[dict exists $m ckq_$k] ? [dict get $m ckq_$k] : "failed"}]
+            if {![apply $T [expr {[string is double -strict $rv] && [string is double -strict $fvv]}] "$pfx$c: CK->Q $grp measured by both benches" \
+                "ckq_ref: corner $pfx$c: $grp: the function bench '$fvv', the independent bench '$rv'"]} continue
+            set d [expr {($fvv - $rv)/$rv}]
+            lappend figs [list func_${pfx}${c}_ckq_${k}_vs_ref [format %.4f [expr {$fvv*1e9}]] ns [format "independent bench %.4f +- %g %% (corner %s)" [expr {$rv*1e9}] [expr {100*$tolr}] $c]]
+            apply $T [expr {abs($d) <= $tolr}] [format "%s%s: CK->Q %s %.4f ns within %g %% of the independent bench's %.4f ns (%+.2f %%)" $pfx $c $grp [expr {$fvv*1e9}] [expr {100*$tolr}] [expr {$rv*1e9}] [expr {100*$d}]] \
+                [format "ckq_ref: corner %s%s: %s: the function bench %.4f ns vs the independent bench %.4f ns: %+.2f %%, outside %g %%" $pfx $c $grp [expr {$fvv*1e9}] [expr {$rv*1e9}] [expr {100*$d}] [expr {100*$tolr}]]
         }
     }
     set ne [dict get $data edges]

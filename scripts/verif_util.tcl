@@ -92,6 +92,31 @@ proc vu::models {corner} {
     return $m
 }
 
+# Issue 24: an independent CK->Q bench for gate 04 (own deck, stimulus and measurement; the corner's
+# FULL models file build/models/<corner>.spice, not the function bench's): CK 0-1.8 V edges with a
+# 10-90 % slew of 0.1 ns (ramp 0.125 ns) every 8 ns, D 0 for the first edge (Q known 0), 1 for the
+# second (Q rises), 0 for the third (Q falls), 5 fF on Q; .meas ckq_r / ckq_f CK 50 % -> Q 50 %.
+proc vu::ckq_ref_deck {corner netlist {cell ret_msff}} {
+    set m [file join $::REPO build models $corner.spice]
+    set vdd [spec::get vdd]; set h [expr {$vdd/2.0}]
+    set d "* independent CK->Q reference of $cell, corner $corner (scripts/verif_util.tcl vu::ckq_ref_deck)\n"
+    append d ".include \"$m\"\n.include \"$netlist\"\n.temp [spec::get ci_temp]\n.option reltol=1e-5 method=gear\n"
+    append d "VPR vpr 0 $vdd\nVCKR ckr 0 PULSE(0 $vdd 2n 0.125n 0.125n 3.875n 8n)\n"
+    append d "VDR dr 0 PWL(0 0 5n 0 5.05n $vdd 13n $vdd 13.05n 0)\n"
+    append d "XREF ckr dr qr 0 0 vpr vpr $cell\nCQR qr 0 5f\n.tran 1p 22n 0 2p\n"
+    # the second CK edge at 10 ns, the third at 18 ns: Q's edge after it (whatever Q did at power-up)
+    append d ".meas tran ckq_r trig v(ckr) val=$h rise=2 targ v(qr) val=$h rise=1 td=9.5n\n"
+    append d ".meas tran ckq_f trig v(ckr) val=$h rise=3 targ v(qr) val=$h fall=1 td=17.5n\n.end\n"
+    return $d
+}
+# the process corner whose FET parameters a models file (build/models/...) includes: the word of
+# its `parameters_fet_<corner>.spice` line ("" when none)
+proc vu::models_corner {path} {
+    if {![file exists $path]} { return "" }
+    if {[regexp -line {^\.include\s+"[^"]*/parameters_fet_(\w+)\.spice"} [vu::slurp $path] -> c]} { return $c }
+    return ""
+}
+
 # Run decks (list of {dir deck}) with ngspice -b, at most $par at a time; one thread each
 # (.spiceinit in each run folder). Returns list of {dir deck rc log}.
 proc vu::ngspice_runs {jobs {par 2}} {

@@ -41,6 +41,11 @@
 #    corner flipped fails naming that cell and corner alone.
 # Seen (not judged here): a cut of N3 at only T4N or T4P shows in nothing of gate 4 (CK->Q
 # -1..-3 %).
+# D. issue 24: every corner's run shown to be of that corner: the slow corner's function deck with
+#    the typical corner's models (the case as filed: a real run) fails naming the slow corner
+#    (models, and its CK->Q against the corner's independent bench); each corner's CK->Q just past /
+#    inside spec func_ref_tol_rel of its independent bench, slower and faster, rise and fall; the
+#    models of another corner; the independent bench missing; a corner's CK->Q doubled.
 # Run: tclsh tests/12_damage_function.tcl   (ngspice 12 runs, 2 at a time; copies in
 # build/damage/function/run_<pid>, removed when the test passes)
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
@@ -165,6 +170,23 @@ dict for {c t} $mcases {
 }
 set jobs {}
 dict for {c t} $ncases { lappend jobs {*}[fv::spice_jobs [file join $out net_$c $cell.pex.spice] [file join $out net_$c]] }
+# issue 24, the case as filed: the function bench of the slow corner includes the typical corner's
+# models (its deck header still says ss): the good netlist, the ss deck's models line replaced by the
+# tt deck's; the independent bench of ss as it is
+set sl [lindex [spec::get ci_corners] end]; set ty [lindex [spec::get ci_corners] 0]
+set gd [vu::slurp [file join $out net_good $ty func.spice]]
+regexp -line {^\.include\s+"([^"]*)"} $gd -> tymodels
+set sd [vu::slurp [file join $out net_good $sl func.spice]]
+regexp -line {^\.include\s+"([^"]*)"} $sd -> slmodels
+foreach c [spec::get ci_corners] {
+    file mkdir [file join $out net_models_$ty $c]
+    foreach dk {func.spice ref.spice} {
+        set t [vu::slurp [file join $out net_good $c $dk]]
+        if {$c eq $sl && $dk eq "func.spice"} { set t [edit $t ".include \"$slmodels\"" ".include \"$tymodels\"" models_$ty] }
+        vu::write [file join $out net_models_$ty $c $dk] $t
+        lappend jobs [list [file join $out net_models_$ty $c] $dk]
+    }
+}
 set t0 [clock milliseconds]
 set allres [vu::ngspice_runs $jobs 2]
 figure func_damage_ngspice_wall [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s "info ([llength $jobs] runs, 2 at a time)"
@@ -188,11 +210,14 @@ proc tool_errors {mc nc} {
         }
     }
     set res [res_of $nc]
-    set ran [lsort [lmap r $res { file tail [lindex $r 0] }]]
+    set ran [lsort -unique [lmap r $res { file tail [lindex $r 0] }]]
     if {$ran ne [lsort [spec::get ci_corners]]} { lappend errs "ngspice ran corners {$ran} of netlist copy $nc, not the CI corners {[spec::get ci_corners]}" }
     foreach r $res {
         lassign $r dir deck rc log
         set c [file tail $dir]
+        # the independent CK->Q bench (issue 24) runs on the same copy: a damage may stop it, and the
+        # judge names that (ckq_ref); it is not a tool error of the function bench
+        if {[file tail $deck] eq "ref.spice"} continue
         if {$rc != 0} { lappend errs "ngspice $c on netlist copy $nc: exit $rc ($log)"; continue }
         set m [vu::meas $log]
         foreach s [fv::samples] {
@@ -212,7 +237,7 @@ proc data_of {mc nc {per {}}} {
     set res {}
     foreach r [res_of $nc] {
         set c [file tail [lindex $r 0]]
-        if {[dict exists $per $c]} { set r [lsearch -inline -index 0 [res_of [dict get $per $c]] "*/$c"] }
+        if {[dict exists $per $c]} { set r [lsearch -inline -index 1 [lsearch -all -inline -index 0 [res_of [dict get $per $c]] "*/$c"] [lindex $r 1]] }
         lappend res $r
     }
     return [fv::gather $res [dict get $::V $mc] $::LIB]
@@ -237,6 +262,8 @@ set ncs [lsearch -all -inline -not -glob [dict keys $ncases] probe_*]
 set libc [lindex [split [spec::get lib_corner_ci] _] 0]
 set bad_ckq "ckq*: corner $libc: *"   ;# a netlist that breaks Q also moves or loses the CK->Q
 real_case good good good PASS
+# issue 24: the slow corner run with the typical corner's models must fail, naming that corner
+real_case ${sl}_with_${ty}_models good models_$ty FAIL "models: corner $sl: *" [list "ckq_ref: corner $sl: *"]
 foreach c $mcs {
     if {$c eq "good"} continue
     # Icarus is the same at every corner: the model's samples are wrong at all of them; a model
@@ -245,16 +272,16 @@ foreach c $mcs {
 }
 foreach c $ncs {
     if {$c eq "good" || $c eq "cut_t3p"} continue
-    real_case netlist_$c good $c FAIL "samples: corner *: ngspice wrong at *" [list $bad_ckq]
+    real_case netlist_$c good $c FAIL "samples: corner *: ngspice wrong at *" [list $bad_ckq "ckq_ref: corner *"]
     # the same copy simulated for ONE corner only, the other corners from the good netlist: the
     # judge must name that corner alone
     foreach k [spec::get ci_corners] {
         real_case netlist_${c}_only_$k good good FAIL "samples: corner $k: ngspice wrong at *" \
-            [expr {$k eq $libc ? [list $bad_ckq] : {}}] [dict create $k $c]
+            [concat [expr {$k eq $libc ? [list $bad_ckq] : {}}] [list "ckq_ref: corner $k: *"]] [dict create $k $c]
     }
 }
 # T3P cut: the samples stay right at every corner, the CK->Q at the Liberty's corner leaves the band
-if {"cut_t3p" in $ncs} { real_case netlist_cut_t3p good cut_t3p FAIL "ckq_band: corner $libc: *" }
+if {"cut_t3p" in $ncs} { real_case netlist_cut_t3p good cut_t3p FAIL "ckq_band: corner $libc: *" {"ckq_ref: corner *"} }
 # harness probes: a broken copy is a tool error, never a catch
 foreach {kind c} {model probe_syntax netlist probe_nosubckt} {
     set errs [expr {$kind eq "model" ? [tool_errors $c good] : [tool_errors good $c]}]
@@ -309,16 +336,34 @@ set eps_r 0.001   ;# 0.1 % of the Liberty value past / inside the band
 foreach {k grp} {r cell_rise f cell_fall} {
     set lv [dict get $LIB bench $k]
     foreach {side sg} {slow 1 fast -1} {
-        jc ckq_${k}_${side}_past   [D [list spice $libc meas ckq_$k] [expr {$lv*(1 + $sg*($tol + $eps_r))*1e-9}]] FAIL "ckq_band: corner $libc: $grp: *"
-        jc ckq_${k}_${side}_inside [D [list spice $libc meas ckq_$k] [expr {$lv*(1 + $sg*($tol - $eps_r))*1e-9}]] PASS
+        # the corner's independent bench moved with it (issue 24): only the Liberty band is at its edge
+        foreach {nm f want} [list past [expr {$tol + $eps_r}] FAIL inside [expr {$tol - $eps_r}] PASS] {
+            set x [expr {$lv*(1 + $sg*$f)*1e-9}]
+            jc ckq_${k}_${side}_$nm [with [D [list spice $libc meas ckq_$k] $x] [list ref $libc meas ckq_$k] $x] $want \
+                [expr {$want eq "FAIL" ? "ckq_band: corner $libc: $grp: *" : ""}]
+        }
     }
-    jc ckq_${k}_unmeasured [D [list spice $libc meas ckq_$k] failed] FAIL "ckq: corner $libc: $grp not measured"
+    jc ckq_${k}_unmeasured [D [list spice $libc meas ckq_$k] failed] FAIL "ckq: corner $libc: $grp not measured" [list "ckq_ref: corner $libc: $grp: *"]
 }
-# the band holds the bench to the Liberty's corner only (the Liberty has no other corner): a CK->Q
-# far off at another corner is not judged by this term
+# issue 24: every corner's CK->Q against its independent bench (vu::ckq_ref_deck): just past and
+# just inside func_ref_tol_rel, slower and faster, rise and fall, at each corner alone; the deck's
+# models of another corner; the independent bench missing; a CK->Q far off at a corner the Liberty
+# does not cover (was not judged before issue 24)
+set rtol [spec::get func_ref_tol_rel]
 foreach c [spec::get ci_corners] {
-    if {$c eq $libc} continue
-    jc ckq_${c}_not_judged [D [list spice $c meas ckq_r] [expr {2*[dict get $D0 spice $c meas ckq_r]}]] PASS
+    foreach {k grp} {r cell_rise f cell_fall} {
+        set rv [dict get $D0 ref $c meas ckq_$k]
+        foreach {side sg} {slow 1 fast -1} {
+            jc ref_${c}_${k}_${side}_past   [D [list spice $c meas ckq_$k] [expr {$rv*(1 + $sg*($rtol + $eps_r))}]] FAIL "ckq_ref: corner $c: $grp: *" \
+                [expr {$c eq $libc ? [list "ckq_band: corner $libc: $grp: *"] : {}}]
+            jc ref_${c}_${k}_${side}_inside [D [list spice $c meas ckq_$k] [expr {$rv*(1 + $sg*($rtol - $eps_r))}]] PASS
+        }
+    }
+    jc ckq_${c}_x2 [D [list spice $c meas ckq_r] [expr {2*[dict get $D0 spice $c meas ckq_r]}]] FAIL "ckq_ref: corner $c: cell_rise: *" \
+        [expr {$c eq $libc ? [list "ckq_band: corner $libc: cell_rise: *"] : {}}]
+    set other [lindex [lsearch -all -inline -not -exact [spec::get ci_corners] $c] 0]
+    jc models_${c}_of_$other [D [list spice $c models_corner] $other] FAIL "models: corner $c: *"
+    jc ref_${c}_missing [without $D0 ref $c] FAIL "ckq_ref: corner $c: the independent CK->Q bench is missing"
 }
 # the model's delays against the Liberty at the report point: lib_tol (1 % or 0.5 ps) each side
 set eps_ns 0.00001

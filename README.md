@@ -117,7 +117,7 @@ that the transient agrees with the DC there and prints the disagreement with the
 | `02_drc` | Magic `drc(full)` = 0 and KLayout deck = 0 on each cell between taps and on the abutment array; one verdict, `drcj::judge` (`scripts/drc_judge.tcl`) |
 | `03_lvs` | netgen LVS of each extracted cell vs its CDL (final result, pin table, properties, each property error named) and, for every cell, the port order of the two `.subckt` lines (netgen matches ports by name and passes a swap; the layout's order is Magic's, from the .mag's port indices, and the extraction keeps it) |
 | `03_pex` | the simulation netlist keeps the layout's capacitance: each net's total C in `<cell>.pex.spice` within 2 % (spec `pex_cap_tol_rel`) of a C-only extraction made by a Magic run of its own (`scripts/cap_only.tcl`); one verdict, `pc::judge` (`scripts/pexcap.tcl`) |
-| `04_function` | ngspice on the R+C netlist at tt and ss equals Icarus on the Verilog model, cycle by cycle; the Icarus CK->Q equals the Liberty's at the report point, the tt bench CK->Q lies within spec `func_ckq_tol_rel` (10 %) of it. One verdict, `fv::judge`: `12_damage_function` feeds it damaged copies (one also for a single corner) and the gate's outputs with one value changed (each corner alone; each limit just past and just inside, CK->Q faster and slower) |
+| `04_function` | ngspice on the R+C netlist at tt and ss equals Icarus on the Verilog model, cycle by cycle; the Icarus CK->Q equals the Liberty's at the report point, the tt bench CK->Q lies within spec `func_ckq_tol_rel` (10 %) of it; every corner is shown to have run at that corner (issue 24): its deck's models file includes that corner's FET parameters, and its CK->Q (rise, fall) lies within spec `func_ref_tol_rel` (2 %) of an independent bench of the same corner (`vu::ckq_ref_deck`: own deck, stimulus and measurement, the corner's full models file; measured tt 365.4 / 341.1 ps, ss 461.3 / 437.5 ps, the function bench within 0.2 %; tt's figures run as ss are 21 % off). One verdict, `fv::judge`: `12_damage_function` feeds it damaged copies (one also for a single corner; the ss deck with the tt models, as filed in issue 24, fails naming ss) and the gate's outputs with one value changed (each corner alone; each limit just past and just inside, CK->Q faster and slower) |
 | `04_function_rowcells` | each cell of spec `cells_views` with no device in its CDL (`tap_slice`, `fill_slice`; `scripts/rowcells.tcl`), on its Magic extraction: pins on their nets (VPWR on the top and VGND on the bottom met1 rail, distinct nets; VPB on the n-well, VNB on the p-well); no DC path (ngspice op at 1.8 V, wells at their rails: current <= spec `rowcell_idd_max` 0.05 pA); a well tap (LEFclass `CORE WELLTAP`) ties its neighbours' wells: with a one-site piece of the row's n-well and p-well on each side, Magic's `extresist` network from VPWR to the n-well's and from VGND to the p-well's far edge, solved by ngspice with a 1 uA test current, <= spec `tap_tie_r_max` (6.7 / 44 kOhm: 15 um of the row's well, the kit's latch-up distance; measured 533 / 2381 Ohm) |
 | `05_liberty` | OpenSTA reads the Liberty with no warning, values read back, a small netlist timed under the spec's SDC; for the regenerated and the committed Liberty each, with a verdict per file |
 | `06_consistency_lef`, `06_consistency_lib` | committed LEF/.mag equal the regenerated ones, LEF pins on their shapes (one verdict, `lefj::judge`, `scripts/lef_judge.tcl`); committed Liberty within 1 % / 0.5 ps of the regenerated one; Verilog specify = Liberty |
