@@ -165,3 +165,64 @@ proc canary::cdl_judge {coretxt cantxt core cell} {
     if {!($r0 ne "" && $r1 ne "" && ($st ? $r1 > $r0 : $r1 < $r0))} { lappend W "cdl: I1 P/N of $cell ([expr {$r1 eq "" ? "none" : [format %.3f $r1]}]) not [expr {$st ? "above" : "below"}] $core's ([expr {$r0 eq "" ? "none" : [format %.3f $r0]}])" }
     return [dict create ok [expr {![llength $W]}] lines $L why $W]
 }
+
+# ---------------------------------------------------------------- the sizing report (issue 25)
+# canary::report_judge TEXT CORERES CANRES -> {ok lines why}: reports/canary_sizing.md (written by
+# scripts/canary_sizing.tcl; not regenerated in CI) must be what its command gives today, as far as
+# make sweep measures the same things: in every section (one per cell swept), the Settings line is
+# the one the script writes now (gmin = spec ret_gmin, the method-1 version), and the row at the
+# core's I1 widths equals make sweep's core DRV (the section's state) at every point; the row at a
+# built canary's widths (CANRES: cell -> its make sweep results) equals that canary's. A reason
+# reads "report: <cell> section: <detail>".
+proc canary::_i1 {cdltxt} {
+    set n ""; set p ""
+    foreach l [split $cdltxt \n] {
+        if {[regexp {^XI1N\s.*\mw=([0-9.]+)} $l -> w]} { set n $w }
+        if {[regexp {^XI1P\s.*\mw=([0-9.]+)} $l -> w]} { set p $w }
+    }
+    return [list $n $p]
+}
+proc canary::report_settings {} {
+    return "Settings: gmin [spec::get ret_gmin] S (spec ret_gmin), method 1 with each state's sweep from its own stored side and the first failure re-checked on [spec::get sweep_nx_fine] points (issue 23)."
+}
+proc canary::report_judge {txt core can} {
+    set L {}; set W {}
+    set coren [spec::get canary_core]
+    lassign [_i1 [sweep_read [file join $ret::REPO cells $coren $coren.cdl]]] cn cp
+    set secs [regexp -all -inline -line {^#+ (\S+): I1 sizing sweep.*$} $txt]
+    if {![llength $secs]} { return [dict create ok 0 lines {} why [list "report: no sizing section (## <cell>: I1 sizing sweep)"]] }
+    set parts [regexp -all -inline -indices -line {^#+ (\S+): I1 sizing sweep.*$} $txt]
+    set starts {}
+    foreach {m c} $parts { lappend starts [lindex $m 0] }
+    lappend starts [string length $txt]
+    set i 0
+    foreach {m c} $parts {
+        set cell [string range $txt {*}$c]
+        set body [string range $txt [lindex $starts $i] [expr {[lindex $starts [expr {$i+1}]] - 1}]]
+        incr i
+        if {[catch {spec::canary_state $cell} st]} { lappend W "report: $cell section: $st"; continue }
+        set want [report_settings]
+        if {[string first $want $body] < 0} {
+            regexp -line {^Settings:.*$} $body got
+            lappend W "report: $cell section: settings '[expr {[info exists got] ? $got : "none"}]', not the ones it runs with now: '$want'"
+            unset -nocomplain got
+        }
+        set rows [dict create core [list $cn $cp $core]]
+        if {[dict exists $can $cell]} { dict set rows $cell [list {*}[_i1 [sweep_read [file join $ret::REPO cells $cell $cell.cdl]]] [dict get $can $cell]] }
+        dict for {who r} $rows {
+            lassign $r n p res
+            set pat [format {^\|\s*%.2f / %.2f \([0-9.]+\)\s*\|(.*)$} $n $p]
+            if {![regexp -line $pat $body -> cells]} { lappend W "report: $cell section: no row at I1N / I1P [format %.2f $n] / [format %.2f $p] ($who)"; continue }
+            set vals [lrange [lmap x [split $cells |] { string trim $x }] 0 14]
+            set nd 0
+            foreach pt [sweep::points] v $vals {
+                set d [ret::_get $res m1 high $pt]
+                set exp [expr {[ret::_get $d assumed$st] eq "1" ? "<=1" : [sweep::_mv [ret::_get $d drv$st] %.0f]}]
+                if {$v ne $exp} { lappend W "report: $cell section: the $who row at [join $pt { }] C reads DRV$st $v mV, make sweep $exp mV"; incr nd }
+            }
+            lappend L "FIGURE canary_report_${cell}_$who = [expr {15 - $nd}] of 15 points equal to make sweep (DRV$st, I1N / I1P [format %.2f $n] / [format %.2f $p])"
+        }
+    }
+    return [dict create ok [expr {![llength $W]}] lines $L why $W]
+}
+proc canary::sweep_read {fn} { set f [open $fn]; set t [read $f]; close $f; return $t }

@@ -14,7 +14,7 @@
 #   -append  1: add it to FILE as a second section (another cell's direction)
 # Worker:   tclsh scripts/canary_sizing.tcl job TAG N P DIR OUTFILE
 set HERE [file dirname [file normalize [info script]]]
-source [file join $HERE sweep_lib.tcl]
+source [file join $HERE canary_lib.tcl] ;# sweep_lib.tcl and the report's settings line (canary::report_settings)
 set REPO $ret::REPO
 proc readfile {fn} { set f [open $fn]; set d [read $f]; close $f; return $d }
 proc writefile {fn txt} { set f [open $fn w]; puts -nonewline $f $txt; close $f }
@@ -121,6 +121,9 @@ append md "Command: `JOBS=$jobs tclsh scripts/canary_sizing.tcl [string map [lis
 append md "Each size: a copy of cells/$core/$core.cdl with only XI1N/XI1P changed, laid out by cells/$core/${core}_lay.tcl\n"
 append md "(name= cdl=), extracted by scripts/ext.tcl (R+C), method 1 of `make sweep` (loop-cut DC, CK = VPWR hold level, D opposite,\n"
 append md "resistors merged, nrd = nrs = 0; [spec::get sweep_vtop] V down, [spec::get sweep_fine_mv] mV resolution) at the 15 PVT points, one ngspice session per size.\n"
+# issue 25: the settings this table ran with (gate 14_canary holds them and its core and canary rows
+# to make sweep: a table made under other settings is stale)
+append md "[canary::report_settings]\n"
 append md "$cell is a hold-$st canary: the paper (shared/refs 000, section IV-A) lowers I1's P/N for the hold-0 bank and raises\n"
 append md "it for the hold-1 bank. Its state is $st: DRV$st is its failure voltage; the core is $core.\n"
 append md "Gap = DRV${st}(size) - DRV${st}($core row) in mV; limit >= spec canary_margin_mv = $marg mV at every point.\n\n"

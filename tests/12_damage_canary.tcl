@@ -25,6 +25,9 @@
 #   uncut_over/_at/_jump  issue 23: the uncut canary's DRV at tt 27 C +-(sweep_uncut_mv + 0.5 mV) from
 #                       method 1's (FAIL uncut) / +-sweep_uncut_mv (PASS); its continuation jumped (FAIL)
 #                       (the cases above that move the canary's method-1 DRV move the uncut one with it)
+#   report_*            issue 25: reports/canary_sizing.md (canary::report_judge): undamaged PASS; the core
+#                       row at ss -40 C at the old solver's 164 mV, the canary's row 1 mV off at fs 27 C,
+#                       the settings line of gmin 1e-18 (FAIL, naming section, row and point)
 #   cdl_*               the CDL judge: undamaged (PASS); I3N's width or T1P's length changed (FAIL:
 #                       more than I1 differs); I1's P/N 0.005 um past the core's on the wrong side,
 #                       and equal to the core's (FAIL: not the paper's way)
@@ -127,6 +130,29 @@ foreach {nm mv want} [list over [expr {$um + 0.5}] FAIL at $um PASS neg_over [ex
 }
 set D $R; dict set D m1u high {tt 27} stepping$st 2
 judge_case uncut_jump [list JK {}] $D FAIL "uncut: point tt 27: the uncut canary's continuation jumped*"
+# issue 25: reports/canary_sizing.md judged by canary::report_judge (gate 14_canary): undamaged PASS;
+# the core row at ss -40 C back at the figure of the old solver settings (164 mV, the case filed),
+# the canary's row at fs 27 C 1 mV off, the settings line of gmin 1e-18: each FAIL naming it
+set RT [slurp $::REPO/reports/canary_sizing.md]
+set CAN [dict create $can $R]
+proc JR {txt} { canary::report_judge $txt $::CR $::CAN }
+judge_case report_undamaged JR $RT PASS
+proc rowedit {txt n p pt v} {
+    # the row at I1N / I1P n / p: its cell at point pt set to v (first section of the report)
+    set pat [format {^\|\s*%.2f / %.2f \([0-9.]+\)\s*\|.*$} $n $p]
+    if {![regexp -line -indices $pat $txt idx]} { error "rowedit: no row $n / $p" }
+    set line [string range $txt {*}$idx]
+    set cells [split $line |]
+    set k [expr {[lsearch -exact [sweep::points] $pt] + 2}]
+    lset cells $k " $v "
+    return [string replace $txt {*}$idx [join $cells |]]
+}
+lassign [canary::_i1 [slurp $::REPO/cells/[spec::get canary_core]/[spec::get canary_core].cdl]] cn cp
+lassign [canary::_i1 [slurp $::REPO/cells/$can/$can.cdl]] kn kp
+judge_case report_core_stale JR [rowedit $RT $cn $cp {ss -40} 164] FAIL "report: $can section: the core row at ss -40 C reads DRV$st 164 mV, make sweep *"
+set kv [sweep::_mv [dict get $R m1 high {fs 27} drv$st] %.0f]
+judge_case report_canary_1mv JR [rowedit $RT $kn $kp {fs 27} [expr {$kv + 1}]] FAIL "report: $can section: the $can row at fs 27 C reads *"
+judge_case report_settings_old JR [string map [list "gmin [spec::get ret_gmin] S" "gmin 1e-18 S"] $RT] FAIL "report: * section: settings *" {"report: * section: settings *"}
 judge_case cdl_undamaged [list JD] $cantxt PASS
 set D [regsub -line {^(XI3N .*\mw=)([0-9.]+)} $cantxt {\10.43}]
 judge_case cdl_i3_changed [list JD] $D FAIL "cdl: $can differs from *"

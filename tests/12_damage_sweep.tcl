@@ -93,9 +93,9 @@ set D $R; dict set D m2 $vp keep kept 0; jcase agr_keep_lost $D FAIL "agreement:
 set D $R; dict set D m2 $vp lose kept 1; jcase agr_lose_kept $D FAIL "agreement: point $vp, *"
 # missing points
 set D $R; dict unset D m1 high {tt 27}
-jcase miss_high $D FAIL "points: point tt 27, level high, *" {"agreement: point tt 27,*" "state: point tt 27,*" "simplify: *" "validity: point tt 27,*" "leakage: point tt 27, level high, state all: vret supply *"}
+jcase miss_high $D FAIL "points: point tt 27, level high, *" {"agreement: point tt 27,*" "state: point tt 27,*" "simplify: *" "validity: point tt 27,*" "leakage: point tt 27, level high, state all: vret supply *" "uncut: point tt 27, level high, *"}
 set D $R; dict unset D m1 low {sf 125}
-jcase miss_low $D FAIL "points: point sf 125, level low, *"
+jcase miss_low $D FAIL "points: point sf 125, level low, *" {"uncut: point sf 125, level low, *"}
 set D $R; dict unset D m2 $vp
 jcase miss_m2 $D FAIL "agreement: point $vp, level high, state all: method 2 missing"
 # a state swapped
@@ -107,7 +107,7 @@ foreach k {drv fail assumed} {
 }
 if {[dict get $R m1 high $pt drv0] == [dict get $R m1 high $pt drv1]} { set pt {sf 27}; set D $R
     foreach k {drv fail assumed} { dict set D m1 high $pt ${k}0 [dict get $R m1 high $pt ${k}1]; dict set D m1 high $pt ${k}1 [dict get $R m1 high $pt ${k}0] } }
-jcase swap_m1 $D FAIL "state: point $pt, level high, *"
+jcase swap_m1 $D FAIL "state: point $pt, level high, *" [list "uncut: point $pt, level high, *"]
 set D $R; dict set D m2 $vp state [expr {1 - [dict get $R m2 $vp state]}]
 jcase swap_m2 $D FAIL "state: point $vp, level high, *"
 # resolution

@@ -44,4 +44,13 @@ foreach c $cans {
     check [dict get $j ok] "$c: canary::judge: every check holds (fails above $core at all 15 points by >= [spec::get canary_margin_mv] mV, order confirmed by method 2)"
     figure canary_gap_min_$c [dict get $j figures gap_min] mV ">= [spec::get canary_margin_mv] canary_margin_mv; at [dict get $j figures gap_min_at]"
 }
+# ---- issue 25: reports/canary_sizing.md is what its command gives today (canary::report_judge):
+# its settings line, the core's row and each built canary's row equal to make sweep
+set CAN [dict create]
+foreach c $cans { if {[file exists $::REPO/build/sweep/$c/results.tcl]} { dict set CAN $c [slurp $::REPO/build/sweep/$c/results.tcl] } }
+if {![check [file exists $::REPO/reports/canary_sizing.md] "reports/canary_sizing.md is committed"]} { finish }
+if {[catch {canary::report_judge [slurp $::REPO/reports/canary_sizing.md] $CR $CAN} rj]} { check 0 "canary::report_judge threw: $rj"; finish }
+puts [join [dict get $rj lines] \n]
+foreach w [dict get $rj why] { check 0 $w }
+check [dict get $rj ok] "reports/canary_sizing.md: settings as run now, the core's and the built canaries' rows equal to make sweep"
 finish

@@ -130,7 +130,7 @@ that the transient agrees with the DC there and prints the disagreement with the
 | `09_xor` | no cell of `sky130_fd_sc_hd` equals or nearly equals any of ours: the smallest XOR (diff, tap, poly, li1, met1; 4 orientations, 2 alignments) over every kit cell is at least spec `xor_min_frac` (2 %) of our area on those layers |
 | `10_block` | the routed block: KLayout 0, Magic 0, LVS match, no timing or limit violation |
 | `11_spec` | the block's SDC, derates, limits and corner-RC pairs equal the spec's |
-| `14_canary` | use case 1 (issue 7 item 6): each canary of spec `canary_cells` fails in its own state above the core at every one of the 15 points by at least spec `canary_margin_mv` (method 1, `make sweep`, held to the uncut canary within `sweep_uncut_mv`; method 2 confirms the order between the two DRVs where it is valid); its CDL is the core's with only I1's widths changed the paper's way; its layout comes from the core's generator |
+| `14_canary` | use case 1 (issue 7 item 6): each canary of spec `canary_cells` fails in its own state above the core at every one of the 15 points by at least spec `canary_margin_mv` (method 1, `make sweep`, held to the uncut canary within `sweep_uncut_mv`; method 2 confirms the order between the two DRVs where it is valid); its CDL is the core's with only I1's widths changed the paper's way; its layout comes from the core's generator; `reports/canary_sizing.md` (a study, not rerun by CI) is what its command gives today as far as make sweep measures the same: each section's settings line is the one the script writes now (gmin, method-1 version) and its rows at the core's and at each built canary's I1 widths equal make sweep at all 15 points (issue 25, `canary::report_judge`) |
 | `12_damage_*` | damaged copies and just-past-the-limit cases that each gate must catch (`12_damage_lvs`: layout damages of ret_msff, its .mag port indices swapped among them; on every cell's netlists two ports swapped on each side and one device's W and L each 1.1x netgen's tolerance off up and down, 0.7x must pass; the case `tests/fixtures/c-lvs-ports`) |
 | `13_unmet` | every deliverable of spec `deliverables` is met or is a row of `unmet.tsv` exactly as derived (target, measured now); every built cell has all its views (the runner fails a stale or unlisted row) |
 | `15_mainjob` | `make all` runs what the README says: every target of the main-job table is reached from `all` in make's own database (`make -p`, through prerequisites), every prerequisite of `all` is in that table, no target of the not-part table is reached, and every phony target that does something is in one of the two tables (`tools/mainjob.tcl`) |
@@ -180,6 +180,16 @@ holds each net's total C to 2 % of a C-only extraction of its own.
 
 Figures with their commands: `reports/figures.md`; retention: `reports/retention.md`; the
 one-page datasheet: `cells/ret_msff/datasheet.md`.
+
+Reports that CI does not regenerate (studies) say the settings they were made with; a gate holds
+the figures they share with a build (issue 25): `reports/canary_sizing.md` (gate 14_canary: its
+settings line and its core and canary rows against make sweep). `reports/sizing.md` is the I1 / I3
+width study on the CDL as it was run at commit 7ca1692 (gmin 1e-18 and method 1 before issue 23, as
+its header says); `make sizing` was started again at gmin 1e-24 and stopped after 16 minutes (one
+point's method-1 session ran over 4 minutes), so it stays a record of those settings, not of
+today's. `reports/retention.md` (`make retention_report`) states gmin 1e-24; `reports/cons_interp.md`
+(`make cons_interp`) checks the Liberty's interpolation and does not depend on the retention
+settings.
 
 ## What is where
 

@@ -39,4 +39,4 @@ wants every cell of `cells` in the committed Liberty, and the canary has none ye
 ## Not done (unmet.tsv)
 Liberty at tt and ss 27 C with consistency and cross-check, a datasheet, and Monte Carlo of the gap
 (issue 9). I1 alone cannot make a bank: over the generator's range its hold-0 failure voltage rises
-by 9-15 mV only at the sf and fs points (reports/canary_sizing.md).
+by 9 mV at the fs points and 15-23 mV at the sf points (reports/canary_sizing.md).
