@@ -76,12 +76,37 @@ proc wc_tran {nlpath cell corner temp s v th name} {
     append d ".ic v(a)=$hi v(b)=$lo v(q)=$hi\n"
     # max step th/200: the hold's dynamics are seconds and slower; the time step control refines it
     append d ".control\nset noaskquit\ntran [expr {$th/1000.0}] $th 0 [expr {$th/200.0}]\nlet na = v(a)\[length(v(a))-1\]\nlet nb = v(b)\[length(v(b))-1\]\nlet tl = time\[length(time)-1\]\necho END \$&tl \$&na \$&nb\nquit\n.endc\n.end\n"
-    wr [file join $out $name.cir] $d
-    set log [ret::ngspice $out [file join $out $name.cir]]
-    if {![regexp -line {^END (\S+) (\S+) (\S+)} $log -> tl na nb] || $tl < $th*(1-1e-6)} { error "ret_branch_case: $name did not reach $th s (see $out/$name.log)" }
-    set held [expr {$s ? $na > $nb : $na < $nb}]
-    return [dict create v $v hold_s $th n1 $na n2 $nb held $held]
+    file mkdir [file join $out $name]
+    ret::spiceinit [file join $out $name]
+    wr [file join $out $name $name.cir] $d
+    # run later, JOBS at a time (tran_all)
+    lappend ::TRAN [list $name $s $v $th]
+    return $name
 }
+# the transient benches, JOBS ngspice runs at a time (one folder each), then their results
+proc tran_all {} {
+    global out
+    set n [expr {[info exists ::env(JOBS)] && [string is integer -strict $::env(JOBS)] && $::env(JOBS) > 0 ? $::env(JOBS) : 2}]
+    set pending $::TRAN; set running {}; set res [dict create]
+    while {[llength $pending] || [llength $running]} {
+        while {[llength $running] < $n && [llength $pending]} {
+            set j [lindex $pending 0]; set pending [lrange $pending 1 end]
+            set name [lindex $j 0]; set dir [file join $out $name]
+            lappend running [list [open "|sh -c {cd '$dir' && ngspice -b $name.cir > $name.log 2>&1; true}"] $j]
+        }
+        lassign [lindex $running 0] ch j; set running [lrange $running 1 end]
+        read $ch; close $ch
+        lassign $j name s v th
+        set dir [file join $out $name]
+        set log [rd [file join $dir $name.log]]
+        ret::warnings $dir [file join $dir $name.cir] $log
+        if {![regexp -line {^END (\S+) (\S+) (\S+)} $log -> tl na nb] || $tl < $th*(1-1e-6)} { error "ret_branch_case: $name did not reach $th s (see $dir/$name.log)" }
+        dict set res $name [dict create v $v hold_s $th n1 $na n2 $nb held [expr {$s ? $na > $nb : $na < $nb}]]
+    }
+    set ::TRAN {}
+    return $res
+}
+set ::TRAN {}
 
 set R [dict create case [file tail [file dirname $case]] gmin [ret::gmin]]
 # row 1 (C-only extraction, fs 27 C, state 1)
@@ -89,9 +114,10 @@ set r1 [wc_dc $cnl $cell fs 27 1 0.6 0.2 row1]
 dict set R row1 [dict create drv [dict get $r1 drv] end [dict get $r1 end] stepping [dict get $r1 stepping] netlist [file tail $cnl] \
     at [lmap vv [dict get $P row1 v] { set x [format %.4f [expr {$vv/1000.0}]]; set hit [lsearch -inline -index 0 [dict get $r1 rows] $x]; list $vv [lindex $hit 1] [lindex $hit 2] }]]
 # row 2 (R+C extraction): the README's two supplies and hold
+set row2 {}
 foreach e [dict get $P row2] {
     lassign $e vmv th - - word
-    dict lappend R row2 [dict merge [wc_tran $pex $cell fs 27 1 [expr {$vmv/1000.0}] $th row2_$vmv] [dict create expect $word]]
+    lappend row2 [wc_tran $pex $cell fs 27 1 [expr {$vmv/1000.0}] $th row2_$vmv] $word
 }
 # row 3: the sweep's cut deck at V and x, Q set high / low
 set nl [ret::dc_netlist [ret::load_netlist $pex $cell]]
@@ -103,8 +129,10 @@ foreach e [dict get $P row3] {
     set d [rd $fn]
     regsub -line {^\.nodeset .*$} $d ".nodeset v(q1)=$qs v(b1)=[expr {$qs > 0 ? 0 : $vv}] v(a1)=$xx" d
     regsub -line {^VDD vpwr 0 \S+$} $d "VDD vpwr 0 $vv" d
-    regsub -line {^VX xc 0 \S+$} $d "VX xc 0 $xx" d
-    set ctl ".control\nset noaskquit\nop\nlet g = (v(a1) - v(xc))*1000\necho OP \$&v(q1) \$&v(b1) \$&g\nquit\n.endc\n.end\n"
+    # state 1's cut input is xc1 = V - V(xc) (ret::x1_node, issue 23): x on it
+    set xn [ret::x1_node]
+    regsub -line {^VX xc 0 \S+$} $d "VX xc 0 [expr {$xn eq "xc" ? $xx : $vv - $xx}]" d
+    set ctl ".control\nset noaskquit\nop\nlet g = (v(a1) - v($xn))*1000\necho OP \$&v(q1) \$&v(b1) \$&g\nquit\n.endc\n.end\n"
     if {![regsub -line {^\.end$} $d "@CTL@" d]} { error "ret_branch_case: no .end in $fn" }
     set d [string map [list "@CTL@\n" $ctl "@CTL@" $ctl] $d]
     wr $fn $d
@@ -133,16 +161,22 @@ foreach nx {100 1000} {
 set ret::M1_UPONLY 0
 # the 10^6 s holds on the C-only extraction (the README: the same numbers; measured at 245 mV:
 # N1 / N2 0.244699 / 0.063645 V, on R+C 0.244699 / 0.0636451 V, in 30 s against 135 s)
+set holds {}
 foreach e [dict get $P holds] {
     lassign $e vmv th
-    dict lappend R holds [wc_tran $cnl $cell fs 27 1 [expr {$vmv/1000.0}] $th hold_$vmv]
+    lappend holds [wc_tran $cnl $cell fs 27 1 [expr {$vmv/1000.0}] $th hold_$vmv]
 }
 set can [dict get $P canary]
 lassign $can ccell ccorner vmv th
 set cpex [file join $REPO build cells $ccell $ccell.c.spice]
 set CS [file join $REPO build sweep $ccell results.tcl]
 if {![file exists $cpex] || ![file exists $CS]} { puts stderr "ret_branch_case: $cpex or $CS missing (make ext, make sweep)"; exit 1 }
-dict set R canary [dict merge [wc_tran $cpex $ccell $ccorner 27 0 [expr {$vmv/1000.0}] $th canary] \
+set cname [wc_tran $cpex $ccell $ccorner 27 0 [expr {$vmv/1000.0}] $th canary]
+# every transient bench of the case, JOBS at a time
+set T [tran_all]
+foreach {nm word} $row2 { dict lappend R row2 [dict merge [dict get $T $nm] [dict create expect $word]] }
+foreach nm $holds { dict lappend R holds [dict get $T $nm] }
+dict set R canary [dict merge [dict get $T $cname] \
     [dict create cell $ccell corner $ccorner m1_drv0 [ret::_get [rd $CS] m1 high [list $ccorner 27] drv0]]]
 wr [file join $out results.tcl] "$R\n"
 set j [sweep::branch_judge $R $case]

@@ -368,7 +368,7 @@ proc ret::dc_deck {nlvar corner temp dir tag} {
     append d "VDD vpwr 0 0.5\nVX xc 0 0\n"
     # hold-0: D opposite = 1 = VPWR ; hold-1: D = 0
     append d "[inst X0 ${tag}_cut [dict get $v ports] {CK vpwr D vpwr Q q0 VGND 0 VNB 0 VPB vpwr VPWR vpwr XC xc PN1 a0 PN2 b0}]\n"
-    append d "[inst X1 ${tag}_cut [dict get $v ports] {CK vpwr D 0 Q q1 VGND 0 VNB 0 VPB vpwr VPWR vpwr XC xc PN1 a1 PN2 b1}]\n"
+    append d "[inst X1 ${tag}_cut [dict get $v ports] [dict create CK vpwr D 0 Q q1 VGND 0 VNB 0 VPB vpwr VPWR vpwr XC [x1_node] PN1 a1 PN2 b1]]\n[_x1_line]"
     # issue 23: Q on its stored state's side at the first point of each x sweep (ret::sweep_deck)
     append d ".nodeset v(q0)=0 v(q1)=[spec::get sweep_vtop]\n"
     append d ".end\n"
@@ -383,13 +383,13 @@ proc ret::dc_deck {nlvar corner temp dir tag} {
 # At each supply the cut input XC is swept 0..V in nx steps (one dc analysis, both states).
 # Returns dict corner -> {drv0 drv1 fail0 fail1 trace0 trace1}; drv = lowest supply kept above the
 # first failure (resolution = fine); "" if it failed already at vtop; vbot flagged by fail "".
-proc ret::_classify {s nx {dir up} {sfx ""} {qside 0}} {
+proc ret::_classify {s nx {dir up} {sfx ""} {qside 0} {xn xc}} {
     # k<s><sfx> = 1 if a stable point (f crossing the diagonal downward as x rises) lies on side s
     # (N1>N2 for s=1); dir: the order of the dc sweep's points (up: x rising, down: x falling)
     set c [expr {$s == 1 ? "gt" : "lt"}]
     set k k$s$sfx
     set t ""
-    append t "let g$s = v(a$s) - v(xc)\nlet n = length(g$s)\nlet nm2 = n - 2\nlet nm1 = n - 1\n"
+    append t "let g$s = v(a$s) - v($xn)\nlet n = length(g$s)\nlet nm2 = n - 2\nlet nm1 = n - 1\n"
     append t "let gp = g$s\[0,\$&nm2\]\nlet gn = g$s\[1,\$&nm1\]\n"
     append t "let am = (v(a$s)\[0,\$&nm2\] + v(a$s)\[1,\$&nm1\])/2\nlet bm = (v(b$s)\[0,\$&nm2\] + v(b$s)\[1,\$&nm1\])/2\n"
     # qside (the hold level): the fixed point must also have Q on the stored state's side (the slave
@@ -427,6 +427,10 @@ proc ret::_classify {s nx {dir up} {sfx ""} {qside 0}} {
 # (ret::_fine_recheck). Keeping a state where either sweep finds its point (the union) gave the
 # same figures there; each state's own side is what the cell follows from its stored state.
 # Returns the control text of one supply: both sweeps, then k0 k1 (vectors) for the point.
+# state 1's cut input (issue 23): xc1 = V(vpwr) - V(xc), so that one upward sweep of x is state 1's
+# sweep down from V; before issue 23 (M1_UPONLY) both states shared xc
+proc ret::x1_node {} { return [expr {$ret::M1_UPONLY ? "xc" : "xc1"}] }
+proc ret::_x1_line {} { return [expr {$ret::M1_UPONLY ? "" : "EX1 xc1 0 vpwr xc 1\n"}] }
 # ret::M1_UPONLY 1: method 1 as it was before issue 23 (one upward sweep for both states, no
 # .nodeset): only for the case c-drv-branch, which reproduces that fault (scripts/ret_branch_case.tcl)
 namespace eval ret { variable M1_UPONLY 0 }
@@ -435,11 +439,11 @@ proc ret::_classify_both {vexpr nx {qside 0}} {
     if {$M1_UPONLY} {
         return "let st = $vexpr / $nx\ndc vx 0 \$&tmpx \$&st\n[_classify 0 $nx up][_classify 1 $nx up]"
     }
-    set t "let st = $vexpr / $nx\nlet nst = -st\n"
-    append t "dc vx 0 \$&tmpx \$&st\n[_classify 0 $nx up u $qside]"
-    append t "set k0uv = \"\$&k0u\"\n"
-    append t "dc vx \$&tmpx 0 \$&nst\n[_classify 1 $nx down d $qside]"
-    append t "let k0 = \$k0uv gt 0\nlet k1 = k1d gt 0\n"
+    # one dc analysis serves both: state 1's cut input is xc1 = V - x (ret::_x1_line), so it falls
+    # from V while state 0's rises from 0
+    set t "let st = $vexpr / $nx\n"
+    append t "dc vx 0 \$&tmpx \$&st\n[_classify 0 $nx up u $qside xc][_classify 1 $nx down d $qside xc1]"
+    append t "let k0 = k0u gt 0\nlet k1 = k1d gt 0\n"
     return $t
 }
 # Issue 23: near the edge the 100-point x grid can miss a fixed point that just still exists (the
@@ -535,7 +539,7 @@ proc ret::sweep_deck {nl level corner temp dir name} {
     append d ".temp $temp\n$OPTS\nVDD vpwr 0 0.5\nVX xc 0 0\n"
     # hold-0: D opposite = 1 = VPWR ; hold-1: D = 0
     append d "[inst X0 ${name}_cut [dict get $v ports] [dict create CK $ck D vpwr Q q0 VGND 0 VNB 0 VPB vpwr VPWR vpwr XC xc PN1 a0 PN2 b0]]\n"
-    append d "[inst X1 ${name}_cut [dict get $v ports] [dict create CK $ck D 0 Q q1 VGND 0 VNB 0 VPB vpwr VPWR vpwr XC xc PN1 a1 PN2 b1]]\n"
+    append d "[inst X1 ${name}_cut [dict get $v ports] [dict create CK $ck D 0 Q q1 VGND 0 VNB 0 VPB vpwr VPWR vpwr XC [x1_node] PN1 a1 PN2 b1]]\n[_x1_line]"
     # issue 23: Q (the other latch at the hold level) starts on its stored state's side, so that the
     # first point of each x sweep lies on the branch the whole cell holds (_classify_both)
     if {!$ret::M1_UPONLY} { append d ".nodeset v(q0)=0 v(q1)=[spec::get sweep_vtop]\n" }

@@ -67,7 +67,7 @@ proc ret::dc_deck {nlvar key temp dir tag} {
     append d ".temp $temp\n$OPTS\n"
     append d "VDD vpwr 0 0.5\nVX xc 0 0\n"
     set i0 "[inst X0 ${tag}_cut [dict get $v ports] {CK vpwr D vpwr Q q0 VGND 0 VNB 0 VPB vpwr VPWR vpwr XC xc PN1 a0 PN2 b0}]\n"
-    set i1 "[inst X1 ${tag}_cut [dict get $v ports] {CK vpwr D 0 Q q1 VGND 0 VNB 0 VPB vpwr VPWR vpwr XC xc PN1 a1 PN2 b1}]\n"
+    set i1 "[inst X1 ${tag}_cut [dict get $v ports] [dict create CK vpwr D 0 Q q1 VGND 0 VNB 0 VPB vpwr VPWR vpwr XC [ret::x1_node] PN1 a1 PN2 b1]]\n[ret::_x1_line]"
     append d [expr {$first eq "f0" ? "$i0$i1" : "$i1$i0"}]
     # issue 23: Q on its stored state's side at the first point of each x sweep (ret::sweep_deck)
     append d ".nodeset v(q0)=0 v(q1)=[spec::get sweep_vtop]\n"

@@ -84,4 +84,4 @@ At spec vret 0.30 V, 27 C, state 0 / 1: tt 8.22 fW / 13.8 fW; ss 2.47 fW / 4.27 
 `make retention`'s closed-loop DC continuation, within 5 %, spec sweep_leak_xc_rel).
 
 Cost: 144 ngspice runs (method 1: 2 sessions + 1 reference, the uncut cell: 60, tt 27 C bisections: 42, closed-loop check: 2, method-2 checks: 30, method-2 reference on the R+C netlist: 2, leakage: 5).
-Run time: 56 s with JOBS=6 (printed only: gate 08_sweep compares every other line).
+Run time: 42 s with JOBS=6 (printed only: gate 08_sweep compares every other line).
