@@ -107,7 +107,38 @@ that the transient agrees with the DC there and prints the disagreement with the
 
 ## What a CI run costs
 
-(to be measured on a clean clone)
+`.ci/run` prints its wall minutes and its CPU minutes (user + system time of everything it started,
+from bash `times`). Limits stay counts and values: a slow run is not a failed one, so the cost is
+measured and stated here. Clean clones, empty HOME, `CI=true`, the process tree pinned to two cores
+of this machine (`taskset -c 0,1 bash .ci/run`: `nproc` = 2, JOBS = 2), nothing else running:
+
+| commit | result | wall | CPU |
+|---|---|---|---|
+| f5ab810 (before issue 22) | 41 passed, 0 failed | 59 min (3540 s) | 110 CPU-min (6617 s) |
+| 3f7fa87 (issue 22 only) | 41 passed, 0 failed | 26 min (1563 s) | 44 CPU-min (2637 s) |
+| 4271199 (issues 22-25; this README differs only in this section) | 41 passed, 0 failed | 27 min (1625 s) | 46 CPU-min (2752 s) |
+
+Issue 22 measured f5ab810 on two pinned cores at 116 min and 213 CPU-min: its cores ran this work
+1.9x slower than these. At that ratio 4271199 takes about 89 CPU-min and 53 min there: under the
+60 minutes, with little to spare; a slower 2-core machine can take longer, and nothing in the run
+stops it. On all 8 cores of this machine: 23 min (558550c).
+Where the 2-core minutes go now: 05_liberty 5.4 min (the Liberty, 1644 ngspice runs), 07_crosscheck
+4.8 (make retention and the independent benches), 08_gmin 4.4, 08_datasheet 4.3 (make sweep and the
+Monte Carlo), 12_damage_drc 1.3, 08_sweep 1.2 (the case c-drv-branch), everything else 6.
+What issue 22 changed, each keeping every check (measured on this machine, CPU seconds at JOBS=6):
+- the Liberty's constraint and pulse-width searches start at the committed values (2 runs per point
+  instead of 5-6): 3302 -> 1644 ngspice runs, 2150 -> 678 core-s, the regenerated Liberty
+  byte-identical to the committed one. A change to the extraction makes those values miss: make lib
+  then searches in full (about 36 CPU-min, some 15 min more of a 2-core CI) until `make lib_commit`.
+- method 2 on the resistor-merged extraction (above): make retention 621 -> 184 CPU-s, make sweep
+  739 -> 241, make spread 533 -> 271, every figure the same.
+- model files with the deck's own size bins (`scripts/models_lib.tcl`): 20 % off a short run,
+  bit-identical results.
+- make gmin_check's bisections start from their answers at `ret_gmin` (both ends simulated): 1876 ->
+  405 CPU-s with the above.
+- gate 07's scan decks with KLU: 889 -> about 370 CPU-s for the cross-check.
+Issue 23 added the uncut cell, the 1000-point re-check of method 1 and the case c-drv-branch (about
+2 CPU-min); one dc analysis now serves both states of method 1 (make spread 424 -> 283 CPU-s).
 
 ## The gates (`make test`, in this order)
 
