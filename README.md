@@ -121,7 +121,8 @@ of this machine (`taskset -c 0,1 bash .ci/run`: `nproc` = 2, JOBS = 2), nothing 
 Issue 22 measured f5ab810 on two pinned cores at 116 min and 213 CPU-min: its cores ran this work
 1.9x slower than these. At that ratio 4271199 takes about 89 CPU-min and 53 min there: under the
 60 minutes, with little to spare; a slower 2-core machine can take longer, and nothing in the run
-stops it. On all 8 cores of this machine: 23 min (558550c).
+stops it. On 6 cores of this machine (`taskset -c 2-7`, while a 2-core run used the other two):
+23 min and 57 CPU-min for 558550c (issues 22-25 before the last method-1 change).
 Where the 2-core minutes go now: 05_liberty 5.4 min (the Liberty, 1644 ngspice runs), 07_crosscheck
 4.8 (make retention and the independent benches), 08_gmin 4.4, 08_datasheet 4.3 (make sweep and the
 Monte Carlo), 12_damage_drc 1.3, 08_sweep 1.2 (the case c-drv-branch), everything else 6.
