@@ -383,7 +383,7 @@ proc ret::dc_deck {nlvar corner temp dir tag} {
 # At each supply the cut input XC is swept 0..V in nx steps (one dc analysis, both states).
 # Returns dict corner -> {drv0 drv1 fail0 fail1 trace0 trace1}; drv = lowest supply kept above the
 # first failure (resolution = fine); "" if it failed already at vtop; vbot flagged by fail "".
-proc ret::_classify {s nx {dir up} {sfx ""} {qside 0} {xn xc}} {
+proc ret::_classify {s nx {dir up} {sfx ""} {xn xc}} {
     # k<s><sfx> = 1 if a stable point (f crossing the diagonal downward as x rises) lies on side s
     # (N1>N2 for s=1); dir: the order of the dc sweep's points (up: x rising, down: x falling)
     set c [expr {$s == 1 ? "gt" : "lt"}]
@@ -392,26 +392,19 @@ proc ret::_classify {s nx {dir up} {sfx ""} {qside 0} {xn xc}} {
     append t "let g$s = v(a$s) - v($xn)\nlet n = length(g$s)\nlet nm2 = n - 2\nlet nm1 = n - 1\n"
     append t "let gp = g$s\[0,\$&nm2\]\nlet gn = g$s\[1,\$&nm1\]\n"
     append t "let am = (v(a$s)\[0,\$&nm2\] + v(a$s)\[1,\$&nm1\])/2\nlet bm = (v(b$s)\[0,\$&nm2\] + v(b$s)\[1,\$&nm1\])/2\n"
-    # qside (the hold level): the fixed point must also have Q on the stored state's side (the slave
-    # latch holding what the whole cell holds in state s), else it is a point of the other branch
-    set qc ""
-    if {$qside} {
-        append t "let qm = (v(q$s)\[0,\$&nm2\] + v(q$s)\[1,\$&nm1\])/2\nlet vh = tmpx / 2\n"
-        set qc " and (qm $c vh)"
-    }
     if {$dir eq "up"} {
-        append t "let cc = (gp gt 0) and (gn le 0) and (am $c bm)$qc\nlet $k = vecmax(cc)\n"
+        append t "let cc = (gp gt 0) and (gn le 0) and (am $c bm)\nlet $k = vecmax(cc)\n"
     } else {
-        append t "let cc = (gp le 0) and (gn gt 0) and (am $c bm)$qc\nlet $k = vecmax(cc)\n"
+        append t "let cc = (gp le 0) and (gn gt 0) and (am $c bm)\nlet $k = vecmax(cc)\n"
     }
     # stable point at the end of the range (N1 pinned at the rail): x = V is the last point of an
     # upward sweep, the first of a downward one
     lassign [expr {$dir eq "up" ? {nm1 0} : {0 nm1}}] top bot
     set top [expr {$top eq "0" ? "0" : "\$&$top"}]; set bot [expr {$bot eq "0" ? "0" : "\$&$bot"}]
     if {$s == 1} {
-        append t "let ee = (g$s\[$top\] ge -1e-9) and (v(a$s)\[$top\] gt v(b$s)\[$top\])[expr {$qside ? " and (v(q1)\[$top\] gt tmpx / 2)" : ""}]\n"
+        append t "let ee = (g$s\[$top\] ge -1e-9) and (v(a$s)\[$top\] gt v(b$s)\[$top\])\n"
     } else {
-        append t "let ee = (g$s\[$bot\] le 1e-9) and (v(a$s)\[$bot\] lt v(b$s)\[$bot\])[expr {$qside ? " and (v(q0)\[$bot\] lt tmpx / 2)" : ""}]\n"
+        append t "let ee = (g$s\[$bot\] le 1e-9) and (v(a$s)\[$bot\] lt v(b$s)\[$bot\])\n"
     }
     append t "let $k = $k or ee\n"
     return $t
@@ -434,7 +427,7 @@ proc ret::_x1_line {} { return [expr {$ret::M1_UPONLY ? "" : "EX1 xc1 0 vpwr xc 
 # ret::M1_UPONLY 1: method 1 as it was before issue 23 (one upward sweep for both states, no
 # .nodeset): only for the case c-drv-branch, which reproduces that fault (scripts/ret_branch_case.tcl)
 namespace eval ret { variable M1_UPONLY 0 }
-proc ret::_classify_both {vexpr nx {qside 0}} {
+proc ret::_classify_both {vexpr nx} {
     variable M1_UPONLY
     if {$M1_UPONLY} {
         return "let st = $vexpr / $nx\ndc vx 0 \$&tmpx \$&st\n[_classify 0 $nx up][_classify 1 $nx up]"
@@ -442,7 +435,7 @@ proc ret::_classify_both {vexpr nx {qside 0}} {
     # one dc analysis serves both: state 1's cut input is xc1 = V - x (ret::_x1_line), so it falls
     # from V while state 0's rises from 0
     set t "let st = $vexpr / $nx\n"
-    append t "dc vx 0 \$&tmpx \$&st\n[_classify 0 $nx up u $qside xc][_classify 1 $nx down d $qside xc1]"
+    append t "dc vx 0 \$&tmpx \$&st\n[_classify 0 $nx up u xc][_classify 1 $nx down d xc1]"
     append t "let k0 = k0u gt 0\nlet k1 = k1d gt 0\n"
     return $t
 }
@@ -468,8 +461,8 @@ proc ret::dc_drv {nl corners temp dir {tag ret_msff} {vtop 0.40} {vbot 0.02} {co
     set ctl "* method 1: loop-cut stability, supply swept down, one ngspice session for $corners\n.control\nset noaskquit\n"
     foreach c $corners {
         set deck [dc_deck $nl $c $temp $dir $tag]
-        set run "alter vdd dc = \$vv\nlet tmpx = \$vv\n[_classify_both tmpx $nx 0]"
-        set runf "alter vdd dc = \$vv\nlet tmpx = \$vv\n[_classify_both tmpx [nx_fine] 0]"
+        set run "alter vdd dc = \$vv\nlet tmpx = \$vv\n[_classify_both tmpx $nx]"
+        set runf "alter vdd dc = \$vv\nlet tmpx = \$vv\n[_classify_both tmpx [nx_fine]]"
         append ctl "source [file tail $deck]\n"
         append ctl "set vv = $vtop\nset f0 = 0\nset f1 = 0\nset kl0 = -1\nset kl1 = -1\nset cf0 = -1\nset cf1 = -1\nset go = 1\n"
         append ctl "while \$go eq 1\n$run"
@@ -553,8 +546,8 @@ proc ret::sweep_dc {nl points level dir {vtop 0.60} {vbot 0.02} {coarse 0.05} {f
     set dir [file normalize $dir]
     # integer grid in units of `fine`
     foreach k {vtop vbot coarse} { set g($k) [expr {round([set $k]/$fine)}] }
-    set run "let tmpv = \$vv * $fine\nalter vdd dc = \$&tmpv\nlet tmpx = \$vv * $fine\n[_classify_both tmpx $nx 0]"
-    set runf "let tmpv = \$vv * $fine\nalter vdd dc = \$&tmpv\nlet tmpx = \$vv * $fine\n[_classify_both tmpx [nx_fine] 0]"
+    set run "let tmpv = \$vv * $fine\nalter vdd dc = \$&tmpv\nlet tmpx = \$vv * $fine\n[_classify_both tmpx $nx]"
+    set runf "let tmpv = \$vv * $fine\nalter vdd dc = \$&tmpv\nlet tmpx = \$vv * $fine\n[_classify_both tmpx [nx_fine]]"
     set ctl "* method 1 over PVT points, clock $level: loop-cut stability, one ngspice session\n.control\nset noaskquit\n"
     set i -1
     foreach pt $points {
